@@ -1,0 +1,60 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import open_kit
+from .netlists import EXTRACTED, Thresholds
+from .spice import Cache, run_decks
+
+BUILD = Path("build")
+TEMPERATURE_RANGE = (-40.0, 125.0)
+
+
+class InputError(Exception):
+    pass
+
+
+@dataclass
+class Bench:
+    """What every bench needs: the kit, its thresholds, the extracted netlists and the runner."""
+    kit: object
+    thresholds: Thresholds
+    netlists: Path
+    cache: Cache
+    jobs: int
+    build: Path = BUILD
+
+    @classmethod
+    def open(cls, kit="sky130A", corner="tt", netlists=EXTRACTED, jobs=None, build=BUILD):
+        kit = open_kit(kit, corner)
+        thresholds = Thresholds.from_header(kit.header(), kit.vdd)
+        build = Path(build)
+        return cls(kit, thresholds, Path(netlists), Cache(build / "cache.sqlite"), jobs or os.cpu_count(), build)
+
+    @property
+    def models(self):
+        return self.kit.models
+
+    def run(self, decks, label):
+        return run_decks(decks, self.cache, self.build / "runs", jobs=self.jobs, label=label)
+
+
+def parse_temperatures(text):
+    """Temperatures in °C from a comma list, each inside the declared range."""
+    try:
+        temperatures = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise InputError(f"--temps {text!r} is not a comma-separated list of numbers in °C")
+    if len(set(temperatures)) != len(temperatures):
+        raise InputError(f"--temps {text!r} names a temperature twice")
+    for temperature in temperatures:
+        if not TEMPERATURE_RANGE[0] <= temperature <= TEMPERATURE_RANGE[1]:
+            raise InputError(f"temperature {temperature:g} °C is outside {TEMPERATURE_RANGE[0]:g} to "
+                             f"{TEMPERATURE_RANGE[1]:g} °C, the edge of every model")
+    return temperatures
+
+
+def temperature_tag(temperature):
+    """Liberty corner spelling of a temperature: n40C, 027C, 125C."""
+    value = int(round(temperature))
+    return f"n{-value:02d}C" if value < 0 else f"{value:03d}C"

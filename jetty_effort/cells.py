@@ -1,0 +1,206 @@
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+PREFIX = "sky130_fd_sc_hd__"
+CATALOGUE = Path(__file__).resolve().parent.parent / "cells.toml"
+SUPPORT_CELLS = ("inv_1", "buf_1")
+SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+class CellError(Exception):
+    pass
+
+
+class Function:
+    """A Liberty function (! ' & * | + ^ and parentheses) over named inputs."""
+
+    TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(.))")
+
+    def __init__(self, text):
+        self.text = text
+        self.tokens = []
+        for match in self.TOKEN.finditer(text.strip()):
+            name, symbol = match.groups()
+            if symbol is not None and symbol not in "!'&*|+^()01":
+                raise CellError(f"function {text!r}: unexpected {symbol!r}")
+            self.tokens.append(name or symbol)
+        self.position = 0
+        self.tree = self._or()
+        if self.position != len(self.tokens):
+            raise CellError(f"function {text!r}: trailing {self.tokens[self.position]!r}")
+        self.inputs = sorted({token for token in self.tokens if token[0].isalpha() or token[0] == "_"})
+
+    def _peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else None
+
+    def _take(self):
+        token = self._peek()
+        if token is None:
+            raise CellError(f"function {self.text!r}: ends too early")
+        self.position += 1
+        return token
+
+    def _or(self):
+        node = self._xor()
+        while self._peek() in ("|", "+"):
+            self._take()
+            node = ("or", node, self._xor())
+        return node
+
+    def _xor(self):
+        node = self._and()
+        while self._peek() == "^":
+            self._take()
+            node = ("xor", node, self._and())
+        return node
+
+    def _and(self):
+        node = self._not()
+        while True:
+            token = self._peek()
+            if token in ("&", "*"):
+                self._take()
+            elif token is None or not (token in ("(", "!", "0", "1") or token[0].isalpha() or token[0] == "_"):
+                break
+            node = ("and", node, self._not())
+        return node
+
+    def _not(self):
+        if self._peek() == "!":
+            self._take()
+            return ("not", self._not())
+        node = self._atom()
+        while self._peek() == "'":
+            self._take()
+            node = ("not", node)
+        return node
+
+    def _atom(self):
+        token = self._take()
+        if token == "(":
+            node = self._or()
+            if self._take() != ")":
+                raise CellError(f"function {self.text!r}: unbalanced parentheses")
+            return node
+        if token in ("0", "1"):
+            return ("const", int(token))
+        if not (token[0].isalpha() or token[0] == "_"):
+            raise CellError(f"function {self.text!r}: unexpected {token!r}")
+        return ("pin", token)
+
+    def __call__(self, state):
+        return self._evaluate(self.tree, state)
+
+    def _evaluate(self, node, state):
+        kind = node[0]
+        if kind == "pin":
+            return int(state[node[1]])
+        if kind == "const":
+            return node[1]
+        if kind == "not":
+            return 1 - self._evaluate(node[1], state)
+        left = self._evaluate(node[1], state)
+        right = self._evaluate(node[2], state)
+        return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+
+
+@dataclass(frozen=True)
+class SideState:
+    """Values of the other inputs that let one pin switch the output."""
+    pin: str
+    values: tuple  # ((name, value), ...) in input order
+    sense: str  # positive_unate or negative_unate
+
+    @property
+    def label(self):
+        return ",".join(f"{name}={value}" for name, value in self.values) or "none"
+
+    @property
+    def when(self):
+        return "&".join(name if value else f"!{name}" for name, value in self.values)
+
+    @property
+    def sdf_cond(self):
+        return " && ".join(f"{name} == 1'b{value}" for name, value in self.values)
+
+    def state(self, level):
+        return dict(self.values, **{self.pin: level})
+
+
+@dataclass
+class Cell:
+    name: str
+    output: str
+    function: Function
+    role: str
+
+    @property
+    def short(self):
+        return self.name[len(PREFIX):]
+
+    @property
+    def inputs(self):
+        return self.function.inputs
+
+    @property
+    def drive(self):
+        return int(self.short.rsplit("_", 1)[1])
+
+    def states(self):
+        for levels in itertools.product((0, 1), repeat=len(self.inputs)):
+            yield dict(zip(self.inputs, levels))
+
+    def side_states(self, pin):
+        """Every side state of the other inputs that sensitises pin, with its sense."""
+        if pin not in self.inputs:
+            raise CellError(f"{self.short} has no input {pin}; its inputs are {', '.join(self.inputs)}")
+        others = [name for name in self.inputs if name != pin]
+        found = []
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            values = tuple(zip(others, levels))
+            low = self.function(dict(values, **{pin: 0}))
+            high = self.function(dict(values, **{pin: 1}))
+            if low != high:
+                found.append(SideState(pin, values, "positive_unate" if high else "negative_unate"))
+        return found
+
+    def side_state(self, pin, label):
+        """The side state of pin written as a label such as B=1,C=1."""
+        for state in self.side_states(pin):
+            if state.label == label.replace(" ", ""):
+                return state
+        raise CellError(f"{self.short}: side state {label} does not sensitise pin {pin}")
+
+    def timing_sense(self, pin):
+        senses = {state.sense for state in self.side_states(pin)}
+        return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def load_catalogue(path=CATALOGUE):
+    with open(path, "rb") as stream:
+        data = tomllib.load(stream)
+    cells = {}
+    for name, entry in data.items():
+        if not name.startswith(PREFIX):
+            raise CellError(f"{path}: {name} is not a {PREFIX} cell")
+        cell = Cell(name, entry["output"], Function(entry["function"]), entry.get("role", ""))
+        cells[cell.short] = cell
+    return cells
+
+
+def resolve(names, catalogue=None, add_support=True):
+    """Cells by short or full name, with the support cells added; refuses unknown and repeated names."""
+    catalogue = catalogue or load_catalogue()
+    chosen = []
+    for name in names:
+        short = name[len(PREFIX):] if name.startswith(PREFIX) else name
+        if short not in catalogue:
+            raise CellError(f"unknown cell {name!r}; known cells: {', '.join(catalogue)}")
+        if short in chosen:
+            raise CellError(f"cell {short} is named twice")
+        chosen.append(short)
+    added = [name for name in SUPPORT_CELLS if add_support and name not in chosen]
+    return [catalogue[name] for name in added + chosen], added

@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+
+from .netlists import extracted, instance, side_nets
+from .spice import DeckError, render
+from .spice.render import max_step
+
+START = 50e-12
+SETTLE_BASE = 0.5e-9
+SETTLE_PER_LOAD = 6e-9
+SETTLED_SHARE = 0.02
+TAIL = 20e-12
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
+
+
+def refine(vector):
+    """The kit's index vector with every geometric midpoint added."""
+    refined = []
+    for low, high in zip(vector, vector[1:]):
+        refined += [low, math.sqrt(low * high)]
+    return refined + [vector[-1]]
+
+
+def grid(kit, cell):
+    """Slews and loads of a cell's tables, in the kit's time and capacitance units."""
+    kit_grid = kit.grid(cell.name)
+    return refine(kit_grid.index_1), refine(kit_grid.index_2)
+
+
+def _point(bench, slew, load, load_max, temperature, state):
+    header = bench.kit.header()
+    thresholds = bench.thresholds
+    ramp = thresholds.full_ramp(slew * header.time)
+    capacitance = load * header.capacitance
+
+    # settle time scales with the load; the end-of-window check catches a window that is too short
+    settle = SETTLE_BASE + SETTLE_PER_LOAD * load / load_max
+    second = START + ramp + settle
+    end = second + ramp + settle
+    first_out = "rise" if state.sense == "positive_unate" else "fall"
+    second_out = "fall" if first_out == "rise" else "rise"
+    edges = []
+    for start, end, input_edge, out in ((START, second, "rise", first_out), (second, end, "fall", second_out)):
+        slew_from, slew_to = thresholds.slew_points(out)
+        edges.append(dict(start=start, end=end, input=input_edge, out=out, output_mid=thresholds.output_mid(out),
+                          slew_from=slew_from, slew_to=slew_to))
+    step = max_step(ramp)
+    return {"params": {"ramp": ramp, "t2": second, "cload": capacitance}, "temp": temperature,
+            "step": step, "max_step": step, "stop": end + TAIL, "edges": edges}
+
+
+MEASURES = [f"{kind}_{edge}" for edge in ("rise", "fall")
+            for kind in ("delay", "slew", "qin", "qsupply", "iend", "vend")]
+
+
+def nldm_deck(bench, cell, state, temperature, slews, loads, name):
+    netlist = extracted(cell.name, bench.netlists)
+    dut = instance(netlist, cell.name, {state.pin: "dut_in", cell.output: "y", **side_nets(state)})
+    points = [_point(bench, slew, load, loads[-1], temperature, state) for slew in slews for load in loads]
+    return render("nldm.sp.j2", name, points, MEASURES, models=bench.models, netlist=str(netlist),
+                  vdd=bench.kit.vdd, t1=START, input_mid=bench.thresholds.input_mid,
+                  dut=dict(cell=cell.name, pin=state.pin, state=state.label, instance=dut))
+
+
+def tables(bench, deck, results, slews, loads):
+    """Delay, transition and internal energy tables in the kit's units, from one deck's points."""
+    header = bench.kit.header()
+    vdd = bench.kit.vdd
+    energy_unit = header.capacitance * header.scale("voltage_unit") ** 2
+    shape = (len(slews), len(loads))
+    out = {name: np.zeros(shape) for name in TABLES}
+    charge = {"rise": np.zeros(shape), "fall": np.zeros(shape)}
+    for index, (point, result) in enumerate(zip(deck.points, results)):
+        i, j = divmod(index, len(loads))
+        for edge in point["edges"]:
+            out_edge = edge["out"]
+            settled = result[f"vend_{out_edge}"] / vdd
+            if abs(settled - (1.0 if out_edge == "rise" else 0.0)) > SETTLED_SHARE:
+                raise DeckError(f"{deck.name}: point {index}: output did not settle on its {out_edge} edge "
+                                f"({settled:.3f} of the supply at the window's end)")
+            out[f"cell_{out_edge}"][i, j] = result[f"delay_{out_edge}"] / header.time
+            out[f"{out_edge}_transition"][i, j] = result[f"slew_{out_edge}"] / header.time
+
+            # supply energy less leakage over the window, less the load's C V^2 on a rising output
+            duration = edge["end"] - edge["start"]
+            supplied = -result[f"qsupply_{out_edge}"] * vdd
+            leaked = -result[f"iend_{out_edge}"] * vdd * duration
+            stored = point["params"]["cload"] * vdd ** 2 if out_edge == "rise" else 0.0
+            out[f"{out_edge}_energy"][i, j] = (supplied - leaked - stored) / energy_unit
+            charge[edge["input"]][i, j] = abs(result[f"qin_{out_edge}"]) / vdd / header.capacitance
+    middle = (len(slews) // 2, len(loads) // 2)
+    capacitance = {"rise": float(charge["rise"][middle]), "fall": float(charge["fall"][middle])}
+    return {name: table.tolist() for name, table in out.items()}, capacitance
+
+
+def states_deck(bench, cell, temperature, name):
+    netlist = extracted(cell.name, bench.netlists)
+    nets = {pin: pin.lower() for pin in cell.inputs}
+    nets[cell.output] = "y"
+    points = [{"params": {f"level_{pin}": bench.kit.vdd * level for pin, level in state.items()},
+               "temp": temperature} for state in cell.states()]
+    return render("states.sp.j2", name, points, ["output", "supply"], models=bench.models, netlist=str(netlist),
+                  vdd=bench.kit.vdd, inputs=cell.inputs, cell=cell.name,
+                  instance=instance(netlist, cell.name, nets))
+
+
+def leakage(bench, cell, results):
+    """Leakage in every input state, VDD x I(VPWR), in the kit's leakage unit, with each state's output level."""
+    unit = bench.kit.header().leakage
+    rows = []
+    for state, result in zip(cell.states(), results):
+        rows.append({"state": state, "output": result["output"] / bench.kit.vdd,
+                     "leakage": -result["supply"] * bench.kit.vdd / unit})
+    return rows
+
+
+def measure_cell(bench, cell, temperature, tag):
+    """Every table of every pin in every sensitising side state, pin capacitance, leakage and energy at one temperature."""
+    slews, loads = grid(bench.kit, cell)
+    decks = []
+    arcs = []
+    for pin in cell.inputs:
+        for state in cell.side_states(pin):
+            label = state.label.replace("=", "").replace(",", "")
+            decks.append(nldm_deck(bench, cell, state, temperature, slews, loads,
+                                   f"{tag}_{cell.short}_{pin}_{label}"))
+            arcs.append(state)
+    decks.append(states_deck(bench, cell, temperature, f"{tag}_{cell.short}_states"))
+    results = bench.run(decks, f"measure {cell.short} {temperature:g} C")
+    measured = {"cell": cell.name, "temperature": temperature, "index_1": slews, "index_2": loads, "pins": {}}
+    for deck, result, state in zip(decks, results, arcs):
+        table, capacitance = tables(bench, deck, result, slews, loads)
+        pin = measured["pins"].setdefault(state.pin, {"states": []})
+        pin["states"].append({"state": dict(state.values), "label": state.label, "sense": state.sense,
+                              "when": state.when, "sdf_cond": state.sdf_cond, "capacitance": capacitance,
+                              "tables": table})
+    measured["leakage"] = leakage(bench, cell, results[-1])
+    return measured

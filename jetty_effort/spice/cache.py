@@ -1,0 +1,90 @@
+import hashlib
+import json
+import re
+import sqlite3
+import subprocess
+from functools import lru_cache
+from pathlib import Path
+
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(?:\s+(\S+))?", re.I)
+
+
+@lru_cache(maxsize=None)
+def ngspice_version():
+    completed = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, check=True)
+    for line in completed.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip()
+    raise RuntimeError("ngspice -v printed no version line")
+
+
+def _section(text, section):
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".lib", section] or words[:2] == [".LIB", section]:
+            inside = True
+            continue
+        if inside and words[:1] and words[0].lower() == ".endl":
+            return "\n".join(lines)
+        if inside:
+            lines.append(line)
+    if not inside:
+        raise FileNotFoundError(f"library section {section} not found")
+    return "\n".join(lines)
+
+
+@lru_cache(maxsize=4096)
+def _file_digest(path, section, mtime_ns, size):
+    """Digest of a file's contents and of every file it reads through .lib sections and .include."""
+    text = Path(path).read_text(errors="replace")
+    body = _section(text, section) if section else text
+    digest = hashlib.sha256(text.encode())
+    digest.update((section or "").encode())
+    for line in body.splitlines():
+        digest.update(_reference_digest(line, Path(path).parent).encode())
+    return digest.hexdigest()
+
+
+def _reference_digest(line, base):
+    match = INCLUDE.match(line)
+    if not match:
+        return ""
+    kind, target, section = match.groups()
+    target = Path(target.strip("\"'"))
+    if not target.is_absolute():
+        target = base / target
+    section = section if kind.lower() == "lib" else None
+    stat = target.stat()
+    return _file_digest(str(target), section, stat.st_mtime_ns, stat.st_size)
+
+
+def deck_key(deck):
+    """SHA-256 of the deck with every read file replaced by its contents' digest, the .spiceinit and ngspice's version."""
+    digest = hashlib.sha256()
+    for line in deck.text.splitlines():
+        reference = _reference_digest(line, Path.cwd())
+        digest.update((reference or line).encode() + b"\n")
+    digest.update(deck.spiceinit.encode())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+class Cache:
+    def __init__(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        self.connection = sqlite3.connect(path)
+        self.connection.execute("create table if not exists deck (key text primary key, results text)")
+        self.connection.commit()
+
+    def get(self, key):
+        row = self.connection.execute("select results from deck where key = ?", (key,)).fetchone()
+        return json.loads(row[0]) if row else None
+
+    def put(self, key, results):
+        with self.connection:
+            self.connection.execute("insert or replace into deck values (?, ?)", (key, json.dumps(results)))
+
+    def close(self):
+        self.connection.close()
