@@ -5,12 +5,12 @@ import sys
 from pathlib import Path
 
 from .bench import Bench, InputError, parse_temperatures, temperature_tag
-from .cells import CellError, load_catalogue, resolve
+from .cells import PREFIX, CellError, load_catalogue, resolve
 from .effort import characterise
 from .kit import KitError
 from .liberty import LibertyError, library_name, write_library
 from .netlists import EXTRACTED, NetlistError
-from .nldm import measure_cell
+from .nldm import measure_cells
 from .spice import DeckError
 
 SAMPLE_CELLS = ("inv_1", "buf_1", "nand3_2")
@@ -75,12 +75,11 @@ def measure(arguments):
         print(f"added the support cells {', '.join(added)}: a library without them cannot be mapped")
     bench = _bench(arguments)
     root = Path(arguments.build) / "measure"
-    for temperature in temperatures:
-        for cell in cells:
-            measured = measure_cell(bench, cell, temperature, f"nldm_{temperature_tag(temperature)}")
-            path = root / cell.short / f"{temperature_tag(temperature)}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(measured))
+    for measured in measure_cells(bench, cells, temperatures, "nldm"):
+        short = measured["cell"][len(PREFIX):]
+        path = root / short / f"{temperature_tag(measured['temperature'])}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(measured))
     manifest = {"kit": arguments.kit, "corner": arguments.corner, "cells": [cell.short for cell in cells],
                 "temperatures": temperatures}
     (root / "manifest.json").write_text(json.dumps(manifest, indent=1))
@@ -95,7 +94,7 @@ def write(arguments):
     manifest = json.loads(manifest_path.read_text())
     bench = _bench(arguments)
     catalogue = load_catalogue()
-    command = "jetty-effort " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    command = f"jetty-effort write --liberty {shlex.quote(arguments.liberty)} --sample {shlex.quote(str(arguments.sample))}"
     for temperature in manifest["temperatures"]:
         measured = {}
         for short in manifest["cells"]:
@@ -135,6 +134,12 @@ def main(argv=None):
     command.add_argument("--sample", help="folder for a small sample library of inv_1, buf_1 and nand3_2")
     command.set_defaults(run=write)
 
+    # join --temps to its value, because argparse takes a list such as -40,27 for an option
+    argv = list(sys.argv[1:] if argv is None else argv)
+    for index, word in enumerate(argv[:-1]):
+        if word == "--temps":
+            argv[index:index + 2] = [f"--temps={argv[index + 1]}"]
+            break
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

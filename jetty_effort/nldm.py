@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from .bench import temperature_tag
 from .netlists import extracted, instance, side_nets
 from .spice import DeckError, render
 from .spice.render import max_step
@@ -115,25 +116,43 @@ def leakage(bench, cell, results):
     return rows
 
 
-def measure_cell(bench, cell, temperature, tag):
-    """Every table of every pin in every sensitising side state, pin capacitance, leakage and energy at one temperature."""
+def cell_decks(bench, cell, temperature, tag):
+    """Decks of every pin in every sensitising side state, and of the DC states, at one temperature."""
     slews, loads = grid(bench.kit, cell)
     decks = []
-    arcs = []
     for pin in cell.inputs:
         for state in cell.side_states(pin):
             label = state.label.replace("=", "").replace(",", "")
-            decks.append(nldm_deck(bench, cell, state, temperature, slews, loads,
-                                   f"{tag}_{cell.short}_{pin}_{label}"))
-            arcs.append(state)
+            deck = nldm_deck(bench, cell, state, temperature, slews, loads, f"{tag}_{cell.short}_{pin}_{label}")
+            deck.tags["state"] = state
+            decks.append(deck)
     decks.append(states_deck(bench, cell, temperature, f"{tag}_{cell.short}_states"))
-    results = bench.run(decks, f"measure {cell.short} {temperature:g} C")
+    return decks
+
+
+def collect(bench, cell, temperature, decks, results):
+    """Tables, pin capacitance and leakage of one cell from its decks' results."""
+    slews, loads = grid(bench.kit, cell)
     measured = {"cell": cell.name, "temperature": temperature, "index_1": slews, "index_2": loads, "pins": {}}
-    for deck, result, state in zip(decks, results, arcs):
+    for deck, result in zip(decks[:-1], results[:-1]):
+        state = deck.tags["state"]
         table, capacitance = tables(bench, deck, result, slews, loads)
         pin = measured["pins"].setdefault(state.pin, {"states": []})
         pin["states"].append({"state": dict(state.values), "label": state.label, "sense": state.sense,
                               "when": state.when, "sdf_cond": state.sdf_cond, "capacitance": capacitance,
                               "tables": table})
     measured["leakage"] = leakage(bench, cell, results[-1])
+    return measured
+
+
+def measure_cells(bench, cells, temperatures, tag):
+    """Every cell at every temperature, with all decks in one run so that the cores stay busy."""
+    jobs = [(cell, temperature, cell_decks(bench, cell, temperature, f"{tag}_{temperature_tag(temperature)}"))
+            for temperature in temperatures for cell in cells]
+    decks = [deck for _, _, cell_deck in jobs for deck in cell_deck]
+    results = bench.run(decks, "measure")
+    measured = []
+    for cell, temperature, cell_deck in jobs:
+        measured.append(collect(bench, cell, temperature, cell_deck, results[:len(cell_deck)]))
+        results = results[len(cell_deck):]
     return measured

@@ -1,0 +1,38 @@
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+BIN := $(VENV)/bin
+JOBS ?= $(shell nproc)
+CELLS ?= nand3_2
+TEMPS ?= -40,27,125
+LIBRARY_TEMPS ?= 27
+PARASITICS ?= c
+KIT_CELLS := inv_1 buf_1 nand3_2 nor4_1 a22oi_4 o211ai_1 mux2i_1 nand2_8 inv_2 inv_4 inv_8
+
+.PHONY: library check extract signoff clean
+
+$(BIN)/jetty-effort: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+build/extracted/.done: signoff/ci.toml
+	signoff extract -D parasitics=$(PARASITICS) --out build/signoff/extract signoff/ci.toml \
+		$(addprefix sky130_fd_sc_hd__,$(KIT_CELLS))
+	touch $@
+
+extract: build/extracted/.done
+
+library: $(BIN)/jetty-effort extract
+	$(BIN)/jetty-effort calibrate --temps $(TEMPS) --jobs $(JOBS)
+	$(BIN)/jetty-effort measure --cells $(CELLS) --temps $(LIBRARY_TEMPS) --jobs $(JOBS)
+	$(BIN)/jetty-effort write --liberty out/lib --sample build/sample --jobs $(JOBS)
+
+check: $(BIN)/jetty-effort extract
+	$(BIN)/pytest -q
+
+signoff: library
+	signoff run signoff/ci.toml
+
+clean:
+	rm -rf build out

@@ -1,0 +1,57 @@
+import pytest
+
+from jetty_effort.bench import Bench
+from jetty_effort.cells import load_catalogue
+from jetty_effort.effort import _row, fanout_deck
+from jetty_effort.nldm import grid, nldm_deck, tables
+
+pytestmark = pytest.mark.ngspice
+
+TEMPERATURE = 27.0
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return Bench.open(jobs=2, build=tmp_path_factory.mktemp("build"))
+
+
+@pytest.fixture(scope="module")
+def inverter():
+    cell = load_catalogue()["inv_1"]
+    return cell, cell.side_states("A")[0]
+
+
+def test_pin_capacitance_agrees_with_the_fanout_bench(bench, inverter):
+    cell, state = inverter
+    slews, loads = grid(bench.kit, cell)
+    middle = nldm_deck(bench, cell, state, TEMPERATURE, [slews[6]], [loads[6]], "capacitance_nldm")
+    copies = fanout_deck(bench, cell, state, 4, [{"params": {"cextra": 0.0}, "temp": TEMPERATURE}],
+                         "capacitance_fanout")
+    nldm_results, fanout_results = bench.run([middle, copies], "second bench")
+
+    _, capacitance = tables(bench, middle, nldm_results, [slews[6]], [loads[6]])
+    single_input = (capacitance["rise"] + capacitance["fall"]) / 2 * bench.kit.header().capacitance
+    fanout = _row(fanout_results[0], bench.kit.vdd, 4)["c_pin"]
+
+    # the two benches drive the pin differently, so allow 10 %; a factor of two is far outside
+    assert single_input == pytest.approx(fanout, rel=0.10)
+
+
+def test_supply_energy_of_a_rising_output_is_the_load_charge(bench, inverter):
+    cell, state = inverter
+    slews, loads = grid(bench.kit, cell)
+    deck = nldm_deck(bench, cell, state, TEMPERATURE, [slews[6]], [loads[-1]], "energy")
+    result = bench.run([deck], "energy")[0][0]
+    vdd = bench.kit.vdd
+    load_energy = loads[-1] * bench.kit.header().capacitance * vdd ** 2
+
+    # hand calculation: a rising output draws C VDD^2 from the supply, a falling one almost nothing
+    rising = -result["qsupply_rise"] * vdd
+    falling = -result["qsupply_fall"] * vdd
+    assert 1.0 <= rising / load_energy <= 1.1
+    assert abs(falling) < 0.05 * load_energy
+
+    table, _ = tables(bench, deck, [result], [slews[6]], [loads[-1]])
+    header = bench.kit.header()
+    internal = table["rise_energy"][0][0] * header.capacitance * header.scale("voltage_unit") ** 2
+    assert abs(internal) < 0.1 * load_energy
