@@ -1,0 +1,115 @@
+import math
+
+import pytest
+
+from jetty_effort.effort import Line, fit_line, gate_error, one_point_check, unseen_gate
+from jetty_effort.liberty import slowest
+from jetty_effort.spice.render import Deck, max_step
+from jetty_effort.spice.session import DeckError, parse_points
+
+PS = 1e-12
+
+
+@pytest.mark.parametrize("measured, error, passes", [
+    (100 * PS, 5.0 * PS, True),
+    (100 * PS, 5.01 * PS, False),
+    (20 * PS, 2.0 * PS, True),
+    (20 * PS, 2.01 * PS, False),
+])
+def test_gate_limit(measured, error, passes):
+    assert (gate_error(measured + error, measured) <= 1.0 + 1e-12) == passes
+    assert (gate_error(measured - error, measured) <= 1.0 + 1e-12) == passes
+
+
+def test_fit_line_is_exact_on_a_line():
+    line = fit_line([1, 2, 3, 4], [3.0, 5.0, 7.0, 9.0])
+    assert line.slope == pytest.approx(2.0)
+    assert line.intercept == pytest.approx(1.0)
+    assert max(abs(value) for value in line.residuals) < 1e-12
+
+
+def test_fit_line_needs_three_distinct_h():
+    with pytest.raises(ValueError):
+        fit_line([1, 1, 2], [1.0, 1.0, 2.0])
+
+
+def lines():
+    return {"d": Line(10 * PS, 20 * PS, ()), "d_rise": Line(13 * PS, 20 * PS, ()),
+            "d_fall": Line(7 * PS, 20 * PS, ())}
+
+
+def row(h, rise_error=0.0, fall_error=0.0):
+    rise = 13 * PS * h + 20 * PS + rise_error
+    fall = 7 * PS * h + 20 * PS + fall_error
+    return {"h": h, "d_rise": rise, "d_fall": fall, "d": (rise + fall) / 2}
+
+
+def test_unseen_gate_takes_the_worst_point_in_either_order():
+    small, large = row(2.5, rise_error=1 * PS), row(7.0, fall_error=4 * PS)
+    for rows in ([small, large], [large, small]):
+        gate = unseen_gate(lines(), rows)
+        assert gate["worst"]["h"] == 7.0 and gate["worst"]["figure"] == "d_fall"
+        assert gate["passed"] is False
+
+
+def test_unseen_gate_passes_inside_the_bound():
+    assert unseen_gate(lines(), [row(2.5, rise_error=1.9 * PS), row(8.0, fall_error=-3 * PS)])["passed"]
+
+
+def test_unseen_gate_refuses_a_row_without_an_edge():
+    broken = row(4.5)
+    del broken["d_fall"]
+    with pytest.raises(KeyError):
+        unseen_gate(lines(), [broken])
+
+
+def test_one_point_check_limits():
+    predicted_rise = 13 * PS * 3 + 20 * PS
+    assert one_point_check(lines(), row(3, rise_error=0.0499 * predicted_rise))["passed"]
+    assert not one_point_check(lines(), row(3, rise_error=0.0501 * predicted_rise))["passed"]
+    predicted_fall = 7 * PS * 3 + 20 * PS
+    assert not one_point_check(lines(), row(3, fall_error=-0.0501 * predicted_fall))["passed"]
+
+
+def test_one_point_check_catches_swapped_edges():
+    swapped = row(3)
+    swapped["d_rise"], swapped["d_fall"] = swapped["d_fall"], swapped["d_rise"]
+    assert not one_point_check(lines(), swapped)["passed"]
+
+
+def test_slowest_takes_each_entry_from_either_state():
+    first = {"tables": {"cell_rise": [[1.0, 4.0], [5.0, 2.0]]}}
+    second = {"tables": {"cell_rise": [[3.0, 2.0], [1.0, 6.0]]}}
+    assert slowest([first, second], "cell_rise") == [[3.0, 4.0], [5.0, 6.0]]
+    assert slowest([second, first], "cell_rise") == [[3.0, 4.0], [5.0, 6.0]]
+
+
+def deck(points=2):
+    return Deck("probe", "", [{}] * points, ["delay", "slew"])
+
+
+def test_parse_points_reads_every_point():
+    output = "jetty-point 0 delay=1e-11 slew=2E-11\nnoise\njetty-point 1 delay=3e-11 slew=4e-11\n"
+    assert parse_points(output, deck(), "probe.sp") == [{"delay": 1e-11, "slew": 2e-11},
+                                                        {"delay": 3e-11, "slew": 4e-11}]
+
+
+@pytest.mark.parametrize("output, message", [
+    ("jetty-point 0 delay=1e-11 slew=2e-11\n", "point 1 printed no result"),
+    ("jetty-point 0 delay=1e-11 slew=2e-11\njetty-point 1 delay= slew=4e-11\n", "point 1: measure delay failed"),
+    ("jetty-point 0 delay=nan slew=2e-11\njetty-point 1 delay=1e-11 slew=4e-11\n", "point 0: measure delay is not finite"),
+    ("jetty-point 0 delay=1e-11 slew=inf\njetty-point 1 delay=1e-11 slew=4e-11\n", "point 0: measure slew is not finite"),
+    ("jetty-point 0 delay=1e-11\njetty-point 1 delay=1e-11 slew=4e-11\n", "point 0: measure slew failed"),
+])
+def test_parse_points_fails_on_a_missing_or_garbled_measure(output, message):
+    with pytest.raises(DeckError, match=message) as error:
+        parse_points(output, deck(), "build/runs/w00/probe.sp")
+    assert "build/runs/w00/probe.sp" in str(error.value)
+
+
+def test_max_step_is_the_ramp_over_100_between_limits():
+    assert max_step(10e-12 / 0.6) == pytest.approx(0.2e-12)
+    assert max_step(1.5e-9 / 0.6) == pytest.approx(5e-12)
+    assert max_step(100e-12) == pytest.approx(1e-12)
+    assert math.isclose(max_step(20e-12), 0.2e-12)
+    assert math.isclose(max_step(500e-12), 5e-12)
