@@ -36,28 +36,39 @@ def _section(text, section):
 
 
 @lru_cache(maxsize=4096)
-def _file_digest(path, section, mtime_ns, size):
-    """Digest of a file's contents and of every file it reads through .lib sections and .include."""
+def _file_facts(path, section, mtime_ns, size):
+    """Digest of one file's own text, and the files that its section reads."""
     text = Path(path).read_text(errors="replace")
     body = _section(text, section) if section else text
-    digest = hashlib.sha256(text.encode())
-    digest.update((section or "").encode())
-    for line in body.splitlines():
-        digest.update(_reference_digest(line, Path(path).parent).encode())
+    references = [reference for reference in (_reference(line, Path(path).parent) for line in body.splitlines())
+                  if reference]
+    return hashlib.sha256(text.encode()).hexdigest(), tuple(references)
+
+
+def _file_digest(path, section):
+    """Digest of a file and of every file it reads through .lib sections and .include, followed each time."""
+    stat = Path(path).stat()
+    own, references = _file_facts(str(path), section, stat.st_mtime_ns, stat.st_size)
+    digest = hashlib.sha256(f"{own} {section or ''}".encode())
+    for target, target_section in references:
+        digest.update(_file_digest(target, target_section).encode())
     return digest.hexdigest()
 
 
-def _reference_digest(line, base):
+def _reference(line, base):
     match = INCLUDE.match(line)
     if not match:
-        return ""
+        return None
     kind, target, section = match.groups()
     target = Path(target.strip("\"'"))
     if not target.is_absolute():
         target = base / target
-    section = section if kind.lower() == "lib" else None
-    stat = target.stat()
-    return _file_digest(str(target), section, stat.st_mtime_ns, stat.st_size)
+    return str(target), (section if kind.lower() == "lib" else None)
+
+
+def _reference_digest(line, base):
+    reference = _reference(line, base)
+    return _file_digest(*reference) if reference else ""
 
 
 def deck_key(deck):
