@@ -1,24 +1,11 @@
 import pytest
 
-from jetty_effort.bench import Bench
-from jetty_effort.cells import load_catalogue
 from jetty_effort.effort import _row, fanout_deck
 from jetty_effort.nldm import grid, nldm_deck, tables
 
 pytestmark = pytest.mark.ngspice
 
 TEMPERATURE = 27.0
-
-
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    return Bench.open(jobs=2, build=tmp_path_factory.mktemp("build"))
-
-
-@pytest.fixture(scope="module")
-def inverter():
-    cell = load_catalogue()["inv_1"]
-    return cell, cell.side_states("A")[0]
 
 
 def test_pin_capacitance_agrees_with_the_fanout_bench(bench, inverter):

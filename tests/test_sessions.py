@@ -5,7 +5,6 @@ from pathlib import Path
 
 import pytest
 
-from jetty_effort.cells import load_catalogue
 from jetty_effort.effort import fanout_deck
 from jetty_effort.nldm import grid, nldm_deck
 from jetty_effort.spice import Cache, Deck, DeckError, deck_key, run_decks
@@ -13,12 +12,6 @@ from jetty_effort.spice import Cache, Deck, DeckError, deck_key, run_decks
 pytestmark = pytest.mark.ngspice
 
 CASES = Path(__file__).resolve().parent / "cases"
-
-
-@pytest.fixture(scope="module")
-def inverter():
-    cell = load_catalogue()["inv_1"]
-    return cell, cell.side_states("A")[0]
 
 
 def test_looped_session_equals_one_point_decks(bench, inverter):
