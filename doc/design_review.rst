@@ -1,75 +1,77 @@
 Design review
 =============
 
-The design review was held on the plan before any design work. Each row below is a failing case that it found, with its severity, the fix that the plan took and what covers the fix in this repository. A part that is not built yet names its row in signoff/pending.
+The design review of the plan was held before design work on it began. It looked for three kinds of failure, in ordinary operation, at limits and on errors, and in the budgets. Each failing case was shown on a concrete example, mostly from ngspice, OpenSTA and Yosys trials on the kit's netlists, so the figures in the table are those of the review and not of this repository's runs.
+
+The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 8 30 28
+   :widths: 36 8 28 28
 
    * - Failing case
      - Severity
      - Fix or reason
      - Covering test or run
-   * - A ring oscillator as the second simulation of tau and p_inv. inv_1's lines predict 1276 ps where an 11-stage ring runs at 1825 ps, and the period hides a swap of edges.
+   * - A ring oscillator as the second simulation of tau and p_inv. inv_1's fanout bench gives tau 10.21 ps and p_inv 1.68 and predicts 1276 ps, while the 11-stage ring runs at 1825 ps, 43 % off on a correct build. The period is 11 x (d_rise + d_fall), so swapped edges do not show.
      - high
-     - A plain one-point fanout deck at n = 3, each edge held to its own line within 5 %.
-     - The one-point deck in ``jetty-effort calibrate``. tests/test_checks.py ``test_one_point_check_limits`` and ``test_one_point_check_catches_swapped_edges``.
-   * - mux2i_1 S with two ``when`` groups and no sdf_cond. OpenSTA writes two IOPATH S Y lines without COND and read_sdf applies 0.077 ns to the arc whose table gives 0.108 ns.
+     - The second simulation is a plain one-point fanout deck at n = 3, with each edge held to its own fitted line within 5 %.
+     - The one-point deck at n = 3 in ``jetty-effort calibrate``, which fails the command when an edge misses. tests/test_checks.py ``test_one_point_check_limits`` and ``test_one_point_check_catches_swapped_edges``.
+   * - mux2i_1 S has two timing groups with ``when`` and no ``sdf_cond``. OpenSTA writes two IOPATH S Y lines without COND, and read_sdf applies the later one (0.077 ns) to the arc whose table gives 0.108 ns. The merge of typ with min::max is ambiguous.
      - high
-     - sdf_cond beside every ``when``, a merge by instance, COND and IOPATH, and conditional specify paths.
-     - The writer puts sdf_cond beside every ``when`` (tests/test_liberty.py ``test_written_library_reads_back``). The SDF round trip is pending as ``jetty-effort:sdf`` and ``jetty-effort:specify``.
-   * - The early library built on the slowest side state. o211ai_1 C1 fall at 6.09 fF gives 106.3 ps with A1 A2 = 10 and 86.9 ps with 11, so early would sit 21 % above the cell alone.
+     - ``sdf_cond`` beside every ``when``, a merge keyed by instance, COND and IOPATH, and conditional specify paths.
+     - tests/test_liberty.py ``test_written_library_reads_back`` holds an ``sdf_cond`` beside every ``when``. The SDF round trip is pending as ``jetty-effort:sdf`` and the specify paths as ``jetty-effort:specify``.
+   * - An early library built on the slowest side state. o211ai_1 C1 falling at 6.09 fF takes 106.3 ps with A1 A2 = 10 and 86.9 ps with 11. All its MIS partners are of kind both (r near or above 1), so early would be about 105 ps, 21 % above the cell alone. a22oi_4 A1 rising shows the same, 159.4 ps against 129.7 ps. Hold analysis with -min would be optimistic.
      - high
-     - Every side state's table is kept. Early is the fastest state times min(1, r̂), late the slowest state times max(1, r̂).
-     - ``measure`` keeps every side state's tables in build/measure. Early and late libraries are pending as ``jetty-effort:library:early``, ``jetty-effort:library:late`` and ``jetty-effort:check:written-factors``.
-   * - A negative single-input delay. nand2_8 A fall at 1.5 ns and 0.5 fF gives d_SIS = -53.2 ps and d_MIS = +71.0 ps, so r = -1.34.
+     - Every side state's table is kept. Early is the fastest state times min(1, r̂) with r̂ of that state's arcs, and late is the slowest state times max(1, r̂).
+     - ``jetty-effort measure`` keeps the tables of every side state. The early and late libraries are pending as ``jetty-effort:library:early`` and ``jetty-effort:library:late``, and their check as ``jetty-effort:check:written-factors``.
+   * - A negative single-input delay. nand2_8 A falling at 1.5 ns and 0.5 fF gives d_SIS = -53.2 ps and d_MIS = +71.0 ps at σ = 0, so r = -1.34. min(1, r) then makes early (+71 ps) later than base, and late stays 124 ps below the real MIS delay.
      - high
-     - Points with d_SIS below 10 ps stay out of the ratio fit, and such entries take early and late from a direct sweep of 21 σ values.
+     - Points with d_SIS below 10 ps stay out of the ratio fit. Entries below that floor take early and late from a direct sweep of 21 σ values. Products are compared, not factors.
      - Pending as ``jetty-effort:mis``, ``jetty-effort:fit`` and ``jetty-effort:check:library-order``.
-   * - A ratio step at σ = 0. a22oi_4 (A1, A2) both rising gives r = 1.212 at σ = -0.05 and 1.102 at +0.05, because the reference pin changes.
+   * - A ratio step at σ = 0. a22oi_4 (A1, A2) both rising gives r = 1.212 at σ = -0.05 and 1.102 at +0.05 (10 ps, 0.5 fF), because the reference pin changes. A continuous model turns the step into about ±5 % error, and the lead-flip fault is caught only if the seed puts a test point near σ = 0 at a grid end.
      - high
-     - Ordered MIS arcs, each fitted with σ ≥ 0, and directed test points at σ = 0.05 and 0.25.
+     - Ordered MIS arcs, each fitted with σ ≥ 0, and directed test points at σ = 0.05 and 0.25 at the four slew and load corners.
      - Pending as ``jetty-effort:mis`` and ``jetty-effort:fit``.
-   * - The kit's 7 by 7 grid misses the bound between points. inv_1 cell_fall at 0.988 ns and 2.18 fF is 56.0 ps in ngspice and 50.2 ps interpolated.
+   * - The kit's 7 by 7 grid misses the bound between points. inv_1 cell_fall at 0.988 ns and 2.18 fF is 56.0 ps in ngspice and 50.2 ps interpolated, 2.06 times the 2.8 ps bound. Fall delay is not monotonic in slew (63.7 ps at 0.651 ns, 34.5 ps at 1.5 ns). The budget counted 49 points per table.
      - high
-     - A 13 by 13 grid of the kit's points and their geometric midpoints, refined where signoff still misses.
-     - signoff's arcs check between points in the CI run (``signoff run signoff/ci.toml``). The cost of a point is in the results.
-   * - The held-out fifth cannot carry the early and late entries, which sit at the extremes of r̂ where about 0.8 test points fall.
+     - A 13 by 13 grid of the kit's points and their geometric midpoints, refined where signoff still misses, with the budgets recounted at 169 points per pin state.
+     - signoff's arcs check between grid points in the CI run, ``signoff run signoff/ci.toml``.
+   * - The test fifth of the MIS points cannot carry the early and late entries. They sit at extremes of r̂, at grid corners and end temperatures, where 80 test points put about 0.8 (0.05 within 10 °C of -40 °C). A base error of 5 % and an r̂ error of 5 % stack to 10.25 %.
      - high
-     - A written-factors check against direct MIS runs at four grid corners and the centre of every timing group, at every library temperature.
+     - A written-factors check compares each early and late entry with a direct MIS run at its own σ and side state, at the four grid corners and the centre of every timing group, at every library temperature.
      - Pending as ``jetty-effort:check:written-factors``.
-   * - A user's cell list without inv_1 and buf_1. Yosys stops with "ABC failed" and signoff names absent cells.
+   * - A user's ``measure`` command names the six cells of the statement of work. Without inv_1 and buf_1 in the libraries, Yosys stops with "ABC failed" and signoff's cell list names absent cells.
      - medium
-     - ``measure`` adds inv_1 and buf_1 and says so, and ``write`` refuses a library without them.
-     - tests/test_cells.py ``test_resolve_adds_support_cells_and_refuses_bad_names`` and tests/test_liberty.py ``test_library_without_a_support_cell_is_refused``.
-   * - signoff/jetty.toml named a tt_100C_1v80 library that no command writes.
+     - ``measure`` always adds inv_1 and buf_1 and says so, and ``write`` refuses a library without them.
+     - ``jetty-effort measure`` adds inv_1 and buf_1 and prints that it did. tests/test_cells.py ``test_resolve_adds_support_cells_and_refuses_bad_names`` and tests/test_liberty.py ``test_library_without_a_support_cell_is_refused``.
+   * - signoff/jetty.toml named a tt_100C_1v80 library that no command writes, and signoff fails on the missing file.
      - medium
-     - ``measure`` and ``write`` add 100 °C as a comparison corner and say so.
-     - Pending as ``jetty-effort:library:100C`` and ``jetty-effort:signoff:jetty``.
-   * - A cell left out of early and late makes OpenSTA build a black box, so "min ≤ max on every arc" passes over nothing.
+     - ``measure`` and ``write`` always add 100 °C as a comparison corner, and say so.
+     - Pending as ``jetty-effort:library:100C``.
+   * - A cell left out of early and late. With -min early and -max late alone, OpenSTA makes a black box and finds no paths, so min ≤ max on every arc passes over nothing. With base read too, the SDF claims base delays as MIS bounds.
      - medium
-     - Map the comparator only with cells in all three libraries, fail on a black box or "not found", and count at least one arc per instance.
-     - Pending as ``jetty-effort:comparator:order`` and ``jetty-effort:comparator:reading``.
-   * - The cache key held the model path, not its contents.
+     - The comparator is mapped only with cells present in all three libraries. A black box or a "not found" message fails, and the order check counts at least one arc per instance.
+     - Pending as ``jetty-effort:comparator:reading`` and ``jetty-effort:comparator:order``.
+   * - The cache key held the model path, not its contents. Changed fet parameters or a changed .spiceinit would still hit.
      - medium
-     - Hash the deck, the .spiceinit, ngspice's version and every file read through ``.lib`` and ``.include``.
-     - tests/test_sessions.py ``test_cache_follows_every_file_the_deck_reads``.
-   * - Model selection by worst relative error breaks where d_MIS crosses zero (nor4_1 (A, B) at 1.5 ns and 0.5 fF).
+     - The key hashes the deck, the .spiceinit, ngspice's version line and every file read through ``.lib`` and ``.include``.
+     - tests/test_sessions.py ``test_cache_follows_every_file_the_deck_reads``, which changes one model file in a copied kit.
+   * - Model selection by worst relative error breaks where d_MIS crosses zero. nor4_1 (A, B) at 1.5 ns and 0.5 fF gives -6.2 ps at 27 °C and +25.8 ps at -40 °C.
      - medium
-     - Cross-validation scores error over max(5 %, 2 ps).
+     - Cross-validation scores the gate's own measure, the error over max(5 %, 2 ps).
      - Pending as ``jetty-effort:fit``.
-   * - 0.3 s a point held only for inv_1. nand2_8 at 1.5 ns and 0.934 pF took 2.8 s with a 1 ps step.
+   * - A cost of 0.3 s a point held only for inv_1. nand2_8 at 1.5 ns and 0.934 pF took 2.8 s with a 1 ps step, and loading the models took up to 8.9 s, so the NLDM part of CI alone reached about 21 min on two cores.
      - medium
-     - The maximum step is the full ramp over 100, held between 0.2 ps and 5 ps, and is tested against a step four times finer.
-     - tests/test_sessions.py ``test_ramp_scaled_step_against_a_step_four_times_finer``. The cost of a point on four cells is in the results.
-   * - The lead-flip fault moves a22oi_4's prediction by 1.4 ps at most with both inputs rising, and a flip in the shared feature function is never caught.
+     - The maximum step is the full ramp over 100, held between 0.2 ps and 5 ps. On nand2_8 at 1.5 ns this gave 0.2 s a point with delays equal within 0.01 ps. A test holds it against a step four times finer.
+     - tests/test_sessions.py ``test_ramp_scaled_step_against_a_step_four_times_finer``. The cost of a point for each cell is in Results, section Cost of a point.
+   * - The lead-flip fault may go uncaught. With both inputs rising, the flip moves a22oi_4's prediction by 1.4 ps at most against a bound of 3.8 ps. With both falling, it moves it by 5.7 to 9.8 ps against bounds of 4.9 to 6.0 ps. A patch in the shared feature function flips training and prediction together and is never caught.
      - medium
-     - The fault is planted on the prediction side only and caught at the directed points with both inputs falling.
+     - The fault is planted on the prediction side only, and is caught on a22oi_4 (A1, A2) both falling, at the directed points.
      - Pending as ``jetty-effort:fault:lead-flip``.
-   * - The temperature guard used the sampled range, so the library's own end temperatures would be refused.
+   * - The temperature guard used the sampled range, which a hypercube never stretches to -40 °C or 125 °C, so the library's own end temperatures would be refused.
      - medium
-     - The guard uses the declared sample space of -40 °C to 125 °C.
-     - The command line refuses temperatures outside the declared range (tests/test_cli_input.py). The model's guard is pending as ``jetty-effort:fault:kelvin`` and ``jetty-effort:fit``.
+     - The guard uses the declared sample space.
+     - Pending as ``jetty-effort:fit`` and ``jetty-effort:fault:kelvin``.
 
-The kit median risk, rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk, and the results give its figures.
+Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

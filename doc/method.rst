@@ -1,19 +1,41 @@
 Method
 ======
 
-jetty-effort measures sky130_fd_sc_hd cells in ngspice and writes what it finds as Liberty. ``calibrate`` fits tau and p_inv of inv_1 with the fanout bench of the Logical effort lab report (question 2). ``measure`` builds the single-input tables, pin capacitance, leakage and internal energy of each cell, and ``write`` turns them into a base library per temperature. The sections below describe the benches as they are built.
+jetty-effort characterises sky130_fd_sc_hd cells in ngspice and writes what it measures as Liberty. Three commands run in turn, and each reads from build/ what the one before it wrote, so a run can stop and resume between them.
 
-Netlists and models
--------------------
+.. list-table::
+   :header-rows: 1
 
-Every bench simulates the flat netlist that ``signoff extract`` writes to build/extracted, with the port order of the kit's schematic. The extraction is ``parasitics = "c"``, set in signoff/ci.toml, and signoff simulates the same netlist when it judges the library. The device models are the kit's combined library, libs.tech/combined/sky130.lib.spice, section ``tt``. The models under libs.tech/ngspice give other delays and are never used.
+   * - Command
+     - Simulates
+     - Writes
+   * - ``calibrate``
+     - the fanout bench of inv_1 at each temperature
+     - build/calibrate/CORNER.json with the rows, lines, tau, p_inv and both checks
+   * - ``measure``
+     - the single-input bench of every pin in every side state that sensitises it, and the DC states of every cell
+     - build/measure/CELL/027C.json for each temperature, and build/measure/manifest.json
+   * - ``write``
+     - nothing
+     - one base library for each measured temperature
 
-The kit's Liberty for the corner, tt_025C_1v80, gives the units, the delay thresholds, the slew thresholds, the slew derate and each cell's index_1 and index_2. The reader stops at the first cell group for the header and takes a cell's two index vectors from its first delay table. It never reads a table's values.
+``measure`` adds the support cells inv_1 and buf_1 to the cells it is given and prints that it did. ``calibrate`` and ``measure`` take temperatures from -40 °C to 125 °C, the edge of every model, and refuse others.
+
+Netlists and device models
+--------------------------
+
+Every bench simulates the flat netlist that ``signoff extract`` writes for a cell into build/extracted, which is the netlist that signoff simulates when it judges the library. The netlist keeps the schematic's port order. The extraction is set by ``parasitics = "c"`` in signoff/ci.toml, so the netlists carry the layout's capacitances and no resistors. Results, section Kit median and the extraction choice, compares it with ``rc``. ``--netlists`` points the commands at another folder.
+
+A bench connects a cell's ports by name. VGND and VNB go to ground, VPB and VPWR to the supply, and a port that the bench leaves unconnected fails the deck's rendering.
+
+Every deck reads the device models with ``.lib`` from the kit's libs.tech/combined/sky130.lib.spice, section ``tt``. The models under libs.tech/ngspice give other delays and are never used.
+
+The kit's Liberty for the corner, sky130_fd_sc_hd__tt_025C_1v80, supplies the units, the delay and slew thresholds, the slew derate and each cell's index vectors. The reader takes the header from the text before the first cell group, and a cell's index_1 and index_2 from its first delay table. It never reads a table's values. It refuses a header that lacks an attribute and index vectors that are not positive and rising. The benches need one input threshold, so unequal rise and fall input thresholds are refused too.
 
 Simulation sessions
 -------------------
 
-A deck template in decks/ is a plain ngspice deck with Jinja2 fields. A rendered deck is one circuit and a list of points, and one ngspice session runs all of them. For each point the control block repeats the same steps.
+A deck template in decks/ is a plain ngspice deck with Jinja2 fields. A rendered deck is one circuit and a list of points, and one ngspice session runs all of them, so the models are loaded once per deck. The control block repeats these lines for every point.
 
 .. code-block:: text
 
@@ -21,89 +43,169 @@ A deck template in decks/ is a plain ngspice deck with Jinja2 fields. A rendered
    reset
    option temp = T
    tran STEP STOP 0 MAXSTEP
-   meas ...
+   meas tran ...
    echo "jetty-point K NAME=$&NAME ..."
    destroy all
 
-``option temp`` follows ``reset``, because ``reset`` restores the netlist's temperature. A point is complete only when every measure of its template is printed and finite. A missing or failed measure fails the deck with its path and the point's index, and the deck and its log stay in the run folder.
+``reset`` applies the altered parameters and also restores the netlist's temperature, so ``option temp`` comes after it. In the opposite order every point runs at the netlist's temperature. ``destroy all`` drops the point's vectors before the next one. The DC states deck has ``op`` in place of ``tran``.
 
-Each run folder holds a .spiceinit with ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``, so that one ngspice run uses one core. Decks run in a thread pool ``--jobs`` wide, and each running deck has a folder of its own, build/runs/wNN. Progress is printed as decks done of the total.
+A point is complete only when its ``jetty-point`` line prints every measure of the template as a finite number. A missing, failed or non-finite measure fails the whole deck with the deck's path and the point's index. A failed deck is not retried with other settings and is not given a default value.
 
-Results are cached in build/cache.sqlite. The key is the SHA-256 of the deck text with every ``.lib`` and ``.include`` line replaced by a digest of the file it reads, followed through each section and include each time. The .spiceinit text and ngspice's version line are part of the key too. Only the parent process writes the cache, one transaction per finished deck.
+Every run folder holds a .spiceinit with these lines.
+
+.. code-block:: text
+
+   set ngbehavior=hsa
+   set ng_nomodcheck
+   set num_threads=1
+
+The last line keeps each ngspice run on one core, and ``--jobs`` decks run at once in a thread pool, one for every core by default. A caller may pass any ``concurrent.futures`` executor instead. Each running deck takes a folder of its own, build/runs/wNN, from a pool of ``--jobs`` folders and runs ``ngspice -b`` there. The deck file of a run that succeeds is deleted, and a failed deck stays in its folder beside ngspice's log.
+
+Results are cached in build/cache.sqlite, one row per deck. The key is the SHA-256 of the deck text, the .spiceinit text and ngspice's version line. In the deck text, every ``.lib`` and ``.include`` line is replaced by the digest of the file it reads. A file's digest covers its whole text and the digests of the files that it reads, and for a ``.lib`` line only the files read inside the named section. These references are followed again at every lookup. The key therefore holds the contents of the files and not their paths, and a copied kit with the same contents hits. Within one process, a file's own text digest is reused while its modification time and size stay the same. Only the calling process writes the cache, in one transaction per finished deck, so an interrupted run keeps every deck it finished.
+
+Each run prints to standard error how many of its decks came from the cache, then a count of decks done as each one finishes.
 
 Fanout bench
 ------------
 
-A source drives inv_1, which drives inv_k, which drives the device under test. inv_k matches the device's drive (inv_1, inv_2, inv_4 or inv_8), so that its input edge is about the same for every cell. The device drives n copies of itself on the same pin and in the same side state, and the copies' outputs share one fixed capacitor.
+The fanout bench is the circuit of the Logical effort lab report, question 2. A source drives inv_1, which drives inv_k, which drives the device under test. inv_k has the drive strength of the device (inv_1 for x1 cells, inv_2, inv_4 or inv_8), so that the device's input edge is about the same for every cell. The device drives n copies of itself on the same pin and in the same side state, and the copies' outputs are tied to one fixed capacitor. Since the copies are identical, h = n.
+
+A 0 V sense source sits between the device's output and the first copy's input. The charge through it over each edge's window, over VDD, is the pin capacitance of one copy on that edge, and the mean of the two edges is the copy's pin capacitance.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Value
-   * - source ramp, full swing
+   * - source edges, full swing
      - 10 ps
-   * - first edge (device input rising)
-     - 0.1 ns
+   * - source rising edge
+     - at 0.1 ns
    * - window of each edge
-     - 2 ns
+     - 2 ns, the second starting at the source's falling edge
    * - fixed capacitor on the copies' outputs
      - 20 fF
-   * - maximum step
+   * - time step and maximum step
      - 0.5 ps
-   * - copies for the lines
+   * - copies n for the lines
      - 1 to 6
-   * - copies for the one-point deck
+   * - copies n of the one-point deck
      - 3
+   * - unseen points h
+     - 2.5, 4.5, 7 and 8
 
-A 0 V source in series with the first copy's input measures the charge that a copy draws over each edge. The pin capacitance of a copy is the mean of the two charges over VDD. With identical copies h = n. d_rise and d_fall run from the device input's 50 % crossing to the output's, and d is their mean. Lines of d, d_rise and d_fall against h are fitted by least squares. On inv_1 the slope of d is tau and its intercept over tau is p_inv. For any other pin g and p are the slope and intercept over tau.
+d_rise and d_fall run from the device input's crossing of the kit's delay threshold to the output's, each named for its output edge, and d is their mean. One deck holds one n, with a point for each temperature. Lines of d, d_rise and d_fall against h are fitted by least squares, from at least three distinct values of h, and their residuals are kept.
 
-The unseen points are h = 7 and 8, with more copies, and h = 2.5 and 4.5, with 2 or 4 copies and a linear capacitor of half a copy's pin capacitance measured in the same bench at the same temperature. At every unseen point the error of each line, d, d_rise and d_fall, must be at most the larger of 5 % of the measured delay and 2 ps.
+.. list-table::
+   :header-rows: 1
 
-As a second simulation, the bench with 3 copies runs as a plain deck with ``.temp``, ``.param`` and ``.meas`` and no loop. Its d_rise and d_fall must each lie within 5 % of their own fitted line. inv_1's two edges differ by about a factor of two, so a swap of edges fails.
+   * - Figure
+     - Definition
+   * - tau
+     - slope of inv_1's d line
+   * - p_inv
+     - intercept of inv_1's d line over tau
+   * - g of a pin
+     - slope of the pin's line over tau
+   * - p of a pin
+     - intercept of the pin's line over tau
+
+``calibrate`` runs the bench on inv_1 alone. g and p follow from a pin's lines in the same way, but no command runs the bench on another cell's pins yet.
+
+The unseen points h = 7 and h = 8 use more copies. The points h = 2.5 and h = 4.5 use 2 or 4 copies and a linear capacitor on the device's output of half the pin capacitance that the sense source measured in the 2-copy or 4-copy deck at the same temperature. At every unseen point, the line of each of d, d_rise and d_fall must lie within the larger of 5 % of the simulated delay and 2 ps. ``calibrate`` prints the worst error as a share of that bound, so 1 is the limit.
+
+As a second simulation, the bench with n = 3 also runs as a plain deck, with ``.temp``, ``.param`` and ``.meas`` and no control block, one deck for each temperature. Its d_rise and d_fall must each lie within 5 % of their own line at h = 3. inv_1's rising and falling delays differ widely, so swapped edges or an edge off by a factor of two fail this check.
+
+``calibrate`` writes its report first, then fails with a message for each temperature at which the unseen points or the one-point deck missed.
 
 Single-input bench
 ------------------
 
-A straight ramp drives one input, the other inputs sit in a side state that sensitises it, and a capacitor loads the output. One transient holds both edges, the input rising first.
+A straight ramp drives one input of the cell directly. The other inputs sit at the levels of one side state that sensitises the pin, and a capacitor loads the output. One transient holds both edges, the input rising first and falling once the output has settled.
 
-The grid is the cell's index_1 and index_2 from the kit, each with the geometric midpoint of every interval added, 13 by 13. The ramp's full swing lasts slew / (0.8 - 0.2) x slew_derate, from the kit's slew thresholds. Delays run from 50 % to 50 % and slews from 20 % to 80 %.
+The grid of slews and loads is the cell's index_1 and index_2 from the kit, each with the geometric midpoint of every interval added, so the kit's 7 values become 13. One deck holds every grid point of one pin in one side state at one temperature, and ``measure`` runs every side state that sensitises the pin.
+
+The ramp's full swing lasts slew x slew_derate x VDD over the voltage between the kit's lower and upper slew thresholds, which is slew / 0.6 with the kit's thresholds and derate. Delays run from the input threshold to the output threshold, and slews between the two slew thresholds, all from the kit's header.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Value
-   * - first edge starts
-     - 50 ps
+   * - input starts rising
+     - at 50 ps
    * - window of each edge
-     - ramp + 0.5 ns + 6 ns x load / last load of the grid
-   * - maximum step
-     - ramp / 100, held between 0.2 ps and 5 ps
+     - the full ramp plus 0.5 ns plus 6 ns x load / largest load of the grid
    * - settled output at a window's end
-     - within 2 % of the rail, or the deck fails
+     - within 2 % of VDD of its new rail
+   * - time step and maximum step
+     - the full ramp / 100, held between 0.2 ps and 5 ps
+   * - end of the transient
+     - 20 ps after the second window
 
-A deck holds the 169 points of one pin in one side state at one temperature. Every side state that sensitises the pin is measured.
+The window grows with the load so that the output settles before the next edge. A point whose output has not settled at the end of either window fails the deck, which says so.
+
+The DC states deck drives every input from a DC source and leaves the output open. It runs an operating point in every input state and prints the output level and the supply current. tests/test_truth_table.py holds the output levels of all eight cells to their functions in cells.toml.
+
+Measurements
+------------
+
+Every table entry and pin figure comes from the single-input bench and the DC states deck, and is written in the kit's units.
 
 .. list-table::
    :header-rows: 1
 
    * - Liberty item
      - Measurement
-   * - cell_rise, cell_fall, rise_transition, fall_transition
-     - entry by entry, the largest over the side states, so that each entry is the slowest state at that point
+   * - cell_rise, cell_fall
+     - delay of the rising or falling output, the largest over the side states, entry by entry
+   * - rise_transition, fall_transition
+     - slew of the rising or falling output, the largest over the side states, entry by entry
    * - rise_capacitance, fall_capacitance
-     - charge from the input source over the rising or falling input edge, over VDD, at the grid's middle slew and load, the largest over the side states
+     - charge drawn from the input source over the window of the rising or falling input, over VDD, at the grid's middle slew and middle load, the largest over the side states
    * - capacitance
      - the mean of rise_capacitance and fall_capacitance
    * - rise_power, fall_power
-     - supply charge x VDD over the edge's window, less the supply current at the window's end x VDD x the window, less the load's C VDD² on a rising output, the largest over the side states
-   * - leakage_power, cell_leakage_power
-     - DC operating point in every input state, VDD x I(VPWR), and the mean over the states
+     - supply charge x VDD over the window, less the supply current at the window's end x VDD x the window's length, less the load's C x VDD² on a rising output, the largest over the side states, entry by entry
+   * - leakage_power
+     - VDD x I(VPWR) at the DC operating point of each input state, with that state as its ``when``
+   * - cell_leakage_power
+     - the mean of leakage_power over the input states
+   * - area
+     - width x height of the cell's SIZE in the kit's LEF
 
-The DC states deck that gives leakage also gives each state's output level, and a test holds every level to the cell's function.
+Taking the largest value at each entry gives the slowest side state at that point, for delay and for transition separately, which is what signoff's arcs check expects of an arc without ``when``. Every side state's tables stay in build/measure beside the written ones. The middle grid point is the kit's fourth slew and fourth load. The supply current at the window's end stands for the leakage over the window. The internal energy is written in the kit's capacitance unit times its voltage unit squared.
 
 Liberty
 -------
 
-A base library is named like the kit's, for example jetty_hd__tt_027C_1v80_base. Its header takes the units, thresholds and slew derate from the kit's header, and sets nom_temperature, nom_voltage and the operating conditions to the corner. Tables use 13 by 13 templates with the cell's own index vectors in every table. Every cell has its area from the kit's LEF, pg pins, leakage in every state, pins with direction and capacitance, and an output with its function in full. A unate pin has one timing group and one internal_power group with the slowest state. A non-unate pin, such as mux2i_1 S, has one group per side state, with its ``when`` and a matching ``sdf_cond``. ``write`` refuses a library that lacks inv_1 or buf_1.
+``write`` writes one base library for each temperature in the manifest, named like the kit's, for example jetty_hd__tt_027C_1v80_base. Temperatures below zero are spelt as in n40C.
+
+The header copies the kit's time, voltage, current, leakage power, pulling resistance and capacitive load units, its input and output thresholds, its slew thresholds and slew_derate_from_library. It sets nom_process, nom_temperature and nom_voltage, an operating_conditions group named for the corner, such as tt_027C_1v80, as the default, and a voltage_map for each of the four supplies. Two templates of the grid's size serve every table, one for delay and transition and one for power, and each table carries the cell's own index_1 and index_2.
+
+Every cell has its area, its cell_leakage_power and a leakage_power group for each input state, and these pg pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pg_pin
+     - pg_type
+     - related_bias_pin
+   * - VGND
+     - primary_ground
+     - VNB
+   * - VNB
+     - pwell
+     -
+   * - VPB
+     - nwell
+     -
+   * - VPWR
+     - primary_power
+     - VPB
+
+Each input pin has its direction, capacitance, rise_capacitance and fall_capacitance, with VPWR and VGND as its related power and ground pins. The output pin has its direction, its function in full as cells.toml gives it, and a max_capacitance equal to the grid's largest load.
+
+A unate pin gets one timing group, with related_pin, timing_sense and timing_type combinational and the four tables of the slowest side state, and one internal_power group with rise_power and fall_power. A non-unate pin, such as S of mux2i_1, gets one timing group and one internal_power group for each side state that sensitises it, each with that state's tables. Every such timing group carries the side state as its ``when``, for example ``A0&!A1``, and a matching ``sdf_cond``, for example ``A0 == 1'b1 && A1 == 1'b0``. Without sdf_cond, OpenSTA writes the two arcs as IOPATH lines with no COND, and read_sdf applies the second line to both.
+
+``write`` refuses a library that lacks inv_1 or buf_1, because Yosys cannot map a netlist without them. With ``--sample``, it also writes a library of inv_1, buf_1 and nand3_2 whose first line is a comment naming the command, and signoff compares that library with the one in samples/.

@@ -43,29 +43,30 @@ class Function:
         self.position += 1
         return token
 
+    # Liberty binds XOR tighter than AND, the reverse of C and Verilog.
     def _or(self):
-        node = self._xor()
+        node = self._and()
         while self._peek() in ("|", "+"):
             self._take()
-            node = ("or", node, self._xor())
+            node = ("or", node, self._and())
         return node
 
     def _xor(self):
-        node = self._and()
+        node = self._not()
         while self._peek() == "^":
             self._take()
-            node = ("xor", node, self._and())
+            node = ("xor", node, self._not())
         return node
 
     def _and(self):
-        node = self._not()
+        node = self._xor()
         while True:
             token = self._peek()
             if token in ("&", "*"):
                 self._take()
             elif token is None or not (token in ("(", "!", "0", "1") or token[0].isalpha() or token[0] == "_"):
                 break
-            node = ("and", node, self._not())
+            node = ("and", node, self._xor())
         return node
 
     def _not(self):

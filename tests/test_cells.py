@@ -11,13 +11,18 @@ from jetty_effort.cells import CellError, Function, load_catalogue, resolve
     ("A | B & C", {"A": 0, "B": 1, "C": 1}, 1),
     ("!(A&B&C)", {"A": 1, "B": 1, "C": 1}, 0),
     ("A ^ B", {"A": 1, "B": 1}, 0),
+    ("A^B&C", {"A": 1, "B": 0, "C": 0}, 0),
+    ("A&B^C", {"A": 0, "B": 1, "C": 1}, 0),
+    ("(A+B)(C|D)", {"A": 0, "B": 1, "C": 0, "D": 1}, 1),
+    ("!A B'", {"A": 0, "B": 1}, 0),
+    ("(A&B)'", {"A": 1, "B": 1}, 0),
     ("!((A0&!S)|(A1&S))", {"A0": 1, "A1": 0, "S": 0}, 0),
 ])
 def test_function_syntax(text, state, value):
     assert Function(text)(state) == value
 
 
-@pytest.mark.parametrize("text", ["A & (B", "A &", "A $ B", "A B)"])
+@pytest.mark.parametrize("text", ["A & (B", "A &", "A $ B", "A B)", "", "&A", "A | | B"])
 def test_garbled_function_is_refused(text):
     with pytest.raises(CellError):
         Function(text)

@@ -11,14 +11,14 @@ PS = 1e-12
 
 
 @pytest.mark.parametrize("measured, error, passes", [
-    (100 * PS, 5.0 * PS, True),
+    (100 * PS, 4.99 * PS, True),
     (100 * PS, 5.01 * PS, False),
-    (20 * PS, 2.0 * PS, True),
+    (20 * PS, 1.99 * PS, True),
     (20 * PS, 2.01 * PS, False),
 ])
 def test_gate_limit(measured, error, passes):
-    assert (gate_error(measured + error, measured) <= 1.0 + 1e-12) == passes
-    assert (gate_error(measured - error, measured) <= 1.0 + 1e-12) == passes
+    assert (gate_error(measured + error, measured) <= 1.0) == passes
+    assert (gate_error(measured - error, measured) <= 1.0) == passes
 
 
 def test_fit_line_is_exact_on_a_line():
@@ -28,19 +28,20 @@ def test_fit_line_is_exact_on_a_line():
     assert max(abs(value) for value in line.residuals) < 1e-12
 
 
-def test_fit_line_needs_three_distinct_h():
-    with pytest.raises(ValueError):
-        fit_line([1, 1, 2], [1.0, 1.0, 2.0])
+@pytest.mark.parametrize("h", [[1, 2], [1, 1, 2], [3, 3, 3, 5]])
+def test_fit_line_needs_three_distinct_h(h):
+    with pytest.raises(ValueError, match="three distinct h"):
+        fit_line(h, [float(value) for value in h])
 
 
 def lines():
-    return {"d": Line(10 * PS, 20 * PS, ()), "d_rise": Line(13 * PS, 20 * PS, ()),
-            "d_fall": Line(7 * PS, 20 * PS, ())}
+    return {"d": Line(12 * PS, 24 * PS, ()), "d_rise": Line(16 * PS, 32 * PS, ()),
+            "d_fall": Line(8 * PS, 16 * PS, ())}
 
 
 def row(h, rise_error=0.0, fall_error=0.0):
-    rise = 13 * PS * h + 20 * PS + rise_error
-    fall = 7 * PS * h + 20 * PS + fall_error
+    rise = 16 * PS * h + 32 * PS + rise_error
+    fall = 8 * PS * h + 16 * PS + fall_error
     return {"h": h, "d_rise": rise, "d_fall": fall, "d": (rise + fall) / 2}
 
 
@@ -56,24 +57,28 @@ def test_unseen_gate_passes_inside_the_bound():
     assert unseen_gate(lines(), [row(2.5, rise_error=1.9 * PS), row(8.0, fall_error=-3 * PS)])["passed"]
 
 
-def test_unseen_gate_refuses_a_row_without_an_edge():
-    broken = row(4.5)
-    del broken["d_fall"]
+@pytest.mark.parametrize("check", [unseen_gate, lambda lines, rows: one_point_check(lines, rows[0])])
+@pytest.mark.parametrize("missing", ["d_rise", "d_fall", "h"])
+def test_checks_refuse_a_row_without_a_key(check, missing):
+    broken = row(3)
+    del broken[missing]
     with pytest.raises(KeyError):
-        unseen_gate(lines(), [broken])
+        check(lines(), [broken])
 
 
-def test_one_point_check_limits():
-    predicted_rise = 13 * PS * 3 + 20 * PS
-    assert one_point_check(lines(), row(3, rise_error=0.0499 * predicted_rise))["passed"]
-    assert not one_point_check(lines(), row(3, rise_error=0.0501 * predicted_rise))["passed"]
-    predicted_fall = 7 * PS * 3 + 20 * PS
-    assert not one_point_check(lines(), row(3, fall_error=-0.0501 * predicted_fall))["passed"]
+@pytest.mark.parametrize("edge, share, passes", [
+    ("rise", 0.0499, True), ("rise", -0.0499, True), ("rise", 0.0501, False), ("rise", -0.0501, False),
+    ("fall", 0.0499, True), ("fall", -0.0499, True), ("fall", 0.0501, False), ("fall", -0.0501, False),
+])
+def test_one_point_check_limits(edge, share, passes):
+    predicted = lines()[f"d_{edge}"](3)
+    assert one_point_check(lines(), row(3, **{f"{edge}_error": share * predicted}))["passed"] is passes
 
 
 def test_one_point_check_catches_swapped_edges():
     swapped = row(3)
     swapped["d_rise"], swapped["d_fall"] = swapped["d_fall"], swapped["d_rise"]
+    assert swapped["d_rise"] / swapped["d_fall"] == pytest.approx(0.5)
     assert not one_point_check(lines(), swapped)["passed"]
 
 
