@@ -8,7 +8,7 @@ from jetty_effort.bench import Bench
 from jetty_effort.cells import load_catalogue
 from jetty_effort.nldm import grid, nldm_deck
 
-REPEATS = 10
+CELLS = "inv_1,buf_1,nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8"
 
 
 def seconds(deck, folder):
@@ -20,29 +20,30 @@ def seconds(deck, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="cost of one NLDM point and of loading the models")
-    parser.add_argument("--cells", default="inv_1,nand3_2,a22oi_4,nand2_8")
-    parser.add_argument("--temperature", type=float, default=27.0)
+    parser = argparse.ArgumentParser(description="cost of whole 13 by 13 single-input decks, one ngspice run at a time")
+    parser.add_argument("--cells", default=CELLS, help="cells, comma-separated (default: the eight cells)")
+    parser.add_argument("--temperature", type=float, default=27.0, help="temperature in °C (default: 27)")
     arguments = parser.parse_args()
     bench = Bench.open(jobs=1)
     catalogue = load_catalogue()
-    print("| cell | corner | slew (ns) | load (pF) | model load (s) | one point (s) |")
-    print("|---|---|---|---|---|---|")
+    print("| cell | pin | side state | points | model load (s) | deck (s) | per point (s) |")
+    print("|---|---|---|---|---|---|---|")
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         for short in arguments.cells.split(","):
             cell = catalogue[short]
-            state = cell.side_states(cell.inputs[0])[0]
+            pin = cell.inputs[0]
+            state = cell.side_states(pin)[0]
             slews, loads = grid(bench.kit, cell)
-            for corner, slew, load in (("fastest", slews[0], loads[0]), ("slowest", slews[-1], loads[-1])):
 
-                # one point and one more than REPEATS points; the difference is REPEATS points' cost
-                single = nldm_deck(bench, cell, state, arguments.temperature, [slew], [load], "cost")
-                many = nldm_deck(bench, cell, state, arguments.temperature, [slew] * (REPEATS + 1), [load], "cost")
-                first = seconds(single, folder)
-                point = (seconds(many, folder) - first) / REPEATS
-                load_time = first - point
-                print(f"| {short} | {corner} | {slew:g} | {load:g} | {load_time:.2f} | {point:.3f} |")
+            # the cheapest point alone, at the largest slew and smallest load, stands for the model load
+            empty = nldm_deck(bench, cell, state, arguments.temperature, slews[-1:], loads[:1], "cost")
+            whole = nldm_deck(bench, cell, state, arguments.temperature, slews, loads, "cost")
+            load_time = seconds(empty, folder)
+            deck_time = seconds(whole, folder)
+            points = len(whole.points)
+            print(f"| {short} | {pin} | {state.label} | {points} | {load_time:.2f} | {deck_time:.1f} | "
+                  f"{(deck_time - load_time) / points:.3f} |")
 
 
 if __name__ == "__main__":

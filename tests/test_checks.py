@@ -1,13 +1,19 @@
 import math
+from pathlib import Path
 
 import pytest
 
+from jetty_effort.bench import Bench
+from jetty_effort.cells import load_catalogue
+
 from jetty_effort.effort import Line, fit_line, gate_error, one_point_check, unseen_gate
 from jetty_effort.liberty import slowest
+from jetty_effort.nldm import grid, nldm_deck, output_settled, state_key, supply_ratio, tables
 from jetty_effort.spice.render import Deck, max_step
 from jetty_effort.spice.session import DeckError, parse_points
 
 PS = 1e-12
+ROOT = Path(__file__).resolve().parent.parent
 
 
 @pytest.mark.parametrize("measured, error, passes", [
@@ -118,3 +124,56 @@ def test_max_step_is_the_ramp_over_100_between_limits():
     assert max_step(100e-12) == pytest.approx(1e-12)
     assert math.isclose(max_step(20e-12), 0.2e-12)
     assert math.isclose(max_step(500e-12), 5e-12)
+
+
+@pytest.mark.parametrize("ramp, edge, step", [
+    (20e-12, 100e-12, 2e-12),
+    (300e-12, 100e-12, 3e-12),
+    (20e-12, 5e-12, 0.2e-12),
+    (20e-12, 1e-9, 5e-12),
+    (250e-12, 251e-12, 5e-12),
+])
+def test_max_step_takes_the_larger_of_ramp_and_output_edge(ramp, edge, step):
+    assert max_step(ramp, edge) == pytest.approx(step)
+
+
+def test_unsettled_point_fails():
+    probe = Deck("probe_deck", "", [{}], [])
+    output_settled(probe, 3, "rise", 0.9801 * 1.8, 1.8)
+    output_settled(probe, 3, "fall", 0.0199 * 1.8, 1.8)
+    with pytest.raises(DeckError, match="probe_deck: point 3: output did not settle on its rise edge"):
+        output_settled(probe, 3, "rise", 0.9799 * 1.8, 1.8)
+    with pytest.raises(DeckError, match="probe_deck: point 3: output did not settle on its fall edge"):
+        output_settled(probe, 3, "fall", 0.0201 * 1.8, 1.8)
+
+
+@pytest.mark.parametrize("current, leakage", [(1e-9, 0.0), (float("nan"), 1e-12), (1e-9, float("inf"))])
+def test_supply_ratio_refuses_what_it_cannot_compare(current, leakage):
+    with pytest.raises(DeckError, match="cannot be compared"):
+        supply_ratio(current, leakage)
+
+
+def fake_results(ratios, leakage):
+    rows = []
+    for ratio in ratios:
+        row = {}
+        for edge, level in (("rise", 1.8), ("fall", 0.0)):
+            row.update({f"delay_{edge}": 1e-11, f"slew_{edge}": 2e-11, f"qin_{edge}": -1e-15,
+                        f"qsupply_{edge}": -1e-14, f"iend_{edge}": ratio * leakage, f"vend_{edge}": level,
+                        f"step_{edge}": 2e-13})
+        rows.append(row)
+    return rows
+
+
+@pytest.mark.parametrize("ratios", [(3.0, 40.0), (40.0, 3.0)])
+def test_tables_keep_the_worst_supply_ratio_in_either_order(tmp_path, ratios):
+    bench = Bench.open(jobs=1, build=tmp_path, netlists=ROOT / "build" / "extracted")
+    cell = load_catalogue()["inv_1"]
+    state = cell.side_states("A")[0]
+    slews, loads = grid(bench.kit, cell)
+    deck = nldm_deck(bench, cell, state, 27.0, [slews[0]], loads[:2], "ratios")
+    leakage = -2e-12
+    supply = {state_key({"A": 0}): leakage, state_key({"A": 1}): leakage}
+    _, _, settle = tables(bench, deck, fake_results(ratios, leakage), [slews[0]], loads[:2], state, supply)
+    assert settle["rise"] == {"ratio": pytest.approx(40.0), "point": ratios.index(40.0)}
+    assert settle["fall"]["ratio"] == pytest.approx(40.0)

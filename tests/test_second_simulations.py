@@ -1,11 +1,15 @@
 import pytest
 
 from jetty_effort.effort import _row, fanout_deck
-from jetty_effort.nldm import grid, nldm_deck, tables
+from jetty_effort.nldm import grid, nldm_deck, state_key, states_deck, tables
 
 pytestmark = pytest.mark.ngspice
 
 TEMPERATURE = 27.0
+
+
+def supply(cell, results):
+    return {state_key(levels): result["supply"] for levels, result in zip(cell.states(), results)}
 
 
 def test_pin_capacitance_agrees_with_the_fanout_bench(bench, inverter):
@@ -14,9 +18,10 @@ def test_pin_capacitance_agrees_with_the_fanout_bench(bench, inverter):
     middle = nldm_deck(bench, cell, state, TEMPERATURE, [slews[6]], [loads[6]], "capacitance_nldm")
     copies = fanout_deck(bench, cell, state, 4, [{"params": {"cextra": 0.0}, "temp": TEMPERATURE}],
                          "capacitance_fanout")
-    nldm_results, fanout_results = bench.run([middle, copies], "second bench")
+    nldm_results, fanout_results, dc = bench.run([middle, copies, states_deck(bench, cell, TEMPERATURE, "states")],
+                                                 "second bench")
 
-    _, capacitance = tables(bench, middle, nldm_results, [slews[6]], [loads[6]])
+    _, capacitance, _ = tables(bench, middle, nldm_results, [slews[6]], [loads[6]], state, supply(cell, dc))
     single_input = (capacitance["rise"] + capacitance["fall"]) / 2 * bench.kit.header().capacitance
     fanout = _row(fanout_results[0], bench.kit.vdd, 4)["c_pin"]
 
@@ -28,7 +33,8 @@ def test_supply_energy_of_a_rising_output_is_the_load_charge(bench, inverter):
     cell, state = inverter
     slews, loads = grid(bench.kit, cell)
     deck = nldm_deck(bench, cell, state, TEMPERATURE, [slews[6]], [loads[-1]], "energy")
-    result = bench.run([deck], "energy")[0][0]
+    results, dc = bench.run([deck, states_deck(bench, cell, TEMPERATURE, "states")], "energy")
+    result = results[0]
     vdd = bench.kit.vdd
     load_energy = loads[-1] * bench.kit.header().capacitance * vdd ** 2
 
@@ -38,7 +44,7 @@ def test_supply_energy_of_a_rising_output_is_the_load_charge(bench, inverter):
     assert 1.0 <= rising / load_energy <= 1.1
     assert abs(falling) < 0.05 * load_energy
 
-    table, _ = tables(bench, deck, [result], [slews[6]], [loads[-1]])
+    table, _, _ = tables(bench, deck, [result], [slews[6]], [loads[-1]], state, supply(cell, dc))
     header = bench.kit.header()
     internal = table["rise_energy"][0][0] * header.capacitance * header.scale("voltage_unit") ** 2
     assert abs(internal) < 0.1 * load_energy

@@ -1,17 +1,23 @@
 import io
+import json
+import os
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from jetty_effort.effort import fanout_deck
-from jetty_effort.nldm import grid, nldm_deck
+from jetty_effort.spice.render import max_step
 from jetty_effort.spice import Cache, Deck, DeckError, deck_key, run_decks
+from step_check import step_decks, step_errors
 
 pytestmark = pytest.mark.ngspice
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def test_looped_session_equals_one_point_decks(bench, inverter):
@@ -83,22 +89,46 @@ def test_cache_follows_every_file_the_deck_reads(tmp_path):
     assert deck_key(deck) != deck_key(minikit_deck(first))
 
 
-def finer(deck, factor=4):
-    def scale(match):
-        step, stop, start, limit = (float(value) for value in match.groups())
-        return f"tran {step / factor:.6g} {stop:.6g} {start:.6g} {limit / factor:.6g}"
-
-    text = re.sub(r"^tran (\S+) (\S+) (\S+) (\S+)$", scale, deck.text, flags=re.M)
-    assert text != deck.text
-    return Deck(deck.name + "_fine", text, deck.points, deck.measures)
+STEP_CASES = (("inv_1", "A", "none"), ("a22oi_4", "A1", "A2=1,B1=0,B2=0"), ("nand2_8", "A", "B=1"))
 
 
-def test_ramp_scaled_step_against_a_step_four_times_finer(bench, inverter):
-    cell, state = inverter
-    slews, loads = grid(bench.kit, cell)
-    deck = nldm_deck(bench, cell, state, 27.0, [slews[0], slews[-1]], [loads[0], loads[-1]], "step")
-    chosen, fine = bench.run([deck, finer(deck)], "step")
-    for point, (coarse, reference) in enumerate(zip(chosen, fine)):
-        for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
-            bound = max(0.005 * abs(reference[name]), 0.2e-12)
-            assert abs(coarse[name] - reference[name]) <= bound, (point, name)
+def test_step_and_window_against_finer_and_longer(bench):
+    decks = [deck for case in STEP_CASES for deck in step_decks(bench, *case)]
+    results = bench.run(decks, "step and window")
+
+    errors = {}
+    for index, case in enumerate(STEP_CASES):
+        count = len(decks) // len(STEP_CASES)
+        errors[case[0]] = step_errors(decks[index * count:(index + 1) * count],
+                                      results[index * count:(index + 1) * count])
+    assert sorted(len(points) for points in errors.values()) == [5, 5, 5]
+    worst = {cell: max(points.values()) for cell, points in errors.items()}
+    assert max(worst.values()) <= 1.0, worst
+
+    # the step each point reports follows the rule, with its smaller-load neighbour's output edge
+    thresholds = bench.thresholds
+    for deck, result in zip(decks[::2], results[::2]):
+        for previous, (point, values) in zip([None] + result[:-1], zip(deck.points, result)):
+            for edge in point["edges"]:
+                out = edge["out"]
+                expected = max_step(point["params"]["ramp"], 0.0 if previous is None else
+                                    thresholds.full_ramp(previous[f"slew_{out}"], out))
+                assert values[f"step_{out}"] == pytest.approx(expected, rel=1e-5), (deck.name, out)
+
+
+def test_old_rule_misses_at_the_a22oi_4_point(tmp_path, jobs):
+    copy = tmp_path / "copy"
+    for name in ("jetty_effort", "decks"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "cells.toml", copy / "cells.toml")
+    subprocess.run(["git", "apply", "-p1", str(CASES / "first_build_settle_rule.patch")], cwd=copy, check=True)
+
+    # smallest slew and load of a22oi_4 A1 with B1 and B2 low, under the patched rule
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(copy), str(ROOT / "tests")]))
+    completed = subprocess.run(
+        [sys.executable, "-m", "step_check", str(ROOT / "build" / "extracted"), str(tmp_path / "build"), str(jobs),
+         "a22oi_4", "A1", "A2=1,B1=0,B2=0", json.dumps([[0, [0]]])],
+        cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert completed.returncode == 0, completed.stderr
+    errors = json.loads(completed.stdout.splitlines()[-1])
+    assert errors["0,0"] > 1.0

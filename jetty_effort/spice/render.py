@@ -6,6 +6,10 @@ import jinja2
 
 DECKS = Path(__file__).resolve().parent.parent.parent / "decks"
 
+STEP_PER_RAMP = 100
+STEP_PER_EDGE = 50
+STEP_LIMITS = (0.2e-12, 5e-12)
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -44,6 +48,6 @@ def render(template, name, points, measures, plain=False, **context):
     return Deck(name, text, points, list(measures), plain=plain)
 
 
-def max_step(ramp):
-    """Transient step limit: the full input ramp over 100, held between 0.2 ps and 5 ps."""
-    return min(max(ramp / 100.0, 0.2e-12), 5e-12)
+def max_step(ramp, edge=0.0):
+    """Transient step limit: the larger of the full input ramp over 100 and the output edge over 50, held between limits."""
+    return min(max(ramp / STEP_PER_RAMP, edge / STEP_PER_EDGE, STEP_LIMITS[0]), STEP_LIMITS[1])
