@@ -7,6 +7,7 @@ from pathlib import Path
 PREFIX = "sky130_fd_sc_hd__"
 CATALOGUE = Path(__file__).resolve().parent.parent / "cells.toml"
 SUPPORT_CELLS = ("inv_1", "buf_1")
+GATE_CELL = "nand2_8"
 SUPPLY_PORTS = ("VGND", "VNB", "VPB", "VPWR")
 
 
@@ -192,8 +193,21 @@ def load_catalogue(path=CATALOGUE):
     return cells
 
 
+def is_nand2_or_nor2(function):
+    """True when the function has two inputs and the truth table of NAND or NOR."""
+    if len(function.inputs) != 2:
+        return False
+    first, second = function.inputs
+    table = [function({first: a, second: b}) for a, b in itertools.product((0, 1), repeat=2)]
+    return table in ([1, 1, 1, 0], [1, 0, 0, 0])
+
+
 def resolve(names, catalogue=None, add_support=True):
-    """Cells by short or full name, with the support cells added; refuses unknown and repeated names."""
+    """Cells by short or full name, with the support cells added; refuses unknown and repeated names.
+
+    nand2_8 is added too when no cell has a two-input NAND or NOR function, because abc cannot map
+    with a library that lacks one.
+    """
     catalogue = catalogue or load_catalogue()
     chosen = []
     for name in names:
@@ -204,4 +218,8 @@ def resolve(names, catalogue=None, add_support=True):
             raise CellError(f"cell {short} is named twice")
         chosen.append(short)
     added = [name for name in SUPPORT_CELLS if add_support and name not in chosen]
+    if add_support and not any(is_nand2_or_nor2(catalogue[name].function) for name in added + chosen):
+        if GATE_CELL not in catalogue:
+            raise CellError(f"no cell has a two-input NAND or NOR function and the catalogue lacks {GATE_CELL}")
+        added.append(GATE_CELL)
     return [catalogue[name] for name in added + chosen], added

@@ -1,6 +1,6 @@
 import pytest
 
-from jetty_effort.cells import CellError, Function, load_catalogue, resolve
+from jetty_effort.cells import PREFIX, Cell, CellError, Function, is_nand2_or_nor2, load_catalogue, resolve
 
 
 @pytest.mark.parametrize("text, state, value", [
@@ -64,10 +64,35 @@ def test_bad_pin_and_side_state_are_refused():
 
 def test_resolve_adds_support_cells_and_refuses_bad_names():
     cells, added = resolve(["nand3_2", "sky130_fd_sc_hd__nor4_1"])
-    assert added == ["inv_1", "buf_1"]
-    assert [cell.short for cell in cells] == ["inv_1", "buf_1", "nand3_2", "nor4_1"]
-    assert resolve(["inv_1", "buf_1"])[1] == []
+    assert added == ["inv_1", "buf_1", "nand2_8"]
+    assert [cell.short for cell in cells] == ["inv_1", "buf_1", "nand2_8", "nand3_2", "nor4_1"]
+    assert resolve(["inv_1", "buf_1", "nand2_8"])[1] == []
+    assert resolve(["nand3_2"], add_support=False)[1] == []
     with pytest.raises(CellError, match="known cells: inv_1, buf_1"):
         resolve(["nosuch"])
     with pytest.raises(CellError, match="named twice"):
         resolve(["nand3_2", "sky130_fd_sc_hd__nand3_2"])
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("!(A&B)", True), ("!(A|B)", True), ("!A | !B", True), ("!(A&B&C)", False), ("A&B", False),
+    ("A|B", False), ("!(A^B)", False), ("!A", False),
+])
+def test_two_input_nand_or_nor_is_found_by_function(text, expected):
+    assert is_nand2_or_nor2(Function(text)) is expected
+
+
+def test_resolve_adds_nand2_8_without_a_two_input_nand_or_nor():
+    assert resolve(["nand3_2"])[1] == ["inv_1", "buf_1", "nand2_8"]
+    assert resolve(["nor4_1"])[1] == ["inv_1", "buf_1", "nand2_8"]
+    assert resolve(["nand2_8"])[1] == ["inv_1", "buf_1"]
+
+    catalogue = load_catalogue()
+    catalogue["nor2_1"] = Cell(PREFIX + "nor2_1", "Y", Function("!(A|B)"), "")
+    cells, added = resolve(["nor2_1", "nand3_2"], catalogue)
+    assert added == ["inv_1", "buf_1"]
+    assert [cell.short for cell in cells] == ["inv_1", "buf_1", "nor2_1", "nand3_2"]
+
+    del catalogue["nand2_8"]
+    with pytest.raises(CellError, match="lacks nand2_8"):
+        resolve(["nand3_2"], catalogue)
