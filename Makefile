@@ -10,11 +10,13 @@ KIT_CELLS := inv_1 buf_1 nand3_2 nor4_1 a22oi_4 o211ai_1 mux2i_1 nand2_8 inv_2 i
 
 .PHONY: library check extract signoff clean
 
+# pip's output goes to a log, which is printed only when the install fails
 $(BIN)/jetty-effort: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e '.[test]'
-	touch $@
+	@echo "installing the Python environment into $(VENV)"
+	@$(PYTHON) -m venv $(VENV)
+	@{ $(BIN)/pip install --upgrade pip && $(BIN)/pip install -e '.[test]'; } > $(VENV)/install.log 2>&1 || \
+		{ cat $(VENV)/install.log; echo "installing into $(VENV) failed; the log is $(VENV)/install.log" >&2; exit 1; }
+	@touch $@
 
 build/extracted/.done: signoff/ci.toml
 	signoff extract -D parasitics=$(PARASITICS) --out build/signoff/extract signoff/ci.toml \
@@ -26,10 +28,10 @@ extract: build/extracted/.done
 library: $(BIN)/jetty-effort extract
 	$(BIN)/jetty-effort calibrate --temps $(TEMPS) --jobs $(JOBS)
 	$(BIN)/jetty-effort measure --cells $(CELLS) --temps $(LIBRARY_TEMPS) --jobs $(JOBS)
-	$(BIN)/jetty-effort write --liberty out/lib --sample build/sample --jobs $(JOBS)
+	$(BIN)/jetty-effort write --liberty out/lib --sample build/sample
 
 check: $(BIN)/jetty-effort extract
-	$(BIN)/pytest -q
+	JOBS=$(JOBS) $(BIN)/pytest -q
 
 signoff: library
 	signoff run signoff/ci.toml

@@ -47,6 +47,13 @@ def parse_temperatures(text):
         raise InputError(f"--temps {text!r} is not a comma-separated list of numbers in °C")
     if len(set(temperatures)) != len(temperatures):
         raise InputError(f"--temps {text!r} names a temperature twice")
+    tags = {}
+    for temperature in temperatures:
+        tag = temperature_tag(temperature)
+        if tag in tags:
+            raise InputError(f"--temps {text!r}: {tags[tag]:g} and {temperature:g} °C both take the Liberty tag "
+                             f"{tag}, so one library would overwrite the other")
+        tags[tag] = temperature
     for temperature in temperatures:
         if not TEMPERATURE_RANGE[0] <= temperature <= TEMPERATURE_RANGE[1]:
             raise InputError(f"temperature {temperature:g} °C is outside {TEMPERATURE_RANGE[0]:g} to "

@@ -1,33 +1,94 @@
 import argparse
 import json
+import os
 import shlex
+import signal
 import sys
+from importlib.metadata import version
 from pathlib import Path
 
-from .bench import Bench, InputError, parse_temperatures, temperature_tag
-from .cells import PREFIX, CellError, load_catalogue, resolve
+from .bench import Bench, InputError, parse_temperatures
+from .cells import GATE_CELL, PREFIX, CellError, load_catalogue, resolve
 from .effort import characterise
-from .kit import KitError
+from .kit import KitError, open_kit
 from .liberty import LibertyError, library_name, write_library
+from .measurements import Manifest, publish
 from .netlists import EXTRACTED, NetlistError
-from .nldm import measure_cells
+from .nldm import measure_cells, worst_supply_settle
 from .spice import DeckError
+from .synth import DESIGN, MappingError, check_mapping
 
 SAMPLE_CELLS = ("inv_1", "buf_1", "nand3_2")
+SUPPORT_ROLES = {"inv_1": "an inverter", "buf_1": "a buffer"}
+
+DESCRIPTION = """\
+jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort in ngspice
+and writes Liberty that OpenSTA and Yosys read.
+
+Run the commands in the order calibrate, measure, write. Each reads what the one before
+it left in the build folder, so a run can stop and resume between them.
+"""
+
+EXAMPLE = """\
+example:
+  jetty-effort calibrate --temps -40,27,125
+  jetty-effort measure --cells nand3_2 --temps 27
+  jetty-effort write --liberty out/lib
+"""
 
 
-def _common(parser):
-    parser.add_argument("--kit", default="sky130A")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
-    parser.add_argument("--netlists", default=str(EXTRACTED), help="folder of the extracted netlists")
-    parser.add_argument("--build", default="build")
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM arrived; raised in the main thread so that every running deck is ended."""
+
+    def __init__(self, number):
+        super().__init__(number)
+        self.number = number
+
+
+def _interrupt(number, frame):
+    # ignore a second signal while the first one's clean-up ends the ngspice children
+    for each in (signal.SIGINT, signal.SIGTERM):
+        signal.signal(each, signal.SIG_IGN)
+    raise Interrupted(number)
+
+
+def _simulating(parser, temperatures):
+    parser.add_argument("--temps", default=temperatures,
+                        help="temperatures in °C, comma-separated (default: %(default)s)")
+    parser.add_argument("--kit", default="sky130A", help="process design kit under $PDK_ROOT (default: %(default)s)")
+    parser.add_argument("--corner", default="tt", help="process corner (default: %(default)s)")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help=f"ngspice runs at once (default: every core, {os.cpu_count()} here)")
+    parser.add_argument("--netlists", default=str(EXTRACTED),
+                        help="folder of the netlists that `signoff extract` wrote (default: %(default)s)")
+    parser.add_argument("--build", default="build",
+                        help="folder of the intermediate results and the ngspice cache (default: %(default)s)")
 
 
 def _bench(arguments):
     if arguments.jobs is not None and arguments.jobs < 1:
         raise InputError("--jobs must be at least 1")
     return Bench.open(arguments.kit, arguments.corner, arguments.netlists, arguments.jobs, arguments.build)
+
+
+def parse_cells(text):
+    """Cell names from a comma list; blanks around a name are dropped."""
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise InputError(f"--cells {text!r} holds an empty name")
+    return names
+
+
+def added_message(added):
+    """One line that names each cell measure added and why."""
+    support = [name for name in added if name in SUPPORT_ROLES]
+    parts = []
+    if support:
+        roles = " and ".join(SUPPORT_ROLES[name] for name in support)
+        parts.append(f"{' and '.join(support)} because abc cannot map a library without {roles}")
+    if GATE_CELL in added:
+        parts.append(f"{GATE_CELL} because abc's genlib reader needs a two-input NAND or NOR")
+    return "added " + ", and ".join(parts)
 
 
 def calibrate(arguments):
@@ -61,8 +122,7 @@ def calibrate(arguments):
             failed.append(f"{temperature:g} C: the one-point deck at n = 3 is more than 5 % off its lines")
         result["temperatures"][f"{temperature:g}"] = entry
     path = Path(arguments.build) / "calibrate" / f"{arguments.corner}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1))
+    publish(path, json.dumps(result, indent=1))
     print(f"wrote {path}")
     if failed:
         raise InputError("calibration misses its gate:\n  " + "\n  ".join(failed))
@@ -70,82 +130,141 @@ def calibrate(arguments):
 
 def measure(arguments):
     temperatures = parse_temperatures(arguments.temps)
-    cells, added = resolve(arguments.cells.split(","))
+    catalogue = load_catalogue()
+    cells, added = resolve(parse_cells(arguments.cells), catalogue)
+    manifest = Manifest.open(Path(arguments.build) / "measure", arguments.kit, arguments.corner, catalogue)
+    manifest.check_tags(temperatures)
     if added:
-        print(f"added the support cells {', '.join(added)}: a library without them cannot be mapped")
+        print(added_message(added))
     bench = _bench(arguments)
-    root = Path(arguments.build) / "measure"
+
     for measured in measure_cells(bench, cells, temperatures, "nldm"):
         short = measured["cell"][len(PREFIX):]
-        path = root / short / f"{temperature_tag(measured['temperature'])}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(measured))
-    manifest = {"kit": arguments.kit, "corner": arguments.corner, "cells": [cell.short for cell in cells],
-                "temperatures": temperatures}
-    (root / "manifest.json").write_text(json.dumps(manifest, indent=1))
-    print(f"measured {len(cells)} cells at {', '.join(f'{t:g}' for t in temperatures)} C into {root}")
+        manifest.add(short, measured["temperature"], measured)
+        ratio, pin, label, edge, point = worst_supply_settle(measured)
+        print(f"{short} at {measured['temperature']:g} °C: the supply current at a window's end is up to "
+              f"{ratio:.3g} times the DC leakage ({pin}, {label}, {edge} output, point {point})")
+    manifest.save()
+    print(f"measured {', '.join(cell.short for cell in cells)} at "
+          f"{', '.join(f'{t:g}' for t in temperatures)} °C into {manifest.root}")
 
 
 def write(arguments):
-    root = Path(arguments.build) / "measure"
-    manifest_path = root / "manifest.json"
-    if not manifest_path.exists():
-        raise InputError(f"{manifest_path} is missing; run `jetty-effort measure` first")
-    manifest = json.loads(manifest_path.read_text())
-    bench = _bench(arguments)
-    catalogue = load_catalogue()
-    command = f"jetty-effort write --liberty {shlex.quote(arguments.liberty)} --sample {shlex.quote(str(arguments.sample))}"
-    for temperature in manifest["temperatures"]:
-        measured = {}
-        for short in manifest["cells"]:
-            path = root / short / f"{temperature_tag(temperature)}.json"
-            if not path.exists():
-                raise InputError(f"{path} is missing; run `jetty-effort measure` again")
-            measured[catalogue[short].name] = json.loads(path.read_text())
-        name = library_name(manifest["corner"], temperature, bench.kit.vdd)
-        path = write_library(Path(arguments.liberty) / f"{name}.lib", bench.kit, catalogue, measured, temperature,
-                             manifest["corner"])
-        print(f"wrote {path}")
-        if arguments.sample:
-            sample = {catalogue[short].name: measured[catalogue[short].name] for short in SAMPLE_CELLS}
-            path = write_library(Path(arguments.sample) / f"{name}.lib", bench.kit, catalogue, sample,
-                                 temperature, manifest["corner"], generated_by=f"`{command}`")
-            print(f"wrote {path}")
+    manifest = Manifest.load(Path(arguments.build) / "measure")
+    kit = open_kit(manifest.kit, manifest.corner)
+    catalogue = manifest.catalogue
+
+    # read and check every file before writing any library
+    measured = {temperature: {catalogue[short].name: manifest.read(catalogue[short], temperature)
+                              for short in manifest.cells_at(temperature)}
+                for temperature in manifest.temperatures()}
+
+    command = f"jetty-effort write --liberty {shlex.quote(arguments.liberty)}"
+    if arguments.sample:
+        command += f" --sample {shlex.quote(arguments.sample)}"
+    for temperature, cells in measured.items():
+        name = library_name(manifest.corner, temperature, kit.vdd)
+        path = _write_library(Path(arguments.liberty) / f"{name}.lib", kit, catalogue, cells, temperature,
+                              manifest.corner)
+        print(f"wrote {path}: {manifest.summary(temperature)}")
+
+        # a library that Yosys cannot map is refused and removed
+        try:
+            used = check_mapping(path, Path(arguments.build) / "synth")
+        except MappingError:
+            path.unlink()
+            raise
+        print(f"mapped {DESIGN.name} with {path.name}: "
+              + ", ".join(f"{count} {cell[len(PREFIX):]}" for cell, count in used.items()))
+        if not arguments.sample:
+            continue
+
+        path = Path(arguments.sample) / f"{name}.lib"
+        missing = [short for short in SAMPLE_CELLS if short not in manifest.cells_at(temperature)]
+        if missing:
+            removed = f"; removed the earlier {path}" if path.exists() else ""
+            path.unlink(missing_ok=True)
+            print(f"did not write the sample {path}: {' and '.join(missing)} "
+                  f"{'was' if len(missing) == 1 else 'were'} not measured at {temperature:g} °C{removed}")
+            continue
+        sample = {catalogue[short].name: cells[catalogue[short].name] for short in SAMPLE_CELLS}
+        path = _write_library(path, kit, catalogue, sample, temperature, manifest.corner,
+                              generated_by=f"`{command}`")
+        print(f"wrote {path}: the sample of {', '.join(SAMPLE_CELLS)} at {temperature:g} °C")
+
+
+def _write_library(path, kit, catalogue, cells, temperature, corner, generated_by=None):
+    """Write a library through a partial file, so that an interruption never leaves half a library."""
+    partial = path.with_name(path.name + ".partial")
+    try:
+        write_library(partial, kit, catalogue, cells, temperature, corner, generated_by=generated_by)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+    return path
+
+
+def parser():
+    def formatter(prog):
+        return argparse.RawDescriptionHelpFormatter(prog, max_help_position=32)
+
+    top = argparse.ArgumentParser(prog="jetty-effort", description=DESCRIPTION, epilog=EXAMPLE,
+                                  formatter_class=formatter)
+    top.add_argument("--version", action="version", version=f"%(prog)s {version('jetty-effort')}")
+    commands = top.add_subparsers(dest="command", required=True, title="commands, in the order they run")
+
+    command = commands.add_parser("calibrate", help="tau and p_inv from the fanout bench of inv_1",
+                                  description="Fit tau and p_inv of inv_1 from the fanout bench at each "
+                                              "temperature and write build/calibrate/CORNER.json.")
+    _simulating(command, "-40,27,125")
+    command.set_defaults(run=calibrate)
+
+    command = commands.add_parser("measure", help="NLDM tables, pin capacitance, leakage and energy",
+                                  description="Measure the named cells at each temperature into build/measure. "
+                                              "inv_1, buf_1 and, where needed, nand2_8 are added. Cells and "
+                                              "temperatures measured before are kept.")
+    command.add_argument("--cells", required=True,
+                         help="cells by short or full name, comma-separated (required)")
+    _simulating(command, "27")
+    command.set_defaults(run=measure)
+
+    command = commands.add_parser("write", help="base Liberty libraries from what measure found",
+                                  description="Write one base library per measured temperature, with the kit "
+                                              "and corner that measure recorded. Runs no ngspice.")
+    command.add_argument("--liberty", required=True, help="folder for the libraries (required)")
+    command.add_argument("--sample",
+                         help="folder for a sample library of inv_1, buf_1 and nand3_2 (default: no sample)")
+    command.add_argument("--build", default="build",
+                         help="folder that measure wrote into (default: %(default)s)")
+    command.set_defaults(run=write)
+    return top
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="jetty-effort", description=__doc__)
-    commands = parser.add_subparsers(dest="command", required=True)
-
-    command = commands.add_parser("calibrate", help="tau and p_inv from the fanout bench of inv_1")
-    _common(command)
-    command.add_argument("--temps", default="-40,27,125", help="temperatures in C, comma-separated")
-    command.set_defaults(run=calibrate)
-
-    command = commands.add_parser("measure", help="base NLDM tables, pin capacitance, leakage and energy")
-    _common(command)
-    command.add_argument("--cells", required=True, help="cells, comma-separated, by short or full name")
-    command.add_argument("--temps", default="27", help="temperatures in C, comma-separated")
-    command.set_defaults(run=measure)
-
-    command = commands.add_parser("write", help="base Liberty libraries from what measure found")
-    _common(command)
-    command.add_argument("--liberty", required=True, help="folder for the libraries")
-    command.add_argument("--sample", help="folder for a small sample library of inv_1, buf_1 and nand3_2")
-    command.set_defaults(run=write)
-
     # join --temps to its value, because argparse takes a list such as -40,27 for an option
     argv = list(sys.argv[1:] if argv is None else argv)
     for index, word in enumerate(argv[:-1]):
         if word == "--temps":
             argv[index:index + 2] = [f"--temps={argv[index + 1]}"]
             break
-    arguments = parser.parse_args(argv)
+    arguments = parser().parse_args(argv)
+
+    previous = {number: signal.signal(number, _interrupt) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
         arguments.run(arguments)
-    except (InputError, KitError, CellError, NetlistError, DeckError, LibertyError) as error:
+    except (InputError, KitError, CellError, NetlistError, DeckError, LibertyError, OSError) as error:
         print(f"jetty-effort {arguments.command}: {error}", file=sys.stderr)
         return 1
+    except Interrupted as interruption:
+        cache = Path(arguments.build) / "cache.sqlite"
+        ended = "" if arguments.command == "write" else \
+            f", every ngspice run ended and the decks that finished kept in {cache}"
+        print(f"jetty-effort {arguments.command}: stopped by {signal.Signals(interruption.number).name}{ended}",
+              file=sys.stderr)
+        return 128 + interruption.number
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
     return 0
 
 

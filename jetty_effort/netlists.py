@@ -24,7 +24,11 @@ def extracted(cell, folder=EXTRACTED):
 
 def ports(path, cell):
     name = cell if cell.startswith(PREFIX) else PREFIX + cell
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path} is not a text netlist: byte {error.object[error.start]:#04x} at offset "
+                           f"{error.start} is not UTF-8; run `signoff extract` again") from None
     text = re.sub(r"\n\+", " ", text)
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, flags=re.M | re.I)
     if not match:

@@ -16,9 +16,19 @@ def pdk_root():
     return root
 
 
+@pytest.fixture(scope="session")
+def jobs():
+    """ngspice runs at once, from JOBS as `make check` passes it, or every core."""
+    text = os.environ.get("JOBS")
+    if text is None:
+        return os.cpu_count()
+    assert text.isdigit() and int(text) > 0, f"JOBS={text!r} is not a positive count of ngspice runs"
+    return int(text)
+
+
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    return Bench.open(jobs=4, netlists=ROOT / "build" / "extracted", build=tmp_path_factory.mktemp("build"))
+def bench(tmp_path_factory, jobs):
+    return Bench.open(jobs=jobs, netlists=ROOT / "build" / "extracted", build=tmp_path_factory.mktemp("build"))
 
 
 @pytest.fixture(scope="module")

@@ -5,21 +5,22 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from .cache import deck_key
-from .session import run_deck, run_plain
+from .session import Children, run_deck, run_plain
 
 
 class _Folders:
     """Hands each running deck a run folder of its own, wNN, and takes it back after."""
 
-    def __init__(self, root, count):
+    def __init__(self, root, count, children):
         self.free = queue.Queue()
+        self.children = children
         for index in range(count):
             self.free.put(Path(root) / f"w{index:02d}")
 
     def run(self, deck):
         folder = self.free.get()
         try:
-            return (run_plain if deck.plain else run_deck)(deck, folder)
+            return (run_plain if deck.plain else run_deck)(deck, folder, self.children)
         finally:
             self.free.put(folder)
 
@@ -41,11 +42,14 @@ def run_decks(decks, cache, runs_root, jobs=None, executor=None, label="decks", 
     if not pending:
         return results
 
-    folders = _Folders(runs_root, jobs)
+    children = Children()
+    folders = _Folders(runs_root, jobs, children)
     owned = executor is None
     executor = executor or ThreadPoolExecutor(max_workers=jobs)
+    futures = {}
     try:
-        futures = {executor.submit(folders.run, decks[index]): index for index in pending}
+        for index in pending:
+            futures[executor.submit(folders.run, decks[index])] = index
         for future in as_completed(futures):
             index = futures[future]
             results[index] = future.result()
@@ -53,8 +57,10 @@ def run_decks(decks, cache, runs_root, jobs=None, executor=None, label="decks", 
             done += 1
             print(f"{label}: {done} of {len(decks)} decks done", file=stream, flush=True)
     except BaseException:
+        # a failed deck or an interruption ends the decks still running, not only those still queued
         for future in futures:
             future.cancel()
+        children.stop()
         raise
     finally:
         if owned:

@@ -1,13 +1,56 @@
 import math
 import re
+import signal
 import subprocess
+import threading
 from pathlib import Path
 
 POINT_LINE = re.compile(r"^jetty-point (\d+)(.*)$")
+ERROR_LINE = re.compile(r"^\s*error\b", re.I)
+PLAIN_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|\S+)")
 
 
 class DeckError(Exception):
     pass
+
+
+class Stopped(Exception):
+    """The run was interrupted and this deck's ngspice was ended with it."""
+
+
+class Children:
+    """The ngspice processes of one run, so that an interruption can end every one of them."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.running = set()
+        self.stopped = False
+
+    def run(self, arguments, folder):
+        with self.lock:
+            if self.stopped:
+                raise Stopped()
+
+            # start ngspice in its own session, so that a terminal's Ctrl-C reaches only the parent,
+            # which then ends every child itself
+            process = subprocess.Popen(arguments, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                       stdin=subprocess.DEVNULL, text=True, errors="replace",
+                                       start_new_session=True)
+            self.running.add(process)
+        try:
+            output, errors = process.communicate()
+        finally:
+            with self.lock:
+                self.running.discard(process)
+        if self.stopped:
+            raise Stopped()
+        return process.returncode, output, errors
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.running:
+                process.kill()
 
 
 def parse_points(output, deck, path):
@@ -40,51 +83,67 @@ def parse_points(output, deck, path):
     return results
 
 
-def run_deck(deck, folder):
-    """Run one deck in its worker's folder with one ngspice thread; keep the deck and log only on failure."""
+def first_error(errors, output):
+    """ngspice's first line that starts with Error, looked for on stderr before stdout."""
+    for line in errors.splitlines() + output.splitlines():
+        if ERROR_LINE.match(line):
+            return line.strip()
+    return None
+
+
+def _exit_message(path, returncode, errors, output):
+    if returncode < 0:
+        status = f"ngspice was ended by {signal.Signals(-returncode).name}"
+    else:
+        status = f"ngspice exited with {returncode}"
+    line = first_error(errors, output)
+    return f"{path}: {status}, " + (f"first error: {line}" if line else "with no error line")
+
+
+def _session(deck, folder, children, parse):
+    """Run one deck in its worker's folder; keep the deck and ngspice's log only when it fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(deck.spiceinit)
     path = folder / f"{deck.name}.sp"
     log = folder / f"{deck.name}.log"
     path.write_text(deck.text)
-    completed = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = completed.stdout + completed.stderr
     try:
-        if completed.returncode != 0:
-            raise DeckError(f"{path}: ngspice exited with {completed.returncode}")
-        results = parse_points(output, deck, path)
-    except DeckError:
-        log.write_text(output)
+        returncode, output, errors = (children or Children()).run(["ngspice", "-b", path.name], folder)
+    except Stopped:
+        path.unlink(missing_ok=True)
         raise
+    text = output + errors
+    try:
+        if returncode != 0:
+            raise DeckError(_exit_message(path, returncode, errors, output))
+        results = parse(text, deck, path)
+    except DeckError as error:
+        if not text.strip():
+            raise DeckError(f"{error}; ngspice printed nothing") from None
+        log.write_text(text)
+        raise DeckError(f"{error}; log in {log}") from None
     path.unlink()
+    log.unlink(missing_ok=True)
     return results
 
 
-PLAIN_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|\S+)")
+def run_deck(deck, folder, children=None):
+    """Run a looped deck whose points print tagged jetty-point lines."""
+    return _session(deck, folder, children, parse_points)
 
 
-def run_plain(deck, folder):
-    """Run a one-point deck whose .meas results ngspice prints as NAME = VALUE."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(deck.spiceinit)
-    path = folder / f"{deck.name}.sp"
-    path.write_text(deck.text)
-    completed = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = completed.stdout + completed.stderr
+def _parse_plain(text, deck, path):
     values = {}
-    for line in output.splitlines():
+    names = [name.lower() for name in deck.measures]
+    for line in text.splitlines():
         match = PLAIN_MEASURE.match(line)
-        if match and match.group(1).lower() in [name.lower() for name in deck.measures]:
+        if match and match.group(1).lower() in names:
             values[match.group(1).lower()] = match.group(2)
     tagged = " ".join(f"{name}={values.get(name.lower(), '')}" for name in deck.measures)
-    try:
-        if completed.returncode != 0:
-            raise DeckError(f"{path}: ngspice exited with {completed.returncode}")
-        result = parse_points(f"jetty-point 0 {tagged}", deck, path)
-    except DeckError:
-        (folder / f"{deck.name}.log").write_text(output)
-        raise
-    path.unlink()
-    return result
+    return parse_points(f"jetty-point 0 {tagged}", deck, path)
+
+
+def run_plain(deck, folder, children=None):
+    """Run a one-point deck whose .meas results ngspice prints as NAME = VALUE."""
+    return _session(deck, folder, children, _parse_plain)

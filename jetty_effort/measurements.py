@@ -1,0 +1,223 @@
+import json
+import math
+import os
+from pathlib import Path
+
+from .bench import TEMPERATURE_RANGE, InputError, temperature_tag
+from .cells import load_catalogue
+from .nldm import TABLES
+
+MANIFEST = "manifest.json"
+SENSES = ("positive_unate", "negative_unate")
+MEASURE_AGAIN = "run `jetty-effort measure` on that cell again"
+MANIFEST_AGAIN = "remove it and run `jetty-effort measure` again on the cells you need"
+
+
+def publish(path, text):
+    """Write text to path through a partial file, so that an interruption never leaves half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def _kind(value):
+    if isinstance(value, bool):
+        return "a boolean"
+    return {dict: "an object", list: "a list", str: "a string", int: "a number", float: "a number",
+            type(None): "null"}.get(type(value), type(value).__name__)
+
+
+class Shape:
+    """Checks one JSON file's structure and names the file and the key of the first fault."""
+
+    def __init__(self, path, advice):
+        self.path = path
+        self.advice = advice
+
+    def fail(self, where, what):
+        raise InputError(f"{self.path}: {where or 'the top level'} {what}; {self.advice}")
+
+    def read(self):
+        try:
+            return json.loads(Path(self.path).read_text())
+        except UnicodeDecodeError as error:
+            raise InputError(f"{self.path} is not text: byte {error.object[error.start]:#04x} at offset "
+                             f"{error.start} is not UTF-8; {self.advice}") from None
+        except json.JSONDecodeError as error:
+            raise InputError(f"{self.path} is not valid JSON ({error.msg} at line {error.lineno} column "
+                             f"{error.colno}); {self.advice}") from None
+
+    def mapping(self, value, where, keys=()):
+        if not isinstance(value, dict):
+            self.fail(where, f"is {_kind(value)}, not an object")
+        for key in keys:
+            if key not in value:
+                self.fail(where, f"has no key {key!r}")
+        return value
+
+    def items(self, value, where, count=None):
+        if not isinstance(value, list):
+            self.fail(where, f"is {_kind(value)}, not a list")
+        if not value:
+            self.fail(where, "is empty")
+        if count is not None and len(value) != count:
+            self.fail(where, f"has {len(value)} entries, not {count}")
+        return value
+
+    def number(self, value, where):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(where, f"is {_kind(value)}, not a number")
+        if not math.isfinite(value):
+            self.fail(where, f"is {value}, not a finite number")
+        return float(value)
+
+    def numbers(self, value, where, count=None):
+        return [self.number(item, f"{where}[{index}]")
+                for index, item in enumerate(self.items(value, where, count))]
+
+    def text(self, value, where):
+        if not isinstance(value, str):
+            self.fail(where, f"is {_kind(value)}, not a string")
+        return value
+
+    def levels(self, value, where, names):
+        self.mapping(value, where, names)
+        for name in value:
+            if name not in names:
+                self.fail(where, f"names {name!r}, which is not one of {', '.join(names) or 'no input'}")
+            if isinstance(value[name], bool) or value[name] not in (0, 1):
+                self.fail(f"{where}.{name}", f"is {value[name]!r}, not 0 or 1")
+        return value
+
+
+def check_measured(data, path, cell, temperature):
+    """What measure wrote for one cell at one temperature, checked as far as write relies on it."""
+    shape = Shape(path, MEASURE_AGAIN)
+    shape.mapping(data, "", ("cell", "temperature", "index_1", "index_2", "pins", "leakage"))
+    if data["cell"] != cell.name:
+        shape.fail("cell", f"is {data['cell']!r}, not {cell.name}")
+    if shape.number(data["temperature"], "temperature") != temperature:
+        shape.fail("temperature", f"is {data['temperature']:g} °C, not {temperature:g} °C")
+    slews = shape.numbers(data["index_1"], "index_1")
+    loads = shape.numbers(data["index_2"], "index_2")
+
+    pins = shape.mapping(data["pins"], "pins", cell.inputs)
+    for pin in cell.inputs:
+        states = shape.mapping(pins[pin], f"pins.{pin}", ("states",))["states"]
+        others = [name for name in cell.inputs if name != pin]
+        for number, state in enumerate(shape.items(states, f"pins.{pin}.states")):
+            where = f"pins.{pin}.states[{number}]"
+            shape.mapping(state, where, ("state", "label", "sense", "when", "sdf_cond", "capacitance", "tables"))
+            shape.levels(state["state"], f"{where}.state", others)
+            for key in ("label", "when", "sdf_cond"):
+                shape.text(state[key], f"{where}.{key}")
+            if state["sense"] not in SENSES:
+                shape.fail(f"{where}.sense", f"is {state['sense']!r}, not one of {', '.join(SENSES)}")
+            capacitance = shape.mapping(state["capacitance"], f"{where}.capacitance", ("rise", "fall"))
+            for edge in ("rise", "fall"):
+                shape.number(capacitance[edge], f"{where}.capacitance.{edge}")
+            tables = shape.mapping(state["tables"], f"{where}.tables", TABLES)
+            for name in TABLES:
+                rows = shape.items(tables[name], f"{where}.tables.{name}", len(slews))
+                for row, values in enumerate(rows):
+                    shape.numbers(values, f"{where}.tables.{name}[{row}]", len(loads))
+
+    rows = shape.items(data["leakage"], "leakage", 2 ** len(cell.inputs))
+    for number, row in enumerate(rows):
+        where = f"leakage[{number}]"
+        shape.mapping(row, where, ("state", "output", "leakage"))
+        shape.levels(row["state"], f"{where}.state", cell.inputs)
+        shape.number(row["output"], f"{where}.output")
+        shape.number(row["leakage"], f"{where}.leakage")
+    return data
+
+
+class Manifest:
+    """What build/measure holds: the kit, the corner, and every cell with the temperatures it was measured at."""
+
+    def __init__(self, root, kit, corner, cells=None, catalogue=None):
+        self.root = Path(root)
+        self.kit = kit
+        self.corner = corner
+        self.catalogue = catalogue or load_catalogue()
+        self.cells = cells or {}
+
+    @property
+    def path(self):
+        return self.root / MANIFEST
+
+    @classmethod
+    def load(cls, root, catalogue=None):
+        catalogue = catalogue or load_catalogue()
+        path = Path(root) / MANIFEST
+        if not path.exists():
+            raise InputError(f"{path} is missing; run `jetty-effort measure` first")
+        shape = Shape(path, MANIFEST_AGAIN)
+        data = shape.mapping(shape.read(), "", ("kit", "corner", "cells"))
+        kit = shape.text(data["kit"], "kit")
+        corner = shape.text(data["corner"], "corner")
+        cells = {}
+        for short, temperatures in shape.mapping(data["cells"], "cells").items():
+            if short not in catalogue:
+                shape.fail(f"cells.{short}", "is not a cell of the catalogue")
+            cells[short] = shape.numbers(temperatures, f"cells.{short}")
+            for temperature in cells[short]:
+                if not TEMPERATURE_RANGE[0] <= temperature <= TEMPERATURE_RANGE[1]:
+                    shape.fail(f"cells.{short}", f"holds {temperature:g} °C, outside {TEMPERATURE_RANGE[0]:g} "
+                                                 f"to {TEMPERATURE_RANGE[1]:g} °C")
+        return cls(root, kit, corner, cells, catalogue)
+
+    @classmethod
+    def open(cls, root, kit, corner, catalogue=None):
+        """The manifest that a measure of kit and corner adds to: the one in root, or a new one."""
+        if not (Path(root) / MANIFEST).exists():
+            return cls(root, kit, corner, catalogue=catalogue)
+        manifest = cls.load(root, catalogue)
+        if (manifest.kit, manifest.corner) != (kit, corner):
+            raise InputError(f"{manifest.path} holds cells measured on kit {manifest.kit} at corner "
+                             f"{manifest.corner}, not kit {kit} at corner {corner}; measure into another "
+                             "--build folder")
+        return manifest
+
+    def temperatures(self):
+        return sorted({temperature for temperatures in self.cells.values() for temperature in temperatures})
+
+    def cells_at(self, temperature):
+        """Cells measured at one temperature, in catalogue order."""
+        return [short for short in self.catalogue if temperature in self.cells.get(short, ())]
+
+    def check_tags(self, temperatures):
+        """Refuses a temperature whose Liberty tag an earlier measure's temperature already has."""
+        for temperature in temperatures:
+            for known in self.temperatures():
+                if known != temperature and temperature_tag(known) == temperature_tag(temperature):
+                    raise InputError(f"{temperature:g} °C takes the Liberty tag {temperature_tag(temperature)}, "
+                                     f"which {known:g} °C already has in {self.path}")
+
+    def measured_path(self, short, temperature):
+        return self.root / short / f"{temperature_tag(temperature)}.json"
+
+    def add(self, short, temperature, measured):
+        publish(self.measured_path(short, temperature), json.dumps(measured))
+        temperatures = self.cells.setdefault(short, [])
+        if temperature not in temperatures:
+            temperatures.append(temperature)
+            temperatures.sort()
+
+    def save(self):
+        cells = {short: self.cells[short] for short in self.catalogue if short in self.cells}
+        publish(self.path, json.dumps({"kit": self.kit, "corner": self.corner, "cells": cells}, indent=1))
+
+    def read(self, cell, temperature):
+        path = self.measured_path(cell.short, temperature)
+        if not path.exists():
+            raise InputError(f"{path} is missing; {MEASURE_AGAIN}")
+        return check_measured(Shape(path, MEASURE_AGAIN).read(), path, cell, temperature)
+
+    def summary(self, temperature):
+        return f"{', '.join(self.cells_at(temperature))} at {temperature:g} °C"

@@ -1,0 +1,243 @@
+import json
+import random
+
+import pytest
+
+from jetty_effort import cli
+from jetty_effort.cells import PREFIX, load_catalogue
+from jetty_effort.nldm import TABLES
+
+SIZE = 13
+CATALOGUE = load_catalogue()
+
+
+def synthetic(cell, temperature):
+    """A measure result of the right shape; its values are placeholders for the writer's input checks."""
+    table = [[1.0 + row + column / 100 for column in range(SIZE)] for row in range(SIZE)]
+    pins = {}
+    for pin in cell.inputs:
+        pins[pin] = {"states": [{"state": dict(state.values), "label": state.label, "sense": state.sense,
+                                 "when": state.when, "sdf_cond": state.sdf_cond,
+                                 "capacitance": {"rise": 0.002, "fall": 0.0018},
+                                 "supply_settle": {"rise": {"ratio": 3.0, "point": 0}, "fall": {"ratio": 2.0, "point": 1}},
+                                 "tables": {name: table for name in TABLES}}
+                                for state in cell.side_states(pin)]}
+    leakage = [{"state": state, "output": 0.0, "leakage": 0.01} for state in cell.states()]
+    return {"cell": cell.name, "temperature": temperature, "index_1": [0.01 * 1.5 ** i for i in range(SIZE)],
+            "index_2": [0.0005 * 1.6 ** i for i in range(SIZE)], "pins": pins, "leakage": leakage}
+
+
+@pytest.fixture
+def measured(monkeypatch):
+    """measure with ngspice replaced by synthetic results; the list holds each call's cells and temperatures."""
+    calls = []
+
+    def measure_cells(bench, cells, temperatures, tag):
+        calls.append(([cell.short for cell in cells], list(temperatures)))
+        return [synthetic(cell, temperature) for temperature in temperatures for cell in cells]
+
+    monkeypatch.setattr(cli, "measure_cells", measure_cells)
+    return calls
+
+
+def run(capsys, *arguments):
+    status = cli.main(list(arguments))
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def manifest(build):
+    return json.loads((build / "measure" / "manifest.json").read_text())
+
+
+def cells_in(library):
+    text = library.read_text()
+    return [name for name in CATALOGUE if f'cell ("{PREFIX}{name}")' in text]
+
+
+def test_a_second_measure_keeps_the_first(tmp_path, capsys, measured):
+    build, out = tmp_path / "build", tmp_path / "out"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--temps", "27", "--build", str(build))[0] == 0
+    assert run(capsys, "measure", "--cells", "nor4_1", "--temps", "27,100", "--build", str(build))[0] == 0
+    assert len(measured) == 2
+
+    cells = manifest(build)["cells"]
+    assert cells["nand3_2"] == [27.0]
+    assert cells["nor4_1"] == [27.0, 100.0]
+    assert cells["inv_1"] == cells["buf_1"] == [27.0, 100.0]
+
+    status, output, _ = run(capsys, "write", "--liberty", str(out), "--build", str(build))
+    assert status == 0
+    low, high = out / "jetty_hd__tt_027C_1v80_base.lib", out / "jetty_hd__tt_100C_1v80_base.lib"
+    assert {"nand3_2", "nor4_1", "inv_1", "buf_1"} <= set(cells_in(low))
+    assert "nand3_2" not in cells_in(high) and "nor4_1" in cells_in(high)
+    lines = output.splitlines()
+    assert any(line.startswith(f"wrote {low}: ") and "nand3_2" in line and line.endswith("at 27 °C")
+               for line in lines)
+    assert any(line.startswith(f"wrote {high}: ") and "nand3_2" not in line and line.endswith("at 100 °C")
+               for line in lines)
+
+
+def test_cells_with_blanks_are_two_names(tmp_path, capsys, measured):
+    build = tmp_path / "build"
+    assert run(capsys, "measure", "--cells", "nand3_2, nor4_1", "--build", str(build))[0] == 0
+    assert {"nand3_2", "nor4_1"} <= set(measured[0][0])
+    assert {"nand3_2", "nor4_1"} <= set(manifest(build)["cells"])
+
+
+def test_added_cells_are_reported_in_one_line(tmp_path, capsys, measured):
+    _, output, _ = run(capsys, "measure", "--cells", "nand3_2", "--build", str(tmp_path / "build"))
+    added = [line for line in output.splitlines() if line.startswith("added ")]
+    assert len(added) == 1
+    assert added[0].startswith("added inv_1 and buf_1 because abc cannot map")
+
+
+@pytest.mark.parametrize("kit, corner", [("nokit", "tt"), ("sky130A", "ff")])
+def test_measure_refuses_to_mix_kits_or_corners(tmp_path, capsys, measured, kit, corner):
+    build = tmp_path / "build"
+    path = build / "measure" / "manifest.json"
+    path.parent.mkdir(parents=True)
+    text = json.dumps({"kit": kit, "corner": corner, "cells": {"nand3_2": [27.0]}})
+    path.write_text(text)
+    status, _, error = run(capsys, "measure", "--cells", "nor4_1", "--build", str(build))
+    assert status == 1
+    assert f"{path} holds cells measured on kit {kit} at corner {corner}, not kit sky130A at corner tt" in error
+    assert path.read_text() == text and not measured
+
+
+def test_measure_refuses_a_tag_that_an_earlier_temperature_has(tmp_path, capsys, measured):
+    build = tmp_path / "build"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--temps", "27", "--build", str(build))[0] == 0
+    status, _, error = run(capsys, "measure", "--cells", "nand3_2", "--temps", "27.2", "--build", str(build))
+    assert status == 1
+    assert "27.2 °C takes the Liberty tag 027C, which 27 °C already has" in error
+    assert len(measured) == 1 and manifest(build)["cells"]["nand3_2"] == [27.0]
+
+
+def test_sample_needs_its_three_cells_and_never_crashes(tmp_path, capsys, measured):
+    build, out, sample = tmp_path / "build", tmp_path / "out", tmp_path / "sample"
+    stale = sample / "jetty_hd__tt_027C_1v80_base.lib"
+    stale.parent.mkdir()
+    stale.write_text("earlier sample\n")
+    assert run(capsys, "measure", "--cells", "inv_1", "--build", str(build))[0] == 0
+    status, output, error = run(capsys, "write", "--liberty", str(out), "--sample", str(sample),
+                                "--build", str(build))
+    assert status == 0 and error == ""
+    assert (out / "jetty_hd__tt_027C_1v80_base.lib").exists()
+    assert not stale.exists()
+    notes = [line for line in output.splitlines() if not line.startswith(("added ", "wrote ", "mapped "))]
+    assert notes == [f"did not write the sample {stale}: nand3_2 was not measured at 27 °C; "
+                     f"removed the earlier {stale}"]
+
+
+def test_sample_names_the_command_that_wrote_it(tmp_path, capsys, measured):
+    build, out, sample = tmp_path / "build", tmp_path / "out", tmp_path / "sample"
+    assert run(capsys, "measure", "--cells", "nand3_2,nor4_1", "--build", str(build))[0] == 0
+    assert run(capsys, "write", "--liberty", str(out), "--sample", str(sample), "--build", str(build))[0] == 0
+    library = sample / "jetty_hd__tt_027C_1v80_base.lib"
+    assert library.read_text().splitlines()[0] == \
+        f"/* Generated by `jetty-effort write --liberty {out} --sample {sample}`; do not edit. */"
+    assert cells_in(library) == ["inv_1", "buf_1", "nand3_2"]
+
+
+def truncate(text):
+    return text[:len(text) // 2]
+
+
+def edited(change):
+    def edit(text):
+        data = json.loads(text)
+        change(data)
+        return json.dumps(data)
+    return edit
+
+
+def shorten_row(data):
+    data["pins"]["A"]["states"][0]["tables"]["cell_rise"][3].pop()
+
+
+MEASURE_EDITS = [
+    (truncate, "is not valid JSON ("),
+    (edited(lambda data: data.update(index_1="0.01,0.02")), "index_1 is a string, not a list"),
+    (edited(lambda data: data["pins"].pop("B")), "pins has no key 'B'"),
+    (edited(lambda data: data["pins"]["A"]["states"][0].pop("tables")), "pins.A.states[0] has no key 'tables'"),
+    (edited(shorten_row), "pins.A.states[0].tables.cell_rise[3] has 12 entries, not 13"),
+    (edited(lambda data: data["pins"]["C"]["states"][0]["capacitance"].update(fall=None)),
+     "pins.C.states[0].capacitance.fall is null, not a number"),
+    (edited(lambda data: data.update(temperature=100.0)), "temperature is 100 °C, not 27 °C"),
+    (edited(lambda data: data.update(cell=PREFIX + "nor4_1")), "cell is 'sky130_fd_sc_hd__nor4_1'"),
+    (edited(lambda data: data["leakage"].pop()), "leakage has 7 entries, not 8"),
+    (edited(lambda data: data["leakage"][2].update(leakage=float("nan"))), "leakage[2].leakage is nan"),
+    (edited(lambda data: data["pins"]["A"]["states"][0].update(sense="unate")), "sense is 'unate'"),
+    (edited(lambda data: data["leakage"][0]["state"].update(A=2)), "leakage[0].state.A is 2, not 0 or 1"),
+]
+
+
+@pytest.mark.parametrize("edit, message", MEASURE_EDITS)
+def test_garbled_measure_file_is_named_and_nothing_is_written(tmp_path, capsys, measured, edit, message):
+    build, out = tmp_path / "build", tmp_path / "out"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--build", str(build))[0] == 0
+    path = build / "measure" / "nand3_2" / "027C.json"
+    path.write_text(edit(path.read_text()))
+    status, _, error = run(capsys, "write", "--liberty", str(out), "--build", str(build))
+    assert status == 1
+    assert error.startswith(f"jetty-effort write: {path}")
+    assert message in error and "run `jetty-effort measure` on that cell again" in error
+    assert not out.exists()
+
+
+def test_measure_file_of_random_bytes_is_named(tmp_path, capsys, measured):
+    build = tmp_path / "build"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--build", str(build))[0] == 0
+    path = build / "measure" / "nand3_2" / "027C.json"
+    path.write_bytes(random.Random(7).randbytes(4096))
+    status, _, error = run(capsys, "write", "--liberty", str(tmp_path / "out"), "--build", str(build))
+    assert status == 1 and f"{path} is not text" in error
+
+
+def test_missing_measure_file_is_named(tmp_path, capsys, measured):
+    build = tmp_path / "build"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--build", str(build))[0] == 0
+    path = build / "measure" / "buf_1" / "027C.json"
+    path.unlink()
+    status, _, error = run(capsys, "write", "--liberty", str(tmp_path / "out"), "--build", str(build))
+    assert status == 1 and f"{path} is missing" in error
+
+
+MANIFEST_EDITS = [
+    (truncate, "is not valid JSON"),
+    (edited(lambda data: data.update(cells=["nand3_2"], temperatures=[27.0])), "cells is a list, not an object"),
+    (edited(lambda data: data.pop("corner")), "the top level has no key 'corner'"),
+    (edited(lambda data: data["cells"].update(nosuch=[27.0])), "cells.nosuch is not a cell of the catalogue"),
+    (edited(lambda data: data["cells"].update(nand3_2="27")), "cells.nand3_2 is a string, not a list"),
+    (edited(lambda data: data["cells"].update(nand3_2=[150.0])), "cells.nand3_2 holds 150 °C, outside"),
+]
+
+
+@pytest.mark.parametrize("edit, message", MANIFEST_EDITS)
+def test_garbled_manifest_is_named_by_write_and_measure(tmp_path, capsys, measured, edit, message):
+    build = tmp_path / "build"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--build", str(build))[0] == 0
+    path = build / "measure" / "manifest.json"
+    path.write_text(edit(path.read_text()))
+    for arguments in (["write", "--liberty", str(tmp_path / "out")], ["measure", "--cells", "nor4_1"]):
+        status, _, error = run(capsys, *arguments, "--build", str(build))
+        assert status == 1
+        assert f"{path}" in error and message in error
+    assert len(measured) == 1
+
+
+def test_write_refuses_a_library_that_yosys_cannot_map(tmp_path, capsys, measured):
+    build, out = tmp_path / "build", tmp_path / "out"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--build", str(build))[0] == 0
+
+    # without nand2_8 the library has no two-input NAND or NOR for abc
+    path = build / "measure" / "manifest.json"
+    data = json.loads(path.read_text())
+    del data["cells"]["nand2_8"]
+    path.write_text(json.dumps(data))
+    status, output, error = run(capsys, "write", "--liberty", str(out), "--build", str(build))
+    assert status == 1
+    assert "Yosys and abc cannot map comparator.v" in error and "ABC failed" in error
+    assert not (out / "jetty_hd__tt_027C_1v80_base.lib").exists()
+    assert not any(line.startswith("mapped ") for line in output.splitlines())

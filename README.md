@@ -1,27 +1,51 @@
 # jetty-effort
 
-jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` builds 13 by 13 NLDM tables of every pin in every side state that sensitises it, with pin capacitance, leakage in every input state and internal energy. `write` turns them into a base library per temperature. Multiple-input switching, the early and late libraries, SDF, specify blocks and the datasheet are not built yet; signoff/pending lists them.
+jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` builds 13 by 13 NLDM tables of every pin in every side state that sensitises it, with pin capacitance, leakage in every input state and internal energy. `write` turns them into a base library per temperature. Multiple-input switching, the early and late libraries, SDF, specify blocks and the datasheet are not built yet, and signoff/pending lists them.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. Each installs the Python environment it needs into .venv.
+Two commands do all the set-up on a fresh machine. Each installs the Python environment it needs into .venv and keeps pip's output in .venv/install.log, which it prints only when the install fails.
 
 | command | what it does |
 |---|---|
-| `make library` | extracts the netlists, runs `calibrate` at -40, 27 and 125 °C, measures nand3_2 with the support cells inv_1 and buf_1 at 27 °C, and writes out/lib and the sample in build/sample |
+| `make library` | extracts the netlists, runs `calibrate` at -40, 27 and 125 °C, measures nand3_2 with the cells that measure adds at 27 °C, and writes out/lib and the sample in build/sample |
 | `make check` | extracts the netlists and runs the tests |
 
-`make library CELLS=nand3_2 LIBRARY_TEMPS=27 JOBS=8` sets the cells, the library temperatures and the number of ngspice runs at once.
+`make library CELLS=nand3_2 LIBRARY_TEMPS=27 JOBS=8` sets the cells, the library temperatures and the number of ngspice runs at once. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
 
-The commands can also be run one at a time.
+After `make`, the command is .venv/bin/jetty-effort, and the three steps can also be run one at a time in the order below.
 
 ```
-jetty-effort calibrate --kit sky130A --corner tt --temps -40,27,125
-jetty-effort measure --cells nand3_2 --temps 27
-jetty-effort write --liberty out/lib
+.venv/bin/jetty-effort calibrate --kit sky130A --corner tt --temps -40,27,125
+.venv/bin/jetty-effort measure --cells nand3_2,nor4_1 --temps 27
+.venv/bin/jetty-effort write --liberty out/lib --sample build/sample
 ```
 
-Each reads the files of the one before it from build/, so a run can stop and resume between them. ngspice results are cached in build/cache.sqlite.
+Each reads the files of the one before it from build/, so a run can stop and resume between them. ngspice results are cached in build/cache.sqlite. `--help` lists every option of a command with its default, and `--version` prints the version.
+
+## Commands
+
+| command | reads | writes |
+|---|---|---|
+| `calibrate` | build/extracted | build/calibrate/CORNER.json |
+| `measure` | build/extracted | build/measure/CELL/TAG.json and build/measure/manifest.json |
+| `write` | build/measure | one base library per temperature in `--liberty`, and the sample in `--sample` |
+
+`calibrate` takes -40, 27 and 125 °C by default and `measure` takes 27 °C. Both refuse a temperature outside -40 to 125 °C, a temperature named twice, and two temperatures that share a Liberty tag such as 027C.
+
+`measure` adds inv_1 and buf_1 to the named cells, because abc cannot map a library without an inverter and a buffer. It also adds nand2_8 when no named cell is a two-input NAND or NOR, because abc's genlib reader needs one. It prints one line naming the cells it added and why.
+
+The manifest records the kit, the corner, and every cell with the temperatures at which it was measured. A new `measure` adds its cells and temperatures to the manifest and keeps what was measured before. It refuses a build folder whose manifest holds another kit or corner, and a temperature whose tag an earlier temperature already has.
+
+`write` takes the kit and corner from the manifest and runs no ngspice. It writes one base library per temperature from the cells measured at that temperature, and prints each library's path with its cells. It checks every measurement file before it writes anything, so a truncated or edited file stops it with the file's name and the key at fault.
+
+With `--sample`, `write` also writes a library of inv_1, buf_1 and nand3_2 whose first line names the command. When one of these cells was not measured at a temperature, it prints one line that says so, writes no sample for that temperature and removes an earlier one, and still exits with 0.
+
+## Failures and interruption
+
+A failed ngspice run stops the command with a message that quotes ngspice's first error line and names the log. The deck and its log stay in its run folder, build/runs/wNN. No failed run is retried.
+
+Ctrl-C (SIGINT) and SIGTERM end every running ngspice, leave no log of the decks they ended, print one line and exit with 128 plus the signal's number. Only the parent process writes the cache, in one transaction per finished deck, so every finished deck is kept and the next run takes it from the cache.
 
 ## Sign-off
 
