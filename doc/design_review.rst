@@ -3,6 +3,8 @@ Design review
 
 The design review of the plan was held before design work on it began. It looked for three kinds of failure, in ordinary operation, at limits and on errors, and in the budgets. Each failing case was shown on a concrete example, mostly from ngspice, OpenSTA and Yosys trials on the kit's netlists, so the figures in the table are those of the review and not of this repository's runs.
 
+The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. Results, section Cases of the second review, gives its figures and says whether each case holds.
+
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
 .. list-table::
@@ -73,5 +75,57 @@ The table keeps one row for each finding. The last column names what covers the 
      - medium
      - The guard uses the declared sample space.
      - Pending as ``jetty-effort:fit`` and ``jetty-effort:fault:kelvin``.
+   * - Only pairs whose inputs switch the same way were MIS arcs, so the positive-unate S groups of mux2i_1 had no partner and early, base and late were equal there. With A1 = 0, S = 1 and A0 = 0, A0 rising while S falls makes Y fall only when both have switched. A0 falling 0.8 slews ahead of S rising stalls Y by 73 ps.
+     - high
+     - Each input of a pair has its own edge, and the either/both test decides which pairs are MIS arcs. Unate cells gain nothing, and mux2i_1 gains S with A0 and with A1 on opposite edges, for 52 pairs with edges and 64 arcs with side states.
+     - ``.venv/bin/python scripts/review_probes.py``, case 1 in Results, section Cases of the second review. The arcs, their enumeration test and the held-out report of their halves are pending as ``jetty-effort:mis:opposite-edges``.
+   * - The written-factors check simulated each entry at the skew that its own model chose. A model that gives 1.10 and 1.08 where the cell gives 1.10 and 1.25 passes with a 12 % miss, and so does a model with a partner arc or a side state missing.
+     - high
+     - The check sweeps arrival skew itself over every arc and side state of the group, and holds early to the least and late to the greatest simulated value.
+     - ``.venv/bin/python scripts/review_probes.py``, case 2. The check is pending as ``jetty-effort:check:written-factors``.
+   * - The ratio d_MIS / d_SIS is singular where d_SIS crosses zero. With nand2_8 A and B rising at 1.5 ns, A's delay crosses 0 at 2.9 fF and 10 ps at 4.6 fF. There the ratio is 14.1 and falls by 7 per fF, while d_MIS - d_SIS stays near 129 ps.
+     - high
+     - The difference is a second target, and the ratio is a candidate only where every training point has d_SIS ≥ 10 ps. Cross-validation chooses between them.
+     - ``.venv/bin/python scripts/review_probes.py``, case 3. The targets and their test on nand2_8 points whose delay crosses zero are pending as ``jetty-effort:fit``.
+   * - Early and late kept the base transitions. a22oi_4 A1 and A2 falling together cut the output transition by 24 to 36 %, as much as they cut the delay.
+     - high
+     - A transition model stands beside each delay model. Early takes the least transition and late the greatest, and the order and written-factors checks compare transitions too.
+     - ``.venv/bin/python scripts/review_probes.py``, case 4. The transitions are pending as ``jetty-effort:library:transitions``, and their checks as ``jetty-effort:check:library-order`` and ``jetty-effort:check:written-factors``.
+   * - Early took only the fastest static side state. In a22oi_4 with A2 = 1 and A1 rising at 0.1 ns and 10 fF, the single-input delays are 82.9, 75.2 and 75.6 ps in the states B1 B2 = 00, 01 and 10, while B1 rising with A1 in state 01 gives 43.2 ps.
+     - high
+     - Every side state is taken with its own arcs. Early is the least and late the greatest over them.
+     - ``.venv/bin/python scripts/review_probes.py``, case 5. At this point the fastest static state also holds the fastest MIS delay, so the failure does not show there. The rule is pending as ``jetty-effort:library:early`` and ``jetty-effort:library:late``, and its check as ``jetty-effort:check:written-factors``.
+   * - Sampling, writer and check used different skews. At 0.01 ns an input skew of ±2 slews spans ±20 ps, while S of mux2i_1 arrives 69 ps after A0, so half of the arc had no training point and the check never reached the skew where the arrivals meet.
+     - high
+     - Sampling, writing and checking all use arrival skew, placed from the point's own single-input runs. A model refuses g outside [0, 2].
+     - Pending as ``jetty-effort:mis`` and ``jetty-effort:fit``, with the directed points of mux2i_1 (A0, S) at 0.01 ns.
+   * - Excess measured from an input's crossing instead of its arrival put an 'either' stall into the late library. mux2i_1 A0 to Y rising would gain 73 ps (+68 %) on every path, though the later arrival (S, 250 ps) already covers the real 180 ps.
+     - high
+     - Late excess is measured from the later arrival and early excess from the earlier. Only a positive late excess and a negative early excess are written.
+     - Pending as ``jetty-effort:library:late``, with a case of this point in tests/cases held against the late library.
+   * - The budgets were 2 to 29 times low. The NLDM part of CI took 21 min on two cores, not 11. A full MIS run needs 62,400 transients, and the written factors need 28,000 transients rather than 1,000.
+     - high
+     - The budgets rest on measured costs. A step and window rule halves the NLDM cost, and the fault copies reuse the cache.
+     - The NLDM costs in Results, section Cost of the NLDM tables, and the CI time in Results, section Times. The MIS and written-factors budgets are pending with ``jetty-effort:mis`` and ``jetty-effort:check:written-factors``.
+   * - CI's 100 MIS points for a22oi_4 (A1, A2) left about 13 training points for each ordered arc and side state, against 15 coefficients in the smallest model, so the gate could fail on every run.
+     - high
+     - Side states share one model per half through a one-hot feature, and CI's count per pair comes from a measured learning curve.
+     - Pending as ``jetty-effort:fit``, with the learning-curve run.
+   * - CI fitted 8 of the 52 pairs but wrote early and late libraries for all eight cells, so nand2_8's late entries stayed at base although MIS adds 128 to 148 ps.
+     - medium
+     - ``write`` fails on any MIS arc of the catalogue that has no model, and CI writes early and late only for cells whose every arc it sampled.
+     - Pending as ``jetty-effort:library:early`` and ``jetty-effort:library:late``, with the test that ``write`` fails when one model is removed.
+   * - The first build's settle window of 0.5 ns was too short. When the second edge of a22oi_4 A1 began, the supply current was still -0.89 µA against a leakage of -1.8 nA, and delay_rise came out 0.95 ps (1.6 %) short, 3.25 times the step test's bound. The energy's leakage subtraction used the same current. The point costs had been taken on one-load decks with a 6.5 ns window.
+     - high
+     - A settle window of at least 1 ns, with a check that the output and the supply current have settled, and a maximum step of max(ramp / 100, output edge / 50) held between 0.2 ps and 5 ps. The step test runs at grid corners and centres of three cells, and costs are taken on real decks.
+     - tests/test_sessions.py ``test_step_and_window_against_finer_and_longer`` at nine points, the four grid corners and the centre of inv_1, a22oi_4 and nand2_8. tests/test_sessions.py ``test_old_rule_misses_at_the_a22oi_4_point`` and tests/test_checks.py ``test_unsettled_point_fails``. The costs are in Results, section Cost of the NLDM tables.
+   * - A base library with only the slowest side state of each pin mistimes paths through gates whose side inputs the design sets. Four paths of six and seven stages with tied side inputs, timed in OpenSTA and simulated whole in ngspice at 27 °C, came out 9.9 % slow at worst and 3.0 % at the median, against a bound of 10 %. a22oi_4 A1 gave 142.4 ps where the path's own state gives 105.3 ps.
+     - high
+     - A default group with the slowest state stands beside one conditional group per side state, each with ``when`` and ``sdf_cond``. With them the worst path was 3.4 % off and the median 0.6 %, and the kit median was 8.8 % at 27 °C and at 100 °C.
+     - The conditional groups are pending as ``jetty-effort:library:conditional-groups`` and the timed-path check as ``jetty-effort:comparator:timed-paths``. The kit median is signoff's figure in ``signoff run signoff/ci.toml``, given in Results, section Kit median and the extraction choice.
+   * - A library of inv_1, buf_1 and nand3_2, the cells that ``make library`` characterises, cannot be mapped. ``abc -liberty`` stops with status 6, because abc's genlib reader "cannot detect the AND2, NAND2, OR2, and NOR2 gate". The support cells inv_1 and buf_1 were not enough.
+     - medium
+     - ``measure`` adds nand2_8 when the named cells hold no two-input NAND or NOR, and ``write`` maps a small design with every base library and refuses one that fails.
+     - tests/test_cells.py ``test_resolve_adds_nand2_8_without_a_two_input_nand_or_nor`` and tests/test_synth.py ``test_library_without_two_input_nand_or_nor_is_refused``.
 
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

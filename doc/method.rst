@@ -121,7 +121,7 @@ As a second simulation, the bench with n = 3 also runs as a plain deck, with ``.
 Single-input bench
 ------------------
 
-A straight ramp drives one input of the cell directly. The other inputs sit at the levels of one side state that sensitises the pin, and a capacitor loads the output. One transient holds both edges, the input rising first and falling once the output has settled.
+A straight ramp drives one input of the cell directly. The other inputs sit at the levels of one side state that sensitises the pin, and a capacitor loads the output. Each grid point runs two transients in the same session, one with the input rising and one with it falling, and each starts from the DC operating point of the state before its edge.
 
 The grid of slews and loads is the cell's index_1 and index_2 from the kit, each with the geometric midpoint of every interval added, so the kit's 7 values become 13. One deck holds every grid point of one pin in one side state at one temperature, and ``measure`` runs every side state that sensitises the pin.
 
@@ -132,18 +132,24 @@ The ramp's full swing lasts slew x slew_derate x VDD over the voltage between th
 
    * - Parameter
      - Value
-   * - input starts rising
+   * - input edge starts
      - at 50 ps
-   * - window of each edge
-     - the full ramp plus 0.5 ns plus 6 ns x load / largest load of the grid
-   * - settled output at a window's end
+   * - settle window after the ramp
+     - 1 ns + 8 ns x load / largest load of the grid
+   * - settled output at the window's end
      - within 2 % of VDD of its new rail
-   * - time step and maximum step
-     - the full ramp / 100, held between 0.2 ps and 5 ps
+   * - maximum step
+     - the larger of the full ramp / 100 and the expected output edge / 50, held between 0.2 ps and 5 ps
+   * - expected output edge
+     - the full-swing equivalent of the same edge's slew at the grid point with the next smaller load and the same slew, or none at the smallest load
    * - end of the transient
-     - 20 ps after the second window
+     - 20 ps after the window
 
-The window grows with the load so that the output settles before the next edge. A point whose output has not settled at the end of either window fails the deck, which says so.
+Starting each edge from DC was chosen because a chained second edge depends on how long the first one was left to settle. In a22oi_4 with A1 switching and B1 B2 = 00, the supply current after the output falls decays about as 1/t, as a node does that settles through a device in subthreshold. It is 411 nA 1 ns after the edge and 214 pA after 1 µs, against a DC leakage of 36 pA. At the smallest slew and load, the rising output's delay after a chained first edge was 58.3 ps with a 0.5 ns window, 59.3 ps with 1 ns, 60.1 ps with 2 ns and 61.5 ps with 8 ns, and 65.3 ps from DC. These figures come from ``.venv/bin/python scripts/settle_probe.py`` at 27 °C.
+
+The deck computes each transient's maximum step itself, from the slew that the point before it printed, so that the kit's table values never enter the rule. Each point prints the step it used. A point whose output has not settled at the end of its window fails the deck, naming the deck, the point and the edge.
+
+The supply current at the window's end is compared with the DC leakage of the state that the edge leaves, and ``measure`` keeps the largest ratio of each pin state in build/measure. The rule that it must be within ten times the leakage is not met and does not fail a point. signoff/pending holds it with the measured ratios.
 
 The DC states deck drives every input from a DC source and leaves the output open. It runs an operating point in every input state and prints the output level and the supply current. tests/test_truth_table.py holds the output levels of all eight cells to their functions in cells.toml.
 
@@ -166,7 +172,7 @@ Every table entry and pin figure comes from the single-input bench and the DC st
    * - capacitance
      - the mean of rise_capacitance and fall_capacitance
    * - rise_power, fall_power
-     - supply charge x VDD over the window, less the supply current at the window's end x VDD x the window's length, less the load's C x VDD² on a rising output, the largest over the side states, entry by entry
+     - supply charge x VDD over the window, less the DC leakage of the state after the edge x VDD x the window's length, less the load's C x VDD² on a rising output, the largest over the side states, entry by entry
    * - leakage_power
      - VDD x I(VPWR) at the DC operating point of each input state, with that state as its ``when``
    * - cell_leakage_power
@@ -174,7 +180,7 @@ Every table entry and pin figure comes from the single-input bench and the DC st
    * - area
      - width x height of the cell's SIZE in the kit's LEF
 
-Taking the largest value at each entry gives the slowest side state at that point, for delay and for transition separately, which is what signoff's arcs check expects of an arc without ``when``. Every side state's tables stay in build/measure beside the written ones. The middle grid point is the kit's fourth slew and fourth load. The supply current at the window's end stands for the leakage over the window. The internal energy is written in the kit's capacitance unit times its voltage unit squared.
+Taking the largest value at each entry gives the slowest side state at that point, for delay and for transition separately, which is what signoff's arcs check expects of an arc without ``when``. Every side state's tables stay in build/measure beside the written ones. The middle grid point is the kit's fourth slew and fourth load. The internal energy is written in the kit's capacitance unit times its voltage unit squared.
 
 Liberty
 -------

@@ -163,3 +163,223 @@ Times
      - 60 s
    * - ``.ci/run`` in a fresh clone with an empty HOME, on 2 cores (``taskset -c 0,1``)
      - 186 s, of which ``make check`` with two tests took 7 s
+
+Cases of the second review
+--------------------------
+
+Run: ``.venv/bin/python scripts/review_probes.py`` at 27 °C, which took 75 s with two ngspice runs at once from an empty cache. Its bench drives every input of one cell from a straight ramp of its own, with the full swing lasting slew / 0.6 as in the NLDM bench, and loads the output with a capacitor. For each arc and point it first runs the single-input transient of each input, with the other input held at its initial value for an 'either' arc and at its final value for a 'both' arc. It then runs the pair, placed by arrival skew a from those single-input delays or by input skew σ. Delays run from input 50 % to output 50 % and transitions from 20 % to 80 %, and each transient must end with its output within 2 % of the rail. A case holds when the error it describes exceeds the specification's bound, the larger of 5 % and 2 ps, at the probed points. ``--finer 4`` divides the maximum step by four. It moved no delay or transition by more than 0.2 ps and changed no verdict.
+
+The five cases are the first five findings of the second round in Design review. The parts they touch are not built, so no library entry was checked here.
+
+Opposite edges on mux2i_1
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+mux2i_1 with A1 = 0, at 0.1 ns and 10 fF, swept over a from -2 to 2. Each arc's extreme excess lies at a = 0, where both inputs arrive together, so it applies to the late or early entry of either pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Kind
+     - A0 alone (ps)
+     - S alone (ps)
+     - Extreme excess (ps)
+     - Entry of A0 (ps)
+     - Entry of S (ps)
+     - Bound on the larger entry (ps)
+   * - A0 rising, S falling
+     - both
+     - 115.3
+     - 184.3
+     - late +11.2
+     - 126.4
+     - 195.5
+     - 9.8
+   * - A0 falling, S rising
+     - either
+     - 231.2
+     - 293.4
+     - early -38.3
+     - 193.0
+     - 255.1
+     - 12.8
+
+Both excesses exceed the bound, so the positive-unate S groups and both output edges of A0 need these arcs. The case holds.
+
+Skew of the worst late delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three 'both' arcs at 0.1 ns and 10 fF, swept over a from -2 to 2 and run once more at σ = 0. A group's late delay is its pin's single-input delay plus the late excess, over the half of the sweep where that pin arrives last. The group shown is the one whose half holds σ = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Group
+     - Least (ps)
+     - Greatest (ps)
+     - σ of the greatest
+     - At σ = 0 (ps)
+     - Short of the greatest (ps)
+     - Bound (ps)
+   * - a22oi_4 A1 and A2 rising, B1 B2 = 00
+     - A2
+     - 81.4
+     - 96.2
+     - -0.02
+     - 95.3
+     - 0.9
+     - 4.8
+   * - nand2_8 A and B rising
+     - B
+     - 48.6
+     - 65.7
+     - -0.05
+     - 62.9
+     - 2.8
+     - 3.3
+   * - mux2i_1 A0 rising, S falling, A1 = 0
+     - S
+     - 180.0
+     - 195.5
+     - -0.69
+     - 180.0
+     - 15.5
+     - 9.8
+
+Late delay against skew is not flat, and on every arc its greatest sampled value lies at a = 0. On a22oi_4 and nand2_8 that is close to σ = 0, and a check at σ = 0 stays inside the bound. On mux2i_1, S's single-input delay is 69 ps longer than A0's, so the arrivals meet at σ = -0.69, and a check at σ = 0 reads 15.5 ps less than the cell's worst. The case holds on mux2i_1.
+
+Ratio and difference near zero delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+nand2_8 with A and B rising together (σ = 0) at 1.5 ns, over loads of 0.5 to 8 fF in steps of 0.25 fF. d_SIS is A's own single-input delay, and slopes come from straight lines through the four loads around the 10 ps point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - load at which d_SIS crosses 0 ps
+     - 2.85 fF
+   * - load at which d_SIS crosses 10 ps
+     - 4.62 fF
+   * - d_MIS there
+     - 139.5 ps
+   * - ratio d_MIS / d_SIS there
+     - 13.95
+   * - slope of the ratio
+     - -7.10 per fF, -1.29 per ps of d_SIS
+   * - difference d_MIS - d_SIS there
+     - 129.5 ps
+   * - slope of the difference
+     - +0.47 ps per fF
+   * - bound there
+     - 7.0 ps, a ratio error of 0.70
+   * - load over which the ratio moves by 0.70
+     - 0.098 fF
+   * - load over which the difference moves by the bound
+     - 14.9 fF
+
+The grid loads either side of 4.62 fF are 3.29 and 6.16 fF. Between the sweep's nearest loads, 3.25 and 6.25 fF, the ratio falls from 56.8 to 7.9 while the difference rises from 128.8 to 130.2 ps. The ratio thus leaves its allowance within about a thirtieth of one grid interval, while the difference stays inside the bound across the whole interval. B's own delay stays positive over the sweep, 8.0 ps at 0.5 fF. The case holds.
+
+Transitions of a22oi_4 A1 and A2 falling together
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+a22oi_4 with B1 B2 = 00 and A1 and A2 falling together (σ = 0), at the four corners and the centre of the kit's grid. Each cut is taken against the lesser of the two single-input figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slew (ns)
+     - Load (fF)
+     - Delay A1 alone (ps)
+     - Delay A2 alone (ps)
+     - Delay together (ps)
+     - Transition A1 alone (ps)
+     - Transition A2 alone (ps)
+     - Transition together (ps)
+     - Delay cut (%)
+     - Transition cut (%)
+   * - 0.01
+     - 0.5
+     - 65.3
+     - 82.9
+     - 46.5
+     - 44.6
+     - 58.4
+     - 26.4
+     - 28.7
+     - 41.0
+   * - 0.01
+     - 293.9
+     - 934.1
+     - 950.6
+     - 603.0
+     - 1209.0
+     - 1224.2
+     - 786.8
+     - 35.4
+     - 34.9
+   * - 1.5
+     - 0.5
+     - 387.0
+     - 459.8
+     - 283.6
+     - 199.8
+     - 209.0
+     - 155.3
+     - 26.7
+     - 22.2
+   * - 1.5
+     - 293.9
+     - 1566.6
+     - 1585.9
+     - 1172.6
+     - 1230.7
+     - 1244.3
+     - 849.7
+     - 25.2
+     - 31.0
+   * - 0.1225
+     - 12.12
+     - 149.2
+     - 167.8
+     - 116.1
+     - 91.3
+     - 105.1
+     - 58.8
+     - 22.2
+     - 35.5
+
+The output transition falls by 22 to 41 %, about as much as the delay, and far past the bound at every point. The case holds.
+
+Side states of a22oi_4 A1 rising
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+a22oi_4 with A2 = 1 and A1 rising at 0.1 ns and 10 fF, alone in each sensitising state and together with its speed-up partner (σ = 0) where the state has one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - B1 B2
+     - A1 alone (ps)
+     - Partner
+     - Partner alone (ps)
+     - A1 with its partner (ps)
+   * - 00
+     - 82.9
+     - none
+     -
+     -
+   * - 01
+     - 75.2
+     - B1
+     - 62.4
+     - 43.2
+   * - 10
+     - 75.6
+     - B2
+     - 65.2
+     - 46.3
+
+The fastest static state, 01, also gives the fastest MIS delay, so taking that state alone with its own arcs gives 43.2 ps, the least over every state. The state without a partner, 00, is the slowest. The case does not hold at this point.
