@@ -117,8 +117,8 @@ The table keeps one row for each finding. The last column names what covers the 
      - Pending as ``jetty-effort:library:early`` and ``jetty-effort:library:late``, with the test that ``write`` fails when one model is removed.
    * - The first build's settle window of 0.5 ns was too short. When the second edge of a22oi_4 A1 began, the supply current was still -0.89 µA against a leakage of -1.8 nA, and delay_rise came out 0.95 ps (1.6 %) short, 3.25 times the step test's bound. The energy's leakage subtraction used the same current. The point costs had been taken on one-load decks with a 6.5 ns window.
      - high
-     - A settle window of at least 1 ns, with a check that the output and the supply current have settled, and a maximum step of max(ramp / 100, output edge / 50) held between 0.2 ps and 5 ps. The step test runs at grid corners and centres of three cells, and costs are taken on real decks.
-     - tests/test_sessions.py ``test_step_and_window_against_finer_and_longer`` at nine points, the four grid corners and the centre of inv_1, a22oi_4 and nand2_8. tests/test_sessions.py ``test_old_rule_misses_at_the_a22oi_4_point`` and tests/test_checks.py ``test_unsettled_point_fails``. The costs are in Results, section Cost of the NLDM tables.
+     - Each edge of a point runs its own transient from the DC state before it, so no edge depends on how long the one before it settled. The settle window is 1 ns + 8 ns x load / largest load, a point fails unless its output has settled, and the maximum step is max(ramp / 100, output edge / 50) held between 0.2 ps and 5 ps, with the output edge taken from the point with the next smaller load. The energy subtracts the DC leakage instead of the end current. The rule that the supply current ends within ten times the leakage is not met, because internal nodes settle through devices in subthreshold with a 1/t current. The step test runs at grid corners and centres of three cells, and costs are taken on real decks.
+     - tests/test_sessions.py ``test_step_and_window_against_finer_and_longer`` at fifteen points, the four grid corners and the centre of inv_1, a22oi_4 and nand2_8. tests/test_sessions.py ``test_old_rule_misses_at_the_a22oi_4_point``, which applies the first build's rule as a patch to a copy. tests/test_checks.py ``test_unsettled_point_fails``. ``.venv/bin/python scripts/settle_probe.py`` for the 1/t current. The costs are in Results, section Cost of the NLDM tables. The supply-current rule is pending as ``jetty-effort:nldm:supply-settle``.
    * - A base library with only the slowest side state of each pin mistimes paths through gates whose side inputs the design sets. Four paths of six and seven stages with tied side inputs, timed in OpenSTA and simulated whole in ngspice at 27 °C, came out 9.9 % slow at worst and 3.0 % at the median, against a bound of 10 %. a22oi_4 A1 gave 142.4 ps where the path's own state gives 105.3 ps.
      - high
      - A default group with the slowest state stands beside one conditional group per side state, each with ``when`` and ``sdf_cond``. With them the worst path was 3.4 % off and the median 0.6 %, and the kit median was 8.8 % at 27 °C and at 100 °C.

@@ -214,4 +214,6 @@ Each input pin has its direction, capacitance, rise_capacitance and fall_capacit
 
 A unate pin gets one timing group, with related_pin, timing_sense and timing_type combinational and the four tables of the slowest side state, and one internal_power group with rise_power and fall_power. A non-unate pin, such as S of mux2i_1, gets one timing group and one internal_power group for each side state that sensitises it, each with that state's tables. Every such timing group carries the side state as its ``when``, for example ``A0&!A1``, and a matching ``sdf_cond``, for example ``A0 == 1'b1 && A1 == 1'b0``. Without sdf_cond, OpenSTA writes the two arcs as IOPATH lines with no COND, and read_sdf applies the second line to both.
 
-``write`` refuses a library that lacks inv_1 or buf_1, because Yosys cannot map a netlist without them. With ``--sample``, it also writes a library of inv_1, buf_1 and nand3_2 whose first line is a comment naming the command, and signoff compares that library with the one in samples/.
+``write`` refuses a library that lacks inv_1 or buf_1, because Yosys cannot map a netlist without them. ``measure`` adds nand2_8 as well when no named cell is a two-input NAND or NOR, judged from each cell's truth table, because abc's genlib reader cannot map without one. After writing each base library, ``write`` maps tests/cases/comparator.v with it, running synth/map.tcl in Yosys (``synth -auto-top -flatten``, then ``abc -liberty``). The library is removed and the command fails when Yosys or abc fails, or when the mapped netlist holds no cell, an internal cell or a cell that the library lacks.
+
+With ``--sample``, ``write`` also writes a library of inv_1, buf_1 and nand3_2 whose first line is a comment naming the command, and signoff compares that library with the one in samples/. The sample is an excerpt for that comparison and is not mapped, since it holds no two-input NAND or NOR.

@@ -49,7 +49,7 @@ The rising output of inv_1 gets faster as the temperature rises, while the falli
 Kit median and the extraction choice
 ------------------------------------
 
-Runs: ``signoff run signoff/ci.toml`` on the library that ``make library`` wrote (c), and the same chain with ``signoff extract -D parasitics=rc --to build/rc/extracted``, ``jetty-effort measure`` and ``write`` with ``--netlists build/rc/extracted --build build/rc``, then ``signoff run signoff/ci.toml -D parasitics=rc -D lib=build/rc/lib`` (rc). The median is signoff's figure over all 3380 delay and slew entries of inv_1, buf_1 and nand3_2 at 27 °C against the kit's tt_025C_1v80 tables. The per-cell and per-table medians were computed from signoff's models/reference.tt_027C_1v80.csv of each run.
+The first build's bench made the comparison of the two extractions. Runs at commit e64eb57: ``signoff run signoff/ci.toml`` on the library that ``make library`` wrote (c), and the same chain with ``signoff extract -D parasitics=rc --to build/rc/extracted``, ``jetty-effort measure`` and ``write`` with ``--netlists build/rc/extracted --build build/rc``, then ``signoff run signoff/ci.toml -D parasitics=rc -D lib=build/rc/lib`` (rc). The median is signoff's figure over all 3380 delay and slew entries of inv_1, buf_1 and nand3_2 at 27 °C against the kit's tt_025C_1v80 tables. The per-cell and per-table medians were computed from signoff's models/reference.tt_027C_1v80.csv of each run.
 
 .. list-table::
    :header-rows: 1
@@ -84,70 +84,134 @@ Runs: ``signoff run signoff/ci.toml`` on the library that ``make library`` wrote
 
 The project characterises the ``c`` extraction. The ``rc`` extraction misses the 10 % gate, and with ``c`` the library passes it. Rising outputs, which go through the hvt PMOS, carry most of the difference from the kit's tables. buf_1 alone has a median above 10 %. The gate is the median of the whole corner, so buf_1 stays in the library, and its figure is a measured risk for the cells that follow.
 
-Cost of a point
----------------
+With the bench of Method, section Single-input bench, and nand2_8 added by ``measure``, CI's library holds inv_1, buf_1, nand3_2 and nand2_8. Run: ``make library`` and then ``signoff run signoff/ci.toml``, which ended in SIGNOFF PASS. signoff's median over all 4732 delay and slew entries is 7.11 %, and the other medians were computed from its models/reference.tt_027C_1v80.csv. The ``rc`` extraction was not run again on this bench.
 
-Run: ``.venv/bin/python scripts/point_cost.py`` at 27 °C on an idle machine. Each cell's first pin is simulated in its first side state at the fastest corner (first slew, first load) and the slowest corner (last slew, last load) of its 13 by 13 grid. The cost of a point is the difference between a deck of 11 points and a deck of one, over 10. The model load time is the one-point deck's time less one point.
+.. list-table::
+   :header-rows: 1
+
+   * - Median error against the kit, ``c`` (%)
+     - Entries
+     - Median
+   * - all entries (signoff's gate, at most 10)
+     - 4732
+     - 7.11
+   * - inv_1
+     - 676
+     - 9.30
+   * - buf_1
+     - 676
+     - 10.14
+   * - nand3_2
+     - 2028
+     - 5.08
+   * - nand2_8
+     - 1352
+     - 13.51
+   * - cell_rise
+     - 1183
+     - 10.65
+   * - cell_fall
+     - 1183
+     - 4.62
+   * - rise_transition
+     - 1183
+     - 10.92
+   * - fall_transition
+     - 1183
+     - 4.95
+
+nand2_8 has the largest median of the four, 13.51 %, as the spot runs made while planning foresaw (13 %). The corner's median passes the gate, so nand2_8 stays in the library as a measured risk like buf_1.
+
+Cost of the NLDM tables
+-----------------------
+
+Run: ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8 --temps 27 --jobs 8`` from an empty cache on an idle machine with 8 cores, which measures all eight cells (inv_1 and buf_1 are added) in 45 decks, 37 of them single-input decks of 169 points. The first row is the first build's bench at commit e64eb57, with both edges of a point chained in one transient, a settle window of 0.5 ns + 6 ns x load / largest load and a maximum step of the full ramp over 100. The second is the bench of Method, section Single-input bench. Core time is the command's user and system time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Core time (min)
+     - Wall time on 8 cores (min)
+   * - first build
+     - 43.3
+     - 6.4
+   * - each edge from DC, settle window and step of Method
+     - 27.6
+     - 4.2
+
+The same run gives the largest ratio of the supply current at a window's end to the DC leakage of the state that the edge leaves. It lies between 7.05e3 (nand2_8) and 5.66e4 (mux2i_1) over the eight cells, so the rule that it stays within ten times the leakage is not met. signoff/pending holds it.
+
+Run: ``.venv/bin/python scripts/point_cost.py`` at 27 °C, one ngspice run at a time on an idle machine. It times the whole 13 by 13 deck of each cell's first pin in its first side state. The model load is the time of a deck that holds only the cheapest point, at the largest slew and the smallest load, so it includes that point.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Corner
-     - Slew (ns)
-     - Load (pF)
+     - Pin
+     - Side state
+     - Points
      - Model load (s)
-     - One point (s)
+     - Whole deck (s)
+     - Per point, less the model load (s)
    * - inv_1
-     - fastest
-     - 0.01
-     - 0.0005
-     - 3.08
-     - 0.783
-   * - inv_1
-     - slowest
-     - 1.5
-     - 0.1813
-     - 3.12
-     - 0.062
+     - A
+     - none
+     - 169
+     - 5.50
+     - 15.7
+     - 0.060
+   * - buf_1
+     - A
+     - none
+     - 169
+     - 6.67
+     - 19.6
+     - 0.077
    * - nand3_2
-     - fastest
-     - 0.01
-     - 0.0005
-     - 2.96
-     - 3.251
-   * - nand3_2
-     - slowest
-     - 1.5
-     - 0.2600
-     - 4.56
-     - 0.110
+     - A
+     - B=1,C=1
+     - 169
+     - 5.31
+     - 34.0
+     - 0.170
+   * - nor4_1
+     - A
+     - B=0,C=0,D=0
+     - 169
+     - 7.62
+     - 28.0
+     - 0.121
    * - a22oi_4
-     - fastest
-     - 0.01
-     - 0.0005
-     - 3.21
-     - 8.669
-   * - a22oi_4
-     - slowest
-     - 1.5
-     - 0.2939
-     - 3.71
-     - 0.489
+     - A1
+     - A2=1,B1=0,B2=0
+     - 169
+     - 6.03
+     - 62.1
+     - 0.332
+   * - o211ai_1
+     - A1
+     - A2=0,B1=1,C1=1
+     - 169
+     - 4.29
+     - 21.0
+     - 0.099
+   * - mux2i_1
+     - A0
+     - A1=0,S=0
+     - 169
+     - 4.59
+     - 25.9
+     - 0.126
    * - nand2_8
-     - fastest
-     - 0.01
-     - 0.0005
-     - 3.97
-     - 7.504
-   * - nand2_8
-     - slowest
-     - 1.5
-     - 0.9338
-     - 3.65
-     - 0.496
+     - A
+     - B=1
+     - 169
+     - 4.65
+     - 62.1
+     - 0.340
 
-Loading the models takes 3.0 to 4.6 s. The fastest corner is the dearest, because its 0.2 ps step runs through the whole settling window. a22oi_4 and nand2_8 cost about ten times inv_1 there, which the budgets for the full library must take into account.
+A point costs 0.06 s on inv_1 and 0.33 s to 0.34 s on a22oi_4 and nand2_8, the two largest cells. Loading the models takes 4 to 8 s a deck.
 
 Times
 -----

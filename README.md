@@ -37,7 +37,7 @@ Each reads the files of the one before it from build/, so a run can stop and res
 
 The manifest records the kit, the corner, and every cell with the temperatures at which it was measured. A new `measure` adds its cells and temperatures to the manifest and keeps what was measured before. It refuses a build folder whose manifest holds another kit or corner, and a temperature whose tag an earlier temperature already has.
 
-`write` takes the kit and corner from the manifest and runs no ngspice. It writes one base library per temperature from the cells measured at that temperature, and prints each library's path with its cells. It checks every measurement file before it writes anything, so a truncated or edited file stops it with the file's name and the key at fault.
+`write` takes the kit and corner from the manifest and runs no ngspice. It writes one base library per temperature from the cells measured at that temperature, and prints each library's path with its cells. It checks every measurement file before it writes anything, so a truncated or edited file stops it with the file's name and the key at fault. It maps the comparator in tests/cases with Yosys and abc on every base library it writes, and removes and refuses a library that cannot be mapped, quoting Yosys's error lines.
 
 With `--sample`, `write` also writes a library of inv_1, buf_1 and nand3_2 whose first line names the command. When one of these cells was not measured at a temperature, it prints one line that says so, writes no sample for that temperature and removes an earlier one, and still exits with 0.
 
