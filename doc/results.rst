@@ -142,7 +142,7 @@ Run: ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand
 
 The same run gives the largest ratio of the supply current at a window's end to the DC leakage of the state that the edge leaves. It lies between 7.05e3 (nand2_8) and 5.66e4 (mux2i_1) over the eight cells, so the rule that it stays within ten times the leakage is not met. signoff/pending holds it.
 
-Run: ``.venv/bin/python scripts/point_cost.py`` at 27 °C, one ngspice run at a time on an idle machine. It times the whole 13 by 13 deck of each cell's first pin in its first side state. The model load is the time of a deck that holds only the cheapest point, at the largest slew and the smallest load, so it includes that point.
+Run: ``.venv/bin/python scripts/point_cost.py`` at 27 °C, one ngspice run at a time on an idle machine. It first times the whole 13 by 13 deck of each cell's first pin in its first side state. The model load is the time of a deck that holds only the cheapest point, at the largest slew and the smallest load, so it includes that point.
 
 .. list-table::
    :header-rows: 1
@@ -158,60 +158,120 @@ Run: ``.venv/bin/python scripts/point_cost.py`` at 27 °C, one ngspice run at a 
      - A
      - none
      - 169
-     - 5.50
-     - 15.7
+     - 4.72
+     - 14.8
      - 0.060
    * - buf_1
      - A
      - none
      - 169
-     - 6.67
-     - 19.6
-     - 0.077
+     - 3.92
+     - 17.2
+     - 0.079
    * - nand3_2
      - A
      - B=1,C=1
      - 169
-     - 5.31
-     - 34.0
-     - 0.170
+     - 3.90
+     - 27.5
+     - 0.139
    * - nor4_1
      - A
      - B=0,C=0,D=0
      - 169
-     - 7.62
-     - 28.0
-     - 0.121
+     - 3.52
+     - 26.7
+     - 0.137
    * - a22oi_4
      - A1
      - A2=1,B1=0,B2=0
      - 169
-     - 6.03
-     - 62.1
-     - 0.332
+     - 4.21
+     - 57.6
+     - 0.316
    * - o211ai_1
      - A1
      - A2=0,B1=1,C1=1
      - 169
-     - 4.29
-     - 21.0
-     - 0.099
+     - 4.62
+     - 23.1
+     - 0.109
    * - mux2i_1
      - A0
      - A1=0,S=0
      - 169
-     - 4.59
-     - 25.9
-     - 0.126
+     - 3.82
+     - 26.3
+     - 0.133
    * - nand2_8
      - A
      - B=1
      - 169
-     - 4.65
-     - 62.1
-     - 0.340
+     - 4.50
+     - 68.1
+     - 0.376
 
-A point costs 0.06 s on inv_1 and 0.33 s to 0.34 s on a22oi_4 and nand2_8, the two largest cells. Loading the models takes 4 to 8 s a deck.
+It then times single points at the grid's fastest corner (first slew, first load) and slowest corner (last slew, last load) of inv_1, nand3_2, a22oi_4 and nand2_8, each with the settle window that the whole grid gives it. The cost of a point is the difference between a deck of 11 copies and a deck of one, over 10, and the model load is the one-point deck's time less one point. At both corners a point takes its step from its ramp alone, as it does in the whole deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Slew (ns)
+     - Load (pF)
+     - Model load (s)
+     - One point (s)
+   * - inv_1
+     - fastest
+     - 0.01
+     - 0.0005
+     - 3.51
+     - 0.159
+   * - inv_1
+     - slowest
+     - 1.5
+     - 0.181284
+     - 3.96
+     - 0.150
+   * - nand3_2
+     - fastest
+     - 0.01
+     - 0.0005
+     - 4.85
+     - 0.500
+   * - nand3_2
+     - slowest
+     - 1.5
+     - 0.26002
+     - 3.89
+     - 0.270
+   * - a22oi_4
+     - fastest
+     - 0.01
+     - 0.0005
+     - 4.00
+     - 1.605
+   * - a22oi_4
+     - slowest
+     - 1.5
+     - 0.293894
+     - 4.85
+     - 0.636
+   * - nand2_8
+     - fastest
+     - 0.01
+     - 0.0005
+     - 3.69
+     - 1.934
+   * - nand2_8
+     - slowest
+     - 1.5
+     - 0.933848
+     - 3.57
+     - 0.738
+
+A whole deck costs 0.06 s a point on inv_1 and 0.32 s to 0.38 s on a22oi_4 and nand2_8, the two largest cells, and loading the models takes 3.5 to 4.9 s a deck. The fastest corner is now the dearer of the two, because its 0.2 ps step runs through a settle window of at least 1 ns.
 
 Times
 -----
@@ -221,12 +281,12 @@ Times
 
    * - Run
      - Time
-   * - ``signoff run signoff/ci.toml``, 8 cores
-     - 4.3 s
-   * - ``make library`` from an empty cache, 8 cores
-     - 60 s
+   * - ``signoff run signoff/ci.toml`` on CI's library of four cells, 8 cores
+     - 5.1 s
+   * - ``make library`` from an empty cache, extraction included, 8 cores
+     - 116 s
    * - ``.ci/run`` in a fresh clone with an empty HOME, on 2 cores (``taskset -c 0,1``)
-     - 186 s, of which ``make check`` with two tests took 7 s
+     - 476 s, of which ``make check`` with 173 tests took 270 s
 
 Cases of the second review
 --------------------------

@@ -58,13 +58,17 @@ def _point(bench, slew, load, load_max, temperature, state, first_load, step_sca
 MEASURES = [f"{kind}_{edge}" for edge in ("rise", "fall") for kind in EDGE_MEASURES]
 
 
-def nldm_deck(bench, cell, state, temperature, slews, loads, name, step_scale=1.0, window_scale=1.0):
-    """The single-input deck of one pin state; the step test scales its step and window."""
+def nldm_deck(bench, cell, state, temperature, slews, loads, name, step_scale=1.0, window_scale=1.0,
+              load_max=None):
+    """The single-input deck of one pin state; the step test scales its step and window.
+
+    load_max, the grid's largest load, sets the settle windows; it defaults to the last of loads."""
     netlist = extracted(cell.name, bench.netlists)
     dut = instance(netlist, cell.name, {state.pin: "dut_in", cell.output: "y", **side_nets(state)})
 
     # the expected output edge of a point is its smaller-load neighbour's, so every row starts afresh
-    points = [_point(bench, slew, load, loads[-1], temperature, state, index == 0, step_scale, window_scale)
+    load_max = loads[-1] if load_max is None else load_max
+    points = [_point(bench, slew, load, load_max, temperature, state, index == 0, step_scale, window_scale)
               for slew in slews for index, load in enumerate(loads)]
     return render("nldm.sp.j2", name, points, MEASURES, models=bench.models, netlist=str(netlist),
                   vdd=bench.kit.vdd, t1=START, input_mid=bench.thresholds.input_mid,

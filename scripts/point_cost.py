@@ -9,6 +9,8 @@ from jetty_effort.cells import load_catalogue
 from jetty_effort.nldm import grid, nldm_deck
 
 CELLS = "inv_1,buf_1,nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8"
+CORNER_CELLS = "inv_1,nand3_2,a22oi_4,nand2_8"
+REPEATS = 10
 
 
 def seconds(deck, folder):
@@ -22,6 +24,9 @@ def seconds(deck, folder):
 def main():
     parser = argparse.ArgumentParser(description="cost of whole 13 by 13 single-input decks, one ngspice run at a time")
     parser.add_argument("--cells", default=CELLS, help="cells, comma-separated (default: the eight cells)")
+    parser.add_argument("--corner-cells", default=CORNER_CELLS,
+                        help="cells whose fastest and slowest grid corners are timed point by point "
+                             f"(default: {CORNER_CELLS})")
     parser.add_argument("--temperature", type=float, default=27.0, help="temperature in °C (default: 27)")
     arguments = parser.parse_args()
     bench = Bench.open(jobs=1)
@@ -37,13 +42,32 @@ def main():
             slews, loads = grid(bench.kit, cell)
 
             # the cheapest point alone, at the largest slew and smallest load, stands for the model load
-            empty = nldm_deck(bench, cell, state, arguments.temperature, slews[-1:], loads[:1], "cost")
+            empty = nldm_deck(bench, cell, state, arguments.temperature, slews[-1:], loads[:1], "cost",
+                              load_max=loads[-1])
             whole = nldm_deck(bench, cell, state, arguments.temperature, slews, loads, "cost")
             load_time = seconds(empty, folder)
             deck_time = seconds(whole, folder)
             points = len(whole.points)
             print(f"| {short} | {pin} | {state.label} | {points} | {load_time:.2f} | {deck_time:.1f} | "
                   f"{(deck_time - load_time) / points:.3f} |")
+
+        # one point and one more than REPEATS copies of it, with the grid's own settle window; each copy takes its
+        # step from its ramp alone, which at these two corners is the step of the whole deck
+        print()
+        print("| cell | corner | slew (ns) | load (pF) | model load (s) | one point (s) |")
+        print("|---|---|---|---|---|---|")
+        for short in arguments.corner_cells.split(","):
+            cell = catalogue[short]
+            state = cell.side_states(cell.inputs[0])[0]
+            slews, loads = grid(bench.kit, cell)
+            for corner, slew, load in (("fastest", slews[0], loads[0]), ("slowest", slews[-1], loads[-1])):
+                single = nldm_deck(bench, cell, state, arguments.temperature, [slew], [load], "cost",
+                                   load_max=loads[-1])
+                many = nldm_deck(bench, cell, state, arguments.temperature, [slew] * (REPEATS + 1), [load], "cost",
+                                 load_max=loads[-1])
+                first = seconds(single, folder)
+                point = (seconds(many, folder) - first) / REPEATS
+                print(f"| {short} | {corner} | {slew:g} | {load:g} | {first - point:.2f} | {point:.3f} |")
 
 
 if __name__ == "__main__":
