@@ -65,3 +65,15 @@ def temperature_tag(temperature):
     """Liberty corner spelling of a temperature: n40C, 027C, 125C."""
     value = int(round(temperature))
     return f"n{-value:02d}C" if value < 0 else f"{value:03d}C"
+
+
+def publish(path, text):
+    """Write text to path through a partial file, so that an interruption never leaves half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)

@@ -7,12 +7,12 @@ import sys
 from importlib.metadata import version
 from pathlib import Path
 
-from .bench import Bench, InputError, parse_temperatures
+from .bench import Bench, InputError, parse_temperatures, publish
 from .cells import GATE_CELL, PREFIX, CellError, load_catalogue, resolve
 from .effort import characterise
 from .kit import KitError, open_kit
 from .liberty import LibertyError, library_name, write_library
-from .measurements import Manifest, publish
+from .measurements import Manifest
 from .netlists import EXTRACTED, NetlistError
 from .nldm import measure_cells, worst_supply_settle
 from .spice import DeckError
@@ -164,7 +164,7 @@ def write(arguments):
         command += f" --sample {shlex.quote(arguments.sample)}"
     for temperature, cells in measured.items():
         name = library_name(manifest.corner, temperature, kit.vdd)
-        path = _write_library(Path(arguments.liberty) / f"{name}.lib", kit, catalogue, cells, temperature,
+        path = write_library(Path(arguments.liberty) / f"{name}.lib", kit, catalogue, cells, temperature,
                               manifest.corner)
         print(f"wrote {path}: {manifest.summary(temperature)}")
 
@@ -188,20 +188,9 @@ def write(arguments):
                   f"{'was' if len(missing) == 1 else 'were'} not measured at {temperature:g} °C{removed}")
             continue
         sample = {catalogue[short].name: cells[catalogue[short].name] for short in SAMPLE_CELLS}
-        path = _write_library(path, kit, catalogue, sample, temperature, manifest.corner,
+        path = write_library(path, kit, catalogue, sample, temperature, manifest.corner,
                               generated_by=f"`{command}`")
         print(f"wrote {path}: the sample of {', '.join(SAMPLE_CELLS)} at {temperature:g} °C")
-
-
-def _write_library(path, kit, catalogue, cells, temperature, corner, generated_by=None):
-    """Write a library through a partial file, so that an interruption never leaves half a library."""
-    partial = path.with_name(path.name + ".partial")
-    try:
-        write_library(partial, kit, catalogue, cells, temperature, corner, generated_by=generated_by)
-        os.replace(partial, path)
-    finally:
-        partial.unlink(missing_ok=True)
-    return path
 
 
 def parser():

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from .bench import temperature_tag
+from .bench import publish, temperature_tag
 from .cells import PREFIX, SUPPORT_CELLS
 
 DELAY_TEMPLATE = "jetty_delay_13x13"
@@ -141,8 +141,7 @@ def write_library(path, kit, catalogue, measured_cells, temperature, corner="tt"
     for cell_name, measured in measured_cells.items():
         _write_cell(writer, kit, catalogue[cell_name[len(PREFIX):]], measured)
     writer.close()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(writer.text())
+    publish(path, writer.text())
     return path
 
 

@@ -1,9 +1,8 @@
 import json
 import math
-import os
 from pathlib import Path
 
-from .bench import TEMPERATURE_RANGE, InputError, temperature_tag
+from .bench import TEMPERATURE_RANGE, InputError, publish, temperature_tag
 from .cells import load_catalogue
 from .nldm import TABLES
 
@@ -11,18 +10,6 @@ MANIFEST = "manifest.json"
 SENSES = ("positive_unate", "negative_unate")
 MEASURE_AGAIN = "run `jetty-effort measure` on that cell again"
 MANIFEST_AGAIN = "remove it and run `jetty-effort measure` again on the cells you need"
-
-
-def publish(path, text):
-    """Write text to path through a partial file, so that an interruption never leaves half a file."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    try:
-        partial.write_text(text)
-        os.replace(partial, path)
-    finally:
-        partial.unlink(missing_ok=True)
 
 
 def _kind(value):

@@ -52,7 +52,7 @@ def _point(bench, slew, load, load_max, temperature, state, first_load, step_sca
             floor=max_step(ramp) / step_scale, ceiling=STEP_LIMITS[1] / step_scale,
             per_slew=thresholds.full_ramp(1.0, out) / (STEP_PER_EDGE * step_scale),
             measures=[f"{kind}_{out}" for kind in EDGE_MEASURES]))
-    return {"params": {"ramp": ramp, "cload": load * header.capacitance}, "temp": temperature, "edges": edges}
+    return {"params": {"ramp": ramp, "cload": load * header.capacitance}, "edges": edges}
 
 
 MEASURES = [f"{kind}_{edge}" for edge in ("rise", "fall") for kind in EDGE_MEASURES]
