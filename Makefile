@@ -2,9 +2,9 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
-CELLS ?= nand3_2
+CELLS ?= nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8
 TEMPS ?= -40,27,125
-LIBRARY_TEMPS ?= 27
+LIBRARY_TEMPS ?= -40,27,125
 PARASITICS ?= c
 KIT_CELLS := inv_1 buf_1 nand3_2 nor4_1 a22oi_4 o211ai_1 mux2i_1 nand2_8 inv_2 inv_4 inv_8
 
@@ -34,7 +34,7 @@ check: $(BIN)/jetty-effort extract
 	JOBS=$(JOBS) $(BIN)/pytest -q
 
 signoff: library
-	signoff run signoff/ci.toml
+	signoff run signoff/jetty.toml
 
 clean:
 	rm -rf build out

@@ -1,46 +1,49 @@
-* fanout bench: {{ dut.cell }} pin {{ dut.pin }} ({{ dut.state }}) driving {{ copies }} copies
+* fanout bench: {{ dut.cell }} pin {{ dut.pin }} ({{ dut.state }}), {{ benches|map(attribute="label")|join(", ") }}
 {% import "loop.j2" as session %}
 .lib {{ models }} tt
 {% for netlist in netlists %}
 .include {{ netlist }}
 {% endfor %}
-{% if not plain %}
-.param cextra=0
-{% endif %}
+{% for name in partials %}
+.param cextra_{{ name }}={{ (points[0].params["cextra_" ~ name] if plain else 0)|sp }}
+{% endfor %}
 
 vpwr vpwr 0 {{ vdd|sp }}
-vsrc src 0 pwl(0 0 {{ t1|sp }} 0 {{ (t1 + source_ramp)|sp }} {{ vdd|sp }} {{ t2|sp }} {{ vdd|sp }} {{ (t2 + source_ramp)|sp }} 0)
-
-* source, inv_1, inv_k, then the device under test
-x_stage1 {{ stage1 }}
-x_stage2 {{ stage2 }}
-x_dut {{ dut.instance }}
-
-* copies of the device under test on the same pin and side state
-vsense y y_sense 0
-{% for copy in load_copies %}
-x_copy{{ loop.index }} {{ copy }}
+{% for edge in edges %}
+vsrc_{{ edge.input }} src_{{ edge.input }} 0 pwl(0 {{ edge.v0|sp }} {{ t1|sp }} {{ edge.v0|sp }} {{ (t1 + source_ramp)|sp }} {{ edge.v1|sp }})
 {% endfor %}
-c_extra y 0 {cextra}
-c_fixed z 0 {{ fixed_load|sp }}
 
+{% for bench in benches %}
+* {{ bench.label }}: source, inv_1, inv_k, the device under test and its copies
+x_stage1_{{ bench.name }} {{ bench.stage1 }}
+x_stage2_{{ bench.name }} {{ bench.stage2 }}
+x_dut_{{ bench.name }} {{ bench.dut }}
+vsense_{{ bench.name }} y_{{ bench.name }} ysense_{{ bench.name }} 0
+{% for copy in bench.copies %}
+x_copy{{ loop.index }}_{{ bench.name }} {{ copy }}
+{% endfor %}
+{% if bench.partial %}
+c_extra_{{ bench.name }} y_{{ bench.name }} 0 {cextra_{{ bench.fanout }}}
+{% endif %}
+c_fixed_{{ bench.name }} z_{{ bench.name }} 0 {{ fixed_load|sp }}
+
+{% endfor %}
 {% if plain %}
 * one point as a plain deck, outside the looped session
 .temp {{ points[0].temp|sp }}
-.param cextra={{ points[0].params.cextra|sp }}
-.tran {{ step|sp }} {{ stop|sp }} 0 {{ max_step|sp }}
-{% for edge in edges %}
-.meas tran d_{{ edge.out }} trig v(dut_in) val={{ input_mid|sp }} {{ edge.input }}=1 td={{ edge.start|sp }} targ v(y) val={{ edge.output_mid|sp }} {{ edge.out }}=1 td={{ edge.start|sp }}
-.meas tran q_{{ edge.out }} integ i(vsense) from={{ edge.start|sp }} to={{ edge.end|sp }}
+.tran {{ step|sp }} {{ stop|sp }} 0 {{ step|sp }}
+{% for bench in benches %}
+.meas tran d_{{ bench.out }}_{{ bench.fanout }} trig v(dut_in_{{ bench.name }}) val={{ input_mid|sp }} {{ bench.input }}=1 targ v(y_{{ bench.name }}) val={{ bench.output_mid|sp }} {{ bench.out }}=1
+.meas tran q_{{ bench.out }}_{{ bench.fanout }} integ i(vsense_{{ bench.name }}) from={{ t1|sp }} to={{ stop|sp }}
 {% endfor %}
 {% else %}
 .control
 {% for point in points %}
 {{ session.begin(point) }}
-tran {{ step|sp }} {{ stop|sp }} 0 {{ max_step|sp }}
-{% for edge in edges %}
-meas tran d_{{ edge.out }} trig v(dut_in) val={{ input_mid|sp }} {{ edge.input }}=1 td={{ edge.start|sp }} targ v(y) val={{ edge.output_mid|sp }} {{ edge.out }}=1 td={{ edge.start|sp }}
-meas tran q_{{ edge.out }} integ i(vsense) from={{ edge.start|sp }} to={{ edge.end|sp }}
+tran {{ step|sp }} {{ stop|sp }} 0 {{ step|sp }}
+{% for bench in benches %}
+meas tran d_{{ bench.out }}_{{ bench.fanout }} trig v(dut_in_{{ bench.name }}) val={{ input_mid|sp }} {{ bench.input }}=1 targ v(y_{{ bench.name }}) val={{ bench.output_mid|sp }} {{ bench.out }}=1
+meas tran q_{{ bench.out }}_{{ bench.fanout }} integ i(vsense_{{ bench.name }}) from={{ t1|sp }} to={{ stop|sp }}
 {% endfor %}
 {{ session.end(loop.index0, measures) }}
 {% endfor %}

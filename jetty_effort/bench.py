@@ -8,6 +8,7 @@ from .spice import Cache, run_decks
 
 BUILD = Path("build")
 TEMPERATURE_RANGE = (-40.0, 125.0)
+COMPARISON = 100.0
 
 
 class InputError(Exception):
@@ -59,6 +60,16 @@ def parse_temperatures(text):
             raise InputError(f"temperature {temperature:g} °C is outside {TEMPERATURE_RANGE[0]:g} to "
                              f"{TEMPERATURE_RANGE[1]:g} °C, the edge of every model")
     return temperatures
+
+
+def with_comparison(temperatures):
+    """The temperatures with 100 °C added where they lie on both sides of it, and whether it was added.
+
+    100 °C is the comparison corner, the only temperature besides 25 °C at which the kit ships tt tables."""
+    tags = {temperature_tag(temperature) for temperature in temperatures}
+    if temperature_tag(COMPARISON) in tags or not min(temperatures) < COMPARISON < max(temperatures):
+        return list(temperatures), False
+    return sorted(list(temperatures) + [COMPARISON]), True
 
 
 def temperature_tag(temperature):

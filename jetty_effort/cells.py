@@ -174,7 +174,9 @@ class Cell:
         for state in self.side_states(pin):
             if state.label == label.replace(" ", ""):
                 return state
-        raise CellError(f"{self.short}: side state {label} does not sensitise pin {pin}")
+        known = ", ".join(repr(state.label) for state in self.side_states(pin))
+        raise CellError(f"{self.short}: side state {label} does not sensitise pin {pin}; "
+                        f"its side states are {known}")
 
     def timing_sense(self, pin):
         senses = {state.sense for state in self.side_states(pin)}

@@ -7,9 +7,9 @@ import sys
 from importlib.metadata import version
 from pathlib import Path
 
-from .bench import Bench, InputError, parse_temperatures, publish
+from .bench import COMPARISON, Bench, InputError, parse_temperatures, publish, temperature_tag, with_comparison
 from .cells import GATE_CELL, PREFIX, CellError, load_catalogue, resolve
-from .effort import characterise
+from .effort import CALIBRATED, characterise, check_effort, effort_table, measure_effort, read_calibration, table_lines
 from .kit import KitError, open_kit
 from .liberty import LibertyError, library_name, write_library
 from .measurements import Manifest
@@ -91,8 +91,17 @@ def added_message(added):
     return "added " + ", and ".join(parts)
 
 
+def temperatures_of(arguments):
+    """The temperatures asked for, with the comparison corner added where they span it."""
+    temperatures, added = with_comparison(parse_temperatures(arguments.temps))
+    if added:
+        print(f"added {COMPARISON:g} °C, the comparison corner, because the kit's only tt tables besides "
+              f"25 °C are at {COMPARISON:g} °C")
+    return temperatures
+
+
 def calibrate(arguments):
-    temperatures = parse_temperatures(arguments.temps)
+    temperatures = temperatures_of(arguments)
     bench = _bench(arguments)
     inverter = load_catalogue()["inv_1"]
     state = inverter.side_states("A")[0]
@@ -129,17 +138,22 @@ def calibrate(arguments):
 
 
 def measure(arguments):
-    temperatures = parse_temperatures(arguments.temps)
+    temperatures = temperatures_of(arguments)
     catalogue = load_catalogue()
     cells, added = resolve(parse_cells(arguments.cells), catalogue)
     manifest = Manifest.open(Path(arguments.build) / "measure", arguments.kit, arguments.corner, catalogue)
     manifest.check_tags(temperatures)
+    calibration = read_calibration(Path(arguments.build) / "calibrate" / f"{arguments.corner}.json",
+                                   arguments.kit, arguments.corner, temperatures)
     if added:
         print(added_message(added))
     bench = _bench(arguments)
 
+    efforts = measure_effort(bench, cells, temperatures, "effort")
     for measured in measure_cells(bench, cells, temperatures, "nldm"):
         short = measured["cell"][len(PREFIX):]
+        if short != CALIBRATED:
+            measured["effort"] = efforts[short, measured["temperature"]]
         manifest.add(short, measured["temperature"], measured)
         ratio, pin, label, edge, point = worst_supply_settle(measured)
         print(f"{short} at {measured['temperature']:g} °C: the supply current at a window's end is up to "
@@ -147,6 +161,29 @@ def measure(arguments):
     manifest.save()
     print(f"measured {', '.join(cell.short for cell in cells)} at "
           f"{', '.join(f'{t:g}' for t in temperatures)} °C into {manifest.root}")
+
+    # the table holds every cell measured at these temperatures, this time or before
+    misses = []
+    for temperature in temperatures:
+        found = {}
+        for short in manifest.cells_at(temperature):
+            if short == CALIBRATED:
+                continue
+            path = manifest.measured_path(short, temperature)
+            found[short, temperature] = check_effort(manifest.read(catalogue[short], temperature), path,
+                                                     catalogue[short])
+        table = effort_table(found, {temperature: calibration[temperature]})
+        path = manifest.root / f"effort_{temperature_tag(temperature)}.json"
+        publish(path, json.dumps(table, indent=1))
+        print("\n".join(table_lines(table)))
+        print(f"wrote {path}")
+        misses += table["misses"]
+    if misses:
+        raise InputError("these pin states miss the unseen-h gate or the one-point deck, and their pins are left "
+                         "out of the g and p table:\n  " + "\n  ".join(
+                             f"{miss['cell']} {miss['pin']} ({miss['state']}) at {miss['temperature']:g} °C: worst "
+                             f"unseen point {miss['unseen']:.2f} times its bound, one-point deck "
+                             f"{'passed' if miss['one_point'] else 'missed'}" for miss in misses))
 
 
 def write(arguments):
@@ -208,8 +245,9 @@ def parser():
     _simulating(command, "-40,27,125")
     command.set_defaults(run=calibrate)
 
-    command = commands.add_parser("measure", help="NLDM tables, pin capacitance, leakage and energy",
-                                  description="Measure the named cells at each temperature into build/measure. "
+    command = commands.add_parser("measure", help="g and p, NLDM tables, pin capacitance, leakage and energy",
+                                  description="Measure g and p of every pin with the fanout bench, and the NLDM "
+                                              "tables, of the named cells at each temperature into build/measure. "
                                               "inv_1, buf_1 and, where needed, nand2_8 are added. Cells and "
                                               "temperatures measured before are kept.")
     command.add_argument("--cells", required=True,

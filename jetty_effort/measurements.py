@@ -94,17 +94,37 @@ def check_measured(data, path, cell, temperature):
     loads = shape.numbers(data["index_2"], "index_2")
 
     pins = shape.mapping(data["pins"], "pins", cell.inputs)
+    for pin in pins:
+        if pin not in cell.inputs:
+            shape.fail("pins", f"names {pin!r}, which is not an input of {cell.short} (its inputs are "
+                               f"{', '.join(cell.inputs)})")
     for pin in cell.inputs:
         states = shape.mapping(pins[pin], f"pins.{pin}", ("states",))["states"]
         others = [name for name in cell.inputs if name != pin]
+        sides = cell.side_states(pin)
+        seen = []
         for number, state in enumerate(shape.items(states, f"pins.{pin}.states")):
             where = f"pins.{pin}.states[{number}]"
             shape.mapping(state, where, ("state", "label", "sense", "when", "sdf_cond", "capacitance", "tables"))
             shape.levels(state["state"], f"{where}.state", others)
+            side = next((side for side in sides if dict(side.values) == state["state"]), None)
+            if side is None:
+                levels = ",".join(f"{name}={state['state'][name]}" for name in others)
+                known = ", ".join(repr(known.label) for known in sides)
+                shape.fail(f"{where}.state", f"is {levels}, which does not sensitise {cell.short} {pin} (its side "
+                                             f"states are {known})")
+            if side in seen:
+                shape.fail(f"{where}.state", f"repeats the side state {side.label}")
+            seen.append(side)
             for key in ("label", "when", "sdf_cond"):
-                shape.text(state[key], f"{where}.{key}")
+                expected = getattr(side, key)
+                if shape.text(state[key], f"{where}.{key}") != expected:
+                    shape.fail(f"{where}.{key}", f"is {state[key]!r}, not {expected!r}, which its state gives")
             if state["sense"] not in SENSES:
                 shape.fail(f"{where}.sense", f"is {state['sense']!r}, not one of {', '.join(SENSES)}")
+            if state["sense"] != side.sense:
+                shape.fail(f"{where}.sense", f"is {state['sense']}, but the function of {cell.short} makes {pin} "
+                                             f"{side.sense} in the state {side.label}")
             capacitance = shape.mapping(state["capacitance"], f"{where}.capacitance", ("rise", "fall"))
             for edge in ("rise", "fall"):
                 shape.number(capacitance[edge], f"{where}.capacitance.{edge}")
@@ -113,6 +133,9 @@ def check_measured(data, path, cell, temperature):
                 rows = shape.items(tables[name], f"{where}.tables.{name}", len(slews))
                 for row, values in enumerate(rows):
                     shape.numbers(values, f"{where}.tables.{name}[{row}]", len(loads))
+        missing = [side.label for side in sides if side not in seen]
+        if missing:
+            shape.fail(f"pins.{pin}.states", f"lacks the side state {', '.join(missing)} of {cell.short} {pin}")
 
     rows = shape.items(data["leakage"], "leakage", 2 ** len(cell.inputs))
     for number, row in enumerate(rows):

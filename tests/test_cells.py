@@ -58,8 +58,10 @@ def test_bad_pin_and_side_state_are_refused():
     nand = load_catalogue()["nand3_2"]
     with pytest.raises(CellError, match="no input D"):
         nand.side_states("D")
-    with pytest.raises(CellError, match="does not sensitise"):
+    with pytest.raises(CellError, match="side state B=0,C=1 does not sensitise pin A; its side states are 'B=1,C=1'"):
         nand.side_state("A", "B=0,C=1")
+    with pytest.raises(CellError, match="its side states are 'A1=0,A2=1,B1=1', 'A1=1,A2=0,B1=1', 'A1=1,A2=1,B1=1'"):
+        load_catalogue()["o211ai_1"].side_state("C1", "A1=0,A2=0,B1=1")
 
 
 def test_resolve_adds_support_cells_and_refuses_bad_names():

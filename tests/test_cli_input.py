@@ -21,6 +21,7 @@ from jetty_effort import cli
     (["measure", "--cells", "nand3_2,", "--jobs", "1"], "holds an empty name"),
     (["measure", "--cells", "nand3_2", "--temps", "150"], "outside -40 to 125"),
     (["write", "--liberty", "out"], "manifest.json is missing"),
+    (["measure", "--cells", "nand3_2", "--jobs", "1"], "calibrate/tt.json is missing"),
 ])
 def test_bad_input_is_refused_before_any_run(tmp_path, capsys, arguments, message):
     build = tmp_path / "build"

@@ -7,6 +7,7 @@ import pytest
 
 from jetty_effort import cli
 from jetty_effort.spice import Cache, Deck, DeckError, deck_key, run_decks
+from synthetic import write_calibration
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,6 +22,7 @@ def test_netlist_of_random_bytes_is_named(tmp_path, capsys, command):
         garbled.read_text()
 
     build = tmp_path / "build"
+    write_calibration(build)
     assert cli.main(command + ["--netlists", str(netlists), "--build", str(build)]) == 1
     error = capsys.readouterr().err
     assert f"{garbled.resolve()} is not a text netlist" in error

@@ -10,10 +10,12 @@ from pathlib import Path
 
 import pytest
 
+from synthetic import write_calibration
+
 pytestmark = pytest.mark.ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-PROGRESS = re.compile(r"^measure: (\d+) of \d+ decks (done|from the cache)$")
+PROGRESS = re.compile(r"^(?:measure|effort|effort checks): (\d+) of \d+ decks (done|from the cache)$")
 
 
 def ngspice_in(folder):
@@ -44,6 +46,7 @@ def finished(lines):
                          ids=["SIGINT", "SIGTERM", "SIGINT to the group", "SIGTERM to the group"])
 def test_interrupted_measure_ends_every_ngspice_and_keeps_what_finished(tmp_path, jobs, number, group):
     build = tmp_path / "build"
+    write_calibration(build)
     command = [sys.executable, "-m", "jetty_effort.cli", "measure", "--cells", "inv_1", "--jobs", str(jobs),
                "--netlists", str(ROOT / "build" / "extracted"), "--build", str(build)]
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
@@ -64,8 +67,8 @@ def test_interrupted_measure_ends_every_ngspice_and_keeps_what_finished(tmp_path
         else:
             process.send_signal(number)
 
-        # a single-input deck of inv_1 or buf_1 runs for about 17 s, so a measure that lets the running decks
-        # finish misses this bound
+        # the first deck to finish is buf_1's fanout sweep (8 s), while nand2_8's sweep runs for about 50 s, so a
+        # measure that lets the running decks finish misses this bound
         try:
             process.wait(timeout=8)
         except subprocess.TimeoutExpired:

@@ -4,8 +4,11 @@ import random
 import pytest
 
 from jetty_effort import cli
+from jetty_effort.bench import InputError
 from jetty_effort.cells import PREFIX, load_catalogue
+from jetty_effort.measurements import check_measured
 from jetty_effort.nldm import TABLES
+from synthetic import calibration_entry, effort
 
 SIZE = 13
 CATALOGUE = load_catalogue()
@@ -36,7 +39,15 @@ def measured(monkeypatch):
         calls.append(([cell.short for cell in cells], list(temperatures)))
         return [synthetic(cell, temperature) for temperature in temperatures for cell in cells]
 
+    def measure_effort(bench, cells, temperatures, tag):
+        return {(cell.short, temperature): effort(cell) for cell in cells for temperature in temperatures}
+
+    def read_calibration(path, kit, corner, temperatures):
+        return {temperature: calibration_entry() for temperature in temperatures}
+
     monkeypatch.setattr(cli, "measure_cells", measure_cells)
+    monkeypatch.setattr(cli, "measure_effort", measure_effort)
+    monkeypatch.setattr(cli, "read_calibration", read_calibration)
     return calls
 
 
@@ -170,6 +181,21 @@ MEASURE_EDITS = [
     (edited(lambda data: data["leakage"][2].update(leakage=float("nan"))), "leakage[2].leakage is nan"),
     (edited(lambda data: data["pins"]["A"]["states"][0].update(sense="unate")), "sense is 'unate'"),
     (edited(lambda data: data["leakage"][0]["state"].update(A=2)), "leakage[0].state.A is 2, not 0 or 1"),
+    (edited(lambda data: data["pins"].update(D=data["pins"]["A"])),
+     "pins names 'D', which is not an input of nand3_2 (its inputs are A, B, C)"),
+    (edited(lambda data: data["pins"]["A"]["states"][0]["state"].update(B=0)),
+     "pins.A.states[0].state is B=0,C=1, which does not sensitise nand3_2 A (its side states are 'B=1,C=1')"),
+    (edited(lambda data: data["pins"]["B"]["states"].append(data["pins"]["B"]["states"][0])),
+     "pins.B.states[1].state repeats the side state A=1,C=1"),
+    (edited(lambda data: data["pins"]["C"]["states"][0].update(sense="positive_unate")),
+     "pins.C.states[0].sense is positive_unate, but the function of nand3_2 makes C negative_unate in the state "
+     "A=1,B=1"),
+    (edited(lambda data: data["pins"]["A"]["states"][0].update(label="B=1")),
+     "pins.A.states[0].label is 'B=1', not 'B=1,C=1', which its state gives"),
+    (edited(lambda data: data["pins"]["A"]["states"][0].update(when="B&!C")),
+     "pins.A.states[0].when is 'B&!C', not 'B&C', which its state gives"),
+    (edited(lambda data: data["pins"]["A"]["states"][0].update(sdf_cond="B == 1'b1")),
+     "pins.A.states[0].sdf_cond is \"B == 1'b1\", not \"B == 1'b1 && C == 1'b1\", which its state gives"),
 ]
 
 
@@ -184,6 +210,16 @@ def test_garbled_measure_file_is_named_and_nothing_is_written(tmp_path, capsys, 
     assert error.startswith(f"jetty-effort write: {path}")
     assert message in error and "run `jetty-effort measure` on that cell again" in error
     assert not out.exists()
+
+
+def test_measure_file_without_a_side_state_is_refused():
+    cell = CATALOGUE["o211ai_1"]
+    data = synthetic(cell, 27.0)
+    data["pins"]["C1"]["states"].pop(1)
+    with pytest.raises(InputError, match=r"o211ai_1\.json: pins\.C1\.states lacks the side state A1=1,A2=0,B1=1 of "
+                                         r"o211ai_1 C1"):
+        check_measured(data, "o211ai_1.json", cell, 27.0)
+    check_measured(synthetic(cell, 27.0), "o211ai_1.json", cell, 27.0)
 
 
 def test_measure_file_of_random_bytes_is_named(tmp_path, capsys, measured):
@@ -241,3 +277,32 @@ def test_write_refuses_a_library_that_yosys_cannot_map(tmp_path, capsys, measure
     assert "Yosys and abc cannot map comparator.v" in error and "ABC failed" in error
     assert not (out / "jetty_hd__tt_027C_1v80_base.lib").exists()
     assert not any(line.startswith("mapped ") for line in output.splitlines())
+
+
+def test_measure_adds_the_comparison_corner_and_writes_the_effort_table(tmp_path, capsys, measured):
+    build = tmp_path / "build"
+    status, output, _ = run(capsys, "measure", "--cells", "nor4_1", "--temps", "-40,27,125", "--build", str(build))
+    assert status == 0
+    assert measured == [(["inv_1", "buf_1", "nand2_8", "nor4_1"], [-40.0, 27.0, 100.0, 125.0])]
+    assert "added 100 °C, the comparison corner" in output
+    table = json.loads((build / "measure" / "effort_100C.json").read_text())
+    assert set(table["cells"]) == {"inv_1", "buf_1", "nand2_8", "nor4_1"}
+    assert table["misses"] == [] and table["ordering"][0]["compared"]
+    assert "nor4_1    D" in output
+
+
+def test_a_pin_state_past_its_gate_fails_measure_after_everything_is_written(tmp_path, capsys, measured,
+                                                                               monkeypatch):
+    def measure_effort(bench, cells, temperatures, tag):
+        found = {(cell.short, temperature): effort(cell) for cell in cells for temperature in temperatures}
+        found["nand3_2", 27.0]["B"][0]["unseen"].update(passed=False, worst={"h": 7.0, "error": 1.3})
+        return found
+
+    monkeypatch.setattr(cli, "measure_effort", measure_effort)
+    build = tmp_path / "build"
+    status, output, error = run(capsys, "measure", "--cells", "nand3_2", "--build", str(build))
+    assert status == 1
+    assert "nand3_2 B (A=1,C=1) at 27 °C: worst unseen point 1.30 times its bound" in error
+    assert "nand3_2   B    A=1,C=1" in output and "left out" in output
+    assert manifest(build)["cells"]["nand3_2"] == [27.0]
+    assert json.loads((build / "measure" / "effort_027C.json").read_text())["misses"][0]["pin"] == "B"

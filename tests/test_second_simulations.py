@@ -1,6 +1,6 @@
 import pytest
 
-from jetty_effort.effort import _row, fanout_deck
+from jetty_effort.effort import Fanout, _row, fanout_deck
 from jetty_effort.nldm import grid, nldm_deck, state_key, states_deck, tables
 
 pytestmark = pytest.mark.ngspice
@@ -16,14 +16,14 @@ def test_pin_capacitance_agrees_with_the_fanout_bench(bench, inverter):
     cell, state = inverter
     slews, loads = grid(bench.kit, cell)
     middle = nldm_deck(bench, cell, state, TEMPERATURE, [slews[6]], [loads[6]], "capacitance_nldm")
-    copies = fanout_deck(bench, cell, state, 4, [{"params": {"cextra": 0.0}, "temp": TEMPERATURE}],
+    copies = fanout_deck(bench, cell, state, [Fanout(4)], [{"params": {}, "temp": TEMPERATURE}],
                          "capacitance_fanout")
     nldm_results, fanout_results, dc = bench.run([middle, copies, states_deck(bench, cell, TEMPERATURE, "states")],
                                                  "second bench")
 
     _, capacitance, _ = tables(bench, middle, nldm_results, [slews[6]], [loads[6]], state, supply(cell, dc))
     single_input = (capacitance["rise"] + capacitance["fall"]) / 2 * bench.kit.header().capacitance
-    fanout = _row(fanout_results[0], bench.kit.vdd, 4)["c_pin"]
+    fanout = _row(fanout_results[0], bench.kit.vdd, Fanout(4))["c_pin"]
 
     # the two benches drive the pin differently, so allow 10 %; a factor of two is far outside
     assert single_input == pytest.approx(fanout, rel=0.10)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from jetty_effort.effort import fanout_deck
+from jetty_effort.effort import Fanout, fanout_deck
 from jetty_effort.spice.render import max_step
 from jetty_effort.spice import Cache, Deck, DeckError, deck_key, run_decks
 from step_check import step_decks, step_errors
@@ -22,10 +22,11 @@ CASES = ROOT / "tests" / "cases"
 
 def test_looped_session_equals_one_point_decks(bench, inverter):
     cell, state = inverter
-    points = [{"params": {"cextra": load}, "temp": temperature}
+    fanouts = [Fanout(2.5)]
+    points = [{"params": {"cextra_h2p5": load}, "temp": temperature}
               for temperature in (-40.0, 125.0) for load in (0.0, 5e-15)]
-    looped = fanout_deck(bench, cell, state, 2, points, "looped")
-    single = [fanout_deck(bench, cell, state, 2, [point], f"single{index}", plain=True)
+    looped = fanout_deck(bench, cell, state, fanouts, points, "looped")
+    single = [fanout_deck(bench, cell, state, fanouts, [point], f"single{index}", plain=True)
               for index, point in enumerate(points)]
     results = bench.run([looped] + single, "loop against one-point decks")
 
@@ -34,15 +35,15 @@ def test_looped_session_equals_one_point_decks(bench, inverter):
             assert results[0][index][name] == pytest.approx(value, rel=1e-6), (points[index], name)
 
     # the two temperatures must differ, or the test would pass on a deck that ignores them
-    assert abs(results[0][0]["d_fall"] / results[0][2]["d_fall"] - 1) > 0.05
+    assert abs(results[0][0]["d_fall_h2p5"] / results[0][2]["d_fall_h2p5"] - 1) > 0.05
 
 
 def test_measure_that_cannot_trigger_fails_the_deck(bench, inverter, tmp_path):
     cell, state = inverter
-    deck = fanout_deck(bench, cell, state, 1, [{"params": {"cextra": 0.0}, "temp": 27.0}], "unreachable")
-    deck.text = re.sub(r"(targ v\(y\) val=)\S+( fall=1)", r"\g<1>2.5\g<2>", deck.text)
+    deck = fanout_deck(bench, cell, state, [Fanout(1)], [{"params": {}, "temp": 27.0}], "unreachable")
+    deck.text = re.sub(r"(targ v\(y_h1_rise\) val=)\S+( fall=1)", r"\g<1>2.5\g<2>", deck.text)
     cache = Cache(tmp_path / "cache.sqlite")
-    with pytest.raises(DeckError, match=r"unreachable\.sp: point 0: measure d_fall failed"):
+    with pytest.raises(DeckError, match=r"unreachable\.sp: point 0: measure d_fall_h1 failed"):
         run_decks([deck], cache, tmp_path / "runs", jobs=1, stream=io.StringIO())
     assert cache.get(deck_key(deck)) is None
     assert (tmp_path / "runs" / "w00" / "unreachable.log").exists()

@@ -1,6 +1,6 @@
 # jetty-effort
 
-jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` builds 13 by 13 NLDM tables of every pin in every side state that sensitises it, with pin capacitance, leakage in every input state and internal energy. `write` turns them into a base library per temperature. Multiple-input switching, the early and late libraries, SDF, specify blocks and the datasheet are not built yet, and signoff/pending lists them.
+jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` runs the same bench on every pin of the other cells in every side state that sensitises it, for g and p, and builds 13 by 13 NLDM tables of every pin state, with pin capacitance, leakage in every input state and internal energy. `write` turns them into a base library per temperature. Multiple-input switching, the early and late libraries, SDF, specify blocks and the datasheet are not built yet, and signoff/pending lists them.
 
 ## Set-up and use
 
@@ -8,10 +8,10 @@ Two commands do all the set-up on a fresh machine. Each installs the Python envi
 
 | command | what it does |
 |---|---|
-| `make library` | extracts the netlists, runs `calibrate` at -40, 27 and 125 °C, measures nand3_2 with the cells that measure adds at 27 °C, and writes out/lib and the sample in build/sample |
+| `make library` | extracts the netlists, runs `calibrate` and `measure` on all eight cells at -40, 27, 100 and 125 °C, and writes the four base libraries in out/lib and the sample in build/sample |
 | `make check` | extracts the netlists and runs the tests |
 
-`make library CELLS=nand3_2 LIBRARY_TEMPS=27 JOBS=8` sets the cells, the library temperatures and the number of ngspice runs at once. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
+`make library CELLS=nand3_2 LIBRARY_TEMPS=27 JOBS=8` sets the cells, the library temperatures and the number of ngspice runs at once. `make signoff` runs `make library` and then `signoff run signoff/jetty.toml` on the four libraries. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
 
 After `make`, the command is .venv/bin/jetty-effort, and the three steps can also be run one at a time in the order below.
 
@@ -28,10 +28,12 @@ Each reads the files of the one before it from build/, so a run can stop and res
 | command | reads | writes |
 |---|---|---|
 | `calibrate` | build/extracted | build/calibrate/CORNER.json |
-| `measure` | build/extracted | build/measure/CELL/TAG.json and build/measure/manifest.json |
+| `measure` | build/extracted, build/calibrate/CORNER.json | build/measure/CELL/TAG.json, the g and p table in build/measure/effort_TAG.json, and build/measure/manifest.json |
 | `write` | build/measure | one base library per temperature in `--liberty`, and the sample in `--sample` |
 
-`calibrate` takes -40, 27 and 125 °C by default and `measure` takes 27 °C. Both refuse a temperature outside -40 to 125 °C, a temperature named twice, and two temperatures that share a Liberty tag such as 027C.
+`calibrate` takes -40, 27 and 125 °C by default and `measure` takes 27 °C. Both add 100 °C, the comparison corner at which the kit ships its other tt tables, when the temperatures lie on both sides of it, and say so. Both refuse a temperature outside -40 to 125 °C, a temperature named twice, and two temperatures that share a Liberty tag such as 027C. `measure` needs tau at each of its temperatures from `calibrate`, and refuses to start without it.
+
+`measure` prints the g and p table, each pin in its slowest side state. A pin state whose line misses the unseen-h check or the one-point deck is left out of the table, and `measure` fails after it has written everything else.
 
 `measure` adds inv_1 and buf_1 to the named cells, because abc cannot map a library without an inverter and a buffer. It also adds nand2_8 when no named cell is a two-input NAND or NOR, because abc's genlib reader needs one. It prints one line naming the cells it added and why.
 
@@ -49,7 +51,13 @@ Ctrl-C (SIGINT) and SIGTERM end every running ngspice, leave no log of the decks
 
 ## Sign-off
 
-The project needs the command `signoff`, which is installed on the machine. `signoff extract` writes the netlists that the project characterises, and `signoff run signoff/ci.toml` judges the written library against fresh ngspice runs and the kit's own tables. Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, a row each.
+The project needs the command `signoff`, which is installed on the machine. `signoff extract` writes the netlists that the project characterises, and `signoff run` judges the written libraries against fresh ngspice runs and the kit's own tables.
+
+| configuration | corners | cells | run by |
+|---|---|---|---|
+| signoff/jetty.toml | tt at -40, 27, 100 and 125 °C | all eight | `make signoff` |
+| signoff/ci.toml | tt at 27 °C | all eight | CI, whole |
+| signoff/extraction.toml | tt at 27 and 100 °C | all eight | the extraction choice, with `-D parasitics=rc -D lib=FOLDER` | Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, a row each.
 
 ## Documents
 
