@@ -252,7 +252,8 @@ def read_calibration(path, kit, corner, temperatures):
     entries = {}
     for temperature in temperatures:
         where = f"temperatures.{temperature:g}"
-        entry = shape.mapping(calibrated[f"{temperature:g}"], where, ("tau", "rows", "lines", "unseen", "one_point"))
+        entry = shape.mapping(calibrated[f"{temperature:g}"], where, ("tau",))
+        check_report(shape, entry, where)
         tau = shape.number(entry["tau"], f"{where}.tau")
         if tau <= 0:
             shape.fail(f"{where}.tau", f"is {tau:g} s, not a positive time")
@@ -338,6 +339,27 @@ def ordering(cells, temperature):
             "highest_nand": {"pin": highest, "g": nand[highest]}, "lowest_nor": {"pin": lowest, "g": nor[lowest]}}
 
 
+def check_report(shape, state, where):
+    """One fanout report, as far as the g and p table relies on it."""
+    shape.mapping(state, where, ("rows", "lines", "unseen", "one_point"))
+    for index, row in enumerate(shape.items(state["rows"], f"{where}.rows")):
+        shape.mapping(row, f"{where}.rows[{index}]", ("h", "d"))
+        shape.number(row["h"], f"{where}.rows[{index}].h")
+        shape.number(row["d"], f"{where}.rows[{index}].d")
+    shape.mapping(state["lines"], f"{where}.lines", FIGURES)
+    for figure in FIGURES:
+        line = shape.mapping(state["lines"][figure], f"{where}.lines.{figure}", ("slope", "intercept"))
+        shape.number(line["slope"], f"{where}.lines.{figure}.slope")
+        shape.number(line["intercept"], f"{where}.lines.{figure}.intercept")
+    unseen = shape.mapping(state["unseen"], f"{where}.unseen", ("worst", "passed"))
+    worst = shape.mapping(unseen["worst"], f"{where}.unseen.worst", ("error",))
+    shape.number(worst["error"], f"{where}.unseen.worst.error")
+    shape.mapping(state["one_point"], f"{where}.one_point", ("passed",))
+    for key, value in (("unseen", unseen), ("one_point", state["one_point"])):
+        if not isinstance(value["passed"], bool):
+            shape.fail(f"{where}.{key}.passed", f"is {value['passed']!r}, not true or false")
+
+
 def check_effort(data, path, cell):
     """The effort part of a measured file, checked as far as the g and p table relies on it."""
     shape = Shape(path, "run `jetty-effort measure` on that cell again")
@@ -347,10 +369,9 @@ def check_effort(data, path, cell):
     for pin in cell.inputs:
         for number, state in enumerate(shape.items(pins[pin], f"effort.{pin}")):
             where = f"effort.{pin}[{number}]"
-            shape.mapping(state, where, ("label", "rows", "lines", "unseen", "one_point"))
-            shape.mapping(state["lines"], f"{where}.lines", FIGURES)
-            for figure in FIGURES:
-                shape.mapping(state["lines"][figure], f"{where}.lines.{figure}", ("slope", "intercept"))
+            shape.mapping(state, where, ("label",))
+            shape.text(state["label"], f"{where}.label")
+            check_report(shape, state, where)
     return data["effort"]
 
 

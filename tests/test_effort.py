@@ -99,6 +99,12 @@ def negative_tau(path):
     path.write_text(json.dumps(data))
 
 
+def without_one_point(path):
+    data = json.loads(path.read_text())
+    del data["temperatures"]["27"]["one_point"]
+    path.write_text(json.dumps(data))
+
+
 def other_kit(path):
     data = json.loads(path.read_text())
     data["kit"] = "nokit"
@@ -111,6 +117,7 @@ def other_kit(path):
     (without_temperature, "has no tau at 27 °C; run `jetty-effort calibrate --temps 27`"),
     (negative_tau, "temperatures.27.tau is -1e-12 s, not a positive time"),
     (other_kit, "holds kit nokit at corner tt, not kit sky130A at corner tt"),
+    (without_one_point, "temperatures.27 has no key 'one_point'"),
 ])
 def test_calibration_that_cannot_give_tau_is_refused(tmp_path, edit, message):
     path = write_calibration(tmp_path, (27.0,))
@@ -125,6 +132,11 @@ def test_calibration_that_cannot_give_tau_is_refused(tmp_path, edit, message):
     (lambda data: data["effort"].pop("B"), "effort has no key 'B'"),
     (lambda data: data["effort"]["A"][0]["lines"].pop("d_rise"), "effort.A[0].lines has no key 'd_rise'"),
     (lambda data: data["effort"].update(A=[]), "effort.A is empty"),
+    (lambda data: data["effort"]["B"][0]["rows"][3].update(d="fast"), "effort.B[0].rows[3].d is a string"),
+    (lambda data: data["effort"]["A"][0]["unseen"].update(passed="yes"), "effort.A[0].unseen.passed is 'yes'"),
+    (lambda data: data["effort"]["A"][0]["unseen"]["worst"].pop("error"),
+     "effort.A[0].unseen.worst has no key 'error'"),
+    (lambda data: data["effort"]["A"][0]["one_point"].pop("passed"), "effort.A[0].one_point has no key 'passed'"),
 ])
 def test_measured_file_without_its_effort_is_refused(edit, message):
     cell = CATALOGUE["nand2_8"]
