@@ -3,7 +3,7 @@ Design review
 
 The design review of the plan was held before design work on it began. It looked for three kinds of failure, in ordinary operation, at limits and on errors, and in the budgets. Each failing case was shown on a concrete example, mostly from ngspice, OpenSTA and Yosys trials on the kit's netlists, so the figures in the table are those of the review and not of this repository's runs.
 
-The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. Results, section Cases of the second review, gives its figures and says whether each case holds.
+The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last two rows were found while the fanout sweep of every pin and the extraction choice were built. Results, section Cases of the second review, gives its figures and says whether each case holds.
 
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
@@ -18,7 +18,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - A ring oscillator as the second simulation of tau and p_inv. inv_1's fanout bench gives tau 10.21 ps and p_inv 1.68 and predicts 1276 ps, while the 11-stage ring runs at 1825 ps, 43 % off on a correct build. The period is 11 x (d_rise + d_fall), so swapped edges do not show.
      - high
      - The second simulation is a plain one-point fanout deck at n = 3, with each edge held to its own fitted line within 5 %.
-     - The one-point deck at n = 3 in ``jetty-effort calibrate``, which fails the command when an edge misses. tests/test_checks.py ``test_one_point_check_limits`` and ``test_one_point_check_catches_swapped_edges``.
+     - The one-point deck at n = 3 in ``jetty-effort calibrate`` and, for every pin state of the other cells, in ``jetty-effort measure``, each of which fails the command when an edge misses. tests/test_checks.py ``test_one_point_check_limits`` and ``test_one_point_check_catches_swapped_edges``.
    * - mux2i_1 S has two timing groups with ``when`` and no ``sdf_cond``. OpenSTA writes two IOPATH S Y lines without COND, and read_sdf applies the later one (0.077 ns) to the arc whose table gives 0.108 ns. The merge of typ with min::max is ambiguous.
      - high
      - ``sdf_cond`` beside every ``when``, a merge keyed by instance, COND and IOPATH, and conditional specify paths.
@@ -49,8 +49,8 @@ The table keeps one row for each finding. The last column names what covers the 
      - ``jetty-effort measure`` adds inv_1 and buf_1 and prints that it did. tests/test_cells.py ``test_resolve_adds_support_cells_and_refuses_bad_names`` and tests/test_liberty.py ``test_library_without_a_support_cell_is_refused``.
    * - signoff/jetty.toml named a tt_100C_1v80 library that no command writes, and signoff fails on the missing file.
      - medium
-     - ``measure`` and ``write`` always add 100 °C as a comparison corner, and say so.
-     - Pending as ``jetty-effort:library:100C``.
+     - ``calibrate`` and ``measure`` add 100 °C as the comparison corner, and say so, whenever the temperatures lie on both sides of it, so the statement of work's -40, 27 and 125 °C give four libraries and ``write`` writes all four. A measure of 27 °C alone, as in CI, whose configuration has that corner only, does not add it.
+     - ``signoff run signoff/jetty.toml`` on the build of ``make library``, in Results, section Kit median and the extraction choice. tests/test_effort.py ``test_the_comparison_corner_is_added_where_the_temperatures_span_it`` and tests/test_measurements.py ``test_measure_adds_the_comparison_corner_and_writes_the_effort_table``.
    * - A cell left out of early and late. With -min early and -max late alone, OpenSTA makes a black box and finds no paths, so min ≤ max on every arc passes over nothing. With base read too, the SDF claims base delays as MIS bounds.
      - medium
      - The comparator is mapped only with cells present in all three libraries. A black box or a "not found" message fails, and the order check counts at least one arc per instance.
@@ -127,5 +127,17 @@ The table keeps one row for each finding. The last column names what covers the 
      - medium
      - ``measure`` adds nand2_8 when the named cells hold no two-input NAND or NOR, and ``write`` maps a small design with every base library and refuses one that fails.
      - tests/test_cells.py ``test_resolve_adds_nand2_8_without_a_two_input_nand_or_nor`` and tests/test_synth.py ``test_library_without_two_input_nand_or_nor_is_refused``.
+   * - The planned fit misses its own held-out bound. On three arcs of 400 points each, 2 of 6 halves met the bound of the larger of 5 % and 2 ps, and the others reached 2.0 to 4.2 times it, with medians of 0.04 to 0.4 of it. The worst points lie where the arrivals nearly meet with a slow input and a small load, and on the 'either' arc at large load.
+     - high
+     - Skew is drawn denser near zero, a normalised target and a skew feature are candidates, and refinement points are added near the worst cross-validation residuals, limited by count. A half that still misses leaves its cell out of early and late, listed with its error.
+     - Pending as ``jetty-effort:fit``, with the held-out report per half and the learning curve.
+   * - The fanout bench ran the falling edge 2 ns after the rising one in the same transient, so the second edge began before the internal nodes of a stack had settled. nor4_1 A's rising output at h = 1 was 244.8 ps after a 1 ns window, 250.2 ps after 2 ns and 267.6 ps from DC, so g and p of rising edges through a stack came out low.
+     - high
+     - Each edge has a bench of its own with its own source and starts from its DC state. All the benches of a deck share the supply and the model load. The maximum step is 2 ps, within 0.08 ps of 0.5 ps on nor4_1, a22oi_4 and inv_1.
+     - tests/test_effort.py ``test_edges_do_not_depend_on_the_window_or_a_finer_step`` on nor4_1 A at h = 1 and h = 8.
+   * - ``signoff extract -D parasitics=rc`` on a configuration whose ``[library]`` named four of the eight cells extracted the other four with ``c``, the default. nor4_1, a22oi_4, o211ai_1 and mux2i_1 came out without a resistor, so a comparison of the extractions on them would have compared ``c`` with itself.
+     - medium
+     - Every configuration names all eight cells. The drivers inv_2, inv_4 and inv_8, which only the fanout bench uses, stay outside them and are always extracted with ``c``.
+     - tests/test_reports.py ``test_signoff_configurations_list_every_cell``.
 
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

@@ -13,18 +13,20 @@ jetty-effort characterises sky130_fd_sc_hd cells in ngspice and writes what it m
      - the fanout bench of inv_1 at each temperature
      - build/calibrate/CORNER.json with the rows, lines, tau, p_inv and both checks
    * - ``measure``
-     - the single-input bench of every pin in every side state that sensitises it, and the DC states of every cell
-     - build/measure/CELL/027C.json for each temperature, and build/measure/manifest.json
+     - the fanout bench and the single-input bench of every pin in every side state that sensitises it, and the DC states of every cell
+     - build/measure/CELL/TAG.json for each temperature, the g and p table in build/measure/effort_TAG.json, and build/measure/manifest.json
    * - ``write``
      - nothing
      - one base library for each measured temperature
 
-``measure`` adds the support cells inv_1 and buf_1 to the cells it is given and prints that it did. ``calibrate`` and ``measure`` take temperatures from -40 °C to 125 °C, the edge of every model, and refuse others.
+``measure`` adds the support cells inv_1 and buf_1 to the cells it is given and prints that it did. ``calibrate`` and ``measure`` take temperatures from -40 °C to 125 °C, the edge of every model, and refuse others. When the temperatures lie on both sides of 100 °C and none has its tag, both add 100 °C and say so. It is the comparison corner, the only temperature besides 25 °C at which the kit ships tt tables.
 
 Netlists and device models
 --------------------------
 
-Every bench simulates the flat netlist that ``signoff extract`` writes for a cell into build/extracted, which is the netlist that signoff simulates when it judges the library. The netlist keeps the schematic's port order. The extraction is set by ``parasitics = "c"`` in signoff/ci.toml, so the netlists carry the layout's capacitances and no resistors. Results, section Kit median and the extraction choice, compares it with ``rc``. ``--netlists`` points the commands at another folder.
+Every bench simulates the flat netlist that ``signoff extract`` writes for a cell into build/extracted, which is the netlist that signoff simulates when it judges the library. The netlist keeps the schematic's port order. The extraction is set by ``parasitics = "c"`` in the signoff configurations, so the netlists carry the layout's capacitances and no resistors. Results, section Kit median and the extraction choice, compares it with ``rc``. ``--netlists`` points the commands at another folder.
+
+``signoff extract`` takes a cell's ``parasitics`` from the configuration's ``[library]``, and a cell that the configuration does not name gets ``c`` whatever the variable says. Every configuration therefore names all eight cells. The drivers inv_2, inv_4 and inv_8, which only the fanout bench uses, are extracted with ``c`` in every case.
 
 A bench connects a cell's ports by name. VGND and VNB go to ground, VPB and VPWR to the supply, and a port that the bench leaves unconnected fails the deck's rendering.
 
@@ -70,7 +72,9 @@ Fanout bench
 
 The fanout bench is the circuit of the Logical effort lab report, question 2. A source drives inv_1, which drives inv_k, which drives the device under test. inv_k has the drive strength of the device (inv_1 for x1 cells, inv_2, inv_4 or inv_8), so that the device's input edge is about the same for every cell. The device drives n copies of itself on the same pin and in the same side state, and the copies' outputs are tied to one fixed capacitor. Since the copies are identical, h = n.
 
-A 0 V sense source sits between the device's output and the first copy's input. The charge through it over each edge's window, over VDD, is the pin capacitance of one copy on that edge, and the mean of the two edges is the copy's pin capacitance.
+Each edge has a bench of its own with its own source, one rising and one falling, so that each starts from the DC operating point of the state before it. One deck holds the benches of every h that it simulates side by side, sharing only the supply, and a point for each temperature. The models are then loaded once for all of them.
+
+A 0 V sense source sits between the device's output and the first copy's input. The charge through it over the window, over VDD, is the pin capacitance of one copy on that edge, and the mean of the two edges is the copy's pin capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -78,15 +82,13 @@ A 0 V sense source sits between the device's output and the first copy's input. 
    * - Parameter
      - Value
    * - source edges, full swing
-     - 10 ps
-   * - source rising edge
-     - at 0.1 ns
-   * - window of each edge
-     - 2 ns, the second starting at the source's falling edge
+     - 10 ps, at 0.1 ns
+   * - window after the source edge
+     - 2 ns
    * - fixed capacitor on the copies' outputs
      - 20 fF
    * - time step and maximum step
-     - 0.5 ps
+     - 2 ps
    * - copies n for the lines
      - 1 to 6
    * - copies n of the one-point deck
@@ -94,7 +96,9 @@ A 0 V sense source sits between the device's output and the first copy's input. 
    * - unseen points h
      - 2.5, 4.5, 7 and 8
 
-d_rise and d_fall run from the device input's crossing of the kit's delay threshold to the output's, each named for its output edge, and d is their mean. One deck holds one n, with a point for each temperature. Lines of d, d_rise and d_fall against h are fitted by least squares, from at least three distinct values of h, and their residuals are kept.
+The maximum step and the window were set by a probe on nor4_1 A, a22oi_4 A1 and inv_1 at h = 1, 4 and 8 at 27 °C. With 2 ps, every delay lay within 0.08 ps of the delay with 0.5 ps, and a 4 ns window gave the same delays as 2 ns. An earlier form of the bench ran the falling edge 2 ns after the rising one in the same transient. Its second edge depended on the window before it, because internal nodes of a stack settle slowly. nor4_1 A's rising output at h = 1 was 244.8 ps after a 1 ns window, 250.2 ps after 2 ns and 267.6 ps from DC. These figures come from probe decks at 27 °C that are not kept in the repository. tests/test_effort.py ``test_edges_do_not_depend_on_the_window_or_a_finer_step`` repeats the window and step comparison on nor4_1 A at h = 1 and h = 8.
+
+d_rise and d_fall run from the device input's crossing of the kit's delay threshold to the output's, each named for its output edge, and d is their mean. Lines of d, d_rise and d_fall against h are fitted by least squares, from at least three distinct values of h, and their residuals are kept.
 
 .. list-table::
    :header-rows: 1
@@ -106,17 +110,19 @@ d_rise and d_fall run from the device input's crossing of the kit's delay thresh
    * - p_inv
      - intercept of inv_1's d line over tau
    * - g of a pin
-     - slope of the pin's line over tau
+     - slope of the pin's line over tau at the same temperature
    * - p of a pin
-     - intercept of the pin's line over tau
+     - intercept of the pin's line over tau at the same temperature
 
-``calibrate`` runs the bench on inv_1 alone. g and p follow from a pin's lines in the same way, but no command runs the bench on another cell's pins yet.
+``calibrate`` runs the bench on inv_1. ``measure`` runs it on every pin of every other cell, in every side state that sensitises the pin, at every temperature. It reads tau from the file that ``calibrate`` wrote, and refuses to start when that file lacks a temperature. A pin's slowest side state is the one with the largest d at h = 4. The g and p table gives each pin in its slowest state and keeps the others beside it in build/measure/effort_TAG.json, one file for each temperature. inv_1's row is calibrate's line.
 
-The unseen points h = 7 and h = 8 use more copies. The points h = 2.5 and h = 4.5 use 2 or 4 copies and a linear capacitor on the device's output of half the pin capacitance that the sense source measured in the 2-copy or 4-copy deck at the same temperature. At every unseen point, the line of each of d, d_rise and d_fall must lie within the larger of 5 % of the simulated delay and 2 ps. ``calibrate`` prints the worst error as a share of that bound, so 1 is the limit.
+The unseen points h = 7 and h = 8 use more copies. The points h = 2.5 and h = 4.5 use 2 or 4 copies and a linear capacitor on the device's output of half the pin capacitance that the sense source measured with 2 or 4 copies at the same temperature. At every unseen point, the line of each of d, d_rise and d_fall must lie within the larger of 5 % of the simulated delay and 2 ps. The worst error is printed as a share of that bound, so 1 is the limit.
 
 As a second simulation, the bench with n = 3 also runs as a plain deck, with ``.temp``, ``.param`` and ``.meas`` and no control block, one deck for each temperature. Its d_rise and d_fall must each lie within 5 % of their own line at h = 3. inv_1's rising and falling delays differ widely, so swapped edges or an edge off by a factor of two fail this check.
 
-``calibrate`` writes its report first, then fails with a message for each temperature at which the unseen points or the one-point deck missed.
+A pin state that misses either check is left out of the g and p table with its pin at that temperature. ``calibrate`` and ``measure`` write their results first, then fail with a message for each temperature and pin state that missed.
+
+The ordering of the Logical effort lab report, whose NAND2 has a lower g than its NOR2, is compared on the slowest states' g of d. It holds when the highest g of any pin of nand3_2 and nand2_8 lies below the lowest g of any pin of nor4_1. The report's figures come from a 0.4 um process, so only this order is compared.
 
 Single-input bench
 ------------------

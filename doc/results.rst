@@ -1,12 +1,12 @@
 Results
 =======
 
-Every figure here comes from the project's own ngspice runs on the netlists that ``signoff extract`` wrote with ``parasitics = "c"``, at the tt corner and 1.8 V, on a machine with 8 cores. Each table names the run that made it.
+Every figure here comes from the project's own ngspice runs on the netlists that ``signoff extract`` wrote with ``parasitics = "c"``, at the tt corner and 1.8 V, on a machine with 8 cores. The ``rc`` columns of Kit median and the extraction choice are the only exception. Each table names the run that made it.
 
 Calibration
 -----------
 
-Run: ``make library``, whose first step is ``jetty-effort calibrate --temps -40,27,125``. The fanout bench of inv_1 was run with 1 to 6 copies. tau is the slope of the mean delay d against h, and p_inv is its intercept over tau. The unseen column is the worst of the points h = 2.5, 4.5, 7 and 8 over d, d_rise and d_fall, as a share of the bound max(5 %, 2 ps), so 1 is the limit. The one-point column is the plain deck at n = 3 held to each edge's line within 5 %.
+Run: ``jetty-effort calibrate --temps -40,27,125 --jobs 6``, the first step of ``make library``, which adds 100 °C. The fanout bench of inv_1 was run with 1 to 6 copies, each edge from its own DC state. tau is the slope of the mean delay d against h, and p_inv is its intercept over tau. The unseen column is the worst of the points h = 2.5, 4.5, 7 and 8 over d, d_rise and d_fall, as a share of the bound max(5 %, 2 ps), so 1 is the limit. The one-point column is the plain deck at n = 3 held to each edge's line within 5 %.
 
 .. list-table::
    :header-rows: 1
@@ -22,105 +22,835 @@ Run: ``make library``, whose first step is ``jetty-effort calibrate --temps -40,
    * - -40
      - 12.305
      - 2.174
-     - 18.288
-     - 6.323
-     - 0.682
-     - 0.629
+     - 18.286
+     - 6.324
+     - 0.683
+     - 0.628
      - pass
    * - 27
      - 12.043
      - 2.185
      - 17.002
-     - 7.083
-     - 0.721
-     - 0.641
+     - 7.085
+     - 0.724
+     - 0.642
+     - pass
+   * - 100
+     - 11.971
+     - 2.182
+     - 15.925
+     - 8.017
+     - 0.742
+     - 0.634
      - pass
    * - 125
-     - 11.992
+     - 11.994
      - 2.175
-     - 15.631
-     - 8.353
-     - 0.744
+     - 15.634
+     - 8.354
+     - 0.742
      - 0.628
      - pass
 
-The rising output of inv_1 gets faster as the temperature rises, while the falling output gets slower. Their mean moves by less than 3 % over the range.
+The rising output of inv_1 gets faster as the temperature rises, while the falling output gets slower. Their mean moves by less than 3 % over the range. The first build's bench, which chained the falling edge 2 ns after the rising one, gave the same tau and p_inv to the third decimal, because inv_1 has no internal node.
+
+Logical effort of every pin
+---------------------------
+
+Run: ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8 --temps -40,27,125 --jobs 5``, which adds 100 °C and runs the fanout bench on all 36 pin states of the seven cells besides inv_1 at the four temperatures. Every pin state met the unseen-h check and the one-point deck at every temperature, so every pin stands in the table. ``make library`` in a fresh clone, in Times, gave the same tables from an empty cache. The unseen column is the worst share of the bound over the pin's side states at 27 °C, and the largest at any temperature was 0.66 (nand2_8 A). inv_1's row is the calibration's.
+
+g and p at 27 °C, tau 12.043 ps, each pin in its slowest side state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Slowest side state
+     - g
+     - p
+     - g rise
+     - p rise
+     - g fall
+     - p fall
+     - Unseen worst
+     - Side states
+   * - inv_1
+     - A
+     - none
+     - 1.000
+     - 2.185
+     - 1.412
+     - 2.321
+     - 0.588
+     - 2.050
+     - 0.64
+     - 1
+   * - buf_1
+     - A
+     - none
+     - 1.124
+     - 5.704
+     - 1.572
+     - 5.182
+     - 0.675
+     - 6.227
+     - 0.40
+     - 1
+   * - nand3_2
+     - A
+     - B=1, C=1
+     - 1.278
+     - 2.952
+     - 1.348
+     - 2.877
+     - 1.209
+     - 3.027
+     - 0.56
+     - 1
+   * - nand3_2
+     - B
+     - A=1, C=1
+     - 1.317
+     - 3.898
+     - 1.387
+     - 3.869
+     - 1.247
+     - 3.927
+     - 0.47
+     - 1
+   * - nand3_2
+     - C
+     - A=1, B=1
+     - 1.335
+     - 4.307
+     - 1.434
+     - 4.382
+     - 1.236
+     - 4.231
+     - 0.41
+     - 1
+   * - nor4_1
+     - A
+     - B=0, C=0, D=0
+     - 3.491
+     - 9.358
+     - 6.344
+     - 15.778
+     - 0.638
+     - 2.937
+     - 0.42
+     - 1
+   * - nor4_1
+     - B
+     - A=0, C=0, D=0
+     - 3.704
+     - 8.845
+     - 6.756
+     - 14.565
+     - 0.652
+     - 3.124
+     - 0.42
+     - 1
+   * - nor4_1
+     - C
+     - A=0, B=0, D=0
+     - 3.765
+     - 7.448
+     - 6.910
+     - 11.779
+     - 0.621
+     - 3.118
+     - 0.46
+     - 1
+   * - nor4_1
+     - D
+     - A=0, B=0, C=0
+     - 3.583
+     - 4.821
+     - 6.588
+     - 7.024
+     - 0.578
+     - 2.619
+     - 0.54
+     - 1
+   * - a22oi_4
+     - A1
+     - A2=1, B1=1, B2=0
+     - 1.857
+     - 6.180
+     - 2.822
+     - 8.794
+     - 0.893
+     - 3.566
+     - 0.49
+     - 3
+   * - a22oi_4
+     - A2
+     - A1=1, B1=1, B2=0
+     - 1.950
+     - 7.266
+     - 2.993
+     - 10.579
+     - 0.907
+     - 3.952
+     - 0.41
+     - 3
+   * - a22oi_4
+     - B1
+     - A1=1, A2=0, B2=1
+     - 1.908
+     - 4.397
+     - 2.954
+     - 6.020
+     - 0.861
+     - 2.775
+     - 0.61
+     - 3
+   * - a22oi_4
+     - B2
+     - A1=1, A2=0, B1=1
+     - 1.933
+     - 5.573
+     - 3.005
+     - 7.948
+     - 0.860
+     - 3.198
+     - 0.48
+     - 3
+   * - o211ai_1
+     - A1
+     - A2=0, B1=1, C1=1
+     - 2.165
+     - 8.480
+     - 3.058
+     - 10.793
+     - 1.272
+     - 6.167
+     - 0.28
+     - 1
+   * - o211ai_1
+     - A2
+     - A1=0, B1=1, C1=1
+     - 2.310
+     - 7.634
+     - 3.258
+     - 9.805
+     - 1.362
+     - 5.462
+     - 0.37
+     - 1
+   * - o211ai_1
+     - B1
+     - A1=1, A2=0, C1=1
+     - 1.397
+     - 4.960
+     - 1.470
+     - 4.308
+     - 1.325
+     - 5.612
+     - 0.39
+     - 3
+   * - o211ai_1
+     - C1
+     - A1=1, A2=0, B1=1
+     - 1.374
+     - 4.409
+     - 1.429
+     - 3.687
+     - 1.319
+     - 5.131
+     - 0.53
+     - 3
+   * - mux2i_1
+     - A0
+     - A1=1, S=0
+     - 1.945
+     - 4.567
+     - 2.984
+     - 6.340
+     - 0.906
+     - 2.794
+     - 0.55
+     - 2
+   * - mux2i_1
+     - A1
+     - A0=1, S=1
+     - 2.059
+     - 4.774
+     - 3.157
+     - 6.624
+     - 0.961
+     - 2.925
+     - 0.60
+     - 2
+   * - mux2i_1
+     - S
+     - A0=1, A1=0
+     - 3.995
+     - 9.579
+     - 6.172
+     - 10.743
+     - 1.818
+     - 8.414
+     - 0.57
+     - 2
+   * - nand2_8
+     - A
+     - B=1
+     - 1.123
+     - 3.019
+     - 1.375
+     - 3.465
+     - 0.871
+     - 2.573
+     - 0.66
+     - 1
+   * - nand2_8
+     - B
+     - A=1
+     - 1.125
+     - 3.716
+     - 1.383
+     - 4.402
+     - 0.867
+     - 3.030
+     - 0.50
+     - 1
+
+g and p of the mean delay d in the slowest side state at each temperature. Every pin has the same slowest side state at all four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - g at -40 °C
+     - g at 27 °C
+     - g at 100 °C
+     - g at 125 °C
+     - p at -40 °C
+     - p at 27 °C
+     - p at 100 °C
+     - p at 125 °C
+   * - inv_1
+     - A
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 2.174
+     - 2.185
+     - 2.182
+     - 2.175
+   * - buf_1
+     - A
+     - 1.115
+     - 1.124
+     - 1.131
+     - 1.133
+     - 5.676
+     - 5.704
+     - 5.700
+     - 5.687
+   * - nand3_2
+     - A
+     - 1.204
+     - 1.278
+     - 1.365
+     - 1.395
+     - 2.874
+     - 2.952
+     - 3.014
+     - 3.024
+   * - nand3_2
+     - B
+     - 1.236
+     - 1.317
+     - 1.406
+     - 1.435
+     - 3.768
+     - 3.898
+     - 4.008
+     - 4.027
+   * - nand3_2
+     - C
+     - 1.245
+     - 1.335
+     - 1.428
+     - 1.457
+     - 4.187
+     - 4.307
+     - 4.410
+     - 4.424
+   * - nor4_1
+     - A
+     - 3.686
+     - 3.491
+     - 3.284
+     - 3.216
+     - 9.569
+     - 9.358
+     - 9.131
+     - 9.004
+   * - nor4_1
+     - B
+     - 3.900
+     - 3.704
+     - 3.493
+     - 3.422
+     - 9.108
+     - 8.845
+     - 8.569
+     - 8.438
+   * - nor4_1
+     - C
+     - 3.941
+     - 3.765
+     - 3.581
+     - 3.517
+     - 7.819
+     - 7.448
+     - 7.070
+     - 6.928
+   * - nor4_1
+     - D
+     - 3.732
+     - 3.583
+     - 3.432
+     - 3.381
+     - 5.286
+     - 4.821
+     - 4.381
+     - 4.244
+   * - a22oi_4
+     - A1
+     - 1.877
+     - 1.857
+     - 1.834
+     - 1.826
+     - 6.161
+     - 6.180
+     - 6.194
+     - 6.172
+   * - a22oi_4
+     - A2
+     - 1.957
+     - 1.950
+     - 1.931
+     - 1.921
+     - 7.291
+     - 7.266
+     - 7.230
+     - 7.188
+   * - a22oi_4
+     - B1
+     - 1.920
+     - 1.908
+     - 1.886
+     - 1.876
+     - 4.548
+     - 4.397
+     - 4.262
+     - 4.218
+   * - a22oi_4
+     - B2
+     - 1.930
+     - 1.933
+     - 1.923
+     - 1.915
+     - 5.780
+     - 5.573
+     - 5.366
+     - 5.291
+   * - o211ai_1
+     - A1
+     - 2.132
+     - 2.165
+     - 2.195
+     - 2.202
+     - 8.386
+     - 8.480
+     - 8.557
+     - 8.551
+   * - o211ai_1
+     - A2
+     - 2.281
+     - 2.310
+     - 2.325
+     - 2.325
+     - 7.680
+     - 7.634
+     - 7.584
+     - 7.549
+   * - o211ai_1
+     - B1
+     - 1.313
+     - 1.397
+     - 1.488
+     - 1.517
+     - 4.645
+     - 4.960
+     - 5.271
+     - 5.355
+   * - o211ai_1
+     - C1
+     - 1.297
+     - 1.374
+     - 1.463
+     - 1.494
+     - 4.119
+     - 4.409
+     - 4.689
+     - 4.767
+   * - mux2i_1
+     - A0
+     - 1.970
+     - 1.945
+     - 1.916
+     - 1.904
+     - 4.718
+     - 4.567
+     - 4.426
+     - 4.380
+   * - mux2i_1
+     - A1
+     - 2.085
+     - 2.059
+     - 2.027
+     - 2.015
+     - 4.933
+     - 4.774
+     - 4.625
+     - 4.574
+   * - mux2i_1
+     - S
+     - 4.037
+     - 3.995
+     - 3.934
+     - 3.916
+     - 9.523
+     - 9.579
+     - 9.604
+     - 9.570
+   * - nand2_8
+     - A
+     - 1.079
+     - 1.123
+     - 1.170
+     - 1.187
+     - 3.033
+     - 3.019
+     - 2.979
+     - 2.959
+   * - nand2_8
+     - B
+     - 1.073
+     - 1.125
+     - 1.176
+     - 1.192
+     - 3.749
+     - 3.716
+     - 3.652
+     - 3.618
+
+Every side state of the pins that have more than one, at 27 °C, slowest first. The slowest is chosen by d at h = 4, so a state with the larger g can rank second, as S of mux2i_1 does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Side state
+     - g
+     - p
+     - d at h = 4 (ps)
+   * - a22oi_4
+     - A1
+     - A2=1, B1=1, B2=0 (slowest)
+     - 1.857
+     - 6.180
+     - 163.8
+   * - a22oi_4
+     - A1
+     - A2=1, B1=0, B2=1
+     - 1.851
+     - 5.122
+     - 150.8
+   * - a22oi_4
+     - A1
+     - A2=1, B1=0, B2=0
+     - 1.527
+     - 5.222
+     - 136.5
+   * - a22oi_4
+     - A2
+     - A1=1, B1=1, B2=0 (slowest)
+     - 1.950
+     - 7.266
+     - 181.4
+   * - a22oi_4
+     - A2
+     - A1=1, B1=0, B2=1
+     - 1.945
+     - 6.209
+     - 168.4
+   * - a22oi_4
+     - A2
+     - A1=1, B1=0, B2=0
+     - 1.598
+     - 6.095
+     - 150.2
+   * - a22oi_4
+     - B1
+     - A1=1, A2=0, B2=1 (slowest)
+     - 1.908
+     - 4.397
+     - 144.6
+   * - a22oi_4
+     - B1
+     - A1=0, A2=1, B2=1
+     - 1.904
+     - 3.307
+     - 131.2
+   * - a22oi_4
+     - B1
+     - A1=0, A2=0, B2=1
+     - 1.489
+     - 3.113
+     - 109.0
+   * - a22oi_4
+     - B2
+     - A1=1, A2=0, B1=1 (slowest)
+     - 1.933
+     - 5.573
+     - 159.9
+   * - a22oi_4
+     - B2
+     - A1=0, A2=1, B1=1
+     - 1.925
+     - 4.512
+     - 146.7
+   * - a22oi_4
+     - B2
+     - A1=0, A2=0, B1=1
+     - 1.503
+     - 4.033
+     - 120.7
+   * - o211ai_1
+     - B1
+     - A1=1, A2=0, C1=1 (slowest)
+     - 1.397
+     - 4.960
+     - 127.0
+   * - o211ai_1
+     - B1
+     - A1=0, A2=1, C1=1
+     - 1.388
+     - 4.424
+     - 120.1
+   * - o211ai_1
+     - B1
+     - A1=1, A2=1, C1=1
+     - 1.295
+     - 4.169
+     - 112.5
+   * - o211ai_1
+     - C1
+     - A1=1, A2=0, B1=1 (slowest)
+     - 1.374
+     - 4.409
+     - 119.3
+   * - o211ai_1
+     - C1
+     - A1=0, A2=1, B1=1
+     - 1.366
+     - 3.869
+     - 112.4
+   * - o211ai_1
+     - C1
+     - A1=1, A2=1, B1=1
+     - 1.272
+     - 3.715
+     - 106.0
+   * - mux2i_1
+     - A0
+     - A1=1, S=0 (slowest)
+     - 1.945
+     - 4.567
+     - 148.4
+   * - mux2i_1
+     - A0
+     - A1=0, S=0
+     - 1.927
+     - 3.730
+     - 137.6
+   * - mux2i_1
+     - A1
+     - A0=1, S=1 (slowest)
+     - 2.059
+     - 4.774
+     - 156.3
+   * - mux2i_1
+     - A1
+     - A0=0, S=1
+     - 2.046
+     - 4.055
+     - 147.3
+   * - mux2i_1
+     - S
+     - A0=1, A1=0 (slowest)
+     - 3.995
+     - 9.579
+     - 307.3
+   * - mux2i_1
+     - S
+     - A0=0, A1=1
+     - 4.111
+     - 6.210
+     - 272.2
+
+Ordering against the lab report
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: the same ``measure``. In the Logical effort lab report, g of NAND2 lies below g of NOR2. The comparison takes g of d in each pin's slowest side state, and it holds when the highest g of any pin of nand3_2 and nand2_8 lies below the lowest g of any pin of nor4_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (°C)
+     - Highest NAND g
+     - Lowest NOR g
+     - Order
+   * - -40
+     - 1.245 (nand3_2 C)
+     - 3.686 (nor4_1 A)
+     - holds
+   * - 27
+     - 1.335 (nand3_2 C)
+     - 3.491 (nor4_1 A)
+     - holds
+   * - 100
+     - 1.428 (nand3_2 C)
+     - 3.284 (nor4_1 A)
+     - holds
+   * - 125
+     - 1.457 (nand3_2 C)
+     - 3.216 (nor4_1 A)
+     - holds
+
+Our order agrees with the report's at every temperature. The NAND's g rises with temperature and the NOR's falls, as inv_1's falling edge slows and its rising edge speeds up, but the NOR's g stays more than twice the NAND's.
 
 Kit median and the extraction choice
 ------------------------------------
 
-The first build's bench made the comparison of the two extractions. Runs at commit e64eb57: ``signoff run signoff/ci.toml`` on the library that ``make library`` wrote (c), and the same chain with ``signoff extract -D parasitics=rc --to build/rc/extracted``, ``jetty-effort measure`` and ``write`` with ``--netlists build/rc/extracted --build build/rc``, then ``signoff run signoff/ci.toml -D parasitics=rc -D lib=build/rc/lib`` (rc). The median is signoff's figure over all 3380 delay and slew entries of inv_1, buf_1 and nand3_2 at 27 °C against the kit's tt_025C_1v80 tables. The per-cell and per-table medians were computed from signoff's models/reference.tt_027C_1v80.csv of each run.
+Runs: for ``c``, the libraries of Logical effort of every pin, written by ``jetty-effort write --liberty out/lib --sample build/sample``, and ``signoff run signoff/extraction.toml``, which ended in SIGNOFF PASS. For ``rc``, ``signoff extract -D parasitics=rc --to build/rc/extracted signoff/ci.toml`` with all eight cells in its ``[library]``, then ``jetty-effort calibrate --temps 27,100`` and ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8 --temps 27,100``, each with ``--netlists build/rc/extracted --build build/rc``, then ``jetty-effort write --liberty build/rc/lib --build build/rc`` and ``signoff run signoff/extraction.toml -D parasitics=rc -D lib=build/rc/lib``, which failed its reference check at both corners. The first row is signoff's figure over every delay and slew entry against the kit's tt_025C_1v80 tables at 27 °C and tt_100C_1v80 at 100 °C. The other rows were computed from signoff's models/reference.CORNER.csv with ``.venv/bin/python scripts/kit_median.py``, which gives signoff's first row again.
 
 .. list-table::
    :header-rows: 1
 
    * - Median error against the kit (%)
-     - c
-     - rc
+     - Entries at 27 °C
+     - c at 27 °C
+     - rc at 27 °C
+     - Entries at 100 °C
+     - c at 100 °C
+     - rc at 100 °C
    * - all entries (signoff's gate, at most 10)
-     - 5.79
-     - 15.89
-   * - inv_1
-     - 9.30
-     - 11.58
-   * - buf_1
-     - 10.15
-     - 16.99
-   * - nand3_2
-     - 5.08
-     - 15.92
-   * - cell_rise
-     - 10.71
-     - 16.53
-   * - cell_fall
-     - 3.67
-     - 14.29
-   * - rise_transition
-     - 10.47
-     - 21.06
-   * - fall_transition
-     - 3.71
-     - 13.30
-
-The project characterises the ``c`` extraction. The ``rc`` extraction misses the 10 % gate, and with ``c`` the library passes it. Rising outputs, which go through the hvt PMOS, carry most of the difference from the kit's tables. buf_1 alone has a median above 10 %. The gate is the median of the whole corner, so buf_1 stays in the library, and its figure is a measured risk for the cells that follow.
-
-With the bench of Method, section Single-input bench, and nand2_8 added by ``measure``, CI's library holds inv_1, buf_1, nand3_2 and nand2_8. Run: ``make library`` and then ``signoff run signoff/ci.toml``, which ended in SIGNOFF PASS. signoff's median over all 4732 delay and slew entries is 7.11 %, and the other medians were computed from its models/reference.tt_027C_1v80.csv. The ``rc`` extraction was not run again on this bench.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Median error against the kit, ``c`` (%)
-     - Entries
-     - Median
-   * - all entries (signoff's gate, at most 10)
-     - 4732
-     - 7.11
+     - 15548
+     - 7.76
+     - 12.86
+     - 15392
+     - 7.26
+     - 11.59
    * - inv_1
      - 676
      - 9.30
+     - 11.58
+     - 676
+     - 9.26
+     - 11.87
    * - buf_1
      - 676
      - 10.14
+     - 16.99
+     - 676
+     - 7.21
+     - 13.16
    * - nand3_2
      - 2028
      - 5.08
+     - 15.91
+     - 1872
+     - 4.45
+     - 13.84
+   * - nor4_1
+     - 2704
+     - 7.73
+     - 13.16
+     - 2704
+     - 7.41
+     - 12.45
+   * - a22oi_4
+     - 2704
+     - 10.80
+     - 6.55
+     - 2704
+     - 10.58
+     - 5.88
+   * - o211ai_1
+     - 2704
+     - 8.37
+     - 15.21
+     - 2704
+     - 7.57
+     - 14.23
+   * - mux2i_1
+     - 2704
+     - 5.95
+     - 14.39
+     - 2704
+     - 5.74
+     - 12.62
    * - nand2_8
      - 1352
      - 13.51
+     - 4.43
+     - 1352
+     - 13.52
+     - 5.01
    * - cell_rise
-     - 1183
-     - 10.65
+     - 3887
+     - 9.61
+     - 11.03
+     - 3848
+     - 9.78
+     - 10.98
    * - cell_fall
-     - 1183
-     - 4.62
+     - 3887
+     - 5.08
+     - 12.18
+     - 3848
+     - 5.05
+     - 10.74
    * - rise_transition
-     - 1183
-     - 10.92
+     - 3887
+     - 12.66
+     - 14.43
+     - 3848
+     - 11.11
+     - 13.18
    * - fall_transition
-     - 1183
-     - 4.95
+     - 3887
+     - 5.12
+     - 14.10
+     - 3848
+     - 5.03
+     - 12.02
 
-nand2_8 has the largest median of the four, 13.51 %, as the spot runs made while planning foresaw (13 %). The corner's median passes the gate, so nand2_8 stays in the library as a measured risk like buf_1.
+The project characterises the ``c`` extraction. With ``c`` the corner's median is 7.76 % at 27 °C and 7.26 % at 100 °C, inside the 10 % gate, and with ``rc`` it is 12.86 % and 11.59 %, outside it. ``rc`` brings a22oi_4 and nand2_8, the two largest cells, closer to the kit, and every other cell further from it. The extraction is one setting for the whole library, as the plan has it, so ``c`` stands.
+
+With ``c``, a22oi_4 (10.80 %), buf_1 (10.14 %) and nand2_8 (13.51 %) lie above 10 % at 27 °C on their own, and rising transitions carry most of the difference from the kit's tables. The gate is the median of the whole corner, so these cells stay in the library, and their figures are a measured risk. signoff's arcs check, which holds every cell to fresh ngspice runs within 5 % or 2 ps, passed on all 969 items of signoff/jetty.toml.
 
 Cost of the NLDM tables
 -----------------------
@@ -273,20 +1003,47 @@ It then times single points at the grid's fastest corner (first slew, first load
 
 A whole deck costs 0.06 s a point on inv_1 and 0.32 s to 0.38 s on a22oi_4 and nand2_8, the two largest cells, and loading the models takes 3.5 to 4.9 s a deck. The fastest corner is now the dearer of the two, because its 0.2 ps step runs through a settle window of at least 1 ns.
 
+Cost of the fanout sweep
+------------------------
+
+Run: the ``measure`` of Logical effort of every pin, with five ngspice runs at once while three more of another measure ran on the same machine. It ran in two parts, because the first stopped on a deck template changed under it after its sweep decks had finished, and the second took those from the cache. Core time is user and system time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Decks
+     - Core time (min)
+     - Wall time (min)
+   * - ``calibrate`` at four temperatures, then the sweep decks (h = 1 to 8) of the 36 pin states, each looping over the four temperatures
+     - 6 and 36
+     - 66.0
+     - 13.4
+   * - the unseen-point decks (h = 2.5 and 4.5) of the 36 pin states, and a one-point deck for each pin state and temperature
+     - 36 and 144
+     - 21.5
+     - 4.5
+
+The sweep of every pin thus costs about 21 core-minutes at one temperature, as much as the NLDM tables of the eight cells. Its cost follows the cell's size. Run one at a time at 27 °C, the sweep deck of buf_1 A took 8.0 s and that of nand2_8 A 51.4 s.
+
 Times
 -----
+
+The full library and CI ran at the same time at commit 7d274e2, each in a fresh clone, with the cores split between them. A third measure ran at the lowest priority beside them.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Time
-   * - ``signoff run signoff/ci.toml`` on CI's library of four cells, 8 cores
-     - 5.1 s
-   * - ``make library`` from an empty cache, extraction included, 8 cores
-     - 116 s
-   * - ``.ci/run`` in a fresh clone with an empty HOME, on 2 cores (``taskset -c 0,1``)
-     - 476 s, of which ``make check`` with 173 tests took 270 s
+   * - ``make library JOBS=6`` under ``taskset -c 2-7``, from an empty cache with extraction and the Python install, giving the four libraries of all eight cells
+     - 56.3 min, 194 core-minutes
+   * - ``signoff run signoff/jetty.toml`` on those libraries, under ``taskset -c 2-7``, which ended in SIGNOFF PASS
+     - 12.9 s
+   * - ``.ci/run`` with an empty HOME on 2 cores (``taskset -c 0,1``), which ended in SIGNOFF PASS
+     - 3214 s, of which ``make check`` with 245 tests took 366 s
+
+CI's library of all eight cells at 27 °C thus fits within the 60 minutes by 6.4 minutes on a loaded machine, and the sample did not need to shrink.
 
 Cases of the second review
 --------------------------
@@ -507,3 +1264,49 @@ a22oi_4 with A2 = 1 and A1 rising at 0.1 ns and 10 fF, alone in each sensitising
      - 46.3
 
 The fastest static state, 01, also gives the fastest MIS delay, so taking that state alone with its own arcs gives 43.2 ps, the least over every state. The state without a partner, 00, is the slowest. The case does not hold at this point.
+
+Side states at the first review's points
+----------------------------------------
+
+Run: ``.venv/bin/python scripts/review_cases.py``, which ran the single-input bench of Method at 27 °C in every side state of the pin and wrote tests/cases/review_side_states.toml for the early and late libraries that follow. The review's figures come from its own decks, so only their order is expected to agree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Side state
+     - Fall delay (ps)
+     - Fall transition (ps)
+     - Rise delay (ps)
+     - Review's fall delay (ps)
+     - Mark
+   * - o211ai_1 C1 at 0.1 ns and 6.09 fF
+     - A1=0, A2=1, B1=1
+     - 111.29
+     - 98.60
+     - 121.64
+     -
+     -
+   * - o211ai_1 C1 at 0.1 ns and 6.09 fF
+     - A1=1, A2=0, B1=1
+     - 124.38
+     - 106.69
+     - 122.08
+     - 106.3
+     - slowest
+   * - o211ai_1 C1 at 0.1 ns and 6.09 fF
+     - A1=1, A2=1, B1=1
+     - 101.44
+     - 83.90
+     - 121.33
+     - 86.9
+     - fastest
+   * - nand2_8 A at 1.5 ns and 0.5 fF
+     - B=1
+     - -14.31
+     - 141.20
+     - 267.21
+     - -53.2
+     - slowest and fastest
+
+On o211ai_1 C1 the review's slowest and fastest states are ours, and the ratio of the two, 1.226, is the review's 1.223, but both our delays are about 17 % longer. nand2_8 A's falling delay is negative as the review found, at -14.3 ps and not -53.2 ps. The point lies on the kit's grid, and ``measure``'s table gives the same figures there. The review's second round puts the zero of this delay at 2.9 fF and 10 ps at 4.6 fF, and a straight line through those reaches -14.1 ps at 0.5 fF. Where the difference from the review's first figures comes from was not looked into.
