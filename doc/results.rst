@@ -850,7 +850,7 @@ Runs: for ``c``, the libraries of Logical effort of every pin, written by ``jett
 
 The project characterises the ``c`` extraction. With ``c`` the corner's median is 7.76 % at 27 °C and 7.26 % at 100 °C, inside the 10 % gate, and with ``rc`` it is 12.86 % and 11.59 %, outside it. ``rc`` brings a22oi_4 and nand2_8, the two largest cells, closer to the kit, and every other cell further from it. The extraction is one setting for the whole library, as the plan has it, so ``c`` stands.
 
-With ``c``, a22oi_4 (10.80 %), buf_1 (10.14 %) and nand2_8 (13.51 %) lie above 10 % at 27 °C on their own, and rising transitions carry most of the difference from the kit's tables. The gate is the median of the whole corner, so these cells stay in the library, and their figures are a measured risk. signoff's arcs check, which holds every cell to fresh ngspice runs within 5 % or 2 ps, passed on all 969 items of signoff/jetty.toml.
+With ``c``, a22oi_4 (10.80 %), buf_1 (10.14 %) and nand2_8 (13.51 %) lie above 10 % at 27 °C on their own, and rising outputs, delays and transitions both, carry most of the difference from the kit's tables. The gate is the median of the whole corner, so these cells stay in the library, and their figures are a measured risk. signoff's arcs check, which holds every cell to fresh ngspice runs within 5 % or 2 ps, passed on all 969 items of signoff/jetty.toml.
 
 Cost of the NLDM tables
 -----------------------
@@ -1024,12 +1024,12 @@ Run: the ``measure`` of Logical effort of every pin, with five ngspice runs at o
      - 21.5
      - 4.5
 
-The sweep of every pin thus costs about 21 core-minutes at one temperature, as much as the NLDM tables of the eight cells. Its cost follows the cell's size. Run one at a time at 27 °C, the sweep deck of buf_1 A took 8.0 s and that of nand2_8 A 51.4 s.
+The sweep of every pin thus costs about 21 core-minutes at one temperature, against 27.6 for the NLDM tables of the eight cells. Its cost follows the cell's size. Run one at a time at 27 °C, the sweep deck of buf_1 A took 8.0 s and that of nand2_8 A 51.4 s.
 
 Times
 -----
 
-The full library and CI ran at the same time at commit 7d274e2, each in a fresh clone, with the cores split between them. A third measure ran at the lowest priority beside them.
+The first three rows ran at the same time at commit 7d274e2, each in a fresh clone, with the cores split between them. A third measure ran at the lowest priority beside them.
 
 .. list-table::
    :header-rows: 1
@@ -1042,8 +1042,10 @@ The full library and CI ran at the same time at commit 7d274e2, each in a fresh 
      - 12.9 s
    * - ``.ci/run`` with an empty HOME on 2 cores (``taskset -c 0,1``), which ended in SIGNOFF PASS
      - 3214 s, of which ``make check`` with 245 tests took 366 s
+   * - ``.ci/run`` at commit 22e8b5b in a fresh clone with an empty HOME on 2 cores (``taskset -c 0,1``) of an otherwise idle machine, which ended in SIGNOFF PASS
+     - 1739 s, of which ``make check`` with 250 tests took 268 s
 
-CI's library of all eight cells at 27 °C thus fits within the 60 minutes by 6.4 minutes on a loaded machine, and the sample did not need to shrink.
+CI's library of all eight cells at 27 °C thus fits within the 60 minutes, by 31 minutes on an idle machine and by 6.4 minutes on a loaded one, and the sample did not need to shrink.
 
 Cases of the second review
 --------------------------
