@@ -303,9 +303,9 @@ def effort_table(efforts, calibration):
     calibration maps each temperature to calibrate's entry, which gives tau and inv_1's own line."""
     cells = {}
     for temperature, entry in sorted(calibration.items()):
-        inverter = {"A": [{"label": "none", "state": {}, **entry}]}
-        for short, pins in ((CALIBRATED, inverter),) + tuple(
-                (short, pins) for (short, at), pins in efforts.items() if at == temperature):
+        found = {CALIBRATED: {"A": [{"label": "none", "state": {}, **entry}]}}
+        found.update({short: pins for (short, at), pins in efforts.items() if at == temperature})
+        for short, pins in found.items():
             for pin, states in pins.items():
                 cells.setdefault(short, {}).setdefault(pin, {})[f"{temperature:g}"] = pin_entry(states, entry["tau"])
     misses = [{"cell": short, "pin": pin, "temperature": float(temperature), "state": state["label"],
