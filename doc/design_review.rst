@@ -50,7 +50,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - signoff/jetty.toml named a tt_100C_1v80 library that no command writes, and signoff fails on the missing file.
      - medium
      - ``calibrate`` and ``measure`` add 100 °C as the comparison corner, and say so, whenever the temperatures lie on both sides of it, so the statement of work's -40, 27 and 125 °C give four libraries and ``write`` writes all four. A measure of 27 °C alone, as in CI, whose configuration has that corner only, does not add it.
-     - ``signoff run signoff/jetty.toml`` on the build of ``make library``, in Results, section Kit median and the extraction choice. tests/test_effort.py ``test_the_comparison_corner_is_added_where_the_temperatures_span_it`` and tests/test_measurements.py ``test_measure_adds_the_comparison_corner_and_writes_the_effort_table``.
+     - ``signoff run signoff/jetty.toml`` on the build of ``make library``, in Results, section Kit median and the extraction choice. tests/test_effort.py ``test_the_comparison_corner_is_added_where_the_temperatures_span_it`` and tests/test_measurements.py ``test_measure_adds_the_comparison_corner_and_writes_the_effort_table``. The difference from the plan's "always" is pending as ``jetty-effort:library:comparison-corner``.
    * - A cell left out of early and late. With -min early and -max late alone, OpenSTA makes a black box and finds no paths, so min ≤ max on every arc passes over nothing. With base read too, the SDF claims base delays as MIS bounds.
      - medium
      - The comparator is mapped only with cells present in all three libraries. A black box or a "not found" message fails, and the order check counts at least one arc per instance.
