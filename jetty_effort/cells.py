@@ -225,3 +225,102 @@ def resolve(names, catalogue=None, add_support=True):
             raise CellError(f"no cell has a two-input NAND or NOR function and the catalogue lacks {GATE_CELL}")
         added.append(GATE_CELL)
     return [catalogue[name] for name in added + chosen], added
+
+
+EDGES = ("rise", "fall")
+MIS_KINDS = ("either", "both")
+
+
+def initial_level(edge):
+    return 0 if edge == "rise" else 1
+
+
+@dataclass(frozen=True)
+class MisArc:
+    """Two inputs of one cell, each with its own edge, in one side state of the other inputs."""
+    cell: str
+    first: str
+    second: str
+    first_edge: str
+    second_edge: str
+    values: tuple  # ((name, value), ...) of the other inputs, in input order
+    kind: str  # either or both
+    output_edge: str
+
+    @property
+    def pair(self):
+        return (self.cell, self.first, self.first_edge, self.second, self.second_edge)
+
+    @property
+    def name(self):
+        return pair_name(self.first, self.first_edge, self.second, self.second_edge)
+
+    @property
+    def label(self):
+        return ",".join(f"{name}={value}" for name, value in self.values) or "none"
+
+    @property
+    def opposite_edges(self):
+        """Inputs that switch opposite ways, which the statement of work's MIS does not cover."""
+        return self.first_edge != self.second_edge
+
+    def levels(self, first, second):
+        return dict(self.values, **{self.first: first, self.second: second})
+
+    def held(self, pin):
+        """Level of the other input while pin switches alone: its initial value for either, its final for both."""
+        edge = self.second_edge if pin == self.first else self.first_edge
+        start = initial_level(edge)
+        return start if self.kind == "either" else 1 - start
+
+
+def pair_name(first, first_edge, second, second_edge):
+    return f"{first}_{first_edge}_{second}_{second_edge}"
+
+
+def mis_patterns(cell):
+    """Every input pair with an edge each, in every side state, as (arc or None, pattern)."""
+    found = []
+    for first, second in itertools.combinations(cell.inputs, 2):
+        others = [name for name in cell.inputs if name not in (first, second)]
+        for first_edge, second_edge in itertools.product(EDGES, repeat=2):
+            x0, y0 = initial_level(first_edge), initial_level(second_edge)
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                values = tuple(zip(others, levels))
+
+                def output(x, y):
+                    return cell.function(dict(values, **{first: x, second: y}))
+
+                pattern = (output(x0, y0), output(1 - x0, y0), output(x0, 1 - y0), output(1 - x0, 1 - y0))
+                start, first_alone, second_alone, both = pattern
+                kind = None
+                if first_alone == second_alone == both != start:
+                    kind = "either"
+                elif first_alone == second_alone == start != both:
+                    kind = "both"
+                arc = None
+                if kind:
+                    arc = MisArc(cell.short, first, second, first_edge, second_edge, values, kind,
+                                 "rise" if both > start else "fall")
+                found.append((arc, {"cell": cell.short, "first": first, "first_edge": first_edge,
+                                    "second": second, "second_edge": second_edge, "values": values,
+                                    "pattern": pattern}))
+    return found
+
+
+def mis_arcs(cell):
+    """The MIS arcs of a cell: pairs with edges in each side state whose pattern is either or both."""
+    return [arc for arc, _ in mis_patterns(cell) if arc]
+
+
+def mis_skipped(cell):
+    """Patterns of two inputs that are neither either nor both, listed with their output values."""
+    return [pattern for arc, pattern in mis_patterns(cell) if arc is None]
+
+
+def mis_pairs(cell):
+    """MIS arcs grouped by pair with edges, in catalogue order."""
+    pairs = {}
+    for arc in mis_arcs(cell):
+        pairs.setdefault(arc.pair, []).append(arc)
+    return pairs

@@ -13,6 +13,7 @@ from .effort import CALIBRATED, characterise, check_effort, effort_table, measur
 from .kit import KitError, open_kit
 from .liberty import LibertyError, library_name, write_library
 from .measurements import Manifest
+from .mis import FOLDER, measure_mis, parse_pairs, summary_lines
 from .netlists import EXTRACTED, NetlistError
 from .nldm import measure_cells, worst_supply_settle
 from .spice import DeckError
@@ -147,6 +148,9 @@ def measure(arguments):
                                    arguments.kit, arguments.corner, temperatures)
     if added:
         print(added_message(added))
+    if arguments.samples < 0:
+        raise InputError("--samples must be 0 or more")
+    pairs = parse_pairs(arguments.pairs, cells) if arguments.samples else []
     bench = _bench(arguments)
 
     efforts = measure_effort(bench, cells, temperatures, "effort")
@@ -161,6 +165,18 @@ def measure(arguments):
     manifest.save()
     print(f"measured {', '.join(cell.short for cell in cells)} at "
           f"{', '.join(f'{t:g}' for t in temperatures)} °C into {manifest.root}")
+
+    if pairs:
+        print(f"MIS sample: seed {arguments.seed}, {arguments.samples} hypercube points and the directed points "
+              f"of each of {len(pairs)} pairs with edges")
+        summary = measure_mis(bench, pairs, arguments.samples, arguments.seed, manifest.root)
+        path = manifest.root / FOLDER / "summary.json"
+        publish(path, json.dumps({"seed": arguments.seed, "samples": arguments.samples, "pairs": summary},
+                                 indent=1))
+        print("\n".join(summary_lines(summary)))
+        print(f"wrote the training and test points of each pair into {manifest.root / FOLDER}")
+    else:
+        print("no MIS sample: " + ("--samples is 0" if not arguments.samples else "--pairs is none"))
 
     # the table holds every cell measured at these temperatures, this time or before
     misses = []
@@ -245,13 +261,19 @@ def parser():
     _simulating(command, "-40,27,125")
     command.set_defaults(run=calibrate)
 
-    command = commands.add_parser("measure", help="g and p, NLDM tables, pin capacitance, leakage and energy",
+    command = commands.add_parser("measure", help="g and p, NLDM tables, pin capacitance, leakage, energy and MIS",
                                   description="Measure g and p of every pin with the fanout bench, and the NLDM "
-                                              "tables, of the named cells at each temperature into build/measure. "
+                                              "tables, of the named cells at each temperature, and the MIS sample of "
+                                              "their pairs, into build/measure. "
                                               "inv_1, buf_1 and, where needed, nand2_8 are added. Cells and "
                                               "temperatures measured before are kept.")
     command.add_argument("--cells", required=True,
                          help="cells by short or full name, comma-separated (required)")
+    command.add_argument("--samples", type=int, default=400,
+                         help="MIS hypercube points of each pair with edges; 0 for none (default: %(default)s)")
+    command.add_argument("--seed", type=int, default=7, help="seed of the MIS sample and split (default: %(default)s)")
+    command.add_argument("--pairs", default="all",
+                         help="MIS pairs: all, none, or a comma list of CELL and CELL:X:Y (default: %(default)s)")
     _simulating(command, "27")
     command.set_defaults(run=measure)
 
