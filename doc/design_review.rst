@@ -3,7 +3,7 @@ Design review
 
 The design review of the plan was held before design work on it began. It looked for three kinds of failure, in ordinary operation, at limits and on errors, and in the budgets. Each failing case was shown on a concrete example, mostly from ngspice, OpenSTA and Yosys trials on the kit's netlists, so the figures in the table are those of the review and not of this repository's runs.
 
-The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last two rows were found while the fanout sweep of every pin and the extraction choice were built. Results, section Cases of the second review, gives its figures and says whether each case holds.
+The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last three rows were found while the fanout sweep of every pin, the extraction choice and the MIS bench were built. Results, section Cases of the second review, gives its figures and says whether each case holds.
 
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
@@ -30,11 +30,11 @@ The table keeps one row for each finding. The last column names what covers the 
    * - A negative single-input delay. nand2_8 A falling at 1.5 ns and 0.5 fF gives d_SIS = -53.2 ps and d_MIS = +71.0 ps at σ = 0, so r = -1.34. min(1, r) then makes early (+71 ps) later than base, and late stays 124 ps below the real MIS delay.
      - high
      - Points with d_SIS below 10 ps stay out of the ratio fit. Entries below that floor take early and late from a direct sweep of 21 σ values. Products are compared, not factors.
-     - Pending as ``jetty-effort:mis``, ``jetty-effort:fit`` and ``jetty-effort:check:library-order``.
+     - ``jetty-effort measure`` keeps points whose single-input delay is near zero or negative, and tests/cases/mis_measured.toml holds nand2_8 A and B rising at 1.5 ns across the loads where it crosses zero. The ratio's floor and the order check are pending as ``jetty-effort:fit`` and ``jetty-effort:check:library-order``.
    * - A ratio step at σ = 0. a22oi_4 (A1, A2) both rising gives r = 1.212 at σ = -0.05 and 1.102 at +0.05 (10 ps, 0.5 fF), because the reference pin changes. A continuous model turns the step into about ±5 % error, and the lead-flip fault is caught only if the seed puts a test point near σ = 0 at a grid end.
      - high
      - Ordered MIS arcs, each fitted with σ ≥ 0, and directed test points at σ = 0.05 and 0.25 at the four slew and load corners.
-     - Pending as ``jetty-effort:mis`` and ``jetty-effort:fit``.
+     - The MIS bench measures by arrival skew, and each of its records names L, so the two halves are apart in the training and test files. The directed points at g = 0.05 and 0.25 on each side, at the four slew and load corners, are in every test file, tests/test_mis.py ``test_directed_points_of_every_side_state``. The fit per half is pending as ``jetty-effort:fit``.
    * - The kit's 7 by 7 grid misses the bound between points. inv_1 cell_fall at 0.988 ns and 2.18 fF is 56.0 ps in ngspice and 50.2 ps interpolated, 2.06 times the 2.8 ps bound. Fall delay is not monotonic in slew (63.7 ps at 0.651 ns, 34.5 ps at 1.5 ns). The budget counted 49 points per table.
      - high
      - A 13 by 13 grid of the kit's points and their geometric midpoints, refined where signoff still misses, with the budgets recounted at 169 points per pin state.
@@ -78,7 +78,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - Only pairs whose inputs switch the same way were MIS arcs, so the positive-unate S groups of mux2i_1 had no partner and early, base and late were equal there. With A1 = 0, S = 1 and A0 = 0, A0 rising while S falls makes Y fall only when both have switched. A0 falling 0.8 slews ahead of S rising stalls Y by 73 ps.
      - high
      - Each input of a pair has its own edge, and the either/both test decides which pairs are MIS arcs. Unate cells gain nothing, and mux2i_1 gains S with A0 and with A1 on opposite edges, for 52 pairs with edges and 64 arcs with side states.
-     - ``.venv/bin/python scripts/review_probes.py``, case 1 in Results, section Cases of the second review. The arcs, their enumeration test and the held-out report of their halves are pending as ``jetty-effort:mis:opposite-edges``.
+     - ``.venv/bin/python scripts/review_probes.py``, case 1 in Results, section Cases of the second review. tests/test_mis.py ``test_catalogue_has_52_pairs_and_64_arcs_and_four_opposite_edge_pairs`` and ``test_hand_worked_arcs_and_held_levels``. ``jetty-effort measure`` samples the four opposite-edge pairs with the others. The held-out report of their halves is pending as ``jetty-effort:fit``.
    * - The written-factors check simulated each entry at the skew that its own model chose. A model that gives 1.10 and 1.08 where the cell gives 1.10 and 1.25 passes with a 12 % miss, and so does a model with a partner arc or a side state missing.
      - high
      - The check sweeps arrival skew itself over every arc and side state of the group, and holds early to the least and late to the greatest simulated value.
@@ -94,19 +94,19 @@ The table keeps one row for each finding. The last column names what covers the 
    * - Early took only the fastest static side state. In a22oi_4 with A2 = 1 and A1 rising at 0.1 ns and 10 fF, the single-input delays are 82.9, 75.2 and 75.6 ps in the states B1 B2 = 00, 01 and 10, while B1 rising with A1 in state 01 gives 43.2 ps.
      - high
      - Every side state is taken with its own arcs. Early is the least and late the greatest over them.
-     - ``.venv/bin/python scripts/review_probes.py``, case 5. At this point the fastest static state also holds the fastest MIS delay, so the failure does not show there. The rule is pending as ``jetty-effort:library:early`` and ``jetty-effort:library:late``, and its check as ``jetty-effort:check:written-factors``.
+     - ``.venv/bin/python scripts/review_probes.py``, case 5. At this point the fastest static state also holds the fastest MIS delay, so the failure does not show there. tests/cases/mis_measured.toml holds the point as measured by the single-input and MIS benches, 82.86, 75.17, 75.62 and 43.22 ps. The rule is pending as ``jetty-effort:library:early`` and ``jetty-effort:library:late``, and its check as ``jetty-effort:check:written-factors``.
    * - Sampling, writer and check used different skews. At 0.01 ns an input skew of ±2 slews spans ±20 ps, while S of mux2i_1 arrives 69 ps after A0, so half of the arc had no training point and the check never reached the skew where the arrivals meet.
      - high
      - Sampling, writing and checking all use arrival skew, placed from the point's own single-input runs. A model refuses g outside [0, 2].
-     - Pending as ``jetty-effort:mis`` and ``jetty-effort:fit``, with the directed points of mux2i_1 (A0, S) at 0.01 ns.
+     - The MIS bench places each point by arrival skew from its own single-input runs and fails a point whose skew was not placed, tests/test_mis.py ``test_row_placement_limit``. The directed points of mux2i_1 (A0, S) at 0.01 ns are in its test file. The model's refusal of g outside [0, 2] is pending as ``jetty-effort:fit``.
    * - Excess measured from an input's crossing instead of its arrival put an 'either' stall into the late library. mux2i_1 A0 to Y rising would gain 73 ps (+68 %) on every path, though the later arrival (S, 250 ps) already covers the real 180 ps.
      - high
      - Late excess is measured from the later arrival and early excess from the earlier. Only a positive late excess and a negative early excess are written.
-     - Pending as ``jetty-effort:library:late``, with a case of this point in tests/cases held against the late library.
+     - The MIS bench measures both excesses from the arrivals, tests/test_mis.py ``test_row_excess_is_measured_from_the_arrivals``. tests/cases/mis_measured.toml holds this point as measured, 180.26 ps after A0's crossing with S arriving at 250.40 ps, for the late library's test. The late library is pending as ``jetty-effort:library:late``.
    * - The budgets were 2 to 29 times low. The NLDM part of CI took 21 min on two cores, not 11. A full MIS run needs 62,400 transients, and the written factors need 28,000 transients rather than 1,000.
      - high
      - The budgets rest on measured costs. A step and window rule halves the NLDM cost, and the fault copies reuse the cache.
-     - The NLDM costs in Results, section Cost of the NLDM tables, and the CI time in Results, section Times. The MIS and written-factors budgets are pending with ``jetty-effort:mis`` and ``jetty-effort:check:written-factors``.
+     - The NLDM costs in Results, section Cost of the NLDM tables, and the CI time in Results, section Times. The cost of an MIS point and the times of the CI sample and of the full MIS measurement are in Results, section Multiple-input switching. The written-factors budget is pending with ``jetty-effort:check:written-factors``.
    * - CI's 100 MIS points for a22oi_4 (A1, A2) left about 13 training points for each ordered arc and side state, against 15 coefficients in the smallest model, so the gate could fail on every run.
      - high
      - Side states share one model per half through a one-hot feature, and CI's count per pair comes from a measured learning curve.
@@ -140,4 +140,8 @@ The table keeps one row for each finding. The last column names what covers the 
      - Every configuration names all eight cells. The drivers inv_2, inv_4 and inv_8, which only the fanout bench uses, stay outside them and are always extracted with ``c``.
      - tests/test_reports.py ``test_signoff_configurations_list_every_cell``.
 
+   * - A 'both' arc does not forget its earlier input. With nand3_2 A and B rising at 0.05 ns and 5 fF, and B switching 1 ns after A, long after the output has settled from A's edge, the output follows B's arrival 1.83 ps early, and 20 ns after A still 1.08 ps early, against a bound of 0.5 ps. With A switching last it follows A's arrival within 0.01 ps. The single-input run of B starts from the DC state with A already high. Why the MIS transient still differs from it after 20 ns was not looked into.
+     - medium
+     - No fix. The single-input reference from DC stays as the statement of work defines it, so a 'both' arc's excess at large skew keeps this offset, and the fit learns it with the rest.
+     - tests/test_mis_simulations.py ``test_far_apart_inputs_follow_the_reference_arrival``, where this order is a listed miss. Pending as ``jetty-effort:mis:far-apart``.
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

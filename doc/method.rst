@@ -13,8 +13,8 @@ jetty-effort characterises sky130_fd_sc_hd cells in ngspice and writes what it m
      - the fanout bench of inv_1 at each temperature
      - build/calibrate/CORNER.json with the rows, lines, tau, p_inv and both checks
    * - ``measure``
-     - the fanout bench and the single-input bench of every pin in every side state that sensitises it, and the DC states of every cell
-     - build/measure/CELL/TAG.json for each temperature, the g and p table in build/measure/effort_TAG.json, and build/measure/manifest.json
+     - the fanout bench and the single-input bench of every pin in every side state that sensitises it, the DC states of every cell, and the MIS bench of every pair with edges
+     - build/measure/CELL/TAG.json for each temperature, the g and p table in build/measure/effort_TAG.json, build/measure/manifest.json, and the MIS training and test files in build/measure/mis
    * - ``write``
      - nothing
      - one base library for each measured temperature
@@ -158,6 +158,132 @@ The deck computes each transient's maximum step itself, from the slew that the p
 The supply current at the window's end is compared with the DC leakage of the state that the edge leaves, and ``measure`` keeps the largest ratio of each pin state in build/measure. The rule that it must be within ten times the leakage is not met and does not fail a point. signoff/pending holds it with the measured ratios.
 
 The DC states deck drives every input from a DC source and leaves the output open. It runs an operating point in every input state and prints the output level and the supply current. tests/test_truth_table.py holds the output levels of all eight cells to their functions in cells.toml.
+
+Multiple-input switching bench
+------------------------------
+
+An MIS arc is two inputs X and Y of one cell, taken in the catalogue's input order, an edge for each, and a side state of the other inputs. The output is evaluated where both inputs hold their initial values, where one alone has switched and where both have. The arc is 'either' when each input alone switches the output, and 'both' when only the two together do. Every other pattern is not MIS and is listed as skipped. jetty_effort/cells.py derives the arcs from the functions in cells.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pairs with edges
+     - Arcs with side states
+   * - nand3_2
+     - 6
+     - 6
+   * - nor4_1
+     - 12
+     - 12
+   * - a22oi_4
+     - 12
+     - 20
+   * - o211ai_1
+     - 12
+     - 16
+   * - mux2i_1
+     - 8
+     - 8
+   * - nand2_8
+     - 2
+     - 2
+   * - all
+     - 52
+     - 64
+
+Four of mux2i_1's pairs, S with A0 and with A1 on opposite edges, lie beyond the statement of work, whose MIS has both inputs switching the same way. They are measured like the others and marked in the files and the printed table.
+
+A straight ramp drives each input of the pair, DC sources hold the side inputs, and a capacitor loads the output. Each point names a side state, a slew, a load, a temperature and either an arrival skew a or an input skew σ. One session runs four transients for it, each from the DC state before its edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient
+     - Inputs
+     - Maximum step
+   * - coarse pass
+     - X alone
+     - 5 ps
+   * - X alone
+     - X switches, Y held
+     - the point's step
+   * - Y alone
+     - Y switches, X held
+     - the point's step
+   * - both
+     - X and Y, the later one placed
+     - the point's step
+
+In a single-input transient the other input is held at its initial value for an 'either' arc and at its final value for a 'both' arc. The output edge is then the same in all transients of an arc. The coarse pass gives the expected output edge, and the point's step is the larger of the full ramp / 100 and that edge's full swing / 50, held between 0.2 ps and 5 ps. In the last transient the earlier input crosses 50 % at 50 ps plus half the ramp, and the session places the other one from the single-input delays just printed, so that the input skew is s = a x slew + d_X - d_Y. A point given by σ takes s = σ x slew. The MIS output time and transition are those of the output's last crossing, so a glitch before the real edge is not taken for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - d_X, t_X, d_Y, t_Y
+     - delay and transition of each input's single-input transient
+   * - s, σ
+     - t(Y) - t(X) between the 50 % crossings in the MIS transient, and s / slew
+   * - arrival of X, arrival of Y
+     - the input's 50 % crossing plus its single-input delay
+   * - a, g
+     - (arrival of Y - arrival of X) / slew as run, and its magnitude
+   * - L, E
+     - the input with the later and the earlier arrival, Y for a ≥ 0
+   * - MIS delay
+     - output 50 % time less X's 50 % crossing
+   * - late excess, early excess
+     - output 50 % time less the arrival of L, and less the arrival of E
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - earlier input's ramp starts
+     - at 50 ps
+   * - settle window after the later ramp
+     - 1 ns + 8 ns x load / the cell's last index_2 value
+   * - output at 25 ps and at the window's end
+     - within 2 % of VDD of the initial and the final rail, in all three transients
+   * - placed skew
+     - within 0.05 ps of the asked one
+   * - end of the transient
+     - 20 ps after the window
+
+A point fails its deck when a measure fails or is not finite, when an output misses its rails, or when the skew was not placed as asked. A single-input delay that failed thus fails the deck before any skew is placed from it. A deck holds at most 25 points of one pair, and the decks of all pairs run in one pool.
+
+Sample and split
+~~~~~~~~~~~~~~~~
+
+``measure --samples N --seed SEED`` draws, for each pair with edges, ``scipy.stats.qmc.LatinHypercube(d=4, seed=SEED)`` points in the unit cube and maps them onto the sample space. A second generator seeded with (SEED, 0) deals the side states out in equal shares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dimension
+     - Range
+     - Mapping of v in [0, 1]
+   * - arrival skew a
+     - -2 to 2
+     - 2 sign(w) w² with w = 2v - 1, so about 22 % of the points have abs(a) < 0.1
+   * - slew
+     - 0.01 ns to 1.5 ns
+     - log-uniform
+   * - load
+     - the cell's first to last index_2 value
+     - log-uniform
+   * - temperature
+     - -40 °C to 125 °C
+     - uniform
+
+The hypercube points fall into two halves by the sign of a. A generator seeded with (SEED, 1) permutes each half, and the first fifth of it, rounded, moves into the test file. The directed points go to the test file as well. They are a = ±0.05 and ±0.25 at the four corners of slew and load at 27 °C, 16 points for every arc and side state. The same seed gives identical files. ``--pairs`` narrows the pairs, for example to ``nand3_2,a22oi_4:A1:A2``, and ``--samples 0`` measures no MIS.
+
+``measure`` writes build/measure/mis/CELL/PAIR.train.json and PAIR.test.json, where PAIR reads like A1_rise_A2_rise. Each file holds the pair, its arcs and kinds, the seed, the sample count, the sample space and one record per point with every figure above in seconds. build/measure/mis/summary.json and the printed table give each pair's largest late excess and most negative early excess, each beside the single-input delay of its reference input. ``jetty_effort.mis.measure_points`` runs any further list of points, such as refinement points, through the same decks and cache.
+
+A 'both' arc does not forget its earlier input within the separations run here, so its late excess does not fall to zero when the inputs lie far apart. On nand3_2 with A and B rising at 0.05 ns and 5 fF and 27 °C, B switching 1 ns after A gives a late excess of -1.83 ps, where the single-input run of B predicts 0, and 20 ns after A still -1.08 ps. With A switching last the excess is 0.00 ps. tests/test_mis_simulations.py lists the first order as a miss, and signoff/pending holds it. A probe at the same point, not kept in the repository, gave -8.8 ps (1 ns) and -10.1 ps (5 ns) on nor4_1 with A and B falling and A last, against a single-input delay of 347 ps. The cause was not looked into.
 
 Measurements
 ------------

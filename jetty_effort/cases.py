@@ -2,12 +2,18 @@ import tomllib
 from dataclasses import dataclass
 
 from .bench import InputError
-from .cells import CellError, load_catalogue, resolve
+from .cells import CellError, load_catalogue, mis_pairs, resolve
 from .measurements import Shape
 
 EDGES = ("rise", "fall")
 CASE_KEYS = ("review", "row", "cell", "pin", "output_edge", "slew_ns", "load_ff", "slowest", "fastest", "state")
 REVIEW_AGAIN = "run `python scripts/review_cases.py` again"
+MIS_AGAIN = "run `python scripts/mis_cases.py` again"
+MIS_KEYS = ("review", "row", "cell", "pair", "state", "sigma", "slew_ns", "load_ff", "late", "early")
+MIS_FIGURES = ("skew_ps", "arrival_skew", "first_delay_ps", "first_transition_ps", "second_delay_ps",
+               "second_transition_ps", "mis_delay_ps", "mis_transition_ps", "late_excess_ps", "early_excess_ps")
+SINGLE_KEYS = ("review", "row", "cell", "pin", "output_edge", "state", "slew_ns", "load_ff", "delay_ps",
+               "transition_ps")
 
 
 @dataclass(frozen=True)
@@ -48,6 +54,73 @@ class Case:
         return {state.label: state.edge(self.output_edge).delay_ps for state in self.states}
 
 
+@dataclass(frozen=True)
+class MisCase:
+    """One measured MIS point of a review row; skew_ps and arrival_skew are the placed values."""
+    review: str
+    row: int
+    cell: object
+    arc: object
+    sigma: float
+    slew_ns: float
+    load_ff: float
+    late: str
+    early: str
+    skew_ps: float
+    arrival_skew: float
+    first_delay_ps: float
+    first_transition_ps: float
+    second_delay_ps: float
+    second_transition_ps: float
+    mis_delay_ps: float
+    mis_transition_ps: float
+    late_excess_ps: float
+    early_excess_ps: float
+
+    @property
+    def pair(self):
+        return self.arc.name
+
+    @property
+    def state(self):
+        return self.arc.label
+
+    def _role(self, pin):
+        if pin not in (self.arc.first, self.arc.second):
+            raise ValueError(f"{self.cell.short} {self.pair} has no input {pin}")
+        return "first" if pin == self.arc.first else "second"
+
+    def delay_ps(self, pin):
+        """Single-input delay of one input of the pair, after that input's own crossing."""
+        return self.first_delay_ps if self._role(pin) == "first" else self.second_delay_ps
+
+    def arrival_ps(self, pin):
+        """Arrival of one input of the pair, after the first input's crossing."""
+        return self.first_delay_ps if self._role(pin) == "first" else self.skew_ps + self.second_delay_ps
+
+
+@dataclass(frozen=True)
+class SingleCase:
+    """One single-input delay of a review row, from the NLDM bench."""
+    review: str
+    row: int
+    cell: object
+    side_state: object
+    output_edge: str
+    slew_ns: float
+    load_ff: float
+    delay_ps: float
+    transition_ps: float
+
+    @property
+    def pin(self):
+        return self.side_state.pin
+
+    @property
+    def state(self):
+        return self.side_state.label
+
+
 def extremes(delays):
     """Labels of the slowest and the fastest state from a label-to-delay mapping.
 
@@ -58,6 +131,19 @@ def extremes(delays):
     slowest = max(labels, key=lambda label: delays[label])
     fastest = min(labels, key=lambda label: delays[label])
     return slowest, fastest
+
+
+def _read(path, advice):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except FileNotFoundError:
+        raise InputError(f"{path} is missing; {advice}") from None
+    except UnicodeDecodeError as error:
+        raise InputError(f"{path} is not text: byte {error.object[error.start]:#04x} at offset {error.start} "
+                         f"is not UTF-8; {advice}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path} is not valid TOML ({error}); {advice}") from None
 
 
 def _catalogue_fault(path, where, error):
@@ -121,19 +207,92 @@ def load_cases(path, catalogue=None):
     """The temperature and the cases of a measured review-case file, checked against the catalogue."""
     catalogue = catalogue or load_catalogue()
     shape = Shape(path, REVIEW_AGAIN)
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise InputError(f"{path} is missing; {REVIEW_AGAIN}") from None
-    except UnicodeDecodeError as error:
-        raise InputError(f"{path} is not text: byte {error.object[error.start]:#04x} at offset {error.start} "
-                         f"is not UTF-8; {REVIEW_AGAIN}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{path} is not valid TOML ({error}); {REVIEW_AGAIN}") from None
-
+    data = _read(path, REVIEW_AGAIN)
     shape.mapping(data, "", ("temperature", "case"))
     temperature = shape.number(data["temperature"], "temperature")
     cases = [_case(shape, entry, f"case[{number}]", catalogue)
              for number, entry in enumerate(shape.items(data["case"], "case"))]
     return temperature, cases
+
+
+def _cell(shape, data, where, catalogue):
+    try:
+        (cell,), _ = resolve([shape.text(data["cell"], f"{where}.cell")], catalogue, add_support=False)
+    except CellError as error:
+        raise _catalogue_fault(shape.path, f"{where}.cell", error) from None
+    return cell
+
+
+def _heading(shape, data, where):
+    """The review, row, slew and load that every case of the MIS file begins with."""
+    if isinstance(data["row"], bool) or not isinstance(data["row"], int) or data["row"] < 1:
+        shape.fail(f"{where}.row", f"is {data['row']!r}, not a row number")
+    for key in ("slew_ns", "load_ff"):
+        if shape.number(data[key], f"{where}.{key}") <= 0.0:
+            shape.fail(f"{where}.{key}", f"is {data[key]:g}, not above zero")
+    return shape.text(data["review"], f"{where}.review"), data["row"], float(data["slew_ns"]), float(data["load_ff"])
+
+
+def _mis_case(shape, data, where, catalogue):
+    path = shape.path
+    shape.mapping(data, where, MIS_KEYS + MIS_FIGURES)
+    cell = _cell(shape, data, where, catalogue)
+    name = shape.text(data["pair"], f"{where}.pair")
+    pairs = {arcs[0].name: arcs for arcs in mis_pairs(cell).values()}
+    if name not in pairs:
+        raise CellError(f"{path}: {where}.pair: {cell.short} has no MIS pair {name}; "
+                        f"its pairs are {', '.join(pairs)}")
+    label = shape.text(data["state"], f"{where}.state").replace(" ", "")
+    arcs = {arc.label: arc for arc in pairs[name]}
+    if label not in arcs:
+        raise CellError(f"{path}: {where}.state: side state {label} is not one of the arcs of {cell.short} "
+                        f"{name} ({', '.join(arcs)})")
+    arc = arcs[label]
+    review, row, slew, load = _heading(shape, data, where)
+    sigma = shape.number(data["sigma"], f"{where}.sigma")
+
+    inputs = (arc.first, arc.second)
+    late = shape.text(data["late"], f"{where}.late")
+    if late not in inputs:
+        shape.fail(f"{where}.late", f"is {late!r}, not one of the pair's inputs {', '.join(inputs)}")
+    other = arc.second if late == arc.first else arc.first
+    if shape.text(data["early"], f"{where}.early") != other:
+        shape.fail(f"{where}.early", f"is {data['early']!r}, not {other}, the input that is not late")
+    figures = {key: shape.number(data[key], f"{where}.{key}") for key in MIS_FIGURES}
+    return MisCase(review, row, cell, arc, sigma, slew, load, late, other, **figures)
+
+
+def _single_case(shape, data, where, catalogue):
+    path = shape.path
+    shape.mapping(data, where, SINGLE_KEYS)
+    cell = _cell(shape, data, where, catalogue)
+    pin = shape.text(data["pin"], f"{where}.pin")
+    try:
+        cell.side_states(pin)
+    except CellError as error:
+        raise _catalogue_fault(path, f"{where}.pin", error) from None
+    try:
+        side = cell.side_state(pin, shape.text(data["state"], f"{where}.state"))
+    except CellError as error:
+        raise _catalogue_fault(path, f"{where}.state", error) from None
+    edge = shape.text(data["output_edge"], f"{where}.output_edge")
+    if edge not in EDGES:
+        shape.fail(f"{where}.output_edge", f"is {edge!r}, not one of {', '.join(EDGES)}")
+    review, row, slew, load = _heading(shape, data, where)
+    return SingleCase(review, row, cell, side, edge, slew, load,
+                      shape.number(data["delay_ps"], f"{where}.delay_ps"),
+                      shape.number(data["transition_ps"], f"{where}.transition_ps"))
+
+
+def load_mis_cases(path, catalogue=None):
+    """The temperature, the MIS cases and the single-input cases of a measured MIS case file."""
+    catalogue = catalogue or load_catalogue()
+    shape = Shape(path, MIS_AGAIN)
+    data = _read(path, MIS_AGAIN)
+    shape.mapping(data, "", ("temperature", "mis", "single"))
+    temperature = shape.number(data["temperature"], "temperature")
+    mis = [_mis_case(shape, entry, f"mis[{number}]", catalogue)
+           for number, entry in enumerate(shape.items(data["mis"], "mis"))]
+    single = [_single_case(shape, entry, f"single[{number}]", catalogue)
+              for number, entry in enumerate(shape.items(data["single"], "single"))]
+    return temperature, mis, single

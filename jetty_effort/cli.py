@@ -4,6 +4,7 @@ import os
 import shlex
 import signal
 import sys
+import time
 from importlib.metadata import version
 from pathlib import Path
 
@@ -169,14 +170,19 @@ def measure(arguments):
     if pairs:
         print(f"MIS sample: seed {arguments.seed}, {arguments.samples} hypercube points and the directed points "
               f"of each of {len(pairs)} pairs with edges")
+        started = time.monotonic()
         summary = measure_mis(bench, pairs, arguments.samples, arguments.seed, manifest.root)
+        elapsed = time.monotonic() - started
         path = manifest.root / FOLDER / "summary.json"
         publish(path, json.dumps({"seed": arguments.seed, "samples": arguments.samples, "pairs": summary},
                                  indent=1))
         print("\n".join(summary_lines(summary)))
-        print(f"wrote the training and test points of each pair into {manifest.root / FOLDER}")
+        print(f"wrote the training and test points of each pair into {manifest.root / FOLDER}; the MIS sample "
+              f"took {elapsed / 60:.1f} min with {bench.jobs} ngspice runs at once")
+    elif not arguments.samples:
+        print("no MIS sample: --samples is 0")
     else:
-        print("no MIS sample: " + ("--samples is 0" if not arguments.samples else "--pairs is none"))
+        print("no MIS sample: --pairs is none")
 
     # the table holds every cell measured at these temperatures, this time or before
     misses = []

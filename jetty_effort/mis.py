@@ -6,7 +6,7 @@ import numpy as np
 from scipy.stats import qmc
 
 from .bench import TEMPERATURE_RANGE, InputError, publish
-from .cells import initial_level, mis_pairs, pair_name
+from .cells import initial_level, mis_pairs
 from .netlists import extracted, instance
 from .nldm import SETTLE_MIN, SETTLE_PER_LOAD, SETTLED_SHARE, START, TAIL
 from .spice import DeckError, render
@@ -295,11 +295,15 @@ def run_jobs(bench, jobs, label="mis"):
     """Rows of every job's points, all decks in one run so that the cores stay busy."""
     decks = [deck for job in jobs for deck in job.build(bench)]
     results = bench.run(decks, label)
+    if len(results) != len(decks):
+        raise DeckError(f"{label}: {len(results)} results for {len(decks)} decks")
     rows = []
     for job in jobs:
         found = []
         for deck in job.decks:
             deck_results, results = results[0], results[1:]
+            if len(deck_results) != len(deck.tags["points"]):
+                raise DeckError(f"{deck.name}: {len(deck_results)} results for {len(deck.tags['points'])} points")
             for index, (point, result) in enumerate(zip(deck.tags["points"], deck_results)):
                 found.append(row(bench, job.pair, deck, index, point, result))
         rows.append(found)

@@ -6,10 +6,13 @@ from pathlib import Path
 
 from jetty_effort.bench import Bench
 from jetty_effort.cells import load_catalogue
+from jetty_effort.mis import hypercube, load_range, mis_deck, pairs_of
 from jetty_effort.nldm import grid, nldm_deck
 
 CELLS = "inv_1,buf_1,nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8"
 CORNER_CELLS = "inv_1,nand3_2,a22oi_4,nand2_8"
+MIS_CELLS = "nand3_2,a22oi_4,nand2_8"
+MIS_POINTS = 25
 REPEATS = 10
 
 
@@ -28,9 +31,15 @@ def main():
                         help="cells whose fastest and slowest grid corners are timed point by point "
                              f"(default: {CORNER_CELLS})")
     parser.add_argument("--temperature", type=float, default=27.0, help="temperature in °C (default: 27)")
+    parser.add_argument("--mis", action="store_true",
+                        help=f"time MIS points instead, a deck of {MIS_POINTS} hypercube points (seed 7) of the first "
+                             f"pair of each of {MIS_CELLS}")
     arguments = parser.parse_args()
     bench = Bench.open(jobs=1)
     catalogue = load_catalogue()
+    if arguments.mis:
+        mis_costs(bench, catalogue)
+        return
     print("| cell | pin | side state | points | model load (s) | deck (s) | per point (s) |")
     print("|---|---|---|---|---|---|---|")
     with tempfile.TemporaryDirectory() as folder:
@@ -68,6 +77,23 @@ def main():
                 first = seconds(single, folder)
                 point = (seconds(many, folder) - first) / REPEATS
                 print(f"| {short} | {corner} | {slew:g} | {load:g} | {first - point:.2f} | {point:.3f} |")
+
+
+def mis_costs(bench, catalogue):
+    """Seconds a point of the MIS bench, its coarse pass and three transients, less the model load."""
+    print("| cell | pair | points | model load and one point (s) | deck (s) | per point (s) |")
+    print("|---|---|---|---|---|---|")
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        for short in MIS_CELLS.split(","):
+            cell = catalogue[short]
+            pair = pairs_of(cell)[0]
+            loads = load_range(bench.kit, cell)
+            points = hypercube(pair, MIS_POINTS, 7, loads)
+            single = seconds(mis_deck(bench, pair, points[:1], "cost", loads[1]), folder)
+            whole = seconds(mis_deck(bench, pair, points, "cost", loads[1]), folder)
+            print(f"| {short} | {pair.name} | {len(points)} | {single:.2f} | {whole:.1f} | "
+                  f"{(whole - single) / (len(points) - 1):.3f} |")
 
 
 if __name__ == "__main__":

@@ -30,10 +30,17 @@ def synthetic(cell, temperature):
             "index_2": [0.0005 * 1.6 ** i for i in range(SIZE)], "pins": pins, "leakage": leakage}
 
 
+class Calls(list):
+    def __init__(self):
+        super().__init__()
+        self.mis = []
+
+
 @pytest.fixture
 def measured(monkeypatch):
-    """measure with ngspice replaced by synthetic results; the list holds each call's cells and temperatures."""
-    calls = []
+    """measure with ngspice replaced by synthetic results; the list holds each call's cells and temperatures,
+    and its mis list each MIS call's pairs, sample count and seed."""
+    calls = Calls()
 
     def measure_cells(bench, cells, temperatures, tag):
         calls.append(([cell.short for cell in cells], list(temperatures)))
@@ -45,7 +52,12 @@ def measured(monkeypatch):
     def read_calibration(path, kit, corner, temperatures):
         return {temperature: calibration_entry() for temperature in temperatures}
 
+    def measure_mis(bench, pairs, samples, seed, root):
+        calls.mis.append(([f"{pair.cell.short}:{pair.name}" for pair in pairs], samples, seed))
+        return []
+
     monkeypatch.setattr(cli, "measure_cells", measure_cells)
+    monkeypatch.setattr(cli, "measure_mis", measure_mis)
     monkeypatch.setattr(cli, "measure_effort", measure_effort)
     monkeypatch.setattr(cli, "read_calibration", read_calibration)
     return calls
@@ -306,3 +318,42 @@ def test_a_pin_state_past_its_gate_fails_measure_after_everything_is_written(tmp
     assert "nand3_2   B    A=1,C=1" in output and "left out" in output
     assert manifest(build)["cells"]["nand3_2"] == [27.0]
     assert json.loads((build / "measure" / "effort_027C.json").read_text())["misses"][0]["pin"] == "B"
+
+
+def test_measure_samples_every_pair_by_default(tmp_path, capsys, measured):
+    status, output, _ = run(capsys, "measure", "--cells", "nand3_2", "--build", str(tmp_path / "build"))
+    assert status == 0
+    (pairs, samples, seed), = measured.mis
+    assert (samples, seed) == (400, 7)
+    nand3 = [f"nand3_2:{first}_{edge}_{second}_{edge}" for first, second in (("A", "B"), ("A", "C"), ("B", "C"))
+             for edge in ("rise", "fall")]
+    assert pairs == ["nand2_8:A_rise_B_rise", "nand2_8:A_fall_B_fall"] + nand3
+    assert "MIS sample: seed 7, 400 hypercube points" in output
+
+
+def test_measure_passes_pairs_samples_and_seed(tmp_path, capsys, measured):
+    status, _, _ = run(capsys, "measure", "--cells", "a22oi_4", "--pairs", "a22oi_4:A2:A1", "--samples", "150",
+                       "--seed", "11", "--build", str(tmp_path / "build"))
+    assert status == 0
+    assert measured.mis == [(["a22oi_4:A1_rise_A2_rise", "a22oi_4:A1_fall_A2_fall"], 150, 11)]
+
+
+@pytest.mark.parametrize("arguments, said", [
+    (["--cells", "nand3_2", "--samples", "0"], "no MIS sample: --samples is 0"),
+    (["--cells", "nand3_2", "--pairs", "none"], "no MIS sample: --pairs is none"),
+])
+def test_measure_without_mis_says_why(tmp_path, capsys, measured, arguments, said):
+    status, output, _ = run(capsys, "measure", *arguments, "--build", str(tmp_path / "build"))
+    assert status == 0 and not measured.mis
+    assert said in output
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--samples", "-1"], "--samples must be 0 or more"),
+    (["--pairs", "o211ai_1"], "--pairs names 'o211ai_1', which is not among the measured cells"),
+    (["--pairs", "nand3_2:A:D"], "nand3_2 has no input D"),
+])
+def test_measure_refuses_bad_mis_options_before_any_run(tmp_path, capsys, measured, arguments, message):
+    status, _, error = run(capsys, "measure", "--cells", "nand3_2", *arguments, "--build", str(tmp_path / "build"))
+    assert status == 1 and message in error
+    assert not measured and not measured.mis

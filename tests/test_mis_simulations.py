@@ -1,0 +1,114 @@
+import math
+import re
+
+import pytest
+
+from jetty_effort.cells import load_catalogue
+from jetty_effort.mis import SLEW_RANGE, load_range, measure_points, mis_deck, pairs_of, plain_decks
+from jetty_effort.spice import DeckError
+
+pytestmark = pytest.mark.ngspice
+
+SEPARATION = 20.0
+FAR_SLEW = 0.05e-9
+FAR_LOAD = 5e-15
+FAR_SHARE = 0.005
+FAR_FLOOR = 0.5e-12
+
+# a 'both' arc does not forget its earlier input at these separations, so this order misses the bound;
+# measured at 27 C, 0.05 ns and 5 fF
+FAR_MISSES = {
+    ("nand3_2", "A_rise_B_rise", "second"): "late excess -1.83 ps at 1 ns apart, -1.08 ps at 20 ns, "
+                                            "against a bound of 0.5 ps",
+}
+
+
+def pair_of(short, name):
+    cell = load_catalogue()[short]
+    return next(pair for pair in pairs_of(cell) if pair.name == name)
+
+
+def six_digits(value):
+    """A value as the looped session prints it, whose $& substitution keeps six significant digits."""
+    return float(f"{value:.6g}")
+
+
+def test_looped_point_equals_plain_decks(bench):
+    pair = pair_of("a22oi_4", "A1_fall_A2_fall")
+    point = {"origin": "check", "index": 0, "state": "B1=0,B2=1", "a": -0.3, "slew": 0.2e-9, "load": 8e-15,
+             "temperature": 90.0}
+    looped = measure_points(bench, pair, [point], "looped")[0]
+    decks = plain_decks(bench, pair, point, looped, "plain", load_range(bench.kit, pair.cell)[1])
+    results = bench.run(decks, "plain MIS decks")
+
+    compared = 0
+    for result in results:
+        for name, value in result[0].items():
+            if name.endswith("start") or name.endswith("end"):
+                continue
+            assert looped[name] == pytest.approx(six_digits(value), rel=1e-6, abs=0.0), name
+            compared += 1
+    assert compared == 7
+
+    # the point runs at 90 C, so a session that left the temperature at 27 C would differ
+    cold = measure_points(bench, pair, [dict(point, temperature=27.0)], "looped_cold")[0]
+    assert abs(cold["mis_delay"] / looped["mis_delay"] - 1) > 0.02
+
+
+@pytest.mark.parametrize("short, name, later", [
+    ("nand3_2", "A_rise_B_rise", "first"),
+    ("nand3_2", "A_rise_B_rise", "second"),
+    ("nor4_1", "A_rise_B_rise", "first"),
+    ("nor4_1", "A_rise_B_rise", "second"),
+])
+def test_far_apart_inputs_follow_the_reference_arrival(bench, request, short, name, later):
+    if (short, name, later) in FAR_MISSES:
+        request.applymarker(pytest.mark.xfail(reason=FAR_MISSES[short, name, later], strict=True))
+    pair = pair_of(short, name)
+    sigma = SEPARATION if later == "second" else -SEPARATION
+    point = {"origin": "check", "index": 0, "state": pair.arc.label, "sigma": sigma, "slew": FAR_SLEW,
+             "load": FAR_LOAD, "temperature": 27.0}
+    row = measure_points(bench, pair, [point], f"far_{short}_{later}")[0]
+
+    # the output has settled before the later input's ramp begins
+    ramp = bench.thresholds.full_ramp(FAR_SLEW)
+    earlier_delay = row["first_delay"] if later == "second" else row["second_delay"]
+    assert earlier_delay + 3 * max(row["first_transition"], row["second_transition"]) < \
+        SEPARATION * FAR_SLEW - ramp / 2
+
+    assert row["late"] == getattr(pair.arc, later)
+    reference = "late" if pair.arc.kind == "both" else "early"
+    excess = row[f"{reference}_excess"]
+    delay = row["first_delay"] if row[reference] == pair.arc.first else row["second_delay"]
+    assert abs(excess) <= max(FAR_SHARE * delay, FAR_FLOOR), (reference, excess, delay)
+
+
+def test_failed_single_input_delay_fails_the_deck(bench):
+    pair = pair_of("nand3_2", "A_rise_B_rise")
+    point = {"origin": "check", "index": 0, "state": pair.arc.label, "a": 0.1, "slew": 0.1e-9, "load": 2e-15,
+             "temperature": 27.0}
+    deck = mis_deck(bench, pair, [point], "unreachable", load_range(bench.kit, pair.cell)[1])
+    deck.text, count = re.subn(r"(meas tran first_delay .* targ v\(y\) val=)\S+", r"\g<1>2.5", deck.text)
+    assert count == 1
+    with pytest.raises(DeckError, match=r"point 0: measure first_delay failed"):
+        bench.run([deck], "unreachable first delay")
+
+
+@pytest.mark.parametrize("short, name", [("a22oi_4", "A1_fall_A2_fall"), ("nand2_8", "A_rise_B_rise")])
+def test_step_and_window_rules_hold_against_a_finer_run(bench, short, name):
+    pair = pair_of(short, name)
+    low, high = load_range(bench.kit, pair.cell)
+    corners = [(slew, load) for slew in SLEW_RANGE for load in (low, high)]
+    corners.append((math.sqrt(SLEW_RANGE[0] * SLEW_RANGE[1]), math.sqrt(low * high)))
+    points = [{"origin": "check", "index": index, "state": pair.arc.label, "a": 0.05, "slew": slew, "load": load,
+               "temperature": 27.0} for index, (slew, load) in enumerate(corners)]
+    chosen = mis_deck(bench, pair, points, f"chosen_{short}", high)
+    finer = mis_deck(bench, pair, points, f"finer_{short}", high, step_scale=4.0, window_scale=2.0)
+    results = bench.run([chosen, finer], "MIS step and window")
+
+    for point, coarse, fine in zip(points, *results):
+        assert fine["step"] == pytest.approx(coarse["step"] / 4, rel=1e-5)
+        for figure in ("first_delay", "first_transition", "second_delay", "second_transition", "mis_delay",
+                       "mis_transition"):
+            bound = max(0.005 * abs(fine[figure]), 0.2e-12)
+            assert abs(coarse[figure] - fine[figure]) <= bound, (point["slew"], point["load"], figure)

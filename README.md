@@ -1,6 +1,6 @@
 # jetty-effort
 
-jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` runs the same bench on every pin of the other cells in every side state that sensitises it, for g and p, and builds 13 by 13 NLDM tables of every pin state, with pin capacitance, leakage in every input state and internal energy. `write` turns them into a base library per temperature. Multiple-input switching, the early and late libraries, SDF, specify blocks and the datasheet are not built yet, and signoff/pending lists them.
+jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` runs the same bench on every pin of the other cells in every side state that sensitises it, for g and p, and builds 13 by 13 NLDM tables of every pin state, with pin capacitance, leakage in every input state and internal energy. `measure` also samples multiple-input switching (MIS) on every pair of inputs that switch together, on a seeded Latin hypercube, and writes training and test files for the fit. `write` turns the single-input measurements into a base library per temperature. The fit, the early and late libraries, SDF, specify blocks and the datasheet are not built yet, and signoff/pending lists them.
 
 ## Set-up and use
 
@@ -8,10 +8,10 @@ Two commands do all the set-up on a fresh machine. Each installs the Python envi
 
 | command | what it does |
 |---|---|
-| `make library` | extracts the netlists, runs `calibrate` and `measure` on all eight cells at -40, 27, 100 and 125 °C, and writes the four base libraries in out/lib and the sample in build/sample |
+| `make library` | extracts the netlists, runs `calibrate` and `measure` on all eight cells at -40, 27, 100 and 125 °C with 400 MIS points of every pair, and writes the four base libraries in out/lib and the sample in build/sample |
 | `make check` | extracts the netlists and runs the tests |
 
-`make library CELLS=nand3_2 LIBRARY_TEMPS=27 JOBS=8` sets the cells, the library temperatures and the number of ngspice runs at once. `make signoff` runs `make library` and then `signoff run signoff/jetty.toml` on the four libraries. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
+`make library CELLS=nand3_2 LIBRARY_TEMPS=27 SAMPLES=150 PAIRS=nand3_2:A:B JOBS=8` sets the cells, the library temperatures, the MIS points of each pair, the MIS pairs and the number of ngspice runs at once. SEED sets the MIS sample's seed, 7 by default. `make signoff` runs `make library` and then `signoff run signoff/jetty.toml` on the four libraries. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
 
 After `make`, the command is .venv/bin/jetty-effort, and the three steps can also be run one at a time in the order below.
 
@@ -28,10 +28,12 @@ Each reads the files of the one before it from build/, so a run can stop and res
 | command | reads | writes |
 |---|---|---|
 | `calibrate` | build/extracted | build/calibrate/CORNER.json |
-| `measure` | build/extracted, build/calibrate/CORNER.json | build/measure/CELL/TAG.json, the g and p table in build/measure/effort_TAG.json, and build/measure/manifest.json |
+| `measure` | build/extracted, build/calibrate/CORNER.json | build/measure/CELL/TAG.json, the g and p table in build/measure/effort_TAG.json, build/measure/manifest.json, and the MIS training and test files in build/measure/mis/CELL/ |
 | `write` | build/measure | one base library per temperature in `--liberty`, and the sample in `--sample` |
 
 `calibrate` takes -40, 27 and 125 °C by default and `measure` takes 27 °C. Both add 100 °C, the comparison corner at which the kit ships its other tt tables, when the temperatures lie on both sides of it, and say so. Both refuse a temperature outside -40 to 125 °C, a temperature named twice, and two temperatures that share a Liberty tag such as 027C. `measure` needs tau at each of its temperatures from `calibrate`, and refuses to start without it.
+
+`measure --samples 400 --seed 7` draws 400 Latin hypercube points for each pair of inputs with an edge each, over arrival skew, slew, load and temperature, and deals the side states out in equal shares. It adds 16 directed points for every arc and side state, runs each point's two single-input transients and its MIS transient in one ngspice session, and moves a fifth of each half of the sample into the test file with the directed points. It prints the seed, a table of each pair's largest late excess and most negative early excess, and the time the sample took. `--pairs` names the pairs to sample, as `all` (the default), `none`, or a comma list of cells and CELL:X:Y pairs such as `a22oi_4:A1:A2`, and `--samples 0` samples none. The same seed gives the same files.
 
 `measure` prints the g and p table, each pin in its slowest side state. A pin state whose line misses the unseen-h check or the one-point deck is left out of the table, and `measure` fails after it has written everything else.
 
