@@ -34,7 +34,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - A ratio step at σ = 0. a22oi_4 (A1, A2) both rising gives r = 1.212 at σ = -0.05 and 1.102 at +0.05 (10 ps, 0.5 fF), because the reference pin changes. A continuous model turns the step into about ±5 % error, and the lead-flip fault is caught only if the seed puts a test point near σ = 0 at a grid end.
      - high
      - Ordered MIS arcs, each fitted with σ ≥ 0, and directed test points at σ = 0.05 and 0.25 at the four slew and load corners.
-     - The MIS bench measures by arrival skew, and each of its records names L, so the two halves are apart in the training and test files. The directed points at g = 0.05 and 0.25 on each side, at the four slew and load corners, are in every test file, tests/test_mis.py ``test_directed_points_of_every_side_state``. The fit per half is pending as ``jetty-effort:fit``.
+     - The MIS bench measures by arrival skew, and each of its records names L, which tells the two halves apart. The directed points at g = 0.05 and 0.25 on each side, at the four slew and load corners, are in every test file, tests/test_mis.py ``test_directed_points_of_every_side_state``. The fit per half is pending as ``jetty-effort:fit``.
    * - The kit's 7 by 7 grid misses the bound between points. inv_1 cell_fall at 0.988 ns and 2.18 fF is 56.0 ps in ngspice and 50.2 ps interpolated, 2.06 times the 2.8 ps bound. Fall delay is not monotonic in slew (63.7 ps at 0.651 ns, 34.5 ps at 1.5 ns). The budget counted 49 points per table.
      - high
      - A 13 by 13 grid of the kit's points and their geometric midpoints, refined where signoff still misses, with the budgets recounted at 169 points per pin state.

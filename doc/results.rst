@@ -1044,8 +1044,682 @@ The first three rows ran at the same time at commit 7d274e2, each in a fresh clo
      - 3214 s, of which ``make check`` with 245 tests took 366 s
    * - ``.ci/run`` at commit 22e8b5b in a fresh clone with an empty HOME on 2 cores (``taskset -c 0,1``) of an otherwise idle machine, which ended in SIGNOFF PASS
      - 1739 s, of which ``make check`` with 250 tests took 268 s
+   * - ``.ci/run`` at commit 5337a9f in a fresh clone with an empty HOME on 2 cores (``taskset -c 0,1``) of an otherwise idle machine, with the MIS sample of Multiple-input switching, which ended in SIGNOFF PASS
+     - 2785 s, of which ``make check`` with 370 tests took 388 s and the MIS sample 14.2 min
 
-CI's library of all eight cells at 27 °C thus fits within the 60 minutes, by 31 minutes on an idle machine and by 6.4 minutes on a loaded one, and the sample did not need to shrink.
+CI's library of all eight cells at 27 °C with its MIS sample thus fits within the 60 minutes, by 13.6 minutes on an idle machine, and the sample did not need to shrink.
+
+Multiple-input switching
+------------------------
+
+Run: ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8 --temps -40,27,125 --samples 400 --seed 7 --jobs 6`` at commit eaabba8, whose single-input parts came from the cache of the runs in Logical effort of every pin. It sampled all 52 pairs with edges of the eight cells, 400 hypercube points each and 16 directed points for every arc and side state, 21,824 points in 890 decks. Every point started and ended at its rails and had its skew placed within 0.05 ps. The table is printed by ``.venv/bin/python scripts/mis_summary.py`` from the run's build/measure/mis/summary.json.
+
+Each half of the sample, by the sign of a, gave a fifth of its points to the test file, 80 of the 400, and the test file also holds the directed points. The late excess is the largest over the pair's points, and the early excess the most negative. Each share is the excess over the single-input delay of its reference input at that point, L's for the late excess and E's for the early one. "beyond" marks the four pairs on opposite edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pair
+     - Kind
+     - Side states
+     - Training
+     - Test
+     - Late excess (ps)
+     - Share
+     - Early excess (ps)
+     - Share
+   * - nand3_2
+     - A rise B rise
+     - both
+     - 1
+     - 320
+     - 96
+     - +133.7
+     - +0.24
+     - +4.4
+     - +0.16
+   * - nand3_2
+     - A fall B fall
+     - either
+     - 1
+     - 320
+     - 96
+     - -12.8
+     - -0.46
+     - -489.7
+     - -0.49
+   * - nand3_2
+     - A rise C rise
+     - both
+     - 1
+     - 320
+     - 96
+     - +137.9
+     - +0.25
+     - +2.3
+     - +0.08
+   * - nand3_2
+     - A fall C fall
+     - either
+     - 1
+     - 320
+     - 96
+     - -15.7
+     - -0.56
+     - -495.7
+     - -0.50
+   * - nand3_2
+     - B rise C rise
+     - both
+     - 1
+     - 320
+     - 96
+     - +139.2
+     - +0.25
+     - +5.8
+     - +0.14
+   * - nand3_2
+     - B fall C fall
+     - either
+     - 1
+     - 320
+     - 96
+     - -17.6
+     - -0.43
+     - -494.7
+     - -0.50
+   * - nor4_1
+     - A rise B rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -8.3
+     - -0.36
+     - -161.2
+     - -0.32
+   * - nor4_1
+     - A fall B fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +132.6
+     - +0.13
+     - +6.0
+     - +0.03
+   * - nor4_1
+     - A rise C rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -8.0
+     - -0.33
+     - -163.7
+     - -0.32
+   * - nor4_1
+     - A fall C fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +113.4
+     - +0.09
+     - +1.7
+     - +0.01
+   * - nor4_1
+     - A rise D rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -7.5
+     - -0.41
+     - -167.5
+     - -0.32
+   * - nor4_1
+     - A fall D fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +103.6
+     - +0.08
+     - +1.2
+     - +0.01
+   * - nor4_1
+     - B rise C rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -8.2
+     - -0.32
+     - -158.5
+     - -0.31
+   * - nor4_1
+     - B fall C fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +127.7
+     - +0.12
+     - +6.7
+     - +0.04
+   * - nor4_1
+     - B rise D rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -7.9
+     - -0.43
+     - -162.2
+     - -0.32
+   * - nor4_1
+     - B fall D fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +108.4
+     - +0.08
+     - +3.6
+     - +0.03
+   * - nor4_1
+     - C rise D rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -7.6
+     - -0.37
+     - -155.6
+     - -0.31
+   * - nor4_1
+     - C fall D fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +119.2
+     - +0.11
+     - +10.9
+     - +0.10
+   * - a22oi_4
+     - A1 rise A2 rise
+     - both
+     - 3
+     - 320
+     - 128
+     - +136.0
+     - +0.37
+     - +4.4
+     - +0.10
+   * - a22oi_4
+     - A1 fall A2 fall
+     - either
+     - 3
+     - 320
+     - 128
+     - -23.5
+     - -0.25
+     - -388.5
+     - -0.22
+   * - a22oi_4
+     - A1 rise B1 rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -10.2
+     - -0.46
+     - -285.0
+     - -0.31
+   * - a22oi_4
+     - A1 fall B1 fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +126.8
+     - +0.15
+     - +1.4
+     - +0.03
+   * - a22oi_4
+     - A1 rise B2 rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -10.6
+     - -0.34
+     - -269.3
+     - -0.32
+   * - a22oi_4
+     - A1 fall B2 fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +126.5
+     - +0.15
+     - +1.4
+     - +0.02
+   * - a22oi_4
+     - A2 rise B1 rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -10.1
+     - -0.45
+     - -270.1
+     - -0.32
+   * - a22oi_4
+     - A2 fall B1 fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +126.6
+     - +0.15
+     - +2.8
+     - +0.04
+   * - a22oi_4
+     - A2 rise B2 rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -10.4
+     - -0.29
+     - -251.7
+     - -0.29
+   * - a22oi_4
+     - A2 fall B2 fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +125.9
+     - +0.14
+     - +2.9
+     - +0.03
+   * - a22oi_4
+     - B1 rise B2 rise
+     - both
+     - 3
+     - 320
+     - 128
+     - +136.6
+     - +0.15
+     - +4.2
+     - +0.21
+   * - a22oi_4
+     - B1 fall B2 fall
+     - either
+     - 3
+     - 320
+     - 128
+     - -9.6
+     - -0.14
+     - -273.2
+     - -0.15
+   * - o211ai_1
+     - A1 rise A2 rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -11.8
+     - -0.18
+     - -209.6
+     - -0.22
+   * - o211ai_1
+     - A1 fall A2 fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +129.7
+     - +0.13
+     - +6.1
+     - +0.05
+   * - o211ai_1
+     - A1 rise B1 rise
+     - both
+     - 1
+     - 320
+     - 96
+     - +132.3
+     - +0.29
+     - +5.3
+     - +0.06
+   * - o211ai_1
+     - A1 fall B1 fall
+     - either
+     - 1
+     - 320
+     - 96
+     - -28.3
+     - -0.58
+     - -420.2
+     - -0.33
+   * - o211ai_1
+     - A1 rise C1 rise
+     - both
+     - 1
+     - 320
+     - 96
+     - +132.8
+     - +0.29
+     - +4.5
+     - +0.05
+   * - o211ai_1
+     - A1 fall C1 fall
+     - either
+     - 1
+     - 320
+     - 96
+     - -23.7
+     - -0.59
+     - -422.8
+     - -0.33
+   * - o211ai_1
+     - A2 rise B1 rise
+     - both
+     - 1
+     - 320
+     - 96
+     - +131.7
+     - +0.30
+     - +5.5
+     - +0.12
+   * - o211ai_1
+     - A2 fall B1 fall
+     - either
+     - 1
+     - 320
+     - 96
+     - -27.9
+     - -0.58
+     - -418.8
+     - -0.33
+   * - o211ai_1
+     - A2 rise C1 rise
+     - both
+     - 1
+     - 320
+     - 96
+     - +131.6
+     - +0.30
+     - +3.7
+     - +0.09
+   * - o211ai_1
+     - A2 fall C1 fall
+     - either
+     - 1
+     - 320
+     - 96
+     - -23.3
+     - -0.59
+     - -421.3
+     - -0.33
+   * - o211ai_1
+     - B1 rise C1 rise
+     - both
+     - 3
+     - 320
+     - 128
+     - +137.1
+     - +0.30
+     - +6.3
+     - +0.16
+   * - o211ai_1
+     - B1 fall C1 fall
+     - either
+     - 3
+     - 320
+     - 128
+     - -17.2
+     - -0.43
+     - -297.2
+     - -0.23
+   * - mux2i_1
+     - A0 rise S rise
+     - either
+     - 1
+     - 320
+     - 96
+     - -9.4
+     - -0.42
+     - -93.3
+     - -1.01
+   * - mux2i_1
+     - A0 rise S fall (beyond)
+     - both
+     - 1
+     - 320
+     - 96
+     - +145.4
+     - +0.17
+     - +5.1
+     - +0.17
+   * - mux2i_1
+     - A0 fall S rise (beyond)
+     - either
+     - 1
+     - 320
+     - 96
+     - -23.0
+     - -0.32
+     - -81.4
+     - -0.07
+   * - mux2i_1
+     - A0 fall S fall
+     - both
+     - 1
+     - 320
+     - 96
+     - +123.6
+     - +0.13
+     - +4.5
+     - +0.06
+   * - mux2i_1
+     - A1 rise S rise
+     - both
+     - 1
+     - 320
+     - 96
+     - +137.9
+     - +0.32
+     - +3.9
+     - +0.07
+   * - mux2i_1
+     - A1 rise S fall (beyond)
+     - either
+     - 1
+     - 320
+     - 96
+     - -6.4
+     - -0.23
+     - -32.2
+     - -0.04
+   * - mux2i_1
+     - A1 fall S rise (beyond)
+     - both
+     - 1
+     - 320
+     - 96
+     - +137.5
+     - +0.14
+     - +7.5
+     - +0.06
+   * - mux2i_1
+     - A1 fall S fall
+     - either
+     - 1
+     - 320
+     - 96
+     - -18.3
+     - -0.19
+     - -114.9
+     - -0.25
+   * - nand2_8
+     - A rise B rise
+     - both
+     - 1
+     - 320
+     - 96
+     - +135.1
+     - +0.38
+     - +3.3
+     - +0.18
+   * - nand2_8
+     - A fall B fall
+     - either
+     - 1
+     - 320
+     - 96
+     - -9.3
+     - -0.43
+     - -438.5
+     - -0.50
+
+Every 'both' pair reaches a late excess of +103.6 to +145.4 ps, and its early excess never falls below +1.2 ps, so no 'both' pair has a negative one. Every 'either' pair reaches an early excess of -32.2 to -495.7 ps, and its late excess stays negative, at -6.4 ps or below. The largest shares of the late excess, 0.37 and 0.38, belong to a22oi_4 A1 and A2 rising and nand2_8 A and B rising. mux2i_1 A0 and S rising reaches an early excess of 1.01 times E's own delay, so its output crosses before E's input does.
+
+Cost and time
+~~~~~~~~~~~~~
+
+Run: ``.venv/bin/python scripts/point_cost.py --mis`` at 27 °C, one ngspice run at a time, on a machine that ran nothing else. It times a deck of the first 25 hypercube points (seed 7) of each cell's first pair, and a deck of the first point alone. The cost of a point is the difference over 24. A point is the coarse pass and the three transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pair
+     - Model load and one point (s)
+     - Deck of 25 points (s)
+     - Per point (s)
+   * - nand3_2
+     - A rise B rise
+     - 5.79
+     - 15.9
+     - 0.423
+   * - a22oi_4
+     - A1 rise A2 rise
+     - 6.16
+     - 22.5
+     - 0.681
+   * - nand2_8
+     - A rise B rise
+     - 5.14
+     - 19.5
+     - 0.598
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time
+   * - the 400-point measurement of all eight cells above, 21,824 points with 6 ngspice runs at once while tests and short runs used the other two cores
+     - 45.7 min, 220 core-minutes (the command's user and system time), 0.60 core-seconds a point
+   * - CI's sample in ``.ci/run`` at commit 5337a9f on 2 cores (``taskset -c 0,1``) of an otherwise idle machine, the 18 pairs with edges of nand3_2, mux2i_1 and nand2_8 and a22oi_4 (A1, A2) at 150 points each with their directed points, 3,052 points in 128 decks
+     - 14.2 min with 2 ngspice runs at once, as ``measure`` printed it
+
+Measured cases
+~~~~~~~~~~~~~~
+
+Run: ``.venv/bin/python scripts/mis_cases.py`` at 27 °C, 33.5 s with two ngspice runs at once from an empty cache, which wrote tests/cases/mis_measured.toml. Each case is the shortest run of its point, one MIS point, or one single-input point for the static delays of a22oi_4. The design review's probes gave the figures in the last column, and tests/test_cases.py holds each measured figure to its probe within the larger of 5 % and 2 ps, ratios within 5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Measured
+     - Probe
+   * - mux2i_1 with A1 = 0, A0 falling 0.8 slews ahead of S rising, 0.1 ns and 2 fF, output after A0's crossing
+     - 180.26 ps
+     - 180 ps
+   * - the same, early excess over A0's own delay of 107.17 ps
+     - +73.09 ps (+68 %)
+     - +73 ps (+68 %)
+   * - the same, S's arrival and the late excess
+     - 250.40 ps, -70.13 ps
+     - 250 ps, -70 ps
+   * - a22oi_4 with A2 = 1, A1 rising at 0.1 ns and 10 fF alone, B1 B2 = 00, 01 and 10
+     - 82.86, 75.17 and 75.62 ps
+     - 82.9, 75.2 and 75.6 ps
+   * - a22oi_4 B1 rising with A1 in state 01, σ = 0
+     - 43.22 ps
+     - 43.2 ps
+   * - nand2_8 A and B rising at 1.5 ns, σ = 0, A's single-input delay at 0.5, 1, 2, 2.9, 4.6 and 8 fF
+     - -14.32, -11.17, -5.05, 0.27, 9.91 and 27.83 ps
+     - 0 ps at 2.9 fF, 10 ps at 4.6 fF
+   * - the same, MIS delay over A's delay at 4.6 fF, and MIS delay less A's delay from 1 to 8 fF
+     - 14.07, 127.68 to 130.99 ps
+     - 14.1, about 129 ps
+   * - nand2_8 at 0.5 fF, A's delay and the MIS delay (review row 4)
+     - -14.32 ps, 113.10 ps
+     - -53.2 ps, 71.0 ps
+
+Row 4's two figures are not reproduced and stand in tests/test_cases.py as listed misses. The single-input bench gives the same -14.31 ps at that point, as Side states at the first review's points says. The review's nand2_8 figures match A's single-input delay, though A is the earlier input at every load here. B, the later input and the reference of this 'both' arc, has a delay of 8.03 ps at 0.5 fF rising to 47.52 ps at 8 fF, and the late excess from B's arrival runs from 105.07 to 111.30 ps.
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+tests/test_mis_simulations.py runs these at 27 °C unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Point
+     - Result
+   * - ``test_looped_point_equals_plain_decks``
+     - a22oi_4 A1 and A2 falling, B1 B2 = 01, a = -0.3, 0.2 ns, 8 fF, 90 °C, as three plain decks with the session's step and placement
+     - every delay, transition and skew equal within 1e-6 once the plain value is rounded to the six digits that the session prints
+   * - ``test_far_apart_inputs_follow_the_reference_arrival``
+     - nand3_2 A and B rising ('both') and nor4_1 A and B rising ('either'), 0.05 ns, 5 fF, σ = ±20, so 1 ns apart
+     - see the next table
+   * - ``test_step_and_window_rules_hold_against_a_finer_run``
+     - a22oi_4 A1 and A2 falling and nand2_8 A and B rising at the four slew and load corners and the centre, a = 0.05, against a step four times finer and a window twice as long
+     - within 0.5 % or 0.2 ps at every point
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Later input
+     - Reference
+     - Excess from the reference (ps)
+     - Bound (ps)
+   * - nand3_2 A and B rising, both
+     - A
+     - L = A, delay 57.31 ps
+     - 0.00
+     - 0.5
+   * - nand3_2 A and B rising, both
+     - B
+     - L = B, delay 68.38 ps
+     - -1.83, a listed miss
+     - 0.5
+   * - nor4_1 A and B rising, either
+     - A
+     - E = B, delay 53.95 ps
+     - -0.00
+     - 0.5
+   * - nor4_1 A and B rising, either
+     - B
+     - E = A, delay 53.27 ps
+     - 0.00
+     - 0.5
+
+A probe with the same bench, not kept in the repository, put B 5 ns and 20 ns after A and found -1.41 ps and -1.08 ps, so the miss shrinks slowly with the separation. The same probe on nor4_1 with A and B falling ('both', single-input delays 360.2 and 347.0 ps) found 0.01 ps with B last and -8.8 ps with A last at 1 ns, -10.1 ps at 5 ns. A run of the step test's corners and centre on mux2i_1 A0 falling with S rising, also not kept, gave 0.32 of the bound at worst.
 
 Cases of the second review
 --------------------------
