@@ -297,11 +297,12 @@ def run_jobs(bench, jobs, label="mis"):
     results = bench.run(decks, label)
     if len(results) != len(decks):
         raise DeckError(f"{label}: {len(results)} results for {len(decks)} decks")
+    remaining = iter(results)
     rows = []
     for job in jobs:
         found = []
         for deck in job.decks:
-            deck_results, results = results[0], results[1:]
+            deck_results = next(remaining)
             if len(deck_results) != len(deck.tags["points"]):
                 raise DeckError(f"{deck.name}: {len(deck_results)} results for {len(deck.tags['points'])} points")
             for index, (point, result) in enumerate(zip(deck.tags["points"], deck_results)):
