@@ -203,7 +203,7 @@ PROBE_MISSES = {
 @pytest.mark.parametrize("name, measured, probe, kind", PROBES, ids=[probe[0] for probe in PROBES])
 def test_measured_case_meets_the_probe(request, name, measured, probe, kind):
     if name in PROBE_MISSES:
-        request.applymarker(pytest.mark.xfail(reason=PROBE_MISSES[name], strict=True))
+        request.applymarker(pytest.mark.xfail(reason=PROBE_MISSES[name], raises=AssertionError, strict=True))
     bound = 0.05 * abs(probe) if kind == "ratio" else max(0.05 * abs(probe), 2.0)
     assert measured() == pytest.approx(probe, abs=bound)
 

@@ -63,7 +63,8 @@ def test_looped_point_equals_plain_decks(bench):
 ])
 def test_far_apart_inputs_follow_the_reference_arrival(bench, request, short, name, later):
     if (short, name, later) in FAR_MISSES:
-        request.applymarker(pytest.mark.xfail(reason=FAR_MISSES[short, name, later], strict=True))
+        request.applymarker(pytest.mark.xfail(reason=FAR_MISSES[short, name, later], raises=AssertionError,
+                                               strict=True))
     pair = pair_of(short, name)
     sigma = SEPARATION if later == "second" else -SEPARATION
     point = {"origin": "check", "index": 0, "state": pair.arc.label, "sigma": sigma, "slew": FAR_SLEW,
