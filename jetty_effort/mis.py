@@ -16,6 +16,8 @@ SKEW_LIMIT = 2.0
 SLEW_RANGE = (0.01e-9, 1.5e-9)
 DIRECTED_SKEWS = (-0.25, -0.05, 0.05, 0.25)
 DIRECTED_TEMPERATURE = 27.0
+EDGE_SKEWS = (0.02, 0.15, 0.6, 1.8)
+EDGE_TEMPERATURES = TEMPERATURE_RANGE
 TEST_SHARE = 5
 POINTS_PER_DECK = 25
 PLACEMENT_TOLERANCE = 0.05e-12
@@ -123,6 +125,23 @@ def directed(pair, loads):
                 for skew in DIRECTED_SKEWS:
                     points.append({"origin": "directed", "index": len(points), "state": arc.label, "a": skew,
                                    "slew": slew, "load": load, "temperature": DIRECTED_TEMPERATURE})
+    return points
+
+
+def edges(pair, loads):
+    """Training points at the four slew and load corners at both end temperatures, side states dealt in turn.
+
+    A hypercube of a few hundred points leaves the corners nearly empty, and a polynomial fitted without them
+    extrapolates there, where the directed points and the library's corner entries lie."""
+    points = []
+    for slew in SLEW_RANGE:
+        for load in loads:
+            for temperature in EDGE_TEMPERATURES:
+                for skew in EDGE_SKEWS:
+                    for sign in (1.0, -1.0):
+                        arc = pair.arcs[len(points) % len(pair.arcs)]
+                        points.append({"origin": "edge", "index": len(points), "state": arc.label,
+                                       "a": sign * skew, "slew": slew, "load": load, "temperature": temperature})
     return points
 
 
@@ -326,13 +345,14 @@ def measure_mis(bench, pairs, samples, seed, root):
     jobs = []
     for pair in pairs:
         loads = load_range(bench.kit, pair.cell)
-        points = hypercube(pair, samples, seed, loads) + directed(pair, loads)
+        points = hypercube(pair, samples, seed, loads) + directed(pair, loads) + edges(pair, loads)
         jobs.append(Job(pair, points, f"mis_{pair.cell.short}_{pair.name}", loads[1]))
     summary = []
     for job, rows in zip(jobs, run_jobs(bench, jobs)):
         pair = job.pair
         base = [row for row in rows if row["origin"] == "hypercube"]
         train, test = split(base, seed)
+        train += [row for row in rows if row["origin"] == "edge"]
         test += [row for row in rows if row["origin"] == "directed"]
         header = {"cell": pair.cell.name, "pair": pair.name, "first": pair.arc.first,
                   "first_edge": pair.arc.first_edge, "second": pair.arc.second, "second_edge": pair.arc.second_edge,

@@ -8,8 +8,8 @@ import pytest
 from jetty_effort import mis
 from jetty_effort.bench import InputError
 from jetty_effort.cells import load_catalogue, mis_arcs, mis_pairs, mis_skipped
-from jetty_effort.mis import (DIRECTED_SKEWS, MEASURES, PLACEMENT_TOLERANCE, SLEW_RANGE, Pair, directed, half,
-                              hypercube, load_range, measure_mis, measure_points, pair_path, parse_pairs,
+from jetty_effort.mis import (DIRECTED_SKEWS, EDGE_SKEWS, MEASURES, PLACEMENT_TOLERANCE, SLEW_RANGE, Pair, directed, half,
+                              edges, hypercube, load_range, measure_mis, measure_points, pair_path, parse_pairs,
                               point_key, row, split, summarise, summary_lines)
 from jetty_effort.netlists import Thresholds
 from jetty_effort.nldm import SETTLED_SHARE
@@ -160,6 +160,19 @@ def test_directed_points_of_every_side_state():
         assert Counter(point["a"] for point in mine) == {skew: 4 for skew in DIRECTED_SKEWS}
         assert all(point["temperature"] == 27.0 for point in mine)
     assert sorted(set(DIRECTED_SKEWS)) == [-0.25, -0.05, 0.05, 0.25]
+
+
+def test_edge_points_hold_every_corner_at_both_end_temperatures():
+    points = edges(A22OI_BOTH, LOADS)
+    assert len(points) == 64
+    assert Counter((point["slew"], point["load"], point["temperature"]) for point in points) == {
+        (slew, load, temperature): 8 for slew in SLEW_RANGE for load in LOADS for temperature in (-40.0, 125.0)}
+    assert Counter(point["a"] for point in points) == {sign * skew: 8 for skew in EDGE_SKEWS for sign in (1, -1)}
+    assert Counter(half(point) for point in points) == {"first": 32, "second": 32}
+    labels = [arc.label for arc in A22OI_BOTH.arcs]
+    assert [point["state"] for point in points[:4]] == labels + labels[:1]
+    assert Counter(point["state"] for point in points) == {labels[0]: 22, labels[1]: 21, labels[2]: 21}
+    assert {point["origin"] for point in points} == {"edge"}
 
 
 def split_points(second, first):
@@ -327,6 +340,8 @@ def test_measure_mis_writes_seeded_disjoint_training_and_test_files(tmp_path, no
         assert (train["seed"], train["samples"], test["seed"], test["samples"]) == (7, 30, 7, 30)
         assert (train["part"], test["part"]) == ("train", "test")
         assert not [point for point in train["points"] if point["origin"] == "directed"]
+        assert len([point for point in train["points"] if point["origin"] == "edge"]) == 64
+        assert not [point for point in test["points"] if point["origin"] == "edge"]
         assert len([point for point in test["points"] if point["origin"] == "directed"]) == 16 * len(pair.arcs)
         hypercube_count = sum(point["origin"] == "hypercube" for point in train["points"] + test["points"])
         assert hypercube_count == 30
