@@ -11,10 +11,12 @@ from pathlib import Path
 from .bench import COMPARISON, Bench, InputError, parse_temperatures, publish, temperature_tag, with_comparison
 from .cells import GATE_CELL, PREFIX, CellError, load_catalogue, resolve
 from .effort import CALIBRATED, characterise, check_effort, effort_table, measure_effort, read_calibration, table_lines
+from .fit import FIT_FOLDER, ModelError, fit_pairs, held_out, load_training, missed_cells, read_report, \
+    report_lines, space_of, unlisted
 from .kit import KitError, open_kit
 from .liberty import LibertyError, library_name, write_library
-from .measurements import Manifest
-from .mis import FOLDER, measure_mis, parse_pairs, summary_lines
+from .measurements import Manifest, Shape
+from .mis import FOLDER, measure_mis, pair_path, pairs_of, parse_pairs, summary_lines
 from .netlists import EXTRACTED, NetlistError
 from .nldm import measure_cells, worst_supply_settle
 from .spice import DeckError
@@ -27,7 +29,7 @@ DESCRIPTION = """\
 jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort in ngspice
 and writes Liberty that OpenSTA and Yosys read.
 
-Run the commands in the order calibrate, measure, write. Each reads what the one before
+Run the commands in the order calibrate, measure, fit, write. Each reads what the one before
 it left in the build folder, so a run can stop and resume between them.
 """
 
@@ -35,6 +37,7 @@ EXAMPLE = """\
 example:
   jetty-effort calibrate --temps -40,27,125
   jetty-effort measure --cells nand3_2 --temps 27
+  jetty-effort fit --refine 200
   jetty-effort write --liberty out/lib
 """
 
@@ -67,10 +70,11 @@ def _simulating(parser, temperatures):
                         help="folder of the intermediate results and the ngspice cache (default: %(default)s)")
 
 
-def _bench(arguments):
+def _bench(arguments, kit=None, corner=None):
     if arguments.jobs is not None and arguments.jobs < 1:
         raise InputError("--jobs must be at least 1")
-    return Bench.open(arguments.kit, arguments.corner, arguments.netlists, arguments.jobs, arguments.build)
+    return Bench.open(kit or arguments.kit, corner or arguments.corner, arguments.netlists, arguments.jobs,
+                      arguments.build)
 
 
 def parse_cells(text):
@@ -208,6 +212,84 @@ def measure(arguments):
                              f"{'passed' if miss['one_point'] else 'missed'}" for miss in misses))
 
 
+def measured_pairs(root, catalogue):
+    """The pairs that the last MIS sample holds, from its summary."""
+    path = Path(root) / FOLDER / "summary.json"
+    if not path.exists():
+        raise InputError(f"{path} is missing; run `jetty-effort measure` with an MIS sample first")
+    shape = Shape(path, "run `jetty-effort measure` again")
+    summary = shape.mapping(shape.read(), "", ("seed", "samples", "pairs"))
+    found = []
+    for index, entry in enumerate(shape.items(summary["pairs"], "pairs")):
+        shape.mapping(entry, f"pairs[{index}]", ("cell", "pair"))
+        if entry["cell"] not in catalogue:
+            shape.fail(f"pairs[{index}].cell", f"is {entry['cell']!r}, not a cell of the catalogue")
+        known = {pair.name: pair for pair in pairs_of(catalogue[entry["cell"]])}
+        if entry["pair"] not in known:
+            shape.fail(f"pairs[{index}].pair", f"is {entry['pair']!r}, not a pair with edges of {entry['cell']}")
+        found.append(known[entry["pair"]])
+    return found
+
+
+def fit(arguments):
+    if arguments.refine < 0:
+        raise InputError("--refine must be 0 or more")
+    build = Path(arguments.build)
+    manifest = Manifest.load(build / "measure")
+    pairs = measured_pairs(manifest.root, manifest.catalogue)
+    if arguments.pairs != "all":
+        named = parse_pairs(arguments.pairs, list({pair.cell.short: pair.cell for pair in pairs}.values()))
+        measured = {(pair.cell.short, pair.name) for pair in pairs}
+        absent = [f"{pair.cell.short} {pair.name}" for pair in named if (pair.cell.short, pair.name) not in measured]
+        if absent:
+            raise InputError(f"--pairs names {', '.join(absent)}, which the MIS sample does not hold")
+        pairs = named
+    out = build / FIT_FOLDER
+    if arguments.judge:
+        judge(out, manifest.root, pairs)
+        return
+
+    # the fit opens the training files only
+    bench = _bench(arguments, manifest.kit, manifest.corner)
+    trainings = [load_training(manifest.root, pair, space_of(pair, manifest, bench)) for pair in pairs]
+    started = time.monotonic()
+    fit_pairs(bench, trainings, out, arguments.refine, arguments.seed, bench.jobs)
+    elapsed = time.monotonic() - started
+
+    # each test file is read once, after every model is saved
+    halves = []
+    for pair in pairs:
+        halves += held_out(out, pair, pair_path(manifest.root, pair, "test"))
+    report = {"seed": arguments.seed, "refine": arguments.refine, "bound": "max(5 %, 2 ps)", "halves": halves}
+    path = out / "report.json"
+    publish(path, json.dumps(report, indent=1))
+    report = read_report(path)
+    print("\n".join(report_lines(report)))
+    print(f"wrote the models and {path}; the fit took {elapsed / 60:.1f} min with {bench.jobs} workers")
+
+    missed = missed_cells(report)
+    if missed:
+        print("cells with a half that missed the held-out bound, left out of the early and late libraries: "
+              + ", ".join(f"{cell} ({error:.2f} times the bound)" for cell, error in missed.items()))
+    if arguments.pending:
+        absent = unlisted(missed, Path(arguments.pending).read_text())
+        if absent:
+            raise InputError(f"{arguments.pending} has no row jetty-effort:fit:CELL for "
+                             f"{', '.join(absent)}, whose held-out error misses the bound")
+
+
+def judge(out, root, pairs):
+    """The saved models judged again on the test files; any half that misses fails."""
+    halves = []
+    for pair in pairs:
+        halves += held_out(out, pair, pair_path(root, pair, "test"))
+    print("\n".join(report_lines({"halves": halves})))
+    missed = [f"{entry['cell']} {entry['pair']} L = {entry['late_pin']}" for entry in halves if not entry["passed"]]
+    if missed:
+        raise InputError(f"{', '.join(missed)} missed the held-out bound")
+    print(f"every one of the {len(halves)} halves met the held-out bound")
+
+
 def write(arguments):
     manifest = Manifest.load(Path(arguments.build) / "measure")
     kit = open_kit(manifest.kit, manifest.corner)
@@ -283,6 +365,29 @@ def parser():
     _simulating(command, "27")
     command.set_defaults(run=measure)
 
+    command = commands.add_parser("fit", help="MIS delay and transition models, chosen by cross-validation",
+                                  description="Fit a delay and a transition model to each half of every pair "
+                                              "in the MIS sample, refine near the worst cross-validation errors, "
+                                              "and judge the models once on the test files, into build/fit.")
+    command.add_argument("--refine", type=int, default=200,
+                         help="refinement points for each pair; 0 for none (default: %(default)s)")
+    command.add_argument("--seed", type=int, default=7,
+                         help="seed of the folds and the refinement points (default: %(default)s)")
+    command.add_argument("--pending",
+                         help="fail unless this list has a row for each cell whose model misses (default: no check)")
+    command.add_argument("--pairs", default="all",
+                         help="pairs of the MIS sample: all, or a comma list of CELL and CELL:X:Y (default: %(default)s)")
+    command.add_argument("--judge", action="store_true",
+                         help="fit nothing; judge the saved models on the test files again and fail if a half misses "
+                              "(default: off)")
+    command.add_argument("--jobs", type=int, default=None,
+                         help=f"ngspice runs and fits at once (default: every core, {os.cpu_count()} here)")
+    command.add_argument("--netlists", default=str(EXTRACTED),
+                         help="folder of the netlists that `signoff extract` wrote (default: %(default)s)")
+    command.add_argument("--build", default="build",
+                         help="folder that measure wrote into (default: %(default)s)")
+    command.set_defaults(run=fit)
+
     command = commands.add_parser("write", help="base Liberty libraries from what measure found",
                                   description="Write one base library per measured temperature, with the kit "
                                               "and corner that measure recorded. Runs no ngspice.")
@@ -307,7 +412,7 @@ def main(argv=None):
     previous = {number: signal.signal(number, _interrupt) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
         arguments.run(arguments)
-    except (InputError, KitError, CellError, NetlistError, DeckError, LibertyError, OSError) as error:
+    except (InputError, KitError, CellError, NetlistError, DeckError, LibertyError, ModelError, OSError) as error:
         print(f"jetty-effort {arguments.command}: {error}", file=sys.stderr)
         return 1
     except Interrupted as interruption:
