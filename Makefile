@@ -9,6 +9,7 @@ PARASITICS ?= c
 SAMPLES ?= 400
 SEED ?= 7
 PAIRS ?= all
+REFINE ?= 200
 KIT_CELLS := inv_1 buf_1 nand3_2 nor4_1 a22oi_4 o211ai_1 mux2i_1 nand2_8 inv_2 inv_4 inv_8
 
 .PHONY: library check extract signoff clean
@@ -32,6 +33,7 @@ library: $(BIN)/jetty-effort extract
 	$(BIN)/jetty-effort calibrate --temps $(TEMPS) --jobs $(JOBS)
 	$(BIN)/jetty-effort measure --cells $(CELLS) --temps $(LIBRARY_TEMPS) --samples $(SAMPLES) --seed $(SEED) \
 		--pairs $(PAIRS) --jobs $(JOBS)
+	$(BIN)/jetty-effort fit --refine $(REFINE) --seed $(SEED) --jobs $(JOBS) --pending signoff/pending
 	$(BIN)/jetty-effort write --liberty out/lib --sample build/sample
 
 check: $(BIN)/jetty-effort extract

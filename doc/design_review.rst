@@ -3,7 +3,7 @@ Design review
 
 The design review of the plan was held before design work on it began. It looked for three kinds of failure, in ordinary operation, at limits and on errors, and in the budgets. Each failing case was shown on a concrete example, mostly from ngspice, OpenSTA and Yosys trials on the kit's netlists, so the figures in the table are those of the review and not of this repository's runs.
 
-The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last three rows were found while the fanout sweep of every pin, the extraction choice and the MIS bench were built. Results, section Cases of the second review, gives its figures and says whether each case holds.
+The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last four rows were found while the fanout sweep of every pin, the extraction choice, the MIS bench and the fit were built. Results, section Cases of the second review, gives its figures and says whether each case holds.
 
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
@@ -30,11 +30,11 @@ The table keeps one row for each finding. The last column names what covers the 
    * - A negative single-input delay. nand2_8 A falling at 1.5 ns and 0.5 fF gives d_SIS = -53.2 ps and d_MIS = +71.0 ps at σ = 0, so r = -1.34. min(1, r) then makes early (+71 ps) later than base, and late stays 124 ps below the real MIS delay.
      - high
      - Points with d_SIS below 10 ps stay out of the ratio fit. Entries below that floor take early and late from a direct sweep of 21 σ values. Products are compared, not factors.
-     - ``jetty-effort measure`` keeps points whose single-input delay is near zero or negative, and tests/cases/mis_measured.toml holds nand2_8 A and B rising at 1.5 ns across the loads where it crosses zero. The ratio's floor and the order check are pending as ``jetty-effort:fit`` and ``jetty-effort:check:library-order``.
+     - ``jetty-effort measure`` keeps points whose single-input delay is near zero or negative, and tests/cases/mis_measured.toml holds nand2_8 A and B rising at 1.5 ns across the loads where it crosses zero. ``fit`` drops the ratio target of a delay model when any training point has d_SIS below 10 ps, tests/test_fit.py ``test_ratio_target_needs_every_single_input_delay_at_10_ps``. The order check is pending as ``jetty-effort:check:library-order``.
    * - A ratio step at σ = 0. a22oi_4 (A1, A2) both rising gives r = 1.212 at σ = -0.05 and 1.102 at +0.05 (10 ps, 0.5 fF), because the reference pin changes. A continuous model turns the step into about ±5 % error, and the lead-flip fault is caught only if the seed puts a test point near σ = 0 at a grid end.
      - high
      - Ordered MIS arcs, each fitted with σ ≥ 0, and directed test points at σ = 0.05 and 0.25 at the four slew and load corners.
-     - The MIS bench measures by arrival skew, and each of its records names L, which tells the two halves apart. The directed points at g = 0.05 and 0.25 on each side, at the four slew and load corners, are in every test file, tests/test_mis.py ``test_directed_points_of_every_side_state``. The fit per half is pending as ``jetty-effort:fit``.
+     - The MIS bench measures by arrival skew, and each of its records names L, which tells the two halves apart. The directed points at g = 0.05 and 0.25 on each side, at the four slew and load corners, are in every test file, tests/test_mis.py ``test_directed_points_of_every_side_state``. ``fit`` models each half apart, and Results, section MIS models, gives each half's held-out error with the directed points among its test points.
    * - The kit's 7 by 7 grid misses the bound between points. inv_1 cell_fall at 0.988 ns and 2.18 fF is 56.0 ps in ngspice and 50.2 ps interpolated, 2.06 times the 2.8 ps bound. Fall delay is not monotonic in slew (63.7 ps at 0.651 ns, 34.5 ps at 1.5 ns). The budget counted 49 points per table.
      - high
      - A 13 by 13 grid of the kit's points and their geometric midpoints, refined where signoff still misses, with the budgets recounted at 169 points per pin state.
@@ -62,7 +62,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - Model selection by worst relative error breaks where d_MIS crosses zero. nor4_1 (A, B) at 1.5 ns and 0.5 fF gives -6.2 ps at 27 °C and +25.8 ps at -40 °C.
      - medium
      - Cross-validation scores the gate's own measure, the error over max(5 %, 2 ps).
-     - Pending as ``jetty-effort:fit``.
+     - tests/test_fit.py ``test_errors_are_shares_of_the_larger_of_5_percent_and_2_ps``, with negative delays, and ``test_select_takes_the_family_that_scores_lower``.
    * - A cost of 0.3 s a point held only for inv_1. nand2_8 at 1.5 ns and 0.934 pF took 2.8 s with a 1 ps step, and loading the models took up to 8.9 s, so the NLDM part of CI alone reached about 21 min on two cores.
      - medium
      - The maximum step is the full ramp over 100, held between 0.2 ps and 5 ps. On nand2_8 at 1.5 ns this gave 0.2 s a point with delays equal within 0.01 ps. A test holds it against a step four times finer.
@@ -70,15 +70,15 @@ The table keeps one row for each finding. The last column names what covers the 
    * - The lead-flip fault may go uncaught. With both inputs rising, the flip moves a22oi_4's prediction by 1.4 ps at most against a bound of 3.8 ps. With both falling, it moves it by 5.7 to 9.8 ps against bounds of 4.9 to 6.0 ps. A patch in the shared feature function flips training and prediction together and is never caught.
      - medium
      - The fault is planted on the prediction side only, and is caught on a22oi_4 (A1, A2) both falling, at the directed points.
-     - Pending as ``jetty-effort:fault:lead-flip``.
+     - The [[fault]] entry lead_flip in signoff/ci.toml with tests/faults/lead_flip.patch. Results, section Lead-flip fault, gives the margin, and signoff/pending lists the clean copy's own miss.
    * - The temperature guard used the sampled range, which a hypercube never stretches to -40 °C or 125 °C, so the library's own end temperatures would be refused.
      - medium
      - The guard uses the declared sample space.
-     - Pending as ``jetty-effort:fit`` and ``jetty-effort:fault:kelvin``.
+     - tests/test_fit.py ``test_guard_accepts_the_ends_of_the_temperature_range`` and ``test_guard_refuses_a_temperature_outside_the_range``. The kelvin fault is pending as ``jetty-effort:fault:kelvin``.
    * - Only pairs whose inputs switch the same way were MIS arcs, so the positive-unate S groups of mux2i_1 had no partner and early, base and late were equal there. With A1 = 0, S = 1 and A0 = 0, A0 rising while S falls makes Y fall only when both have switched. A0 falling 0.8 slews ahead of S rising stalls Y by 73 ps.
      - high
      - Each input of a pair has its own edge, and the either/both test decides which pairs are MIS arcs. Unate cells gain nothing, and mux2i_1 gains S with A0 and with A1 on opposite edges, for 52 pairs with edges and 64 arcs with side states.
-     - ``.venv/bin/python scripts/review_probes.py``, case 1 in Results, section Cases of the second review. tests/test_mis.py ``test_catalogue_has_52_pairs_and_64_arcs_and_four_opposite_edge_pairs`` and ``test_hand_worked_arcs_and_held_levels``. ``jetty-effort measure`` samples the four opposite-edge pairs with the others. The held-out report of their halves is pending as ``jetty-effort:fit``.
+     - ``.venv/bin/python scripts/review_probes.py``, case 1 in Results, section Cases of the second review. tests/test_mis.py ``test_catalogue_has_52_pairs_and_64_arcs_and_four_opposite_edge_pairs`` and ``test_hand_worked_arcs_and_held_levels``. ``jetty-effort measure`` samples the four opposite-edge pairs with the others. Results, section MIS models, gives the held-out error of their halves.
    * - The written-factors check simulated each entry at the skew that its own model chose. A model that gives 1.10 and 1.08 where the cell gives 1.10 and 1.25 passes with a 12 % miss, and so does a model with a partner arc or a side state missing.
      - high
      - The check sweeps arrival skew itself over every arc and side state of the group, and holds early to the least and late to the greatest simulated value.
@@ -86,7 +86,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - The ratio d_MIS / d_SIS is singular where d_SIS crosses zero. With nand2_8 A and B rising at 1.5 ns, A's delay crosses 0 at 2.9 fF and 10 ps at 4.6 fF. There the ratio is 14.1 and falls by 7 per fF, while d_MIS - d_SIS stays near 129 ps.
      - high
      - The difference is a second target, and the ratio is a candidate only where every training point has d_SIS ≥ 10 ps. Cross-validation chooses between them.
-     - ``.venv/bin/python scripts/review_probes.py``, case 3. The targets and their test on nand2_8 points whose delay crosses zero are pending as ``jetty-effort:fit``.
+     - ``.venv/bin/python scripts/review_probes.py``, case 3. ``fit`` chooses between the ratio, the difference and the scaled difference, and drops the ratio where a training point has d_SIS below 10 ps, tests/test_fit.py ``test_ratio_target_needs_every_single_input_delay_at_10_ps``. The nand2_8 halves' targets are in Results, section MIS models.
    * - Early and late kept the base transitions. a22oi_4 A1 and A2 falling together cut the output transition by 24 to 36 %, as much as they cut the delay.
      - high
      - A transition model stands beside each delay model. Early takes the least transition and late the greatest, and the order and written-factors checks compare transitions too.
@@ -98,7 +98,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - Sampling, writer and check used different skews. At 0.01 ns an input skew of ±2 slews spans ±20 ps, while S of mux2i_1 arrives 69 ps after A0, so half of the arc had no training point and the check never reached the skew where the arrivals meet.
      - high
      - Sampling, writing and checking all use arrival skew, placed from the point's own single-input runs. A model refuses g outside [0, 2].
-     - The MIS bench places each point by arrival skew from its own single-input runs and fails a point whose skew was not placed, tests/test_mis.py ``test_row_placement_limit``. The directed points of mux2i_1 (A0, S) at 0.01 ns are in its test file. The model's refusal of g outside [0, 2] is pending as ``jetty-effort:fit``.
+     - The MIS bench places each point by arrival skew from its own single-input runs and fails a point whose skew was not placed, tests/test_mis.py ``test_row_placement_limit``. The directed points of mux2i_1 (A0, S) at 0.01 ns are in its test file. The model refuses g outside [0, 2], tests/test_fit.py ``test_guard_refuses_g_outside_0_to_2``.
    * - Excess measured from an input's crossing instead of its arrival put an 'either' stall into the late library. mux2i_1 A0 to Y rising would gain 73 ps (+68 %) on every path, though the later arrival (S, 250 ps) already covers the real 180 ps.
      - high
      - Late excess is measured from the later arrival and early excess from the earlier. Only a positive late excess and a negative early excess are written.
@@ -110,7 +110,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - CI's 100 MIS points for a22oi_4 (A1, A2) left about 13 training points for each ordered arc and side state, against 15 coefficients in the smallest model, so the gate could fail on every run.
      - high
      - Side states share one model per half through a one-hot feature, and CI's count per pair comes from a measured learning curve.
-     - Pending as ``jetty-effort:fit``, with the learning-curve run.
+     - Results, section Learning curve, with the run that set CI's count.
    * - CI fitted 8 of the 52 pairs but wrote early and late libraries for all eight cells, so nand2_8's late entries stayed at base although MIS adds 128 to 148 ps.
      - medium
      - ``write`` fails on any MIS arc of the catalogue that has no model, and CI writes early and late only for cells whose every arc it sampled.
@@ -130,7 +130,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - The planned fit misses its own held-out bound. On three arcs of 400 points each, 2 of 6 halves met the bound of the larger of 5 % and 2 ps, and the others reached 2.0 to 4.2 times it, with medians of 0.04 to 0.4 of it. The worst points lie where the arrivals nearly meet with a slow input and a small load, and on the 'either' arc at large load.
      - high
      - Skew is drawn denser near zero, a normalised target and a skew feature are candidates, and refinement points are added near the worst cross-validation residuals, limited by count. A half that still misses leaves its cell out of early and late, listed with its error.
-     - Pending as ``jetty-effort:fit``, with the held-out report per half and the learning curve.
+     - Results, sections MIS models and Learning curve. Every half still misses, and signoff/pending lists each cell with its error.
    * - The fanout bench ran the falling edge 2 ns after the rising one in the same transient, so the second edge began before the internal nodes of a stack had settled. nor4_1 A's rising output at h = 1 was 244.8 ps after a 1 ns window, 250.2 ps after 2 ns and 267.6 ps from DC, so g and p of rising edges through a stack came out low.
      - high
      - Each edge has a bench of its own with its own source and starts from its DC state. All the benches of a deck share the supply and the model load. The maximum step is 2 ps, within 0.08 ps of 0.5 ps on nor4_1, a22oi_4 and inv_1.
@@ -144,4 +144,8 @@ The table keeps one row for each finding. The last column names what covers the 
      - medium
      - No fix. The single-input reference from DC stays as the statement of work defines it, so a 'both' arc's excess at large skew keeps this offset, and the fit learns it with the rest.
      - tests/test_mis_simulations.py ``test_far_apart_inputs_follow_the_reference_arrival``, where this order is a listed miss. Pending as ``jetty-effort:mis:far-apart``.
+   * - The hypercube leaves the corners of slew and load nearly empty, so the polynomials extrapolated there. On the full measurement fitted without refinement, the worst test point of most halves was a directed point at 1.5 ns and the first load or at 0.01 ns and the last load, and one nand2_8 half predicted -67 ps for a simulated 26 ps at a = 1.95.
+     - high
+     - Edge points at the four slew and load corners at -40 °C and 125 °C join the training file, 64 for each pair, and every feature is clipped to the training range before a model predicts, in cross-validation and in use.
+     - tests/test_mis.py ``test_edge_points_hold_every_corner_at_both_end_temperatures``. Results, section Method probes of the fit, gives the worst errors before and after on 12 halves.
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

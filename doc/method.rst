@@ -1,7 +1,7 @@
 Method
 ======
 
-jetty-effort characterises sky130_fd_sc_hd cells in ngspice and writes what it measures as Liberty. Three commands run in turn, and each reads from build/ what the one before it wrote, so a run can stop and resume between them.
+jetty-effort characterises sky130_fd_sc_hd cells in ngspice and writes what it measures as Liberty. Four commands run in turn, and each reads from build/ what the one before it wrote, so a run can stop and resume between them.
 
 .. list-table::
    :header-rows: 1
@@ -15,6 +15,9 @@ jetty-effort characterises sky130_fd_sc_hd cells in ngspice and writes what it m
    * - ``measure``
      - the fanout bench and the single-input bench of every pin in every side state that sensitises it, the DC states of every cell, and the MIS bench of every pair with edges
      - build/measure/CELL/TAG.json for each temperature, the g and p table in build/measure/effort_TAG.json, build/measure/manifest.json, and the MIS training and test files in build/measure/mis
+   * - ``fit``
+     - the MIS bench at the refinement points
+     - the MIS models of every half in build/fit and the held-out report build/fit/report.json
    * - ``write``
      - nothing
      - one base library for each measured temperature
@@ -279,11 +282,79 @@ Sample and split
      - -40 °C to 125 °C
      - uniform
 
-The hypercube points fall into two halves by the sign of a. A generator seeded with (SEED, 1) permutes each half, and the first fifth of it, rounded, moves into the test file. The directed points go to the test file as well. They are a = ±0.05 and ±0.25 at the four corners of slew and load at 27 °C, 16 points for every arc and side state. The same seed gives identical files. ``--pairs`` narrows the pairs, for example to ``nand3_2,a22oi_4:A1:A2``, and ``--samples 0`` measures no MIS.
+The hypercube points fall into two halves by the sign of a. A generator seeded with (SEED, 1) permutes each half, and the first fifth of it, rounded, moves into the test file. The directed points go to the test file as well. They are a = ±0.05 and ±0.25 at the four corners of slew and load at 27 °C, 16 points for every arc and side state. Edge points go to the training file. They are a = ±0.02, ±0.15, ±0.6 and ±1.8 at the four corners of slew and load at -40 °C and at 125 °C, 64 points for each pair, with the side states dealt in turn. A hypercube of a few hundred points leaves the corners nearly empty, and a polynomial fitted without them extrapolates there, where the directed points and the libraries' corner entries lie. The same seed gives identical files. ``--pairs`` narrows the pairs, for example to ``nand3_2,a22oi_4:A1:A2``, and ``--samples 0`` measures no MIS.
 
 ``measure`` writes build/measure/mis/CELL/PAIR.train.json and PAIR.test.json, where PAIR reads like A1_rise_A2_rise. Each file holds the pair, its arcs and kinds, the seed, the sample count, the sample space and one record per point with every figure above in seconds. build/measure/mis/summary.json and the printed table give each pair's largest late excess and most negative early excess, each beside the single-input delay of its reference input. ``jetty_effort.mis.measure_points`` runs any further list of points, such as refinement points, through the same decks and cache.
 
 A 'both' arc does not forget its earlier input within the separations run here, so its late excess does not fall to zero when the inputs lie far apart. On nand3_2 with A and B rising at 0.05 ns and 5 fF and 27 °C, B switching 1 ns after A gives a late excess of -1.83 ps, where the single-input run of B predicts 0, and 20 ns after A still -1.08 ps. With A switching last the excess is 0.00 ps. tests/test_mis_simulations.py lists the first order as a miss, and signoff/pending holds it. A probe at the same point, not kept in the repository, gave -8.8 ps (1 ns) and -10.1 ps (5 ns) on nor4_1 with A and B falling and A last, against a single-input delay of 347 ps. The cause was not looked into.
+
+MIS models
+----------
+
+``jetty-effort fit`` reads the training file of every pair that the last MIS sample holds and fits, for each half of the pair, a model of the MIS delay and a model of the MIS output transition. The half is named by its later input L, so that a22oi_4 A1_rise_A2_rise has the halves A2_later (a ≥ 0) and A1_later. The side states of a pair share the half's models through a one-hot feature.
+
+Targets and features
+~~~~~~~~~~~~~~~~~~~~
+
+Each model is measured from its reference input, L for a 'both' arc and E for an 'either' arc. d_MIS is the output's crossing less the reference input's crossing in the MIS run, and d_SIS and t_SIS are the delay and transition of the reference input's own single-input run at the same point. n is the full input ramp plus t_SIS plus abs(d_SIS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Delay model
+     - Transition model
+     - Features
+   * - ratio
+     - d_MIS / d_SIS, a candidate only where every training point has d_SIS of 10 ps or more
+     - t_MIS / t_SIS
+     - g, log h, log slew, temperature in °C, side state
+   * - difference
+     - d_MIS - d_SIS in ps
+     - t_MIS - t_SIS in ps
+     - the same
+   * - scaled
+     - (d_MIS - d_SIS) / n
+     - (t_MIS - t_SIS) / n
+     - the same and u = g x slew / n
+
+h is the load over L's input capacitance on its edge, measured by the single-input bench at the temperature nearest 27 °C. Polynomial ridge also tries an extended set with every target, which adds u, log(ramp / t_SIS) and the square root of g to the features above. The excess changes fastest where the later input's arrival meets the output's edge, and these features follow that place. Boosting takes only the features of the table, because its trees split on one feature at a time. One function, ``jetty_effort.fit.features``, builds the features for training and for prediction. Every feature is clipped to the range of the points that a model was fitted on, in cross-validation and in use alike, so that a polynomial never extrapolates.
+
+Selection
+~~~~~~~~~
+
+Every target is tried with both families, and every setting below with each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Family
+     - Settings
+   * - polynomial ridge
+     - StandardScaler, PolynomialFeatures of degree 2, 3, 4 or 5, Ridge with alpha 1e-6 to 1e1 in decades
+   * - gradient boosting
+     - GradientBoostingRegressor with depth 2 and learning rate 0.2, depth 3 and 0.1, or depth 4 and 0.03, each at 100, 200, 400 and 800 trees, random_state 0
+
+Five-fold cross-validation, shuffled with the fit's seed, predicts every training point from the other four folds. A candidate's score is the largest error over the training points, where a point's error is abs(predicted - simulated) over the larger of 5 % of abs(simulated) and 2 ps, so 1 is the gate's limit. The candidate with the lowest score is chosen, and on a tie the one listed first. The chosen pipeline is refitted on every training point.
+
+Refinement
+~~~~~~~~~~
+
+After the first selection, ``fit --refine N`` adds up to N points to each pair, 200 by default, in rounds of 50. A round ranks the pair's training points by the larger of their delay and transition cross-validation errors under the chosen models, takes its worst points, one for every five new points, and draws five new points around each of them. A new point keeps its parent's side state and the sign of its arrival skew, and moves by a normal step of 0.03 in each unit coordinate of the hypercube, clipped to the sample space. The generator is seeded with (seed, 2, the pair's place, the round). The MIS bench simulates the points through the same decks and cache as the sample, and they join the training points of their half. Between rounds only the chosen models' cross-validation errors are computed again. After the last round, the selection runs again on every training point. The test file never receives a refinement point, and build/fit/CELL/PAIR.refine.json keeps the refinement points.
+
+Saved models
+~~~~~~~~~~~~
+
+Each half's two pipelines are saved with skops as build/fit/CELL/PAIR.L_later.skops, beside a JSON file that gives the family, settings, target and scores of each model, the feature space, and the SHA-256 digests of the training file, the refinement file and the model file. Loading checks the model file's digest and lets skops build only scikit-learn's own types and its tree structure, so a saved model runs no other code.
+
+A model refuses a temperature outside -40 °C to 125 °C unless the caller asks for an extrapolated value, and refuses g outside 0 to 2 and a side state that the pair does not have.
+
+Held-out check
+~~~~~~~~~~~~~~
+
+After every model is saved, ``fit`` reads each pair's test file once. Every test point, the held-out fifth and the directed points alike, is predicted from its own single-input runs, and it passes when its delay and its transition each lie within the larger of 5 % and 2 ps of the simulated ones. A half passes when all its test points do. build/fit/report.json gives, for each half, the family, settings, target and cross-validation scores before and after refinement of both models, the counts of training, refinement, test and directed points, the worst delay and transition errors with their points, and the ratio of predicted d_MIS at g = 0 to d_SIS at each directed corner and side state where d_SIS is at least 10 ps.
+
+A half that misses does not fail ``fit``, whose message names each cell with a missing half and its worst error. Such a cell is left out of the early and late libraries. With ``--pending signoff/pending``, as ``make library`` runs it, ``fit`` fails unless every such cell has a row ``jetty-effort:fit:CELL``. ``fit --judge`` fits nothing, judges the saved models on the test files again and fails when any half misses. The lead-flip fault of signoff/ci.toml runs it on a22oi_4 (A1, A2).
 
 Measurements
 ------------

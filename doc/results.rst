@@ -1721,6 +1721,1639 @@ tests/test_mis_simulations.py runs these at 27 °C unless it says otherwise.
 
 A probe with the same bench, not kept in the repository, put B 5 ns and 20 ns after A and found -1.41 ps and -1.08 ps, so the miss shrinks slowly with the separation. The same probe on nor4_1 with A and B falling ('both', single-input delays 360.2 and 347.0 ps) found 0.01 ps with B last and -8.8 ps with A last at 1 ns, -10.1 ps at 5 ns. A run of the step test's corners and centre on mux2i_1 A0 falling with S rising, also not kept, gave 0.32 of the bound at worst.
 
+MIS models
+----------
+
+Run: ``jetty-effort fit --refine 200 --seed 7 --jobs 5`` at commit b82bf39 on the full measurement of Multiple-input switching with its edge points, ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8 --temps -40,27,125 --samples 400 --seed 7 --jobs 8`` at commit 0e612f8. That measure took the hypercube and directed points from the cache of the run above and simulated the 3,328 edge points. The fit took 43.6 min on 5 cores, while the learning curve below ran on the other three. The table is printed by ``.venv/bin/python scripts/fit_summary.py`` from build/fit/report.json. The errors are the worst test point's, as shares of the bound, so 1 is the limit. Training counts the hypercube's four fifths, the edge points and the refinement points of the half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pair
+     - L
+     - Delay model
+     - CV before
+     - CV after
+     - Refined
+     - Training
+     - Test
+     - Directed
+     - Delay error
+     - Transition error
+     - Worst point
+   * - nand3_2
+     - A rise B rise
+     - B
+     - boosting (4, 0.03, 800), difference
+     - 1.95
+     - 2.29
+     - 110
+     - 302
+     - 40
+     - 8
+     - 1.74
+     - 1.26
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.37 fF, 109 °C, C=1
+   * - nand3_2
+     - A rise B rise
+     - A
+     - ridge (5, 1), difference, extended
+     - 4.49
+     - 1.21
+     - 90
+     - 282
+     - 40
+     - 8
+     - 0.75
+     - 1.13
+     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.648 fF, 22 °C, C=1
+   * - nand3_2
+     - A fall B fall
+     - B
+     - ridge (3, 0.1), ratio, extended
+     - 5.71
+     - 2.10
+     - 170
+     - 362
+     - 40
+     - 8
+     - 2.58
+     - 3.24
+     - transition, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, C=1
+   * - nand3_2
+     - A fall B fall
+     - A
+     - ridge (3, 1), ratio, extended
+     - 5.05
+     - 2.78
+     - 30
+     - 222
+     - 40
+     - 8
+     - 2.54
+     - 2.06
+     - delay, directed, a = -0.05, 0.01 ns, 260 fF, 27 °C, C=1
+   * - nand3_2
+     - A rise C rise
+     - C
+     - boosting (4, 0.03, 800), scaled
+     - 4.25
+     - 2.70
+     - 150
+     - 342
+     - 40
+     - 8
+     - 5.39
+     - 2.63
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, B=1
+   * - nand3_2
+     - A rise C rise
+     - A
+     - ridge (3, 1e-05), scaled, extended
+     - 3.88
+     - 1.39
+     - 50
+     - 242
+     - 40
+     - 8
+     - 1.72
+     - 0.96
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B=1
+   * - nand3_2
+     - A fall C fall
+     - C
+     - ridge (3, 0.01), ratio, extended
+     - 4.55
+     - 2.09
+     - 80
+     - 272
+     - 40
+     - 8
+     - 2.30
+     - 4.01
+     - transition, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, B=1
+   * - nand3_2
+     - A fall C fall
+     - A
+     - ridge (3, 1), ratio, extended
+     - 3.87
+     - 1.44
+     - 120
+     - 312
+     - 40
+     - 8
+     - 1.61
+     - 2.22
+     - transition, hypercube, a = -0.884, 0.13 ns, 99 fF, 55 °C, B=1
+   * - nand3_2
+     - B rise C rise
+     - C
+     - boosting (4, 0.03, 800), difference
+     - 2.02
+     - 1.81
+     - 115
+     - 307
+     - 40
+     - 8
+     - 1.46
+     - 1.18
+     - delay, hypercube, a = 0.00492, 0.318 ns, 4.51 fF, 97 °C, A=1
+   * - nand3_2
+     - B rise C rise
+     - B
+     - ridge (3, 0.0001), scaled, extended
+     - 2.66
+     - 0.58
+     - 85
+     - 277
+     - 40
+     - 8
+     - 0.35
+     - 0.48
+     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.648 fF, 22 °C, A=1
+   * - nand3_2
+     - B fall C fall
+     - C
+     - ridge (3, 0.1), ratio, extended
+     - 4.06
+     - 1.92
+     - 75
+     - 267
+     - 40
+     - 8
+     - 2.17
+     - 6.49
+     - transition, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, A=1
+   * - nand3_2
+     - B fall C fall
+     - B
+     - ridge (3, 0.1), ratio, extended
+     - 3.56
+     - 1.39
+     - 125
+     - 317
+     - 40
+     - 8
+     - 1.27
+     - 1.74
+     - transition, hypercube, a = -1.29, 0.0122 ns, 3.46 fF, -1 °C, A=1
+   * - nor4_1
+     - A rise B rise
+     - B
+     - ridge (4, 1), difference, extended
+     - 6.34
+     - 3.03
+     - 60
+     - 252
+     - 40
+     - 8
+     - 8.29
+     - 3.02
+     - delay, hypercube, a = 1.94, 0.0959 ns, 1.31 fF, -37 °C, C=0,D=0
+   * - nor4_1
+     - A rise B rise
+     - A
+     - boosting (3, 0.1, 800), scaled
+     - 5.45
+     - 3.17
+     - 140
+     - 332
+     - 40
+     - 8
+     - 2.27
+     - 2.36
+     - transition, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, C=0,D=0
+   * - nor4_1
+     - A fall B fall
+     - B
+     - ridge (3, 0.01), scaled, extended
+     - 0.49
+     - 0.29
+     - 130
+     - 322
+     - 40
+     - 8
+     - 0.46
+     - 0.49
+     - transition, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, C=0,D=0
+   * - nor4_1
+     - A fall B fall
+     - A
+     - ridge (3, 0.0001), scaled, extended
+     - 0.68
+     - 0.26
+     - 70
+     - 262
+     - 40
+     - 8
+     - 0.27
+     - 0.48
+     - transition, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, C=0,D=0
+   * - nor4_1
+     - A rise C rise
+     - C
+     - ridge (5, 1), difference, extended
+     - 5.09
+     - 2.79
+     - 65
+     - 257
+     - 40
+     - 8
+     - 2.58
+     - 2.74
+     - transition, hypercube, a = 1.9, 1.21 ns, 2.95 fF, 115 °C, B=0,D=0
+   * - nor4_1
+     - A rise C rise
+     - A
+     - ridge (3, 0.0001), scaled, extended
+     - 6.24
+     - 3.04
+     - 135
+     - 327
+     - 40
+     - 8
+     - 3.76
+     - 1.36
+     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, B=0,D=0
+   * - nor4_1
+     - A fall C fall
+     - C
+     - ridge (2, 1e-06), scaled, extended
+     - 0.46
+     - 0.46
+     - 0
+     - 192
+     - 40
+     - 8
+     - 0.17
+     - 0.33
+     - transition, hypercube, a = 0.0498, 0.648 ns, 1.25 fF, 7 °C, B=0,D=0
+   * - nor4_1
+     - A fall C fall
+     - A
+     - ridge (3, 1), difference, extended
+     - 1.55
+     - 0.82
+     - 200
+     - 392
+     - 40
+     - 8
+     - 0.89
+     - 0.74
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B=0,D=0
+   * - nor4_1
+     - A rise D rise
+     - D
+     - ridge (4, 1), ratio, extended
+     - 4.71
+     - 3.72
+     - 60
+     - 252
+     - 40
+     - 8
+     - 1.98
+     - 1.85
+     - delay, hypercube, a = 0.00492, 0.318 ns, 2.26 fF, 97 °C, B=0,C=0
+   * - nor4_1
+     - A rise D rise
+     - A
+     - boosting (4, 0.03, 800), difference
+     - 8.01
+     - 7.83
+     - 140
+     - 332
+     - 40
+     - 8
+     - 3.17
+     - 4.32
+     - transition, directed, a = -0.05, 0.01 ns, 36.6 fF, 27 °C, B=0,C=0
+   * - nor4_1
+     - A fall D fall
+     - D
+     - ridge (3, 10), scaled, extended
+     - 0.59
+     - 0.59
+     - 0
+     - 192
+     - 40
+     - 8
+     - 0.29
+     - 0.44
+     - transition, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, B=0,C=0
+   * - nor4_1
+     - A fall D fall
+     - A
+     - boosting (3, 0.1, 800), scaled
+     - 3.02
+     - 2.21
+     - 200
+     - 392
+     - 40
+     - 8
+     - 1.52
+     - 1.29
+     - delay, hypercube, a = -1.43, 0.0926 ns, 1.6 fF, 21 °C, B=0,C=0
+   * - nor4_1
+     - B rise C rise
+     - C
+     - ridge (4, 1), difference, extended
+     - 5.82
+     - 3.54
+     - 50
+     - 242
+     - 40
+     - 8
+     - 8.16
+     - 2.72
+     - delay, hypercube, a = 1.94, 0.0959 ns, 1.31 fF, -37 °C, A=0,D=0
+   * - nor4_1
+     - B rise C rise
+     - B
+     - ridge (2, 0.1), scaled, extended
+     - 4.85
+     - 5.00
+     - 150
+     - 342
+     - 40
+     - 8
+     - 2.49
+     - 5.05
+     - transition, directed, a = -0.05, 0.01 ns, 36.6 fF, 27 °C, A=0,D=0
+   * - nor4_1
+     - B fall C fall
+     - C
+     - ridge (3, 1), scaled, extended
+     - 0.50
+     - 0.34
+     - 75
+     - 267
+     - 40
+     - 8
+     - 0.53
+     - 0.45
+     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A=0,D=0
+   * - nor4_1
+     - B fall C fall
+     - B
+     - boosting (3, 0.1, 200), scaled
+     - 0.73
+     - 0.51
+     - 125
+     - 317
+     - 40
+     - 8
+     - 0.59
+     - 0.43
+     - delay, hypercube, a = -0.0204, 0.46 ns, 30.9 fF, 64 °C, A=0,D=0
+   * - nor4_1
+     - B rise D rise
+     - D
+     - boosting (2, 0.2, 800), scaled
+     - 5.50
+     - 3.31
+     - 55
+     - 247
+     - 40
+     - 8
+     - 7.38
+     - 1.74
+     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A=0,C=0
+   * - nor4_1
+     - B rise D rise
+     - B
+     - boosting (4, 0.03, 400), scaled
+     - 9.55
+     - 5.32
+     - 145
+     - 337
+     - 40
+     - 8
+     - 11.19
+     - 3.51
+     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A=0,C=0
+   * - nor4_1
+     - B fall D fall
+     - D
+     - ridge (2, 1e-06), scaled, extended
+     - 0.57
+     - 0.57
+     - 0
+     - 192
+     - 40
+     - 8
+     - 0.21
+     - 0.57
+     - transition, hypercube, a = 0.0247, 0.758 ns, 1.35 fF, 70 °C, A=0,C=0
+   * - nor4_1
+     - B fall D fall
+     - B
+     - boosting (4, 0.03, 800), scaled
+     - 2.02
+     - 1.40
+     - 200
+     - 392
+     - 40
+     - 8
+     - 1.56
+     - 1.16
+     - delay, hypercube, a = -1.43, 0.0926 ns, 1.6 fF, 21 °C, A=0,C=0
+   * - nor4_1
+     - C rise D rise
+     - D
+     - ridge (5, 10), difference, extended
+     - 6.77
+     - 3.48
+     - 55
+     - 247
+     - 40
+     - 8
+     - 2.36
+     - 2.40
+     - transition, hypercube, a = 1.8, 0.134 ns, 1.11 fF, 18 °C, A=0,B=0
+   * - nor4_1
+     - C rise D rise
+     - C
+     - ridge (3, 0.1), scaled, extended
+     - 9.53
+     - 5.58
+     - 145
+     - 337
+     - 40
+     - 8
+     - 6.45
+     - 3.31
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A=0,B=0
+   * - nor4_1
+     - C fall D fall
+     - D
+     - ridge (3, 0.1), scaled, extended
+     - 0.54
+     - 0.40
+     - 150
+     - 342
+     - 40
+     - 8
+     - 0.37
+     - 0.90
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.549 fF, -7 °C, A=0,B=0
+   * - nor4_1
+     - C fall D fall
+     - C
+     - boosting (4, 0.03, 800), scaled
+     - 0.70
+     - 0.76
+     - 50
+     - 242
+     - 40
+     - 8
+     - 0.47
+     - 1.20
+     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A=0,B=0
+   * - a22oi_4
+     - A1 rise A2 rise
+     - A2
+     - boosting (4, 0.03, 200), scaled
+     - 1.62
+     - 1.11
+     - 130
+     - 322
+     - 40
+     - 24
+     - 1.10
+     - 1.35
+     - transition, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, B1=0,B2=1
+   * - a22oi_4
+     - A1 rise A2 rise
+     - A1
+     - ridge (2, 0.1), scaled, extended
+     - 1.97
+     - 0.94
+     - 70
+     - 262
+     - 40
+     - 24
+     - 1.29
+     - 1.25
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B1=0,B2=1
+   * - a22oi_4
+     - A1 fall A2 fall
+     - A2
+     - boosting (4, 0.03, 400), scaled
+     - 2.63
+     - 2.32
+     - 85
+     - 277
+     - 40
+     - 24
+     - 3.57
+     - 3.06
+     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, B1=0,B2=0
+   * - a22oi_4
+     - A1 fall A2 fall
+     - A1
+     - ridge (4, 10), ratio, extended
+     - 3.31
+     - 2.08
+     - 115
+     - 307
+     - 40
+     - 24
+     - 1.88
+     - 1.59
+     - delay, directed, a = -0.05, 0.01 ns, 294 fF, 27 °C, B1=0,B2=0
+   * - a22oi_4
+     - A1 rise B1 rise
+     - B1
+     - ridge (4, 0.1), ratio, extended
+     - 6.66
+     - 5.68
+     - 25
+     - 217
+     - 40
+     - 8
+     - 4.69
+     - 4.77
+     - transition, hypercube, a = 1.9, 1.21 ns, 6.96 fF, 115 °C, A2=1,B2=1
+   * - a22oi_4
+     - A1 rise B1 rise
+     - A1
+     - ridge (5, 10), difference, extended
+     - 16.73
+     - 3.66
+     - 175
+     - 367
+     - 40
+     - 8
+     - 4.49
+     - 2.88
+     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A2=1,B2=1
+   * - a22oi_4
+     - A1 fall B1 fall
+     - B1
+     - ridge (2, 1e-06), scaled, extended
+     - 1.02
+     - 1.02
+     - 0
+     - 192
+     - 40
+     - 8
+     - 0.58
+     - 0.88
+     - transition, hypercube, a = 0.304, 0.121 ns, 0.897 fF, 122 °C, A2=1,B2=1
+   * - a22oi_4
+     - A1 fall B1 fall
+     - A1
+     - boosting (4, 0.03, 400), scaled
+     - 2.00
+     - 1.53
+     - 200
+     - 392
+     - 40
+     - 8
+     - 0.99
+     - 3.82
+     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A2=1,B2=1
+   * - a22oi_4
+     - A1 rise B2 rise
+     - B2
+     - boosting (3, 0.1, 200), scaled
+     - 11.24
+     - 4.47
+     - 40
+     - 232
+     - 40
+     - 8
+     - 10.57
+     - 5.47
+     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A2=1,B1=1
+   * - a22oi_4
+     - A1 rise B2 rise
+     - A1
+     - ridge (3, 1), difference, extended
+     - 13.01
+     - 7.61
+     - 160
+     - 352
+     - 40
+     - 8
+     - 6.38
+     - 4.41
+     - delay, directed, a = -0.05, 0.01 ns, 0.5 fF, 27 °C, A2=1,B1=1
+   * - a22oi_4
+     - A1 fall B2 fall
+     - B2
+     - ridge (2, 0.01), scaled, extended
+     - 0.43
+     - 0.58
+     - 25
+     - 217
+     - 40
+     - 8
+     - 0.41
+     - 0.60
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.574 fF, -7 °C, A2=1,B1=1
+   * - a22oi_4
+     - A1 fall B2 fall
+     - A1
+     - boosting (4, 0.03, 200), scaled
+     - 1.24
+     - 1.06
+     - 175
+     - 367
+     - 40
+     - 8
+     - 0.93
+     - 0.91
+     - delay, hypercube, a = -0.00024, 0.31 ns, 199 fF, 125 °C, A2=1,B1=1
+   * - a22oi_4
+     - A2 rise B1 rise
+     - B1
+     - ridge (3, 0.001), ratio, extended
+     - 10.08
+     - 6.12
+     - 20
+     - 212
+     - 40
+     - 8
+     - 1.51
+     - 5.19
+     - transition, hypercube, a = 1.9, 1.21 ns, 6.96 fF, 115 °C, A1=1,B2=1
+   * - a22oi_4
+     - A2 rise B1 rise
+     - A2
+     - ridge (3, 0.1), difference, extended
+     - 14.42
+     - 8.12
+     - 180
+     - 372
+     - 40
+     - 8
+     - 5.39
+     - 3.86
+     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1,B2=1
+   * - a22oi_4
+     - A2 fall B1 fall
+     - B1
+     - ridge (3, 0.01), scaled, extended
+     - 0.48
+     - 0.43
+     - 15
+     - 207
+     - 40
+     - 8
+     - 0.47
+     - 1.36
+     - transition, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1,B2=1
+   * - a22oi_4
+     - A2 fall B1 fall
+     - A2
+     - boosting (3, 0.1, 800), scaled
+     - 1.39
+     - 1.04
+     - 185
+     - 377
+     - 40
+     - 8
+     - 1.22
+     - 1.53
+     - transition, hypercube, a = -0.014, 0.0671 ns, 1.2 fF, 80 °C, A1=1,B2=1
+   * - a22oi_4
+     - A2 rise B2 rise
+     - B2
+     - ridge (3, 0.1), ratio, extended
+     - 7.59
+     - 5.97
+     - 25
+     - 217
+     - 40
+     - 8
+     - 3.85
+     - 5.31
+     - transition, hypercube, a = 1.94, 0.0959 ns, 2.09 fF, -37 °C, A1=1,B1=1
+   * - a22oi_4
+     - A2 rise B2 rise
+     - A2
+     - ridge (3, 0.01), scaled, extended
+     - 10.57
+     - 5.02
+     - 175
+     - 367
+     - 40
+     - 8
+     - 8.61
+     - 4.51
+     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1,B1=1
+   * - a22oi_4
+     - A2 fall B2 fall
+     - B2
+     - ridge (3, 10), scaled, extended
+     - 0.54
+     - 0.45
+     - 20
+     - 212
+     - 40
+     - 8
+     - 0.31
+     - 0.86
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.574 fF, -7 °C, A1=1,B1=1
+   * - a22oi_4
+     - A2 fall B2 fall
+     - A2
+     - ridge (3, 0.01), difference, extended
+     - 1.15
+     - 0.89
+     - 180
+     - 372
+     - 40
+     - 8
+     - 0.81
+     - 1.22
+     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.651 fF, 22 °C, A1=1,B1=1
+   * - a22oi_4
+     - B1 rise B2 rise
+     - B2
+     - boosting (4, 0.03, 400), scaled
+     - 3.14
+     - 1.87
+     - 40
+     - 232
+     - 40
+     - 24
+     - 4.67
+     - 1.23
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=1
+   * - a22oi_4
+     - B1 rise B2 rise
+     - B1
+     - ridge (3, 10), scaled, extended
+     - 7.43
+     - 1.46
+     - 160
+     - 352
+     - 40
+     - 24
+     - 5.37
+     - 1.04
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=0
+   * - a22oi_4
+     - B1 fall B2 fall
+     - B2
+     - boosting (2, 0.2, 100), scaled
+     - 4.53
+     - 2.52
+     - 65
+     - 257
+     - 40
+     - 24
+     - 5.36
+     - 1.82
+     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=0
+   * - a22oi_4
+     - B1 fall B2 fall
+     - B1
+     - boosting (4, 0.03, 400), scaled
+     - 2.27
+     - 1.82
+     - 135
+     - 327
+     - 40
+     - 24
+     - 2.09
+     - 2.12
+     - transition, hypercube, a = -0.0204, 0.46 ns, 228 fF, 64 °C, A1=0,A2=0
+   * - o211ai_1
+     - A1 rise A2 rise
+     - A2
+     - ridge (3, 0.0001), scaled, extended
+     - 4.82
+     - 1.61
+     - 125
+     - 317
+     - 40
+     - 8
+     - 0.49
+     - 1.23
+     - transition, hypercube, a = 1.8, 0.134 ns, 1.26 fF, 18 °C, B1=1,C1=1
+   * - o211ai_1
+     - A1 rise A2 rise
+     - A1
+     - ridge (4, 0.1), scaled, extended
+     - 4.74
+     - 2.32
+     - 75
+     - 267
+     - 40
+     - 8
+     - 1.76
+     - 1.17
+     - delay, hypercube, a = -0.582, 1.24 ns, 1.51 fF, 54 °C, B1=1,C1=1
+   * - o211ai_1
+     - A1 fall A2 fall
+     - A2
+     - ridge (3, 0.001), scaled, extended
+     - 0.39
+     - 0.27
+     - 130
+     - 322
+     - 40
+     - 8
+     - 0.50
+     - 0.47
+     - delay, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, B1=1,C1=1
+   * - o211ai_1
+     - A1 fall A2 fall
+     - A1
+     - ridge (3, 0.001), scaled, extended
+     - 0.98
+     - 0.34
+     - 70
+     - 262
+     - 40
+     - 8
+     - 0.22
+     - 1.12
+     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B1=1,C1=1
+   * - o211ai_1
+     - A1 rise B1 rise
+     - B1
+     - ridge (3, 0.0001), scaled, extended
+     - 1.12
+     - 0.80
+     - 10
+     - 202
+     - 40
+     - 8
+     - 0.51
+     - 0.46
+     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A2=0,C1=1
+   * - o211ai_1
+     - A1 rise B1 rise
+     - A1
+     - boosting (4, 0.03, 400), scaled
+     - 1.27
+     - 0.77
+     - 190
+     - 382
+     - 40
+     - 8
+     - 1.05
+     - 0.54
+     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A2=0,C1=1
+   * - o211ai_1
+     - A1 fall B1 fall
+     - B1
+     - boosting (2, 0.2, 100), scaled
+     - 2.25
+     - 1.84
+     - 70
+     - 262
+     - 40
+     - 8
+     - 1.60
+     - 3.10
+     - transition, directed, a = 0.05, 0.01 ns, 0.5 fF, 27 °C, A2=0,C1=1
+   * - o211ai_1
+     - A1 fall B1 fall
+     - A1
+     - ridge (3, 0.001), ratio, extended
+     - 5.75
+     - 1.60
+     - 130
+     - 322
+     - 40
+     - 8
+     - 1.86
+     - 3.41
+     - transition, directed, a = -0.25, 0.01 ns, 0.5 fF, 27 °C, A2=0,C1=1
+   * - o211ai_1
+     - A1 rise C1 rise
+     - C1
+     - ridge (4, 1), scaled, extended
+     - 1.18
+     - 1.18
+     - 0
+     - 192
+     - 40
+     - 8
+     - 0.52
+     - 0.41
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A2=0,B1=1
+   * - o211ai_1
+     - A1 rise C1 rise
+     - A1
+     - ridge (5, 0.01), scaled, extended
+     - 1.94
+     - 1.67
+     - 200
+     - 392
+     - 40
+     - 8
+     - 1.31
+     - 1.52
+     - transition, hypercube, a = -0.00178, 0.0607 ns, 9.41 fF, -33 °C, A2=0,B1=1
+   * - o211ai_1
+     - A1 fall C1 fall
+     - C1
+     - boosting (2, 0.2, 800), scaled
+     - 1.56
+     - 1.56
+     - 0
+     - 192
+     - 40
+     - 8
+     - 1.27
+     - 7.01
+     - transition, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, A2=0,B1=1
+   * - o211ai_1
+     - A1 fall C1 fall
+     - A1
+     - ridge (3, 1e-06), ratio, extended
+     - 9.34
+     - 2.30
+     - 200
+     - 392
+     - 40
+     - 8
+     - 3.42
+     - 3.48
+     - transition, hypercube, a = -0.658, 0.0138 ns, 0.61 fF, -1 °C, A2=0,B1=1
+   * - o211ai_1
+     - A2 rise B1 rise
+     - B1
+     - ridge (2, 1), scaled, extended
+     - 1.62
+     - 1.15
+     - 30
+     - 222
+     - 40
+     - 8
+     - 1.31
+     - 0.22
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,C1=1
+   * - o211ai_1
+     - A2 rise B1 rise
+     - A2
+     - ridge (3, 0.001), scaled, extended
+     - 1.76
+     - 0.81
+     - 170
+     - 362
+     - 40
+     - 8
+     - 1.07
+     - 0.69
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,C1=1
+   * - o211ai_1
+     - A2 fall B1 fall
+     - B1
+     - ridge (3, 1), ratio, extended
+     - 2.15
+     - 1.53
+     - 100
+     - 292
+     - 40
+     - 8
+     - 1.61
+     - 7.98
+     - transition, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, A1=0,C1=1
+   * - o211ai_1
+     - A2 fall B1 fall
+     - A2
+     - ridge (2, 0.01), scaled, extended
+     - 5.77
+     - 2.02
+     - 100
+     - 292
+     - 40
+     - 8
+     - 1.70
+     - 2.89
+     - transition, directed, a = -0.25, 0.01 ns, 0.5 fF, 27 °C, A1=0,C1=1
+   * - o211ai_1
+     - A2 rise C1 rise
+     - C1
+     - ridge (3, 1e-05), scaled, extended
+     - 1.90
+     - 1.64
+     - 25
+     - 217
+     - 40
+     - 8
+     - 0.67
+     - 0.73
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.557 fF, -7 °C, A1=0,B1=1
+   * - o211ai_1
+     - A2 rise C1 rise
+     - A2
+     - boosting (4, 0.03, 400), scaled
+     - 2.78
+     - 1.66
+     - 175
+     - 367
+     - 40
+     - 8
+     - 1.13
+     - 2.21
+     - transition, hypercube, a = -0.582, 1.24 ns, 1.51 fF, 54 °C, A1=0,B1=1
+   * - o211ai_1
+     - A2 fall C1 fall
+     - C1
+     - ridge (2, 10), scaled
+     - 2.14
+     - 2.14
+     - 0
+     - 192
+     - 40
+     - 8
+     - 1.26
+     - 8.82
+     - transition, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, A1=0,B1=1
+   * - o211ai_1
+     - A2 fall C1 fall
+     - A2
+     - ridge (2, 0.1), scaled, extended
+     - 8.17
+     - 3.95
+     - 200
+     - 392
+     - 40
+     - 8
+     - 3.60
+     - 4.16
+     - transition, hypercube, a = -0.658, 0.0138 ns, 0.61 fF, -1 °C, A1=0,B1=1
+   * - o211ai_1
+     - B1 rise C1 rise
+     - C1
+     - ridge (3, 10), scaled, extended
+     - 2.27
+     - 0.91
+     - 115
+     - 307
+     - 40
+     - 24
+     - 1.79
+     - 0.96
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=1
+   * - o211ai_1
+     - B1 rise C1 rise
+     - B1
+     - boosting (4, 0.03, 800), scaled
+     - 2.11
+     - 1.11
+     - 85
+     - 277
+     - 40
+     - 24
+     - 1.41
+     - 1.09
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1,A2=1
+   * - o211ai_1
+     - B1 fall C1 fall
+     - C1
+     - ridge (2, 0.01), ratio, extended
+     - 5.15
+     - 2.34
+     - 95
+     - 287
+     - 40
+     - 24
+     - 2.30
+     - 4.22
+     - transition, hypercube, a = 1.8, 0.134 ns, 1.26 fF, 18 °C, A1=1,A2=1
+   * - o211ai_1
+     - B1 fall C1 fall
+     - B1
+     - ridge (3, 10), ratio, extended
+     - 7.60
+     - 2.96
+     - 105
+     - 297
+     - 40
+     - 24
+     - 2.18
+     - 2.32
+     - transition, hypercube, a = -1.68, 0.0382 ns, 48.6 fF, -31 °C, A1=1,A2=1
+   * - mux2i_1
+     - A0 rise S rise
+     - S
+     - boosting (4, 0.03, 800), scaled
+     - 12.34
+     - 5.74
+     - 200
+     - 392
+     - 40
+     - 8
+     - 4.29
+     - 4.08
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1
+   * - mux2i_1
+     - A0 rise S rise
+     - A0
+     - ridge (3, 0.001), difference, extended
+     - 3.12
+     - 3.12
+     - 0
+     - 192
+     - 40
+     - 8
+     - 3.02
+     - 2.43
+     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1
+   * - mux2i_1
+     - A0 rise S fall
+     - S
+     - ridge (3, 1), ratio, extended
+     - 0.61
+     - 0.53
+     - 200
+     - 392
+     - 40
+     - 8
+     - 0.76
+     - 1.85
+     - transition, hypercube, a = 1.95, 0.0154 ns, 1.32 fF, 97 °C, A1=0
+   * - mux2i_1
+     - A0 rise S fall
+     - A0
+     - boosting (3, 0.1, 200), scaled
+     - 1.72
+     - 1.72
+     - 0
+     - 192
+     - 40
+     - 8
+     - 2.66
+     - 1.91
+     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=0
+   * - mux2i_1
+     - A0 fall S rise
+     - S
+     - ridge (3, 1), ratio, extended
+     - 6.57
+     - 7.30
+     - 200
+     - 392
+     - 40
+     - 8
+     - 7.80
+     - 15.51
+     - transition, hypercube, a = 1.9, 1.21 ns, 3.82 fF, 115 °C, A1=0
+   * - mux2i_1
+     - A0 fall S rise
+     - A0
+     - ridge (2, 1), ratio, extended
+     - 1.13
+     - 1.13
+     - 0
+     - 192
+     - 40
+     - 8
+     - 0.86
+     - 1.33
+     - transition, hypercube, a = -1.43, 0.0926 ns, 1.9 fF, 21 °C, A1=0
+   * - mux2i_1
+     - A0 fall S fall
+     - S
+     - ridge (4, 10), difference, extended
+     - 1.47
+     - 1.05
+     - 170
+     - 362
+     - 40
+     - 8
+     - 1.17
+     - 1.48
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.556 fF, -7 °C, A1=1
+   * - mux2i_1
+     - A0 fall S fall
+     - A0
+     - ridge (3, 10), scaled, extended
+     - 0.73
+     - 0.47
+     - 30
+     - 222
+     - 40
+     - 8
+     - 0.49
+     - 0.78
+     - transition, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1
+   * - mux2i_1
+     - A1 rise S rise
+     - S
+     - boosting (4, 0.03, 800), scaled
+     - 1.74
+     - 1.10
+     - 100
+     - 292
+     - 40
+     - 8
+     - 1.80
+     - 1.04
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.1 fF, 109 °C, A0=0
+   * - mux2i_1
+     - A1 rise S rise
+     - A1
+     - ridge (2, 0.001), ratio, extended
+     - 2.12
+     - 1.45
+     - 100
+     - 292
+     - 40
+     - 8
+     - 1.37
+     - 0.90
+     - delay, hypercube, a = -1.43, 0.0926 ns, 1.9 fF, 21 °C, A0=0
+   * - mux2i_1
+     - A1 rise S fall
+     - S
+     - ridge (2, 1e-06), ratio
+     - 22.16
+     - 18.06
+     - 200
+     - 392
+     - 40
+     - 8
+     - 18.00
+     - 15.12
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A0=1
+   * - mux2i_1
+     - A1 rise S fall
+     - A1
+     - ridge (4, 1), ratio, extended
+     - 0.62
+     - 0.62
+     - 0
+     - 192
+     - 40
+     - 8
+     - 0.50
+     - 1.22
+     - transition, hypercube, a = -1.29, 0.0122 ns, 2.29 fF, -1 °C, A0=1
+   * - mux2i_1
+     - A1 fall S rise
+     - S
+     - ridge (3, 0.01), ratio, extended
+     - 1.13
+     - 0.83
+     - 95
+     - 287
+     - 40
+     - 8
+     - 0.87
+     - 2.75
+     - transition, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A0=1
+   * - mux2i_1
+     - A1 fall S rise
+     - A1
+     - boosting (2, 0.2, 400), scaled
+     - 1.35
+     - 1.01
+     - 105
+     - 297
+     - 40
+     - 8
+     - 0.92
+     - 1.23
+     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.613 fF, 22 °C, A0=1
+   * - mux2i_1
+     - A1 fall S fall
+     - S
+     - ridge (3, 0.001), ratio, extended
+     - 6.11
+     - 1.74
+     - 200
+     - 392
+     - 40
+     - 8
+     - 0.99
+     - 3.65
+     - transition, hypercube, a = 1.8, 0.134 ns, 1.25 fF, 18 °C, A0=0
+   * - mux2i_1
+     - A1 fall S fall
+     - A1
+     - boosting (3, 0.1, 800), scaled
+     - 1.72
+     - 1.72
+     - 0
+     - 192
+     - 40
+     - 8
+     - 1.37
+     - 1.14
+     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A0=0
+   * - nand2_8
+     - A rise B rise
+     - B
+     - boosting (4, 0.03, 800), scaled
+     - 4.02
+     - 3.09
+     - 115
+     - 307
+     - 40
+     - 8
+     - 2.90
+     - 1.14
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C
+   * - nand2_8
+     - A rise B rise
+     - A
+     - ridge (5, 1), difference, extended
+     - 6.36
+     - 1.87
+     - 85
+     - 277
+     - 40
+     - 8
+     - 1.74
+     - 0.93
+     - delay, hypercube, a = -0.00222, 0.0797 ns, 0.683 fF, 22 °C
+   * - nand2_8
+     - A fall B fall
+     - B
+     - ridge (3, 10), scaled, extended
+     - 5.29
+     - 2.68
+     - 110
+     - 302
+     - 40
+     - 8
+     - 6.25
+     - 3.71
+     - delay, hypercube, a = 1.9, 1.21 ns, 11.2 fF, 115 °C
+   * - nand2_8
+     - A fall B fall
+     - A
+     - ridge (3, 0.0001), ratio, extended
+     - 5.99
+     - 1.99
+     - 90
+     - 282
+     - 40
+     - 8
+     - 1.07
+     - 3.72
+     - transition, hypercube, a = -1.68, 0.0382 ns, 495 fF, -31 °C
+
+19 of the 104 halves meet the bound. The median of the halves' worst errors is 2.05 times the bound, and the largest is 18.0 times it, on mux2i_1 with A1 rising and S falling and S later. The halves that pass are mostly of 'both' arcs on falling inputs: nine of nor4_1's twelve falling halves, four of a22oi_4's, four of o211ai_1's and one each of nand3_2 and mux2i_1. No cell has every half within the bound, so every cell with MIS is left out of the early and late libraries, and signoff/pending lists each with its worst error. The worst points lie at every place in the sample space, at the slew and load corners and inside it, and in 51 of the halves the worse of the two cross-validation scores after refinement lies below the worst test error.
+
+Of the 208 models, polynomial ridge was chosen for 167 and gradient boosting for 41. The targets chosen were the ratio for 97, the scaled difference for 85 and the difference for 26, and 162 of the 167 ridge models use the extended features. Refinement added 200 points to every pair, 10,400 in all. Cross-validation scores after refinement include the refinement points, which sit where the models were worst, so a score can rise.
+
+The report gives, for each half, the predicted ratio d̂_MIS / d_SIS at g = 0 at the four slew and load corners at 27 °C, in every side state, wherever d_SIS is at least 10 ps. Those of the halves in CI's sample, in their first side state, are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pair
+     - L
+     - Side state
+     - 0.01 ns, first load
+     - 0.01 ns, last load
+     - 1.5 ns, first load
+     - 1.5 ns, last load
+   * - a22oi_4
+     - A1 rise A2 rise
+     - A2
+     - B1=0,B2=0
+     - 1.101
+     - 1.020
+     - 1.901
+     - 1.164
+   * - a22oi_4
+     - A1 rise A2 rise
+     - A1
+     - B1=0,B2=0
+     - 1.135
+     - 0.992
+     - 2.208
+     - 1.186
+   * - a22oi_4
+     - A1 fall A2 fall
+     - A2
+     - B1=0,B2=0
+     - 0.652
+     - 0.638
+     - 0.559
+     - 0.741
+   * - a22oi_4
+     - A1 fall A2 fall
+     - A1
+     - B1=0,B2=0
+     - 0.723
+     - 0.726
+     - 0.698
+     - 0.719
+   * - nand2_8
+     - A rise B rise
+     - B
+     - none
+     - 1.118
+     - 1.011
+     - d_SIS below 10 ps
+     - 1.117
+   * - nand2_8
+     - A rise B rise
+     - A
+     - none
+     - 1.080
+     - 1.023
+     - d_SIS below 10 ps
+     - 1.142
+   * - nand2_8
+     - A fall B fall
+     - B
+     - none
+     - 0.559
+     - 0.546
+     - 0.483
+     - 0.736
+   * - nand2_8
+     - A fall B fall
+     - A
+     - none
+     - 0.747
+     - 0.518
+     - 0.580
+     - 0.711
+
+Method probes of the fit
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each column is ``jetty-effort fit --refine 0 --pairs nand2_8,a22oi_4:A1:A2,nand3_2:A:B`` on the full measurement, with the fit's code of that column, before commit b82bf39. The runs are not kept. The figure is the worst of the half's delay and transition errors over its test points. The first column has the extended features as a candidate. The second adds the clipping of features to the training range, and the third adds the edge points, as built. The last column has the first column's code with the hypercube's slew, load and temperature spaced like Chebyshev nodes, (1 - cos(π v)) / 2 for v in [0, 1], measured afresh. That spacing moved as many halves up as down, and it was not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Half
+     - Extended features
+     - And clipping
+     - And edge points
+     - Chebyshev spacing
+   * - nand2_8 A rise B rise, L = B
+     - 46.70
+     - 46.70
+     - 6.98
+     - 60.62
+   * - nand2_8 A rise B rise, L = A
+     - 5.07
+     - 4.28
+     - 4.75
+     - 4.12
+   * - nand2_8 A fall B fall, L = B
+     - 13.18
+     - 6.82
+     - 6.65
+     - 5.34
+   * - nand2_8 A fall B fall, L = A
+     - 5.14
+     - 3.97
+     - 3.10
+     - 4.73
+   * - a22oi_4 A1 rise A2 rise, L = A2
+     - 2.10
+     - 1.86
+     - 1.54
+     - 2.45
+   * - a22oi_4 A1 rise A2 rise, L = A1
+     - 2.31
+     - 2.31
+     - 1.48
+     - 2.71
+   * - a22oi_4 A1 fall A2 fall, L = A2
+     - 3.66
+     - 3.53
+     - 3.21
+     - 4.28
+   * - a22oi_4 A1 fall A2 fall, L = A1
+     - 3.76
+     - 3.56
+     - 2.96
+     - 3.84
+   * - nand3_2 A rise B rise, L = B
+     - 4.86
+     - 4.86
+     - 4.69
+     - 4.37
+   * - nand3_2 A rise B rise, L = A
+     - 5.04
+     - 5.04
+     - 1.33
+     - 2.30
+   * - nand3_2 A fall B fall, L = B
+     - 6.62
+     - 5.88
+     - 4.88
+     - 4.87
+   * - nand3_2 A fall B fall, L = A
+     - 9.04
+     - 9.04
+     - 4.24
+     - 3.72
+
+Learning curve
+~~~~~~~~~~~~~~
+
+Run: ``.venv/bin/python scripts/learning_curve.py --counts 50,100,150,200,400 --pairs nand2_8,a22oi_4:A1:A2 --refine 200 --jobs 3`` at commit b82bf39, in a build folder with the full measurement's tables and a copy of its cache. Each count draws its own hypercube with seed 7, adds the same directed and edge points, fits with 200 refinement points a pair as ``fit`` does, and judges the halves on their own test files. The worst error is the largest of a count's halves, each half's being the worse of its delay and transition errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points per pair
+     - Halves that pass
+     - Worst error
+     - Worst half
+     - Median of the halves' worst
+     - Minutes
+   * - 50
+     - 0 of 8
+     - 5.16
+     - nand2_8 A_fall_B_fall L = A
+     - 2.52
+     - 8.5
+   * - 100
+     - 0 of 8
+     - 6.62
+     - nand2_8 A_fall_B_fall L = A
+     - 2.75
+     - 9.9
+   * - 150
+     - 2 of 8
+     - 4.37
+     - a22oi_4 A1_fall_A2_fall L = A1
+     - 2.64
+     - 9.5
+   * - 200
+     - 0 of 8
+     - 16.62
+     - nand2_8 A_rise_B_rise L = A
+     - 3.40
+     - 9.8
+   * - 400
+     - 1 of 8
+     - 10.12
+     - nand2_8 A_fall_B_fall L = B
+     - 2.81
+     - 7.5
+
+The worst error does not fall with the count. It is set by one point of one half and moves between 4.4 and 16.6 times the bound, while the median of the halves stays between 2.5 and 3.4. 150 points a pair gave the lowest worst error and the most halves within the bound, 2 of 8, so CI keeps 150 points a pair. 400 points did no better, and on two cores they would add about 5 minutes of simulation and as much of fitting. CI's sample shrank by pairs instead, to nand2_8 and a22oi_4 (A1, A2), because the fit of the 18 pairs that the measurement issue put in CI took 9.0 minutes on two cores without refinement, and the sample's halves all missed. At 150 points, nand2_8 A and B rising with A later, and a22oi_4 A1 and A2 rising with A2 later, meet the bound. The other six halves miss, by up to 4.23 times on nand2_8 and 4.37 times on a22oi_4.
+
+Lead-flip fault
+~~~~~~~~~~~~~~~
+
+Run: ``.venv/bin/python scripts/lead_flip_margin.py`` on the fit above. It predicts the test points of a22oi_4 (A1, A2) with each half's own model and with the other half's, which is what tests/faults/lead_flip.patch makes ``fit --judge`` do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - L
+     - Test points
+     - Own model
+     - Other half's model
+   * - A1 rise A2 rise
+     - A2
+     - directed
+     - 1.35
+     - 2.30
+   * - A1 rise A2 rise
+     - A2
+     - hypercube
+     - 1.32
+     - 3.24
+   * - A1 rise A2 rise
+     - A1
+     - directed
+     - 1.29
+     - 2.08
+   * - A1 rise A2 rise
+     - A1
+     - hypercube
+     - 1.25
+     - 3.04
+   * - A1 fall A2 fall
+     - A2
+     - directed
+     - 3.57
+     - 5.58
+   * - A1 fall A2 fall
+     - A2
+     - hypercube
+     - 3.06
+     - 4.59
+   * - A1 fall A2 fall
+     - A1
+     - directed
+     - 1.88
+     - 6.31
+   * - A1 fall A2 fall
+     - A1
+     - hypercube
+     - 1.59
+     - 6.15
+
+The other half's model raises the worst error of every half's test points. On the directed points it goes from 1.29 and 1.35 to 2.08 and 2.30 times the bound on the rising pair, and from 1.88 and 3.57 to 6.31 and 5.58 times it on the falling pair. The falling pair thus separates the fault by a factor of 1.6 to 3.4, as the design review expected. Every half already misses its own bound, however, so ``fit --judge`` fails on a clean copy too, and signoff's faults check cannot tell the fault from a clean build. This is a finding and not a catch, and signoff/pending lists it.
+
 Cases of the second review
 --------------------------
 

@@ -17,7 +17,7 @@ from threadpoolctl import threadpool_limits
 
 from .bench import TEMPERATURE_RANGE, InputError, publish
 from .measurements import Shape
-from .mis import FOLDER, ROLES, SKEW_LIMIT, SLEW_RANGE, Job, half, pair_path, pairs_of, run_jobs
+from .mis import ROLES, SKEW_LIMIT, SLEW_RANGE, Job, half, pair_path, run_jobs
 
 BOUND_SHARE = 0.05
 BOUND_FLOOR = 2e-12

@@ -18,15 +18,24 @@ def model_text(model):
 
 def report_table(report):
     table = [["Cell", "Pair", "L", "Delay model", "CV before", "CV after", "Refined", "Training", "Test",
-              "Directed", "Delay error", "Transition error"]]
+              "Directed", "Delay error", "Transition error", "Worst point"]]
     for entry in report["halves"]:
         delay = entry["figures"]["delay"]
         training = entry["training"]
         table.append([entry["cell"], entry["pair"].replace("_", " "), entry["late_pin"], model_text(delay),
                       f"{delay['before']:.2f}", f"{delay['score']:.2f}", training["refined"],
                       training["hypercube"] + training["edge"] + training["refined"], entry["test"], entry["directed"],
-                      f"{entry['worst']['delay']['error']:.2f}", f"{entry['worst']['transition']['error']:.2f}"])
+                      f"{entry['worst']['delay']['error']:.2f}", f"{entry['worst']['transition']['error']:.2f}",
+                      worst_point(entry["worst"])])
     return table
+
+
+def worst_point(worst):
+    figure = max(worst, key=lambda name: worst[name]["error"])
+    point = worst[figure]
+    state = "" if point["state"] == "none" else f", {point['state']}"
+    return (f"{figure}, {point['origin']}, a = {point['a']:.3g}, {point['slew'] * 1e9:.3g} ns, "
+            f"{point['load'] * 1e15:.3g} fF, {point['temperature']:.0f} °C{state}")
 
 
 def curve_table(curve):

@@ -4,14 +4,13 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from jetty_effort import fit, mis
 from jetty_effort.bench import InputError
-from jetty_effort.fit import (BOUND_FLOOR, RATIO_FLOOR, Candidate, HalfModel, ModelError, Query, Space, choose,
+from jetty_effort.fit import (RATIO_FLOOR, Candidate, HalfModel, ModelError, Query, Space, choose,
                               digest, errors, fit_pairs, held_out, load_training, missed_cells, read_points,
                               read_report, refinement_points, select, targets_for, unit_point, unlisted)
 from jetty_effort.mis import measure_mis, pair_path

@@ -1,6 +1,6 @@
 # jetty-effort
 
-jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` runs the same bench on every pin of the other cells in every side state that sensitises it, for g and p, and builds 13 by 13 NLDM tables of every pin state, with pin capacitance, leakage in every input state and internal energy. `measure` also samples multiple-input switching (MIS) on every pair of inputs that switch together, on a seeded Latin hypercube, and writes training and test files for the fit. `write` turns the single-input measurements into a base library per temperature. The fit, the early and late libraries, SDF, specify blocks and the datasheet are not built yet, and signoff/pending lists them.
+jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` runs the same bench on every pin of the other cells in every side state that sensitises it, for g and p, and builds 13 by 13 NLDM tables of every pin state, with pin capacitance, leakage in every input state and internal energy. `measure` also samples multiple-input switching (MIS) on every pair of inputs that switch together, on a seeded Latin hypercube, and writes training and test files for the fit. `fit` models the MIS delay and output transition of every pair with scikit-learn, chooses each model by cross-validation, and judges it once on the held-out test points. `write` turns the single-input measurements into a base library per temperature. The early and late libraries, SDF, specify blocks and the datasheet are not built yet, and signoff/pending lists them.
 
 ## Set-up and use
 
@@ -8,16 +8,17 @@ Two commands do all the set-up on a fresh machine. Each installs the Python envi
 
 | command | what it does |
 |---|---|
-| `make library` | extracts the netlists, runs `calibrate` and `measure` on all eight cells at -40, 27, 100 and 125 °C with 400 MIS points of every pair, and writes the four base libraries in out/lib and the sample in build/sample |
+| `make library` | extracts the netlists, runs `calibrate` and `measure` on all eight cells at -40, 27, 100 and 125 °C with 400 MIS points of every pair, runs `fit` with 200 refinement points of every pair, and writes the four base libraries in out/lib and the sample in build/sample |
 | `make check` | extracts the netlists and runs the tests |
 
-`make library CELLS=nand3_2 LIBRARY_TEMPS=27 SAMPLES=150 PAIRS=nand3_2:A:B JOBS=8` sets the cells, the library temperatures, the MIS points of each pair, the MIS pairs and the number of ngspice runs at once. SEED sets the MIS sample's seed, 7 by default. `make signoff` runs `make library` and then `signoff run signoff/jetty.toml` on the four libraries. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
+`make library CELLS=nand3_2 LIBRARY_TEMPS=27 SAMPLES=150 PAIRS=nand3_2:A:B JOBS=8` sets the cells, the library temperatures, the MIS points of each pair, the MIS pairs and the number of ngspice runs at once. SEED sets the seed of the MIS sample and the fit, 7 by default, and REFINE the refinement points of each pair, 200 by default. `make signoff` runs `make library` and then `signoff run signoff/jetty.toml` on the four libraries. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
 
-After `make`, the command is .venv/bin/jetty-effort, and the three steps can also be run one at a time in the order below.
+After `make`, the command is .venv/bin/jetty-effort, and the four steps can also be run one at a time in the order below.
 
 ```
 .venv/bin/jetty-effort calibrate --kit sky130A --corner tt --temps -40,27,125
 .venv/bin/jetty-effort measure --cells nand3_2,nor4_1 --temps 27
+.venv/bin/jetty-effort fit --refine 200
 .venv/bin/jetty-effort write --liberty out/lib --sample build/sample
 ```
 
@@ -29,11 +30,14 @@ Each reads the files of the one before it from build/, so a run can stop and res
 |---|---|---|
 | `calibrate` | build/extracted | build/calibrate/CORNER.json |
 | `measure` | build/extracted, build/calibrate/CORNER.json | build/measure/CELL/TAG.json, the g and p table in build/measure/effort_TAG.json, build/measure/manifest.json, and the MIS training and test files in build/measure/mis/CELL/ |
+| `fit` | build/measure/mis/CELL/PAIR.train.json, and then PAIR.test.json once | the models and the refinement points in build/fit/CELL/, and the held-out report build/fit/report.json |
 | `write` | build/measure | one base library per temperature in `--liberty`, and the sample in `--sample` |
 
 `calibrate` takes -40, 27 and 125 °C by default and `measure` takes 27 °C. Both add 100 °C, the comparison corner at which the kit ships its other tt tables, when the temperatures lie on both sides of it, and say so. Both refuse a temperature outside -40 to 125 °C, a temperature named twice, and two temperatures that share a Liberty tag such as 027C. `measure` needs tau at each of its temperatures from `calibrate`, and refuses to start without it.
 
-`measure --samples 400 --seed 7` draws 400 Latin hypercube points for each pair of inputs with an edge each, over arrival skew, slew, load and temperature, and deals the side states out in equal shares. It adds 16 directed points for every arc and side state, runs each point's two single-input transients and its MIS transient in one ngspice session, and moves a fifth of each half of the sample into the test file with the directed points. It prints the seed, a table of each pair's largest late excess and most negative early excess, and the time the sample took. `--pairs` names the pairs to sample, as `all` (the default), `none`, or a comma list of cells and CELL:X:Y pairs such as `a22oi_4:A1:A2`, and `--samples 0` samples none. The same seed gives the same files.
+`measure --samples 400 --seed 7` draws 400 Latin hypercube points for each pair of inputs with an edge each, over arrival skew, slew, load and temperature, and deals the side states out in equal shares. It adds 16 directed points for every arc and side state to the test file and 64 edge points at the slew and load corners to the training file, runs each point's two single-input transients and its MIS transient in one ngspice session, and moves a fifth of each half of the sample into the test file. It prints the seed, a table of each pair's largest late excess and most negative early excess, and the time the sample took. `--pairs` names the pairs to sample, as `all` (the default), `none`, or a comma list of cells and CELL:X:Y pairs such as `a22oi_4:A1:A2`, and `--samples 0` samples none. The same seed gives the same files.
+
+`fit --refine 200 --seed 7` fits a delay model and a transition model to each half of every pair in the MIS sample, the half being the points whose later input is the same. It chooses between polynomial ridge and gradient boosting, their settings and three targets by five-fold cross-validation, adds up to 200 refinement points to each pair near the worst cross-validation errors, and chooses again. It then reads each test file once and prints, for each half, the chosen delay model, its cross-validation scores before and after refinement, the point counts and the worst test errors as shares of the bound, the larger of 5 % and 2 ps. A half that misses does not fail `fit`. It prints the cells with such a half, and with `--pending signoff/pending` it fails unless each has a row `jetty-effort:fit:CELL`. `fit --judge` fits nothing and judges the saved models again, failing when a half misses. `--pairs` narrows the pairs as for `measure`. The models are saved with skops, whose loader builds only the types it is told to trust, so loading a model runs no code from the file.
 
 `measure` prints the g and p table, each pin in its slowest side state. A pin state whose line misses the unseen-h check or the one-point deck is left out of the table, and `measure` fails after it has written everything else.
 
@@ -59,7 +63,9 @@ The project needs the command `signoff`, which is installed on the machine. `sig
 |---|---|---|---|
 | signoff/jetty.toml | tt at -40, 27, 100 and 125 °C | all eight | `make signoff` |
 | signoff/ci.toml | tt at 27 °C | all eight | CI, whole |
-| signoff/extraction.toml | tt at 27 and 100 °C | all eight | the extraction choice, with `-D parasitics=rc -D lib=FOLDER` | Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, a row each.
+| signoff/extraction.toml | tt at 27 and 100 °C | all eight | the extraction choice, with `-D parasitics=rc -D lib=FOLDER` |
+
+Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, a row each.
 
 ## Documents
 
