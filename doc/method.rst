@@ -335,7 +335,7 @@ Every target is tried with both families, and every setting below with each.
    * - gradient boosting
      - GradientBoostingRegressor with depth 2 and learning rate 0.2, depth 3 and 0.1, or depth 4 and 0.03, each at 100, 200, 400 and 800 trees, random_state 0
 
-Five-fold cross-validation, shuffled with the fit's seed, predicts every training point from the other four folds. A candidate's score is the largest error over the training points, where a point's error is abs(predicted - simulated) over the larger of 5 % of abs(simulated) and 2 ps, so 1 is the gate's limit. The candidate with the lowest score is chosen, and on a tie the one listed first. The chosen pipeline is refitted on every training point.
+Five-fold cross-validation, shuffled with the fit's seed, predicts every training point from the other four folds. A candidate's score is the largest error over the training points, where a point's error is abs(predicted - simulated) over the larger of 5 % of abs(simulated) and 2 ps, so 1 is the gate's limit. The candidate with the lowest score is chosen, and on a tie the one listed first. The chosen pipeline is refitted on every training point. ``--jobs`` halves are selected at once, each in a process of its own on one thread. scikit-learn's checks of every tree's settings are turned off during the selection, because they took a third of the boosting time.
 
 Refinement
 ~~~~~~~~~~
@@ -354,7 +354,7 @@ Held-out check
 
 After every model is saved, ``fit`` reads each pair's test file once. Every test point, the held-out fifth and the directed points alike, is predicted from its own single-input runs, and it passes when its delay and its transition each lie within the larger of 5 % and 2 ps of the simulated ones. A half passes when all its test points do. build/fit/report.json gives, for each half, the family, settings, target and cross-validation scores before and after refinement of both models, the counts of training, refinement, test and directed points, the worst delay and transition errors with their points, and the ratio of predicted d_MIS at g = 0 to d_SIS at each directed corner and side state where d_SIS is at least 10 ps.
 
-A half that misses does not fail ``fit``, whose message names each cell with a missing half and its worst error. Such a cell is left out of the early and late libraries. With ``--pending signoff/pending``, as ``make library`` runs it, ``fit`` fails unless every such cell has a row ``jetty-effort:fit:CELL``. ``fit --judge`` fits nothing, judges the saved models on the test files again and fails when any half misses. The lead-flip fault of signoff/ci.toml runs it on a22oi_4 (A1, A2).
+A half that misses does not fail ``fit``, whose message names each cell with a half that missed and its worst error. Such a cell is left out of the early and late libraries. With ``--pending signoff/pending``, as ``make library`` runs it, ``fit`` fails unless every such cell has a row ``jetty-effort:fit:CELL``. ``fit --judge`` fits nothing, judges the saved models on the test files again and fails when any half misses. The lead-flip fault of signoff/ci.toml runs it on a22oi_4 (A1, A2).
 
 Measurements
 ------------

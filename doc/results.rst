@@ -1046,8 +1046,10 @@ The first three rows ran at the same time at commit 7d274e2, each in a fresh clo
      - 1739 s, of which ``make check`` with 250 tests took 268 s
    * - ``.ci/run`` at commit 5337a9f in a fresh clone with an empty HOME on 2 cores (``taskset -c 0,1``) of an otherwise idle machine, with the MIS sample of Multiple-input switching, which ended in SIGNOFF PASS
      - 2785 s, of which ``make check`` with 370 tests took 388 s and the MIS sample 14.2 min
+   * - ``.ci/run`` at commit 4c7f710 in a fresh clone with an empty HOME on 2 cores (``taskset -c 0,1``) of an otherwise idle machine, with the MIS sample of nand2_8 and a22oi_4 (A1, A2) and its fit, which ended in SIGNOFF OPEN with the lead-flip fault's row open
+     - 2718 s, of which ``make check`` with 431 tests took 400 s, the MIS sample 7.0 min and ``fit`` 8.9 min
 
-CI's library of all eight cells at 27 °C with its MIS sample thus fits within the 60 minutes, by 13.6 minutes on an idle machine, and the sample did not need to shrink.
+CI's library of all eight cells at 27 °C with its MIS sample thus fit within the 60 minutes at commit 5337a9f, by 13.6 minutes on an idle machine. The fit then shrank CI's sample to four pairs, as Learning curve says, and CI ends 14.7 minutes within the limit.
 
 Multiple-input switching
 ------------------------
@@ -3095,7 +3097,7 @@ Run: ``jetty-effort fit --refine 200 --seed 7 --jobs 5`` at commit b82bf39 on th
      - 3.72
      - transition, hypercube, a = -1.68, 0.0382 ns, 495 fF, -31 °C
 
-19 of the 104 halves meet the bound. The median of the halves' worst errors is 2.05 times the bound, and the largest is 18.0 times it, on mux2i_1 with A1 rising and S falling and S later. The halves that pass are mostly of 'both' arcs on falling inputs: nine of nor4_1's twelve falling halves, four of a22oi_4's, four of o211ai_1's and one each of nand3_2 and mux2i_1. No cell has every half within the bound, so every cell with MIS is left out of the early and late libraries, and signoff/pending lists each with its worst error. The worst points lie at every place in the sample space, at the slew and load corners and inside it, and in 51 of the halves the worse of the two cross-validation scores after refinement lies below the worst test error.
+19 of the 104 halves meet the bound. The median of the halves' worst errors is 2.05 times the bound, and the largest is 18.0 times it, on mux2i_1 with A1 rising and S falling and S later. Every half that passes belongs to a 'both' arc. They are nine of nor4_1's twelve falling halves, four halves each of a22oi_4 and o211ai_1, and one each of nand3_2 and mux2i_1. No cell has every half within the bound, so every cell with MIS is left out of the early and late libraries, and signoff/pending lists each with its worst error. In 48 halves the worst point is a directed point at a slew and load corner, and in the others a hypercube point. In 51 of the halves the worse of the two cross-validation scores after refinement lies below the worst test error.
 
 Of the 208 models, polynomial ridge was chosen for 167 and gradient boosting for 41. The targets chosen were the ratio for 97, the scaled difference for 85 and the difference for 26, and 162 of the 167 ridge models use the extended features. Refinement added 200 points to every pair, 10,400 in all. Cross-validation scores after refinement include the refinement points, which sit where the models were worst, so a score can rise.
 
@@ -3296,7 +3298,7 @@ Run: ``.venv/bin/python scripts/learning_curve.py --counts 50,100,150,200,400 --
      - 2.81
      - 7.5
 
-The worst error does not fall with the count. It is set by one point of one half and moves between 4.4 and 16.6 times the bound, while the median of the halves stays between 2.5 and 3.4. 150 points a pair gave the lowest worst error and the most halves within the bound, 2 of 8, so CI keeps 150 points a pair. 400 points did no better, and on two cores they would add about 5 minutes of simulation and as much of fitting. CI's sample shrank by pairs instead, to nand2_8 and a22oi_4 (A1, A2), because the fit of the 18 pairs that the measurement issue put in CI took 9.0 minutes on two cores without refinement, and the sample's halves all missed. At 150 points, nand2_8 A and B rising with A later, and a22oi_4 A1 and A2 rising with A2 later, meet the bound. The other six halves miss, by up to 4.23 times on nand2_8 and 4.37 times on a22oi_4.
+The worst error does not fall with the count. It is set by one point of one half and moves between 4.4 and 16.6 times the bound, while the median of the halves stays between 2.5 and 3.4. 150 points a pair gave the lowest worst error and the most halves within the bound, 2 of 8, so CI keeps 150 points a pair. 400 points did no better, and on two cores they would add about 5 minutes of simulation and as much of fitting. CI's sample shrank by pairs instead, to nand2_8 and a22oi_4 (A1, A2). A fit of the 18 pairs that the measurement issue put in CI, ``jetty-effort fit --refine 0 --jobs 2`` on the build of ``.ci/run`` at commit d9fd7b4, with an earlier form of the fit that had no extended features, clipping or edge points, took 9.0 minutes on two cores, and all 36 of its halves missed. With refinement it would take about twice as long, beside the sample's 15.8 minutes. At 150 points, nand2_8 A and B rising with A later, and a22oi_4 A1 and A2 rising with A2 later, meet the bound. The other six halves miss, by up to 4.23 times on nand2_8 and 4.37 times on a22oi_4.
 
 Lead-flip fault
 ~~~~~~~~~~~~~~~
