@@ -1,4 +1,5 @@
 * MIS bench: {{ dut.cell }} {{ arc.first }} {{ arc.first_edge }} and {{ arc.second }} {{ arc.second_edge }}, {{ points|length }} points
+{% from "shoulder.j2" import shoulder %}
 .lib {{ models }} tt
 .include {{ netlist }}
 {% for name, value in initial.items() %}
@@ -90,6 +91,7 @@ option temp = {{ point.temp|sp }}
 tran $step $finish 0 $step
 meas tran skew trig v(in_first) val={{ input_mid|sp }} {{ first.input }}=1 targ v(in_second) val={{ input_mid|sp }} {{ second.input }}=1
 {{ record("mis_", first, "$stop") }}
+{{ shoulder("y", still_low, still_high, still_share) }}
 echo "jetty-point {{ loop.index0 }}{% for name in measures %} {{ name }}={{ '$' if name in carried else '$&' }}{{ name }}{% endfor %}"
 destroy all
 

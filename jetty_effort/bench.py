@@ -1,3 +1,4 @@
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -46,6 +47,8 @@ def parse_temperatures(text):
         temperatures = [float(item) for item in text.split(",")]
     except ValueError:
         raise InputError(f"--temps {text!r} is not a comma-separated list of numbers in °C")
+    if not all(math.isfinite(temperature) for temperature in temperatures):
+        raise InputError(f"--temps {text!r} holds a temperature that is not a finite number of °C")
     if len(set(temperatures)) != len(temperatures):
         raise InputError(f"--temps {text!r} names a temperature twice")
     tags = {}

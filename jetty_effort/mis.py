@@ -17,15 +17,16 @@ SLEW_RANGE = (0.01e-9, 1.5e-9)
 DIRECTED_SKEWS = (-0.25, -0.05, 0.05, 0.25)
 DIRECTED_TEMPERATURE = 27.0
 EDGE_SKEWS = (0.02, 0.15, 0.6, 1.8)
-EDGE_TEMPERATURES = TEMPERATURE_RANGE
 TEST_SHARE = 5
 POINTS_PER_DECK = 25
 PLACEMENT_TOLERANCE = 0.05e-12
 PROBE = START / 2
+STILL_SHARE = 0.05
 ROLES = ("first", "second")
 EDGE_FIGURES = ("delay", "transition", "start", "end")
 CARRIED = [f"{role}_{figure}" for role in ROLES for figure in EDGE_FIGURES] + ["coarse", "step", "stop", "finish"]
 MEASURES = CARRIED + ["skew"] + [f"mis_{figure}" for figure in EDGE_FIGURES] + ["first_time", "second_time"]
+MEASURES += ["shoulder_length", "shoulder_area"]
 PLAIN_MEASURES = {role: [f"{role}_{figure}" for figure in EDGE_FIGURES] for role in ROLES}
 PLAIN_MEASURES["both"] = ["skew"] + [f"mis_{figure}" for figure in EDGE_FIGURES]
 FOLDER = "mis"
@@ -100,14 +101,14 @@ def _log_scale(unit, bounds):
     return low * (high / low) ** unit
 
 
-def hypercube(pair, count, seed, loads):
+def hypercube(pair, count, seed, loads, temperatures=TEMPERATURE_RANGE):
     """Latin hypercube points of one pair, a drawn denser near zero, side states dealt in equal shares."""
     unit = qmc.LatinHypercube(d=4, seed=seed).random(count)
     signed = 2.0 * unit[:, 0] - 1.0
     skews = SKEW_LIMIT * np.sign(signed) * signed ** 2
     slews = _log_scale(unit[:, 1], SLEW_RANGE)
     load_values = _log_scale(unit[:, 2], loads)
-    low, high = TEMPERATURE_RANGE
+    low, high = temperatures
     temperatures = low + (high - low) * unit[:, 3]
     shares = np.random.default_rng((seed, 0)).permutation(np.arange(count) % len(pair.arcs))
     return [{"origin": "hypercube", "index": index, "state": pair.arcs[share].label, "a": float(skews[index]),
@@ -116,7 +117,7 @@ def hypercube(pair, count, seed, loads):
             for index, share in enumerate(shares)]
 
 
-def directed(pair, loads):
+def directed(pair, loads, temperature=DIRECTED_TEMPERATURE):
     """g = 0.05 and 0.25 on each side at the four slew and load corners at 27 °C, in every side state."""
     points = []
     for arc in pair.arcs:
@@ -124,19 +125,26 @@ def directed(pair, loads):
             for load in loads:
                 for skew in DIRECTED_SKEWS:
                     points.append({"origin": "directed", "index": len(points), "state": arc.label, "a": skew,
-                                   "slew": slew, "load": load, "temperature": DIRECTED_TEMPERATURE})
+                                   "slew": slew, "load": load, "temperature": temperature})
     return points
 
 
-def edges(pair, loads):
-    """Training points at the four slew and load corners at both end temperatures, side states dealt in turn.
+def edge_temperatures(library_temperatures, temperatures=TEMPERATURE_RANGE):
+    """Both ends of the sample's temperatures and every library temperature of the run within them."""
+    low, high = temperatures
+    return sorted(set(temperatures) | {float(value) for value in library_temperatures if low <= value <= high})
 
-    A hypercube of a few hundred points leaves the corners nearly empty, and a polynomial fitted without them
+
+def edges(pair, loads, library_temperatures=(), temperatures=TEMPERATURE_RANGE):
+    """Training points at the four slew and load corners at the end and library temperatures, side states dealt
+    in turn.
+
+    A hypercube of a few hundred points leaves the corners nearly empty, and a model fitted without them
     extrapolates there, where the directed points and the library's corner entries lie."""
     points = []
     for slew in SLEW_RANGE:
         for load in loads:
-            for temperature in EDGE_TEMPERATURES:
+            for temperature in edge_temperatures(library_temperatures, temperatures):
                 for skew in EDGE_SKEWS:
                     for sign in (1.0, -1.0):
                         arc = pair.arcs[len(points) % len(pair.arcs)]
@@ -212,7 +220,8 @@ def _context(bench, pair):
         dut=dict(cell=cell.name, instance=instance(netlist, cell.name, nets)),
         first={"role": "first", "input": arc.first_edge}, second={"role": "second", "input": arc.second_edge},
         out=arc.output_edge, input_mid=thresholds.input_mid, output_mid=thresholds.output_mid(arc.output_edge),
-        slew_from=slew_from, slew_to=slew_to, probe=PROBE,
+        slew_from=slew_from, slew_to=slew_to, probe=PROBE, still_share=STILL_SHARE,
+        still_low=SETTLED_SHARE * bench.kit.vdd, still_high=(1 - SETTLED_SHARE) * bench.kit.vdd,
         coarse_step=STEP_LIMITS[1], tail=TAIL, carried=CARRIED)
 
 
@@ -286,12 +295,21 @@ def row(bench, pair, deck, index, point, result):
         "second_delay": second_delay, "second_transition": result["second_transition"],
         "skew": skew, "sigma": skew / slew, "arrival_skew": arrival_skew,
         "mis_delay": result["mis_delay"], "mis_transition": result["mis_transition"],
+        **shoulder(result, vdd),
         "late": getattr(arc, later), "early": getattr(arc, earlier),
         "late_excess": result["mis_delay"] - arrival[later],
         "early_excess": result["mis_delay"] - arrival[earlier],
         "step": result["step"], "stop": result["stop"], "finish": result["finish"],
         "first_time": result["first_time"], "second_time": result["second_time"],
     }
+
+
+def shoulder(result, vdd):
+    """Length of the MIS output's stillness between its rails before its last movement, and its mean level as a
+    share of the supply; the level is None where the output never stops."""
+    length, area = result["shoulder_length"], result["shoulder_area"]
+    level = area / length / vdd if length > 0 else None
+    return {"shoulder_length": length, "shoulder_level": level}
 
 
 @dataclass
@@ -340,12 +358,16 @@ def pair_path(root, pair, part):
     return Path(root) / FOLDER / pair.cell.short / f"{pair.name}.{part}.json"
 
 
-def measure_mis(bench, pairs, samples, seed, root):
-    """The hypercube and directed points of every pair, split and written as training and test files."""
+def measure_mis(bench, pairs, samples, seed, root, library_temperatures=(), temperatures=TEMPERATURE_RANGE):
+    """The hypercube, directed and edge points of every pair, split and written as training and test files.
+
+    temperatures is the sample's range; a sample narrowed to one temperature puts its directed points there."""
+    directed_temperature = temperatures[0] if temperatures[0] == temperatures[1] else DIRECTED_TEMPERATURE
     jobs = []
     for pair in pairs:
         loads = load_range(bench.kit, pair.cell)
-        points = hypercube(pair, samples, seed, loads) + directed(pair, loads) + edges(pair, loads)
+        points = (hypercube(pair, samples, seed, loads, temperatures) + directed(pair, loads, directed_temperature)
+                  + edges(pair, loads, library_temperatures, temperatures))
         jobs.append(Job(pair, points, f"mis_{pair.cell.short}_{pair.name}", loads[1]))
     summary = []
     for job, rows in zip(jobs, run_jobs(bench, jobs)):
@@ -361,11 +383,26 @@ def measure_mis(bench, pairs, samples, seed, root):
                   "seed": seed, "samples": samples,
                   "space": {"a": [-SKEW_LIMIT, SKEW_LIMIT], "slew": list(SLEW_RANGE),
                             "load": list(load_range(bench.kit, pair.cell)),
-                            "temperature": list(TEMPERATURE_RANGE)}}
+                            "temperature": list(temperatures)}}
         for part, points in (("train", train), ("test", test)):
             publish(pair_path(root, pair, part), json.dumps({**header, "part": part, "points": points}, indent=1))
         summary.append(summarise(pair, rows, len(train), len(test)))
     return summary
+
+
+def measure_second(bench, pairs, samples, seed, root, temperatures=TEMPERATURE_RANGE):
+    """A second test file of each pair: the test fifth of a hypercube drawn with another seed, simulated alone."""
+    jobs = []
+    for pair in pairs:
+        loads = load_range(bench.kit, pair.cell)
+        _, test = split(hypercube(pair, samples, seed, loads, temperatures), seed)
+        jobs.append(Job(pair, test, f"second_{pair.cell.short}_{pair.name}", loads[1]))
+    for job, rows in zip(jobs, run_jobs(bench, jobs, "second")):
+        pair = job.pair
+        publish(pair_path(root, pair, "second"),
+                json.dumps({"cell": pair.cell.name, "pair": pair.name, "part": "second", "seed": seed,
+                            "samples": samples, "points": rows}, indent=1))
+    return [len(job.points) for job in jobs]
 
 
 def summarise(pair, rows, train, test):

@@ -40,7 +40,8 @@ def measures(arc, first_delay, second_delay, skew, mis_delay):
     start, end = (0.0, VDD) if arc.output_edge == "rise" else (VDD, 0.0)
     result = {"first_delay": first_delay, "second_delay": second_delay, "skew": skew, "mis_delay": mis_delay,
               "coarse": 40e-12, "step": 1e-12, "stop": 2e-9, "finish": 2.02e-9,
-              "first_time": 100e-12, "second_time": 100e-12 + max(skew, 0.0)}
+              "first_time": 100e-12, "second_time": 100e-12 + max(skew, 0.0), "shoulder_length": 0.0,
+              "shoulder_area": 0.0}
     for prefix in ("first_", "second_", "mis_"):
         result.update({f"{prefix}transition": 40e-12, f"{prefix}start": start, f"{prefix}end": end})
     return result
@@ -172,6 +173,15 @@ def test_edge_points_hold_every_corner_at_both_end_temperatures():
     labels = [arc.label for arc in A22OI_BOTH.arcs]
     assert [point["state"] for point in points[:4]] == labels + labels[:1]
     assert Counter(point["state"] for point in points) == {labels[0]: 22, labels[1]: 21, labels[2]: 21}
+
+
+@pytest.mark.parametrize("library, temperatures", [((27.0,), (-40.0, 27.0, 125.0)),
+                                                   ((-40.0, 27.0, 100.0, 125.0), (-40.0, 27.0, 100.0, 125.0)),
+                                                   ((125.0,), (-40.0, 125.0))])
+def test_edge_points_join_every_library_temperature(library, temperatures):
+    points = edges(A22OI_BOTH, LOADS, library)
+    assert len(points) == 32 * len(temperatures)
+    assert Counter(point["temperature"] for point in points) == {temperature: 32 for temperature in temperatures}
     assert {point["origin"] for point in points} == {"edge"}
 
 

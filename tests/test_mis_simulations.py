@@ -1,13 +1,20 @@
 import math
 import re
+from pathlib import Path
 
+import jinja2
 import pytest
 
 from jetty_effort.cells import load_catalogue
-from jetty_effort.mis import SLEW_RANGE, load_range, measure_points, mis_deck, pairs_of, plain_decks
+from jetty_effort.mis import (STILL_SHARE, SLEW_RANGE, load_range, measure_points, mis_deck, pairs_of, plain_decks,
+                              shoulder)
+from jetty_effort.nldm import SETTLED_SHARE
 from jetty_effort.spice import DeckError
+from jetty_effort.spice.render import DECKS, Deck, _environment
 
 pytestmark = pytest.mark.ngspice
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 SEPARATION = 20.0
 FAR_SLEW = 0.05e-9
@@ -113,3 +120,19 @@ def test_step_and_window_rules_hold_against_a_finer_run(bench, short, name):
                        "mis_transition"):
             bound = max(0.005 * abs(fine[figure]), 0.2e-12)
             assert abs(coarse[figure] - fine[figure]) <= bound, (point["slew"], point["load"], figure)
+
+
+def test_shoulder_of_hand_made_waveforms(bench):
+    environment = _environment.overlay(loader=jinja2.FileSystemLoader([str(DECKS), str(CASES)]))
+    vdd = bench.kit.vdd
+    points = [{"first": 0.15, "second": 0.15}, {"first": 0.6 * vdd, "second": 0.2 * vdd}]
+    text = environment.get_template("shoulder_waveforms.sp.j2").render(
+        points=points, vdd=vdd, low=SETTLED_SHARE * vdd, high=(1 - SETTLED_SHARE) * vdd, share=STILL_SHARE)
+    held, straight = bench.run([Deck("shoulder_waveforms", text, points, ["shoulder_length", "shoulder_area"])],
+                               "shoulder waveforms")[0]
+
+    # the first output waits at 0.15 V from 1.2 ns to 1.4 ns, on a 1 ps step
+    found = shoulder(held, vdd)
+    assert found["shoulder_length"] == pytest.approx(200e-12, abs=2e-12)
+    assert found["shoulder_level"] == pytest.approx(0.15 / vdd, abs=0.002)
+    assert shoulder(straight, vdd) == {"shoulder_length": 0.0, "shoulder_level": None}
