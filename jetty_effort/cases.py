@@ -1,5 +1,6 @@
 import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 from .bench import InputError
 from .cells import CellError, load_catalogue, mis_pairs, resolve
@@ -296,3 +297,78 @@ def load_mis_cases(path, catalogue=None):
     single = [_single_case(shape, entry, f"single[{number}]", catalogue)
               for number, entry in enumerate(shape.items(data["single"], "single"))]
     return temperature, mis, single
+
+
+HELD_OUT_CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "mis_held_out.toml"
+HELD_OUT_AGAIN = "run `python scripts/held_out_cases.py` again"
+HELD_OUT_KEYS = ("name", "cell", "pair", "state", "a", "slew_ns", "load_ff", "temperature", "figure",
+                 "probe_simulated_ps", "probe_predicted_ps", "point")
+HELD_OUT_FIGURES = ("delay", "transition")
+POINT_FIGURES = ("g", "skew", "first_delay", "first_transition", "second_delay", "second_transition", "mis_delay",
+                 "mis_transition", "shoulder_length")
+
+
+@dataclass(frozen=True)
+class HeldOutCase:
+    """An MIS point simulated apart from the project's sample, judged as a test point of its half; point is the
+    project's bench record of it, in seconds and farads."""
+    name: str
+    cell: object
+    pair: str
+    figure: str
+    probe_simulated_ps: float
+    probe_predicted_ps: float
+    point: dict
+
+
+def _held_out_case(shape, data, where, catalogue):
+    path = shape.path
+    shape.mapping(data, where, HELD_OUT_KEYS)
+    cell = _cell(shape, data, where, catalogue)
+    name = shape.text(data["pair"], f"{where}.pair")
+    pairs = {arcs[0].name: arcs for arcs in mis_pairs(cell).values()}
+    if name not in pairs:
+        raise CellError(f"{path}: {where}.pair: {cell.short} has no MIS pair {name}; "
+                        f"its pairs are {', '.join(pairs)}")
+    arcs = {arc.label: arc for arc in pairs[name]}
+    label = shape.text(data["state"], f"{where}.state")
+    if label not in arcs:
+        raise CellError(f"{path}: {where}.state: side state {label} is not one of the arcs of {cell.short} "
+                        f"{name} ({', '.join(arcs)})")
+    arc = arcs[label]
+    figure = shape.text(data["figure"], f"{where}.figure")
+    if figure not in HELD_OUT_FIGURES:
+        shape.fail(f"{where}.figure", f"is {figure!r}, not one of {', '.join(HELD_OUT_FIGURES)}")
+    for key in ("slew_ns", "load_ff"):
+        if shape.number(data[key], f"{where}.{key}") <= 0.0:
+            shape.fail(f"{where}.{key}", f"is {data[key]:g}, not above zero")
+    for key in ("a", "temperature", "probe_simulated_ps", "probe_predicted_ps"):
+        shape.number(data[key], f"{where}.{key}")
+
+    place = f"{where}.point"
+    record = shape.mapping(data["point"], place, POINT_FIGURES + ("late", "early", "kind"))
+    figures = {key: shape.number(record[key], f"{place}.{key}") for key in POINT_FIGURES}
+    inputs = {arc.first, arc.second}
+    late, early = shape.text(record["late"], f"{place}.late"), shape.text(record["early"], f"{place}.early")
+    if {late, early} != inputs:
+        shape.fail(place, f"has late {late} and early {early}, not the pair's inputs")
+    if shape.text(record["kind"], f"{place}.kind") != arc.kind:
+        shape.fail(f"{place}.kind", f"is {record['kind']!r}, not {arc.kind}, the arc's kind")
+    level = record.get("shoulder_level")
+    if level is not None:
+        level = shape.number(level, f"{place}.shoulder_level")
+    point = {"origin": "case", "index": 0, "state": label, "a": float(data["a"]), "slew": data["slew_ns"] * 1e-9,
+             "load": data["load_ff"] * 1e-15, "temperature": float(data["temperature"]), "kind": arc.kind,
+             "late": late, "early": early, **figures, "shoulder_level": level}
+    return HeldOutCase(shape.text(data["name"], f"{where}.name"), cell, name, figure,
+                       float(data["probe_simulated_ps"]), float(data["probe_predicted_ps"]), point)
+
+
+def load_held_out_cases(path, catalogue=None):
+    """The held-out MIS cases of a generated case file."""
+    catalogue = catalogue or load_catalogue()
+    shape = Shape(path, HELD_OUT_AGAIN)
+    data = _read(path, HELD_OUT_AGAIN)
+    shape.mapping(data, "", ("case",))
+    return [_held_out_case(shape, entry, f"case[{number}]", catalogue)
+            for number, entry in enumerate(shape.items(data["case"], "case"))]

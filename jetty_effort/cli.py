@@ -8,7 +8,9 @@ import time
 from importlib.metadata import version
 from pathlib import Path
 
-from .bench import COMPARISON, Bench, InputError, parse_temperatures, publish, temperature_tag, with_comparison
+from .bench import (COMPARISON, TEMPERATURE_RANGE, Bench, InputError, parse_temperatures, publish, temperature_tag,
+                    with_comparison)
+from .cases import HELD_OUT_CASES, load_held_out_cases
 from .cells import GATE_CELL, PREFIX, CellError, load_catalogue, resolve
 from .effort import CALIBRATED, characterise, check_effort, effort_table, measure_effort, read_calibration, table_lines
 from .fit import FIT_FOLDER, ModelError, fit_pairs, held_out, load_training, missed_cells, read_report, \
@@ -156,6 +158,12 @@ def measure(arguments):
     if arguments.samples < 0:
         raise InputError("--samples must be 0 or more")
     pairs = parse_pairs(arguments.pairs, cells) if arguments.samples else []
+    mis_temperatures = TEMPERATURE_RANGE
+    if arguments.mis_temperature is not None:
+        values = parse_temperatures(arguments.mis_temperature)
+        if len(values) != 1:
+            raise InputError(f"--mis-temperature {arguments.mis_temperature!r} names more than one temperature")
+        mis_temperatures = (values[0], values[0])
     bench = _bench(arguments)
 
     efforts = measure_effort(bench, cells, temperatures, "effort")
@@ -172,14 +180,17 @@ def measure(arguments):
           f"{', '.join(f'{t:g}' for t in temperatures)} °C into {manifest.root}")
 
     if pairs:
+        low, high = mis_temperatures
         print(f"MIS sample: seed {arguments.seed}, {arguments.samples} hypercube points and the directed points "
-              f"of each of {len(pairs)} pairs with edges")
+              f"of each of {len(pairs)} pairs with edges, at "
+              + (f"{low:g} °C alone" if low == high else f"{low:g} to {high:g} °C"))
         started = time.monotonic()
-        summary = measure_mis(bench, pairs, arguments.samples, arguments.seed, manifest.root)
+        summary = measure_mis(bench, pairs, arguments.samples, arguments.seed, manifest.root, temperatures,
+                              mis_temperatures)
         elapsed = time.monotonic() - started
         path = manifest.root / FOLDER / "summary.json"
-        publish(path, json.dumps({"seed": arguments.seed, "samples": arguments.samples, "pairs": summary},
-                                 indent=1))
+        publish(path, json.dumps({"seed": arguments.seed, "samples": arguments.samples,
+                                  "temperatures": list(mis_temperatures), "pairs": summary}, indent=1))
         print("\n".join(summary_lines(summary)))
         print(f"wrote the training and test points of each pair into {manifest.root / FOLDER}; the MIS sample "
               f"took {elapsed / 60:.1f} min with {bench.jobs} ngspice runs at once")
@@ -257,9 +268,7 @@ def fit(arguments):
     elapsed = time.monotonic() - started
 
     # each test file is read once, after every model is saved
-    halves = []
-    for pair in pairs:
-        halves += held_out(out, pair, pair_path(manifest.root, pair, "test"))
+    halves = judged_halves(out, manifest.root, pairs)
     report = {"seed": arguments.seed, "refine": arguments.refine, "bound": "max(5 %, 2 ps)", "halves": halves}
     path = out / "report.json"
     publish(path, json.dumps(report, indent=1))
@@ -278,11 +287,21 @@ def fit(arguments):
                              f"{', '.join(absent)}, whose held-out error misses the bound")
 
 
-def judge(out, root, pairs):
-    """The saved models judged again on the test files; any half that misses fails."""
+def judged_halves(out, root, pairs):
+    """Every half judged on its test file, on a second test file where measure wrote one, and on the held-out
+    cases of its pair."""
+    cases = load_held_out_cases(HELD_OUT_CASES)
     halves = []
     for pair in pairs:
-        halves += held_out(out, pair, pair_path(root, pair, "test"))
+        second = pair_path(root, pair, "second")
+        halves += held_out(out, pair, pair_path(root, pair, "test"), second if second.exists() else None,
+                           [case for case in cases if case.cell.short == pair.cell.short and case.pair == pair.name])
+    return halves
+
+
+def judge(out, root, pairs):
+    """The saved models judged again on the test files; any half that misses fails."""
+    halves = judged_halves(out, root, pairs)
     print("\n".join(report_lines({"halves": halves})))
     missed = [f"{entry['cell']} {entry['pair']} L = {entry['late_pin']}" for entry in halves if not entry["passed"]]
     if missed:
@@ -362,6 +381,9 @@ def parser():
     command.add_argument("--seed", type=int, default=7, help="seed of the MIS sample and split (default: %(default)s)")
     command.add_argument("--pairs", default="all",
                          help="MIS pairs: all, none, or a comma list of CELL and CELL:X:Y (default: %(default)s)")
+    command.add_argument("--mis-temperature",
+                         help="one temperature in °C for the whole MIS sample, whose models then refuse any other "
+                              "(default: the sample spans -40 to 125 °C)")
     _simulating(command, "27")
     command.set_defaults(run=measure)
 
@@ -401,12 +423,13 @@ def parser():
 
 
 def main(argv=None):
-    # join --temps to its value, because argparse takes a list such as -40,27 for an option
+    # join a temperature option to its value, because argparse takes a value such as -40,27 for an option
     argv = list(sys.argv[1:] if argv is None else argv)
-    for index, word in enumerate(argv[:-1]):
-        if word == "--temps":
-            argv[index:index + 2] = [f"--temps={argv[index + 1]}"]
-            break
+    for name in ("--temps", "--mis-temperature"):
+        for index, word in enumerate(argv[:-1]):
+            if word == name:
+                argv[index:index + 2] = [f"{name}={argv[index + 1]}"]
+                break
     arguments = parser().parse_args(argv)
 
     previous = {number: signal.signal(number, _interrupt) for number in (signal.SIGINT, signal.SIGTERM)}

@@ -1,14 +1,19 @@
 import hashlib
 import json
 import math
+import warnings
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from contextlib import ExitStack
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 import skops.io
 from sklearn import config_context
 from sklearn.ensemble import GradientBoostingRegressor
+from sklearn.exceptions import ConvergenceWarning
+from sklearn.gaussian_process import GaussianProcessRegressor
+from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 from sklearn.linear_model import Ridge
 from sklearn.model_selection import KFold
 from sklearn.pipeline import make_pipeline
@@ -27,19 +32,29 @@ DEGREES = (2, 3, 4, 5)
 ALPHAS = (1e-6, 1e-5, 1e-4, 1e-3, 1e-2, 1e-1, 1e0, 1e1)
 BOOSTING = ((2, 0.2), (3, 0.1), (4, 0.03))
 TREES = (100, 200, 400, 800)
+RESTARTS = 2
+NOISE_BOUNDS = (1e-10, 1e-1)
 TARGETS = ("ratio", "difference", "scaled")
+FEATURE_SETS = {"ridge": ("plain", "extended"), "boosting": ("plain",), "gp": ("plain", "causal")}
+REGION_TOLERANCE = 0.1e-12
+SHOULDER_POINTS = 3
+SHOULDER_SCORE = 5.0
 FIGURES = ("delay", "transition")
 REFINE_ROUND = 50
 REFINE_NEIGHBOURS = 5
 REFINE_SPREAD = 0.03
-TRUSTED = ["sklearn.tree._tree.Tree"]
+TRUSTED = ["sklearn.tree._tree.Tree", "sklearn.gaussian_process._gpr.GaussianProcessRegressor",
+           "sklearn.gaussian_process.kernels.Sum", "sklearn.gaussian_process.kernels.Product",
+           "sklearn.gaussian_process.kernels.ConstantKernel", "sklearn.gaussian_process.kernels.Matern",
+           "sklearn.gaussian_process.kernels.WhiteKernel", "numpy.random.mtrand.RandomState",
+           "numpy.random._mt19937.MT19937"]
 FIT_FOLDER = "fit"
 PICO = 1e12
 TRAINING_AGAIN = "run `jetty-effort measure` on that pair again"
 MODEL_AGAIN = "run `jetty-effort fit` again"
 POINT_KEYS = ("origin", "index", "state", "a", "slew", "load", "temperature", "kind", "g", "first_delay",
               "first_transition", "second_delay", "second_transition", "skew", "mis_delay", "mis_transition",
-              "late", "early")
+              "late", "early", "shoulder_length", "shoulder_level")
 
 
 class ModelError(Exception):
@@ -57,18 +72,24 @@ def errors(predicted, simulated):
 
 @dataclass
 class Space:
-    """What a half's features need besides the points: its side states, L's pin capacitance and the ramp."""
+    """What a half's features and guard need besides the points: its side states, L's pin capacitance, the ramp
+    and the sample's declared temperatures."""
     states: list
     pin_capacitance: float
     ramp_per_slew: float
+    temperatures: tuple = TEMPERATURE_RANGE
 
     def as_dict(self):
-        return {"states": self.states, "pin_capacitance": self.pin_capacitance, "ramp_per_slew": self.ramp_per_slew}
+        return {"states": self.states, "pin_capacitance": self.pin_capacitance, "ramp_per_slew": self.ramp_per_slew,
+                "temperatures": list(self.temperatures)}
 
 
 @dataclass
 class Query:
-    """Points to predict or fit, as arrays; d_sis and t_sis are the reference input's single-input runs."""
+    """Points to predict or fit, as arrays.
+
+    d_sis and t_sis are the reference input's single-input runs, d_other the other input's single-input delay, and
+    either marks the points of an 'either' arc."""
     g: np.ndarray
     load: np.ndarray
     slew: np.ndarray
@@ -76,13 +97,17 @@ class Query:
     state: list
     d_sis: np.ndarray
     t_sis: np.ndarray
+    d_other: np.ndarray
+    either: np.ndarray
 
     def __len__(self):
         return len(self.g)
 
     def take(self, index):
+        index = np.flatnonzero(index) if np.asarray(index).dtype == bool else np.asarray(index)
         return Query(self.g[index], self.load[index], self.slew[index], self.temperature[index],
-                     [self.state[i] for i in index], self.d_sis[index], self.t_sis[index])
+                     [self.state[i] for i in index], self.d_sis[index], self.t_sis[index], self.d_other[index],
+                     self.either[index])
 
 
 def reference_role(point, first_pin):
@@ -92,13 +117,16 @@ def reference_role(point, first_pin):
 
 
 def simulated_of(points, first_pin):
-    """The reference input's single-input runs and the MIS delay measured from its crossing."""
-    values = {name: [] for name in ("d_sis", "t_sis", "delay", "transition")}
+    """The reference input's single-input runs, the other input's delay and the MIS delay measured from the
+    reference input's crossing."""
+    values = {name: [] for name in ("d_sis", "t_sis", "d_other", "delay", "transition")}
     for point in points:
         role = reference_role(point, first_pin)
+        other = "second" if role == "first" else "first"
         crossing = 0.0 if role == "first" else point["skew"]
         values["d_sis"].append(point[f"{role}_delay"])
         values["t_sis"].append(point[f"{role}_transition"])
+        values["d_other"].append(point[f"{other}_delay"])
         values["delay"].append(point["mis_delay"] - crossing)
         values["transition"].append(point["mis_transition"])
     return {name: np.array(value, dtype=float) for name, value in values.items()}
@@ -110,30 +138,67 @@ def query_of(points, first_pin):
                   np.array([point["load"] for point in points], dtype=float),
                   np.array([point["slew"] for point in points], dtype=float),
                   np.array([point["temperature"] for point in points], dtype=float),
-                  [point["state"] for point in points], values["d_sis"], values["t_sis"])
+                  [point["state"] for point in points], values["d_sis"], values["t_sis"], values["d_other"],
+                  np.array([point["kind"] == "either" for point in points], dtype=bool))
     return query, {figure: values[figure] for figure in FIGURES}
+
+
+def ramp(space, query):
+    return space.ramp_per_slew * query.slew
 
 
 def timescale(space, query):
     """n: the full input ramp, the reference output transition and abs(d_SIS)."""
-    return space.ramp_per_slew * query.slew + query.t_sis + np.abs(query.d_sis)
+    return ramp(space, query) + query.t_sis + np.abs(query.d_sis)
 
 
-def features(space, query, target, extended=False):
-    """The one feature matrix of training and prediction.
+def single_input_delays(query):
+    """d_L and d_E: the reference input is E of an 'either' arc and L of a 'both' arc."""
+    return np.where(query.either, query.d_other, query.d_sis), np.where(query.either, query.d_sis, query.d_other)
 
-    Every set has g, log h, log slew, °C and the side state, and the scaled target adds u. The extended set adds
-    u, log(ramp / t_SIS) and sqrt(g), which follow the excess where the later input's arrival meets the output's
-    edge."""
-    columns = [query.g, np.log(query.load / space.pin_capacitance), np.log(query.slew), query.temperature]
-    if target == "scaled" or extended:
-        columns.append(query.g * query.slew / timescale(space, query))
-    if extended:
-        columns += [np.log(space.ramp_per_slew * query.slew / query.t_sis), np.sqrt(query.g)]
+
+def margin(space, query):
+    """m: the time from the start of L's ramp to E's arrival."""
+    d_late, _ = single_input_delays(query)
+    return d_late + ramp(space, query) / 2 - query.g * query.slew
+
+
+def overlap(space, query):
+    """o: how long the two input ramps overlap, negative once they are apart."""
+    d_late, d_early = single_input_delays(query)
+    return ramp(space, query) - np.abs(query.g * query.slew - d_late + d_early)
+
+
+def features(space, query, target, kind="plain"):
+    """The one feature matrix of training and prediction, of the plain, extended or causal set."""
+    scale = timescale(space, query)
+    spread = query.g * query.slew / scale
+    ramp_share = np.log(ramp(space, query) / query.t_sis)
+    if kind == "causal":
+        columns = [margin(space, query) / scale, overlap(space, query) / scale, spread, ramp_share,
+                   query.d_sis / (ramp(space, query) + query.t_sis), query.temperature]
+    else:
+        columns = [query.g, np.log(query.load / space.pin_capacitance), np.log(query.slew), query.temperature]
+    if kind == "extended":
+        columns += [spread, ramp_share, np.sqrt(query.g)]
     if len(space.states) > 1:
         for label in space.states:
             columns.append(np.array([state == label for state in query.state], dtype=float))
     return np.column_stack(columns)
+
+
+def in_region(space, query):
+    """'either' points whose later input starts after the output's single-input crossing."""
+    return query.either & (margin(space, query) <= 0)
+
+
+def uses_region(figure, space, query, simulated):
+    """A delay model uses the causal region where it holds a training point and every one there has d_MIS = d_SIS
+    within the tolerance; a transition model never does, because the output's last threshold can follow L."""
+    if figure != "delay":
+        return False
+    inside = in_region(space, query)
+    return bool(inside.any()) and bool(np.all(np.abs(simulated[inside] - query.d_sis[inside]) <= REGION_TOLERANCE))
 
 
 def held_to(matrix, training):
@@ -170,10 +235,21 @@ def targets_for(figure, query):
     return list(TARGETS)
 
 
-def pipeline(family, settings):
+def gaussian_process(columns, seed, restarts):
+    kernel = (ConstantKernel() * Matern(length_scale=np.ones(columns), nu=2.5)
+              + WhiteKernel(noise_level=1e-4, noise_level_bounds=NOISE_BOUNDS))
+    return make_pipeline(StandardScaler(), GaussianProcessRegressor(kernel, normalize_y=True,
+                                                                    n_restarts_optimizer=restarts,
+                                                                    random_state=seed))
+
+
+def pipeline(family, settings, columns, seed, restarts=RESTARTS):
+    """A family's pipeline; the Gaussian process optimises its kernel from 1 + restarts starts."""
     if family == "ridge":
         return make_pipeline(StandardScaler(), PolynomialFeatures(settings["degree"]),
                              Ridge(alpha=settings["alpha"]))
+    if family == "gp":
+        return gaussian_process(columns, seed, restarts)
     return GradientBoostingRegressor(max_depth=settings["depth"], n_estimators=settings["trees"],
                                      learning_rate=settings["rate"], random_state=0)
 
@@ -185,10 +261,11 @@ def folds(count, seed):
 def cross_predictions(space, query, simulated, figure, target, seed):
     """Out-of-fold predictions of every candidate of one target, keyed by (family, feature set, settings)."""
     values = encode(target, figure, space, query, simulated)
+    matrices = {kind: features(space, query, target, kind) for kind in ("plain", "extended", "causal")}
     found = {}
     for train, held in folds(len(query), seed):
-        for extended in (False, True):
-            matrix = features(space, query, target, extended)
+        for kind in FEATURE_SETS.get("ridge", ()):
+            matrix = matrices[kind]
             for degree in DEGREES:
                 scaler = StandardScaler().fit(matrix[train])
                 expand = PolynomialFeatures(degree).fit(scaler.transform(matrix[train]))
@@ -196,18 +273,24 @@ def cross_predictions(space, query, simulated, figure, target, seed):
                 held_terms = expand.transform(scaler.transform(held_to(matrix[held], matrix[train])))
                 for alpha in ALPHAS:
                     model = Ridge(alpha=alpha).fit(train_terms, values[train])
-                    key = ("ridge", extended, (("degree", degree), ("alpha", alpha)))
+                    key = ("ridge", kind, (("degree", degree), ("alpha", alpha)))
                     found.setdefault(key, np.empty(len(query)))[held] = model.predict(held_terms)
 
-        # trees split on each feature alone, so the extended set is left to ridge
-        matrix = features(space, query, target)
-        for depth, rate in BOOSTING:
+        matrix = matrices["plain"]
+        for depth, rate in BOOSTING if "boosting" in FEATURE_SETS else ():
             model = GradientBoostingRegressor(max_depth=depth, n_estimators=max(TREES), learning_rate=rate,
                                               random_state=0).fit(matrix[train], values[train])
             for trees, predicted in enumerate(model.staged_predict(matrix[held]), 1):
                 if trees in TREES:
-                    key = ("boosting", False, (("depth", depth), ("rate", rate), ("trees", trees)))
+                    key = ("boosting", "plain", (("depth", depth), ("rate", rate), ("trees", trees)))
                     found.setdefault(key, np.empty(len(query)))[held] = predicted
+
+        # the kernel is optimised in every fold from one start, as the refit is from three
+        for kind in FEATURE_SETS.get("gp", ()):
+            matrix = matrices[kind]
+            model = gaussian_process(matrix.shape[1], seed, 0).fit(matrix[train], values[train])
+            key = ("gp", kind, ())
+            found.setdefault(key, np.empty(len(query)))[held] = model.predict(held_to(matrix[held], matrix[train]))
     return {key: decode(target, figure, space, query, predicted) for key, predicted in found.items()}
 
 
@@ -218,11 +301,12 @@ class Candidate:
     target: str
     score: float
     residuals: np.ndarray = field(repr=False, default=None)
-    extended: bool = False
+    features: str = "plain"
+    region: bool = False
 
     def describe(self):
         return {"family": self.family, "settings": self.settings, "target": self.target,
-                "features": "extended" if self.extended else "plain", "score": self.score}
+                "features": self.features, "region": self.region, "score": self.score}
 
 
 def choose(candidates):
@@ -232,40 +316,76 @@ def choose(candidates):
     return min(candidates, key=lambda candidate: candidate.score)
 
 
-def select(space, query, simulated, figure, seed):
-    """Every family, setting and target, scored by five-fold cross-validation with the gate's own measure."""
+def fitted_part(space, query, region):
+    """The points that a model is fitted on: all of them, or those outside a used causal region."""
+    return ~in_region(space, query) if region else np.ones(len(query), dtype=bool)
+
+
+def with_region(space, query, simulated, part, predicted):
+    """Errors of every point, those in a used causal region predicted as d_SIS."""
+    found = np.empty(len(query))
+    found[part] = errors(predicted, simulated[part])
+    found[~part] = errors(query.d_sis[~part], simulated[~part])
+    return found
+
+
+def select(space, query, simulated, figure, seed, region=False):
+    """Every family, feature set, setting and target, scored by five-fold cross-validation with the gate's own
+    measure."""
+    part = fitted_part(space, query, region)
+    fitted = query.take(part)
     candidates = []
-    for target in targets_for(figure, query):
-        for (family, extended, settings), predicted in cross_predictions(space, query, simulated, figure, target,
-                                                                         seed).items():
-            residuals = errors(predicted, simulated)
-            candidates.append(Candidate(family, dict(settings), target, float(residuals.max()), residuals, extended))
+    for target in targets_for(figure, fitted):
+        for (family, kind, settings), predicted in cross_predictions(space, fitted, simulated[part], figure, target,
+                                                                     seed).items():
+            residuals = with_region(space, query, simulated, part, predicted)
+            candidates.append(Candidate(family, dict(settings), target, float(residuals.max()), residuals, kind,
+                                        region))
     return choose(candidates)
 
 
 def cross_residuals(space, query, simulated, figure, candidate, seed):
     """Out-of-fold errors of one chosen candidate, for refinement."""
-    matrix = features(space, query, candidate.target, candidate.extended)
-    values = encode(candidate.target, figure, space, query, simulated)
-    predicted = np.empty(len(query))
-    for train, held in folds(len(query), seed):
-        model = pipeline(candidate.family, candidate.settings).fit(matrix[train], values[train])
+    part = fitted_part(space, query, candidate.region)
+    fitted = query.take(part)
+    matrix = features(space, fitted, candidate.target, candidate.features)
+    values = encode(candidate.target, figure, space, fitted, simulated[part])
+    predicted = np.empty(len(fitted))
+    for train, held in folds(len(fitted), seed):
+        model = pipeline(candidate.family, candidate.settings, matrix.shape[1], seed, 0)
+        model.fit(matrix[train], values[train])
         predicted[held] = model.predict(held_to(matrix[held], matrix[train]))
-    return errors(decode(candidate.target, figure, space, query, predicted), simulated)
+    return with_region(space, query, simulated, part,
+                       decode(candidate.target, figure, space, fitted, predicted))
+
+
+def quiet():
+    """One BLAS thread, no parameter checks and no optimiser warnings in a fit worker."""
+    stack = ExitStack()
+    stack.enter_context(threadpool_limits(1))
+
+    # skip scikit-learn's checks of every tree's settings, which take a third of the boosting time
+    stack.enter_context(config_context(skip_parameter_validation=True, assume_finite=True))
+    stack.enter_context(warnings.catch_warnings())
+    warnings.simplefilter("ignore", ConvergenceWarning)
+    return stack
 
 
 def _select_half(arguments):
     space, points, first_pin, seed, chosen = arguments
     query, simulated = query_of(points, first_pin)
-
-    # skip scikit-learn's checks of every tree's settings, which take a third of the boosting time
-    with threadpool_limits(1), config_context(skip_parameter_validation=True, assume_finite=True):
-        if chosen is None:
-            return {figure: select(space, query, simulated[figure], figure, seed) for figure in FIGURES}
-        return {figure: Candidate(chosen[figure].family, chosen[figure].settings, chosen[figure].target,
-                                  math.nan, cross_residuals(space, query, simulated[figure], figure,
-                                                            chosen[figure], seed), chosen[figure].extended)
-                for figure in FIGURES}
+    found = {}
+    with quiet():
+        for figure in FIGURES:
+            region = uses_region(figure, space, query, simulated[figure])
+            if chosen is None:
+                found[figure] = select(space, query, simulated[figure], figure, seed, region)
+            else:
+                kept = replace(chosen[figure], region=region)
+                found[figure] = replace(kept, score=math.nan,
+                                        residuals=cross_residuals(space, query, simulated[figure], figure, kept,
+                                                                  seed))
+    return found
 
 
 @dataclass
@@ -318,6 +438,9 @@ def read_points(path, pair, part):
         for key in POINT_KEYS:
             if key in ("origin", "state", "kind", "late", "early"):
                 shape.text(point[key], f"{where}.{key}")
+            elif key == "shoulder_level":
+                if point[key] is not None or point["shoulder_length"] != 0:
+                    shape.number(point[key], f"{where}.{key}")
             elif key != "index":
                 shape.number(point[key], f"{where}.{key}")
         if point["state"] not in labels:
@@ -351,20 +474,20 @@ def halves_of(pair, points, space_of):
     return found
 
 
-def unit_point(point, loads):
+def unit_point(point, loads, temperatures=TEMPERATURE_RANGE):
     """A point's place in the hypercube's unit space: skew, slew, load and temperature."""
-    low, high = TEMPERATURE_RANGE
+    low, high = temperatures
     return np.array([math.sqrt(abs(point["a"]) / SKEW_LIMIT),
                      math.log(point["slew"] / SLEW_RANGE[0]) / math.log(SLEW_RANGE[1] / SLEW_RANGE[0]),
                      math.log(point["load"] / loads[0]) / math.log(loads[1] / loads[0]),
-                     (point["temperature"] - low) / (high - low)])
+                     (point["temperature"] - low) / (high - low) if high > low else 0.0])
 
 
-def refinement_points(points, residuals, count, loads, generator, start):
+def refinement_points(points, residuals, count, loads, generator, start, temperatures=TEMPERATURE_RANGE):
     """count new points near the worst cross-validation errors, each in its parent's half and side state."""
     order = np.argsort(-np.asarray(residuals), kind="stable")
     parents = order[:max(1, math.ceil(count / REFINE_NEIGHBOURS))]
-    low, high = TEMPERATURE_RANGE
+    low, high = temperatures
     found = []
     while len(found) < count:
         for parent in parents[:count - len(found)]:
@@ -373,7 +496,8 @@ def refinement_points(points, residuals, count, loads, generator, start):
             # keep a negative skew off zero, which belongs to the other half
             sign = 1.0 if point["a"] >= 0 else -1.0
             floor = 0.0 if sign > 0 else 1e-3
-            moved = np.clip(unit_point(point, loads) + generator.normal(0.0, REFINE_SPREAD, 4), 0.0, 1.0)
+            moved = unit_point(point, loads, temperatures) + generator.normal(0.0, REFINE_SPREAD, 4)
+            moved = np.clip(moved, 0.0, 1.0)
             moved[0] = max(moved[0], floor)
 
             found.append({"origin": "refine", "index": start + len(found), "state": point["state"],
@@ -391,6 +515,7 @@ class Training:
     path: Path
     digest: str
     loads: list
+    temperatures: tuple
     halves: list
 
 
@@ -409,9 +534,14 @@ def load_training(root, pair, space_of_pair):
     path = pair_path(root, pair, "train")
     data, points = read_points(path, pair, "train")
     shape = Shape(path, TRAINING_AGAIN)
-    space = shape.mapping(data.get("space"), "space", ("load",))
+    space = shape.mapping(data.get("space"), "space", ("load", "temperature"))
     loads = shape.numbers(space["load"], "space.load", 2)
-    return Training(pair, path, digest(path), loads, halves_of(pair, points, space_of_pair))
+    temperatures = tuple(shape.numbers(space["temperature"], "space.temperature", 2))
+    low, high = TEMPERATURE_RANGE
+    if not low <= temperatures[0] <= temperatures[1] <= high:
+        shape.fail("space.temperature", f"is {list(temperatures)}, not a range within {low:g} to {high:g} °C")
+    return Training(pair, path, digest(path), loads, temperatures,
+                    halves_of(pair, points, lambda later: replace(space_of_pair(later), temperatures=temperatures)))
 
 
 def _map(function, items, jobs):
@@ -443,7 +573,8 @@ def refine(bench, trainings, count, seed, jobs, log=print):
                                         each.chosen["transition"].residuals).tolist()
             generator = np.random.default_rng((seed, 2, position, round_number))
             start = count - remaining
-            new = refinement_points(points, residuals, size, training.loads, generator, start)
+            new = refinement_points(points, residuals, size, training.loads, generator, start,
+                                    training.temperatures)
             pair = training.pair
             work.append(Job(pair, new, f"refine_{pair.cell.short}_{pair.name}_{round_number:02d}",
                             training.loads[1]))
@@ -483,14 +614,18 @@ def fit_pairs(bench, trainings, out, refine_count, seed, jobs, log=print):
 
 def save_half(out, each, training, refine_digest, seed):
     query, simulated = query_of(each.points, each.first_pin)
-    models, ranges = {}, {}
+    models, ranges, kernels = {}, {}, {}
     for figure in FIGURES:
         chosen = each.chosen[figure]
-        matrix = features(each.space, query, chosen.target, chosen.extended)
-        values = encode(chosen.target, figure, each.space, query, simulated[figure])
-        with threadpool_limits(1):
-            models[figure] = pipeline(chosen.family, chosen.settings).fit(matrix, values)
-            ranges[figure] = {"low": matrix.min(axis=0).tolist(), "high": matrix.max(axis=0).tolist()}
+        part = fitted_part(each.space, query, chosen.region)
+        fitted = query.take(part)
+        matrix = features(each.space, fitted, chosen.target, chosen.features)
+        values = encode(chosen.target, figure, each.space, fitted, simulated[figure][part])
+        with quiet():
+            models[figure] = pipeline(chosen.family, chosen.settings, matrix.shape[1], seed).fit(matrix, values)
+        ranges[figure] = {"low": matrix.min(axis=0).tolist(), "high": matrix.max(axis=0).tolist()}
+        if chosen.family == "gp":
+            kernels[figure] = str(models[figure][-1].kernel_)
     folder = Path(out) / each.cell.short
     folder.mkdir(parents=True, exist_ok=True)
     model_path = folder / f"{each.name}.skops"
@@ -500,11 +635,26 @@ def save_half(out, each, training, refine_digest, seed):
     meta = {"cell": each.cell.name, "pair": each.pair.name, "later": each.later, "late_pin": each.late_pin,
             "first_pin": each.first_pin, "space": each.space.as_dict(), "seed": seed,
             "training": {"file": training.path.name, "digest": training.digest, "refine_digest": refine_digest,
-                         "hypercube": counts["hypercube"], "edge": counts["edge"], "refined": counts["refine"]},
+                         "hypercube": counts["hypercube"], "edge": counts["edge"], "refined": counts["refine"],
+                         "in_region": int(in_region(each.space, query).sum())},
             "model_digest": digest(model_path),
             "figures": {figure: {**each.chosen[figure].describe(), "before": each.before[figure],
-                                 "range": ranges[figure]} for figure in FIGURES}}
+                                 "range": ranges[figure], **({"kernel": kernels[figure]} if figure in kernels else {})}
+                        for figure in FIGURES},
+            "shoulders": shoulders(each)}
     publish(folder / f"{each.name}.json", json.dumps(meta, indent=1))
+
+
+def shoulders(each):
+    """The worst cross-validation points of a half, with the shoulders of their MIS outputs."""
+    residuals = np.maximum(each.chosen["delay"].residuals, each.chosen["transition"].residuals)
+    found = []
+    for index in np.argsort(-residuals, kind="stable")[:SHOULDER_POINTS]:
+        point = each.points[index]
+        found.append({"error": float(residuals[index]),
+                      **{key: point[key] for key in ("origin", "state", "a", "slew", "load", "temperature",
+                                                      "shoulder_length", "shoulder_level")}})
+    return found
 
 
 class HalfModel:
@@ -514,7 +664,8 @@ class HalfModel:
         self.meta = meta
         self.models = models
         space = meta["space"]
-        self.space = Space(space["states"], space["pin_capacitance"], space["ramp_per_slew"])
+        self.space = Space(space["states"], space["pin_capacitance"], space["ramp_per_slew"],
+                           tuple(space["temperatures"]))
 
     @classmethod
     def load(cls, out, cell_short, name):
@@ -535,7 +686,7 @@ class HalfModel:
 
     def predict(self, query, extrapolate=False):
         """Predicted MIS delay and transition from the reference input's crossing, in seconds."""
-        low, high = TEMPERATURE_RANGE
+        low, high = self.space.temperatures
         outside = (query.temperature < low) | (query.temperature > high)
         if outside.any() and not extrapolate:
             raise ModelError(f"temperature {query.temperature[outside][0]:g} °C is outside the model's "
@@ -551,9 +702,14 @@ class HalfModel:
         for figure in FIGURES:
             model = self.meta["figures"][figure]
             target = model["target"]
-            matrix = features(self.space, query, target, model["features"] == "extended")
+            matrix = features(self.space, query, target, model["features"])
             matrix = np.clip(matrix, model["range"]["low"], model["range"]["high"])
-            found[figure] = decode(target, figure, self.space, query, self.models[figure].predict(matrix))
+            with quiet():
+                predicted = self.models[figure].predict(matrix)
+            found[figure] = decode(target, figure, self.space, query, predicted)
+            if model["region"]:
+                inside = in_region(self.space, query)
+                found[figure][inside] = query.d_sis[inside]
         return found
 
 
@@ -566,9 +722,33 @@ def half_model(out, pair, later):
     return HalfModel.load(out, pair.cell.short, half_name(pair, later))
 
 
-def held_out(out, pair, test_path):
-    """Both halves of one pair judged on the test file, read once after the models are fixed."""
+def judged(model, points, first_pin):
+    """The worst delay and transition errors of a model over some points, as shares of the bound."""
+    query, simulated = query_of(points, first_pin)
+    predicted = model.predict(query)
+    worst = {}
+    for figure in FIGURES:
+        shares = errors(predicted[figure], simulated[figure])
+        index = int(np.argmax(shares))
+        point = points[index]
+        worst[figure] = {"error": float(shares[index]), "origin": point["origin"], "state": point["state"],
+                         "a": point["a"], "slew": point["slew"], "load": point["load"],
+                         "temperature": point["temperature"], "simulated": float(simulated[figure][index]),
+                         "predicted": float(predicted[figure][index])}
+    return {"points": len(points), "in_region": int(in_region(model.space, query).sum()), "worst": worst,
+            "passed": all(item["error"] <= 1.0 for item in worst.values())}
+
+
+def within(model, point):
+    low, high = model.space.temperatures
+    return low <= point["temperature"] <= high
+
+
+def held_out(out, pair, test_path, second_path=None, cases=()):
+    """Both halves of one pair judged on the test file, read once after the models are fixed, and where given on
+    a second test file and on held-out cases of the pair."""
     _, points = read_points(test_path, pair, "test")
+    second = read_points(second_path, pair, "second")[1] if second_path else []
     found = []
     for later in ROLES[::-1]:
         late_pin = getattr(pair.arc, later)
@@ -576,28 +756,38 @@ def held_out(out, pair, test_path):
         members = [point for point in points if half(point) == later]
         if not members:
             raise InputError(f"{test_path}: no test point has {late_pin} as its later input")
-        query, simulated = query_of(members, pair.arc.first)
-        predicted = model.predict(query)
-        shares = {figure: errors(predicted[figure], simulated[figure]) for figure in FIGURES}
-        worst = {}
-        for figure in FIGURES:
-            index = int(np.argmax(shares[figure]))
-            point = members[index]
-            worst[figure] = {"error": float(shares[figure][index]), "origin": point["origin"],
-                             "state": point["state"], "a": point["a"], "slew": point["slew"], "load": point["load"],
-                             "temperature": point["temperature"], "simulated": float(simulated[figure][index]),
-                             "predicted": float(predicted[figure][index])}
+        main = judged(model, members, pair.arc.first)
         meta = model.meta
-        found.append({
+        entry = {
             "cell": pair.cell.short, "pair": pair.name, "late_pin": late_pin,
             "kinds": sorted({point["kind"] for point in members}),
-            "figures": meta["figures"], "training": meta["training"],
+            "figures": meta["figures"], "training": meta["training"], "shoulders": meta["shoulders"],
             "test": sum(point["origin"] == "hypercube" for point in members),
             "directed": sum(point["origin"] == "directed" for point in members),
-            "worst": worst, "passed": all(item["error"] <= 1.0 for item in worst.values()),
+            "test_in_region": main["in_region"], "worst": main["worst"], "passed": main["passed"],
             "ratios": corner_ratios(model, [point for point in members if point["origin"] == "directed"],
                                     pair.arc.first),
-        })
+        }
+        others = [point for point in second if half(point) == later]
+        if second_path:
+            if not others:
+                raise InputError(f"{second_path}: no test point has {late_pin} as its later input")
+            entry["second"] = {"file": Path(second_path).name, **judged(model, others, pair.arc.first)}
+            entry["passed"] = entry["passed"] and entry["second"]["passed"]
+        entry["cases"] = []
+        for case in cases:
+            if half(case.point) != later:
+                continue
+            if not within(model, case.point):
+                entry["cases"].append({"name": case.name, "judged": False,
+                                       "reason": f"{case.point['temperature']:g} °C lies outside the sample's "
+                                                 f"temperatures"})
+                continue
+            result = judged(model, [case.point], pair.arc.first)
+            entry["cases"].append({"name": case.name, "judged": True, "worst": result["worst"],
+                                   "passed": result["passed"]})
+            entry["passed"] = entry["passed"] and result["passed"]
+        found.append(entry)
     return found
 
 
@@ -618,19 +808,66 @@ def corner_ratios(model, points, first_pin):
     return found
 
 
+def model_name(model):
+    settings = ",".join(f"{value:g}" for value in model["settings"].values())
+    return f"{model['family']}({settings}) {model['features']} {model['target']}"
+
+
+def choice_counts(report):
+    """How often each family, setting, feature set and target was chosen, for delays and transitions."""
+    counts = {figure: {part: {} for part in ("family", "settings", "features", "target")} for figure in FIGURES}
+    for entry in report["halves"]:
+        for figure in FIGURES:
+            model = entry["figures"][figure]
+            settings = " ".join(f"{name} {value:g}" for name, value in model["settings"].items())
+            for part, choice in (("family", model["family"]), ("settings", f"{model['family']} {settings}".strip()),
+                                 ("features", model["features"]), ("target", model["target"])):
+                counts[figure][part][choice] = counts[figure][part].get(choice, 0) + 1
+    return counts
+
+
 def report_lines(report):
-    lines = [f"{'cell':9} {'pair':22} {'L':3} {'delay model':28} {'cv before':>9} {'after':>6} {'refined':>7} "
-             f"{'train':>5} {'test':>4} {'dir':>4} {'delay':>6} {'trans':>6}  verdict"]
+    """The held-out table, how often each choice was made, and the shoulders of halves that stay hard to fit."""
+    lines = [f"{'cell':9} {'pair':22} {'L':3} {'delay model':38} {'region':>10} {'cv before':>9} {'after':>6} "
+             f"{'refined':>7} {'train':>5} {'test':>4} {'dir':>4} {'delay':>6} {'trans':>6} {'second':>6}  verdict"]
     for entry in report["halves"]:
         delay = entry["figures"]["delay"]
-        settings = ",".join(f"{value:g}" for value in delay["settings"].values())
-        model = f"{delay['family']}({settings}) {delay['target']}"
-        lines.append(f"{entry['cell']:9} {entry['pair']:22} {entry['late_pin']:3} {model:28} "
-                     f"{delay['before']:9.2f} {delay['score']:6.2f} {entry['training']['refined']:7d} "
+        region = f"{'used' if delay['region'] else 'no'} {entry['training']['in_region']}/{entry['test_in_region']}"
+        second = entry.get("second")
+        second = f"{max(item['error'] for item in second['worst'].values()):6.2f}" if second else f"{'-':>6}"
+        lines.append(f"{entry['cell']:9} {entry['pair']:22} {entry['late_pin']:3} {model_name(delay):38} "
+                     f"{region:>10} {delay['before']:9.2f} {delay['score']:6.2f} {entry['training']['refined']:7d} "
                      f"{sum(entry['training'][origin] for origin in ('hypercube', 'edge', 'refined')):5d} "
-                     f"{entry['test']:4d} "
-                     f"{entry['directed']:4d} {entry['worst']['delay']['error']:6.2f} "
-                     f"{entry['worst']['transition']['error']:6.2f}  {'pass' if entry['passed'] else 'MISS'}")
+                     f"{entry['test']:4d} {entry['directed']:4d} {entry['worst']['delay']['error']:6.2f} "
+                     f"{entry['worst']['transition']['error']:6.2f} {second}  {'pass' if entry['passed'] else 'MISS'}")
+    lines.append("region: whether the delay model's causal region is used, with its training and test points")
+
+    for entry in report["halves"]:
+        for case in entry.get("cases", []):
+            where = f"{entry['cell']} {entry['pair']} L = {entry['late_pin']}, case {case['name']}"
+            if not case["judged"]:
+                lines.append(f"{where}: not judged, {case['reason']}")
+                continue
+            errors_text = ", ".join(f"{figure} {case['worst'][figure]['error']:.2f}" for figure in FIGURES)
+            lines.append(f"{where}: {errors_text} times the bound, {'pass' if case['passed'] else 'MISS'}")
+
+    for figure, found in choice_counts(report).items():
+        for part, counted in found.items():
+            lines.append(f"{figure} models by {part}: "
+                         + ", ".join(f"{choice} {count}" for choice, count in sorted(counted.items())))
+
+    for entry in report["halves"]:
+        score = max(entry["figures"][figure]["score"] for figure in FIGURES)
+        if score <= SHOULDER_SCORE:
+            continue
+        lines.append(f"{entry['cell']} {entry['pair']} L = {entry['late_pin']}: cross-validation score {score:.2f} "
+                     f"after refinement; its worst points:")
+        for point in entry["shoulders"]:
+            shoulder = "no shoulder" if point["shoulder_level"] is None else \
+                f"shoulder {point['shoulder_length'] * PICO:.0f} ps at {point['shoulder_level']:.2f} of the supply"
+            lines.append(f"  {point['error']:6.2f} at a = {point['a']:+.3f}, {point['slew'] * 1e9:.3f} ns, "
+                         f"{point['load'] * 1e15:.2f} fF, {point['temperature']:.1f} °C, {point['state']}: "
+                         f"{shoulder}")
     return lines
 
 

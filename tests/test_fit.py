@@ -13,8 +13,10 @@ from jetty_effort.bench import InputError
 from jetty_effort.fit import (RATIO_FLOOR, Candidate, HalfModel, ModelError, Query, Space, choose,
                               digest, errors, fit_pairs, held_out, load_training, missed_cells, read_points,
                               read_report, refinement_points, select, targets_for, unit_point, unlisted)
-from jetty_effort.mis import measure_mis, pair_path
-from test_mis import A22OI_EITHER, LOADS, NAND_BOTH, Bench, stems
+from jetty_effort.cases import HELD_OUT_CASES, load_held_out_cases
+from jetty_effort.cells import load_catalogue
+from jetty_effort.mis import measure_mis, pair_path, pairs_of
+from test_mis import A22OI_EITHER, LOADS, MUX_S_BOTH, NAND_BOTH, Bench, stems
 
 PS = 1e-12
 SEED = 7
@@ -52,7 +54,7 @@ def sampled(root, pairs, samples=60):
 def query(count=1, g=0.5, temperature=27.0, state="C=1", d_sis=40 * PS):
     return Query(np.full(count, g, dtype=float), np.full(count, 5e-15), np.full(count, 0.1e-9),
                  np.full(count, temperature, dtype=float), [state] * count, np.full(count, d_sis),
-                 np.full(count, 30 * PS))
+                 np.full(count, 30 * PS), np.full(count, 35 * PS), np.zeros(count, dtype=bool))
 
 
 def candidate(family, score):
@@ -71,21 +73,28 @@ def test_choose_refuses_an_empty_list():
         choose([])
 
 
-def smooth_and_step(shape):
+def shaped(shape):
+    """Excess over g on which one family wins: a quadratic on few points, a step with a gap, and a wave."""
     generator = np.random.default_rng(3)
-    count = 80
-    found = Query(generator.uniform(0, 2, count), np.full(count, 5e-15), np.full(count, 0.1e-9),
-                  np.full(count, 27.0), ["C=1"] * count, np.full(count, 40 * PS), np.full(count, 30 * PS))
-    if shape == "smooth":
-        excess = 10 * PS * found.g ** 2
+    ends = [0.0, 0.0, 0.0, 2.0, 2.0, 2.0]
+    if shape == "quadratic":
+        g = np.concatenate([ends, generator.uniform(0, 2, 14)])
+    elif shape == "step":
+        g = np.concatenate([generator.uniform(0, 0.8, 40), generator.uniform(1.2, 2, 40)])
     else:
-        excess = np.where(found.g > 1.0, 60 * PS, 0.0)
+        g = np.concatenate([ends, generator.uniform(0, 2, 60)])
+    count = len(g)
+    found = Query(g, np.full(count, 5e-15), np.full(count, 0.1e-9), np.full(count, 27.0), ["C=1"] * count,
+                  np.full(count, 40 * PS), np.full(count, 30 * PS), np.full(count, 35 * PS),
+                  np.zeros(count, dtype=bool))
+    excess = {"quadratic": 10 * PS * g ** 2, "step": np.where(g > 1.0, 60 * PS, 0.0),
+              "wave": 20 * PS * np.sin(3 * g)}[shape]
     return found, found.d_sis + excess
 
 
-@pytest.mark.parametrize("shape, family", [("smooth", "ridge"), ("step", "boosting")])
+@pytest.mark.parametrize("shape, family", [("quadratic", "ridge"), ("step", "boosting"), ("wave", "gp")])
 def test_select_takes_the_family_that_scores_lower(quick, shape, family):
-    found, simulated = smooth_and_step(shape)
+    found, simulated = shaped(shape)
     chosen = select(Space(["C=1"], 2e-15, 1.25), found, simulated, "delay", SEED)
     assert chosen.family == family
     assert chosen.score == pytest.approx(chosen.residuals.max())
@@ -167,7 +176,9 @@ def test_refinement_points_stay_in_their_half_state_and_space():
 
 
 @pytest.fixture
-def model(tmp_path, quick):
+def model(tmp_path, quick, monkeypatch):
+    # the guards and file checks need any model, so ridge alone keeps the fixture fast
+    monkeypatch.setattr(fit, "FEATURE_SETS", {"ridge": ("plain",)})
     bench, trainings = sampled(tmp_path, [NAND_BOTH], 40)
     fit_pairs(bench, trainings, tmp_path / "fit", 0, SEED, 1, log=lambda text: None)
     return HalfModel.load(tmp_path / "fit", "nand3_2", "A_rise_B_rise.B_later")
@@ -254,7 +265,8 @@ class Stub:
 
     def __init__(self, delays):
         self.delays = delays
-        self.meta = {"figures": {}, "training": {}}
+        self.meta = {"figures": {}, "training": {}, "shoulders": []}
+        self.space = Space(["C=1"], 2e-15, 1.25)
 
     def predict(self, found):
         return {"delay": np.array(self.delays[:len(found)]), "transition": found.t_sis.copy()}
@@ -267,7 +279,7 @@ def stub_points(delays):
                        "load": 5e-15, "temperature": 27.0, "kind": "both", "g": 0.5 + index,
                        "first_delay": 30 * PS, "first_transition": 30 * PS, "second_delay": 40 * PS,
                        "second_transition": 30 * PS, "skew": 0.0, "mis_delay": delay, "mis_transition": 30 * PS,
-                       "late": "B", "early": "A"})
+                       "late": "B", "early": "A", "shoulder_length": 0.0, "shoulder_level": None})
     return points
 
 
@@ -345,14 +357,189 @@ def test_judge_fails_when_any_half_misses(monkeypatch, capsys, passed):
     from jetty_effort import cli
     halves = [{**entry("a22oi_4", 0.5 if ok else 1.5, ok), "late_pin": pin, "directed": 24, "test": 40,
                "figures": {figure: {"family": "ridge", "settings": {"degree": 3, "alpha": 1e-3},
-                                    "target": "scaled", "score": 0.4, "before": 0.6}
+                                    "target": "scaled", "features": "plain", "region": False, "score": 0.4,
+                                    "before": 0.6}
                            for figure in ("delay", "transition")},
-               "training": {"hypercube": 160, "edge": 64, "refined": 100}}
+               "training": {"hypercube": 160, "edge": 64, "refined": 100, "in_region": 0}, "test_in_region": 0,
+               "shoulders": [], "cases": []}
               for ok, pin in zip(passed, ("A2", "A1"))]
-    monkeypatch.setattr(cli, "held_out", lambda out, pair, path: halves)
+    monkeypatch.setattr(cli, "held_out", lambda out, pair, path, second, cases: halves)
     if all(passed):
         cli.judge("fit", "measure", [A22OI_EITHER])
         assert "every one of the 2 halves met the held-out bound" in capsys.readouterr().out
         return
     with pytest.raises(InputError, match="missed the held-out bound"):
         cli.judge("fit", "measure", [A22OI_EITHER])
+
+
+def one_point(g, d_sis, d_other, either, slew=0.1e-9):
+    return Query(np.array([g]), np.array([5e-15]), np.array([slew]), np.array([27.0]), ["C=1"], np.array([d_sis]),
+                 np.array([30 * PS]), np.array([d_other]), np.array([either]))
+
+
+@pytest.mark.parametrize("g, d_sis, d_other, either, m, o", [
+    (0.5, 40 * PS, 70 * PS, True, 82.5 * PS, 105 * PS),
+    (1.2, 60 * PS, 30 * PS, False, 2.5 * PS, 35 * PS),
+])
+def test_margin_and_overlap_at_hand_worked_points(g, d_sis, d_other, either, m, o):
+    # ramp 125 ps and g x slew = 100 g ps; L is the other input of an 'either' point and the reference of a 'both'
+    found = one_point(g, d_sis, d_other, either)
+    space = Space(["C=1"], 2e-15, 1.25)
+    assert fit.margin(space, found)[0] == pytest.approx(m, abs=1e-18)
+    assert fit.overlap(space, found)[0] == pytest.approx(o, abs=1e-18)
+
+
+def test_overlap_falls_as_the_ramps_move_apart_where_the_later_arrival_crosses_first():
+    # mux2i_1 A0 rising with S falling at 0.01 ns: S arrives through the cell's inverter, d_S 130 ps and d_A0 60 ps
+    assert MUX_S_BOTH.arc.kind == "both"
+    space = Space(["A1=0"], 2e-15, 1.25)
+    found = [fit.overlap(space, one_point(g, 130 * PS, 60 * PS, False, 0.01e-9))[0] for g in (2.0, 1.0, 0.0)]
+    assert found == pytest.approx([-37.5 * PS, -47.5 * PS, -57.5 * PS], abs=1e-18)
+
+
+def region_points(offsets):
+    """'either' points with E's delay 40 ps and L's 70 ps at 0.1 ns: g beyond 1.325 lies in the causal region."""
+    g = np.array([1.5, 1.8, 0.5, 0.9])
+    found = Query(g, np.full(4, 5e-15), np.full(4, 0.1e-9), np.full(4, 27.0), ["C=1"] * 4, np.full(4, 40 * PS),
+                  np.full(4, 30 * PS), np.full(4, 70 * PS), np.ones(4, dtype=bool))
+    delay = found.d_sis + np.array([*offsets, -20 * PS, -10 * PS])
+    return found, delay
+
+
+@pytest.mark.parametrize("offsets, used", [((0.0, 0.09 * PS), True), ((0.0, 0.11 * PS), False),
+                                           ((-0.09 * PS, 0.0), True), ((-0.11 * PS, 0.0), False)])
+def test_causal_region_needs_every_training_point_in_it_within_0_1_ps(offsets, used):
+    found, delay = region_points(offsets)
+    space = Space(["C=1"], 2e-15, 1.25)
+    assert list(fit.in_region(space, found)) == [True, True, False, False]
+    assert fit.uses_region("delay", space, found, delay) is used
+    assert fit.uses_region("transition", space, found, delay) is False
+
+
+def test_causal_region_is_not_used_without_a_point_in_it_or_on_a_both_arc():
+    found, delay = region_points((0.0, 0.0))
+    space = Space(["C=1"], 2e-15, 1.25)
+    assert not fit.uses_region("delay", space, found.take([2, 3]), delay[[2, 3]])
+    found.either[:] = False
+    assert not fit.uses_region("delay", space, found, delay)
+
+
+def either_points(count, seed=5):
+    """Points of nand2_8 A and B falling whose MIS delay is E's own past the causal edge and faster before it."""
+    generator = np.random.default_rng(seed)
+    points = []
+    for index in range(count):
+        a = generator.uniform(-2.0, 2.0)
+        slew = 10 ** generator.uniform(-11, np.log10(1.5e-9))
+        load = 10 ** generator.uniform(np.log10(0.5e-15), np.log10(30e-15))
+        first_delay = 20 * PS + 0.1 * slew + 4e3 * load
+        second_delay = first_delay + 12 * PS
+        skew = a * slew + first_delay - second_delay
+        early, late = ("first", "second") if a >= 0 else ("second", "first")
+        d_early = first_delay if early == "first" else second_delay
+        d_late = second_delay if early == "first" else first_delay
+        margin = d_late + slew / 1.2 - abs(a) * slew
+        delay = d_early - 0.4 * max(margin, 0.0) * np.exp(-abs(a))
+        crossing = 0.0 if early == "first" else skew
+        points.append({"origin": "hypercube", "index": index, "state": "none", "a": a, "slew": slew, "load": load,
+                       "temperature": 27.0, "kind": "either", "g": abs(a), "first_delay": first_delay,
+                       "first_transition": 30 * PS, "second_delay": second_delay, "second_transition": 32 * PS,
+                       "skew": skew, "mis_delay": delay + crossing, "mis_transition": 31 * PS,
+                       "late": {"first": "A", "second": "B"}[late], "early": {"first": "A", "second": "B"}[early],
+                       "shoulder_length": 0.0, "shoulder_level": None})
+    return points
+
+
+def test_causal_region_predicts_the_single_input_delay_at_the_review_point(tmp_path, quick):
+    cases = [case for case in load_held_out_cases(HELD_OUT_CASES) if case.name == "causal_region"]
+    pair = pairs_of(load_catalogue()["nand2_8"])[1]
+    assert pair.name == cases[0].pair == "A_fall_B_fall"
+    path = pair_path(tmp_path, pair, "train")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": pair.cell.name, "pair": pair.name, "part": "train", "seed": SEED,
+                                "space": {"load": [0.5e-15, 30e-15], "temperature": [-40.0, 125.0]},
+                                "points": either_points(120)}))
+    training = load_training(tmp_path, pair, lambda later: Space(["none"], 2e-15, 1 / 0.6))
+    fit_pairs(None, [training], tmp_path / "fit", 0, SEED, 1, log=lambda text: None)
+    model = fit.half_model(tmp_path / "fit", pair, "second")
+    assert model.meta["figures"]["delay"]["region"] and not model.meta["figures"]["transition"]["region"]
+    found, simulated = fit.query_of([cases[0].point], pair.arc.first)
+    assert fit.in_region(model.space, found)[0]
+    assert model.predict(found)["delay"][0] == found.d_sis[0] == pytest.approx(simulated["delay"][0], abs=0.1 * PS)
+
+
+@pytest.fixture
+def gaussian(monkeypatch, quick):
+    monkeypatch.setattr(fit, "FEATURE_SETS", {"gp": ("causal",)})
+
+
+def test_a_saved_gaussian_process_loads_from_the_trusted_types_and_predicts_the_same(tmp_path, gaussian,
+                                                                                     monkeypatch):
+    saved = []
+    dump = fit.skops.io.dump
+    monkeypatch.setattr(fit.skops.io, "dump", lambda models, path: (saved.append(models), dump(models, path)))
+    bench, trainings = sampled(tmp_path, [NAND_BOTH], 40)
+    fit_pairs(bench, trainings, tmp_path / "fit", 0, SEED, 1, log=lambda text: None)
+    model = HalfModel.load(tmp_path / "fit", "nand3_2", "A_rise_B_rise.B_later")
+    assert {model.meta["figures"][figure]["family"] for figure in ("delay", "transition")} == {"gp"}
+    path = tmp_path / "fit" / "nand3_2" / "A_rise_B_rise.B_later.skops"
+    untrusted = set(fit.skops.io.get_untrusted_types(file=path))
+    assert untrusted and untrusted <= set(fit.TRUSTED)
+
+    found, _ = fit.query_of(trainings[0].halves[0].points[:7], NAND_BOTH.arc.first)
+    for figure in ("delay", "transition"):
+        matrix = fit.features(model.space, found, model.meta["figures"][figure]["target"], "causal")
+        matrix = np.clip(matrix, model.meta["figures"][figure]["range"]["low"],
+                         model.meta["figures"][figure]["range"]["high"])
+        assert np.array_equal(model.models[figure].predict(matrix), saved[0][figure].predict(matrix))
+
+    monkeypatch.setattr(fit, "TRUSTED", [])
+    with pytest.raises(ModelError, match="A_rise_B_rise.B_later.skops does not load"):
+        HalfModel.load(tmp_path / "fit", "nand3_2", "A_rise_B_rise.B_later")
+
+
+@pytest.mark.parametrize("change, message", [
+    ("meta missing", r"A_rise_B_rise.B_later.json is missing"),
+    ("meta truncated", r"A_rise_B_rise.B_later.json.*not valid JSON"),
+    ("meta garbled", r"A_rise_B_rise.B_later.json: the top level has no key 'model_digest'"),
+    ("model truncated", r"A_rise_B_rise.B_later.skops is not the model that"),
+    ("model garbled", r"A_rise_B_rise.B_later.skops does not load"),
+])
+def test_a_bad_model_file_fails_with_its_name(tmp_path, model, change, message):
+    folder = tmp_path / "fit" / "nand3_2"
+    meta_path, model_path = folder / "A_rise_B_rise.B_later.json", folder / "A_rise_B_rise.B_later.skops"
+    meta = json.loads(meta_path.read_text())
+    if change == "meta missing":
+        meta_path.unlink()
+    elif change == "meta truncated":
+        meta_path.write_text(meta_path.read_text()[:-30])
+    elif change == "meta garbled":
+        del meta["model_digest"]
+        meta_path.write_text(json.dumps(meta))
+    elif change == "model truncated":
+        model_path.write_bytes(model_path.read_bytes()[:100])
+    else:
+        model_path.write_bytes(b"PK garbled")
+        meta_path.write_text(json.dumps({**meta, "model_digest": digest(model_path)}))
+    with pytest.raises((ModelError, InputError), match=message):
+        HalfModel.load(tmp_path / "fit", "nand3_2", "A_rise_B_rise.B_later")
+
+
+def test_features_are_clipped_to_the_training_range_in_both_directions():
+    training = np.array([[0.0, 10.0], [2.0, 20.0]])
+    held = np.array([[2.5, 5.0], [-1.0, 25.0], [1.0, 15.0]])
+    assert np.array_equal(fit.held_to(held, training), [[2.0, 10.0], [0.0, 20.0], [1.0, 15.0]])
+
+
+@pytest.mark.parametrize("kind, late, early, reference", [("both", "B", "A", "second"), ("both", "A", "B", "first"),
+                                                          ("either", "B", "A", "first"),
+                                                          ("either", "A", "B", "second")])
+def test_reference_input_is_l_for_both_and_e_for_either(kind, late, early, reference):
+    assert fit.reference_role({"kind": kind, "late": late, "early": early}, "A") == reference
+
+
+@pytest.mark.parametrize("least, ratio", [(10e-12, True), (9.99e-12, False), (5e-12, False)])
+def test_ratio_floor_is_the_specification_s_10_ps(least, ratio):
+    found = query(2, d_sis=40e-12)
+    found.d_sis[0] = least
+    assert ("ratio" in targets_for("delay", found)) is ratio

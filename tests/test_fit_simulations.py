@@ -30,7 +30,8 @@ def test_prediction_at_a_test_point_matches_a_fresh_one_point_deck(bench, tmp_pa
     path = pair_path(tmp_path, pair, "train")
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"cell": pair.cell.name, "pair": pair.name, "part": "train", "seed": 7,
-                                "space": {"load": list(load_range(bench.kit, pair.cell))}, "points": rows}))
+                                "space": {"load": list(load_range(bench.kit, pair.cell)), "temperature": [-40.0, 125.0]},
+                                "points": rows}))
     space = Space([state], 2e-15, bench.thresholds.full_ramp(1.0))
     training = load_training(tmp_path, pair, lambda later: space)
     fit_pairs(bench, [training], tmp_path / "fit", 0, 7, 1, log=lambda text: None)
@@ -43,7 +44,8 @@ def test_prediction_at_a_test_point_matches_a_fresh_one_point_deck(bench, tmp_pa
     first, second, both = (result[0] for result in bench.run(decks, "plain MIS decks"))
     fresh = {"delay": both["mis_delay"] - both["skew"], "transition": both["mis_transition"]}
     query = Query(np.array([abs(looped["arrival_skew"])]), np.array([LOAD]), np.array([SLEW]), np.array([27.0]),
-                  [state], np.array([second["second_delay"]]), np.array([second["second_transition"]]))
+                  [state], np.array([second["second_delay"]]), np.array([second["second_transition"]]),
+                  np.array([first["first_delay"]]), np.array([False]))
     predicted = half_model(tmp_path / "fit", pair, "second").predict(query)
     for figure in ("delay", "transition"):
         assert errors(predicted[figure], [fresh[figure]])[0] <= 1.0, figure

@@ -34,6 +34,7 @@ class Calls(list):
     def __init__(self):
         super().__init__()
         self.mis = []
+        self.temperatures = []
 
 
 @pytest.fixture
@@ -52,8 +53,9 @@ def measured(monkeypatch):
     def read_calibration(path, kit, corner, temperatures):
         return {temperature: calibration_entry() for temperature in temperatures}
 
-    def measure_mis(bench, pairs, samples, seed, root):
+    def measure_mis(bench, pairs, samples, seed, root, library_temperatures, temperatures):
         calls.mis.append(([f"{pair.cell.short}:{pair.name}" for pair in pairs], samples, seed))
+        calls.temperatures.append((list(library_temperatures), tuple(temperatures)))
         return []
 
     monkeypatch.setattr(cli, "measure_cells", measure_cells)
@@ -336,6 +338,23 @@ def test_measure_passes_pairs_samples_and_seed(tmp_path, capsys, measured):
                        "--seed", "11", "--build", str(tmp_path / "build"))
     assert status == 0
     assert measured.mis == [(["a22oi_4:A1_rise_A2_rise", "a22oi_4:A1_fall_A2_fall"], 150, 11)]
+    assert measured.temperatures == [([27.0], (-40.0, 125.0))]
+
+
+@pytest.mark.parametrize("value, temperatures", [("27", (27.0, 27.0)), ("-40", (-40.0, -40.0))])
+def test_measure_narrows_the_mis_sample_to_one_temperature(tmp_path, capsys, measured, value, temperatures):
+    status, output, _ = run(capsys, "measure", "--cells", "a22oi_4", "--pairs", "a22oi_4:A1:A2", "--temps", "27",
+                            "--mis-temperature", value, "--build", str(tmp_path / "build"))
+    assert status == 0
+    assert measured.temperatures == [([27.0], temperatures)]
+    assert f"at {temperatures[0]:g} °C alone" in output
+
+
+@pytest.mark.parametrize("value", ["126", "nan", "27,100"])
+def test_measure_refuses_a_bad_mis_temperature(tmp_path, capsys, measured, value):
+    status, _, error = run(capsys, "measure", "--cells", "a22oi_4", "--mis-temperature", value,
+                           "--build", str(tmp_path / "build"))
+    assert status == 1 and not measured.mis
 
 
 @pytest.mark.parametrize("arguments, said", [
