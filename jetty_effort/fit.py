@@ -336,8 +336,9 @@ def select(space, query, simulated, figure, seed, region=False):
     fitted = query.take(part)
     candidates = []
     for target in targets_for(figure, fitted):
-        for (family, kind, settings), predicted in cross_predictions(space, fitted, simulated[part], figure, target,
-                                                                     seed).items():
+        with quiet():
+            found = cross_predictions(space, fitted, simulated[part], figure, target, seed)
+        for (family, kind, settings), predicted in found.items():
             residuals = with_region(space, query, simulated, part, predicted)
             candidates.append(Candidate(family, dict(settings), target, float(residuals.max()), residuals, kind,
                                         region))
@@ -353,8 +354,9 @@ def cross_residuals(space, query, simulated, figure, candidate, seed):
     predicted = np.empty(len(fitted))
     for train, held in folds(len(fitted), seed):
         model = pipeline(candidate.family, candidate.settings, matrix.shape[1], seed, 0)
-        model.fit(matrix[train], values[train])
-        predicted[held] = model.predict(held_to(matrix[held], matrix[train]))
+        with quiet():
+            model.fit(matrix[train], values[train])
+            predicted[held] = model.predict(held_to(matrix[held], matrix[train]))
     return with_region(space, query, simulated, part,
                        decode(candidate.target, figure, space, fitted, predicted))
 
@@ -375,16 +377,14 @@ def _select_half(arguments):
     space, points, first_pin, seed, chosen = arguments
     query, simulated = query_of(points, first_pin)
     found = {}
-    with quiet():
-        for figure in FIGURES:
-            region = uses_region(figure, space, query, simulated[figure])
-            if chosen is None:
-                found[figure] = select(space, query, simulated[figure], figure, seed, region)
-            else:
-                kept = replace(chosen[figure], region=region)
-                found[figure] = replace(kept, score=math.nan,
-                                        residuals=cross_residuals(space, query, simulated[figure], figure, kept,
-                                                                  seed))
+    for figure in FIGURES:
+        region = uses_region(figure, space, query, simulated[figure])
+        if chosen is None:
+            found[figure] = select(space, query, simulated[figure], figure, seed, region)
+        else:
+            kept = replace(chosen[figure], region=region)
+            found[figure] = replace(kept, score=math.nan,
+                                    residuals=cross_residuals(space, query, simulated[figure], figure, kept, seed))
     return found
 
 

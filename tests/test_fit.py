@@ -29,6 +29,8 @@ def quick(monkeypatch):
     monkeypatch.setattr(fit, "ALPHAS", (1e-6, 1e-2))
     monkeypatch.setattr(fit, "BOOSTING", ((2, 0.2),))
     monkeypatch.setattr(fit, "TREES", (50, 100))
+    monkeypatch.setattr(fit, "FEATURE_SETS", {"ridge": ("plain", "extended"), "boosting": ("plain",),
+                                              "gp": ("causal",)})
     monkeypatch.setattr(mis, "extracted", lambda cell, folder: folder / f"{cell}.spice")
     monkeypatch.setattr(mis, "instance", lambda path, cell, nets: " ".join(nets.values()) + " " + cell)
 
