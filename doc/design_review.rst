@@ -148,4 +148,63 @@ The table keeps one row for each finding. The last column names what covers the 
      - high
      - Edge points at the four slew and load corners at -40 °C and 125 °C join the training file, 64 for each pair, and every feature is clipped to the training range before a model predicts, in cross-validation and in use.
      - tests/test_mis.py ``test_edge_points_hold_every_corner_at_both_end_temperatures``. Results, section Method probes of the fit, gives the worst errors before and after on 12 halves.
+
+Third round: the MIS models
+---------------------------
+
+The third round measured the first build of the fit on the full measurement, on CI's sample, on CI's four pairs at 400 points and on a separate set of points of three of those arcs. Its last cases came from a fresh reading of the revised plan and from a run of the revised fit on mux2i_1. Its figures are the round's own. This repository's runs of the same cases are in Results, section MIS models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 28 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - An 'either' arc's excess is exactly zero once the later input starts after the output's single-input crossing, and the fit leaked the speed-up of nearby points into that region. nand2_8 A and B falling at 1.21 ns, 11.2 fF and 115 °C, a = 1.90: both delays are 199.65 ps, and the fit predicted 98.6 ps, 10.1 times the bound.
+     - high
+     - The causal region. Where every training point of a half in it matches d_SIS within 0.1 ps, the delay model predicts d_SIS there and is fitted on the other points.
+     - tests/test_fit.py ``test_causal_region_predicts_the_single_input_delay_at_the_review_point`` and ``test_causal_region_needs_every_training_point_in_it_within_0_1_ps``. The held-out report gives each half's region and its points.
+   * - Polynomial ridge and boosting cannot follow the edge where the later input starts to act, whose place in g moves with slew, load and temperature. On the full measurement 19 of 104 halves passed, with a median worst error of 2.05 times the bound and a largest of 18.0 on mux2i_1. On the same 400-point files of CI's four pairs, 1 of 8 passed.
+     - high
+     - The causal margin m / n and the overlap o / n as features, and a Gaussian process on them as a third family. The named families stay candidates.
+     - tests/test_fit.py ``test_select_takes_the_family_that_scores_lower`` with each family winning. The held-out report of the full measurement and its choice counts, Results, section MIS models.
+   * - A B-spline ridge on the same features, tried as a family, was preferred by cross-validation on two halves and then reached 4.0 and 2,172 times the bound on single test points between training points.
+     - medium
+     - Not a candidate.
+     - No test. The project has not run a B-spline ridge.
+   * - The learning curve drew a new test file for each count, so its worst errors, 5.16, 6.62, 4.37, 16.62 and 10.12 times the bound for 50 to 400 points, mixed the count with the test points.
+     - medium
+     - One fixed test file for every count, that of a 400-point measurement.
+     - ``scripts/learning_curve.py --tests``. Results, section Learning curve.
+   * - Two rules could not be met and stood in signoff/pending: a supply current settled within ten times the leakage, where a subthreshold 1/t tail of 214 pA after 1 µs against 36 pA moves no delay, and a 100 °C corner added to every run, where CI measures 27 °C only.
+     - low
+     - The current rule is dropped. 100 °C is added where the asked temperatures lie on both sides of it.
+     - tests/test_measurements.py ``test_measure_adds_the_comparison_corner_and_writes_the_effort_table`` and tests/test_mis_simulations.py ``test_step_and_window_rules_hold_against_a_finer_run``.
+   * - CI sampled only nand2_8 and a22oi_4 (A1, A2), and writes early and late only for cells whose every arc it sampled, so no mux2i_1 group would reach an early or late library and the swapped-library fault would have nothing to be caught on.
+     - high
+     - CI's sample holds all eight mux2i_1 pairs, both nand2_8 pairs and a22oi_4 (A1, A2). The swapped-library check is to fail when no mux2i_1 group is written.
+     - tests/test_reports.py ``test_ci_samples_the_twelve_pairs_of_its_faults``. The swapped-library check waits for the early and late libraries and is pending as ``jetty-effort:fault:early-late-swapped``.
+   * - At the only count where the Gaussian process was shown to pass, 400 points and 200 refinement points a pair, four pairs need about 19 min of sampling and 36 min of fitting on two cores, against 14.7 min spare in CI. Twelve pairs cannot fit, and the full-run budget ignored the fit.
+     - high
+     - CI's count comes from a learning curve on a fixed test file. Where twelve pairs at that count do not fit, CI's MIS sample takes its library temperature alone. The fault copies reuse the saved models, and every fit worker runs BLAS on one thread.
+     - CI's time on two cores, Results, section CI's MIS sample.
+   * - One point of the separate set missed at 1.25 times the bound: nand2_8 A and B rising, B later, a = +0.1217, 640 ps, 3.9 fF, -38.5 °C, transition 69.02 ps against 73.32 ps predicted. The plan quoted the set only as support.
+     - high
+     - The point and the two other misses of that set are held-out cases of their half. A miss on one stays in as a listed miss with its error.
+     - tests/cases/mis_held_out.toml, judged by ``fit``. tests/test_mis_simulations.py ``test_held_out_cases_simulate_again`` repeats their figures within 0.05 ps.
+   * - The seed-7 test files of the four probe pairs shaped the design, since the 27 °C edge points were added after misses at their directed points, and a rule to hold the kernel where that kept the held-out results chose the procedure by the test file.
+     - medium
+     - The kernel is optimised in every fold, a rule fixed before any gate run. A second test file of those pairs, drawn with seed 8, is judged beside the seed-7 one. The corner entries are left to the written-factors check.
+     - ``scripts/second_test.py`` and the second column of the held-out report, Results, section MIS models.
+   * - The 'both' margin ramp - s grows as the ramps move apart where the later-arriving input crosses first. On mux2i_1 with A0 rising and S falling at 0.01 ns, S arrives about 69 ps after A0 for equal crossings, so that margin ran from 66 to 86 ps with no overlap, and from -52 to -72 ps where MIS is largest.
+     - medium
+     - m is the time from L's ramp start to E's arrival for both kinds, and the overlap ramp - abs(s) is a feature of its own.
+     - tests/test_fit.py ``test_overlap_falls_as_the_ramps_move_apart_where_the_later_arrival_crosses_first`` and ``test_margin_and_overlap_at_hand_worked_points``.
+   * - The revised fit on mux2i_1's eight pairs passed 11 of 16 halves, against 1 of 16 for the first build, but the 'either' halves with S later missed, the same-edge ones by 1.36 to 1.79 times the bound and the opposite-edge ones by 8.4 and 12.7, with cross-validation scores of 14 to 18. At A1 rising, S falling, A0 = 1, 1.07 ns, 1.9 fF, 89 °C and a = 0.52, the output waits at 0.15 V for about 0.2 ns while S moves the mux from one path to the other.
+     - high
+     - The MIS bench records the output's shoulder, its length and level. The report names every half whose cross-validation score stays above 5 with its worst points' shoulders. Such a half stays a listed miss, and its cell stays out of early and late.
+     - tests/test_mis_simulations.py ``test_shoulder_of_hand_made_waveforms``. mux2i_1's table in Results, section Shoulders.
+
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

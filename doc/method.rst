@@ -256,6 +256,8 @@ In a single-input transient the other input is held at its initial value for an 
    * - end of the transient
      - 20 ps after the window
 
+The MIS transient also records the output's shoulder, where the output stops moving between its rails before it moves on. decks/shoulder.j2 takes the output's slope, marks as still every time step at which the output lies more than 2 % of VDD from both rails and moves slower than 5 % of its steepest slope, and keeps only the still steps before the output's last movement between the rails, so that the tail into the final rail is not counted. The shoulder's length is the time of those steps and its level their mean voltage, given as a share of VDD. A point whose output never stops has length 0 and no level. tests/test_mis_simulations.py ``test_shoulder_of_hand_made_waveforms`` holds both figures on a falling output that waits at 0.15 V for 0.2 ns and on one that falls straight.
+
 A point fails its deck when a measure fails or is not finite, when an output misses its rails, or when the skew was not placed as asked. A single-input delay that failed thus fails the deck before any skew is placed from it. A deck holds at most 25 points of one pair, and the decks of all pairs run in one pool.
 
 Sample and split
@@ -282,9 +284,11 @@ Sample and split
      - -40 °C to 125 °C
      - uniform
 
-The hypercube points fall into two halves by the sign of a. A generator seeded with (SEED, 1) permutes each half, and the first fifth of it, rounded, moves into the test file. The directed points go to the test file as well. They are a = ±0.05 and ±0.25 at the four corners of slew and load at 27 °C, 16 points for every arc and side state. Edge points go to the training file. They are a = ±0.02, ±0.15, ±0.6 and ±1.8 at the four corners of slew and load at -40 °C and at 125 °C, 64 points for each pair, with the side states dealt in turn. A hypercube of a few hundred points leaves the corners nearly empty, and a polynomial fitted without them extrapolates there, where the directed points and the libraries' corner entries lie. The same seed gives identical files. ``--pairs`` narrows the pairs, for example to ``nand3_2,a22oi_4:A1:A2``, and ``--samples 0`` measures no MIS.
+The hypercube points fall into two halves by the sign of a. A generator seeded with (SEED, 1) permutes each half, and the first fifth of it, rounded, moves into the test file. The directed points go to the test file as well. They are a = ±0.05 and ±0.25 at the four corners of slew and load at 27 °C, 16 points for every arc and side state. Edge points go to the training file. They are a = ±0.02, ±0.15, ±0.6 and ±1.8 at the four corners of slew and load at -40 °C, at 125 °C and at every library temperature of the run, 32 points for each temperature of each pair, with the side states dealt in turn. A run at -40, 27, 100 and 125 °C thus has 128 edge points a pair, and a run at 27 °C alone 96. A hypercube of a few hundred points leaves the corners nearly empty, and a model fitted without them extrapolates there, where the directed points and the libraries' corner entries lie.
 
-``measure`` writes build/measure/mis/CELL/PAIR.train.json and PAIR.test.json, where PAIR reads like A1_rise_A2_rise. Each file holds the pair, its arcs and kinds, the seed, the sample count, the sample space and one record per point with every figure above in seconds. build/measure/mis/summary.json and the printed table give each pair's largest late excess and most negative early excess, each beside the single-input delay of its reference input. ``jetty_effort.mis.measure_points`` runs any further list of points, such as refinement points, through the same decks and cache.
+``--mis-temperature T`` narrows the whole MIS sample to one temperature. The hypercube, the directed points and the edge points then all lie at T, the files' sample space says so, and the models refuse any other temperature. CI runs its sample this way at its library temperature, 27 °C. The same seed gives identical files. ``--pairs`` narrows the pairs, for example to ``nand3_2,a22oi_4:A1:A2``, and ``--samples 0`` measures no MIS.
+
+``python scripts/second_test.py --pairs nand2_8,a22oi_4:A1:A2 --seed 8`` draws a second hypercube of the same count with another seed and simulates only its test fifth into PAIR.second.json, which ``fit`` judges beside the first test file. ``measure`` writes build/measure/mis/CELL/PAIR.train.json and PAIR.test.json, where PAIR reads like A1_rise_A2_rise. Each file holds the pair, its arcs and kinds, the seed, the sample count, the sample space and one record per point with every figure above in seconds. build/measure/mis/summary.json and the printed table give each pair's largest late excess and most negative early excess, each beside the single-input delay of its reference input. ``jetty_effort.mis.measure_points`` runs any further list of points, such as refinement points, through the same decks and cache.
 
 A 'both' arc does not forget its earlier input within the separations run here, so its late excess does not fall to zero when the inputs lie far apart. On nand3_2 with A and B rising at 0.05 ns and 5 fF and 27 °C, B switching 1 ns after A gives a late excess of -1.83 ps, where the single-input run of B predicts 0, and 20 ns after A still -1.08 ps. With A switching last the excess is 0.00 ps. tests/test_mis_simulations.py lists the first order as a miss, and signoff/pending holds it. A probe at the same point, not kept in the repository, gave -8.8 ps (1 ns) and -10.1 ps (5 ns) on nor4_1 with A and B falling and A last, against a single-input delay of 347 ps. The cause was not looked into.
 
@@ -296,7 +300,7 @@ MIS models
 Targets and features
 ~~~~~~~~~~~~~~~~~~~~
 
-Each model is measured from its reference input, L for a 'both' arc and E for an 'either' arc. d_MIS is the output's crossing less the reference input's crossing in the MIS run, and d_SIS and t_SIS are the delay and transition of the reference input's own single-input run at the same point. n is the full input ramp plus t_SIS plus abs(d_SIS).
+Each model is measured from its reference input, L for a 'both' arc and E for an 'either' arc. d_MIS is the output's crossing less the reference input's crossing in the MIS run, and d_SIS and t_SIS are the delay and transition of the reference input's own single-input run at the same point. d_O is the other input's single-input delay, which every point carries and which the writer takes from that input's base table. n is the full input ramp plus t_SIS plus abs(d_SIS).
 
 .. list-table::
    :header-rows: 1
@@ -304,26 +308,45 @@ Each model is measured from its reference input, L for a 'both' arc and E for an
    * - Target
      - Delay model
      - Transition model
-     - Features
    * - ratio
      - d_MIS / d_SIS, a candidate only where every training point has d_SIS of 10 ps or more
      - t_MIS / t_SIS
-     - g, log h, log slew, temperature in °C, side state
    * - difference
      - d_MIS - d_SIS in ps
      - t_MIS - t_SIS in ps
-     - the same
    * - scaled
      - (d_MIS - d_SIS) / n
      - (t_MIS - t_SIS) / n
-     - the same and u = g x slew / n
 
-h is the load over L's input capacitance on its edge, measured by the single-input bench at the temperature nearest 27 °C. Polynomial ridge also tries an extended set with every target, which adds u, log(ramp / t_SIS) and the square root of g to the features above. The excess changes fastest where the later input's arrival meets the output's edge, and these features follow that place. Boosting takes only the features of the table, because its trees split on one feature at a time. One function, ``jetty_effort.fit.features``, builds the features for training and for prediction. Every feature is clipped to the range of the points that a model was fitted on, in cross-validation and in use alike, so that a polynomial never extrapolates.
+.. list-table::
+   :header-rows: 1
+
+   * - Feature set
+     - Features
+     - Used by
+   * - plain
+     - g, log h, log slew, temperature in °C, side state
+     - every family
+   * - extended
+     - the plain set, u = g x slew / n, log(ramp / t_SIS) and the square root of g
+     - polynomial ridge
+   * - causal
+     - m / n, o / n, u, log(ramp / t_SIS), d_SIS / (ramp + t_SIS), temperature in °C, side state
+     - Gaussian process
+
+h is the load over L's input capacitance on its edge, measured by the single-input bench at the temperature nearest 27 °C, and ramp is the full input ramp. The side state enters as one column per state when a pair has more than one.
+
+The causal margin m is the time from the start of L's ramp to E's arrival, d_L + ramp / 2 - g x slew, where d_L is L's single-input delay: d_O for an 'either' arc and d_SIS for a 'both' arc. For an 'either' arc E's arrival is the output's single-input crossing, so the excess changes fastest near m = 0, a place that moves with slew, load and temperature in g and stays fixed in m. The overlap o is ramp - abs(s), where s = g x slew - d_L + d_E is the input skew between the crossings. It is how long the two input ramps overlap, and it falls as they move apart whichever input crosses first. That matters on mux2i_1, whose S passes through the cell's inverter, so that S can arrive later and yet cross first. One function, ``jetty_effort.fit.features``, builds every set for training and for prediction. Every feature is clipped to the range of the points that a model was fitted on, in cross-validation and in use alike.
+
+Causal region
+~~~~~~~~~~~~~
+
+An 'either' point with m ≤ 0 has its later input start after the output has crossed 50 % in E's own single-input run. Until L starts, the MIS transient and E's single-input transient are the same circuit with the same inputs, so d_MIS = d_SIS there. A half uses this region for its delay model when it holds at least one training point and every training point in it has d_MIS within 0.1 ps of d_SIS. The delay model is then fitted and cross-validated on the other points, and in the region it predicts d_SIS, which counts in the cross-validation score like any other prediction. A static hazard breaks the rule, as on mux2i_1 with S, and such a half does not use the region. Transition models never use it, because the output's last threshold can be crossed after L starts.
 
 Selection
 ~~~~~~~~~
 
-Every target is tried with both families, and every setting below with each.
+Every target is tried with every family, each on its feature sets, and with every setting below.
 
 .. list-table::
    :header-rows: 1
@@ -334,8 +357,12 @@ Every target is tried with both families, and every setting below with each.
      - StandardScaler, PolynomialFeatures of degree 2, 3, 4 or 5, Ridge with alpha 1e-6 to 1e1 in decades
    * - gradient boosting
      - GradientBoostingRegressor with depth 2 and learning rate 0.2, depth 3 and 0.1, or depth 4 and 0.03, each at 100, 200, 400 and 800 trees, random_state 0
+   * - Gaussian process
+     - StandardScaler, GaussianProcessRegressor with a constant times a Matern kernel (nu = 2.5, one length scale per feature) plus a white-noise kernel whose level lies between 1e-10 and 0.1, normalize_y
 
-Five-fold cross-validation, shuffled with the fit's seed, predicts every training point from the other four folds. A candidate's score is the largest error over the training points, where a point's error is abs(predicted - simulated) over the larger of 5 % of abs(simulated) and 2 ps, so 1 is the gate's limit. The candidate with the lowest score is chosen, and on a tie the one listed first. The chosen pipeline is refitted on every training point. ``--jobs`` halves are selected at once, each in a process of its own on one thread. scikit-learn's checks of every tree's settings are turned off during the selection, because they took a third of the boosting time.
+Five-fold cross-validation, shuffled with the fit's seed, predicts every training point from the other four folds. A candidate's score is the largest error over the training points, where a point's error is abs(predicted - simulated) over the larger of 5 % of abs(simulated) and 2 ps, so 1 is the gate's limit. The candidate with the lowest score is chosen, and on a tie the one listed first. In every fold the Gaussian process optimises its kernel from one start. The chosen pipeline is refitted on every training point, and a Gaussian process then optimises its kernel from three starts, the initial one and two seeded restarts. No choice of the procedure reads a test file.
+
+``--jobs`` halves are selected at once, each in a process of its own. Every fit and prediction runs with one BLAS thread, as every ngspice run does. Without that limit, a selection on a loaded machine took 112 s where it took 7.6 s with it. scikit-learn's checks of every tree's settings are turned off during the selection, because they took a third of the boosting time. The optimiser's warnings that a kernel setting sits at its bound are not printed.
 
 Refinement
 ~~~~~~~~~~
@@ -345,14 +372,16 @@ After the first selection, ``fit --refine N`` adds up to N points to each pair, 
 Saved models
 ~~~~~~~~~~~~
 
-Each half's two pipelines are saved with skops as build/fit/CELL/PAIR.L_later.skops, beside a JSON file that gives the family, settings, target and scores of each model, the feature space, and the SHA-256 digests of the training file, the refinement file and the model file. Loading checks the model file's digest and lets skops build only scikit-learn's own types and its tree structure, so a saved model runs no other code.
+Each half's two pipelines are saved with skops as build/fit/CELL/PAIR.L_later.skops, beside a JSON file that gives the family, settings, feature set, target, causal region and scores of each model, the optimised kernel of a Gaussian process, the feature space, the sample's temperatures, the worst cross-validation points with their shoulders, and the SHA-256 digests of the training file, the refinement file and the model file. Loading checks the model file's digest and lets skops build only scikit-learn's own types and the types named in ``jetty_effort.fit.TRUSTED``: the tree structure and the five kernel types of the Gaussian process. A saved model therefore runs no other code. tests/test_fit.py holds the list to what a saved Gaussian process needs, and the loaded model's predictions to those of the pipeline that was saved.
 
-A model refuses a temperature outside -40 °C to 125 °C unless the caller asks for an extrapolated value, and refuses g outside 0 to 2 and a side state that the pair does not have.
+A model refuses a temperature outside its sample's temperatures unless the caller asks for an extrapolated value, and refuses g outside 0 to 2 and a side state that the pair does not have.
 
 Held-out check
 ~~~~~~~~~~~~~~
 
-After every model is saved, ``fit`` reads each pair's test file once. Every test point, the held-out fifth and the directed points alike, is predicted from its own single-input runs, and it passes when its delay and its transition each lie within the larger of 5 % and 2 ps of the simulated ones. A half passes when all its test points do. build/fit/report.json gives, for each half, the family, settings, target and cross-validation scores before and after refinement of both models, the counts of training, refinement, test and directed points, the worst delay and transition errors with their points, and the ratio of predicted d_MIS at g = 0 to d_SIS at each directed corner and side state where d_SIS is at least 10 ps.
+After every model is saved, ``fit`` reads each pair's test file once. Every test point, the held-out fifth and the directed points alike, is predicted from its own single-input runs, and it passes when its delay and its transition each lie within the larger of 5 % and 2 ps of the simulated ones. A half passes when all its test points do. Where measure's folder holds a second test file of the pair, its points are judged the same way, and the half passes only if they pass too. The held-out cases in tests/cases/mis_held_out.toml are judged as test points of their half, when the half's sample space holds their temperature. ``python scripts/held_out_cases.py`` writes that file with the MIS bench.
+
+build/fit/report.json gives, for each half, the family, settings, feature set, target, causal region and cross-validation scores before and after refinement of both models, the counts of training, refinement, test and directed points and of the training and test points in the causal region, the worst delay and transition errors with their points, the second file's and the cases' results, and the ratio of predicted d_MIS at g = 0 to d_SIS at each directed corner and side state where d_SIS is at least 10 ps. ``fit`` prints the table, how often each family, setting, feature set and target was chosen, and, for every half whose larger cross-validation score stays above 5 after refinement, its three worst cross-validation points with their shoulders.
 
 A half that misses does not fail ``fit``, whose message names each cell with a half that missed and its worst error. Such a cell is left out of the early and late libraries. With ``--pending signoff/pending``, as ``make library`` runs it, ``fit`` fails unless every such cell has a row ``jetty-effort:fit:CELL``. ``fit --judge`` fits nothing, judges the saved models on the test files again and fails when any half misses. The lead-flip fault of signoff/ci.toml runs it on a22oi_4 (A1, A2).
 

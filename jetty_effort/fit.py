@@ -43,11 +43,9 @@ FIGURES = ("delay", "transition")
 REFINE_ROUND = 50
 REFINE_NEIGHBOURS = 5
 REFINE_SPREAD = 0.03
-TRUSTED = ["sklearn.tree._tree.Tree", "sklearn.gaussian_process._gpr.GaussianProcessRegressor",
-           "sklearn.gaussian_process.kernels.Sum", "sklearn.gaussian_process.kernels.Product",
-           "sklearn.gaussian_process.kernels.ConstantKernel", "sklearn.gaussian_process.kernels.Matern",
-           "sklearn.gaussian_process.kernels.WhiteKernel", "numpy.random.mtrand.RandomState",
-           "numpy.random._mt19937.MT19937"]
+TRUSTED = ["sklearn.tree._tree.Tree", "sklearn.gaussian_process.kernels.Sum",
+           "sklearn.gaussian_process.kernels.Product", "sklearn.gaussian_process.kernels.ConstantKernel",
+           "sklearn.gaussian_process.kernels.Matern", "sklearn.gaussian_process.kernels.WhiteKernel"]
 FIT_FOLDER = "fit"
 PICO = 1e12
 TRAINING_AGAIN = "run `jetty-effort measure` on that pair again"

@@ -485,8 +485,7 @@ def test_a_saved_gaussian_process_loads_from_the_trusted_types_and_predicts_the_
     model = HalfModel.load(tmp_path / "fit", "nand3_2", "A_rise_B_rise.B_later")
     assert {model.meta["figures"][figure]["family"] for figure in ("delay", "transition")} == {"gp"}
     path = tmp_path / "fit" / "nand3_2" / "A_rise_B_rise.B_later.skops"
-    untrusted = set(fit.skops.io.get_untrusted_types(file=path))
-    assert untrusted and untrusted <= set(fit.TRUSTED)
+    assert set(fit.skops.io.get_untrusted_types(file=path)) == set(fit.TRUSTED[1:])
 
     found, _ = fit.query_of(trainings[0].halves[0].points[:7], NAND_BOTH.arc.first)
     for figure in ("delay", "transition"):

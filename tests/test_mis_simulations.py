@@ -5,7 +5,9 @@ from pathlib import Path
 import jinja2
 import pytest
 
+from jetty_effort.cases import HELD_OUT_CASES, POINT_FIGURES, load_held_out_cases
 from jetty_effort.cells import load_catalogue
+from jetty_effort.fit import simulated_of
 from jetty_effort.mis import (STILL_SHARE, SLEW_RANGE, load_range, measure_points, mis_deck, pairs_of, plain_decks,
                               shoulder)
 from jetty_effort.nldm import SETTLED_SHARE
@@ -136,3 +138,21 @@ def test_shoulder_of_hand_made_waveforms(bench):
     assert found["shoulder_length"] == pytest.approx(200e-12, abs=2e-12)
     assert found["shoulder_level"] == pytest.approx(0.15 / vdd, abs=0.002)
     assert shoulder(straight, vdd) == {"shoulder_length": 0.0, "shoulder_level": None}
+
+
+def test_held_out_cases_simulate_again(bench):
+    cases = load_held_out_cases(HELD_OUT_CASES)
+    assert [case.name for case in cases] == ["transition_cold", "delay_hot", "delay_warm", "causal_region"]
+    for case in cases:
+        pair = pair_of(case.cell.short, case.pair)
+        point = {key: case.point[key] for key in ("origin", "index", "state", "a", "slew", "load", "temperature")}
+        found = measure_points(bench, pair, [point], f"held_out_{case.name}")[0]
+        for key in POINT_FIGURES:
+            assert found[key] == pytest.approx(case.point[key], rel=1e-6, abs=1e-18), (case.name, key)
+        values = simulated_of([found], pair.arc.first)
+
+        # the review gives the last case's inputs rounded, and 199.65 ps for both of its delays
+        if case.name == "causal_region":
+            assert abs(values["delay"][0] - values["d_sis"][0]) <= 0.1e-12
+            continue
+        assert abs(values[case.figure][0] - case.probe_simulated_ps * 1e-12) <= 0.05e-12, case.name

@@ -1,6 +1,8 @@
+import re
 import subprocess
 import sys
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -8,6 +10,7 @@ import pytest
 from jetty_effort.bench import temperature_tag
 from jetty_effort.cells import load_catalogue
 from jetty_effort.liberty import library_name
+from jetty_effort.mis import parse_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -60,3 +63,12 @@ def test_signoff_corners_name_the_libraries_that_write_writes(name, temperatures
     for corner in corners:
         assert corner["name"] == f"tt_{temperature_tag(corner['temp'])}_1v80"
         assert corner["lib"] == [f"$lib/{library_name('tt', corner['temp'], 1.8)}.lib"]
+
+
+def test_ci_samples_the_twelve_pairs_of_its_faults():
+    # the swapped-library fault is caught on mux2i_1, abc needs nand2_8, and the lead-flip fault is a22oi_4's
+    words = re.search(r"make library .*PAIRS=(\S+)", (ROOT / ".ci" / "run").read_text()).group(1)
+    pairs = parse_pairs(words, list(CATALOGUE.values()))
+    named = Counter(pair.cell.short for pair in pairs)
+    assert named == {"mux2i_1": 8, "nand2_8": 2, "a22oi_4": 2}
+    assert {pair.name for pair in pairs if pair.cell.short == "a22oi_4"} == {"A1_rise_A2_rise", "A1_fall_A2_fall"}
