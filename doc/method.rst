@@ -22,7 +22,7 @@ jetty-effort characterises sky130_fd_sc_hd cells in ngspice and writes what it m
      - nothing
      - one base library for each measured temperature
 
-``measure`` adds the support cells inv_1 and buf_1 to the cells it is given and prints that it did. ``calibrate`` and ``measure`` take temperatures from -40 °C to 125 °C, the edge of every model, and refuse others. When the temperatures lie on both sides of 100 °C and none has its tag, both add 100 °C and say so. It is the comparison corner, the only temperature besides 25 °C at which the kit ships tt tables.
+``measure`` adds the support cells inv_1 and buf_1 to the cells it is given and prints that it did. ``calibrate`` and ``measure`` take temperatures from -40 °C to 125 °C, the edge of every model, and refuse others. When the temperatures lie on both sides of 100 °C and none has its tag, both add 100 °C and say so. It is the comparison corner, the only temperature besides 25 °C at which the kit ships tt tables. A run of 27 °C alone, as in CI, compares at 27 °C only, which the architecture now asks for, so signoff/pending no longer holds a row for a 100 °C corner in every run.
 
 Netlists and device models
 --------------------------
@@ -158,7 +158,7 @@ Starting each edge from DC was chosen because a chained second edge depends on h
 
 The deck computes each transient's maximum step itself, from the slew that the point before it printed, so that the kit's table values never enter the rule. Each point prints the step it used. A point whose output has not settled at the end of its window fails the deck, naming the deck, the point and the edge.
 
-The supply current at the window's end is compared with the DC leakage of the state that the edge leaves, and ``measure`` keeps the largest ratio of each pin state in build/measure. The rule that it must be within ten times the leakage is not met and does not fail a point. signoff/pending holds it with the measured ratios.
+The supply current at the window's end is compared with the DC leakage of the state that the edge leaves, and ``measure`` keeps and prints the largest ratio of each pin state. It is a record and not a rule. The architecture dropped a rule that the current fall within ten times the leakage, because internal nodes that settle through devices in subthreshold leave a 1/t current that no practical window meets and that moves no delay or slew, and signoff/pending no longer holds it.
 
 The DC states deck drives every input from a DC source and leaves the output open. It runs an operating point in every input state and prints the output level and the supply current. tests/test_truth_table.py holds the output levels of all eight cells to their functions in cells.toml.
 

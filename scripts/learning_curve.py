@@ -38,7 +38,9 @@ def main():
     parser.add_argument("--refine", type=int, default=200)
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--temperature", help="one temperature for every sample, as measure's --mis-temperature")
-    parser.add_argument("--tests", required=True, help="measure folder whose test files judge every count")
+    parser.add_argument("--tests",
+                        help="measure folder whose test files judge every count (default: the largest count's own, "
+                             "which then runs first)")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--build", default="build")
     parser.add_argument("--netlists", default="build/extracted")
@@ -54,16 +56,20 @@ def main():
     if arguments.temperature is not None:
         (value,) = parse_temperatures(arguments.temperature)
         temperatures = (value, value)
+    counts = [int(text) for text in arguments.counts.split(",")]
+    tests = Path(arguments.tests) if arguments.tests else build / arguments.out / str(max(counts))
+    if not arguments.tests:
+        counts = [max(counts)] + [count for count in counts if count != max(counts)]
     found = []
-    for count in [int(text) for text in arguments.counts.split(",")]:
+    for count in counts:
         point = curve_point(bench, manifest, pairs, count, arguments.refine, arguments.seed,
-                            build / arguments.out / str(count), Path(arguments.tests), temperatures)
+                            build / arguments.out / str(count), tests, temperatures)
         found.append(point)
         print(f"{count:4d} points: {point['passed']} of {point['halves']} halves pass, worst "
               f"{point['worst']:.2f} times the bound ({point['worst_half']}), median {point['median']:.2f}, "
               f"{point['minutes']:.1f} min", flush=True)
     path = build / arguments.out / "curve.json"
-    path.write_text(json.dumps({"pairs": arguments.pairs, "seed": arguments.seed, "tests": arguments.tests,
+    path.write_text(json.dumps({"pairs": arguments.pairs, "seed": arguments.seed, "tests": str(tests),
                                 "temperatures": list(temperatures), "points": found}, indent=1))
     print(f"wrote {path}")
 
