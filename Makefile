@@ -10,6 +10,7 @@ SAMPLES ?= 400
 SEED ?= 7
 PAIRS ?= all
 REFINE ?= 200
+MIS_TEMPERATURE ?=
 KIT_CELLS := inv_1 buf_1 nand3_2 nor4_1 a22oi_4 o211ai_1 mux2i_1 nand2_8 inv_2 inv_4 inv_8
 
 .PHONY: library check extract signoff clean
@@ -32,7 +33,7 @@ extract: build/extracted/.done
 library: $(BIN)/jetty-effort extract
 	$(BIN)/jetty-effort calibrate --temps $(TEMPS) --jobs $(JOBS)
 	$(BIN)/jetty-effort measure --cells $(CELLS) --temps $(LIBRARY_TEMPS) --samples $(SAMPLES) --seed $(SEED) \
-		--pairs $(PAIRS) --jobs $(JOBS)
+		--pairs $(PAIRS) $(if $(MIS_TEMPERATURE),--mis-temperature $(MIS_TEMPERATURE)) --jobs $(JOBS)
 	$(BIN)/jetty-effort fit --refine $(REFINE) --seed $(SEED) --jobs $(JOBS) --pending signoff/pending
 	$(BIN)/jetty-effort write --liberty out/lib --sample build/sample
 

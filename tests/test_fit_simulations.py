@@ -30,7 +30,8 @@ def test_prediction_at_a_test_point_matches_a_fresh_one_point_deck(bench, tmp_pa
     path = pair_path(tmp_path, pair, "train")
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps({"cell": pair.cell.name, "pair": pair.name, "part": "train", "seed": 7,
-                                "space": {"load": list(load_range(bench.kit, pair.cell)), "temperature": [-40.0, 125.0]},
+                                "space": {"load": list(load_range(bench.kit, pair.cell)),
+                                          "temperature": [-40.0, 125.0]},
                                 "points": rows}))
     space = Space([state], 2e-15, bench.thresholds.full_ramp(1.0))
     training = load_training(tmp_path, pair, lambda later: space)
