@@ -12,21 +12,64 @@ def rows(table):
 
 def model_text(model):
     settings = ", ".join(f"{value:g}" for value in model["settings"].values())
-    extended = ", extended" if model.get("features") == "extended" else ""
-    return f"{model['family']} ({settings}), {model['target']}{extended}"
+    settings = f" ({settings})" if settings else ""
+    region = ", causal region" if model.get("region") else ""
+    return f"{model['family']}{settings}, {model['features']}, {model['target']}{region}"
+
+
+def worst_of(entry):
+    return max(item["error"] for item in entry["worst"].values())
 
 
 def report_table(report):
-    table = [["Cell", "Pair", "L", "Delay model", "CV before", "CV after", "Refined", "Training", "Test",
-              "Directed", "Delay error", "Transition error", "Worst point"]]
+    table = [["Cell", "Pair", "L", "Delay model", "Transition model", "CV before", "CV after", "Training", "Test",
+              "Directed", "Delay error", "Transition error", "Second file", "Worst point"]]
     for entry in report["halves"]:
-        delay = entry["figures"]["delay"]
+        delay, transition = entry["figures"]["delay"], entry["figures"]["transition"]
         training = entry["training"]
+        second = f"{worst_of(entry['second']):.2f}" if "second" in entry else ""
         table.append([entry["cell"], entry["pair"].replace("_", " "), entry["late_pin"], model_text(delay),
-                      f"{delay['before']:.2f}", f"{delay['score']:.2f}", training["refined"],
+                      model_text(transition), f"{max(delay['before'], transition['before']):.2f}",
+                      f"{max(delay['score'], transition['score']):.2f}",
                       training["hypercube"] + training["edge"] + training["refined"], entry["test"], entry["directed"],
                       f"{entry['worst']['delay']['error']:.2f}", f"{entry['worst']['transition']['error']:.2f}",
-                      worst_point(entry["worst"])])
+                      second, worst_point(entry["worst"])])
+    return table
+
+
+def cell_table(report):
+    """Halves passing and the worst error of each cell."""
+    cells = {}
+    for entry in report["halves"]:
+        found = cells.setdefault(entry["cell"], {"halves": 0, "passed": 0, "worst": 0.0, "where": ""})
+        found["halves"] += 1
+        found["passed"] += entry["passed"]
+        errors = [worst_of(entry)] + ([worst_of(entry["second"])] if "second" in entry else [])
+        errors += [max(item["error"] for item in case["worst"].values()) for case in entry.get("cases", [])
+                   if case["judged"]]
+        if max(errors) > found["worst"]:
+            found.update(worst=max(errors), where=f"{entry['pair'].replace('_', ' ')}, L = {entry['late_pin']}")
+    table = [["Cell", "Halves that pass", "Worst error", "Worst half"]]
+    for cell, found in cells.items():
+        table.append([cell, f"{found['passed']} of {found['halves']}", f"{found['worst']:.2f}", found["where"]])
+    return table
+
+
+def shoulder_table(report, cell):
+    """Each half of one cell with its cross-validation score and the shoulders of its worst points."""
+    table = [["Pair", "L", "CV after", "Test error", "Worst points (error, a, slew, load, °C: shoulder)"]]
+    for entry in report["halves"]:
+        if entry["cell"] != cell:
+            continue
+        score = max(entry["figures"][figure]["score"] for figure in ("delay", "transition"))
+        points = []
+        for point in entry["shoulders"]:
+            shoulder = "none" if point["shoulder_level"] is None else \
+                f"{point['shoulder_length'] * 1e12:.0f} ps at {point['shoulder_level']:.2f} VDD"
+            points.append(f"{point['error']:.2f}, {point['a']:+.2f}, {point['slew'] * 1e9:.3g} ns, "
+                          f"{point['load'] * 1e15:.3g} fF, {point['temperature']:.0f}: {shoulder}")
+        table.append([entry["pair"].replace("_", " "), entry["late_pin"], f"{score:.2f}", f"{worst_of(entry):.2f}",
+                      "; ".join(points)])
     return table
 
 
@@ -52,9 +95,18 @@ def main():
     parser.add_argument("path", nargs="?", default="build/fit/report.json",
                         help="report.json that fit wrote, or curve.json of scripts/learning_curve.py "
                              "(default: %(default)s)")
+    parser.add_argument("--cells", action="store_true", help="halves passing and the worst error of each cell")
+    parser.add_argument("--shoulders", metavar="CELL", help="one cell's halves with their worst points' shoulders")
     arguments = parser.parse_args()
     data = json.loads(Path(arguments.path).read_text())
-    table = curve_table(data) if "points" in data else report_table(data)
+    if "points" in data:
+        table = curve_table(data)
+    elif arguments.cells:
+        table = cell_table(data)
+    elif arguments.shoulders:
+        table = shoulder_table(data, arguments.shoulders)
+    else:
+        table = report_table(data)
     print(".. list-table::\n   :header-rows: 1\n")
     print("\n".join(rows(table)))
 
