@@ -11,10 +11,10 @@ from jetty_effort.measurements import Manifest
 from jetty_effort.mis import measure_mis, pair_path, parse_pairs
 
 
-def curve_point(bench, manifest, pairs, count, refine, seed, folder, tests, temperatures):
+def curve_point(bench, manifest, pairs, count, refine, seed, folder, tests, library, temperatures):
     """One count: its own seeded sample and fit, judged on the fixed test files."""
     started = time.monotonic()
-    measure_mis(bench, pairs, count, seed, folder, (), temperatures)
+    measure_mis(bench, pairs, count, seed, folder, library, temperatures)
     trainings = [load_training(folder, pair, space_of(pair, manifest, bench)) for pair in pairs]
     fit_pairs(bench, trainings, folder / FIT_FOLDER, refine, seed, bench.jobs, log=lambda text: None)
     halves = []
@@ -38,6 +38,10 @@ def main():
     parser.add_argument("--refine", type=int, default=200)
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--temperature", help="one temperature for every sample, as measure's --mis-temperature")
+    parser.add_argument("--library-temps", default="27",
+                        help="library temperatures that get edge points, as measure's --temps (default: %(default)s)")
+    parser.add_argument("--same-edges", action="store_true",
+                        help="leave out the pairs whose inputs switch on opposite edges")
     parser.add_argument("--tests",
                         help="measure folder whose test files judge every count (default: the largest count's own, "
                              "which then runs first)")
@@ -52,6 +56,9 @@ def main():
     bench = Bench.open(manifest.kit, manifest.corner, arguments.netlists, arguments.jobs, build)
     cells = [manifest.catalogue[short] for short in manifest.cells]
     pairs = parse_pairs(arguments.pairs, cells)
+    if arguments.same_edges:
+        pairs = [pair for pair in pairs if not pair.arc.opposite_edges]
+    library = parse_temperatures(arguments.library_temps)
     temperatures = TEMPERATURE_RANGE
     if arguments.temperature is not None:
         (value,) = parse_temperatures(arguments.temperature)
@@ -63,7 +70,7 @@ def main():
     found = []
     for count in counts:
         point = curve_point(bench, manifest, pairs, count, arguments.refine, arguments.seed,
-                            build / arguments.out / str(count), tests, temperatures)
+                            build / arguments.out / str(count), tests, library, temperatures)
         found.append(point)
         print(f"{count:4d} points: {point['passed']} of {point['halves']} halves pass, worst "
               f"{point['worst']:.2f} times the bound ({point['worst_half']}), median {point['median']:.2f}, "

@@ -63,10 +63,11 @@ def candidate(family, score):
     return Candidate(family, {}, "difference", score)
 
 
-@pytest.mark.parametrize("scores, winner", [((0.4, 0.9), "ridge"), ((0.9, 0.4), "boosting")])
+@pytest.mark.parametrize("scores, winner", [((0.4, 0.9, 0.7), "ridge"), ((0.9, 0.4, 0.7), "boosting"),
+                                            ((0.9, 0.7, 0.4), "gp")])
 @pytest.mark.parametrize("reverse", [False, True])
 def test_choose_takes_the_lower_score(scores, winner, reverse):
-    found = [candidate("ridge", scores[0]), candidate("boosting", scores[1])]
+    found = [candidate(family, score) for family, score in zip(("ridge", "boosting", "gp"), scores)]
     assert choose(found[::-1] if reverse else found).family == winner
 
 
@@ -112,6 +113,7 @@ def test_ratio_target_needs_every_single_input_delay_at_10_ps(least, ratio):
 
 
 @pytest.mark.parametrize("simulated, predicted, share", [(100 * PS, 105 * PS, 1.0), (100 * PS, 105.1 * PS, 1.02),
+                                                         (100 * PS, 95 * PS, 1.0), (100 * PS, 94.9 * PS, 1.02),
                                                          (10 * PS, 12 * PS, 1.0), (10 * PS, 12.1 * PS, 1.05),
                                                          (-30 * PS, -28 * PS, 1.0), (-100 * PS, -95 * PS, 1.0)])
 def test_errors_are_shares_of_the_larger_of_5_percent_and_2_ps(simulated, predicted, share):
@@ -288,6 +290,7 @@ def stub_points(delays):
 @pytest.mark.parametrize("predicted, worst, passed", [
     ((102 * PS, 108 * PS), (1, 1.6), False), ((108 * PS, 102 * PS), (0, 1.6), False),
     ((105 * PS, 100 * PS), (0, 1.0), True), ((100 * PS, 105.1 * PS), (1, 1.02), False),
+    ((95 * PS, 100 * PS), (0, 1.0), True), ((100 * PS, 94.9 * PS), (1, 1.02), False),
 ])
 def test_held_out_reports_the_worst_point(tmp_path, monkeypatch, predicted, worst, passed):
     monkeypatch.setattr(HalfModel, "load", classmethod(lambda cls, out, cell, name: Stub(list(predicted))))
