@@ -600,30 +600,39 @@ def fit_pairs(bench, trainings, out, refine_count, seed, jobs, log=print):
         refine(bench, trainings, refine_count, seed, jobs, log)
         for each, found in zip(halves, select_all(halves, seed, jobs)):
             each.chosen = found
+    refitted = iter(_map(_refit_half, [(each.space, each.points, each.first_pin, each.chosen, seed)
+                                       for each in halves], jobs))
     for training in trainings:
         refined = [point for each in training.halves for point in each.points if point["origin"] == "refine"]
         refine_path = Path(out) / training.pair.cell.short / f"{training.pair.name}.refine.json"
         publish(refine_path, json.dumps({"cell": training.pair.cell.name, "pair": training.pair.name,
                                          "seed": seed, "points": refined}, indent=1))
         for each in training.halves:
-            save_half(out, each, training, digest(refine_path), seed)
+            save_half(out, each, training, digest(refine_path), seed, *next(refitted))
     return halves
 
 
-def save_half(out, each, training, refine_digest, seed):
-    query, simulated = query_of(each.points, each.first_pin)
+def _refit_half(arguments):
+    """The chosen pipelines of one half fitted on every training point, with their feature ranges and kernels."""
+    space, points, first_pin, chosen, seed = arguments
+    query, simulated = query_of(points, first_pin)
     models, ranges, kernels = {}, {}, {}
     for figure in FIGURES:
-        chosen = each.chosen[figure]
-        part = fitted_part(each.space, query, chosen.region)
+        part = fitted_part(space, query, chosen[figure].region)
         fitted = query.take(part)
-        matrix = features(each.space, fitted, chosen.target, chosen.features)
-        values = encode(chosen.target, figure, each.space, fitted, simulated[figure][part])
+        matrix = features(space, fitted, chosen[figure].target, chosen[figure].features)
+        values = encode(chosen[figure].target, figure, space, fitted, simulated[figure][part])
+        model = pipeline(chosen[figure].family, chosen[figure].settings, matrix.shape[1], seed)
         with quiet():
-            models[figure] = pipeline(chosen.family, chosen.settings, matrix.shape[1], seed).fit(matrix, values)
+            models[figure] = model.fit(matrix, values)
         ranges[figure] = {"low": matrix.min(axis=0).tolist(), "high": matrix.max(axis=0).tolist()}
-        if chosen.family == "gp":
+        if chosen[figure].family == "gp":
             kernels[figure] = str(models[figure][-1].kernel_)
+    return models, ranges, kernels
+
+
+def save_half(out, each, training, refine_digest, seed, models, ranges, kernels):
+    query, _ = query_of(each.points, each.first_pin)
     folder = Path(out) / each.cell.short
     folder.mkdir(parents=True, exist_ok=True)
     model_path = folder / f"{each.name}.skops"

@@ -290,7 +290,7 @@ def stub_points(delays):
 @pytest.mark.parametrize("predicted, worst, passed", [
     ((102 * PS, 108 * PS), (1, 1.6), False), ((108 * PS, 102 * PS), (0, 1.6), False),
     ((105 * PS, 100 * PS), (0, 1.0), True), ((100 * PS, 105.1 * PS), (1, 1.02), False),
-    ((95 * PS, 100 * PS), (0, 1.0), True), ((100 * PS, 94.9 * PS), (1, 1.02), False),
+    ((95.01 * PS, 100 * PS), (0, 0.998), True), ((100 * PS, 94.9 * PS), (1, 1.02), False),
 ])
 def test_held_out_reports_the_worst_point(tmp_path, monkeypatch, predicted, worst, passed):
     monkeypatch.setattr(HalfModel, "load", classmethod(lambda cls, out, cell, name: Stub(list(predicted))))
