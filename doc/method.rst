@@ -354,9 +354,9 @@ Every target is tried with every family, each on its feature sets, and with ever
    * - Family
      - Settings
    * - polynomial ridge
-     - StandardScaler, PolynomialFeatures of degree 2, 3, 4 or 5, Ridge with alpha 1e-6 to 1e1 in decades
+     - StandardScaler, PolynomialFeatures of degree 2, 3 or 4, Ridge with alpha 1e-6, 0.01, 0.1, 1 or 10
    * - gradient boosting
-     - GradientBoostingRegressor with depth 2 and learning rate 0.2, depth 3 and 0.1, or depth 4 and 0.03, each at 100, 200, 400 and 800 trees, random_state 0
+     - GradientBoostingRegressor with depth 2 and learning rate 0.2, at 100 or 200 trees, random_state 0
    * - Gaussian process
      - StandardScaler, GaussianProcessRegressor with a constant times a Matern kernel (nu = 2.5, one length scale per feature) plus a white-noise kernel whose level lies between 1e-10 and 0.1, normalize_y
 

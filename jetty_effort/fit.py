@@ -28,10 +28,10 @@ BOUND_SHARE = 0.05
 BOUND_FLOOR = 2e-12
 RATIO_FLOOR = 10e-12
 FOLDS = 5
-DEGREES = (2, 3, 4, 5)
-ALPHAS = (1e-6, 1e-5, 1e-4, 1e-3, 1e-2, 1e-1, 1e0, 1e1)
-BOOSTING = ((2, 0.2), (3, 0.1), (4, 0.03))
-TREES = (100, 200, 400, 800)
+DEGREES = (2, 3, 4)
+ALPHAS = (1e-6, 1e-2, 1e-1, 1e0, 1e1)
+BOOSTING = ((2, 0.2),)
+TREES = (100, 200)
 RESTARTS = 2
 NOISE_BOUNDS = (1e-10, 1e-1)
 TARGETS = ("ratio", "difference", "scaled")
@@ -892,13 +892,21 @@ def read_report(path):
     return report
 
 
+def worst_error(entry):
+    """A half's worst error over its test file, its second test file and its judged cases."""
+    judged_parts = [entry["worst"]]
+    if entry.get("second"):
+        judged_parts.append(entry["second"]["worst"])
+    judged_parts += [case["worst"] for case in entry.get("cases", []) if case["judged"]]
+    return max(item["error"] for part in judged_parts for item in part.values())
+
+
 def missed_cells(report):
     """Cells with a half that missed its held-out bound, each with its worst error."""
     found = {}
     for entry in report["halves"]:
         if not entry["passed"]:
-            worst = max(entry["worst"].values(), key=lambda item: item["error"])["error"]
-            found[entry["cell"]] = max(found.get(entry["cell"], 0.0), worst)
+            found[entry["cell"]] = max(found.get(entry["cell"], 0.0), worst_error(entry))
     return found
 
 

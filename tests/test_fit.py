@@ -319,6 +319,16 @@ def test_missed_cells_take_each_cell_s_worst_half(reverse):
     assert unlisted(found, "jetty-effort:fit:nand3_2x  reason\n") == ["nand3_2"]
 
 
+@pytest.mark.parametrize("second, case", [(2.65, 1.2), (1.2, 2.65)])
+def test_missed_cells_take_the_second_file_and_the_cases(second, case):
+    half = entry("nand2_8", 0.94, False)
+    half["second"] = {"worst": {"delay": {"error": second}, "transition": {"error": 0.2}}}
+    half["cases"] = [{"name": "delay_hot", "judged": True, "worst": {"delay": {"error": case},
+                                                                      "transition": {"error": 0.1}}},
+                     {"name": "cold", "judged": False, "reason": "outside"}]
+    assert missed_cells({"halves": [half]}) == {"nand2_8": 2.65}
+
+
 @pytest.mark.parametrize("text, message", [(None, "is missing"), ("{", "is not valid JSON"),
                                            ('{"halves": []}', "halves is empty"),
                                            ('{"halves": [{"cell": "nand3_2"}]}', "has no key 'pair'")])
