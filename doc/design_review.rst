@@ -130,7 +130,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - The planned fit misses its own held-out bound. On three arcs of 400 points each, 2 of 6 halves met the bound of the larger of 5 % and 2 ps, and the others reached 2.0 to 4.2 times it, with medians of 0.04 to 0.4 of it. The worst points lie where the arrivals nearly meet with a slow input and a small load, and on the 'either' arc at large load.
      - high
      - Skew is drawn denser near zero, a normalised target and a skew feature are candidates, and refinement points are added near the worst cross-validation residuals, limited by count. A half that still misses leaves its cell out of early and late, listed with its error.
-     - Results, sections MIS models and Learning curve. Every half still misses, and signoff/pending lists each cell with its error.
+     - Results, sections MIS models and Learning curve. The first build's fit still missed on 85 of 104 halves, and the third round's rows 30 to 40 give the fix. signoff/pending lists each cell that still misses with its error.
    * - The fanout bench ran the falling edge 2 ns after the rising one in the same transient, so the second edge began before the internal nodes of a stack had settled. nor4_1 A's rising output at h = 1 was 244.8 ps after a 1 ns window, 250.2 ps after 2 ns and 267.6 ps from DC, so g and p of rising edges through a stack came out low.
      - high
      - Each edge has a bench of its own with its own source and starts from its DC state. All the benches of a deck share the supply and the model load. The maximum step is 2 ps, within 0.08 ps of 0.5 ps on nor4_1, a22oi_4 and inv_1.

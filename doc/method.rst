@@ -360,6 +360,8 @@ Every target is tried with every family, each on its feature sets, and with ever
    * - Gaussian process
      - StandardScaler, GaussianProcessRegressor with a constant times a Matern kernel (nu = 2.5, one length scale per feature) plus a white-noise kernel whose level lies between 1e-10 and 0.1, normalize_y
 
+The full measurement's fit also offered ridge of degree 5, alpha 1e-5, 1e-4 and 1e-3, and boosting at depth 3 with rate 0.1 and depth 4 with rate 0.03, and at 400 and 800 trees. It chose none of them, and they were dropped, as Results, section MIS models, gives.
+
 Five-fold cross-validation, shuffled with the fit's seed, predicts every training point from the other four folds. A candidate's score is the largest error over the training points, where a point's error is abs(predicted - simulated) over the larger of 5 % of abs(simulated) and 2 ps, so 1 is the gate's limit. The candidate with the lowest score is chosen, and on a tie the one listed first. In every fold the Gaussian process optimises its kernel from one start. The chosen pipeline is refitted on every training point, and a Gaussian process then optimises its kernel from three starts, the initial one and two seeded restarts. No choice of the procedure reads a test file.
 
 ``--jobs`` halves are selected at once, each in a process of its own. Every fit and prediction runs with one BLAS thread, as every ngspice run does. Without that limit, a selection on a loaded machine took 112 s where it took 7.6 s with it. scikit-learn's checks of every tree's settings are turned off during the selection, because they took a third of the boosting time. The optimiser's warnings that a kernel setting sits at its bound are not printed.
@@ -367,7 +369,7 @@ Five-fold cross-validation, shuffled with the fit's seed, predicts every trainin
 Refinement
 ~~~~~~~~~~
 
-After the first selection, ``fit --refine N`` adds up to N points to each pair, 200 by default, in rounds of 50. A round ranks the pair's training points by the larger of their delay and transition cross-validation errors under the chosen models, takes its worst points, one for every five new points, and draws five new points around each of them. A new point keeps its parent's side state and the sign of its arrival skew, and moves by a normal step of 0.03 in each unit coordinate of the hypercube, clipped to the sample space. The generator is seeded with (seed, 2, the pair's place, the round). The MIS bench simulates the points through the same decks and cache as the sample, and they join the training points of their half. Between rounds only the chosen models' cross-validation errors are computed again. After the last round, the selection runs again on every training point. The test file never receives a refinement point, and build/fit/CELL/PAIR.refine.json keeps the refinement points.
+After the first selection, ``fit --refine N`` adds up to N points to each pair, 200 by default, in rounds of 50. A round ranks the pair's training points by the larger of their delay and transition cross-validation errors under the chosen models, takes its worst points, one for every five new points, and draws five new points around each of them. A new point keeps its parent's side state and the sign of its arrival skew, and moves by a normal step of 0.03 in each unit coordinate of the hypercube, clipped to the sample space. The generator is seeded with (seed, 2, the CRC-32 of the cell and pair names, the round), so a pair gets the same points whichever pairs are fitted beside it. The MIS bench simulates the points through the same decks and cache as the sample, and they join the training points of their half. Between rounds only the chosen models' cross-validation errors are computed again. After the last round, the selection runs again on every training point. The test file never receives a refinement point, and build/fit/CELL/PAIR.refine.json keeps the refinement points.
 
 Saved models
 ~~~~~~~~~~~~

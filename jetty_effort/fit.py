@@ -2,6 +2,7 @@ import hashlib
 import json
 import math
 import warnings
+import zlib
 from concurrent.futures import ProcessPoolExecutor
 from contextlib import ExitStack
 from dataclasses import dataclass, field, replace
@@ -555,6 +556,12 @@ def select_all(halves, seed, jobs, chosen=False):
     return _map(_select_half, work, jobs)
 
 
+def pair_stream(pair):
+    """A number of the pair's own for its refinement generator, so that the pairs fitted beside it change
+    nothing."""
+    return zlib.crc32(f"{pair.cell.short} {pair.name}".encode())
+
+
 def refine(bench, trainings, count, seed, jobs, log=print):
     """Adds up to count points to every pair near its worst cross-validation errors, in rounds."""
     halves = [each for training in trainings for each in training.halves]
@@ -563,13 +570,13 @@ def refine(bench, trainings, count, seed, jobs, log=print):
     while remaining > 0:
         size = min(REFINE_ROUND, remaining)
         work = []
-        for position, training in enumerate(trainings):
+        for training in trainings:
             points, residuals = [], []
             for each in training.halves:
                 points += each.points
                 residuals += np.maximum(each.chosen["delay"].residuals,
                                         each.chosen["transition"].residuals).tolist()
-            generator = np.random.default_rng((seed, 2, position, round_number))
+            generator = np.random.default_rng((seed, 2, pair_stream(training.pair), round_number))
             start = count - remaining
             new = refinement_points(points, residuals, size, training.loads, generator, start,
                                     training.temperatures)

@@ -160,6 +160,17 @@ def test_fit_never_opens_a_test_file_and_refines_only_the_training_points(tmp_pa
         assert {mis.half(point) for point in each.points} == {each.later}
 
 
+def test_refinement_points_do_not_depend_on_the_other_pairs(tmp_path, quick):
+    found = []
+    for pairs in ([NAND_BOTH, A22OI_EITHER], [A22OI_EITHER]):
+        folder = tmp_path / str(len(pairs))
+        bench, trainings = sampled(folder, pairs)
+        fit_pairs(bench, trainings, folder / "fit", 6, SEED, 1, log=lambda text: None)
+        path = folder / "fit" / A22OI_EITHER.cell.short / f"{A22OI_EITHER.name}.refine.json"
+        found.append(json.loads(path.read_text())["points"])
+    assert found[0] == found[1]
+
+
 def test_refinement_points_stay_in_their_half_state_and_space():
     parents = [{"a": -0.02, "slew": 1.4e-9, "load": LOADS[1] * 0.99, "temperature": 124.0, "state": "B1=0,B2=1"},
                {"a": 1.9, "slew": 0.011e-9, "load": LOADS[0] * 1.01, "temperature": -39.0, "state": "B1=1,B2=0"}]

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python envi
 | `make library` | extracts the netlists, runs `calibrate` and `measure` on all eight cells at -40, 27, 100 and 125 °C with 400 MIS points of every pair, runs `fit` with 200 refinement points of every pair, and writes the four base libraries in out/lib and the sample in build/sample |
 | `make check` | extracts the netlists and runs the tests |
 
-`make library CELLS=nand3_2 LIBRARY_TEMPS=27 SAMPLES=150 PAIRS=nand3_2:A:B JOBS=8` sets the cells, the library temperatures, the MIS points of each pair, the MIS pairs and the number of ngspice runs at once. SEED sets the seed of the MIS sample and the fit, 7 by default, and REFINE the refinement points of each pair, 200 by default. `make signoff` runs `make library` and then `signoff run signoff/jetty.toml` on the four libraries. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
+`make library CELLS=nand3_2 LIBRARY_TEMPS=27 SAMPLES=150 PAIRS=nand3_2:A:B JOBS=8` sets the cells, the library temperatures, the MIS points of each pair, the MIS pairs and the number of ngspice runs at once. SEED sets the seed of the MIS sample and the fit, 7 by default, REFINE the refinement points of each pair, 200 by default, and MIS_TEMPERATURE narrows the MIS sample to one temperature, as `measure --mis-temperature` does. `make signoff` runs `make library` and then `signoff run signoff/jetty.toml` on the four libraries. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
 
 After `make`, the command is .venv/bin/jetty-effort, and the four steps can also be run one at a time in the order below.
 
