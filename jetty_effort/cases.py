@@ -172,9 +172,7 @@ def _case(shape, data, where, catalogue):
     edge = shape.text(data["output_edge"], f"{where}.output_edge")
     if edge not in EDGES:
         shape.fail(f"{where}.output_edge", f"is {edge!r}, not one of {', '.join(EDGES)}")
-    for key in ("slew_ns", "load_ff"):
-        if shape.number(data[key], f"{where}.{key}") <= 0.0:
-            shape.fail(f"{where}.{key}", f"is {data[key]:g}, not above zero")
+    _above_zero(shape, data, where, ("slew_ns", "load_ff"))
     if isinstance(data["row"], bool) or not isinstance(data["row"], int) or data["row"] < 1:
         shape.fail(f"{where}.row", f"is {data['row']!r}, not a row number")
 
@@ -228,27 +226,35 @@ def _heading(shape, data, where):
     """The review, row, slew and load that every case of the MIS file begins with."""
     if isinstance(data["row"], bool) or not isinstance(data["row"], int) or data["row"] < 1:
         shape.fail(f"{where}.row", f"is {data['row']!r}, not a row number")
-    for key in ("slew_ns", "load_ff"):
-        if shape.number(data[key], f"{where}.{key}") <= 0.0:
-            shape.fail(f"{where}.{key}", f"is {data[key]:g}, not above zero")
+    _above_zero(shape, data, where, ("slew_ns", "load_ff"))
     return shape.text(data["review"], f"{where}.review"), data["row"], float(data["slew_ns"]), float(data["load_ff"])
 
 
-def _mis_case(shape, data, where, catalogue):
+def _above_zero(shape, data, where, keys):
+    for key in keys:
+        if shape.number(data[key], f"{where}.{key}") <= 0.0:
+            shape.fail(f"{where}.{key}", f"is {data[key]:g}, not above zero")
+
+
+def _pair_arc(shape, data, where, cell, label):
+    """The case's MIS pair name and its arc in the side state label; an unknown pair or state fails."""
     path = shape.path
-    shape.mapping(data, where, MIS_KEYS + MIS_FIGURES)
-    cell = _cell(shape, data, where, catalogue)
     name = shape.text(data["pair"], f"{where}.pair")
     pairs = {arcs[0].name: arcs for arcs in mis_pairs(cell).values()}
     if name not in pairs:
         raise CellError(f"{path}: {where}.pair: {cell.short} has no MIS pair {name}; "
                         f"its pairs are {', '.join(pairs)}")
-    label = shape.text(data["state"], f"{where}.state").replace(" ", "")
     arcs = {arc.label: arc for arc in pairs[name]}
     if label not in arcs:
         raise CellError(f"{path}: {where}.state: side state {label} is not one of the arcs of {cell.short} "
                         f"{name} ({', '.join(arcs)})")
-    arc = arcs[label]
+    return name, arcs[label]
+
+
+def _mis_case(shape, data, where, catalogue):
+    shape.mapping(data, where, MIS_KEYS + MIS_FIGURES)
+    cell = _cell(shape, data, where, catalogue)
+    name, arc = _pair_arc(shape, data, where, cell, shape.text(data["state"], f"{where}.state").replace(" ", ""))
     review, row, slew, load = _heading(shape, data, where)
     sigma = shape.number(data["sigma"], f"{where}.sigma")
 
@@ -322,26 +328,13 @@ class HeldOutCase:
 
 
 def _held_out_case(shape, data, where, catalogue):
-    path = shape.path
     shape.mapping(data, where, HELD_OUT_KEYS)
     cell = _cell(shape, data, where, catalogue)
-    name = shape.text(data["pair"], f"{where}.pair")
-    pairs = {arcs[0].name: arcs for arcs in mis_pairs(cell).values()}
-    if name not in pairs:
-        raise CellError(f"{path}: {where}.pair: {cell.short} has no MIS pair {name}; "
-                        f"its pairs are {', '.join(pairs)}")
-    arcs = {arc.label: arc for arc in pairs[name]}
-    label = shape.text(data["state"], f"{where}.state")
-    if label not in arcs:
-        raise CellError(f"{path}: {where}.state: side state {label} is not one of the arcs of {cell.short} "
-                        f"{name} ({', '.join(arcs)})")
-    arc = arcs[label]
+    name, arc = _pair_arc(shape, data, where, cell, shape.text(data["state"], f"{where}.state"))
     figure = shape.text(data["figure"], f"{where}.figure")
     if figure not in HELD_OUT_FIGURES:
         shape.fail(f"{where}.figure", f"is {figure!r}, not one of {', '.join(HELD_OUT_FIGURES)}")
-    for key in ("slew_ns", "load_ff"):
-        if shape.number(data[key], f"{where}.{key}") <= 0.0:
-            shape.fail(f"{where}.{key}", f"is {data[key]:g}, not above zero")
+    _above_zero(shape, data, where, ("slew_ns", "load_ff"))
     for key in ("a", "temperature", "probe_simulated_ps", "probe_predicted_ps"):
         shape.number(data[key], f"{where}.{key}")
 
