@@ -605,7 +605,10 @@ def fit_pairs(bench, trainings, out, refine_count, seed, jobs, log=print):
         each.before = {figure: found[figure].score for figure in FIGURES}
     if refine_count:
         refine(bench, trainings, refine_count, seed, jobs, log)
-        for each, found in zip(halves, select_all(halves, seed, jobs)):
+
+        # a half that gained no point would choose exactly as before, so only the others choose again
+        changed = [each for each in halves if each.refined]
+        for each, found in zip(changed, select_all(changed, seed, jobs)):
             each.chosen = found
     refitted = iter(_map(_refit_half, [(each.space, each.points, each.first_pin, each.chosen, seed)
                                        for each in halves], jobs))

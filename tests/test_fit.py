@@ -171,6 +171,21 @@ def test_refinement_points_do_not_depend_on_the_other_pairs(tmp_path, quick):
     assert found[0] == found[1]
 
 
+def test_only_halves_that_gained_points_choose_again(tmp_path, quick, monkeypatch):
+    calls = []
+    select_all = fit.select_all
+
+    def counted(halves, seed, jobs, chosen=False):
+        calls.append((chosen, [each.name for each in halves]))
+        return select_all(halves, seed, jobs, chosen)
+    monkeypatch.setattr(fit, "select_all", counted)
+    bench, trainings = sampled(tmp_path, [NAND_BOTH])
+    halves = fit_pairs(bench, trainings, tmp_path / "fit", 5, SEED, 1, log=lambda text: None)
+    assert calls[0] == (False, [each.name for each in halves])
+    assert calls[-1] == (False, [each.name for each in halves if each.refined])
+    assert sum(each.refined for each in halves) == 5
+
+
 def test_refinement_points_stay_in_their_half_state_and_space():
     parents = [{"a": -0.02, "slew": 1.4e-9, "load": LOADS[1] * 0.99, "temperature": 124.0, "state": "B1=0,B2=1"},
                {"a": 1.9, "slew": 0.011e-9, "load": LOADS[0] * 1.01, "temperature": -39.0, "state": "B1=1,B2=0"}]
