@@ -350,8 +350,9 @@ def _held_out_case(shape, data, where, catalogue):
     level = record.get("shoulder_level")
     if level is not None:
         level = shape.number(level, f"{place}.shoulder_level")
-    point = {"origin": "case", "index": 0, "state": label, "a": float(data["a"]), "slew": data["slew_ns"] * 1e-9,
-             "load": data["load_ff"] * 1e-15, "temperature": float(data["temperature"]), "kind": arc.kind,
+    point = {"origin": "case", "index": 0, "state": arc.label, "a": float(data["a"]),
+             "slew": data["slew_ns"] * 1e-9, "load": data["load_ff"] * 1e-15,
+             "temperature": float(data["temperature"]), "kind": arc.kind,
              "late": late, "early": early, **figures, "shoulder_level": level}
     return HeldOutCase(shape.text(data["name"], f"{where}.name"), cell, name, figure,
                        float(data["probe_simulated_ps"]), float(data["probe_predicted_ps"]), point)
