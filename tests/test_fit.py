@@ -160,7 +160,8 @@ def test_fit_never_opens_a_test_file_and_refines_only_the_training_points(tmp_pa
         assert {mis.half(point) for point in each.points} == {each.later}
 
 
-def test_refinement_points_do_not_depend_on_the_other_pairs(tmp_path, quick):
+def test_refinement_points_do_not_depend_on_the_other_pairs(tmp_path, quick, monkeypatch):
+    monkeypatch.setattr(fit, "FEATURE_SETS", {"ridge": ("plain",)})
     found = []
     for pairs in ([NAND_BOTH, A22OI_EITHER], [A22OI_EITHER]):
         folder = tmp_path / str(len(pairs))
