@@ -206,5 +206,17 @@ The third round measured the first build of the fit on the full measurement, on 
      - high
      - The MIS bench records the output's shoulder, its length and level. The report names every half whose cross-validation score stays above 5 with its worst points' shoulders. Such a half stays a listed miss, and its cell stays out of early and late.
      - tests/test_mis_simulations.py ``test_shoulder_of_hand_made_waveforms``. mux2i_1's table in Results, section Shoulders.
+   * - A pair's refinement points were drawn with a generator seeded with the pair's place among the fitted pairs, so ``fit --pairs``, CI's sample and the learning curve each gave a pair other refinement points, and other models, than the full fit.
+     - medium
+     - The generator takes the CRC-32 of the cell and pair names in place of the pair's place.
+     - tests/test_fit.py ``test_refinement_points_do_not_depend_on_the_other_pairs``.
+   * - The learning curve at 27 °C asks for 300 points a pair, and twelve pairs at 300 points do not fit in CI's 60 minutes on two cores.
+     - high
+     - CI samples 150 points a pair at 27 °C. The learning curve's count stands in signoff/pending as ``jetty-effort:ci:mis-count``.
+     - Results, sections Learning curve and CI's MIS sample.
+   * - The full fit with the Gaussian process takes longer than 45 minutes on 8 cores. A half's two selections, three rounds of refinement residuals and refit optimise a kernel up to 152 times.
+     - medium
+     - Not fixed. The settings that were never chosen were dropped, and a half that gains no refinement point keeps its first choice. The measured time stands in signoff/pending as ``jetty-effort:fit:time``.
+     - Results, section MIS models.
 
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.
