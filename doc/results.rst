@@ -1726,7 +1726,119 @@ A probe with the same bench, not kept in the repository, put B 5 ns and 20 ns af
 MIS models
 ----------
 
-Run: ``jetty-effort fit --refine 200 --seed 7 --jobs 5`` at commit b82bf39 on the full measurement of Multiple-input switching with its edge points, ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8 --temps -40,27,125 --samples 400 --seed 7 --jobs 8`` at commit 0e612f8. That measure took the hypercube and directed points from the cache of the run above and simulated the 3,328 edge points. The fit took 43.6 min on 5 cores, while the learning curve below ran on the other three. The table is printed by ``.venv/bin/python scripts/fit_summary.py`` from build/fit/report.json. The errors are the worst test point's, as shares of the bound, so 1 is the limit. Training counts the hypercube's four fifths, the edge points and the refinement points of the half.
+Run: ``jetty-effort fit --refine 200 --seed 7 --jobs 6`` at commit a58e93b under ``taskset -c 2-7``, on the full measurement of Multiple-input switching. That measurement was ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8 --temps -40,27,125 --samples 400 --seed 7`` with the code of commit 82835ef, to which measure adds 100 °C, so each pair has edge points at -40, 27, 100 and 125 °C. The second test files of nand2_8 and a22oi_4 (A1, A2) came from ``.venv/bin/python scripts/second_test.py --pairs nand2_8,a22oi_4:A1:A2 --seed 8 --samples 400`` at the same commit, 80 points each. The fit started from a copy of the cache made before any fit, so it simulated all 10,400 refinement points itself. The tables are printed by ``.venv/bin/python scripts/fit_summary.py`` from build/fit/report.json.
+
+An error is the worst test point's, as a share of the bound of the larger of 5 % and 2 ps, so 1 is the limit. A half passes when its hypercube and directed test points, its second test file where it has one, and its held-out cases are all within the bound. 83 of the 104 halves pass, against 19 for the first build of the fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Halves that pass
+     - Worst error
+     - Worst half
+   * - nand3_2
+     - 10 of 12
+     - 1.18
+     - A rise C rise, L = C
+   * - nor4_1
+     - 22 of 24
+     - 1.44
+     - A rise D rise, L = D
+   * - a22oi_4
+     - 21 of 24
+     - 6.15
+     - A1 rise B2 rise, L = B2
+   * - o211ai_1
+     - 17 of 24
+     - 7.35
+     - A1 fall B1 fall, L = B1
+   * - mux2i_1
+     - 11 of 16
+     - 51.95
+     - A1 rise S fall, L = S
+   * - nand2_8
+     - 2 of 4
+     - 1.83
+     - A fall B fall, L = A
+
+A cell with a missed half stays out of the early and late libraries, and signoff/pending lists it with its worst error. o211ai_1's transition models keep cross-validation scores of 2.3 to 4.5 times the bound after refinement on six of its seven missed halves, so cross-validation shows these misses before the test file does. At o211ai_1 A1 and B1 falling with A2 = 0 and C1 = 1, a = 1.90, 1.21 ns, 3.9 fF and 115 °C, the MIS transition is 309.8 ps and the model predicts 196.0 ps. mux2i_1's misses are those of Shoulders below.
+
+Choices
+~~~~~~~
+
+The Gaussian process was chosen for every delay model and for 96 of the 104 transition models. Polynomial ridge gave the other eight transition models, at degrees 2, 3 and 4 and alphas from 0.01 to 10. Boosting was never chosen. The causal features were chosen for 82 delay models and 83 transition models, the plain features for 22 and 14, and the extended features of ridge for 7 transition models. The scaled difference was the target of 79 delay models, the ratio of 13 and the difference of 12. For transitions the figures are 53, 42 and 9. The 52 'either' halves use the causal region for their delay models, and the 52 'both' halves have no point in it.
+
+An earlier run of the same measurement, ``jetty-effort fit --refine 200 --seed 7 --jobs 8`` at commit 263424a, offered more settings and never chose these, which were then dropped: ridge of degree 5, ridge with alpha 1e-5, 1e-4 and 1e-3, boosting at depth 3 with rate 0.1 and at depth 4 with rate 0.03, and boosting at 400 and 800 trees. That run passed 87 of 104 halves. Its refinement generator still took each pair's place among the fitted pairs, and the 21 halves that miss here against its 17 come from the other refinement points alone, since the dropped settings were never chosen.
+
+Fit time
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Core-minutes
+   * - the first build's fit, polynomial ridge and boosting, at commit b82bf39 on the measurement of commit 0e612f8
+     - 43.6 min on 5 cores
+     - 205
+   * - the fit with the Gaussian process at commit 263424a, with 8 workers on 8 cores shared with other runs for part of it
+     - 176.6 min
+     - 909
+   * - the fit above, at commit a58e93b, with 6 workers on cores 2 to 7, which a test run shared for 29 min, while CI and the learning curve used cores 0 and 1
+     - 107.3 min
+     - 596
+
+Core-minutes are the command's user and system time from ``/usr/bin/time -v``. The last run's 596 core-minutes are 75 minutes of 8 cores even with no idle core, so the full fit misses the 45 minutes on 8 cores. It was not run on 8 idle cores. The figure stands in signoff/pending as ``jetty-effort:fit:time``. A single-point cost run during it, ``.venv/bin/python scripts/point_cost.py --mis`` on core 7, found a22oi_4 and nand2_8 points 47 % and 46 % dearer than Cost and time gives for an idle machine, so the machine ran slower than idle throughout.
+
+Held-out cases and the second test file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/cases/mis_held_out.toml holds the three points of nand2_8 A and B rising, B later, where probes' models missed, and the point of the design review's case 30. ``.venv/bin/python scripts/held_out_cases.py`` simulated them at commit 224c3b3, and tests/test_mis_simulations.py ``test_held_out_cases_simulate_again`` repeats each figure within 0.05 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Point
+     - Simulated
+     - Probe's simulation
+     - Delay error
+     - Transition error
+   * - transition_cold
+     - a = +0.1217, 640.2 ps, 3.897 fF, -38.47 °C
+     - transition 69.02 ps
+     - 69.02 ps
+     - 0.03
+     - 0.07
+   * - delay_hot
+     - a = +1.9500, 1209.9 ps, 8.667 fF, 115.34 °C
+     - delay 66.88 ps
+     - 66.87 ps
+     - 0.09
+     - 0.31
+   * - delay_warm
+     - a = +1.9969, 931.7 ps, 3.477 fF, 98.01 °C
+     - delay 50.73 ps
+     - 50.72 ps
+     - 0.00
+     - 0.16
+   * - causal_region, nand2_8 A and B falling, B later
+     - a = +1.90, 1.21 ns, 11.2 fF, 115 °C
+     - delay 199.89 ps, equal to the single-input delay
+     - 199.65 ps
+     - 0.00
+     - 0.01
+
+Every case passes. The review gives causal_region's slew, load and temperature to three digits, and at the rounded values the bench gives 199.89 ps for both delays where the review gives 199.65 ps.
+
+The second test files, drawn with seed 8, give the four halves of a22oi_4 (A1, A2) worst errors of 0.32 to 0.49 of the bound, beside 0.39 to 0.42 on the seed-7 files. nand2_8 A and B rising pass both, at 0.19 to 0.40. nand2_8 A and B falling misses both halves, with B later by 1.003 times the bound on a seed-7 delay (a = 0.415, 1.37 ns, 1.68 fF, 109 °C, 166.72 ps simulated against 158.35 ps) and with A later by 1.83 times it on a seed-8 transition (a = -1.99, 0.257 ns, 400.7 fF, 7.8 °C, 465.6 ps against 508.2 ps), where its seed-7 worst is 0.58.
+
+Every half
+~~~~~~~~~~
+
+The training count is the hypercube's four fifths, the edge points and the refinement points of the half. Test counts the hypercube's test fifth and Directed the directed points.
 
 .. list-table::
    :header-rows: 1
@@ -1735,1449 +1847,1568 @@ Run: ``jetty-effort fit --refine 200 --seed 7 --jobs 5`` at commit b82bf39 on th
      - Pair
      - L
      - Delay model
+     - Transition model
      - CV before
      - CV after
-     - Refined
      - Training
      - Test
      - Directed
      - Delay error
      - Transition error
+     - Second file
      - Worst point
    * - nand3_2
      - A rise B rise
      - B
-     - boosting (4, 0.03, 800), difference
-     - 1.95
-     - 2.29
-     - 110
-     - 302
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.71
+     - 0.38
+     - 334
      - 40
      - 8
-     - 1.74
-     - 1.26
-     - delay, hypercube, a = 0.415, 1.37 ns, 1.37 fF, 109 °C, C=1
+     - 0.20
+     - 0.34
+     - 
+     - transition, hypercube, a = 1.9, 1.21 ns, 6.62 fF, 115 °C, C=1
    * - nand3_2
      - A rise B rise
      - A
-     - ridge (5, 1), difference, extended
-     - 4.49
-     - 1.21
-     - 90
-     - 282
+     - gp, plain, difference
+     - gp, causal, scaled
+     - 1.09
+     - 0.37
+     - 314
      - 40
      - 8
-     - 0.75
-     - 1.13
-     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.648 fF, 22 °C, C=1
+     - 0.33
+     - 0.25
+     - 
+     - delay, hypercube, a = -6.94e-06, 0.107 ns, 7.38 fF, 105 °C, C=1
    * - nand3_2
      - A fall B fall
      - B
-     - ridge (3, 0.1), ratio, extended
-     - 5.71
-     - 2.10
-     - 170
-     - 362
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 0.78
+     - 0.26
+     - 304
      - 40
      - 8
-     - 2.58
-     - 3.24
+     - 0.11
+     - 0.48
+     - 
      - transition, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, C=1
    * - nand3_2
      - A fall B fall
      - A
-     - ridge (3, 1), ratio, extended
-     - 5.05
-     - 2.78
-     - 30
-     - 222
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.06
+     - 0.37
+     - 344
      - 40
      - 8
-     - 2.54
-     - 2.06
-     - delay, directed, a = -0.05, 0.01 ns, 260 fF, 27 °C, C=1
+     - 0.07
+     - 0.23
+     - 
+     - transition, hypercube, a = -1.27, 0.415 ns, 12.6 fF, 10 °C, C=1
    * - nand3_2
      - A rise C rise
      - C
-     - boosting (4, 0.03, 800), scaled
-     - 4.25
-     - 2.70
-     - 150
-     - 342
+     - gp, plain, difference
+     - gp, plain, scaled
+     - 1.40
+     - 0.72
+     - 399
      - 40
      - 8
-     - 5.39
-     - 2.63
-     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, B=1
+     - 1.18
+     - 0.75
+     - 
+     - delay, hypercube, a = 1.95, 0.0154 ns, 1.72 fF, 97 °C, B=1
    * - nand3_2
      - A rise C rise
      - A
-     - ridge (3, 1e-05), scaled, extended
-     - 3.88
-     - 1.39
-     - 50
-     - 242
+     - gp, plain, scaled
+     - gp, causal, scaled
+     - 0.81
+     - 0.41
+     - 249
      - 40
      - 8
-     - 1.72
-     - 0.96
+     - 0.53
+     - 0.21
+     - 
      - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B=1
    * - nand3_2
      - A fall C fall
      - C
-     - ridge (3, 0.01), ratio, extended
-     - 4.55
-     - 2.09
-     - 80
-     - 272
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 0.70
+     - 0.40
+     - 264
      - 40
      - 8
-     - 2.30
-     - 4.01
+     - 0.17
+     - 0.34
+     - 
      - transition, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, B=1
    * - nand3_2
      - A fall C fall
      - A
-     - ridge (3, 1), ratio, extended
-     - 3.87
-     - 1.44
-     - 120
-     - 312
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.14
+     - 1.56
+     - 384
      - 40
      - 8
-     - 1.61
-     - 2.22
-     - transition, hypercube, a = -0.884, 0.13 ns, 99 fF, 55 °C, B=1
+     - 0.14
+     - 0.47
+     - 
+     - transition, hypercube, a = -0.991, 0.12 ns, 13.1 fF, 44 °C, B=1
    * - nand3_2
      - B rise C rise
      - C
-     - boosting (4, 0.03, 800), difference
-     - 2.02
-     - 1.81
-     - 115
-     - 307
+     - gp, plain, difference
+     - gp, causal, scaled
+     - 1.22
+     - 0.32
+     - 369
      - 40
      - 8
-     - 1.46
-     - 1.18
-     - delay, hypercube, a = 0.00492, 0.318 ns, 4.51 fF, 97 °C, A=1
+     - 1.14
+     - 0.19
+     - 
+     - delay, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, A=1
    * - nand3_2
      - B rise C rise
      - B
-     - ridge (3, 0.0001), scaled, extended
-     - 2.66
-     - 0.58
-     - 85
-     - 277
+     - gp, causal, scaled
+     - gp, plain, ratio
+     - 0.34
+     - 0.22
+     - 279
      - 40
      - 8
-     - 0.35
-     - 0.48
-     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.648 fF, 22 °C, A=1
+     - 0.08
+     - 0.22
+     - 
+     - transition, hypercube, a = -0.37, 0.527 ns, 28.2 fF, 58 °C, A=1
    * - nand3_2
      - B fall C fall
      - C
-     - ridge (3, 0.1), ratio, extended
-     - 4.06
-     - 1.92
-     - 75
-     - 267
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 0.63
+     - 0.32
+     - 269
      - 40
      - 8
-     - 2.17
-     - 6.49
-     - transition, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, A=1
+     - 0.41
+     - 0.42
+     - 
+     - transition, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A=1
    * - nand3_2
      - B fall C fall
      - B
-     - ridge (3, 0.1), ratio, extended
-     - 3.56
-     - 1.39
-     - 125
-     - 317
+     - gp, causal, ratio, causal region
+     - gp, causal, ratio
+     - 1.02
+     - 0.37
+     - 379
      - 40
      - 8
-     - 1.27
-     - 1.74
-     - transition, hypercube, a = -1.29, 0.0122 ns, 3.46 fF, -1 °C, A=1
+     - 0.20
+     - 0.18
+     - 
+     - delay, hypercube, a = -1.04, 1.19 ns, 1.29 fF, 65 °C, A=1
    * - nor4_1
      - A rise B rise
      - B
-     - ridge (4, 1), difference, extended
-     - 6.34
-     - 3.03
-     - 60
-     - 252
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 0.64
+     - 0.22
+     - 349
      - 40
      - 8
-     - 8.29
-     - 3.02
-     - delay, hypercube, a = 1.94, 0.0959 ns, 1.31 fF, -37 °C, C=0,D=0
+     - 0.22
+     - 0.21
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, C=0,D=0
    * - nor4_1
      - A rise B rise
      - A
-     - boosting (3, 0.1, 800), scaled
-     - 5.45
-     - 3.17
-     - 140
-     - 332
-     - 40
-     - 8
-     - 2.27
-     - 2.36
-     - transition, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, C=0,D=0
-   * - nor4_1
-     - A fall B fall
-     - B
-     - ridge (3, 0.01), scaled, extended
-     - 0.49
-     - 0.29
-     - 130
-     - 322
-     - 40
-     - 8
-     - 0.46
-     - 0.49
-     - transition, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, C=0,D=0
-   * - nor4_1
-     - A fall B fall
-     - A
-     - ridge (3, 0.0001), scaled, extended
-     - 0.68
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 1.01
      - 0.26
-     - 70
-     - 262
+     - 299
      - 40
      - 8
-     - 0.27
-     - 0.48
-     - transition, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, C=0,D=0
+     - 0.20
+     - 0.13
+     - 
+     - delay, hypercube, a = -1.43, 0.0926 ns, 1.6 fF, 21 °C, C=0,D=0
+   * - nor4_1
+     - A fall B fall
+     - B
+     - gp, plain, ratio
+     - gp, causal, difference
+     - 0.18
+     - 0.19
+     - 254
+     - 40
+     - 8
+     - 0.15
+     - 0.11
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, C=0,D=0
+   * - nor4_1
+     - A fall B fall
+     - A
+     - gp, plain, scaled
+     - gp, causal, difference
+     - 0.37
+     - 0.17
+     - 394
+     - 40
+     - 8
+     - 0.07
+     - 0.06
+     - 
+     - delay, hypercube, a = -0.00024, 0.31 ns, 28.1 fF, 125 °C, C=0,D=0
    * - nor4_1
      - A rise C rise
      - C
-     - ridge (5, 1), difference, extended
-     - 5.09
-     - 2.79
-     - 65
-     - 257
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.42
+     - 0.42
+     - 399
      - 40
      - 8
-     - 2.58
-     - 2.74
-     - transition, hypercube, a = 1.9, 1.21 ns, 2.95 fF, 115 °C, B=0,D=0
+     - 0.49
+     - 0.37
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, B=0,D=0
    * - nor4_1
      - A rise C rise
      - A
-     - ridge (3, 0.0001), scaled, extended
-     - 6.24
-     - 3.04
-     - 135
-     - 327
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 0.63
+     - 0.23
+     - 249
      - 40
      - 8
-     - 3.76
-     - 1.36
-     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, B=0,D=0
+     - 0.40
+     - 0.15
+     - 
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B=0,D=0
    * - nor4_1
      - A fall C fall
      - C
-     - ridge (2, 1e-06), scaled, extended
-     - 0.46
-     - 0.46
-     - 0
-     - 192
+     - gp, plain, difference
+     - gp, causal, scaled
+     - 0.39
+     - 0.18
+     - 259
+     - 40
+     - 8
+     - 0.26
+     - 0.25
+     - 
+     - delay, hypercube, a = 1.95, 0.0154 ns, 1.17 fF, 97 °C, B=0,D=0
+   * - nor4_1
+     - A fall C fall
+     - A
+     - gp, causal, ratio
+     - gp, causal, scaled
+     - 0.71
+     - 0.16
+     - 389
+     - 40
+     - 8
+     - 0.11
+     - 0.14
+     - 
+     - transition, hypercube, a = -0.582, 1.24 ns, 1.29 fF, 54 °C, B=0,D=0
+   * - nor4_1
+     - A rise D rise
+     - D
+     - gp, causal, scaled, causal region
+     - ridge (3, 0.1), extended, ratio
+     - 2.29
+     - 1.47
+     - 424
+     - 40
+     - 8
+     - 0.28
+     - 1.44
+     - 
+     - transition, hypercube, a = 0.000913, 0.102 ns, 13.2 fF, 123 °C, B=0,C=0
+   * - nor4_1
+     - A rise D rise
+     - A
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 1.13
+     - 1.13
+     - 224
+     - 40
+     - 8
+     - 0.45
+     - 0.54
+     - 
+     - transition, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, B=0,C=0
+   * - nor4_1
+     - A fall D fall
+     - D
+     - gp, plain, difference
+     - gp, causal, difference
+     - 0.44
+     - 0.30
+     - 249
+     - 40
+     - 8
+     - 0.30
+     - 0.30
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, B=0,C=0
+   * - nor4_1
+     - A fall D fall
+     - A
+     - gp, plain, ratio
+     - gp, causal, ratio
+     - 1.39
+     - 0.45
+     - 399
+     - 40
+     - 8
+     - 0.44
+     - 0.56
+     - 
+     - transition, hypercube, a = -0.614, 0.987 ns, 4.28 fF, 61 °C, B=0,C=0
+   * - nor4_1
+     - B rise C rise
+     - C
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.43
+     - 0.30
+     - 384
+     - 40
+     - 8
+     - 0.31
+     - 0.33
+     - 
+     - transition, hypercube, a = 1.95, 0.0154 ns, 1.17 fF, 97 °C, A=0,D=0
+   * - nor4_1
+     - B rise C rise
+     - B
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 0.64
+     - 0.20
+     - 264
      - 40
      - 8
      - 0.17
-     - 0.33
-     - transition, hypercube, a = 0.0498, 0.648 ns, 1.25 fF, 7 °C, B=0,D=0
-   * - nor4_1
-     - A fall C fall
-     - A
-     - ridge (3, 1), difference, extended
-     - 1.55
-     - 0.82
-     - 200
-     - 392
-     - 40
-     - 8
-     - 0.89
-     - 0.74
-     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B=0,D=0
-   * - nor4_1
-     - A rise D rise
-     - D
-     - ridge (4, 1), ratio, extended
-     - 4.71
-     - 3.72
-     - 60
-     - 252
-     - 40
-     - 8
-     - 1.98
-     - 1.85
-     - delay, hypercube, a = 0.00492, 0.318 ns, 2.26 fF, 97 °C, B=0,C=0
-   * - nor4_1
-     - A rise D rise
-     - A
-     - boosting (4, 0.03, 800), difference
-     - 8.01
-     - 7.83
-     - 140
-     - 332
-     - 40
-     - 8
-     - 3.17
-     - 4.32
-     - transition, directed, a = -0.05, 0.01 ns, 36.6 fF, 27 °C, B=0,C=0
-   * - nor4_1
-     - A fall D fall
-     - D
-     - ridge (3, 10), scaled, extended
-     - 0.59
-     - 0.59
-     - 0
-     - 192
-     - 40
-     - 8
-     - 0.29
-     - 0.44
-     - transition, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, B=0,C=0
-   * - nor4_1
-     - A fall D fall
-     - A
-     - boosting (3, 0.1, 800), scaled
-     - 3.02
-     - 2.21
-     - 200
-     - 392
-     - 40
-     - 8
-     - 1.52
-     - 1.29
-     - delay, hypercube, a = -1.43, 0.0926 ns, 1.6 fF, 21 °C, B=0,C=0
-   * - nor4_1
-     - B rise C rise
-     - C
-     - ridge (4, 1), difference, extended
-     - 5.82
-     - 3.54
-     - 50
-     - 242
-     - 40
-     - 8
-     - 8.16
-     - 2.72
-     - delay, hypercube, a = 1.94, 0.0959 ns, 1.31 fF, -37 °C, A=0,D=0
-   * - nor4_1
-     - B rise C rise
-     - B
-     - ridge (2, 0.1), scaled, extended
-     - 4.85
-     - 5.00
-     - 150
-     - 342
-     - 40
-     - 8
-     - 2.49
-     - 5.05
-     - transition, directed, a = -0.05, 0.01 ns, 36.6 fF, 27 °C, A=0,D=0
+     - 0.25
+     - 
+     - transition, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, A=0,D=0
    * - nor4_1
      - B fall C fall
      - C
-     - ridge (3, 1), scaled, extended
-     - 0.50
-     - 0.34
-     - 75
-     - 267
-     - 40
-     - 8
-     - 0.53
+     - gp, causal, scaled
+     - gp, causal, ratio
      - 0.45
-     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A=0,D=0
+     - 0.20
+     - 269
+     - 40
+     - 8
+     - 0.08
+     - 0.29
+     - 
+     - transition, hypercube, a = 0.0542, 0.581 ns, 0.8 fF, 60 °C, A=0,D=0
    * - nor4_1
      - B fall C fall
      - B
-     - boosting (3, 0.1, 200), scaled
-     - 0.73
-     - 0.51
-     - 125
-     - 317
+     - gp, causal, scaled
+     - gp, causal, difference
+     - 0.61
+     - 0.27
+     - 379
      - 40
      - 8
-     - 0.59
-     - 0.43
-     - delay, hypercube, a = -0.0204, 0.46 ns, 30.9 fF, 64 °C, A=0,D=0
+     - 0.15
+     - 0.15
+     - 
+     - delay, hypercube, a = -1.29, 0.0122 ns, 1.89 fF, -1 °C, A=0,D=0
    * - nor4_1
      - B rise D rise
      - D
-     - boosting (2, 0.2, 800), scaled
-     - 5.50
-     - 3.31
-     - 55
-     - 247
+     - gp, causal, scaled, causal region
+     - gp, plain, ratio
+     - 1.64
+     - 1.00
+     - 414
      - 40
      - 8
-     - 7.38
-     - 1.74
-     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A=0,C=0
+     - 0.58
+     - 1.34
+     - 
+     - transition, hypercube, a = 1.9, 0.0136 ns, 36.6 fF, 41 °C, A=0,C=0
    * - nor4_1
      - B rise D rise
      - B
-     - boosting (4, 0.03, 400), scaled
-     - 9.55
-     - 5.32
-     - 145
-     - 337
-     - 40
-     - 8
-     - 11.19
-     - 3.51
-     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A=0,C=0
-   * - nor4_1
-     - B fall D fall
-     - D
-     - ridge (2, 1e-06), scaled, extended
-     - 0.57
-     - 0.57
-     - 0
-     - 192
-     - 40
-     - 8
-     - 0.21
-     - 0.57
-     - transition, hypercube, a = 0.0247, 0.758 ns, 1.35 fF, 70 °C, A=0,C=0
-   * - nor4_1
-     - B fall D fall
-     - B
-     - boosting (4, 0.03, 800), scaled
-     - 2.02
-     - 1.40
-     - 200
-     - 392
-     - 40
-     - 8
-     - 1.56
-     - 1.16
-     - delay, hypercube, a = -1.43, 0.0926 ns, 1.6 fF, 21 °C, A=0,C=0
-   * - nor4_1
-     - C rise D rise
-     - D
-     - ridge (5, 10), difference, extended
-     - 6.77
-     - 3.48
-     - 55
-     - 247
-     - 40
-     - 8
-     - 2.36
-     - 2.40
-     - transition, hypercube, a = 1.8, 0.134 ns, 1.11 fF, 18 °C, A=0,B=0
-   * - nor4_1
-     - C rise D rise
-     - C
-     - ridge (3, 0.1), scaled, extended
-     - 9.53
-     - 5.58
-     - 145
-     - 337
-     - 40
-     - 8
-     - 6.45
-     - 3.31
-     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A=0,B=0
-   * - nor4_1
-     - C fall D fall
-     - D
-     - ridge (3, 0.1), scaled, extended
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 1.07
      - 0.54
-     - 0.40
-     - 150
-     - 342
+     - 234
      - 40
      - 8
-     - 0.37
-     - 0.90
-     - transition, hypercube, a = 0.165, 0.0967 ns, 0.549 fF, -7 °C, A=0,B=0
+     - 0.51
+     - 0.49
+     - 
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A=0,C=0
+   * - nor4_1
+     - B fall D fall
+     - D
+     - gp, causal, scaled
+     - gp, causal, difference
+     - 0.36
+     - 0.36
+     - 224
+     - 40
+     - 8
+     - 0.34
+     - 0.32
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, A=0,C=0
+   * - nor4_1
+     - B fall D fall
+     - B
+     - gp, plain, scaled
+     - ridge (4, 10), extended, difference
+     - 1.15
+     - 0.85
+     - 424
+     - 40
+     - 8
+     - 0.55
+     - 0.88
+     - 
+     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A=0,C=0
+   * - nor4_1
+     - C rise D rise
+     - D
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 0.56
+     - 0.34
+     - 344
+     - 40
+     - 8
+     - 0.11
+     - 0.46
+     - 
+     - transition, hypercube, a = 1.95, 0.0154 ns, 1.17 fF, 97 °C, A=0,B=0
+   * - nor4_1
+     - C rise D rise
+     - C
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 1.12
+     - 0.24
+     - 304
+     - 40
+     - 8
+     - 0.15
+     - 0.35
+     - 
+     - transition, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, A=0,B=0
+   * - nor4_1
+     - C fall D fall
+     - D
+     - gp, causal, scaled
+     - gp, plain, difference
+     - 0.92
+     - 0.29
+     - 304
+     - 40
+     - 8
+     - 0.15
+     - 0.20
+     - 
+     - transition, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, A=0,B=0
    * - nor4_1
      - C fall D fall
      - C
-     - boosting (4, 0.03, 800), scaled
-     - 0.70
-     - 0.76
-     - 50
-     - 242
+     - gp, causal, scaled
+     - gp, causal, ratio
+     - 0.60
+     - 0.26
+     - 344
      - 40
      - 8
-     - 0.47
-     - 1.20
-     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A=0,B=0
+     - 0.10
+     - 0.12
+     - 
+     - transition, hypercube, a = -0.307, 0.598 ns, 1.05 fF, 8 °C, A=0,B=0
    * - a22oi_4
      - A1 rise A2 rise
      - A2
-     - boosting (4, 0.03, 200), scaled
-     - 1.62
+     - gp, plain, difference
+     - gp, causal, ratio
+     - 0.83
+     - 0.49
+     - 364
+     - 40
+     - 24
+     - 0.36
+     - 0.39
+     - 0.40
+     - transition, hypercube, a = 0.992, 0.173 ns, 1.57 fF, 34 °C, B1=1,B2=0
+   * - a22oi_4
+     - A1 rise A2 rise
+     - A1
+     - gp, plain, difference
+     - gp, causal, ratio
+     - 0.76
+     - 0.38
+     - 284
+     - 40
+     - 24
+     - 0.42
+     - 0.26
+     - 0.42
+     - delay, hypercube, a = -6.94e-06, 0.107 ns, 7.78 fF, 105 °C, B1=1,B2=0
+   * - a22oi_4
+     - A1 fall A2 fall
+     - A2
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.16
+     - 0.56
+     - 379
+     - 40
+     - 24
+     - 0.22
+     - 0.41
+     - 0.49
+     - transition, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, B1=0,B2=0
+   * - a22oi_4
+     - A1 fall A2 fall
+     - A1
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
      - 1.11
-     - 130
-     - 322
+     - 0.64
+     - 269
      - 40
      - 24
-     - 1.10
-     - 1.35
-     - transition, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, B1=0,B2=1
-   * - a22oi_4
-     - A1 rise A2 rise
-     - A1
-     - ridge (2, 0.1), scaled, extended
-     - 1.97
-     - 0.94
-     - 70
-     - 262
-     - 40
-     - 24
-     - 1.29
-     - 1.25
-     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B1=0,B2=1
-   * - a22oi_4
-     - A1 fall A2 fall
-     - A2
-     - boosting (4, 0.03, 400), scaled
-     - 2.63
-     - 2.32
-     - 85
-     - 277
-     - 40
-     - 24
-     - 3.57
-     - 3.06
-     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, B1=0,B2=0
-   * - a22oi_4
-     - A1 fall A2 fall
-     - A1
-     - ridge (4, 10), ratio, extended
-     - 3.31
-     - 2.08
-     - 115
-     - 307
-     - 40
-     - 24
-     - 1.88
-     - 1.59
-     - delay, directed, a = -0.05, 0.01 ns, 294 fF, 27 °C, B1=0,B2=0
+     - 0.24
+     - 0.40
+     - 0.32
+     - transition, hypercube, a = -1.04, 1.19 ns, 1.32 fF, 65 °C, B1=0,B2=0
    * - a22oi_4
      - A1 rise B1 rise
      - B1
-     - ridge (4, 0.1), ratio, extended
-     - 6.66
-     - 5.68
-     - 25
-     - 217
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 2.02
+     - 0.75
+     - 394
      - 40
      - 8
-     - 4.69
-     - 4.77
-     - transition, hypercube, a = 1.9, 1.21 ns, 6.96 fF, 115 °C, A2=1,B2=1
+     - 0.36
+     - 0.52
+     - 
+     - transition, hypercube, a = 1.1, 0.0452 ns, 4.84 fF, -37 °C, A2=1,B2=1
    * - a22oi_4
      - A1 rise B1 rise
      - A1
-     - ridge (5, 10), difference, extended
-     - 16.73
-     - 3.66
-     - 175
-     - 367
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.12
+     - 0.26
+     - 254
      - 40
      - 8
-     - 4.49
-     - 2.88
+     - 0.16
+     - 0.14
+     - 
      - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A2=1,B2=1
    * - a22oi_4
      - A1 fall B1 fall
      - B1
-     - ridge (2, 1e-06), scaled, extended
-     - 1.02
-     - 1.02
-     - 0
-     - 192
+     - gp, causal, scaled
+     - gp, causal, ratio
+     - 0.44
+     - 0.41
+     - 239
      - 40
      - 8
-     - 0.58
-     - 0.88
+     - 0.21
+     - 0.28
+     - 
      - transition, hypercube, a = 0.304, 0.121 ns, 0.897 fF, 122 °C, A2=1,B2=1
    * - a22oi_4
      - A1 fall B1 fall
      - A1
-     - boosting (4, 0.03, 400), scaled
-     - 2.00
-     - 1.53
-     - 200
-     - 392
-     - 40
-     - 8
-     - 0.99
-     - 3.82
-     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A2=1,B2=1
-   * - a22oi_4
-     - A1 rise B2 rise
-     - B2
-     - boosting (3, 0.1, 200), scaled
-     - 11.24
-     - 4.47
-     - 40
-     - 232
-     - 40
-     - 8
-     - 10.57
-     - 5.47
-     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A2=1,B1=1
-   * - a22oi_4
-     - A1 rise B2 rise
-     - A1
-     - ridge (3, 1), difference, extended
-     - 13.01
-     - 7.61
-     - 160
-     - 352
-     - 40
-     - 8
-     - 6.38
-     - 4.41
-     - delay, directed, a = -0.05, 0.01 ns, 0.5 fF, 27 °C, A2=1,B1=1
-   * - a22oi_4
-     - A1 fall B2 fall
-     - B2
-     - ridge (2, 0.01), scaled, extended
-     - 0.43
-     - 0.58
-     - 25
-     - 217
-     - 40
-     - 8
-     - 0.41
-     - 0.60
-     - transition, hypercube, a = 0.165, 0.0967 ns, 0.574 fF, -7 °C, A2=1,B1=1
-   * - a22oi_4
-     - A1 fall B2 fall
-     - A1
-     - boosting (4, 0.03, 200), scaled
-     - 1.24
-     - 1.06
-     - 175
-     - 367
-     - 40
-     - 8
-     - 0.93
-     - 0.91
-     - delay, hypercube, a = -0.00024, 0.31 ns, 199 fF, 125 °C, A2=1,B1=1
-   * - a22oi_4
-     - A2 rise B1 rise
-     - B1
-     - ridge (3, 0.001), ratio, extended
-     - 10.08
-     - 6.12
-     - 20
-     - 212
-     - 40
-     - 8
-     - 1.51
-     - 5.19
-     - transition, hypercube, a = 1.9, 1.21 ns, 6.96 fF, 115 °C, A1=1,B2=1
-   * - a22oi_4
-     - A2 rise B1 rise
-     - A2
-     - ridge (3, 0.1), difference, extended
-     - 14.42
-     - 8.12
-     - 180
-     - 372
-     - 40
-     - 8
-     - 5.39
-     - 3.86
-     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1,B2=1
-   * - a22oi_4
-     - A2 fall B1 fall
-     - B1
-     - ridge (3, 0.01), scaled, extended
-     - 0.48
-     - 0.43
-     - 15
-     - 207
-     - 40
-     - 8
-     - 0.47
-     - 1.36
-     - transition, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1,B2=1
-   * - a22oi_4
-     - A2 fall B1 fall
-     - A2
-     - boosting (3, 0.1, 800), scaled
-     - 1.39
-     - 1.04
-     - 185
-     - 377
-     - 40
-     - 8
-     - 1.22
-     - 1.53
-     - transition, hypercube, a = -0.014, 0.0671 ns, 1.2 fF, 80 °C, A1=1,B2=1
-   * - a22oi_4
-     - A2 rise B2 rise
-     - B2
-     - ridge (3, 0.1), ratio, extended
-     - 7.59
-     - 5.97
-     - 25
-     - 217
-     - 40
-     - 8
-     - 3.85
-     - 5.31
-     - transition, hypercube, a = 1.94, 0.0959 ns, 2.09 fF, -37 °C, A1=1,B1=1
-   * - a22oi_4
-     - A2 rise B2 rise
-     - A2
-     - ridge (3, 0.01), scaled, extended
-     - 10.57
-     - 5.02
-     - 175
-     - 367
-     - 40
-     - 8
-     - 8.61
-     - 4.51
-     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1,B1=1
-   * - a22oi_4
-     - A2 fall B2 fall
-     - B2
-     - ridge (3, 10), scaled, extended
-     - 0.54
-     - 0.45
-     - 20
-     - 212
-     - 40
-     - 8
-     - 0.31
-     - 0.86
-     - transition, hypercube, a = 0.165, 0.0967 ns, 0.574 fF, -7 °C, A1=1,B1=1
-   * - a22oi_4
-     - A2 fall B2 fall
-     - A2
-     - ridge (3, 0.01), difference, extended
-     - 1.15
-     - 0.89
-     - 180
-     - 372
-     - 40
-     - 8
-     - 0.81
-     - 1.22
-     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.651 fF, 22 °C, A1=1,B1=1
-   * - a22oi_4
-     - B1 rise B2 rise
-     - B2
-     - boosting (4, 0.03, 400), scaled
-     - 3.14
-     - 1.87
-     - 40
-     - 232
-     - 40
-     - 24
-     - 4.67
-     - 1.23
-     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=1
-   * - a22oi_4
-     - B1 rise B2 rise
-     - B1
-     - ridge (3, 10), scaled, extended
-     - 7.43
-     - 1.46
-     - 160
-     - 352
-     - 40
-     - 24
-     - 5.37
-     - 1.04
-     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=0
-   * - a22oi_4
-     - B1 fall B2 fall
-     - B2
-     - boosting (2, 0.2, 100), scaled
-     - 4.53
-     - 2.52
-     - 65
-     - 257
-     - 40
-     - 24
-     - 5.36
-     - 1.82
-     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=0
-   * - a22oi_4
-     - B1 fall B2 fall
-     - B1
-     - boosting (4, 0.03, 400), scaled
-     - 2.27
-     - 1.82
-     - 135
-     - 327
-     - 40
-     - 24
-     - 2.09
-     - 2.12
-     - transition, hypercube, a = -0.0204, 0.46 ns, 228 fF, 64 °C, A1=0,A2=0
-   * - o211ai_1
-     - A1 rise A2 rise
-     - A2
-     - ridge (3, 0.0001), scaled, extended
-     - 4.82
-     - 1.61
-     - 125
-     - 317
-     - 40
-     - 8
-     - 0.49
-     - 1.23
-     - transition, hypercube, a = 1.8, 0.134 ns, 1.26 fF, 18 °C, B1=1,C1=1
-   * - o211ai_1
-     - A1 rise A2 rise
-     - A1
-     - ridge (4, 0.1), scaled, extended
-     - 4.74
-     - 2.32
-     - 75
-     - 267
-     - 40
-     - 8
-     - 1.76
-     - 1.17
-     - delay, hypercube, a = -0.582, 1.24 ns, 1.51 fF, 54 °C, B1=1,C1=1
-   * - o211ai_1
-     - A1 fall A2 fall
-     - A2
-     - ridge (3, 0.001), scaled, extended
+     - gp, causal, ratio
+     - gp, causal, scaled
+     - 1.34
      - 0.39
-     - 0.27
-     - 130
-     - 322
+     - 409
      - 40
      - 8
+     - 0.18
+     - 0.39
+     - 
+     - transition, hypercube, a = -1.43, 0.0926 ns, 2.82 fF, 21 °C, A2=1,B2=1
+   * - a22oi_4
+     - A1 rise B2 rise
+     - B2
+     - gp, causal, ratio, causal region
+     - gp, plain, scaled
+     - 4.45
+     - 2.34
+     - 424
+     - 40
+     - 8
+     - 1.02
+     - 6.15
+     - 
+     - transition, hypercube, a = 1.94, 0.0959 ns, 2.09 fF, -37 °C, A2=1,B1=1
+   * - a22oi_4
+     - A1 rise B2 rise
+     - A1
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.09
+     - 1.09
+     - 224
+     - 40
+     - 8
+     - 0.17
+     - 0.27
+     - 
+     - transition, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A2=1,B1=1
+   * - a22oi_4
+     - A1 fall B2 fall
+     - B2
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.43
+     - 0.23
+     - 259
+     - 40
+     - 8
+     - 0.17
+     - 0.27
+     - 
+     - transition, hypercube, a = 0.415, 1.37 ns, 1.4 fF, 109 °C, A2=1,B1=1
+   * - a22oi_4
+     - A1 fall B2 fall
+     - A1
+     - gp, causal, scaled
+     - gp, causal, ratio
+     - 0.89
+     - 0.31
+     - 389
+     - 40
+     - 8
+     - 0.09
+     - 0.24
+     - 
+     - transition, hypercube, a = -0.37, 0.527 ns, 30.5 fF, 58 °C, A2=1,B1=1
+   * - a22oi_4
+     - A2 rise B1 rise
+     - B1
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.86
+     - 0.66
+     - 279
+     - 40
+     - 8
+     - 0.17
+     - 1.25
+     - 
+     - transition, hypercube, a = 1.95, 0.0154 ns, 1.76 fF, 97 °C, A1=1,B2=1
+   * - a22oi_4
+     - A2 rise B1 rise
+     - A2
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 2.50
+     - 0.46
+     - 369
+     - 40
+     - 8
+     - 0.36
+     - 0.38
+     - 
+     - transition, hypercube, a = -0.0204, 0.46 ns, 228 fF, 64 °C, A1=1,B2=1
+   * - a22oi_4
+     - A2 fall B1 fall
+     - B1
+     - gp, causal, ratio
+     - gp, causal, ratio
      - 0.50
+     - 0.34
+     - 244
+     - 40
+     - 8
+     - 0.22
+     - 0.15
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.4 fF, 109 °C, A1=1,B2=1
+   * - a22oi_4
+     - A2 fall B1 fall
+     - A2
+     - gp, causal, ratio
+     - gp, causal, ratio
+     - 1.00
+     - 0.34
+     - 404
+     - 40
+     - 8
+     - 0.13
+     - 0.25
+     - 
+     - transition, hypercube, a = -0.307, 0.598 ns, 1.5 fF, 8 °C, A1=1,B2=1
+   * - a22oi_4
+     - A2 rise B2 rise
+     - B2
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 5.49
+     - 0.82
+     - 384
+     - 40
+     - 8
+     - 0.88
+     - 0.99
+     - 
+     - transition, hypercube, a = 1.95, 0.0154 ns, 1.76 fF, 97 °C, A1=1,B1=1
+   * - a22oi_4
+     - A2 rise B2 rise
+     - A2
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.94
+     - 0.82
+     - 264
+     - 40
+     - 8
+     - 0.33
+     - 0.45
+     - 
+     - transition, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1,B1=1
+   * - a22oi_4
+     - A2 fall B2 fall
+     - B2
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.26
+     - 0.11
+     - 269
+     - 40
+     - 8
+     - 0.14
+     - 0.27
+     - 
+     - transition, hypercube, a = 0.00492, 0.318 ns, 4.71 fF, 97 °C, A1=1,B1=1
+   * - a22oi_4
+     - A2 fall B2 fall
+     - A2
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.75
+     - 0.23
+     - 379
+     - 40
+     - 8
+     - 0.08
+     - 0.12
+     - 
+     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1,B1=1
+   * - a22oi_4
+     - B1 rise B2 rise
+     - B2
+     - gp, plain, difference
+     - gp, causal, ratio
+     - 1.46
+     - 0.91
+     - 344
+     - 40
+     - 24
+     - 0.65
+     - 0.44
+     - 
+     - delay, hypercube, a = 1.94, 0.0959 ns, 2.09 fF, -37 °C, A1=1,A2=0
+   * - a22oi_4
+     - B1 rise B2 rise
+     - B1
+     - gp, plain, difference
+     - gp, plain, scaled
+     - 2.71
+     - 0.59
+     - 304
+     - 40
+     - 24
      - 0.47
-     - delay, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, B1=1,C1=1
+     - 0.74
+     - 
+     - transition, hypercube, a = -0.112, 0.208 ns, 6.78 fF, -34 °C, A1=0,A2=0
+   * - a22oi_4
+     - B1 fall B2 fall
+     - B2
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 1.51
+     - 0.76
+     - 254
+     - 40
+     - 24
+     - 0.38
+     - 0.91
+     - 
+     - transition, hypercube, a = 0.265, 0.144 ns, 0.925 fF, 39 °C, A1=0,A2=1
+   * - a22oi_4
+     - B1 fall B2 fall
+     - B1
+     - gp, causal, ratio, causal region
+     - gp, causal, ratio
+     - 1.49
+     - 1.88
+     - 394
+     - 40
+     - 24
+     - 0.19
+     - 1.07
+     - 
+     - transition, hypercube, a = -1.43, 0.0926 ns, 2.82 fF, 21 °C, A1=1,A2=0
+   * - o211ai_1
+     - A1 rise A2 rise
+     - A2
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 0.96
+     - 0.19
+     - 349
+     - 40
+     - 8
+     - 0.07
+     - 0.19
+     - 
+     - transition, hypercube, a = 1.94, 0.0959 ns, 1.54 fF, -37 °C, B1=1,C1=1
+   * - o211ai_1
+     - A1 rise A2 rise
+     - A1
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 0.43
+     - 0.19
+     - 299
+     - 40
+     - 8
+     - 0.12
+     - 0.17
+     - 
+     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.615 fF, 22 °C, B1=1,C1=1
+   * - o211ai_1
+     - A1 fall A2 fall
+     - A2
+     - gp, causal, ratio
+     - gp, causal, scaled
+     - 0.21
+     - 0.15
+     - 284
+     - 40
+     - 8
+     - 0.09
+     - 0.15
+     - 
+     - transition, hypercube, a = 0.0498, 0.648 ns, 1.45 fF, 7 °C, B1=1,C1=1
    * - o211ai_1
      - A1 fall A2 fall
      - A1
-     - ridge (3, 0.001), scaled, extended
-     - 0.98
-     - 0.34
-     - 70
-     - 262
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.43
+     - 0.09
+     - 364
      - 40
      - 8
-     - 0.22
-     - 1.12
-     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B1=1,C1=1
+     - 0.07
+     - 0.05
+     - 
+     - delay, hypercube, a = -1.92, 0.0267 ns, 3.78 fF, 14 °C, B1=1,C1=1
    * - o211ai_1
      - A1 rise B1 rise
      - B1
-     - ridge (3, 0.0001), scaled, extended
-     - 1.12
-     - 0.80
-     - 10
-     - 202
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.33
+     - 0.13
+     - 259
      - 40
      - 8
-     - 0.51
-     - 0.46
-     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A2=0,C1=1
+     - 0.32
+     - 0.08
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.12 fF, 109 °C, A2=0,C1=1
    * - o211ai_1
      - A1 rise B1 rise
      - A1
-     - boosting (4, 0.03, 400), scaled
-     - 1.27
-     - 0.77
-     - 190
-     - 382
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.50
+     - 0.17
+     - 389
      - 40
      - 8
-     - 1.05
-     - 0.54
-     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A2=0,C1=1
+     - 0.04
+     - 0.14
+     - 
+     - transition, hypercube, a = -0.614, 0.987 ns, 6.09 fF, 61 °C, A2=0,C1=1
    * - o211ai_1
      - A1 fall B1 fall
      - B1
-     - boosting (2, 0.2, 100), scaled
-     - 2.25
-     - 1.84
-     - 70
-     - 262
+     - gp, causal, scaled, causal region
+     - ridge (4, 1), extended, ratio
+     - 2.76
+     - 2.76
+     - 224
      - 40
      - 8
-     - 1.60
-     - 3.10
-     - transition, directed, a = 0.05, 0.01 ns, 0.5 fF, 27 °C, A2=0,C1=1
+     - 0.25
+     - 7.35
+     - 
+     - transition, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, A2=0,C1=1
    * - o211ai_1
      - A1 fall B1 fall
      - A1
-     - ridge (3, 0.001), ratio, extended
-     - 5.75
-     - 1.60
-     - 130
-     - 322
+     - gp, causal, scaled, causal region
+     - ridge (2, 0.01), extended, ratio
+     - 4.69
+     - 4.13
+     - 424
      - 40
      - 8
-     - 1.86
-     - 3.41
-     - transition, directed, a = -0.25, 0.01 ns, 0.5 fF, 27 °C, A2=0,C1=1
+     - 0.28
+     - 3.08
+     - 
+     - transition, hypercube, a = -0.00178, 0.0607 ns, 9.41 fF, -33 °C, A2=0,C1=1
    * - o211ai_1
      - A1 rise C1 rise
      - C1
-     - ridge (4, 1), scaled, extended
-     - 1.18
-     - 1.18
-     - 0
-     - 192
+     - gp, causal, scaled
+     - gp, causal, ratio
+     - 0.35
+     - 0.19
+     - 249
      - 40
      - 8
-     - 0.52
+     - 0.12
+     - 0.12
+     - 
+     - transition, hypercube, a = 0.133, 0.962 ns, 10 fF, 92 °C, A2=0,B1=1
+   * - o211ai_1
+     - A1 rise C1 rise
+     - A1
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 1.01
      - 0.41
-     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A2=0,B1=1
-   * - o211ai_1
-     - A1 rise C1 rise
-     - A1
-     - ridge (5, 0.01), scaled, extended
-     - 1.94
-     - 1.67
-     - 200
-     - 392
+     - 399
      - 40
      - 8
-     - 1.31
-     - 1.52
-     - transition, hypercube, a = -0.00178, 0.0607 ns, 9.41 fF, -33 °C, A2=0,B1=1
+     - 0.20
+     - 0.12
+     - 
+     - delay, hypercube, a = -1.68, 0.0382 ns, 48.6 fF, -31 °C, A2=0,B1=1
    * - o211ai_1
      - A1 fall C1 fall
      - C1
-     - boosting (2, 0.2, 800), scaled
-     - 1.56
-     - 1.56
-     - 0
-     - 192
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 1.51
+     - 1.51
+     - 224
      - 40
      - 8
-     - 1.27
-     - 7.01
-     - transition, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, A2=0,B1=1
+     - 0.29
+     - 0.76
+     - 
+     - transition, hypercube, a = 1.1, 0.0452 ns, 2.96 fF, -37 °C, A2=0,B1=1
    * - o211ai_1
      - A1 fall C1 fall
      - A1
-     - ridge (3, 1e-06), ratio, extended
-     - 9.34
-     - 2.30
-     - 200
-     - 392
+     - gp, causal, scaled, causal region
+     - ridge (3, 10), extended, ratio
+     - 4.24
+     - 4.51
+     - 424
      - 40
      - 8
-     - 3.42
-     - 3.48
-     - transition, hypercube, a = -0.658, 0.0138 ns, 0.61 fF, -1 °C, A2=0,B1=1
+     - 0.29
+     - 3.43
+     - 
+     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.615 fF, 22 °C, A2=0,B1=1
    * - o211ai_1
      - A2 rise B1 rise
      - B1
-     - ridge (2, 1), scaled, extended
-     - 1.62
-     - 1.15
-     - 30
-     - 222
+     - gp, causal, scaled
+     - gp, plain, scaled
+     - 0.42
+     - 0.18
+     - 264
      - 40
      - 8
-     - 1.31
-     - 0.22
-     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,C1=1
+     - 0.19
+     - 0.33
+     - 
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.557 fF, -7 °C, A1=0,C1=1
    * - o211ai_1
      - A2 rise B1 rise
      - A2
-     - ridge (3, 0.001), scaled, extended
-     - 1.76
-     - 0.81
-     - 170
-     - 362
-     - 40
-     - 8
-     - 1.07
+     - gp, plain, scaled
+     - gp, causal, scaled
      - 0.69
-     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,C1=1
+     - 0.46
+     - 384
+     - 40
+     - 8
+     - 0.09
+     - 0.10
+     - 
+     - transition, hypercube, a = -0.614, 0.987 ns, 6.09 fF, 61 °C, A1=0,C1=1
    * - o211ai_1
      - A2 fall B1 fall
      - B1
-     - ridge (3, 1), ratio, extended
-     - 2.15
-     - 1.53
-     - 100
-     - 292
+     - gp, causal, scaled, causal region
+     - gp, plain, scaled
+     - 3.13
+     - 2.27
+     - 259
      - 40
      - 8
-     - 1.61
-     - 7.98
-     - transition, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, A1=0,C1=1
+     - 0.47
+     - 2.68
+     - 
+     - transition, hypercube, a = 0.0247, 0.758 ns, 1.59 fF, 70 °C, A1=0,C1=1
    * - o211ai_1
      - A2 fall B1 fall
      - A2
-     - ridge (2, 0.01), scaled, extended
-     - 5.77
-     - 2.02
-     - 100
-     - 292
+     - gp, causal, scaled, causal region
+     - ridge (2, 1), extended, ratio
+     - 3.79
+     - 3.30
+     - 389
      - 40
      - 8
-     - 1.70
-     - 2.89
-     - transition, directed, a = -0.25, 0.01 ns, 0.5 fF, 27 °C, A1=0,C1=1
+     - 0.14
+     - 3.67
+     - 
+     - transition, hypercube, a = -1.68, 0.0382 ns, 48.6 fF, -31 °C, A1=0,C1=1
    * - o211ai_1
      - A2 rise C1 rise
      - C1
-     - ridge (3, 1e-05), scaled, extended
-     - 1.90
-     - 1.64
-     - 25
-     - 217
+     - gp, causal, scaled
+     - gp, plain, scaled
+     - 0.65
+     - 0.23
+     - 264
      - 40
      - 8
-     - 0.67
-     - 0.73
+     - 0.35
+     - 0.58
+     - 
      - transition, hypercube, a = 0.165, 0.0967 ns, 0.557 fF, -7 °C, A1=0,B1=1
    * - o211ai_1
      - A2 rise C1 rise
      - A2
-     - boosting (4, 0.03, 400), scaled
-     - 2.78
-     - 1.66
-     - 175
-     - 367
+     - gp, plain, scaled
+     - gp, causal, scaled
+     - 1.22
+     - 0.46
+     - 384
      - 40
      - 8
-     - 1.13
-     - 2.21
-     - transition, hypercube, a = -0.582, 1.24 ns, 1.51 fF, 54 °C, A1=0,B1=1
+     - 0.21
+     - 0.18
+     - 
+     - delay, hypercube, a = -1.68, 0.0382 ns, 48.6 fF, -31 °C, A1=0,B1=1
    * - o211ai_1
      - A2 fall C1 fall
      - C1
-     - ridge (2, 10), scaled
-     - 2.14
-     - 2.14
-     - 0
-     - 192
+     - gp, causal, ratio, causal region
+     - gp, causal, scaled
+     - 1.64
+     - 1.64
+     - 224
      - 40
      - 8
-     - 1.26
-     - 8.82
-     - transition, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, A1=0,B1=1
+     - 0.18
+     - 0.43
+     - 
+     - transition, hypercube, a = 0.112, 0.0642 ns, 4.45 fF, 32 °C, A1=0,B1=1
    * - o211ai_1
      - A2 fall C1 fall
      - A2
-     - ridge (2, 0.1), scaled, extended
-     - 8.17
-     - 3.95
-     - 200
-     - 392
+     - gp, causal, scaled, causal region
+     - ridge (2, 10), extended, ratio
+     - 4.14
+     - 4.50
+     - 424
      - 40
      - 8
-     - 3.60
-     - 4.16
+     - 0.10
+     - 2.99
+     - 
      - transition, hypercube, a = -0.658, 0.0138 ns, 0.61 fF, -1 °C, A1=0,B1=1
    * - o211ai_1
      - B1 rise C1 rise
      - C1
-     - ridge (3, 10), scaled, extended
-     - 2.27
-     - 0.91
-     - 115
-     - 307
+     - gp, causal, scaled
+     - gp, causal, ratio
+     - 0.92
+     - 0.22
+     - 314
      - 40
      - 24
-     - 1.79
-     - 0.96
-     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=1
+     - 0.26
+     - 0.42
+     - 
+     - transition, hypercube, a = 0.304, 0.121 ns, 0.79 fF, 122 °C, A1=1,A2=1
    * - o211ai_1
      - B1 rise C1 rise
      - B1
-     - boosting (4, 0.03, 800), scaled
-     - 2.11
-     - 1.11
-     - 85
-     - 277
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.79
+     - 0.24
+     - 334
      - 40
      - 24
-     - 1.41
-     - 1.09
-     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1,A2=1
+     - 0.18
+     - 0.28
+     - 
+     - transition, hypercube, a = -0.614, 0.987 ns, 6.09 fF, 61 °C, A1=1,A2=0
    * - o211ai_1
      - B1 fall C1 fall
      - C1
-     - ridge (2, 0.01), ratio, extended
-     - 5.15
-     - 2.34
-     - 95
-     - 287
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 1.51
+     - 0.52
+     - 279
      - 40
      - 24
-     - 2.30
-     - 4.22
-     - transition, hypercube, a = 1.8, 0.134 ns, 1.26 fF, 18 °C, A1=1,A2=1
+     - 0.20
+     - 1.16
+     - 
+     - transition, hypercube, a = 1.95, 0.0154 ns, 1.34 fF, 97 °C, A1=1,A2=0
    * - o211ai_1
      - B1 fall C1 fall
      - B1
-     - ridge (3, 10), ratio, extended
-     - 7.60
-     - 2.96
-     - 105
-     - 297
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 1.33
+     - 0.34
+     - 369
      - 40
      - 24
-     - 2.18
-     - 2.32
-     - transition, hypercube, a = -1.68, 0.0382 ns, 48.6 fF, -31 °C, A1=1,A2=1
+     - 0.14
+     - 0.42
+     - 
+     - transition, hypercube, a = -0.239, 0.0764 ns, 1.96 fF, 94 °C, A1=1,A2=0
    * - mux2i_1
      - A0 rise S rise
      - S
-     - boosting (4, 0.03, 800), scaled
-     - 12.34
-     - 5.74
-     - 200
-     - 392
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 4.40
+     - 5.07
+     - 424
      - 40
      - 8
-     - 4.29
-     - 4.08
-     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1
+     - 3.52
+     - 5.31
+     - 
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.556 fF, -7 °C, A1=1
    * - mux2i_1
      - A0 rise S rise
      - A0
-     - ridge (3, 0.001), difference, extended
-     - 3.12
-     - 3.12
-     - 0
-     - 192
-     - 40
-     - 8
-     - 3.02
-     - 2.43
-     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1
-   * - mux2i_1
-     - A0 rise S fall
-     - S
-     - ridge (3, 1), ratio, extended
-     - 0.61
-     - 0.53
-     - 200
-     - 392
+     - gp, causal, scaled, causal region
+     - gp, plain, scaled
+     - 1.68
+     - 1.68
+     - 224
      - 40
      - 8
      - 0.76
-     - 1.85
-     - transition, hypercube, a = 1.95, 0.0154 ns, 1.32 fF, 97 °C, A1=0
+     - 0.90
+     - 
+     - transition, hypercube, a = -1.92, 0.0267 ns, 3.66 fF, 14 °C, A1=1
+   * - mux2i_1
+     - A0 rise S fall
+     - S
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 1.06
+     - 0.30
+     - 344
+     - 40
+     - 8
+     - 0.12
+     - 0.18
+     - 
+     - transition, hypercube, a = 0.519, 1.07 ns, 1.95 fF, 89 °C, A1=0
    * - mux2i_1
      - A0 rise S fall
      - A0
-     - boosting (3, 0.1, 200), scaled
-     - 1.72
-     - 1.72
-     - 0
-     - 192
+     - gp, causal, scaled
+     - gp, plain, scaled
+     - 1.08
+     - 0.21
+     - 304
      - 40
      - 8
-     - 2.66
-     - 1.91
-     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=0
+     - 0.11
+     - 0.72
+     - 
+     - transition, hypercube, a = -0.0204, 0.46 ns, 56.5 fF, 64 °C, A1=0
    * - mux2i_1
      - A0 fall S rise
      - S
-     - ridge (3, 1), ratio, extended
-     - 6.57
-     - 7.30
-     - 200
-     - 392
+     - gp, causal, scaled, causal region
+     - ridge (2, 10), plain, ratio
+     - 16.29
+     - 29.11
+     - 424
      - 40
      - 8
-     - 7.80
-     - 15.51
-     - transition, hypercube, a = 1.9, 1.21 ns, 3.82 fF, 115 °C, A1=0
+     - 3.54
+     - 12.88
+     - 
+     - transition, hypercube, a = 0.0542, 0.581 ns, 0.857 fF, 60 °C, A1=0
    * - mux2i_1
      - A0 fall S rise
      - A0
-     - ridge (2, 1), ratio, extended
-     - 1.13
-     - 1.13
-     - 0
-     - 192
+     - gp, causal, ratio, causal region
+     - gp, causal, ratio
+     - 1.18
+     - 1.18
+     - 224
      - 40
      - 8
-     - 0.86
-     - 1.33
-     - transition, hypercube, a = -1.43, 0.0926 ns, 1.9 fF, 21 °C, A1=0
+     - 0.13
+     - 0.50
+     - 
+     - transition, hypercube, a = -0.37, 0.527 ns, 12 fF, 58 °C, A1=0
    * - mux2i_1
      - A0 fall S fall
      - S
-     - ridge (4, 10), difference, extended
-     - 1.47
-     - 1.05
-     - 170
-     - 362
+     - gp, plain, scaled
+     - gp, causal, ratio
+     - 0.81
+     - 0.38
+     - 374
      - 40
      - 8
-     - 1.17
-     - 1.48
-     - transition, hypercube, a = 0.165, 0.0967 ns, 0.556 fF, -7 °C, A1=1
+     - 0.95
+     - 0.23
+     - 
+     - delay, hypercube, a = 1.95, 0.0154 ns, 1.32 fF, 97 °C, A1=1
    * - mux2i_1
      - A0 fall S fall
      - A0
-     - ridge (3, 10), scaled, extended
-     - 0.73
-     - 0.47
-     - 30
-     - 222
+     - gp, causal, ratio
+     - gp, causal, scaled
+     - 0.31
+     - 0.44
+     - 274
      - 40
      - 8
-     - 0.49
-     - 0.78
-     - transition, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1
+     - 0.12
+     - 0.22
+     - 
+     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1
    * - mux2i_1
      - A1 rise S rise
      - S
-     - boosting (4, 0.03, 800), scaled
-     - 1.74
-     - 1.10
-     - 100
-     - 292
+     - gp, plain, difference
+     - gp, causal, ratio
+     - 0.67
+     - 0.33
+     - 354
      - 40
      - 8
-     - 1.80
-     - 1.04
+     - 0.38
+     - 0.24
+     - 
+     - delay, hypercube, a = 1.94, 0.0959 ns, 1.51 fF, -37 °C, A0=0
+   * - mux2i_1
+     - A1 rise S rise
+     - A1
+     - gp, plain, scaled
+     - gp, causal, scaled
+     - 0.65
+     - 0.28
+     - 294
+     - 40
+     - 8
+     - 0.26
+     - 0.39
+     - 
+     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.613 fF, 22 °C, A0=0
+   * - mux2i_1
+     - A1 rise S fall
+     - S
+     - gp, plain, difference, causal region
+     - gp, causal, ratio
+     - 24.63
+     - 28.26
+     - 424
+     - 40
+     - 8
+     - 51.95
+     - 17.62
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.1 fF, 109 °C, A0=1
+   * - mux2i_1
+     - A1 rise S fall
+     - A1
+     - gp, causal, scaled, causal region
+     - gp, causal, difference
+     - 0.68
+     - 0.68
+     - 224
+     - 40
+     - 8
+     - 0.15
+     - 0.49
+     - 
+     - transition, hypercube, a = -0.014, 0.0671 ns, 0.984 fF, 80 °C, A0=1
+   * - mux2i_1
+     - A1 fall S rise
+     - S
+     - gp, causal, scaled
+     - gp, plain, difference
+     - 0.95
+     - 0.22
+     - 379
+     - 40
+     - 8
+     - 0.58
+     - 0.44
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.1 fF, 109 °C, A0=1
+   * - mux2i_1
+     - A1 fall S rise
+     - A1
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.56
+     - 0.28
+     - 269
+     - 40
+     - 8
+     - 0.11
+     - 0.07
+     - 
+     - delay, hypercube, a = -0.014, 0.0671 ns, 0.984 fF, 80 °C, A0=1
+   * - mux2i_1
+     - A1 fall S fall
+     - S
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 2.66
+     - 1.30
+     - 349
+     - 40
+     - 8
+     - 1.83
+     - 1.18
+     - 
      - delay, hypercube, a = 0.415, 1.37 ns, 1.1 fF, 109 °C, A0=0
    * - mux2i_1
-     - A1 rise S rise
+     - A1 fall S fall
      - A1
-     - ridge (2, 0.001), ratio, extended
-     - 2.12
-     - 1.45
-     - 100
-     - 292
-     - 40
-     - 8
-     - 1.37
-     - 0.90
-     - delay, hypercube, a = -1.43, 0.0926 ns, 1.9 fF, 21 °C, A0=0
-   * - mux2i_1
-     - A1 rise S fall
-     - S
-     - ridge (2, 1e-06), ratio
-     - 22.16
-     - 18.06
-     - 200
-     - 392
-     - 40
-     - 8
-     - 18.00
-     - 15.12
-     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A0=1
-   * - mux2i_1
-     - A1 rise S fall
-     - A1
-     - ridge (4, 1), ratio, extended
-     - 0.62
-     - 0.62
-     - 0
-     - 192
-     - 40
-     - 8
-     - 0.50
+     - gp, plain, difference, causal region
+     - gp, plain, scaled
+     - 2.21
      - 1.22
-     - transition, hypercube, a = -1.29, 0.0122 ns, 2.29 fF, -1 °C, A0=1
-   * - mux2i_1
-     - A1 fall S rise
-     - S
-     - ridge (3, 0.01), ratio, extended
-     - 1.13
-     - 0.83
-     - 95
-     - 287
+     - 299
      - 40
      - 8
-     - 0.87
-     - 2.75
-     - transition, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A0=1
-   * - mux2i_1
-     - A1 fall S rise
-     - A1
-     - boosting (2, 0.2, 400), scaled
-     - 1.35
-     - 1.01
-     - 105
-     - 297
+     - 0.41
+     - 1.43
+     - 
+     - transition, hypercube, a = -1.27, 0.415 ns, 6.35 fF, 10 °C, A0=0
+   * - nand2_8
+     - A rise B rise
+     - B
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 2.51
+     - 0.50
+     - 329
      - 40
      - 8
-     - 0.92
-     - 1.23
-     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.613 fF, 22 °C, A0=1
-   * - mux2i_1
-     - A1 fall S fall
-     - S
-     - ridge (3, 0.001), ratio, extended
-     - 6.11
-     - 1.74
-     - 200
-     - 392
+     - 0.32
+     - 0.38
+     - 0.34
+     - transition, hypercube, a = 1.9, 1.21 ns, 11.2 fF, 115 °C
+   * - nand2_8
+     - A rise B rise
+     - A
+     - gp, plain, scaled
+     - gp, causal, scaled
+     - 2.04
+     - 0.37
+     - 319
      - 40
      - 8
+     - 0.40
+     - 0.19
+     - 0.19
+     - delay, hypercube, a = -0.00024, 0.31 ns, 588 fF, 125 °C
+   * - nand2_8
+     - A fall B fall
+     - B
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled
+     - 0.56
+     - 0.41
+     - 239
+     - 40
+     - 8
+     - 1.00
+     - 0.66
+     - 0.30
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.68 fF, 109 °C
+   * - nand2_8
+     - A fall B fall
+     - A
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio
+     - 1.84
      - 0.99
-     - 3.65
-     - transition, hypercube, a = 1.8, 0.134 ns, 1.25 fF, 18 °C, A0=0
-   * - mux2i_1
-     - A1 fall S fall
-     - A1
-     - boosting (3, 0.1, 800), scaled
-     - 1.72
-     - 1.72
-     - 0
-     - 192
+     - 409
      - 40
      - 8
-     - 1.37
-     - 1.14
-     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A0=0
-   * - nand2_8
-     - A rise B rise
-     - B
-     - boosting (4, 0.03, 800), scaled
-     - 4.02
-     - 3.09
-     - 115
-     - 307
-     - 40
-     - 8
-     - 2.90
-     - 1.14
-     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C
-   * - nand2_8
-     - A rise B rise
-     - A
-     - ridge (5, 1), difference, extended
-     - 6.36
-     - 1.87
-     - 85
-     - 277
-     - 40
-     - 8
-     - 1.74
-     - 0.93
-     - delay, hypercube, a = -0.00222, 0.0797 ns, 0.683 fF, 22 °C
-   * - nand2_8
-     - A fall B fall
-     - B
-     - ridge (3, 10), scaled, extended
-     - 5.29
-     - 2.68
-     - 110
-     - 302
-     - 40
-     - 8
-     - 6.25
-     - 3.71
-     - delay, hypercube, a = 1.9, 1.21 ns, 11.2 fF, 115 °C
-   * - nand2_8
-     - A fall B fall
-     - A
-     - ridge (3, 0.0001), ratio, extended
-     - 5.99
-     - 1.99
-     - 90
-     - 282
-     - 40
-     - 8
-     - 1.07
-     - 3.72
-     - transition, hypercube, a = -1.68, 0.0382 ns, 495 fF, -31 °C
+     - 0.12
+     - 0.58
+     - 1.83
+     - transition, hypercube, a = -0.991, 0.12 ns, 25.5 fF, 44 °C
 
-19 of the 104 halves meet the bound. The median of the halves' worst errors is 2.05 times the bound, and the largest is 18.0 times it, on mux2i_1 with A1 rising and S falling and S later. Every half that passes belongs to a 'both' arc. They are nine of nor4_1's twelve falling halves, four halves each of a22oi_4 and o211ai_1, and one each of nand3_2 and mux2i_1. No cell has every half within the bound, so every cell with MIS is left out of the early and late libraries, and signoff/pending lists each with its worst error. In 48 halves the worst point is a directed point at a slew and load corner, and in the others a hypercube point. In 51 of the halves the worse of the two cross-validation scores after refinement lies below the worst test error.
+Shoulders
+~~~~~~~~~
 
-Of the 208 models, polynomial ridge was chosen for 167 and gradient boosting for 41. The targets chosen were the ratio for 97, the scaled difference for 85 and the difference for 26, and 162 of the 167 ridge models use the extended features. Refinement added 200 points to every pair, 10,400 in all. Cross-validation scores after refinement include the refinement points, which sit where the models were worst, so a score can rise.
-
-The report gives, for each half, the predicted ratio d̂_MIS / d_SIS at g = 0 at the four slew and load corners at 27 °C, in every side state, wherever d_SIS is at least 10 ps. Those of the halves in CI's sample, in their first side state, are these.
+The report of the run above names three halves whose cross-validation score stays above 5 after refinement, all of mux2i_1 with S later: A0 and S rising (5.07), A0 falling with S rising (29.11) and A1 rising with S falling (28.26). The three worst points of each of the last two stop on a shoulder of 205 to 355 ps, at 0.11 to 0.14 of the supply with A0 falling and S rising, and at 0.87 or 0.88 with A1 rising and S falling. The worst points of A0 and S rising have none. The table is ``.venv/bin/python scripts/fit_summary.py --shoulders mux2i_1`` on the same report. CV after is the larger of the half's delay and transition scores, and each worst point gives its error, a, slew, load, temperature and shoulder.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Pair
+   * - Pair
      - L
-     - Side state
-     - 0.01 ns, first load
-     - 0.01 ns, last load
-     - 1.5 ns, first load
-     - 1.5 ns, last load
-   * - a22oi_4
-     - A1 rise A2 rise
-     - A2
-     - B1=0,B2=0
-     - 1.101
-     - 1.020
-     - 1.901
-     - 1.164
-   * - a22oi_4
-     - A1 rise A2 rise
+     - CV after
+     - Test error
+     - Worst points (error, a, slew, load, °C: shoulder)
+   * - A0 rise S rise
+     - S
+     - 5.07
+     - 5.31
+     - 5.07, +0.07, 0.183 ns, 0.936 fF, 117: none; 5.07, +0.62, 0.352 ns, 15.6 fF, -26: none; 4.17, +0.48, 0.201 ns, 3.24 fF, -25: none
+   * - A0 rise S rise
+     - A0
+     - 1.68
+     - 0.90
+     - 1.68, -0.02, 1.5 ns, 0.5 fF, -40: none; 1.37, -0.74, 1.4 ns, 0.958 fF, -18: none; 1.14, -0.08, 0.407 ns, 0.798 fF, -35: none
+   * - A0 rise S fall
+     - S
+     - 0.30
+     - 0.18
+     - 0.30, +0.08, 0.464 ns, 0.546 fF, 20: none; 0.21, +0.42, 1.21 ns, 42.2 fF, -24: none; 0.21, +1.58, 1.48 ns, 2.93 fF, 15: none
+   * - A0 rise S fall
+     - A0
+     - 0.21
+     - 0.72
+     - 0.21, -1.80, 0.01 ns, 0.5 fF, -40: 9 ps at 0.97 VDD; 0.21, -0.15, 1.5 ns, 0.5 fF, -40: none; 0.18, -0.06, 0.895 ns, 38.6 fF, 82: none
+   * - A0 fall S rise
+     - S
+     - 29.11
+     - 12.88
+     - 29.11, +0.19, 1.13 ns, 0.522 fF, -40: 220 ps at 0.14 VDD; 28.03, +0.15, 1.5 ns, 0.5 fF, -40: 355 ps at 0.11 VDD; 27.60, +0.18, 1.06 ns, 0.509 fF, -38: 205 ps at 0.12 VDD
+   * - A0 fall S rise
+     - A0
+     - 1.18
+     - 0.50
+     - 1.18, -0.17, 0.175 ns, 1.29 fF, 55: none; 1.01, -1.82, 0.0434 ns, 1.17 fF, 90: none; 0.94, -1.86, 0.112 ns, 5.75 fF, 27: none
+   * - A0 fall S fall
+     - S
+     - 0.38
+     - 0.95
+     - 0.38, +0.68, 1.39 ns, 0.5 fF, -40: none; 0.29, +1.68, 0.036 ns, 1.38 fF, -4: none; 0.22, +1.09, 0.211 ns, 0.771 fF, 11: none
+   * - A0 fall S fall
+     - A0
+     - 0.44
+     - 0.22
+     - 0.44, -0.15, 1.5 ns, 0.5 fF, -40: none; 0.42, -0.27, 0.729 ns, 1.98 fF, 97: none; 0.28, -0.31, 1.11 ns, 3.12 fF, 12: none
+   * - A1 rise S rise
+     - S
+     - 0.33
+     - 0.38
+     - 0.33, +0.47, 1.32 ns, 31.6 fF, -31: none; 0.26, +0.78, 0.359 ns, 0.884 fF, -18: none; 0.25, +0.35, 0.188 ns, 1.52 fF, 50: none
+   * - A1 rise S rise
      - A1
-     - B1=0,B2=0
-     - 1.135
-     - 0.992
-     - 2.208
-     - 1.186
-   * - a22oi_4
-     - A1 fall A2 fall
-     - A2
-     - B1=0,B2=0
-     - 0.652
-     - 0.638
-     - 0.559
-     - 0.741
-   * - a22oi_4
-     - A1 fall A2 fall
+     - 0.28
+     - 0.39
+     - 0.28, -1.65, 0.114 ns, 0.91 fF, 110: none; 0.26, -1.91, 0.0532 ns, 44.8 fF, 87: none; 0.25, -0.02, 0.531 ns, 4.7 fF, -28: none
+   * - A1 rise S fall
+     - S
+     - 28.26
+     - 51.95
+     - 28.26, +0.31, 0.735 ns, 4.45 fF, -2: 240 ps at 0.88 VDD; 25.04, +0.19, 1.32 ns, 0.5 fF, 26: 340 ps at 0.87 VDD; 24.60, +0.19, 1.32 ns, 0.74 fF, 29: 345 ps at 0.87 VDD
+   * - A1 rise S fall
      - A1
-     - B1=0,B2=0
-     - 0.723
-     - 0.726
-     - 0.698
-     - 0.719
-   * - nand2_8
-     - A rise B rise
-     - B
-     - none
-     - 1.118
-     - 1.011
-     - d_SIS below 10 ps
-     - 1.117
-   * - nand2_8
-     - A rise B rise
-     - A
-     - none
-     - 1.080
-     - 1.023
-     - d_SIS below 10 ps
-     - 1.142
-   * - nand2_8
-     - A fall B fall
-     - B
-     - none
-     - 0.559
-     - 0.546
-     - 0.483
-     - 0.736
-   * - nand2_8
-     - A fall B fall
-     - A
-     - none
-     - 0.747
-     - 0.518
-     - 0.580
-     - 0.711
+     - 0.68
+     - 0.49
+     - 0.68, -1.45, 0.0211 ns, 0.594 fF, 78: none; 0.52, -1.99, 0.0142 ns, 4.67 fF, 74: none; 0.47, -0.15, 0.1 ns, 1.75 fF, 5: none
+   * - A1 fall S rise
+     - S
+     - 0.22
+     - 0.58
+     - 0.22, +0.02, 0.471 ns, 1.37 fF, 45: none; 0.21, +0.01, 0.316 ns, 0.764 fF, 123: none; 0.19, +0.00, 0.656 ns, 5.52 fF, 43: none
+   * - A1 fall S rise
+     - A1
+     - 0.28
+     - 0.11
+     - 0.28, -0.15, 1.5 ns, 0.5 fF, -40: none; 0.22, -0.02, 1.5 ns, 0.5 fF, -40: none; 0.19, -0.02, 1.5 ns, 0.5 fF, 100: none
+   * - A1 fall S fall
+     - S
+     - 1.30
+     - 1.83
+     - 1.30, +1.49, 0.0457 ns, 2.84 fF, 81: none; 1.21, +1.68, 0.036 ns, 1.38 fF, -4: none; 1.06, +0.69, 0.312 ns, 0.887 fF, -17: none
+   * - A1 fall S fall
+     - A1
+     - 1.22
+     - 1.43
+     - 1.22, -1.65, 0.114 ns, 0.91 fF, 110: 86 ps at 0.94 VDD; 1.01, -1.00, 1.21 ns, 7.29 fF, -22: none; 1.00, -0.25, 1.34 ns, 7.43 fF, 104: none
+
+mux2i_1 passes 11 of its 16 halves. Four of the five that miss have S later, and the fifth is A1 and S falling with A1 later, which misses by 1.43 times the bound. The worst, A1 rising with S falling and A0 = 1, misses by 51.95 times the bound. It predicts a delay of 406.1 ps at a = 0.415, 1.37 ns, 1.1 fF and 109 °C, where the simulation gives 112.9 ps. These halves stay listed misses, and mux2i_1 stays out of the early and late libraries.
 
 Method probes of the fit
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -3256,7 +3487,12 @@ Each column is ``jetty-effort fit --refine 0 --pairs nand2_8,a22oi_4:A1:A2,nand3
 Learning curve
 ~~~~~~~~~~~~~~
 
-Run: ``.venv/bin/python scripts/learning_curve.py --counts 50,100,150,200,400 --pairs nand2_8,a22oi_4:A1:A2 --refine 200 --jobs 3`` at commit b82bf39, in a build folder with the full measurement's tables and a copy of its cache. Each count draws its own hypercube with seed 7, adds the same directed and edge points, fits with 200 refinement points a pair as ``fit`` does, and judges the halves on their own test files. The worst error is the largest of a count's halves, each half's being the worse of its delay and transition errors.
+The learning curve sets CI's count of MIS points a pair. ``scripts/learning_curve.py`` draws each count's own sample with seed 7, adds the directed and edge points, fits it with 200 refinement points a pair as ``fit`` does, and judges every count on the same test files. It takes the six same-edge pairs among CI's three probe cells, mux2i_1 (A0, S), nand2_8 (A, B) and a22oi_4 (A1, A2), twelve halves in all. A half's figure is the worse of its delay and transition errors over the hypercube and directed points of the test files, as a share of the bound. Both curves ran at commit 43a7bde, whose refinement generator still took a pair's place among the fitted pairs, with edge points at the library temperature 27 °C (``--library-temps 27``) as in CI. Minutes are each count's wall time. Its sample came from a cache of an earlier run of the same decks, so the minutes hold the refinement simulations and the fit.
+
+Over -40 to 125 °C
+^^^^^^^^^^^^^^^^^^
+
+Run: ``.venv/bin/python scripts/learning_curve.py --same-edges --pairs mux2i_1:A0:S,nand2_8,a22oi_4:A1:A2 --counts 100,150,200,300,400 --library-temps 27 --tests BUILD/measure --jobs 3``, where BUILD is the full measurement of MIS models, whose test files judge every count. Its 300-point and 400-point counts were stopped for a while as the full fit and CI ran, so their minutes are left out.
 
 .. list-table::
    :header-rows: 1
@@ -3264,46 +3500,103 @@ Run: ``.venv/bin/python scripts/learning_curve.py --counts 50,100,150,200,400 --
    * - Points per pair
      - Halves that pass
      - Worst error
-     - Worst half
      - Median of the halves' worst
      - Minutes
-   * - 50
-     - 0 of 8
-     - 5.16
-     - nand2_8 A_fall_B_fall L = A
-     - 2.52
-     - 8.5
+     - Halves that miss, with their worst error
    * - 100
-     - 0 of 8
-     - 6.62
-     - nand2_8 A_fall_B_fall L = A
-     - 2.75
-     - 9.9
+     - 8 of 12
+     - 6.50
+     - 0.81
+     - 15.5
+     - mux2i_1 A0 rise S rise, L = S 6.50 and L = A0 2.14. nand2_8 A rise B rise, L = B 1.24. nand2_8 A fall B fall, L = A 1.85
    * - 150
-     - 2 of 8
-     - 4.37
-     - a22oi_4 A1_fall_A2_fall L = A1
-     - 2.64
-     - 9.5
+     - 8 of 12
+     - 2.86
+     - 0.75
+     - 18.0
+     - mux2i_1 A0 rise S rise, L = S 2.86 and L = A0 2.30. nand2_8 A fall B fall, L = A 1.02. a22oi_4 A1 fall A2 fall, L = A1 1.06
    * - 200
-     - 0 of 8
-     - 16.62
-     - nand2_8 A_rise_B_rise L = A
-     - 3.40
-     - 9.8
+     - 7 of 12
+     - 2.79
+     - 0.77
+     - 19.9
+     - mux2i_1 A0 rise S rise, L = S 2.79 and L = A0 1.11. nand2_8 A rise B rise, L = B 1.32. nand2_8 A fall B fall, L = A 1.11. a22oi_4 A1 rise A2 rise, L = A2 1.23
+   * - 300
+     - 11 of 12
+     - 3.38
+     - 0.58
+     - 
+     - mux2i_1 A0 rise S rise, L = S 3.38
    * - 400
-     - 1 of 8
-     - 10.12
-     - nand2_8 A_fall_B_fall L = B
-     - 2.81
-     - 7.5
+     - 9 of 12
+     - 5.23
+     - 0.63
+     - 
+     - mux2i_1 A0 rise S rise, L = S 5.23. nand2_8 A fall B fall, L = A 1.40. a22oi_4 A1 fall A2 fall, L = A2 1.75
 
-The worst error does not fall with the count. It is set by one point of one half and moves between 4.4 and 16.6 times the bound, while the median of the halves stays between 2.5 and 3.4. 150 points a pair gave the lowest worst error and the most halves within the bound, 2 of 8, so CI keeps 150 points a pair. 400 points did no better, and on two cores they would add about 5 minutes of simulation and as much of fitting. CI's sample shrank by pairs instead, to nand2_8 and a22oi_4 (A1, A2). A fit of the 18 pairs that the measurement issue put in CI, ``jetty-effort fit --refine 0 --jobs 2`` on the build of ``.ci/run`` at commit d9fd7b4, with an earlier form of the fit that had no extended features, clipping or edge points, took 9.0 minutes on two cores, and all 36 of its halves missed. With refinement it would take about twice as long, beside the sample's 15.8 minutes. At 150 points, nand2_8 A and B rising with A later, and a22oi_4 A1 and A2 rising with A2 later, meet the bound. The other six halves miss, by up to 4.23 times on nand2_8 and 4.37 times on a22oi_4.
+At 27 °C alone
+^^^^^^^^^^^^^^
+
+Run: ``.venv/bin/python scripts/learning_curve.py --same-edges --pairs mux2i_1:A0:S,nand2_8,a22oi_4:A1:A2 --counts 100,150,200,300,400 --temperature 27 --library-temps 27 --jobs 5``, at the same time as the curve above. The test files are those of the 400-point count, which ran first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points per pair
+     - Halves that pass
+     - Worst error
+     - Median of the halves' worst
+     - Minutes
+     - Halves that miss, with their worst error
+   * - 100
+     - 6 of 12
+     - 5.98
+     - 0.98
+     - 9.1
+     - mux2i_1 A0 rise S rise, L = S 5.98 and L = A0 1.75. nand2_8 A rise B rise, L = A 1.15. nand2_8 A fall B fall, L = A 2.23. a22oi_4 A1 rise A2 rise, L = A2 1.06. a22oi_4 A1 fall A2 fall, L = A1 1.05
+   * - 150
+     - 7 of 12
+     - 2.54
+     - 0.99
+     - 10.7
+     - mux2i_1 A0 rise S rise, L = S 2.54 and L = A0 1.08. nand2_8 A rise B rise, L = B 1.005 and L = A 1.11. nand2_8 A fall B fall, L = A 1.09
+   * - 200
+     - 9 of 12
+     - 3.31
+     - 0.61
+     - 11.8
+     - mux2i_1 A0 rise S rise, L = S 3.31 and L = A0 1.02. a22oi_4 A1 fall A2 fall, L = A1 1.27
+   * - 300
+     - 11 of 12
+     - 1.54
+     - 0.41
+     - 13.8
+     - mux2i_1 A0 rise S rise, L = S 1.54
+   * - 400
+     - 10 of 12
+     - 6.24
+     - 0.37
+     - 12.8
+     - mux2i_1 A0 rise S rise, L = S 6.24 and L = A0 1.28
+
+mux2i_1 A0 and S rising with S later misses at every count of both curves. Leaving it aside, 300 points a pair is the least count at which every other half passes, over the whole temperature range and at 27 °C alone. Each 400-point count misses other halves again, two over the whole range and one at 27 °C. The same twelve halves of the full fit of MIS models, 400 points with edge points at four temperatures and other refinement points, pass 10 of 12 on the same test files, missing mux2i_1's by 5.31 and nand2_8 A and B falling with B later by 1.003 times the bound. At 150 points, the 27 °C models of this curve pass every half but mux2i_1's two on their own test fifths and directed points, while on the 400-point test files three nand2_8 halves miss by 1.005 to 1.11 times the bound.
+
+CI's MIS sample
+~~~~~~~~~~~~~~~
+
+CI samples the twelve pairs that its faults need, all eight of mux2i_1, both of nand2_8 and a22oi_4 (A1, A2), with ``make library LIBRARY_TEMPS=27 SAMPLES=150 MIS_TEMPERATURE=27 PAIRS=mux2i_1,nand2_8,a22oi_4:A1:A2``. The whole sample lies at CI's library temperature, as the architecture's Budgets section allows when twelve pairs at the learning curve's count do not fit.
+
+Both learning curves ask for 300 points a pair, and twelve pairs at 300 points do not fit in CI's 60 minutes on two cores. The last CI before this sample, with 150 points a pair over -40 to 125 °C, took 3719 s on CI's machine, of which the fit took 19.8 min. The 27 °C curve's 300-point count took 13.8 min with five workers for six of the twelve pairs, its sample coming from the cache. CI therefore keeps 150 points a pair, and signoff/pending keeps the learning curve's count as ``jetty-effort:ci:mis-count``.
+
+
+CI's time on two cores was not measured on an idle machine in this work. ``.ci/run`` at commit d2bafdf ran on cores 0 and 1 of a clean clone with an empty HOME from 01:34, while the full fit, a second CI run, the learning curve and a run of CI's build steps with four workers used the other cores in turn. Its ``make check`` took 1209 s for 478 tests and its measure 68 minutes, against 400 s and about 20 minutes in the last idle runs of Times. ``.venv/bin/python scripts/point_cost.py --mis`` on one core during the full fit found a22oi_4 and nand2_8 MIS points at 1.00 s and 0.87 s, against 0.68 s and 0.60 s in Cost and time, so these runs measure a slower machine and not CI's budget. The last landing CI, with 150 points a pair over -40 to 125 °C and the settings that were dropped since, took 3719 s on CI's machine, 119 s over the limit. This sample has 768 fewer edge points, lighter boosting and no second selection for a half that gained no refinement point. Its time on two idle cores is not measured here.
 
 Lead-flip fault
 ~~~~~~~~~~~~~~~
 
-Run: ``.venv/bin/python scripts/lead_flip_margin.py`` on the fit above. It predicts the test points of a22oi_4 (A1, A2) with each half's own model and with the other half's, which is what tests/faults/lead_flip.patch makes ``fit --judge`` do.
+tests/faults/lead_flip.patch makes ``fit --judge`` predict a22oi_4 (A1, A2) with the other half's model, and signoff's faults check runs it on a copy of CI's build. The last landing CI before this sample, with 150 points a pair over -40 to 125 °C, found the clean models of a22oi_4 (A1, A2) within the bound and the patched copy failing, so signoff reported that nothing failed under the pending row of the fault, and the row was removed.
+
+Run: ``.venv/bin/python scripts/lead_flip_margin.py`` on the 150-point count of the 27 °C learning curve, CI's sample of those pairs with the curve's refinement points, and on its 400-point count. It predicts each count's own test points of a22oi_4 (A1, A2) with each half's own model and with the other half's.
 
 .. list-table::
    :header-rows: 1
@@ -3311,50 +3604,68 @@ Run: ``.venv/bin/python scripts/lead_flip_margin.py`` on the fit above. It predi
    * - Pair
      - L
      - Test points
-     - Own model
-     - Other half's model
+     - Own model, 150
+     - Other half's, 150
+     - Own model, 400
+     - Other half's, 400
    * - A1 rise A2 rise
      - A2
      - directed
-     - 1.35
-     - 2.30
+     - 1.00
+     - 2.52
+     - 0.63
+     - 2.52
    * - A1 rise A2 rise
      - A2
      - hypercube
-     - 1.32
-     - 3.24
+     - 0.49
+     - 2.51
+     - 0.39
+     - 3.94
    * - A1 rise A2 rise
      - A1
      - directed
-     - 1.29
-     - 2.08
+     - 0.32
+     - 1.69
+     - 0.41
+     - 2.32
    * - A1 rise A2 rise
      - A1
      - hypercube
-     - 1.25
-     - 3.04
+     - 0.62
+     - 2.98
+     - 0.30
+     - 3.20
    * - A1 fall A2 fall
      - A2
      - directed
-     - 3.57
-     - 5.58
+     - 0.60
+     - 2.78
+     - 0.45
+     - 3.01
    * - A1 fall A2 fall
      - A2
      - hypercube
-     - 3.06
-     - 4.59
+     - 0.22
+     - 4.36
+     - 0.31
+     - 7.55
    * - A1 fall A2 fall
      - A1
      - directed
-     - 1.88
-     - 6.31
+     - 0.23
+     - 7.15
+     - 0.20
+     - 7.53
    * - A1 fall A2 fall
      - A1
      - hypercube
-     - 1.59
-     - 6.15
+     - 0.47
+     - 5.74
+     - 0.26
+     - 7.66
 
-The other half's model raises the worst error of every half's test points. On the directed points it goes from 1.29 and 1.35 to 2.08 and 2.30 times the bound on the rising pair, and from 1.88 and 3.57 to 6.31 and 5.58 times it on the falling pair. The falling pair thus separates the fault by a factor of 1.6 to 3.4, as the design review expected. Every half already misses its own bound, however, so ``fit --judge`` fails on a clean copy too, and signoff's faults check cannot tell the fault from a clean build. This is a finding and not a catch, and signoff/pending lists it.
+At 150 points the other half's model misses by 1.69 to 7.15 times the bound on every set of test points, where the own model stays within it. The own model's worst, 1.00 on A2's directed points of A1 and A2 rising, is at the bound. CI's own refinement points differ from the curve's, so CI's margin is its own run's.
 
 Cases of the second review
 --------------------------
