@@ -369,7 +369,7 @@ Five-fold cross-validation, shuffled with the fit's seed, predicts every trainin
 Refinement
 ~~~~~~~~~~
 
-After the first selection, ``fit --refine N`` adds up to N points to each pair, 200 by default, in rounds of 50. A round ranks the pair's training points by the larger of their delay and transition cross-validation errors under the chosen models, takes its worst points, one for every five new points, and draws five new points around each of them. A new point keeps its parent's side state and the sign of its arrival skew, and moves by a normal step of 0.03 in each unit coordinate of the hypercube, clipped to the sample space. The generator is seeded with (seed, 2, the CRC-32 of the cell and pair names, the round), so a pair gets the same points whichever pairs are fitted beside it. The MIS bench simulates the points through the same decks and cache as the sample, and they join the training points of their half. Between rounds only the chosen models' cross-validation errors are computed again. After the last round, the selection runs again on every training point of each half that gained points. A half that gained none keeps its first choice, which a new selection would repeat exactly. The test file never receives a refinement point, and build/fit/CELL/PAIR.refine.json keeps the refinement points.
+After the first selection, ``fit --refine N`` adds up to N points to each pair, 200 by default, in rounds of 50. A round ranks the pair's training points by the larger of their delay and transition cross-validation errors under the chosen models, takes its worst points, one for every five new points, and draws five new points around each of them. A new point keeps its parent's side state and the sign of its arrival skew, and moves by a normal step of 0.03 in each unit coordinate of the hypercube, clipped to the sample space. The generator is seeded with (seed, 2, the CRC-32 of the cell and pair names, the round), so a pair gets the same points whichever pairs are fitted beside it. The MIS bench simulates the points through the same decks and cache as the sample, and they join the training points of their half. Between rounds only the chosen models' cross-validation errors are computed again, and only for the halves that gained points in the round. After the last round, the selection runs again on every training point of each half that gained points. A half that gained none keeps its first choice, which a new selection would repeat exactly. The test file never receives a refinement point, and build/fit/CELL/PAIR.refine.json keeps the refinement points.
 
 Saved models
 ~~~~~~~~~~~~

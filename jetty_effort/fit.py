@@ -564,7 +564,6 @@ def pair_stream(pair):
 
 def refine(bench, trainings, count, seed, jobs, log=print):
     """Adds up to count points to every pair near its worst cross-validation errors, in rounds."""
-    halves = [each for training in trainings for each in training.halves]
     remaining = count
     round_number = 0
     while remaining > 0:
@@ -584,15 +583,20 @@ def refine(bench, trainings, count, seed, jobs, log=print):
             work.append(Job(pair, new, f"refine_{pair.cell.short}_{pair.name}_{round_number:02d}",
                             training.loads[1]))
         log(f"refinement round {round_number + 1}: {size} points for each of {len(trainings)} pairs")
+        gained = []
         for training, rows in zip(trainings, run_jobs(bench, work, "refine")):
             for each in training.halves:
                 added = [row for row in rows if half(row) == each.later]
                 each.points += added
                 each.refined += len(added)
+                if added:
+                    gained.append(each)
         remaining -= size
         round_number += 1
+
+        # a half that gained no point this round keeps its residuals, which would come out the same
         if remaining > 0:
-            for each, found in zip(halves, select_all(halves, seed, jobs, chosen=True)):
+            for each, found in zip(gained, select_all(gained, seed, jobs, chosen=True)):
                 for figure in FIGURES:
                     each.chosen[figure].residuals = found[figure].residuals
 

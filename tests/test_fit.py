@@ -180,11 +180,15 @@ def test_only_halves_that_gained_points_choose_again(tmp_path, quick, monkeypatc
         calls.append((chosen, [each.name for each in halves]))
         return select_all(halves, seed, jobs, chosen)
     monkeypatch.setattr(fit, "select_all", counted)
+    monkeypatch.setattr(fit, "REFINE_ROUND", 5)
     bench, trainings = sampled(tmp_path, [NAND_BOTH])
-    halves = fit_pairs(bench, trainings, tmp_path / "fit", 5, SEED, 1, log=lambda text: None)
+    halves = fit_pairs(bench, trainings, tmp_path / "fit", 10, SEED, 1, log=lambda text: None)
     assert calls[0] == (False, [each.name for each in halves])
     assert calls[-1] == (False, [each.name for each in halves if each.refined])
-    assert sum(each.refined for each in halves) == 5
+    assert sum(each.refined for each in halves) == 10
+
+    # one parent gives each round's five points, so one half gains them and computes its residuals again
+    assert [len(names) for chosen, names in calls if chosen] == [1]
 
 
 def test_refinement_points_stay_in_their_half_state_and_space():
