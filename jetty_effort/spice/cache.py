@@ -3,6 +3,7 @@ import json
 import re
 import sqlite3
 import subprocess
+from contextlib import contextmanager
 from functools import lru_cache
 from pathlib import Path
 
@@ -82,19 +83,52 @@ def deck_key(deck):
     return digest.hexdigest()
 
 
+class CacheError(Exception):
+    pass
+
+
 class Cache:
     def __init__(self, path):
+        self.path = str(path)
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.connection = sqlite3.connect(path)
-        self.connection.execute("create table if not exists deck (key text primary key, results text)")
-        self.connection.commit()
+        existing = Path(path).is_file() and Path(path).stat().st_size > 0
+        with self._guarded():
+            self.connection = sqlite3.connect(path)
+        try:
+            with self._guarded():
+                if existing:
+                    self._check()
+                self.connection.execute("create table if not exists deck (key text primary key, results text)")
+                self.connection.commit()
+        except CacheError:
+            self.connection.close()
+            raise
+
+    def _check(self):
+        """Refuse a damaged file at once, because a file with damaged pages opens and fails only at the query that
+        reaches them, which may be the write after a long simulation."""
+        verdict = self.connection.execute("pragma quick_check").fetchone()[0]
+        if verdict != "ok":
+            raise CacheError(self._message("database disk image is malformed"))
+
+    def _message(self, reason):
+        return (f"{self.path} is not a readable ngspice cache ({reason}); remove it or move it aside, "
+                f"and the next run starts a new one and simulates every deck again")
+
+    @contextmanager
+    def _guarded(self):
+        try:
+            yield
+        except sqlite3.DatabaseError as error:
+            raise CacheError(self._message(error)) from error
 
     def get(self, key):
-        row = self.connection.execute("select results from deck where key = ?", (key,)).fetchone()
+        with self._guarded():
+            row = self.connection.execute("select results from deck where key = ?", (key,)).fetchone()
         return json.loads(row[0]) if row else None
 
     def put(self, key, results):
-        with self.connection:
+        with self._guarded(), self.connection:
             self.connection.execute("insert or replace into deck values (?, ?)", (key, json.dumps(results)))
 
     def close(self):
