@@ -3,7 +3,7 @@ Design review
 
 The design review of the plan was held before design work on it began. It looked for three kinds of failure, in ordinary operation, at limits and on errors, and in the budgets. Each failing case was shown on a concrete example, mostly from ngspice, OpenSTA and Yosys trials on the kit's netlists, so the figures in the table are those of the review and not of this repository's runs.
 
-The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last four rows were found while the fanout sweep of every pin, the extraction choice, the MIS bench and the fit were built. Results, section Cases of the second review, gives its figures and says whether each case holds.
+The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last four rows of that round were found while the fanout sweep of every pin, the extraction choice, the MIS bench and the fit were built. The last two rows come from a run of every command on damaged and partial builds. Results, section Cases of the second review, gives its figures and says whether each case holds.
 
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
@@ -218,5 +218,13 @@ The third round measured the first build of the fit on the full measurement, on 
      - medium
      - Not fixed. The settings that were never chosen were dropped, and a half that gains no refinement point keeps its first choice. The measured time stands in signoff/pending as ``jetty-effort:fit:time``.
      - Results, section MIS models.
+   * - ``fit`` with one pair's test file missing saved the new models and refinement points of every pair, then failed when it came to judge, and left report.json describing the old models. The report and the models no longer agreed, and ``fit --pending`` read the stale report.
+     - high
+     - Every test file is checked to exist and parse before the fit starts, and the models go to a new folder that takes the place of the old one only once the report is complete.
+     - tests/test_partial_runs.py ``test_fit_refuses_a_missing_test_file_before_any_model_is_saved`` and ``test_fit_keeps_the_old_models_when_judging_fails``.
+   * - ``fit --pairs nand2_8:A:B`` after a full fit wrote a report of nand2_8 alone, so the missed halves of every other pair left the report and the ``--pending`` check, which then passed with a22oi_4's miss unlisted.
+     - high
+     - A fit of some pairs keeps the saved models of the others and judges them again into its report, so the report and the pending check hold every pair that has models.
+     - tests/test_partial_runs.py ``test_fit_of_some_pairs_keeps_the_others_in_the_report_and_the_pending_check``.
 
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

@@ -1,7 +1,9 @@
 import argparse
 import json
+import math
 import os
 import shlex
+import shutil
 import signal
 import sys
 import time
@@ -13,15 +15,15 @@ from .bench import (COMPARISON, TEMPERATURE_RANGE, Bench, InputError, parse_temp
 from .cases import HELD_OUT_CASES, load_held_out_cases
 from .cells import GATE_CELL, PREFIX, CellError, load_catalogue, resolve
 from .effort import CALIBRATED, characterise, check_effort, effort_table, measure_effort, read_calibration, table_lines
-from .fit import FIT_FOLDER, ModelError, fit_pairs, held_out, load_training, missed_cells, read_report, \
-    report_lines, space_of, unlisted
+from .fit import FIT_FOLDER, ModelError, fit_pairs, half_model, held_out, load_training, missed_cells, \
+    pair_files, parallel_map, read_report, report_lines, space_of, test_halves, unlisted
 from .kit import KitError, open_kit
 from .liberty import LibertyError, library_name, write_library
 from .measurements import Manifest, Shape
-from .mis import FOLDER, measure_mis, pair_path, pairs_of, parse_pairs, summary_lines
+from .mis import FOLDER, ROLES, measure_mis, pair_path, pairs_of, parse_pairs, summary_lines
 from .netlists import EXTRACTED, NetlistError
 from .nldm import measure_cells, worst_supply_settle
-from .spice import DeckError
+from .spice import CacheError, DeckError
 from .synth import DESIGN, MappingError, check_mapping
 
 SAMPLE_CELLS = ("inv_1", "buf_1", "nand3_2")
@@ -66,17 +68,25 @@ def _simulating(parser, temperatures):
     parser.add_argument("--corner", default="tt", help="process corner (default: %(default)s)")
     parser.add_argument("--jobs", type=int, default=None,
                         help=f"ngspice runs at once (default: every core, {os.cpu_count()} here)")
-    parser.add_argument("--netlists", default=str(EXTRACTED),
-                        help="folder of the netlists that `signoff extract` wrote (default: %(default)s)")
+    _netlists(parser)
     parser.add_argument("--build", default="build",
                         help="folder of the intermediate results and the ngspice cache (default: %(default)s)")
 
 
-def _bench(arguments, kit=None, corner=None):
+def _netlists(parser):
+    parser.add_argument("--netlists", default=None,
+                        help=f"folder of the netlists that `signoff extract` wrote (default: BUILD/{EXTRACTED.name})")
+
+
+def _check_jobs(arguments):
     if arguments.jobs is not None and arguments.jobs < 1:
         raise InputError("--jobs must be at least 1")
-    return Bench.open(kit or arguments.kit, corner or arguments.corner, arguments.netlists, arguments.jobs,
-                      arguments.build)
+
+
+def _bench(arguments, kit=None, corner=None):
+    _check_jobs(arguments)
+    netlists = arguments.netlists or Path(arguments.build) / EXTRACTED.name
+    return Bench.open(kit or arguments.kit, corner or arguments.corner, netlists, arguments.jobs, arguments.build)
 
 
 def parse_cells(text):
@@ -99,23 +109,32 @@ def added_message(added):
     return "added " + ", and ".join(parts)
 
 
-def temperatures_of(arguments):
-    """The temperatures asked for, with the comparison corner added where they span it."""
+def checked_options(arguments):
+    """The temperatures asked for, with the comparison corner added where they span it, once the temperatures,
+    kit, corner and --jobs are checked; nothing is printed before every option has passed."""
     temperatures, added = with_comparison(parse_temperatures(arguments.temps))
+    open_kit(arguments.kit, arguments.corner)
+    _check_jobs(arguments)
+    return temperatures, added
+
+
+def say_added(added):
     if added:
         print(f"added {COMPARISON:g} °C, the comparison corner, because the kit's only tt tables besides "
               f"25 °C are at {COMPARISON:g} °C")
-    return temperatures
 
 
 def calibrate(arguments):
-    temperatures = temperatures_of(arguments)
+    temperatures, added = checked_options(arguments)
+    path = Path(arguments.build) / "calibrate" / f"{arguments.corner}.json"
+    kept = earlier_calibration(path, arguments.kit, arguments.corner)
+    say_added(added)
     bench = _bench(arguments)
     inverter = load_catalogue()["inv_1"]
     state = inverter.side_states("A")[0]
     report = characterise(bench, inverter, state, temperatures, f"calibrate_{arguments.corner}")
 
-    result = {"kit": arguments.kit, "corner": arguments.corner, "cell": inverter.name, "temperatures": {}}
+    result = {"kit": arguments.kit, "corner": arguments.corner, "cell": inverter.name, "temperatures": kept}
     print(f"{'temp (C)':>8} {'tau (ps)':>9} {'p_inv':>7} {'tau_rise':>9} {'tau_fall':>9} "
           f"{'worst residual (ps)':>20} {'unseen worst':>13} {'one-point':>10}")
     failed = []
@@ -138,32 +157,54 @@ def calibrate(arguments):
         if not one_point["passed"]:
             failed.append(f"{temperature:g} C: the one-point deck at n = 3 is more than 5 % off its lines")
         result["temperatures"][f"{temperature:g}"] = entry
-    path = Path(arguments.build) / "calibrate" / f"{arguments.corner}.json"
+    result["temperatures"] = dict(sorted(result["temperatures"].items(), key=lambda item: float(item[0])))
     publish(path, json.dumps(result, indent=1))
-    print(f"wrote {path}")
+    others = [key for key in kept if float(key) not in temperatures]
+    print(f"wrote {path}" + (f", keeping tau at {', '.join(others)} °C from before" if others else ""))
     if failed:
         raise InputError("calibration misses its gate:\n  " + "\n  ".join(failed))
 
 
+def earlier_calibration(path, kit, corner):
+    """The temperatures that an earlier calibrate wrote into path, which a new one keeps unless it runs them again."""
+    if not path.exists():
+        return {}
+    shape = Shape(path, f"remove it and run `jetty-effort calibrate --corner {corner}` on every temperature you need")
+    data = shape.mapping(shape.read(), "", ("kit", "corner", "temperatures"))
+    if (data["kit"], data["corner"]) != (kit, corner):
+        shape.fail("", f"holds kit {data['kit']} at corner {data['corner']}, not kit {kit} at corner {corner}")
+    found = shape.mapping(data["temperatures"], "temperatures")
+    for key in found:
+        try:
+            finite = math.isfinite(float(key))
+        except ValueError:
+            finite = False
+        if not finite:
+            shape.fail("temperatures", f"names {key!r}, which is not a temperature")
+    return dict(found)
+
+
 def measure(arguments):
-    temperatures = temperatures_of(arguments)
-    catalogue = load_catalogue()
-    cells, added = resolve(parse_cells(arguments.cells), catalogue)
-    manifest = Manifest.open(Path(arguments.build) / "measure", arguments.kit, arguments.corner, catalogue)
-    manifest.check_tags(temperatures)
-    calibration = read_calibration(Path(arguments.build) / "calibrate" / f"{arguments.corner}.json",
-                                   arguments.kit, arguments.corner, temperatures)
-    if added:
-        print(added_message(added))
+    temperatures, added_temperature = checked_options(arguments)
     if arguments.samples < 0:
         raise InputError("--samples must be 0 or more")
-    pairs = parse_pairs(arguments.pairs, cells) if arguments.samples else []
     mis_temperatures = TEMPERATURE_RANGE
     if arguments.mis_temperature is not None:
         values = parse_temperatures(arguments.mis_temperature)
         if len(values) != 1:
             raise InputError(f"--mis-temperature {arguments.mis_temperature!r} names more than one temperature")
         mis_temperatures = (values[0], values[0])
+    catalogue = load_catalogue()
+    cells, added = resolve(parse_cells(arguments.cells), catalogue)
+    pairs = parse_pairs(arguments.pairs, cells) if arguments.samples else []
+    manifest = Manifest.open(Path(arguments.build) / "measure", arguments.kit, arguments.corner, catalogue)
+    manifest.check_tags(temperatures)
+    calibration = read_calibration(Path(arguments.build) / "calibrate" / f"{arguments.corner}.json",
+                                   arguments.kit, arguments.corner, temperatures)
+    earlier = read_summary(manifest.root, catalogue) if pairs else []
+    say_added(added_temperature)
+    if added:
+        print(added_message(added))
     bench = _bench(arguments)
 
     efforts = measure_effort(bench, cells, temperatures, "effort")
@@ -188,12 +229,18 @@ def measure(arguments):
         summary = measure_mis(bench, pairs, arguments.samples, arguments.seed, manifest.root, temperatures,
                               mis_temperatures)
         elapsed = time.monotonic() - started
+        for entry in summary:
+            entry.update(seed=arguments.seed, samples=arguments.samples, temperatures=list(mis_temperatures))
+        sampled = {(entry["cell"], entry["pair"]) for entry in summary}
+        kept = [entry for entry in earlier if (entry["cell"], entry["pair"]) not in sampled]
         path = manifest.root / FOLDER / "summary.json"
-        publish(path, json.dumps({"seed": arguments.seed, "samples": arguments.samples,
-                                  "temperatures": list(mis_temperatures), "pairs": summary}, indent=1))
+        publish(path, json.dumps({"pairs": in_catalogue_order(summary + kept, catalogue)}, indent=1))
         print("\n".join(summary_lines(summary)))
         print(f"wrote the training and test points of each pair into {manifest.root / FOLDER}; the MIS sample "
               f"took {elapsed / 60:.1f} min with {bench.jobs} ngspice runs at once")
+        if kept:
+            print(f"{path} keeps the {len(kept)} pairs sampled before: "
+                  + ", ".join(f"{entry['cell']} {entry['pair']}" for entry in kept))
     elif not arguments.samples:
         print("no MIS sample: --samples is 0")
     else:
@@ -223,55 +270,114 @@ def measure(arguments):
                              f"{'passed' if miss['one_point'] else 'missed'}" for miss in misses))
 
 
+SUMMARY_AGAIN = "remove it and run `jetty-effort measure` with an MIS sample of every pair you need"
+
+
+def read_summary(root, catalogue):
+    """The entries of the MIS summary in root, each checked to name a pair with edges; none without a summary."""
+    path = Path(root) / FOLDER / "summary.json"
+    if not path.exists():
+        return []
+    shape = Shape(path, SUMMARY_AGAIN)
+    summary = shape.mapping(shape.read(), "", ("pairs",))
+    # a summary written before pairs carried their own seed gives its top-level one to every pair
+    inherited = {key: summary[key] for key in ("seed", "samples", "temperatures") if key in summary}
+    if not isinstance(summary["pairs"], list):
+        shape.fail("pairs", "is not a list")
+    entries = [{**inherited, **entry} if isinstance(entry, dict) else entry for entry in summary["pairs"]]
+    seen = set()
+    for index, entry in enumerate(entries):
+        shape.mapping(entry, f"pairs[{index}]", ("cell", "pair", "seed", "samples", "temperatures"))
+        if entry["cell"] not in catalogue:
+            shape.fail(f"pairs[{index}].cell", f"is {entry['cell']!r}, not a cell of the catalogue")
+        if entry["pair"] not in {pair.name for pair in pairs_of(catalogue[entry["cell"]])}:
+            shape.fail(f"pairs[{index}].pair", f"is {entry['pair']!r}, not a pair with edges of {entry['cell']}")
+        if (entry["cell"], entry["pair"]) in seen:
+            shape.fail(f"pairs[{index}]", f"repeats {entry['cell']} {entry['pair']}")
+        seen.add((entry["cell"], entry["pair"]))
+    return entries
+
+
+def in_catalogue_order(entries, catalogue):
+    order = {(cell.short, pair.name): index for index, (cell, pair) in
+             enumerate((cell, pair) for cell in catalogue.values() for pair in pairs_of(cell))}
+    return sorted(entries, key=lambda entry: order[entry["cell"], entry["pair"]])
+
+
 def measured_pairs(root, catalogue):
-    """The pairs that the last MIS sample holds, from its summary."""
+    """The pairs that the MIS summary holds, and the training files in the MIS folder that it does not hold."""
     path = Path(root) / FOLDER / "summary.json"
     if not path.exists():
         raise InputError(f"{path} is missing; run `jetty-effort measure` with an MIS sample first")
-    shape = Shape(path, "run `jetty-effort measure` again")
-    summary = shape.mapping(shape.read(), "", ("seed", "samples", "pairs"))
     found = []
-    for index, entry in enumerate(shape.items(summary["pairs"], "pairs")):
-        shape.mapping(entry, f"pairs[{index}]", ("cell", "pair"))
-        if entry["cell"] not in catalogue:
-            shape.fail(f"pairs[{index}].cell", f"is {entry['cell']!r}, not a cell of the catalogue")
+    for entry in read_summary(root, catalogue):
         known = {pair.name: pair for pair in pairs_of(catalogue[entry["cell"]])}
-        if entry["pair"] not in known:
-            shape.fail(f"pairs[{index}].pair", f"is {entry['pair']!r}, not a pair with edges of {entry['cell']}")
         found.append(known[entry["pair"]])
-    return found
+    held = {pair_path(root, pair, "train") for pair in found}
+    unlisted = sorted(str(train) for train in (Path(root) / FOLDER).glob("*/*.train.json") if train not in held)
+    return found, unlisted
 
 
 def fit(arguments):
     if arguments.refine < 0:
         raise InputError("--refine must be 0 or more")
+    _check_jobs(arguments)
     build = Path(arguments.build)
     manifest = Manifest.load(build / "measure")
-    pairs = measured_pairs(manifest.root, manifest.catalogue)
+    sampled, unlisted_files = measured_pairs(manifest.root, manifest.catalogue)
+    taken = sampled
     if arguments.pairs != "all":
-        named = parse_pairs(arguments.pairs, list({pair.cell.short: pair.cell for pair in pairs}.values()))
-        measured = {(pair.cell.short, pair.name) for pair in pairs}
+        named = parse_pairs(arguments.pairs, list({pair.cell.short: pair.cell for pair in sampled}.values()))
+        measured = {(pair.cell.short, pair.name) for pair in sampled}
         absent = [f"{pair.cell.short} {pair.name}" for pair in named if (pair.cell.short, pair.name) not in measured]
         if absent:
             raise InputError(f"--pairs names {', '.join(absent)}, which the MIS sample does not hold")
-        pairs = named
+        taken = named
     out = build / FIT_FOLDER
+    names = {(pair.cell.short, pair.name) for pair in taken}
+    others = [pair for pair in sampled if (pair.cell.short, pair.name) not in names]
+    kept = [pair for pair in others if all(path.exists() for path in pair_files(out, pair))]
+    jobs = arguments.jobs or os.cpu_count()
+
     if arguments.judge:
-        judge(out, manifest.root, pairs)
+        say_pairs("judging", taken, others, unlisted_files)
+        judge(out, manifest.root, taken, jobs)
         return
+    say_pairs("fitting", taken, [pair for pair in others if pair not in kept], unlisted_files)
+    if kept:
+        print(f"keeping the saved models of {len(kept)} pairs, which are judged again: " + named_pairs(kept))
+
+    # inputs of the judging step are checked before any work, so that a bad one costs no fit
+    for pair in taken + kept:
+        test_halves(pair_path(manifest.root, pair, "test"), pair, "test")
+        second = pair_path(manifest.root, pair, "second")
+        if second.exists():
+            test_halves(second, pair, "second")
+    for pair in kept:
+        for later in ROLES:
+            half_model(out, pair, later)
 
     # the fit opens the training files only
     bench = _bench(arguments, manifest.kit, manifest.corner)
-    trainings = [load_training(manifest.root, pair, space_of(pair, manifest, bench)) for pair in pairs]
+    trainings = [load_training(manifest.root, pair, space_of(pair, manifest, bench)) for pair in taken]
+    staging = build / f"{FIT_FOLDER}.partial"
+    shutil.rmtree(staging, ignore_errors=True)
+    for pair in kept:
+        for path in pair_files(out, pair):
+            target = staging / path.relative_to(out)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(path, target)
     started = time.monotonic()
-    fit_pairs(bench, trainings, out, arguments.refine, arguments.seed, bench.jobs)
+    fit_pairs(bench, trainings, staging, arguments.refine, arguments.seed, bench.jobs)
     elapsed = time.monotonic() - started
 
     # each test file is read once, after every model is saved
-    halves = judged_halves(out, manifest.root, pairs)
+    judged_pairs = [pair for pair in sampled if pair in taken or pair in kept]
+    halves = judged_halves(staging, manifest.root, judged_pairs, jobs)
     report = {"seed": arguments.seed, "refine": arguments.refine, "bound": "max(5 %, 2 ps)", "halves": halves}
+    publish(staging / "report.json", json.dumps(report, indent=1))
+    replace_folder(staging, out)
     path = out / "report.json"
-    publish(path, json.dumps(report, indent=1))
     report = read_report(path)
     print("\n".join(report_lines(report)))
     print(f"wrote the models and {path}; the fit took {elapsed / 60:.1f} min with {bench.jobs} workers")
@@ -287,21 +393,48 @@ def fit(arguments):
                              f"{', '.join(absent)}, whose held-out error misses the bound")
 
 
-def judged_halves(out, root, pairs):
+def named_pairs(pairs):
+    return ", ".join(f"{pair.cell.short} {pair.name}" for pair in pairs)
+
+
+def say_pairs(doing, taken, skipped, unlisted_files):
+    """One line for the pairs a fit or a judge takes, and one for each kind of pair it leaves alone."""
+    print(f"{doing} {len(taken)} pairs: {named_pairs(taken)}")
+    if skipped:
+        print(f"skipping {len(skipped)} pairs of the MIS sample that --pairs does not name: {named_pairs(skipped)}")
+    if unlisted_files:
+        print(f"skipping {len(unlisted_files)} training files that the MIS summary does not hold; run `jetty-effort "
+              f"measure` on their pairs again to add them: {', '.join(unlisted_files)}")
+
+
+def replace_folder(new, old):
+    """Moves a finished folder into the place of the old one, which is removed only once the new one is there."""
+    retired = old.with_name(old.name + ".old")
+    shutil.rmtree(retired, ignore_errors=True)
+    if old.exists():
+        os.replace(old, retired)
+    os.replace(new, old)
+    shutil.rmtree(retired, ignore_errors=True)
+
+
+def _held_out_pair(arguments):
+    out, root, pair, cases = arguments
+    second = pair_path(root, pair, "second")
+    return held_out(out, pair, pair_path(root, pair, "test"), second if second.exists() else None, cases)
+
+
+def judged_halves(out, root, pairs, jobs=1):
     """Every half judged on its test file, on a second test file where measure wrote one, and on the held-out
     cases of its pair."""
     cases = load_held_out_cases(HELD_OUT_CASES)
-    halves = []
-    for pair in pairs:
-        second = pair_path(root, pair, "second")
-        halves += held_out(out, pair, pair_path(root, pair, "test"), second if second.exists() else None,
-                           [case for case in cases if case.cell.short == pair.cell.short and case.pair == pair.name])
-    return halves
+    work = [(out, root, pair, [case for case in cases if case.cell.short == pair.cell.short and case.pair == pair.name])
+            for pair in pairs]
+    return [entry for found in parallel_map(_held_out_pair, work, jobs) for entry in found]
 
 
-def judge(out, root, pairs):
+def judge(out, root, pairs, jobs=1):
     """The saved models judged again on the test files; any half that misses fails."""
-    halves = judged_halves(out, root, pairs)
+    halves = judged_halves(out, root, pairs, jobs)
     print("\n".join(report_lines({"halves": halves})))
     missed = [f"{entry['cell']} {entry['pair']} L = {entry['late_pin']}" for entry in halves if not entry["passed"]]
     if missed:
@@ -310,9 +443,17 @@ def judge(out, root, pairs):
 
 
 def write(arguments):
+    if arguments.sample and Path(arguments.sample).resolve() == Path(arguments.liberty).resolve():
+        raise InputError(f"--sample {arguments.sample} is the --liberty folder, where the sample would replace the "
+                         "library of the same temperature; give the sample a folder of its own")
     manifest = Manifest.load(Path(arguments.build) / "measure")
     kit = open_kit(manifest.kit, manifest.corner)
     catalogue = manifest.catalogue
+    unlisted_files = manifest.unlisted()
+    if unlisted_files:
+        raise InputError(f"{manifest.path} does not list the measurements in "
+                         f"{', '.join(str(path) for path in unlisted_files)}, so the libraries would lack them; "
+                         f"run {manifest.advice()} to list them again from the ngspice cache, or remove them")
 
     # read and check every file before writing any library
     measured = {temperature: {catalogue[short].name: manifest.read(catalogue[short], temperature)
@@ -322,6 +463,7 @@ def write(arguments):
     command = f"jetty-effort write --liberty {shlex.quote(arguments.liberty)}"
     if arguments.sample:
         command += f" --sample {shlex.quote(arguments.sample)}"
+    command += f" --build {shlex.quote(arguments.build)}"
     for temperature, cells in measured.items():
         name = library_name(manifest.corner, temperature, kit.vdd)
         path = write_library(Path(arguments.liberty) / f"{name}.lib", kit, catalogue, cells, temperature,
@@ -353,19 +495,24 @@ def write(arguments):
         print(f"wrote {path}: the sample of {', '.join(SAMPLE_CELLS)} at {temperature:g} °C")
 
 
+def _version(parser):
+    parser.add_argument("--version", action="version", version=f"jetty-effort {version('jetty-effort')}")
+
+
 def parser():
     def formatter(prog):
         return argparse.RawDescriptionHelpFormatter(prog, max_help_position=32)
 
     top = argparse.ArgumentParser(prog="jetty-effort", description=DESCRIPTION, epilog=EXAMPLE,
                                   formatter_class=formatter)
-    top.add_argument("--version", action="version", version=f"%(prog)s {version('jetty-effort')}")
+    _version(top)
     commands = top.add_subparsers(dest="command", required=True, title="commands, in the order they run")
 
     command = commands.add_parser("calibrate", help="tau and p_inv from the fanout bench of inv_1",
                                   description="Fit tau and p_inv of inv_1 from the fanout bench at each "
                                               "temperature and write build/calibrate/CORNER.json.")
     _simulating(command, "-40,27,125")
+    _version(command)
     command.set_defaults(run=calibrate)
 
     command = commands.add_parser("measure", help="g and p, NLDM tables, pin capacitance, leakage, energy and MIS",
@@ -385,6 +532,7 @@ def parser():
                          help="one temperature in °C for the whole MIS sample, whose models then refuse any other "
                               "(default: the sample spans -40 to 125 °C)")
     _simulating(command, "27")
+    _version(command)
     command.set_defaults(run=measure)
 
     command = commands.add_parser("fit", help="MIS delay and transition models, chosen by cross-validation",
@@ -403,11 +551,11 @@ def parser():
                          help="fit nothing; judge the saved models on the test files again and fail if a half misses "
                               "(default: off)")
     command.add_argument("--jobs", type=int, default=None,
-                         help=f"ngspice runs and fits at once (default: every core, {os.cpu_count()} here)")
-    command.add_argument("--netlists", default=str(EXTRACTED),
-                         help="folder of the netlists that `signoff extract` wrote (default: %(default)s)")
+                         help=f"ngspice runs, fits and judged pairs at once (default: every core, {os.cpu_count()} here)")
+    _netlists(command)
     command.add_argument("--build", default="build",
                          help="folder that measure wrote into (default: %(default)s)")
+    _version(command)
     command.set_defaults(run=fit)
 
     command = commands.add_parser("write", help="base Liberty libraries from what measure found",
@@ -418,6 +566,7 @@ def parser():
                          help="folder for a sample library of inv_1, buf_1 and nand3_2 (default: no sample)")
     command.add_argument("--build", default="build",
                          help="folder that measure wrote into (default: %(default)s)")
+    _version(command)
     command.set_defaults(run=write)
     return top
 
@@ -435,7 +584,8 @@ def main(argv=None):
     previous = {number: signal.signal(number, _interrupt) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
         arguments.run(arguments)
-    except (InputError, KitError, CellError, NetlistError, DeckError, LibertyError, ModelError, OSError) as error:
+    except (InputError, KitError, CellError, NetlistError, DeckError, CacheError, LibertyError, ModelError,
+            OSError) as error:
         print(f"jetty-effort {arguments.command}: {error}", file=sys.stderr)
         return 1
     except Interrupted as interruption:

@@ -543,7 +543,7 @@ def load_training(root, pair, space_of_pair):
                     halves_of(pair, points, lambda later: replace(space_of_pair(later), temperatures=temperatures)))
 
 
-def _map(function, items, jobs):
+def parallel_map(function, items, jobs):
     if jobs <= 1 or len(items) <= 1:
         return [function(item) for item in items]
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -553,7 +553,7 @@ def _map(function, items, jobs):
 def select_all(halves, seed, jobs, chosen=False):
     """Every half's delay and transition model chosen afresh, or only the chosen ones' residuals."""
     work = [(each.space, each.points, each.first_pin, seed, each.chosen if chosen else None) for each in halves]
-    return _map(_select_half, work, jobs)
+    return parallel_map(_select_half, work, jobs)
 
 
 def pair_stream(pair):
@@ -614,7 +614,7 @@ def fit_pairs(bench, trainings, out, refine_count, seed, jobs, log=print):
         changed = [each for each in halves if each.refined]
         for each, found in zip(changed, select_all(changed, seed, jobs)):
             each.chosen = found
-    refitted = iter(_map(_refit_half, [(each.space, each.points, each.first_pin, each.chosen, seed)
+    refitted = iter(parallel_map(_refit_half, [(each.space, each.points, each.first_pin, each.chosen, seed)
                                        for each in halves], jobs))
     for training in trainings:
         refined = [point for each in training.halves for point in each.points if point["origin"] == "refine"]
@@ -738,6 +738,13 @@ def half_name(pair, later):
     return f"{pair.name}.{getattr(pair.arc, later)}_later"
 
 
+def pair_files(out, pair):
+    """Every file that a fit saves for one pair: its refinement points and each half's description and model."""
+    folder = Path(out) / pair.cell.short
+    return [folder / f"{pair.name}.refine.json"] + [folder / f"{half_name(pair, later)}{suffix}"
+                                                    for later in ROLES for suffix in (".json", ".skops")]
+
+
 def half_model(out, pair, later):
     """The saved model of the half whose later input is the first or the second; every prediction loads it here."""
     return HalfModel.load(out, pair.cell.short, half_name(pair, later))
@@ -765,18 +772,28 @@ def within(model, point):
     return low <= point["temperature"] <= high
 
 
+def test_halves(path, pair, part):
+    """The points of a test file by half; a file that lacks either half fails."""
+    _, points = read_points(path, pair, part)
+    found = {}
+    for later in ROLES:
+        found[later] = [point for point in points if half(point) == later]
+        if not found[later]:
+            raise InputError(f"{path}: no test point has {getattr(pair.arc, later)} as its later input; "
+                             f"{TRAINING_AGAIN}")
+    return found
+
+
 def held_out(out, pair, test_path, second_path=None, cases=()):
     """Both halves of one pair judged on the test file, read once after the models are fixed, and where given on
     a second test file and on held-out cases of the pair."""
-    _, points = read_points(test_path, pair, "test")
-    second = read_points(second_path, pair, "second")[1] if second_path else []
+    points = test_halves(test_path, pair, "test")
+    second = test_halves(second_path, pair, "second") if second_path else {}
     found = []
     for later in ROLES[::-1]:
         late_pin = getattr(pair.arc, later)
         model = half_model(out, pair, later)
-        members = [point for point in points if half(point) == later]
-        if not members:
-            raise InputError(f"{test_path}: no test point has {late_pin} as its later input")
+        members = points[later]
         main = judged(model, members, pair.arc.first)
         meta = model.meta
         entry = {
@@ -789,11 +806,8 @@ def held_out(out, pair, test_path, second_path=None, cases=()):
             "ratios": corner_ratios(model, [point for point in members if point["origin"] == "directed"],
                                     pair.arc.first),
         }
-        others = [point for point in second if half(point) == later]
         if second_path:
-            if not others:
-                raise InputError(f"{second_path}: no test point has {late_pin} as its later input")
-            entry["second"] = {"file": Path(second_path).name, **judged(model, others, pair.arc.first)}
+            entry["second"] = {"file": Path(second_path).name, **judged(model, second[later], pair.arc.first)}
             entry["passed"] = entry["passed"] and entry["second"]["passed"]
         entry["cases"] = []
         for case in cases:

@@ -1,15 +1,22 @@
 import json
 import math
+import re
+import shlex
+from functools import cached_property
 from pathlib import Path
 
 from .bench import TEMPERATURE_RANGE, InputError, publish, temperature_tag
 from .cells import load_catalogue
+from .kit import open_kit
+from .netlists import Thresholds
 from .nldm import TABLES
 
 MANIFEST = "manifest.json"
 SENSES = ("positive_unate", "negative_unate")
+DELAYS = {"cell_rise": "rise", "cell_fall": "fall"}
+TRANSITIONS = ("rise_transition", "fall_transition")
 MEASURE_AGAIN = "run `jetty-effort measure` on that cell again"
-MANIFEST_AGAIN = "remove it and run `jetty-effort measure` again on the cells you need"
+TAG = re.compile(r"^(n?)(\d+)C\.json$")
 
 
 def _kind(value):
@@ -26,18 +33,22 @@ class Shape:
         self.path = path
         self.advice = advice
 
+    @property
+    def way_out(self):
+        return self.advice() if callable(self.advice) else self.advice
+
     def fail(self, where, what):
-        raise InputError(f"{self.path}: {where or 'the top level'} {what}; {self.advice}")
+        raise InputError(f"{self.path}: {where or 'the top level'} {what}; {self.way_out}")
 
     def read(self):
         try:
             return json.loads(Path(self.path).read_text())
         except UnicodeDecodeError as error:
             raise InputError(f"{self.path} is not text: byte {error.object[error.start]:#04x} at offset "
-                             f"{error.start} is not UTF-8; {self.advice}") from None
+                             f"{error.start} is not UTF-8; {self.way_out}") from None
         except json.JSONDecodeError as error:
             raise InputError(f"{self.path} is not valid JSON ({error.msg} at line {error.lineno} column "
-                             f"{error.colno}); {self.advice}") from None
+                             f"{error.colno}); {self.way_out}") from None
 
     def mapping(self, value, where, keys=()):
         if not isinstance(value, dict):
@@ -67,6 +78,20 @@ class Shape:
         return [self.number(item, f"{where}[{index}]")
                 for index, item in enumerate(self.items(value, where, count))]
 
+    def positive(self, value, where):
+        if self.number(value, where) <= 0.0:
+            self.fail(where, f"is {value!r}, not positive")
+        return float(value)
+
+    def rising(self, value, where):
+        """An index vector: positive entries, each above the one before."""
+        found = [self.positive(item, f"{where}[{index}]") for index, item in enumerate(self.items(value, where))]
+        for index in range(1, len(found)):
+            if found[index] <= found[index - 1]:
+                self.fail(f"{where}[{index}]", f"is {found[index]!r}, not above {where}[{index - 1}] "
+                                               f"({found[index - 1]!r})")
+        return found
+
     def text(self, value, where):
         if not isinstance(value, str):
             self.fail(where, f"is {_kind(value)}, not a string")
@@ -82,16 +107,26 @@ class Shape:
         return value
 
 
-def check_measured(data, path, cell, temperature):
-    """What measure wrote for one cell at one temperature, checked as far as write relies on it."""
+def input_edge(sense, output_edge):
+    """The input edge that drives an output edge of an arc of the given sense."""
+    if sense == "positive_unate":
+        return output_edge
+    return "fall" if output_edge == "rise" else "rise"
+
+
+def check_measured(data, path, cell, temperature, thresholds):
+    """What measure wrote for one cell at one temperature, checked as far as write relies on it.
+
+    Beyond the structure, the index vectors rise, capacitances and transitions are positive, and no delay lies
+    below minus half the full input ramp of its slew, which thresholds give."""
     shape = Shape(path, MEASURE_AGAIN)
     shape.mapping(data, "", ("cell", "temperature", "index_1", "index_2", "pins", "leakage"))
     if data["cell"] != cell.name:
         shape.fail("cell", f"is {data['cell']!r}, not {cell.name}")
     if shape.number(data["temperature"], "temperature") != temperature:
         shape.fail("temperature", f"is {data['temperature']:g} °C, not {temperature:g} °C")
-    slews = shape.numbers(data["index_1"], "index_1")
-    loads = shape.numbers(data["index_2"], "index_2")
+    slews = shape.rising(data["index_1"], "index_1")
+    loads = shape.rising(data["index_2"], "index_2")
 
     pins = shape.mapping(data["pins"], "pins", cell.inputs)
     for pin in pins:
@@ -127,12 +162,27 @@ def check_measured(data, path, cell, temperature):
                                              f"{side.sense} in the state {side.label}")
             capacitance = shape.mapping(state["capacitance"], f"{where}.capacitance", ("rise", "fall"))
             for edge in ("rise", "fall"):
-                shape.number(capacitance[edge], f"{where}.capacitance.{edge}")
+                shape.positive(capacitance[edge], f"{where}.capacitance.{edge}")
             tables = shape.mapping(state["tables"], f"{where}.tables", TABLES)
             for name in TABLES:
                 rows = shape.items(tables[name], f"{where}.tables.{name}", len(slews))
                 for row, values in enumerate(rows):
                     shape.numbers(values, f"{where}.tables.{name}[{row}]", len(loads))
+            for name in TRANSITIONS:
+                for row, values in enumerate(tables[name]):
+                    for column, value in enumerate(values):
+                        shape.positive(value, f"{where}.tables.{name}[{row}][{column}]")
+
+            # the output cannot cross before its input starts to move
+            for name, output_edge in DELAYS.items():
+                edge = input_edge(state["sense"], output_edge)
+                for row, values in enumerate(tables[name]):
+                    floor = -thresholds.full_ramp(slews[row], edge) / 2
+                    for column, value in enumerate(values):
+                        if value < floor:
+                            shape.fail(f"{where}.tables.{name}[{row}][{column}]",
+                                       f"is {value!r}, below {floor:.6g}, which is minus half the full ramp of "
+                                       f"its {'rising' if edge == 'rise' else 'falling'} input at index_1[{row}]")
         missing = [side.label for side in sides if side not in seen]
         if missing:
             shape.fail(f"pins.{pin}.states", f"lacks the side state {', '.join(missing)} of {cell.short} {pin}")
@@ -145,6 +195,50 @@ def check_measured(data, path, cell, temperature):
         shape.number(row["output"], f"{where}.output")
         shape.number(row["leakage"], f"{where}.leakage")
     return data
+
+
+def measured_files(root, catalogue):
+    """Every measurement file in root's cell folders, as {(short, temperature): path}. A file gives its own
+    temperature where it can be read, and its tag's otherwise."""
+    found = {}
+    for short in catalogue:
+        for path in sorted((Path(root) / short).glob("*.json")):
+            match = TAG.match(path.name)
+            if not match:
+                continue
+            temperature = float(match.group(2)) * (-1 if match.group(1) else 1)
+            try:
+                written = json.loads(path.read_text()).get("temperature")
+                if temperature_tag(written) == path.stem:
+                    temperature = float(written)
+            except (ValueError, TypeError, AttributeError, OverflowError):
+                pass
+            found[short, temperature] = path
+    return found
+
+
+def remeasure_commands(root, catalogue, listed=None):
+    """measure commands that list every cell of root at every temperature that it holds or has files for,
+    with the runs taken from the ngspice cache; cells with the same temperatures share one command."""
+    temperatures = {short: set(values) for short, values in (listed or {}).items()}
+    for short, temperature in measured_files(root, catalogue):
+        temperatures.setdefault(short, set()).add(temperature)
+    groups = {}
+    for short in catalogue:
+        if temperatures.get(short):
+            groups.setdefault(tuple(sorted(temperatures[short])), []).append(short)
+    build = Path(root).parent
+    where = "" if build == Path("build") else f" --build {shlex.quote(str(build))}"
+    return [f"`jetty-effort measure --cells {','.join(cells)} --temps {','.join(f'{value:g}' for value in group)} "
+            f"--samples 0{where}`" for group, cells in groups.items()]
+
+
+def manifest_advice(root, catalogue):
+    commands = remeasure_commands(root, catalogue)
+    if not commands:
+        return "remove it and run `jetty-effort measure` again on the cells you need"
+    return (f"remove it and run {' and '.join(commands)}, which list every cell that {root} holds again, "
+            "taking the runs from the ngspice cache")
 
 
 class Manifest:
@@ -166,8 +260,12 @@ class Manifest:
         catalogue = catalogue or load_catalogue()
         path = Path(root) / MANIFEST
         if not path.exists():
+            commands = remeasure_commands(root, catalogue)
+            if commands:
+                raise InputError(f"{path} is missing; run {' and '.join(commands)}, which list every cell that "
+                                 f"{root} holds again, taking the runs from the ngspice cache")
             raise InputError(f"{path} is missing; run `jetty-effort measure` first")
-        shape = Shape(path, MANIFEST_AGAIN)
+        shape = Shape(path, lambda: manifest_advice(root, catalogue))
         data = shape.mapping(shape.read(), "", ("kit", "corner", "cells"))
         kit = shape.text(data["kit"], "kit")
         corner = shape.text(data["corner"], "corner")
@@ -223,11 +321,26 @@ class Manifest:
         cells = {short: self.cells[short] for short in self.catalogue if short in self.cells}
         publish(self.path, json.dumps({"kit": self.kit, "corner": self.corner, "cells": cells}, indent=1))
 
+    @cached_property
+    def thresholds(self):
+        """The delay and slew thresholds of the kit that the manifest names, which its cells were measured at."""
+        kit = open_kit(self.kit, self.corner)
+        return Thresholds.from_header(kit.header(), kit.vdd)
+
     def read(self, cell, temperature):
         path = self.measured_path(cell.short, temperature)
         if not path.exists():
             raise InputError(f"{path} is missing; {MEASURE_AGAIN}")
-        return check_measured(Shape(path, MEASURE_AGAIN).read(), path, cell, temperature)
+        return check_measured(Shape(path, MEASURE_AGAIN).read(), path, cell, temperature, self.thresholds)
+
+    def unlisted(self):
+        """Measurement files in the cell folders that the manifest does not list."""
+        listed = {(short, temperature_tag(temperature)) for short, values in self.cells.items() for temperature in values}
+        return [path for (short, temperature), path in measured_files(self.root, self.catalogue).items()
+                if (short, temperature_tag(temperature)) not in listed]
+
+    def advice(self):
+        return " and ".join(remeasure_commands(self.root, self.catalogue, self.cells))
 
     def summary(self, temperature):
         return f"{', '.join(self.cells_at(temperature))} at {temperature:g} °C"

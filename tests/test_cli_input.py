@@ -14,6 +14,21 @@ from jetty_effort import cli
     (["calibrate", "--temps", "27,27.2", "--jobs", "1"], "27 and 27.2 °C both take the Liberty tag 027C"),
     (["measure", "--cells", "nand3_2", "--temps", "-40.4,-39.6", "--jobs", "1"], "both take the Liberty tag n40C"),
     (["calibrate", "--corner", "ff"], "unknown corner 'ff'"),
+    (["measure", "--cells", "nand3_2", "--corner", "xx"], "unknown corner 'xx'"),
+    (["measure", "--cells", "nand3_2", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["calibrate", "--kit", "nokit"], "unknown kit 'nokit'"),
+    (["calibrate", "--temps", "nan"], "not a finite number"),
+    (["calibrate", "--temps", "inf"], "not a finite number"),
+    (["calibrate", "--temps", "-inf"], "not a finite number"),
+    (["calibrate", "--temps", "27,nan"], "not a finite number"),
+    (["measure", "--cells", "nand3_2", "--temps", "nan"], "not a finite number"),
+    (["measure", "--cells", "nand3_2", "--temps", "inf"], "not a finite number"),
+    (["measure", "--cells", "nand3_2", "--temps", "-inf"], "not a finite number"),
+    (["measure", "--cells", "nand3_2", "--temps", "27,nan"], "not a finite number"),
+    (["measure", "--cells", "nand3_2", "--mis-temperature", "nan"], "not a finite number"),
+    (["measure", "--cells", "nand3_2", "--samples", "-1"], "--samples must be 0 or more"),
+    (["fit", "--refine", "-1"], "--refine must be 0 or more"),
+    (["fit", "--jobs", "0"], "--jobs must be at least 1"),
     (["calibrate", "--jobs", "0"], "--jobs must be at least 1"),
     (["measure", "--cells", "nosuch"], "known cells: inv_1, buf_1, nand3_2"),
     (["measure", "--cells", "nand3_2,nand3_2"], "named twice"),
@@ -26,7 +41,9 @@ from jetty_effort import cli
 def test_bad_input_is_refused_before_any_run(tmp_path, capsys, arguments, message):
     build = tmp_path / "build"
     assert cli.main(arguments + ["--build", str(build)]) == 1
-    assert message in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert captured.out == ""
     assert not (build / "runs").exists()
 
 
@@ -47,7 +64,7 @@ def test_every_option_has_help_with_its_default():
     assert list(choices) == ["calibrate", "measure", "fit", "write"]
     for name, command in choices.items():
         for action in command._actions:
-            if isinstance(action, argparse._HelpAction):
+            if isinstance(action, (argparse._HelpAction, argparse._VersionAction)):
                 continue
             assert action.help, (name, action.dest)
             assert "(default:" in action.help or "(required)" in action.help, (name, action.dest)
@@ -59,15 +76,16 @@ def test_every_option_has_help_with_its_default():
 def test_write_takes_no_ngspice_options(tmp_path):
     _, choices = subcommands()
     options = {option for action in choices["write"]._actions for option in action.option_strings}
-    assert options == {"-h", "--help", "--liberty", "--sample", "--build"}
+    assert options == {"-h", "--help", "--version", "--liberty", "--sample", "--build"}
     with pytest.raises(SystemExit) as exit:
         cli.main(["write", "--liberty", str(tmp_path), "--jobs", "2"])
     assert exit.value.code == 2
 
 
-def test_version_is_the_package_version(capsys):
+@pytest.mark.parametrize("arguments", [[], ["calibrate"], ["measure"], ["fit"], ["write"]])
+def test_version_is_the_package_version(capsys, arguments):
     with pytest.raises(SystemExit) as exit:
-        cli.main(["--version"])
+        cli.main(arguments + ["--version"])
     assert exit.value.code == 0
     assert capsys.readouterr().out.strip() == f"jetty-effort {version('jetty-effort')}"
 

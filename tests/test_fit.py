@@ -22,17 +22,20 @@ PS = 1e-12
 SEED = 7
 
 
+def quick_search(patch):
+    """A smaller search, so that a test fits in seconds; the families and targets stay."""
+    patch.setattr(fit, "DEGREES", (2, 3))
+    patch.setattr(fit, "ALPHAS", (1e-6, 1e-2))
+    patch.setattr(fit, "BOOSTING", ((2, 0.2),))
+    patch.setattr(fit, "TREES", (50, 100))
+    patch.setattr(fit, "FEATURE_SETS", {"ridge": ("plain", "extended"), "boosting": ("plain",), "gp": ("causal",)})
+    patch.setattr(mis, "extracted", lambda cell, folder: folder / f"{cell}.spice")
+    patch.setattr(mis, "instance", lambda path, cell, nets: " ".join(nets.values()) + " " + cell)
+
+
 @pytest.fixture
 def quick(monkeypatch):
-    """A smaller search, so that a test fits in seconds; the families and targets stay."""
-    monkeypatch.setattr(fit, "DEGREES", (2, 3))
-    monkeypatch.setattr(fit, "ALPHAS", (1e-6, 1e-2))
-    monkeypatch.setattr(fit, "BOOSTING", ((2, 0.2),))
-    monkeypatch.setattr(fit, "TREES", (50, 100))
-    monkeypatch.setattr(fit, "FEATURE_SETS", {"ridge": ("plain", "extended"), "boosting": ("plain",),
-                                              "gp": ("causal",)})
-    monkeypatch.setattr(mis, "extracted", lambda cell, folder: folder / f"{cell}.spice")
-    monkeypatch.setattr(mis, "instance", lambda path, cell, nets: " ".join(nets.values()) + " " + cell)
+    quick_search(monkeypatch)
 
 
 def space_of(pair):

@@ -28,16 +28,18 @@ Each reads the files of the one before it from build/, so a run can stop and res
 
 | command | reads | writes |
 |---|---|---|
-| `calibrate` | build/extracted | build/calibrate/CORNER.json |
-| `measure` | build/extracted, build/calibrate/CORNER.json | build/measure/CELL/TAG.json, the g and p table in build/measure/effort_TAG.json, build/measure/manifest.json, and the MIS training and test files in build/measure/mis/CELL/ |
-| `fit` | build/measure/mis/CELL/PAIR.train.json, and then PAIR.test.json once | the models and the refinement points in build/fit/CELL/, and the held-out report build/fit/report.json |
-| `write` | build/measure | one base library per temperature in `--liberty`, and the sample in `--sample` |
+| `calibrate` | BUILD/extracted | BUILD/calibrate/CORNER.json |
+| `measure` | BUILD/extracted, BUILD/calibrate/CORNER.json | BUILD/measure/CELL/TAG.json, the g and p table in BUILD/measure/effort_TAG.json, BUILD/measure/manifest.json, the MIS training and test files in BUILD/measure/mis/CELL/, and their summary BUILD/measure/mis/summary.json |
+| `fit` | BUILD/measure/mis/CELL/PAIR.train.json, and then PAIR.test.json once | the models and the refinement points in BUILD/fit/CELL/, and the held-out report BUILD/fit/report.json |
+| `write` | BUILD/measure | one base library per temperature in `--liberty`, and the sample in `--sample` |
+
+BUILD is `--build`, build by default, and the netlists are read from BUILD/extracted unless `--netlists` names another folder. Every command checks all of its options before it prints a line or starts a run.
 
 `calibrate` takes -40, 27 and 125 °C by default and `measure` takes 27 °C. Both add 100 °C, the comparison corner at which the kit ships its other tt tables, when the temperatures lie on both sides of it, and say so. Both refuse a temperature outside -40 to 125 °C, a temperature named twice, and two temperatures that share a Liberty tag such as 027C. `measure` needs tau at each of its temperatures from `calibrate`, and refuses to start without it.
 
 `measure --samples 400 --seed 7` draws 400 Latin hypercube points for each pair of inputs with an edge each, over arrival skew, slew, load and temperature, and deals the side states out in equal shares. It adds 16 directed points for every arc and side state to the test file and 32 edge points at the slew and load corners for each of -40 °C, 125 °C and every library temperature to the training file, runs each point's two single-input transients and its MIS transient in one ngspice session, and moves a fifth of each half of the sample into the test file. It prints the seed, a table of each pair's largest late excess and most negative early excess, and the time the sample took. `--pairs` names the pairs to sample, as `all` (the default), `none`, or a comma list of cells and CELL:X:Y pairs such as `a22oi_4:A1:A2`, and `--samples 0` samples none. The same seed gives the same files. `--mis-temperature 27` puts the whole MIS sample at one temperature, as CI does, and the models fitted to it then refuse any other. Each MIS point also records the shoulder of its MIS output, where the output stops between its rails before it moves on.
 
-`fit --refine 200 --seed 7` fits a delay model and a transition model to each half of every pair in the MIS sample, the half being the points whose later input is the same. It chooses between polynomial ridge, gradient boosting and a Gaussian process, their settings, feature sets and three targets by five-fold cross-validation, adds up to 200 refinement points to each pair near the worst cross-validation errors, and chooses again. The delay model of an 'either' half predicts the single-input delay where the later input starts after the output's single-input crossing, when every training point there shows it. It then reads each test file once, and a second test file where `python scripts/second_test.py` wrote one, and prints, for each half, the chosen delay model, its cross-validation scores before and after refinement, the point counts and the worst test errors as shares of the bound, the larger of 5 % and 2 ps. It judges the held-out cases of tests/cases/mis_held_out.toml as test points of their halves, prints how often each family, setting, feature set and target was chosen, and names each half whose cross-validation score stays above 5 with the shoulders of its worst points. A half that misses does not fail `fit`. It prints the cells with such a half, and with `--pending signoff/pending` it fails unless each has a row `jetty-effort:fit:CELL`. `fit --judge` fits nothing and judges the saved models again, failing when a half misses. `--pairs` narrows the pairs as for `measure`. The models are saved with skops, whose loader builds only scikit-learn's types and the tree and kernel types that jetty_effort/fit.py names, so loading a model runs no code from the file.
+`fit --refine 200 --seed 7` fits a delay model and a transition model to each half of every pair in the MIS sample, the half being the points whose later input is the same. It chooses between polynomial ridge, gradient boosting and a Gaussian process, their settings, feature sets and three targets by five-fold cross-validation, adds up to 200 refinement points to each pair near the worst cross-validation errors, and chooses again. The delay model of an 'either' half predicts the single-input delay where the later input starts after the output's single-input crossing, when every training point there shows it. It then reads each test file once, and a second test file where `python scripts/second_test.py` wrote one, and prints, for each half, the chosen delay model, its cross-validation scores before and after refinement, the point counts and the worst test errors as shares of the bound, the larger of 5 % and 2 ps. It checks that every test file exists and parses before the fit starts. It judges the held-out cases of tests/cases/mis_held_out.toml as test points of their halves, prints how often each family, setting, feature set and target was chosen, and names each half whose cross-validation score stays above 5 with the shoulders of its worst points. A half that misses does not fail `fit`. It prints the cells with such a half, and with `--pending signoff/pending` it fails unless each has a row `jetty-effort:fit:CELL`. `fit --judge` fits nothing and judges the saved models again, with `--jobs` pairs at once, failing when a half misses. `--pairs` narrows the pairs as for `measure`, and both `fit` and `fit --judge` print the pairs they take and the pairs they skip. The models are saved with skops, whose loader builds only scikit-learn's types and the tree and kernel types that jetty_effort/fit.py names, so loading a model runs no code from the file.
 
 `measure` prints the g and p table, each pin in its slowest side state. A pin state whose line misses the unseen-h check or the one-point deck is left out of the table, and `measure` fails after it has written everything else.
 
@@ -45,15 +47,28 @@ Each reads the files of the one before it from build/, so a run can stop and res
 
 The manifest records the kit, the corner, and every cell with the temperatures at which it was measured. A new `measure` adds its cells and temperatures to the manifest and keeps what was measured before. It refuses a build folder whose manifest holds another kit or corner, and a temperature whose tag an earlier temperature already has.
 
-`write` takes the kit and corner from the manifest and runs no ngspice. It writes one base library per temperature from the cells measured at that temperature, and prints each library's path with its cells. It checks every measurement file before it writes anything, so a truncated or edited file stops it with the file's name and the key at fault. It maps the comparator in tests/cases with Yosys and abc on every base library it writes, and removes and refuses a library that cannot be mapped, quoting Yosys's error lines.
+`write` takes the kit and corner from the manifest and runs no ngspice. It writes one base library per temperature from the cells measured at that temperature, and prints each library's path with its cells. It checks every measurement file before it writes anything, so a truncated or edited file stops it with the file's name and the key at fault. Beyond the structure, it refuses an index_1 or index_2 that does not rise strictly through positive values, a pin capacitance or transition that is zero or negative, and a cell_rise or cell_fall entry below minus half the full ramp of its input edge at that row's slew, because the output cannot cross before its input starts to move. Any other wrong value, such as an energy, a leakage or a delay that is too large, goes into the library unchecked. It also refuses a measurement file in a cell folder that the manifest does not list, and names the `measure` commands that list it again. It maps the comparator in tests/cases with Yosys and abc on every base library it writes, and removes and refuses a library that cannot be mapped, quoting Yosys's error lines.
 
-With `--sample`, `write` also writes a library of inv_1, buf_1 and nand3_2 whose first line names the command. When one of these cells was not measured at a temperature, it prints one line that says so, writes no sample for that temperature and removes an earlier one, and still exits with 0.
+With `--sample`, `write` also writes a library of inv_1, buf_1 and nand3_2 whose first line gives the whole command, `--build` included. The sample needs a folder other than `--liberty`, where it would replace the library of the same temperature. When one of these cells was not measured at a temperature, it prints one line that says so, writes no sample for that temperature and removes an earlier one, and still exits with 0.
 
 ## Failures and interruption
 
 A failed ngspice run stops the command with a message that quotes ngspice's first error line and names the log. The deck and its log stay in its run folder, build/runs/wNN. No failed run is retried.
 
 Ctrl-C (SIGINT) and SIGTERM end every running ngspice, leave no log of the decks they ended, print one line and exit with 128 plus the signal's number. Only the parent process writes the cache, in one transaction per finished deck, so every finished deck is kept and the next run takes it from the cache.
+
+Every command that simulates checks the cache when it opens it. A cache that is cut short or overwritten stops the command with a message that names it. Remove the file or move it aside, and the next run starts a new cache and simulates every deck that it needs again.
+
+A command that runs on part of a build, some temperatures, cells or pairs, keeps what it does not run.
+
+| command | keeps | replaces |
+|---|---|---|
+| `calibrate` | tau at every temperature of CORNER.json that it does not run | tau at the temperatures it runs |
+| `measure` | the manifest's other cells and temperatures, and the other pairs of the MIS summary | the files of the cells and temperatures it runs, and the training and test files of the pairs it samples |
+| `fit --pairs` | the saved models of the other pairs of the MIS summary, which it judges again into the report | the models of the pairs it fits |
+| `write` | nothing | every base library and sample of the manifest's temperatures |
+
+`fit` saves its models in BUILD/fit.partial and moves that folder into the place of BUILD/fit only once the report is complete, so a fit that stops leaves the models and the report that were there before. When a manifest is lost or garbled, its message names the `measure --samples 0` commands that list every cell of BUILD/measure again from the cache, and `write` refuses measurement files that the manifest does not list until that is done.
 
 ## Sign-off
 
