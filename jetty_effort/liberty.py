@@ -78,16 +78,16 @@ def slowest(states, name):
 
 
 def timing_groups(pin, measured_pin):
-    """One group for a unate pin, holding the slowest side state; one per sense, with its when, for a non-unate pin."""
+    """The timing groups of one input. A unate pin with one side state has one group. A unate pin with more has a
+    default group that holds the slowest side state, and one group per side state with its when and sdf_cond. A
+    pin whose sense differs between side states has only the group of each state, with its when."""
     states = measured_pin["states"]
-    senses = sorted({state["sense"] for state in states})
-    if len(senses) == 1:
-        return [{"sense": senses[0], "when": None, "sdf_cond": None, "states": states}]
-    groups = []
-    for state in states:
-        groups.append({"sense": state["sense"], "when": state["when"], "sdf_cond": state["sdf_cond"],
-                       "states": [state]})
-    return groups
+    own = [{"sense": state["sense"], "when": state["when"], "sdf_cond": state["sdf_cond"], "states": [state]}
+           for state in states]
+    if len({state["sense"] for state in states}) > 1:
+        return own
+    default = {"sense": states[0]["sense"], "when": None, "sdf_cond": None, "states": states}
+    return [default] + (own if len(states) > 1 else [])
 
 
 def write_library(path, kit, catalogue, measured_cells, temperature, corner="tt", generated_by=None):

@@ -1,4 +1,7 @@
+import os
 import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +11,7 @@ from jetty_effort.kit import open_kit
 from jetty_effort.liberty import LibertyError, library_name, timing_groups, write_library
 
 SIZE = 13
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def table(offset):
@@ -64,8 +68,9 @@ def test_written_library_reads_back(tmp_path):
     assert 'function : "(!((A0&!S)|(A1&S)))";' in text
     assert "nom_temperature : 27;" in text
     timing = re.findall(r"timing \(\) \{(.*?)cell_rise", text, flags=re.S)
-    assert len(timing) == 1 + 1 + 1 + 1 + 2
-    assert sum("when :" in group for group in timing) == 2
+    # inv_1 A, buf_1 A, mux2i_1 A0 and A1 with a default group and two states each, and S with its two states
+    assert len(timing) == 1 + 1 + 3 + 3 + 2
+    assert sum("when :" in group for group in timing) == 2 + 2 + 2
     assert all(("when :" in group) == ("sdf_cond :" in group) for group in timing)
 
     # the entry at the fourth slew and fifth load of inv_1's cell_fall
@@ -77,3 +82,43 @@ def test_written_library_reads_back(tmp_path):
     assert index_1[3] == pytest.approx(0.01 * 1.5 ** 3)
     assert rows[3][4] == pytest.approx(1 + 3 + 4 / 100)
     assert 'related_pin : "A";' in inverter and "timing_sense : negative_unate;" in inverter
+
+
+def test_a_unate_pin_with_side_states_has_a_default_group_and_one_group_per_state():
+    cell = load_catalogue()["a22oi_4"]
+    pin = measured(cell)["pins"]["A1"]
+    for number, state in enumerate(pin["states"]):
+        state["tables"] = {name: table(number) for name in state["tables"]}
+    groups = timing_groups("A1", pin)
+    assert [group["when"] for group in groups] == [None] + [state.when for state in cell.side_states("A1")]
+    assert [group["sdf_cond"] for group in groups] == [None] + [state.sdf_cond for state in cell.side_states("A1")]
+    assert groups[0]["states"] == pin["states"]
+    assert [group["states"] for group in groups[1:]] == [[state] for state in pin["states"]]
+
+
+def a22oi_4_with_a_delay_per_state(path):
+    """A library whose a22oi_4 arcs take 0.1 ns in their first side state, 0.2 ns in the second and so on."""
+    catalogue = load_catalogue()
+    cells = {}
+    for short in ("inv_1", "buf_1", "a22oi_4"):
+        data = measured(catalogue[short])
+        for pin in data["pins"].values():
+            for number, state in enumerate(pin["states"]):
+                state["tables"] = {name: [[0.1 * (number + 1) + 0.001 * column for column in range(SIZE)]
+                                          for _ in range(SIZE)] for name in state["tables"]}
+        cells[catalogue[short].name] = data
+    return write_library(path, open_kit(), catalogue, cells, 27.0)
+
+
+def test_opensta_takes_the_conditional_arc_of_tied_side_inputs_and_the_slowest_of_free_ones(tmp_path):
+    states = [state.label for state in load_catalogue()["a22oi_4"].side_states("A1")]
+    assert states == ["A2=1,B1=0,B2=0", "A2=1,B1=0,B2=1", "A2=1,B1=1,B2=0"]
+    library = a22oi_4_with_a_delay_per_state(tmp_path / "lib.lib")
+    found = subprocess.run(["sta", "-no_init", "-exit", str(CASES / "conditional_arcs.tcl")], capture_output=True,
+                           text=True, env={**os.environ, "LIBERTY": str(library)}, timeout=120)
+    assert found.returncode == 0, found.stderr
+    arrivals = dict(line.split() for line in found.stdout.splitlines() if line.startswith(("tied ", "free ")))
+
+    # held has B1 = 0 and B2 = 1, the second state; open leaves B1 free with B2 = 0, the first and third states
+    assert float(arrivals["tied"]) == pytest.approx(0.2, abs=0.005)
+    assert float(arrivals["free"]) == pytest.approx(0.3, abs=0.005)
