@@ -446,7 +446,7 @@ Every cell has its area, its cell_leakage_power and a leakage_power group for ea
 
 Each input pin has its direction, capacitance, rise_capacitance and fall_capacitance, with VPWR and VGND as its related power and ground pins. The output pin has its direction, its function in full as cells.toml gives it, and a max_capacitance equal to the grid's largest load.
 
-A unate pin gets one timing group, with related_pin, timing_sense and timing_type combinational and the four tables of the slowest side state, and one internal_power group with rise_power and fall_power. A non-unate pin, such as S of mux2i_1, gets one timing group and one internal_power group for each side state that sensitises it, each with that state's tables. Every such timing group carries the side state as its ``when``, for example ``A0&!A1``, and a matching ``sdf_cond``, for example ``A0 == 1'b1 && A1 == 1'b0``. Without sdf_cond, OpenSTA writes the two arcs as IOPATH lines with no COND, and read_sdf applies the second line to both.
+A unate pin gets a default timing group, with related_pin, timing_sense and timing_type combinational and, entry by entry, the largest of its side states' four tables, and a default internal_power group with the largest rise_power and fall_power. A tool that ignores conditions uses these groups. A unate pin with more than one side state, such as A1 of a22oi_4, also gets one timing group and one internal_power group for each side state, each with that state's own tables and the state as its ``when``. A non-unate pin, such as S of mux2i_1, gets only the group of each side state. Every group with a ``when``, for example ``A0&!A1``, has a matching ``sdf_cond``, for example ``A0 == 1'b1 && A1 == 1'b0``. OpenSTA disables a conditional group whose ``when`` its constants make false, and the default group with it, so a gate whose side inputs are tied is timed in its own state. tests/test_liberty.py ``test_opensta_takes_the_conditional_arc_of_tied_side_inputs_and_the_slowest_of_free_ones`` shows both on a22oi_4 with tests/cases/conditional_arcs.tcl. Without sdf_cond, OpenSTA writes the two arcs of S as IOPATH lines with no COND, and read_sdf applies the second line to both.
 
 ``write`` refuses a library that lacks inv_1 or buf_1, because Yosys cannot map a netlist without them. ``measure`` adds nand2_8 as well when no named cell is a two-input NAND or NOR, judged from each cell's truth table, because abc's genlib reader cannot map without one. After writing each base library, ``write`` maps tests/cases/comparator.v with it, running synth/map.tcl in Yosys (``synth -auto-top -flatten``, then ``abc -liberty``). The library is removed and the command fails when Yosys or abc fails, or when the mapped netlist holds no cell, an internal cell or a cell that the library lacks.
 

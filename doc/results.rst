@@ -852,6 +852,29 @@ The project characterises the ``c`` extraction. With ``c`` the corner's median i
 
 With ``c``, a22oi_4 (10.80 %), buf_1 (10.14 %) and nand2_8 (13.51 %) lie above 10 % at 27 °C on their own, and rising outputs, delays and transitions both, carry most of the difference from the kit's tables. The gate is the median of the whole corner, so these cells stay in the library, and their figures are a measured risk. signoff's arcs check, which holds every cell to fresh ngspice runs within 5 % or 2 ps, passed on all 969 items of signoff/jetty.toml.
 
+Conditional groups
+~~~~~~~~~~~~~~~~~~
+
+Run: ``jetty-effort write --liberty out/lib --build build`` at commit 5c8d24f on the full measurement of section MIS models (eight cells at -40, 27, 100 and 125 °C), which writes a conditional group beside the default group of every unate pin with more than one side state, then ``signoff run signoff/jetty.toml --only reference``, and ``signoff run signoff/ci.toml --only arcs,liberty,logic`` on the 27 °C library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Entries
+     - Median error against the kit (%)
+     - Furthest cell
+   * - 27 °C
+     - 30420
+     - 9.02
+     - a22oi_4, 14.9 %
+   * - 100 °C
+     - 30264
+     - 8.78
+     - a22oi_4, 14.6 %
+
+signoff compares every group, default and conditional, with the kit's single arc of the pin, so the median rises from the 7.76 % and 7.26 % of the default groups alone, and both corners stay inside the 10 % gate. The arcs check passed on all 419 items of the 27 °C library, liberty on 28 and logic on 8.
+
 Cost of the NLDM tables
 -----------------------
 
