@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .bench import (COMPARISON, TEMPERATURE_RANGE, Bench, InputError, parse_temperatures, publish, temperature_tag,
                     with_comparison)
+from .bounds import mis_entries, verdicts, with_entries
 from .cases import HELD_OUT_CASES, load_held_out_cases
 from .cells import GATE_CELL, PREFIX, CellError, load_catalogue, resolve
 from .effort import CALIBRATED, characterise, check_effort, effort_table, measure_effort, read_calibration, table_lines
@@ -23,6 +24,7 @@ from .measurements import Manifest, Shape
 from .mis import FOLDER, ROLES, measure_mis, pair_path, pairs_of, parse_pairs, summary_lines
 from .netlists import EXTRACTED, NetlistError
 from .nldm import measure_cells, worst_supply_settle
+from .order import OrderError, check_order
 from .spice import CacheError, DeckError
 from .synth import DESIGN, MappingError, check_mapping
 
@@ -464,11 +466,15 @@ def write(arguments):
     if arguments.sample:
         command += f" --sample {shlex.quote(arguments.sample)}"
     command += f" --build {shlex.quote(arguments.build)}"
+    written = bounded_cells(Path(arguments.build) / FIT_FOLDER, [catalogue[short] for short in manifest.cells])
     for temperature, cells in measured.items():
         name = library_name(manifest.corner, temperature, kit.vdd)
         path = write_library(Path(arguments.liberty) / f"{name}.lib", kit, catalogue, cells, temperature,
                               manifest.corner)
         print(f"wrote {path}: {manifest.summary(temperature)}")
+        if written is not None:
+            write_bounds(Path(arguments.build) / FIT_FOLDER, Path(arguments.liberty), kit, manifest, cells,
+                         temperature, written, path)
 
         # a library that Yosys cannot map is refused and removed
         try:
@@ -493,6 +499,45 @@ def write(arguments):
         path = write_library(path, kit, catalogue, sample, temperature, manifest.corner,
                               generated_by=f"`{command}`")
         print(f"wrote {path}: the sample of {', '.join(SAMPLE_CELLS)} at {temperature:g} °C")
+
+
+def bounded_cells(out, cells):
+    """The cells that enter the early and late libraries, or None when no fit has been judged; prints the others
+    with their reasons."""
+    path = out / "report.json"
+    if not path.exists():
+        print(f"wrote no early or late library: {path} is missing, so no MIS model has been judged")
+        return None
+    found = verdicts(read_report(path), cells)
+    for verdict in found:
+        if not verdict.written:
+            print(f"left {verdict.cell} out of the early and late libraries: {verdict.reason}")
+    return [verdict.cell for verdict in found if verdict.written]
+
+
+def write_bounds(out, folder, kit, manifest, cells, temperature, written, base):
+    """The early and late libraries of one temperature, held to the base by the library order check."""
+    catalogue = manifest.catalogue
+    header = kit.header()
+    chosen = {name: measured for name, measured in cells.items() if name[len(PREFIX):] in written}
+    entries = {name: mis_entries(out, catalogue[name[len(PREFIX):]], measured, temperature, header)
+               if pairs_of(catalogue[name[len(PREFIX):]]) else None
+               for name, measured in chosen.items()}
+    paths = {}
+    for kind in ("early", "late"):
+        name = library_name(manifest.corner, temperature, kit.vdd, kind)
+        bounded = {cell: with_entries(measured, entries[cell], kind) for cell, measured in chosen.items()}
+        paths[kind] = write_library(folder / f"{name}.lib", kit, catalogue, bounded, temperature, manifest.corner,
+                                    kind=kind)
+    try:
+        compared = check_order(paths["early"], base, paths["late"])
+    except OrderError:
+        for path in paths.values():
+            path.unlink()
+        raise
+    shorts = ", ".join(name[len(PREFIX):] for name in chosen)
+    print(f"wrote {paths['early']} and {paths['late']}: {shorts} at {temperature:g} °C; "
+          f"{compared} delay and transition entries lie in the order early <= base <= late")
 
 
 def _version(parser):
@@ -585,7 +630,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (InputError, KitError, CellError, NetlistError, DeckError, CacheError, LibertyError, ModelError,
-            OSError) as error:
+            OrderError, OSError) as error:
         print(f"jetty-effort {arguments.command}: {error}", file=sys.stderr)
         return 1
     except Interrupted as interruption:

@@ -1,0 +1,194 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from jetty_effort import bounds
+from jetty_effort.bench import InputError
+from jetty_effort.bounds import mis_entries, single_input_state, verdicts
+from jetty_effort.cells import load_catalogue
+from jetty_effort.fit import ModelError
+from jetty_effort.kit import open_kit
+from jetty_effort.liberty import write_library
+from jetty_effort.mis import pairs_of
+from test_liberty import measured, table
+from test_measurements import measured as measured_build, run
+
+CATALOGUE = load_catalogue()
+NAND = CATALOGUE["nand2_8"]
+HEADER = SimpleNamespace(time=1e-9, capacitance=1e-12)
+NS = 1e-9
+
+
+class Model:
+    """A stand-in half model: a 'both' arc 10 ps slower than its reference input less 5 ps per unit of g, an
+    'either' arc 20 ps faster less 10 ps per unit of g; transitions 1.1 and 0.9 times the reference's."""
+
+    def predict(self, query):
+        if (query.temperature < -40).any() or (query.temperature > 125).any():
+            raise ModelError(f"temperature {query.temperature[0]:g} °C is outside the model's -40 to 125 °C")
+        delay = np.where(query.either, query.d_sis - 20e-12 - 10e-12 * query.g,
+                         query.d_sis + 10e-12 - 5e-12 * query.g)
+        return {"delay": delay, "transition": np.where(query.either, 0.9, 1.1) * query.t_sis}
+
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    monkeypatch.setattr(bounds, "half_model", lambda out, pair, later: Model())
+
+
+def own(pin, name):
+    return np.array(measured(NAND)["pins"][pin]["states"][0]["tables"][name])
+
+
+def test_single_input_state_holds_the_other_input_as_the_kind_puts_it():
+    rising, falling = pairs_of(NAND)
+    assert single_input_state(NAND, rising.arc, "A") == "B=1"
+    assert single_input_state(NAND, falling.arc, "B") == "A=1"
+    mux = {pair.name: pair for pair in pairs_of(CATALOGUE["mux2i_1"])}
+    assert single_input_state(CATALOGUE["mux2i_1"], mux["A0_rise_S_fall"].arc, "A0") == "A1=0,S=0"
+    assert single_input_state(CATALOGUE["mux2i_1"], mux["A0_rise_S_fall"].arc, "S") == "A0=1,A1=0"
+
+
+def test_entries_of_nand2_8_against_a_hand_calculation(stand_in):
+    found = mis_entries("fit", NAND, measured(NAND), 27.0, HEADER)
+    a, b = found["A"]["B=1"], found["B"]["A=1"]
+
+    # A and B rising, 'both': each later input's fall delay is 10 ps late at g = 0, where the excess is largest
+    assert np.allclose(a["late"]["cell_fall"], own("A", "cell_fall") + 0.010)
+    assert np.allclose(b["late"]["cell_fall"], own("B", "cell_fall") + 0.010)
+    assert np.allclose(a["early"]["cell_fall"], own("A", "cell_fall"))
+    assert np.allclose(b["early"]["cell_fall"], own("B", "cell_fall"))
+
+    # A and B falling, 'either': each earlier input's rise delay is 40 ps early at g = 2, and late is untouched
+    assert np.allclose(a["early"]["cell_rise"], own("A", "cell_rise") - 0.040)
+    assert np.allclose(b["early"]["cell_rise"], own("B", "cell_rise") - 0.040)
+    assert np.allclose(a["late"]["cell_rise"], own("A", "cell_rise"))
+    assert np.allclose(b["late"]["cell_rise"], own("B", "cell_rise"))
+
+    # transitions: a 'both' half scales L's, an 'either' half E's; late takes the greatest, early the least
+    assert np.allclose(a["late"]["fall_transition"], 1.1 * own("A", "fall_transition"))
+    assert np.allclose(b["early"]["fall_transition"], np.minimum(own("B", "fall_transition"),
+                                                                 1.1 * own("A", "fall_transition")))
+    assert np.allclose(a["early"]["rise_transition"], 0.9 * own("A", "rise_transition"))
+    assert np.allclose(a["late"]["rise_transition"], np.maximum(own("A", "rise_transition"),
+                                                                0.9 * own("B", "rise_transition")))
+
+
+def test_a_negative_late_excess_adds_nothing_to_late(monkeypatch):
+    class Early(Model):
+        def predict(self, query):
+            return {**super().predict(query), "delay": query.d_sis - 30e-12}
+
+    monkeypatch.setattr(bounds, "half_model", lambda out, pair, later: Early())
+    found = mis_entries("fit", NAND, measured(NAND), 27.0, HEADER)
+    for pin, state in (("A", "B=1"), ("B", "A=1")):
+        for name in ("cell_rise", "cell_fall"):
+            assert np.allclose(found[pin][state]["late"][name], own(pin, name))
+            assert np.allclose(found[pin][state]["early"][name], own(pin, name) - 0.030)
+
+
+def test_a_missing_half_model_names_the_arc(tmp_path):
+    with pytest.raises(InputError, match="nand2_8 A_rise_B_rise, A later: .* is missing"):
+        mis_entries(tmp_path, NAND, measured(NAND), 27.0, HEADER)
+
+
+def test_a_temperature_outside_the_model_fails(stand_in):
+    with pytest.raises(InputError, match="at 300.15 °C: temperature 300.15 °C is outside the model's"):
+        mis_entries("fit", NAND, measured(NAND), 300.15, HEADER)
+
+
+def entry(cell, pair, pin, passed):
+    return {"cell": cell, "pair": pair, "late_pin": pin, "passed": passed}
+
+
+def test_verdicts_take_cells_whose_every_pair_passed():
+    rising, falling = (pair.name for pair in pairs_of(NAND))
+    report = {"halves": [entry("nand2_8", rising, "B", True), entry("nand2_8", rising, "A", True),
+                         entry("nand2_8", falling, "B", True), entry("nand2_8", falling, "A", False),
+                         entry("nand3_2", "A_rise_B_rise", "B", True), entry("nand3_2", "A_rise_B_rise", "A", True)]}
+    found = {verdict.cell: verdict for verdict in verdicts(report, [CATALOGUE[name] for name in
+                                                                     ("inv_1", "nand2_8", "nand3_2")])}
+    assert found["inv_1"].written
+    assert not found["nand2_8"].written and "A_fall_B_fall with A later missed" in found["nand2_8"].reason
+    assert not found["nand3_2"].written and found["nand3_2"].reason == "the pair A_fall_B_fall has no model"
+
+    report["halves"][3]["passed"] = True
+    assert [verdict.written for verdict in verdicts(report, [NAND])] == [True]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_default_groups_take_the_fastest_state_early_and_the_slowest_late(tmp_path, order):
+    cell = CATALOGUE["a22oi_4"]
+    data = measured(cell)
+    states = data["pins"]["A1"]["states"]
+    for number, state in zip(order, states[:2]):
+        state["tables"] = {name: table(number) for name in state["tables"]}
+    states[2]["tables"] = {name: table(0.5) for name in states[2]["tables"]}
+    cells = {CATALOGUE[short].name: measured(CATALOGUE[short]) for short in ("inv_1", "buf_1")}
+    cells[cell.name] = data
+    found = {}
+    for kind in ("early", "late"):
+        text = write_library(tmp_path / f"{kind}.lib", open_kit(), CATALOGUE, cells, 27.0, kind=kind).read_text()
+        block = text[text.index('related_pin : "A1"'):]
+        values = re.search(r"cell_rise \(\w+\) \{.*?values\(\"([^\"]+)\"", block, flags=re.S).group(1)
+        found[kind] = float(values.split(",")[0])
+    assert found == {"early": pytest.approx(0.0), "late": pytest.approx(1.0)}
+
+
+def passing_report(build, cells):
+    path = build / "fit" / "report.json"
+    path.parent.mkdir(parents=True)
+    halves = [entry(cell.short, pair.name, getattr(pair.arc, later), True)
+              for cell in cells for pair in pairs_of(cell) for later in ("first", "second")]
+    path.write_text(json.dumps({"halves": [{**half, "worst": {}} for half in halves]}))
+
+
+def test_write_gives_early_and_late_libraries_in_order(tmp_path, capsys, measured_build, stand_in):
+    build, out = tmp_path / "build", tmp_path / "out"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--samples", "0", "--build", str(build))[0] == 0
+    passing_report(build, [NAND])
+    status, output, error = run(capsys, "write", "--liberty", str(out), "--build", str(build))
+    assert status == 0, error
+    assert "left nand3_2 out of the early and late libraries: the pair A_rise_B_rise has no model" in output
+    early, late = out / "jetty_hd__tt_027C_1v80_early.lib", out / "jetty_hd__tt_027C_1v80_late.lib"
+    assert f"wrote {early} and {late}: inv_1, buf_1, nand2_8 at 27 °C" in output
+    assert "nand3_2" not in early.read_text() and "nand2_8" in late.read_text()
+
+
+def test_write_fails_naming_the_arc_whose_model_is_missing(tmp_path, capsys, measured_build):
+    build, out = tmp_path / "build", tmp_path / "out"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--samples", "0", "--build", str(build))[0] == 0
+    passing_report(build, [NAND])
+    status, _, error = run(capsys, "write", "--liberty", str(out), "--build", str(build))
+    assert status == 1
+    assert "nand2_8 A_rise_B_rise, A later:" in error and "A_rise_B_rise.A_later.json is missing" in error
+    assert not (out / "jetty_hd__tt_027C_1v80_early.lib").exists()
+
+
+def test_kelvin_patch_applies_and_the_temperature_guard_fails_write(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    shutil.copytree(root / "jetty_effort", tmp_path / "jetty_effort")
+    shutil.copy(root / "cells.toml", tmp_path)
+    patch = root / "tests" / "faults" / "kelvin.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    script = ("from types import SimpleNamespace\n"
+              "from jetty_effort import bounds, fit\n"
+              "from test_liberty import measured\n"
+              "from test_bounds import HEADER, NAND\n"
+              "space = {'states': ['none'], 'pin_capacitance': 1e-15, 'ramp_per_slew': 1.25, "
+              "'temperatures': [-40.0, 125.0]}\n"
+              "bounds.half_model = lambda out, pair, later: fit.HalfModel({'space': space, 'figures': {}}, {})\n"
+              "bounds.mis_entries('fit', NAND, measured(NAND), 27.0, HEADER)\n")
+    found = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
+                           env={**os.environ, "PYTHONPATH": f"{tmp_path}{os.pathsep}{root / 'tests'}"})
+    assert found.returncode == 1
+    assert "temperature 300.15 °C is outside the model's -40 to 125 °C" in found.stderr
