@@ -448,6 +448,30 @@ Each input pin has its direction, capacitance, rise_capacitance and fall_capacit
 
 A unate pin gets a default timing group, with related_pin, timing_sense and timing_type combinational and, entry by entry, the largest of its side states' four tables, and a default internal_power group with the largest rise_power and fall_power. A tool that ignores conditions uses these groups. A unate pin with more than one side state, such as A1 of a22oi_4, also gets one timing group and one internal_power group for each side state, each with that state's own tables and the state as its ``when``. A non-unate pin, such as S of mux2i_1, gets only the group of each side state. Every group with a ``when``, for example ``A0&!A1``, has a matching ``sdf_cond``, for example ``A0 == 1'b1 && A1 == 1'b0``. OpenSTA disables a conditional group whose ``when`` its constants make false, and the default group with it, so a gate whose side inputs are tied is timed in its own state. tests/test_liberty.py ``test_opensta_takes_the_conditional_arc_of_tied_side_inputs_and_the_slowest_of_free_ones`` shows both on a22oi_4 with tests/cases/conditional_arcs.tcl. Without sdf_cond, OpenSTA writes the two arcs of S as IOPATH lines with no COND, and read_sdf applies the second line to both.
 
+Early and late libraries
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Beside each base library ``write`` writes jetty_hd__tt_TEMP_1v80_early and _late with the same groups. They hold inv_1, buf_1 and every cell whose MIS pairs of the catalogue all have models that met the held-out bound in build/fit/report.json. A cell with a pair that has no model, or with a half that missed, is left out and printed with its reason, and signoff/pending keeps its row ``jetty-effort:fit:CELL``.
+
+Each side state P of an input X contributes its own single-input delay d_P and transition t_P at every grid point. A half of an MIS pair whose later input L is X adds its predictions to X's late entries, and a half whose earlier input E is X adds its predictions to X's early entries, where P is X's single-input state in the arc, the arc's side state with the other input held as the kind puts it. The predictions run over 41 arrival skews g from 0 to 2, at the entry's slew and load and the library's temperature, from the single-input runs of the measurement's tables. A prediction D of the MIS delay from the reference input's crossing gives the two excesses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Late excess, from L's arrival
+     - Early excess, from E's arrival
+   * - both (reference L)
+     - D - d_L
+     - D - d_L + g x slew
+   * - either (reference E)
+     - D - d_E - g x slew
+     - D - d_E
+
+A late delay entry of P is d_P plus the largest positive late excess, and an early entry d_P plus the most negative early excess. A late transition is the greatest of t_P and the predicted MIS transitions, and an early one the least. A conditional group holds its own state's entries. The default group of the late library holds the greatest entry over the pin's side states, and that of the early library the least, so early <= base <= late holds by construction. The library order check in jetty_effort/order.py reads the three libraries back and holds every delay and transition entry to that order. ``write`` removes and refuses an early and late library that fail it. tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` holds the entries of both kinds to a hand calculation with a stand-in model.
+
+The writer passes the library's temperature to the models in °C, and their guard refuses any temperature outside the sample's. tests/faults/kelvin.patch passes it in kelvin, and signoff's faults check runs ``write`` on the patched copy of CI's build, which stops at the guard.
+
 ``write`` refuses a library that lacks inv_1 or buf_1, because Yosys cannot map a netlist without them. ``measure`` adds nand2_8 as well when no named cell is a two-input NAND or NOR, judged from each cell's truth table, because abc's genlib reader cannot map without one. After writing each base library, ``write`` maps tests/cases/comparator.v with it, running synth/map.tcl in Yosys (``synth -auto-top -flatten``, then ``abc -liberty``). The library is removed and the command fails when Yosys or abc fails, or when the mapped netlist holds no cell, an internal cell or a cell that the library lacks.
 
 With ``--sample``, ``write`` also writes a library of inv_1, buf_1 and nand3_2 whose first line is a comment naming the command, and signoff compares that library with the one in samples/. The sample is an excerpt for that comparison and is not mapped, since it holds no two-input NAND or NOR.

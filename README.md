@@ -1,6 +1,6 @@
 # jetty-effort
 
-jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` runs the same bench on every pin of the other cells in every side state that sensitises it, for g and p, and builds 13 by 13 NLDM tables of every pin state, with pin capacitance, leakage in every input state and internal energy. `measure` also samples multiple-input switching (MIS) on every pair of inputs that switch together, on a seeded Latin hypercube, and writes training and test files for the fit. `fit` models the MIS delay and output transition of every pair with scikit-learn, chooses each model by cross-validation, and judges it once on the held-out test points. `write` turns the single-input measurements into a base library per temperature. The early and late libraries, SDF, specify blocks and the datasheet are not built yet, and signoff/pending lists them.
+jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort and writes Liberty that OpenSTA and Yosys read. It simulates the cells' Magic-extracted netlists in ngspice with the kit's combined device models at the tt corner. `calibrate` runs the fanout bench of the Logical effort lab report (question 2) on inv_1 and fits tau and p_inv at each temperature. `measure` runs the same bench on every pin of the other cells in every side state that sensitises it, for g and p, and builds 13 by 13 NLDM tables of every pin state, with pin capacitance, leakage in every input state and internal energy. `measure` also samples multiple-input switching (MIS) on every pair of inputs that switch together, on a seeded Latin hypercube, and writes training and test files for the fit. `fit` models the MIS delay and output transition of every pair with scikit-learn, chooses each model by cross-validation, and judges it once on the held-out test points. `write` turns the single-input measurements into a base library per temperature, and the MIS models into an early and a late library beside it. SDF, specify blocks and the datasheet are not built yet, and signoff/pending lists them.
 
 ## Set-up and use
 
@@ -31,7 +31,7 @@ Each reads the files of the one before it from build/, so a run can stop and res
 | `calibrate` | BUILD/extracted | BUILD/calibrate/CORNER.json |
 | `measure` | BUILD/extracted, BUILD/calibrate/CORNER.json | BUILD/measure/CELL/TAG.json, the g and p table in BUILD/measure/effort_TAG.json, BUILD/measure/manifest.json, the MIS training and test files in BUILD/measure/mis/CELL/, and their summary BUILD/measure/mis/summary.json |
 | `fit` | BUILD/measure/mis/CELL/PAIR.train.json, and then PAIR.test.json once | the models and the refinement points in BUILD/fit/CELL/, and the held-out report BUILD/fit/report.json |
-| `write` | BUILD/measure | one base library per temperature in `--liberty`, and the sample in `--sample` |
+| `write` | BUILD/measure, BUILD/fit/report.json and the models in BUILD/fit/CELL/ | one base, early and late library per temperature in `--liberty`, and the sample in `--sample` |
 
 BUILD is `--build`, build by default, and the netlists are read from BUILD/extracted unless `--netlists` names another folder. Every command checks all of its options before it prints a line or starts a run.
 
@@ -48,6 +48,8 @@ BUILD is `--build`, build by default, and the netlists are read from BUILD/extra
 The manifest records the kit, the corner, and every cell with the temperatures at which it was measured. A new `measure` adds its cells and temperatures to the manifest and keeps what was measured before. It refuses a build folder whose manifest holds another kit or corner, and a temperature whose tag an earlier temperature already has.
 
 `write` takes the kit and corner from the manifest and runs no ngspice. It writes one base library per temperature from the cells measured at that temperature, and prints each library's path with its cells. It checks every measurement file before it writes anything, so a truncated or edited file stops it with the file's name and the key at fault. Beyond the structure, it refuses an index_1 or index_2 that does not rise strictly through positive values, a pin capacitance or transition that is zero or negative, and a cell_rise or cell_fall entry below minus half the full ramp of its input edge at that row's slew, because the output cannot cross before its input starts to move. Any other wrong value, such as an energy, a leakage or a delay that is too large, goes into the library unchecked. It also refuses a measurement file in a cell folder that the manifest does not list, and names the `measure` commands that list it again. It maps the comparator in tests/cases with Yosys and abc on every base library it writes, and removes and refuses a library that cannot be mapped, quoting Yosys's error lines.
+
+Beside each base library, `write` writes jetty_hd__tt_TEMP_1v80_early and _late, from the cells whose every MIS pair of the catalogue has models that met their held-out bound in BUILD/fit/report.json, and inv_1 and buf_1, which have no MIS pair. It prints every other cell with its reason. A late entry is the greatest, over the side states of its group, of the single-input delay and that delay plus the positive late excess that the models predict over arrival skews g from 0 to 2. An early entry is the least, with the negative early excess. Transitions take the greatest and the least of the single-input and the predicted MIS transitions. A missing model of such a cell, or a library temperature outside a model's, stops `write` with the arc's name. Every early and late library is held to the library order check, early <= base <= late on every delay and transition entry, and a library that fails it is removed and refused. Without BUILD/fit/report.json, `write` writes base libraries alone and says so.
 
 With `--sample`, `write` also writes a library of inv_1, buf_1 and nand3_2 whose first line gives the whole command, `--build` included. The sample needs a folder other than `--liberty`, where it would replace the library of the same temperature. When one of these cells was not measured at a temperature, it prints one line that says so, writes no sample for that temperature and removes an earlier one, and still exits with 0.
 
