@@ -468,7 +468,7 @@ Each side state P of an input X contributes its own single-input delay d_P and t
      - D - d_E - g x slew
      - D - d_E
 
-A late delay entry of P is d_P plus the largest positive late excess, and an early entry d_P plus the most negative early excess. A late transition is the greatest of t_P and the predicted MIS transitions, and an early one the least. A conditional group holds its own state's entries. The default group of the late library holds the greatest entry over the pin's side states, and that of the early library the least, so early <= base <= late holds by construction. The library order check in jetty_effort/order.py reads the three libraries back and holds every delay and transition entry to that order. ``write`` removes and refuses an early and late library that fail it. tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` holds the entries of both kinds to a hand calculation with a stand-in model.
+A late delay entry of P is d_P plus the largest positive late excess, and an early entry d_P plus the most negative early excess. A late transition is the greatest of t_P and the predicted MIS transitions, and an early one the least. A conditional group holds its own state's entries. The default group of the late library holds the greatest entry over the pin's side states, and that of the early library the least, so early <= base <= late holds by construction. The library order check in jetty_effort/order.py reads the three libraries back and holds every delay and transition entry to that order. OpenSTA then reads the base library with the early one under ``read_liberty -min`` and the late one under ``-max`` (synth/read_min_max.tcl), and any warning or error fails, as OpenSTA's warning that a base timing group is missing from the early cell does. Yosys maps the comparator with each of the two. ``write`` removes and refuses an early and late library that fail any of these checks. A temperature whose early and late cells hold no two-input NAND or NOR gets no early or late library, because abc cannot map one. tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` holds the entries of both kinds to a hand calculation with a stand-in model.
 
 The writer passes the library's temperature to the models in °C, and their guard refuses any temperature outside the sample's. tests/faults/kelvin.patch passes it in kelvin, and signoff's faults check runs ``write`` on the patched copy of CI's build, which stops at the guard.
 

@@ -14,7 +14,7 @@ from .bench import (COMPARISON, TEMPERATURE_RANGE, Bench, InputError, parse_temp
                     with_comparison)
 from .bounds import mis_entries, verdicts, with_entries
 from .cases import HELD_OUT_CASES, load_held_out_cases
-from .cells import GATE_CELL, PREFIX, CellError, load_catalogue, resolve
+from .cells import GATE_CELL, PREFIX, CellError, is_nand2_or_nor2, load_catalogue, resolve
 from .effort import CALIBRATED, characterise, check_effort, effort_table, measure_effort, read_calibration, table_lines
 from .fit import FIT_FOLDER, ModelError, fit_pairs, half_model, held_out, load_training, missed_cells, \
     pair_files, parallel_map, read_report, report_lines, space_of, test_halves, unlisted
@@ -26,7 +26,7 @@ from .netlists import EXTRACTED, NetlistError
 from .nldm import measure_cells, worst_supply_settle
 from .order import OrderError, check_order
 from .spice import CacheError, DeckError
-from .synth import DESIGN, MappingError, check_mapping
+from .synth import DESIGN, MappingError, check_mapping, check_reading
 
 SAMPLE_CELLS = ("inv_1", "buf_1", "nand3_2")
 SUPPORT_ROLES = {"inv_1": "an inverter", "buf_1": "a buffer"}
@@ -472,9 +472,6 @@ def write(arguments):
         path = write_library(Path(arguments.liberty) / f"{name}.lib", kit, catalogue, cells, temperature,
                               manifest.corner)
         print(f"wrote {path}: {manifest.summary(temperature)}")
-        if written is not None:
-            write_bounds(Path(arguments.build) / FIT_FOLDER, Path(arguments.liberty), kit, manifest, cells,
-                         temperature, written, path)
 
         # a library that Yosys cannot map is refused and removed
         try:
@@ -484,6 +481,9 @@ def write(arguments):
             raise
         print(f"mapped {DESIGN.name} with {path.name}: "
               + ", ".join(f"{count} {cell[len(PREFIX):]}" for cell, count in used.items()))
+        if written is not None:
+            write_bounds(Path(arguments.build) / FIT_FOLDER, Path(arguments.liberty), kit, manifest, cells,
+                         temperature, written, path, Path(arguments.build) / "synth")
         if not arguments.sample:
             continue
 
@@ -515,11 +515,15 @@ def bounded_cells(out, cells):
     return [verdict.cell for verdict in found if verdict.written]
 
 
-def write_bounds(out, folder, kit, manifest, cells, temperature, written, base):
+def write_bounds(out, folder, kit, manifest, cells, temperature, written, base, work):
     """The early and late libraries of one temperature, held to the base by the library order check."""
     catalogue = manifest.catalogue
     header = kit.header()
     chosen = {name: measured for name, measured in cells.items() if name[len(PREFIX):] in written}
+    if not any(is_nand2_or_nor2(catalogue[name[len(PREFIX):]].function) for name in chosen):
+        print(f"wrote no early or late library at {temperature:g} °C: no two-input NAND or NOR is among its cells "
+              f"({', '.join(name[len(PREFIX):] for name in chosen)}), so abc could not map with it")
+        return
     entries = {name: mis_entries(out, catalogue[name[len(PREFIX):]], measured, temperature, header)
                if pairs_of(catalogue[name[len(PREFIX):]]) else None
                for name, measured in chosen.items()}
@@ -531,13 +535,17 @@ def write_bounds(out, folder, kit, manifest, cells, temperature, written, base):
                                     kind=kind)
     try:
         compared = check_order(paths["early"], base, paths["late"])
-    except OrderError:
+        check_reading(base, paths["early"], paths["late"], work)
+        mapped = {kind: check_mapping(path, work) for kind, path in paths.items()}
+    except (OrderError, MappingError):
         for path in paths.values():
             path.unlink()
         raise
     shorts = ", ".join(name[len(PREFIX):] for name in chosen)
     print(f"wrote {paths['early']} and {paths['late']}: {shorts} at {temperature:g} °C; "
-          f"{compared} delay and transition entries lie in the order early <= base <= late")
+          f"{compared} delay and transition entries lie in the order early <= base <= late, OpenSTA reads them "
+          f"with -min and -max beside the base library, and Yosys maps {DESIGN.name} with each, "
+          + " and ".join(f"{sum(used.values())} cells {kind}" for kind, used in mapped.items()))
 
 
 def _version(parser):

@@ -10,8 +10,10 @@ from .liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "synth" / "map.tcl"
+READING = ROOT / "synth" / "read_min_max.tcl"
 DESIGN = ROOT / "tests" / "cases" / "comparator.v"
 ERROR_LINE = re.compile(r"^(ERROR|yosys-abc:|ABC:.*(error|cannot|fail))", re.IGNORECASE)
+STA_MESSAGE = re.compile(r"^(Warning|Error)\b")
 
 
 class MappingError(LibertyError):
@@ -70,3 +72,29 @@ def mapped_cells(netlist, library):
     if foreign:
         raise MappingError(f"{library}: the mapped netlist holds {', '.join(foreign)}, which the library lacks")
     return dict(sorted(counts.items()))
+
+
+def check_reading(base, early, late, work):
+    """OpenSTA reads the base library with the early one for minimum and the late one for maximum delays; any
+    warning or error fails, quoting OpenSTA's lines."""
+    sta = shutil.which("sta")
+    paths = {"BASE_LIBERTY": Path(base).resolve(), "EARLY_LIBERTY": Path(early).resolve(),
+             "LATE_LIBERTY": Path(late).resolve()}
+    if sta is None:
+        raise MappingError(f"{paths['EARLY_LIBERTY']}: cannot check that OpenSTA reads it, because sta is not on PATH")
+    for path in paths.values():
+        if not path.is_file():
+            raise MappingError(f"{path}: the library is missing, so OpenSTA cannot read it")
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    log = work / f"{paths['EARLY_LIBERTY'].stem}.read.log"
+    run = subprocess.run([sta, "-no_init", "-exit", str(READING)], cwd=work, capture_output=True, text=True,
+                         env=dict(os.environ, **{name: str(path) for name, path in paths.items()}), timeout=600)
+    output = run.stdout + run.stderr
+    log.write_text(output)
+    messages = [line.strip() for line in output.splitlines() if STA_MESSAGE.match(line.strip())]
+    if run.returncode != 0 or messages or "jetty-read 3 libraries" not in output:
+        quoted = "\n  ".join(messages or output.strip().splitlines()[-3:] or ["(no output)"])
+        raise MappingError(f"{paths['EARLY_LIBERTY']} and {paths['LATE_LIBERTY'].name}: OpenSTA does not read them "
+                           f"cleanly beside {paths['BASE_LIBERTY'].name} (exit status {run.returncode}, log {log}):"
+                           f"\n  {quoted}")

@@ -192,3 +192,16 @@ def test_kelvin_patch_applies_and_the_temperature_guard_fails_write(tmp_path):
                            env={**os.environ, "PYTHONPATH": f"{tmp_path}{os.pathsep}{root / 'tests'}"})
     assert found.returncode == 1
     assert "temperature 300.15 °C is outside the model's -40 to 125 °C" in found.stderr
+
+
+def test_write_gives_no_early_or_late_library_that_abc_could_not_map(tmp_path, capsys, measured_build):
+    build, out = tmp_path / "build", tmp_path / "out"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--samples", "0", "--build", str(build))[0] == 0
+    passing_report(build, [CATALOGUE["nand3_2"]])
+    status, output, error = run(capsys, "write", "--liberty", str(out), "--build", str(build))
+    assert status == 0, error
+    assert "left nand2_8 out of the early and late libraries: the pair A_rise_B_rise has no model" in output
+    assert ("wrote no early or late library at 27 °C: no two-input NAND or NOR is among its cells (inv_1, buf_1, "
+            "nand3_2), "
+            "so abc could not map with it") in output
+    assert not (out / "jetty_hd__tt_027C_1v80_early.lib").exists()

@@ -5,7 +5,7 @@ import pytest
 from jetty_effort.cells import load_catalogue
 from jetty_effort.kit import open_kit
 from jetty_effort.liberty import LibertyError, write_library
-from jetty_effort.synth import MappingError, check_mapping, mapped_cells
+from jetty_effort.synth import MappingError, check_mapping, check_reading, mapped_cells
 from test_liberty import measured
 
 
@@ -86,3 +86,32 @@ def test_missing_or_garbled_netlist_is_refused(tmp_path, text):
         path.write_text(text)
     with pytest.raises(MappingError, match="cannot be read"):
         mapped_cells(path, "lib.lib")
+
+
+def trio(tmp_path):
+    catalogue = load_catalogue()
+    cells = {catalogue[name].name: measured(catalogue[name]) for name in ("inv_1", "buf_1", "nand2_8")}
+    return [write_library(tmp_path / f"{kind}.lib", open_kit(), catalogue, cells, 27.0, kind=kind)
+            for kind in ("base", "early", "late")]
+
+
+def test_opensta_reads_early_and_late_beside_the_base(tmp_path):
+    check_reading(*trio(tmp_path), tmp_path / "work")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('related_pin : "A";', 'related_pin : "Q";', 1), "Warning"),
+    (lambda text: text[:3000], "Error"),
+])
+def test_a_library_that_opensta_warns_about_fails_with_its_lines(tmp_path, change, message):
+    base, early, late = trio(tmp_path)
+    late.write_text(change(late.read_text()))
+    with pytest.raises(MappingError, match=f"OpenSTA does not read them cleanly(.|\\n)*{message}"):
+        check_reading(base, early, late, tmp_path / "work")
+
+
+def test_a_missing_early_library_fails_with_its_name(tmp_path):
+    base, early, late = trio(tmp_path)
+    early.unlink()
+    with pytest.raises(MappingError, match=f"{early}: the library is missing"):
+        check_reading(base, early, late, tmp_path / "work")
