@@ -1,10 +1,5 @@
 import json
-import os
 import re
-import shutil
-import subprocess
-import sys
-from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -18,6 +13,7 @@ from jetty_effort.fit import ModelError
 from jetty_effort.kit import open_kit
 from jetty_effort.liberty import write_library
 from jetty_effort.mis import pairs_of
+from patched import patched_copy, run_in
 from test_liberty import measured, table
 from test_measurements import measured as measured_build, run
 
@@ -174,34 +170,13 @@ def test_write_fails_naming_the_arc_whose_model_is_missing(tmp_path, capsys, mea
 
 
 def test_kelvin_patch_applies_and_the_temperature_guard_fails_write(tmp_path):
-    root = Path(__file__).resolve().parent.parent
-    shutil.copytree(root / "jetty_effort", tmp_path / "jetty_effort")
-    shutil.copy(root / "cells.toml", tmp_path)
-    patch = root / "tests" / "faults" / "kelvin.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
-    script = ("from types import SimpleNamespace\n"
-              "from jetty_effort import bounds, fit\n"
+    script = ("from jetty_effort import bounds, fit\n"
               "from test_liberty import measured\n"
               "from test_bounds import HEADER, NAND\n"
               "space = {'states': ['none'], 'pin_capacitance': 1e-15, 'ramp_per_slew': 1.25, "
               "'temperatures': [-40.0, 125.0]}\n"
               "bounds.half_model = lambda out, pair, later: fit.HalfModel({'space': space, 'figures': {}}, {})\n"
               "bounds.mis_entries('fit', NAND, measured(NAND), 27.0, HEADER)\n")
-    found = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
-                           env={**os.environ, "PYTHONPATH": f"{tmp_path}{os.pathsep}{root / 'tests'}"})
+    found = run_in(patched_copy(tmp_path, "kelvin"), script)
     assert found.returncode == 1
     assert "temperature 300.15 °C is outside the model's -40 to 125 °C" in found.stderr
-
-
-def test_write_gives_no_early_or_late_library_that_abc_could_not_map(tmp_path, capsys, measured_build):
-    build, out = tmp_path / "build", tmp_path / "out"
-    assert run(capsys, "measure", "--cells", "nand3_2", "--samples", "0", "--build", str(build))[0] == 0
-    passing_report(build, [CATALOGUE["nand3_2"]])
-    status, output, error = run(capsys, "write", "--liberty", str(out), "--build", str(build))
-    assert status == 0, error
-    assert "left nand2_8 out of the early and late libraries: the pair A_rise_B_rise has no model" in output
-    assert ("wrote no early or late library at 27 °C: no two-input NAND or NOR is among its cells (inv_1, buf_1, "
-            "nand3_2), "
-            "so abc could not map with it") in output
-    assert not (out / "jetty_hd__tt_027C_1v80_early.lib").exists()

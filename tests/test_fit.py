@@ -1,9 +1,5 @@
 import json
-import os
 import shutil
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -16,6 +12,7 @@ from jetty_effort.fit import (RATIO_FLOOR, Candidate, HalfModel, ModelError, Que
 from jetty_effort.cases import HELD_OUT_CASES, load_held_out_cases
 from jetty_effort.cells import load_catalogue
 from jetty_effort.mis import measure_mis, pair_path, pairs_of
+from patched import patched_copy, run_in
 from test_mis import A22OI_EITHER, LOADS, MUX_S_BOTH, NAND_BOTH, Bench, stems
 
 PS = 1e-12
@@ -383,19 +380,13 @@ def test_digest_follows_the_bytes(tmp_path):
 
 
 def test_lead_flip_patch_applies_and_flips_only_a22oi_4_a1_a2(tmp_path):
-    root = Path(__file__).resolve().parent.parent
-    shutil.copytree(root / "jetty_effort", tmp_path / "jetty_effort")
-    shutil.copy(root / "cells.toml", tmp_path)
-    patch = root / "tests" / "faults" / "lead_flip.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
     script = ("from jetty_effort import fit\n"
               "from test_mis import A22OI_BOTH, A22OI_EITHER, NAND_BOTH\n"
               "fit.HalfModel.load = classmethod(lambda cls, out, cell, name: name)\n"
               "for pair in (A22OI_BOTH, A22OI_EITHER, NAND_BOTH):\n"
               "    print(fit.half_model('out', pair, 'second'), fit.half_model('out', pair, 'first'))\n")
-    found = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True, check=True,
-                           env={**os.environ, "PYTHONPATH": f"{tmp_path}{os.pathsep}{root / 'tests'}"})
+    found = run_in(patched_copy(tmp_path, "lead_flip"), script)
+    assert found.returncode == 0, found.stderr
     assert found.stdout.split("\n")[:3] == ["A1_rise_A2_rise.A1_later A1_rise_A2_rise.A2_later",
                                             "A1_fall_A2_fall.A1_later A1_fall_A2_fall.A2_later",
                                             "A_rise_B_rise.B_later A_rise_B_rise.A_later"]
