@@ -470,6 +470,8 @@ Each side state P of an input X contributes its own single-input delay d_P and t
 
 A late delay entry of P is d_P plus the largest positive late excess, and an early entry d_P plus the most negative early excess. A late transition is the greatest of t_P and the predicted MIS transitions, and an early one the least. A conditional group holds its own state's entries. The default group of the late library holds the greatest entry over the pin's side states, and that of the early library the least, so early <= base <= late holds by construction. The library order check in jetty_effort/order.py reads the three libraries back and holds every delay and transition entry to that order. OpenSTA then reads the base library with the early one under ``read_liberty -min`` and the late one under ``-max`` (synth/read_min_max.tcl), and any warning or error fails, as OpenSTA's warning that a base timing group is missing from the early cell does. Yosys maps the comparator with each of the two. ``write`` removes and refuses an early and late library that fail any of these checks. A temperature whose early and late cells hold no two-input NAND or NOR gets no early or late library, because abc cannot map one. tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` holds the entries of both kinds to a hand calculation with a stand-in model.
 
+The measured MIS cases of tests/cases/mis_measured.toml are held to the written libraries at 27 °C, their temperature, in jetty_effort/held.py. Each case is read from the pin's default group, or from the group of its state where the pin has no default group, by Liberty's bilinear lookup at the case's slew and load. A late analysis times the output from L's arrival and an early one from E's, so a 'both' case holds the late entry of L and an 'either' case the early entry of E, each to the simulated output time from that input's own crossing within the bound. An 'either' case whose output comes after E's arrival, as in the mux2i_1 stall of design-review row 22, must not raise E's late entry above its base entry by more than the bound. tests/test_held.py holds each rule just past its limit in both directions and the lookup off the grid in both axes and beyond the last interval.
+
 The writer passes the library's temperature to the models in °C, and their guard refuses any temperature outside the sample's. tests/faults/kelvin.patch passes it in kelvin, and signoff's faults check runs ``write`` on the patched copy of CI's build, which stops at the guard.
 
 ``write`` refuses a library that lacks inv_1 or buf_1, because Yosys cannot map a netlist without them. ``measure`` adds nand2_8 as well when no named cell is a two-input NAND or NOR, judged from each cell's truth table, because abc's genlib reader cannot map without one. After writing each base library, ``write`` maps tests/cases/comparator.v with it, running synth/map.tcl in Yosys (``synth -auto-top -flatten``, then ``abc -liberty``). The library is removed and the command fails when Yosys or abc fails, or when the mapped netlist holds no cell, an internal cell or a cell that the library lacks.

@@ -13,7 +13,7 @@ from pathlib import Path
 from .bench import (COMPARISON, TEMPERATURE_RANGE, Bench, InputError, parse_temperatures, publish, temperature_tag,
                     with_comparison)
 from .bounds import mis_entries, verdicts, with_entries
-from .cases import HELD_OUT_CASES, load_held_out_cases
+from .cases import HELD_OUT_CASES, load_held_out_cases, load_mis_cases
 from .cells import GATE_CELL, PREFIX, CellError, is_nand2_or_nor2, load_catalogue, resolve
 from .effort import CALIBRATED, characterise, check_effort, effort_table, measure_effort, read_calibration, table_lines
 from .fit import FIT_FOLDER, ModelError, fit_pairs, half_model, held_out, load_training, missed_cells, \
@@ -24,6 +24,7 @@ from .measurements import Manifest, Shape
 from .mis import FOLDER, ROLES, measure_mis, pair_path, pairs_of, parse_pairs, summary_lines
 from .netlists import EXTRACTED, NetlistError
 from .nldm import measure_cells, worst_supply_settle
+from .held import MEASURED_CASES, hold_cases
 from .order import OrderError, check_order
 from .spice import CacheError, DeckError
 from .synth import DESIGN, MappingError, check_mapping, check_reading
@@ -542,10 +543,26 @@ def write_bounds(out, folder, kit, manifest, cells, temperature, written, base, 
             path.unlink()
         raise
     shorts = ", ".join(name[len(PREFIX):] for name in chosen)
+    say_cases({"base": base, **paths}, chosen, temperature, header)
     print(f"wrote {paths['early']} and {paths['late']}: {shorts} at {temperature:g} °C; "
           f"{compared} delay and transition entries lie in the order early <= base <= late, OpenSTA reads them "
           f"with -min and -max beside the base library, and Yosys maps {DESIGN.name} with each, "
           + " and ".join(f"{sum(used.values())} cells {kind}" for kind, used in mapped.items()))
+
+
+def say_cases(paths, chosen, temperature, header):
+    """The measured MIS cases at this temperature held to the written libraries; a case that misses is listed and
+    does not fail write."""
+    measured_at, cases, _ = load_mis_cases(MEASURED_CASES)
+    if temperature_tag(measured_at) != temperature_tag(temperature):
+        return
+    held = [case for case in cases if PREFIX + case.cell.short in chosen]
+    for holding in hold_cases(held, paths, header):
+        print(f"measured case {holding.line()}")
+    for case in cases:
+        if case not in held:
+            print(f"measured case {case.cell.short} {case.arc.name} ({case.arc.label}) row {case.row}: not held, "
+                  f"because {case.cell.short} is not in the early and late libraries")
 
 
 def _version(parser):

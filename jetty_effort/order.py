@@ -109,8 +109,9 @@ def _numbers(path, where, values):
         raise OrderError(f"{path}: {where} holds a value that is not a number") from None
 
 
-def timing_tables(path):
-    """Every delay and transition table of a library, keyed by cell, output, related pin, when and table."""
+def indexed_tables(path):
+    """Every delay and transition table of a library with its slews and loads, keyed by cell, output, related pin,
+    when and table."""
     found = {}
     for cell in parse_liberty(path).children("cell"):
         for pin in cell.children("pin"):
@@ -126,11 +127,17 @@ def timing_tables(path):
                            table.name)
                     if key in found:
                         raise OrderError(f"{path}: {describe(key)} is written twice")
-                    values = table.attributes.get("values")
-                    if not values:
-                        raise OrderError(f"{path}: {describe(key)} has no values")
-                    found[key] = _numbers(path, describe(key), values)
+                    parts = [table.attributes.get(name) for name in ("index_1", "index_2", "values")]
+                    if not all(parts):
+                        raise OrderError(f"{path}: {describe(key)} lacks index_1, index_2 or values")
+                    index_1, index_2 = (_numbers(path, describe(key), part)[0] for part in parts[:2])
+                    found[key] = (index_1, index_2, _numbers(path, describe(key), parts[2]))
     return found
+
+
+def timing_tables(path):
+    """Every delay and transition table of a library, keyed by cell, output, related pin, when and table."""
+    return {key: values for key, (_, _, values) in indexed_tables(path).items()}
 
 
 def describe(key):

@@ -157,6 +157,10 @@ def test_write_gives_early_and_late_libraries_in_order(tmp_path, capsys, measure
     early, late = out / "jetty_hd__tt_027C_1v80_early.lib", out / "jetty_hd__tt_027C_1v80_late.lib"
     assert f"wrote {early} and {late}: inv_1, buf_1, nand2_8 at 27 °C" in output
     assert "nand3_2" not in early.read_text() and "nand2_8" in late.read_text()
+    cases = [line for line in output.splitlines() if line.startswith("measured case ")]
+    assert sum(line.startswith("measured case nand2_8 A_rise_B_rise (none) row ") for line in cases) == 6
+    assert "measured case mux2i_1 A0_fall_S_rise (A1=0) row 22: not held, because mux2i_1 is not in the early " \
+           "and late libraries" in cases
 
 
 def test_write_fails_naming_the_arc_whose_model_is_missing(tmp_path, capsys, measured_build):
@@ -180,3 +184,15 @@ def test_kelvin_patch_applies_and_the_temperature_guard_fails_write(tmp_path):
     found = run_in(patched_copy(tmp_path, "kelvin"), script)
     assert found.returncode == 1
     assert "temperature 300.15 °C is outside the model's -40 to 125 °C" in found.stderr
+
+
+def test_write_gives_no_early_or_late_library_that_abc_could_not_map(tmp_path, capsys, measured_build):
+    build, out = tmp_path / "build", tmp_path / "out"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--samples", "0", "--build", str(build))[0] == 0
+    passing_report(build, [CATALOGUE["nand3_2"]])
+    status, output, error = run(capsys, "write", "--liberty", str(out), "--build", str(build))
+    assert status == 0, error
+    assert "left nand2_8 out of the early and late libraries: the pair A_rise_B_rise has no model" in output
+    assert ("wrote no early or late library at 27 °C: no two-input NAND or NOR is among its cells (inv_1, buf_1, "
+            "nand3_2), so abc could not map with it") in output
+    assert not (out / "jetty_hd__tt_027C_1v80_early.lib").exists()

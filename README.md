@@ -49,7 +49,7 @@ The manifest records the kit, the corner, and every cell with the temperatures a
 
 `write` takes the kit and corner from the manifest and runs no ngspice. It writes one base library per temperature from the cells measured at that temperature, and prints each library's path with its cells. It checks every measurement file before it writes anything, so a truncated or edited file stops it with the file's name and the key at fault. Beyond the structure, it refuses an index_1 or index_2 that does not rise strictly through positive values, a pin capacitance or transition that is zero or negative, and a cell_rise or cell_fall entry below minus half the full ramp of its input edge at that row's slew, because the output cannot cross before its input starts to move. Any other wrong value, such as an energy, a leakage or a delay that is too large, goes into the library unchecked. It also refuses a measurement file in a cell folder that the manifest does not list, and names the `measure` commands that list it again. It maps the comparator in tests/cases with Yosys and abc on every base library it writes, and removes and refuses a library that cannot be mapped, quoting Yosys's error lines.
 
-Beside each base library, `write` writes jetty_hd__tt_TEMP_1v80_early and _late, from the cells whose every MIS pair of the catalogue has models that met their held-out bound in BUILD/fit/report.json, and inv_1 and buf_1, which have no MIS pair. It prints every other cell with its reason. A late entry is the greatest, over the side states of its group, of the single-input delay and that delay plus the positive late excess that the models predict over arrival skews g from 0 to 2. An early entry is the least, with the negative early excess. Transitions take the greatest and the least of the single-input and the predicted MIS transitions. A missing model of such a cell, or a library temperature outside a model's, stops `write` with the arc's name. Every early and late library is held to the library order check, early <= base <= late on every delay and transition entry. OpenSTA must read it beside the base library, early with `read_liberty -min` and late with `-max`, with no warning or error, and Yosys must map the comparator with it. An early and late library that fails any of these is removed and refused. When no cell of the early and late libraries is a two-input NAND or NOR, abc could not map them, so `write` writes none at that temperature and says so. Without BUILD/fit/report.json, `write` writes base libraries alone and says so.
+Beside each base library, `write` writes jetty_hd__tt_TEMP_1v80_early and _late, from the cells whose every MIS pair of the catalogue has models that met their held-out bound in BUILD/fit/report.json, and inv_1 and buf_1, which have no MIS pair. It prints every other cell with its reason. A late entry is the greatest, over the side states of its group, of the single-input delay and that delay plus the positive late excess that the models predict over arrival skews g from 0 to 2. An early entry is the least, with the negative early excess. Transitions take the greatest and the least of the single-input and the predicted MIS transitions. A missing model of such a cell, or a library temperature outside a model's, stops `write` with the arc's name. Every early and late library is held to the library order check, early <= base <= late on every delay and transition entry. OpenSTA must read it beside the base library, early with `read_liberty -min` and late with `-max`, with no warning or error, and Yosys must map the comparator with it. An early and late library that fails any of these is removed and refused. At the temperature of tests/cases/mis_measured.toml, `write` holds each measured MIS case of a written cell to the libraries at the case's slew and load. A 'both' case's late entry of L must reach the simulated output time from L's crossing, less the bound, an 'either' case's early entry of E must reach down to the output time from E's crossing, plus the bound, and an 'either' case whose output comes after E's arrival must not raise E's late entry above its base entry by more than the bound. Each case prints a line, and a case that misses is printed as MISS and does not fail `write`. When no cell of the early and late libraries is a two-input NAND or NOR, abc could not map them, so `write` writes none at that temperature and says so. Without BUILD/fit/report.json, `write` writes base libraries alone and says so.
 
 With `--sample`, `write` also writes a library of inv_1, buf_1 and nand3_2 whose first line gives the whole command, `--build` included. The sample needs a folder other than `--liberty`, where it would replace the library of the same temperature. When one of these cells was not measured at a temperature, it prints one line that says so, writes no sample for that temperature and removes an earlier one, and still exits with 0.
 
