@@ -3690,6 +3690,57 @@ Run: ``.venv/bin/python scripts/lead_flip_margin.py`` on the 150-point count of 
 
 At 150 points the other half's model misses by 1.69 to 7.15 times the bound on every set of test points, where the own model stays within it. The own model's worst, 1.00 on A2's directed points of A1 and A2 rising, is at the bound. CI's own refinement points differ from the curve's, so CI's margin is its own run's.
 
+Early and late libraries
+------------------------
+
+``write`` puts a cell into the early and late libraries only when every MIS pair of the catalogue has models and every half met its held-out bound. On the full measurement no cell with an MIS pair qualifies, because each of the six misses on at least one half (section MIS models), and without nand2_8 no two-input NAND or NOR remains, so ``write`` writes no early or late library there. Run: ``jetty-effort write --liberty out/lib --build build`` at commit 70108bf on the full measurement and fit of section MIS models.
+
+CI's build writes them with inv_1, buf_1 and nand2_8, whose four halves pass in CI's sample. CI_RUN_TEXT
+
+A probe, not kept in the repository, wrote early and late libraries of all eight cells at 27 °C from the full fit's models, whether or not their halves passed, with the functions that ``write`` uses, and held the measured cases to them. All 30420 delay and transition entries lie in the order early <= base <= late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Rule
+     - Written (ps)
+     - Simulated (ps)
+     - Limit (ps)
+     - Verdict
+   * - mux2i_1 A0 falling, S rising, row 22
+     - early A0 reaches down to the output time from A0
+     - 79.52
+     - 180.26
+     - 189.27
+     - pass
+   * - mux2i_1 A0 falling, S rising, row 22
+     - late A0 is not raised by the stall
+     - 146.49
+     - 136.48
+     - 143.30
+     - MISS
+   * - a22oi_4 A1 and B1 rising, row 20
+     - early B1 reaches down to the output time from B1
+     - 36.58
+     - 43.22
+     - 45.38
+     - pass
+   * - nand2_8 A and B rising, 0.5 fF, row 4
+     - late B reaches the output time from B
+     - 122.59
+     - 113.10
+     - 107.44
+     - pass
+   * - nand2_8 A and B rising, 8 fF, row 18
+     - late B reaches the output time from B
+     - 166.95
+     - 158.82
+     - 150.88
+     - pass
+
+The other four nand2_8 cases of row 18, at 1, 2, 2.9 and 4.6 fF, pass as well, each written 8 to 9 ps above its simulated time. At the stall of row 22, A0's late entry stands 10.0 ps above its base entry, against a limit of 6.8 ps, so the case misses. The rise comes from the halves of mux2i_1 in which A0 arrives later, which alone add to A0's late entry. mux2i_1 is left out of the early and late libraries, so the miss reaches no written library, and signoff/pending keeps the case.
+
 Cases of the second review
 --------------------------
 

@@ -482,7 +482,11 @@ def write(arguments):
             raise
         print(f"mapped {DESIGN.name} with {path.name}: "
               + ", ".join(f"{count} {cell[len(PREFIX):]}" for cell, count in used.items()))
-        if written is not None:
+        if written is None:
+            removed = remove_bounds(Path(arguments.liberty), manifest, kit, temperature)
+            if removed:
+                print(f"removed the earlier {' and '.join(str(each) for each in removed)}, which no fit stands behind")
+        else:
             write_bounds(Path(arguments.build) / FIT_FOLDER, Path(arguments.liberty), kit, manifest, cells,
                          temperature, written, path, Path(arguments.build) / "synth")
         if not arguments.sample:
@@ -522,8 +526,10 @@ def write_bounds(out, folder, kit, manifest, cells, temperature, written, base, 
     header = kit.header()
     chosen = {name: measured for name, measured in cells.items() if name[len(PREFIX):] in written}
     if not any(is_nand2_or_nor2(catalogue[name[len(PREFIX):]].function) for name in chosen):
+        removed = remove_bounds(folder, manifest, kit, temperature)
         print(f"wrote no early or late library at {temperature:g} °C: no two-input NAND or NOR is among its cells "
-              f"({', '.join(name[len(PREFIX):] for name in chosen)}), so abc could not map with it")
+              f"({', '.join(name[len(PREFIX):] for name in chosen)}), so abc could not map with it"
+              + (f"; removed the earlier {' and '.join(str(each) for each in removed)}" if removed else ""))
         return
     entries = {name: mis_entries(out, catalogue[name[len(PREFIX):]], measured, temperature, header)
                if pairs_of(catalogue[name[len(PREFIX):]]) else None
@@ -548,6 +554,17 @@ def write_bounds(out, folder, kit, manifest, cells, temperature, written, base, 
           f"{compared} delay and transition entries lie in the order early <= base <= late, OpenSTA reads them "
           f"with -min and -max beside the base library, and Yosys maps {DESIGN.name} with each, "
           + " and ".join(f"{sum(used.values())} cells {kind}" for kind, used in mapped.items()))
+
+
+def remove_bounds(folder, manifest, kit, temperature):
+    """Removes the early and late libraries of one temperature that an earlier write left; returns their paths."""
+    removed = []
+    for kind in ("early", "late"):
+        path = folder / f"{library_name(manifest.corner, temperature, kit.vdd, kind)}.lib"
+        if path.exists():
+            path.unlink()
+            removed.append(path)
+    return removed
 
 
 def say_cases(paths, chosen, temperature, header):

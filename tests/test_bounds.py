@@ -190,9 +190,25 @@ def test_write_gives_no_early_or_late_library_that_abc_could_not_map(tmp_path, c
     build, out = tmp_path / "build", tmp_path / "out"
     assert run(capsys, "measure", "--cells", "nand3_2", "--samples", "0", "--build", str(build))[0] == 0
     passing_report(build, [CATALOGUE["nand3_2"]])
+    early = out / "jetty_hd__tt_027C_1v80_early.lib"
+    early.parent.mkdir()
+    early.write_text("an earlier early library")
     status, output, error = run(capsys, "write", "--liberty", str(out), "--build", str(build))
     assert status == 0, error
     assert "left nand2_8 out of the early and late libraries: the pair A_rise_B_rise has no model" in output
     assert ("wrote no early or late library at 27 °C: no two-input NAND or NOR is among its cells (inv_1, buf_1, "
-            "nand3_2), so abc could not map with it") in output
-    assert not (out / "jetty_hd__tt_027C_1v80_early.lib").exists()
+            f"nand3_2), so abc could not map with it; removed the earlier {early}") in output
+    assert not early.exists()
+
+
+def test_write_without_a_fit_removes_earlier_early_and_late_libraries(tmp_path, capsys, measured_build):
+    build, out = tmp_path / "build", tmp_path / "out"
+    assert run(capsys, "measure", "--cells", "nand3_2", "--samples", "0", "--build", str(build))[0] == 0
+    late = out / "jetty_hd__tt_027C_1v80_late.lib"
+    late.parent.mkdir()
+    late.write_text("an earlier late library")
+    status, output, error = run(capsys, "write", "--liberty", str(out), "--build", str(build))
+    assert status == 0, error
+    assert f"wrote no early or late library: {build / 'fit' / 'report.json'} is missing" in output
+    assert f"removed the earlier {late}, which no fit stands behind" in output
+    assert not late.exists()
