@@ -164,11 +164,11 @@ def check_order(early_path, base_path, late_path):
             for column, value in enumerate(values):
                 low, high = rows["early"][row][column], rows["late"][row][column]
                 if low > value:
-                    raise OrderError(f"{describe(key)} [{row}][{column}]: early {low:g} lies above base {value:g} "
-                                     f"({early_path})")
+                    raise OrderError(f"library order: {describe(key)} [{row}][{column}]: early {low:g} lies above "
+                                     f"base {value:g} ({early_path})")
                 if high < value:
-                    raise OrderError(f"{describe(key)} [{row}][{column}]: late {high:g} lies below base {value:g} "
-                                     f"({late_path})")
+                    raise OrderError(f"library order: {describe(key)} [{row}][{column}]: late {high:g} lies below "
+                                     f"base {value:g} ({late_path})")
                 compared += 1
     if not compared:
         raise OrderError(f"{early_path} and {late_path} hold no delay or transition entry to compare")

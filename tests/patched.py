@@ -7,13 +7,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def patched_copy(folder, name):
-    """A copy of the package in folder with tests/faults/NAME.patch applied; the patch must say what it is."""
-    patch = ROOT / "tests" / "faults" / f"{name}.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    shutil.copytree(ROOT / "jetty_effort", folder / "jetty_effort")
+def patched_copy(folder, name=None):
+    """A copy of the package, its scripts for Yosys and OpenSTA and its cases in folder, with
+    tests/faults/NAME.patch applied where a name is given; the patch must say what it is."""
+    for part in ("jetty_effort", "synth", "tests/cases"):
+        shutil.copytree(ROOT / part, folder / part)
     shutil.copy(ROOT / "cells.toml", folder)
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True, capture_output=True)
+    if name:
+        patch = ROOT / "tests" / "faults" / f"{name}.patch"
+        assert patch.read_text().startswith("Deliberate test bug")
+        subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, check=True, capture_output=True)
     return folder
 
 

@@ -212,3 +212,22 @@ def test_write_without_a_fit_removes_earlier_early_and_late_libraries(tmp_path, 
     assert f"wrote no early or late library: {build / 'fit' / 'report.json'} is missing" in output
     assert f"removed the earlier {late}, which no fit stands behind" in output
     assert not late.exists()
+
+
+def test_swapped_patch_applies_and_the_order_check_catches_it_on_a_mux2i_1_arc(tmp_path):
+    script = ("from types import SimpleNamespace\n"
+              "from jetty_effort import bounds, cli\n"
+              "from test_bounds import CATALOGUE, Model, passing_report\n"
+              "from test_measurements import stand_in_measure\n"
+              "patch = SimpleNamespace(setattr=setattr)\n"
+              "stand_in_measure(patch)\n"
+              "bounds.half_model = lambda out, pair, later: Model()\n"
+              "build = __import__('pathlib').Path('build')\n"
+              "assert cli.main(['measure', '--cells', 'mux2i_1', '--samples', '0']) == 0\n"
+              "passing_report(build, [CATALOGUE['mux2i_1'], CATALOGUE['nand2_8']])\n"
+              "raise SystemExit(cli.main(['write', '--liberty', 'out']))\n")
+    clean = run_in(patched_copy(tmp_path / "clean"), script)
+    assert clean.returncode == 0, clean.stderr
+    found = run_in(patched_copy(tmp_path / "patched", "early_late_swapped"), script)
+    assert found.returncode == 1, found.stdout + found.stderr
+    assert "library order: sky130_fd_sc_hd__mux2i_1 " in found.stderr and "lies above base" in found.stderr

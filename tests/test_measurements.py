@@ -42,10 +42,9 @@ class Calls(list):
         self.temperatures = []
 
 
-@pytest.fixture
-def measured(monkeypatch):
-    """measure with ngspice replaced by synthetic results; the list holds each call's cells and temperatures,
-    and its mis list each MIS call's pairs, sample count and seed."""
+def stand_in_measure(patch):
+    """measure with ngspice replaced by synthetic results, through patch's setattr; the list it returns holds each
+    call's cells and temperatures, and its mis list each MIS call's pairs, sample count and seed."""
     calls = Calls()
 
     def measure_cells(bench, cells, temperatures, tag):
@@ -63,11 +62,16 @@ def measured(monkeypatch):
         calls.temperatures.append((list(library_temperatures), tuple(temperatures)))
         return []
 
-    monkeypatch.setattr(cli, "measure_cells", measure_cells)
-    monkeypatch.setattr(cli, "measure_mis", measure_mis)
-    monkeypatch.setattr(cli, "measure_effort", measure_effort)
-    monkeypatch.setattr(cli, "read_calibration", read_calibration)
+    patch.setattr(cli, "measure_cells", measure_cells)
+    patch.setattr(cli, "measure_mis", measure_mis)
+    patch.setattr(cli, "measure_effort", measure_effort)
+    patch.setattr(cli, "read_calibration", read_calibration)
     return calls
+
+
+@pytest.fixture
+def measured(monkeypatch):
+    return stand_in_measure(monkeypatch)
 
 
 def run(capsys, *arguments):

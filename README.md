@@ -68,7 +68,7 @@ A command that runs on part of a build, some temperatures, cells or pairs, keeps
 | `calibrate` | tau at every temperature of CORNER.json that it does not run | tau at the temperatures it runs |
 | `measure` | the manifest's other cells and temperatures, and the other pairs of the MIS summary | the files of the cells and temperatures it runs, and the training and test files of the pairs it samples |
 | `fit --pairs` | the saved models of the other pairs of the MIS summary, which it judges again into the report | the models of the pairs it fits |
-| `write` | nothing | every base library and sample of the manifest's temperatures |
+| `write` | nothing | every base, early and late library and sample of the manifest's temperatures |
 
 `fit` saves its models in BUILD/fit.partial and moves that folder into the place of BUILD/fit only once the report is complete, so a fit that stops leaves the models and the report that were there before. When a manifest is lost or garbled, its message names the `measure --samples 0` commands that list every cell of BUILD/measure again from the cache, and `write` refuses measurement files that the manifest does not list until that is done.
 
