@@ -472,6 +472,8 @@ A late delay entry of P is d_P plus the largest positive late excess, and an ear
 
 The measured MIS cases of tests/cases/mis_measured.toml are held to the written libraries at 27 °C, their temperature, in jetty_effort/held.py. Each case is read from the pin's default group, or from the group of its state where the pin has no default group, by Liberty's bilinear lookup at the case's slew and load. A late analysis times the output from L's arrival and an early one from E's, so a 'both' case holds the late entry of L and an 'either' case the early entry of E, each to the simulated output time from that input's own crossing within the bound. An 'either' case whose output comes after E's arrival, as in the mux2i_1 stall of design-review row 22, must not raise E's late entry above its base entry by more than the bound. tests/test_held.py holds each rule just past its limit in both directions and the lookup off the grid in both axes and beyond the last interval.
 
+tests/faults/early_late_swapped.patch makes each early library take the late entries and each late library the early ones. signoff's faults check runs ``write`` on the patched copy of CI's build and expects the library order check to fail on a mux2i_1 arc, which the order check reaches before nand2_8 because it takes the cells in name order. In CI's sample mux2i_1 misses its held-out bound and is left out, so the patched copy fails on nand2_8 instead, and signoff/pending keeps the fault open.
+
 The writer passes the library's temperature to the models in °C, and their guard refuses any temperature outside the sample's. tests/faults/kelvin.patch passes it in kelvin, and signoff's faults check runs ``write`` on the patched copy of CI's build, which stops at the guard.
 
 ``write`` refuses a library that lacks inv_1 or buf_1, because Yosys cannot map a netlist without them. ``measure`` adds nand2_8 as well when no named cell is a two-input NAND or NOR, judged from each cell's truth table, because abc's genlib reader cannot map without one. After writing each base library, ``write`` maps tests/cases/comparator.v with it, running synth/map.tcl in Yosys (``synth -auto-top -flatten``, then ``abc -liberty``). The library is removed and the command fails when Yosys or abc fails, or when the mapped netlist holds no cell, an internal cell or a cell that the library lacks.
