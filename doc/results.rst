@@ -3693,7 +3693,7 @@ At 150 points the other half's model misses by 1.69 to 7.15 times the bound on e
 Early and late libraries
 ------------------------
 
-``write`` puts a cell into the early and late libraries only when every MIS pair of the catalogue has models and every half met its held-out bound. On the full measurement no cell with an MIS pair qualifies, because each of the six misses on at least one half (section MIS models), and without nand2_8 no two-input NAND or NOR remains, so ``write`` writes no early or late library there. Run: ``jetty-effort write --liberty out/lib --build build`` at commit 70108bf on the full measurement and fit of section MIS models.
+``write`` puts a cell into the early and late libraries only when every MIS pair of the catalogue has models and every half met its held-out bound. On the full measurement no cell with an MIS pair qualifies, because each of the six misses on at least one half (section MIS models), and without nand2_8 no two-input NAND or NOR remains, so ``write`` writes no early or late library there. Run: ``jetty-effort write --liberty out/lib --build build`` at commit 5f684e7 on the full measurement and fit of section MIS models, which printed that line for each of the four temperatures.
 
 CI's build writes them with inv_1, buf_1 and nand2_8, whose four halves pass in CI's sample. CI_RUN_TEXT
 
@@ -3739,7 +3739,7 @@ A probe, not kept in the repository, wrote early and late libraries of all eight
      - 150.88
      - pass
 
-The other four nand2_8 cases of row 18, at 1, 2, 2.9 and 4.6 fF, pass as well, each written 8 to 9 ps above its simulated time. At the stall of row 22, A0's late entry stands 10.0 ps above its base entry, against a limit of 6.8 ps, so the case misses. The rise comes from the halves of mux2i_1 in which A0 arrives later, which alone add to A0's late entry. mux2i_1 is left out of the early and late libraries, so the miss reaches no written library, and signoff/pending keeps the case.
+The other four nand2_8 cases of row 18, at 1, 2, 2.9 and 4.6 fF, pass as well, each written 8.8 to 9.4 ps above its simulated time. At the stall of row 22, A0's late entry stands 10.0 ps above its base entry, against a limit of 6.8 ps, so the case misses. The rise comes from the halves of mux2i_1 in which A0 arrives later, which alone add to A0's late entry. mux2i_1 is left out of the early and late libraries, so the miss reaches no written library, and signoff/pending keeps the case.
 
 Cases of the second review
 --------------------------

@@ -4,15 +4,15 @@ from pathlib import Path
 
 from .bounds import DELAYS, single_input_state
 from .cells import PREFIX
+from .fit import PICO, bound
 from .order import OrderError, indexed_tables
 
 MEASURED_CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "mis_measured.toml"
-BOUND_SHARE = 0.05
-BOUND_FLOOR_PS = 2.0
 
 
 def bound_ps(value):
-    return max(BOUND_SHARE * abs(value), BOUND_FLOOR_PS)
+    """The held-out bound of the MIS models, the larger of 5 % and 2 ps, of a value in ps."""
+    return float(bound(value / PICO)) * PICO
 
 
 def interpolate(index_1, index_2, values, slew, load):
