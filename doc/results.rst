@@ -3695,7 +3695,7 @@ Early and late libraries
 
 ``write`` puts a cell into the early and late libraries only when every MIS pair of the catalogue has models and every half met its held-out bound. On the full measurement no cell with an MIS pair qualifies, because each of the six misses on at least one half (section MIS models), and without nand2_8 no two-input NAND or NOR remains, so ``write`` writes no early or late library there. Run: ``jetty-effort write --liberty out/lib --build build`` at commit 5f684e7 on the full measurement and fit of section MIS models, which printed that line for each of the four temperatures.
 
-CI's build writes them with inv_1, buf_1 and nand2_8, whose four halves pass in CI's sample. CI_RUN_TEXT
+CI's build writes them with inv_1, buf_1 and nand2_8, whose four halves pass in CI's sample. Run: ``.ci/run`` at commit f2921d2 on a clean clone with an empty HOME and a copy of shared/ beside it, on cores 0 and 1 of this machine, which exited with 0 after 7315 s. Its ``make check`` passed 581 tests with 3 expected failures in 1130 s, its MIS sample took 23.4 min and its fit 28.8 min with two workers. nand2_8's four halves passed, worst 0.65 of the bound, a22oi_4 A1 and A2 rising with A2 later missed by 1.06 as before, and mux2i_1 passed 9 of its 16 halves. The early and late libraries held 2704 delay and transition entries in the order early <= base <= late, OpenSTA read them with ``-min`` and ``-max`` beside the base library with no message, and Yosys mapped the comparator with each in 48 cells. All six measured cases of nand2_8 passed, each late entry of B 7.3 to 8.8 ps above the simulated output time. signoff ended SIGNOFF OPEN with the faults check open. Its kelvin fault was caught, while lead_flip and early_late_swapped stood under their pending rows. This machine's ngspice points cost about 1.5 times the idle figures of Cost and time, so 7315 s is not CI's time.
 
 A probe, not kept in the repository, wrote early and late libraries of all eight cells at 27 °C from the full fit's models, whether or not their halves passed, with the functions that ``write`` uses, and held the measured cases to them. All 30420 delay and transition entries lie in the order early <= base <= late.
 
