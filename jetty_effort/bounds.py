@@ -67,21 +67,19 @@ def mis_entries(out, cell, measured, temperature, header):
                                      for name in TIMING_TABLES}
                     for state in entry["states"]}
               for pin, entry in measured["pins"].items()}
-    early = {pin: {label: {name: table.copy() for name, table in found.items()} for label, found in states.items()}
-             for pin, states in tables.items()}
-    late = {pin: {label: {name: table.copy() for name, table in found.items()} for label, found in states.items()}
-            for pin, states in tables.items()}
+    early, late = ({pin: {label: dict(found) for label, found in states.items()} for pin, states in tables.items()}
+                   for _ in range(2))
 
     # every grid point at every skew, skew fastest
     slew, load, skew = (axis.ravel() for axis in np.meshgrid(slews, loads, SKEWS, indexing="ij"))
     shape = (len(slews), len(loads), len(SKEWS))
     for pair in pairs_of(cell):
         for later in ROLES:
+            late_pin = getattr(pair.arc, later)
             try:
                 model = half_model(out, pair, later)
             except ModelError as error:
-                raise InputError(f"{cell.short} {pair.name}, {getattr(pair.arc, later)} later: {error}") from None
-            late_pin = getattr(pair.arc, later)
+                raise InputError(f"{cell.short} {pair.name}, {late_pin} later: {error}") from None
             early_pin = pair.arc.second if late_pin == pair.arc.first else pair.arc.first
             for arc in pair.arcs:
                 delay, transition = DELAYS[arc.output_edge], TRANSITIONS[arc.output_edge]
