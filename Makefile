@@ -11,9 +11,13 @@ SEED ?= 7
 PAIRS ?= all
 REFINE ?= 200
 MIS_TEMPERATURE ?=
+FACTOR_POINTS ?= all
 KIT_CELLS := inv_1 buf_1 nand3_2 nor4_1 a22oi_4 o211ai_1 mux2i_1 nand2_8 inv_2 inv_4 inv_8
 
 .PHONY: library check extract signoff clean
+
+# a cell whose written entries miss is left out by the second write, and the check runs again on the rest
+FACTORS = $(BIN)/jetty-effort factors --liberty out/lib --points $(FACTOR_POINTS) --jobs $(JOBS) --pending signoff/pending
 
 # pip's output goes to a log, which is printed only when the install fails
 $(BIN)/jetty-effort: pyproject.toml
@@ -36,6 +40,11 @@ library: $(BIN)/jetty-effort extract
 		--pairs $(PAIRS) $(if $(MIS_TEMPERATURE),--mis-temperature $(MIS_TEMPERATURE)) --jobs $(JOBS)
 	$(BIN)/jetty-effort fit --refine $(REFINE) --seed $(SEED) --jobs $(JOBS) --pending signoff/pending
 	$(BIN)/jetty-effort write --liberty out/lib --sample build/sample
+	@if ls out/lib/*_early.lib >/dev/null 2>&1; then \
+		echo "$(FACTORS)"; $(FACTORS) || { \
+			echo "$(BIN)/jetty-effort write --liberty out/lib --sample build/sample"; \
+			$(BIN)/jetty-effort write --liberty out/lib --sample build/sample && echo "$(FACTORS)" && $(FACTORS); }; \
+	else echo "no early or late library was written, so the written-factors check has no entry to hold"; fi
 
 check: $(BIN)/jetty-effort extract
 	JOBS=$(JOBS) $(BIN)/pytest -q

@@ -104,13 +104,16 @@ def mis_entries(out, cell, measured, temperature, header):
                 excess = predicted["delay"] - d_sis
                 late_excess = excess - skew * slew if either else excess
                 early_excess = excess if either else excess + skew * slew
+                # once the output has crossed before L's input does, the event and its transition are E's
+                caused = late_excess + d_late > 0.0 if either else np.ones(len(skew), dtype=bool)
+                late_transition = np.where(caused, predicted["transition"], -np.inf).reshape(shape)
                 late_excess = np.max(np.maximum(late_excess, 0.0).reshape(shape), axis=2)
                 early_excess = np.min(np.minimum(early_excess, 0.0).reshape(shape), axis=2)
                 mis_transition = predicted["transition"].reshape(shape)
 
                 entry = late[late_pin][late_state]
                 entry[delay] = np.maximum(entry[delay], tables[late_pin][late_state][delay] + late_excess)
-                entry[transition] = np.maximum(entry[transition], np.max(mis_transition, axis=2))
+                entry[transition] = np.maximum(entry[transition], np.max(late_transition, axis=2))
                 entry = early[early_pin][early_state]
                 entry[delay] = np.minimum(entry[delay], tables[early_pin][early_state][delay] + early_excess)
                 entry[transition] = np.minimum(entry[transition], np.min(mis_transition, axis=2))

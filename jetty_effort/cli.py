@@ -16,7 +16,7 @@ from .bounds import mis_entries, verdicts, with_entries
 from .cases import HELD_OUT_CASES, load_held_out_cases, load_mis_cases
 from .cells import GATE_CELL, PREFIX, CellError, is_nand2_or_nor2, load_catalogue, resolve
 from .effort import CALIBRATED, characterise, check_effort, effort_table, measure_effort, read_calibration, table_lines
-from .fit import FIT_FOLDER, ModelError, fit_pairs, half_model, held_out, load_training, missed_cells, \
+from .fit import FIT_FOLDER, ModelError, digest, fit_pairs, half_model, held_out, load_training, missed_cells, \
     pair_files, parallel_map, read_report, report_lines, space_of, test_halves, unlisted
 from .kit import KitError, open_kit
 from .liberty import LibertyError, library_name, write_library
@@ -24,6 +24,8 @@ from .measurements import Manifest, Shape
 from .mis import FOLDER, ROLES, measure_mis, pair_path, pairs_of, parse_pairs, summary_lines
 from .netlists import EXTRACTED, NetlistError
 from .nldm import measure_cells, worst_supply_settle
+from . import factors as written_factors
+from .factors import FactorsError, check_temperature, left_out, parse_points, report_of, report_path, worst_by_group
 from .held import MEASURED_CASES, hold_cases
 from .order import OrderError, check_order
 from .spice import CacheError, DeckError
@@ -36,8 +38,8 @@ DESCRIPTION = """\
 jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort in ngspice
 and writes Liberty that OpenSTA and Yosys read.
 
-Run the commands in the order calibrate, measure, fit, write. Each reads what the one before
-it left in the build folder, so a run can stop and resume between them.
+Run the commands in the order calibrate, measure, fit, write, factors. Each reads what the
+one before it left in the build folder, so a run can stop and resume between them.
 """
 
 EXAMPLE = """\
@@ -46,6 +48,7 @@ example:
   jetty-effort measure --cells nand3_2 --temps 27
   jetty-effort fit --refine 200
   jetty-effort write --liberty out/lib
+  jetty-effort factors --liberty out/lib
 """
 
 
@@ -487,8 +490,9 @@ def write(arguments):
             if removed:
                 print(f"removed the earlier {' and '.join(str(each) for each in removed)}, which no fit stands behind")
         else:
+            kept = without_missed(Path(arguments.build), written, temperature)
             write_bounds(Path(arguments.build) / FIT_FOLDER, Path(arguments.liberty), kit, manifest, cells,
-                         temperature, written, path, Path(arguments.build) / "synth")
+                         temperature, kept, path, Path(arguments.build) / "synth")
         if not arguments.sample:
             continue
 
@@ -518,6 +522,17 @@ def bounded_cells(out, cells):
         if not verdict.written:
             print(f"left {verdict.cell} out of the early and late libraries: {verdict.reason}")
     return [verdict.cell for verdict in found if verdict.written]
+
+
+def without_missed(build, written, temperature):
+    """The cells of the early and late libraries less those whose entries missed the written-factors check of the
+    same fit at this temperature."""
+    missed = left_out(build, digest(build / FIT_FOLDER / "report.json"), temperature) or {}
+    for cell, share in missed.items():
+        if cell in written:
+            print(f"left {cell} out of the early and late libraries at {temperature:g} °C: its written entries "
+                  f"missed the written-factors check by {share:.2f} times the bound")
+    return [cell for cell in written if cell not in missed]
 
 
 def write_bounds(out, folder, kit, manifest, cells, temperature, written, base, work):
@@ -580,6 +595,68 @@ def say_cases(paths, chosen, temperature, header):
         if case not in held:
             print(f"measured case {case.cell.short} {case.arc.name} ({case.arc.label}) row {case.row}: not held, "
                   f"because {case.cell.short} is not in the early and late libraries")
+
+
+def factors(arguments):
+    names = parse_points(arguments.points)
+    _check_jobs(arguments)
+    build = Path(arguments.build)
+    manifest = Manifest.load(build / "measure")
+    kit = open_kit(manifest.kit, manifest.corner)
+    fit_report = build / FIT_FOLDER / "report.json"
+    read_report(fit_report)
+    folder = Path(arguments.liberty)
+    libraries = {}
+    for temperature in manifest.temperatures():
+        paths = {kind: folder / f"{library_name(manifest.corner, temperature, kit.vdd, kind)}.lib"
+                 for kind in ("early", "late")}
+        if all(path.exists() for path in paths.values()):
+            libraries[temperature] = paths
+    if arguments.temps is None:
+        temperatures = list(libraries)
+        if not temperatures:
+            raise InputError(f"{folder} holds no early and late library of a measured temperature to check")
+    else:
+        temperatures = parse_temperatures(arguments.temps)
+        absent = [temperature for temperature in temperatures if temperature not in libraries]
+        if absent:
+            raise InputError(f"{folder} holds no early and late library at {absent[0]:g} °C")
+
+    bench = _bench(arguments, manifest.kit, manifest.corner)
+    started = time.monotonic()
+    results = {}
+    for temperature in temperatures:
+        entries = check_temperature(bench, manifest.catalogue, libraries[temperature], temperature, names)
+        results[temperature_tag(temperature)] = entries
+        for entry in worst_by_group(entries):
+            print(f"written factors at {temperature:g} °C: {entry.line()}")
+    path = report_path(build)
+    earlier = written_factors.read_report(path) if path.exists() else None
+    report = report_of(digest(fit_report), names, results, earlier)
+    publish(path, json.dumps(report, indent=1))
+
+    checked = sum(len(entries) for entries in results.values())
+    missed = {tag: entry["missed"] for tag, entry in report["temperatures"].items() if entry["missed"]}
+    for tag, cells in missed.items():
+        print(f"left out of the early and late libraries at {tag} by the written-factors check: "
+              + ", ".join(f"{cell} ({share:.2f} times the bound)" for cell, share in cells.items()))
+    if arguments.pending:
+        rows = {line.split()[0] for line in Path(arguments.pending).read_text().splitlines() if line.strip()}
+        absent = sorted({cell for cells in missed.values() for cell in cells
+                         if f"jetty-effort:factors:{cell}" not in rows})
+        if absent:
+            raise InputError(f"{arguments.pending} has no row jetty-effort:factors:CELL for {', '.join(absent)}, "
+                             "whose written entries miss the bound")
+    written = {tag: written_factors.missed_cells(entries) for tag, entries in results.items()}
+    written = {tag: cells for tag, cells in written.items() if cells}
+    if written:
+        raise FactorsError(f"{path}: the early and late libraries hold cells whose written entries miss the larger "
+                           f"of 5 % and 2 ps, "
+                           + "; ".join(f"{', '.join(cells)} at {tag}" for tag, cells in written.items())
+                           + "; run `jetty-effort write` again to leave them out")
+    print(f"wrote {path}: {checked} early and late entries at {', '.join(names)} lie within the larger of 5 % and "
+          f"2 ps of their simulated extremes; the check took {(time.monotonic() - started) / 60:.1f} min with "
+          f"{bench.jobs} ngspice runs at once")
 
 
 def _version(parser):
@@ -655,6 +732,29 @@ def parser():
                          help="folder that measure wrote into (default: %(default)s)")
     _version(command)
     command.set_defaults(run=write)
+
+    command = commands.add_parser("factors", help="early and late entries against direct MIS sweeps",
+                                  description="Hold every early and late delay and transition entry at the named "
+                                              "grid points to the greatest (late) or least (early) value of a "
+                                              "direct sweep of arrival skew over every MIS arc and side state of "
+                                              "its group, and write BUILD/factors/report.json.")
+    command.add_argument("--liberty", required=True, help="folder of the libraries that write wrote (required)")
+    command.add_argument("--points", default="all",
+                         help="grid points: all, or a comma list of centre, fast-light, fast-heavy, slow-light "
+                              "and slow-heavy (default: %(default)s)")
+    command.add_argument("--temps", default=None,
+                         help="temperatures in °C, comma-separated (default: every one with an early and late "
+                              "library)")
+    command.add_argument("--pending",
+                         help="signoff/pending, which must hold a row jetty-effort:factors:CELL for every cell "
+                              "that misses (default: no such check)")
+    command.add_argument("--jobs", type=int, default=None,
+                         help=f"ngspice runs at once (default: every core, {os.cpu_count()} here)")
+    _netlists(command)
+    command.add_argument("--build", default="build",
+                         help="folder that measure, fit and write used (default: %(default)s)")
+    _version(command)
+    command.set_defaults(run=factors)
     return top
 
 
@@ -672,7 +772,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (InputError, KitError, CellError, NetlistError, DeckError, CacheError, LibertyError, ModelError,
-            OrderError, OSError) as error:
+            OrderError, FactorsError, OSError) as error:
         print(f"jetty-effort {arguments.command}: {error}", file=sys.stderr)
         return 1
     except Interrupted as interruption:

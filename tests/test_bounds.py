@@ -74,8 +74,14 @@ def test_entries_of_nand2_8_against_a_hand_calculation(stand_in):
     assert np.allclose(b["early"]["fall_transition"], np.minimum(own("B", "fall_transition"),
                                                                  1.1 * own("A", "fall_transition")))
     assert np.allclose(a["early"]["rise_transition"], 0.9 * own("A", "rise_transition"))
-    assert np.allclose(a["late"]["rise_transition"], np.maximum(own("A", "rise_transition"),
-                                                                0.9 * own("B", "rise_transition")))
+
+    # A later of 'either' keeps B's transition only where A's input crosses before the output, at g = 0 from 20 ps
+    margin = own("A", "cell_rise") - 0.020
+    caused, clear = margin > 0.0, np.abs(margin) > 1e-6
+    assert caused[clear].any() and not caused[clear].all()
+    expected = np.where(caused, np.maximum(own("A", "rise_transition"), 0.9 * own("B", "rise_transition")),
+                        own("A", "rise_transition"))
+    assert np.allclose(np.asarray(a["late"]["rise_transition"])[clear], expected[clear])
 
 
 def test_a_negative_late_excess_adds_nothing_to_late(monkeypatch):

@@ -60,8 +60,8 @@ def subcommands():
 
 def test_every_option_has_help_with_its_default():
     parser, choices = subcommands()
-    assert "calibrate, measure, fit, write" in parser.description
-    assert list(choices) == ["calibrate", "measure", "fit", "write"]
+    assert "calibrate, measure, fit, write, factors" in parser.description
+    assert list(choices) == ["calibrate", "measure", "fit", "write", "factors"]
     for name, command in choices.items():
         for action in command._actions:
             if isinstance(action, (argparse._HelpAction, argparse._VersionAction)):
@@ -70,7 +70,7 @@ def test_every_option_has_help_with_its_default():
             assert "(default:" in action.help or "(required)" in action.help, (name, action.dest)
             assert ("(required)" in action.help) == action.required, (name, action.dest)
     defaults = {name: command.get_default("temps") for name, command in choices.items()}
-    assert defaults == {"calibrate": "-40,27,125", "measure": "27", "fit": None, "write": None}
+    assert defaults == {"calibrate": "-40,27,125", "measure": "27", "fit": None, "write": None, "factors": None}
 
 
 def test_write_takes_no_ngspice_options(tmp_path):

@@ -7,10 +7,11 @@ import pytest
 
 from jetty_effort.cases import HELD_OUT_CASES, POINT_FIGURES, load_held_out_cases
 from jetty_effort.cells import load_catalogue
+from jetty_effort.factors import Group, candidates_of, extreme, grid_indices, mis_runs, single_input_runs
 from jetty_effort.fit import simulated_of
 from jetty_effort.mis import (STILL_SHARE, SLEW_RANGE, load_range, measure_points, mis_deck, pairs_of, plain_decks,
                               shoulder)
-from jetty_effort.nldm import SETTLED_SHARE
+from jetty_effort.nldm import SETTLED_SHARE, grid
 from jetty_effort.spice import DeckError
 from jetty_effort.spice.render import DECKS, Deck, _environment
 
@@ -156,3 +157,35 @@ def test_held_out_cases_simulate_again(bench):
             assert abs(values["delay"][0] - values["d_sis"][0]) <= 0.1e-12
             continue
         assert abs(values[case.figure][0] - case.probe_simulated_ps * 1e-12) <= 0.05e-12, case.name
+
+
+def test_written_factors_of_a22oi_4_a1_rising_at_the_centre_against_plain_decks(bench):
+    cell = load_catalogue()["a22oi_4"]
+    slews, loads = grid(bench.kit, cell)
+    centre = grid_indices("centre", len(slews), len(loads))
+    slew, load = slews[centre[0]], loads[centre[1]]
+    group = Group(cell, "A1", "", cell.side_states("A1"), list(slews), list(loads), {})
+    points = {cell.short: [("centre", slew, load)]}
+    pairs = [pair for pair in pairs_of(cell) if "A1" in (pair.arc.first, pair.arc.second)
+             and pair.arc.output_edge == "fall"]
+    single = single_input_runs(bench, [group], points, 27.0, "hand")
+    mis = mis_runs(bench, pairs, points, 27.0, "hand")
+    found = candidates_of(group, "fall", slew, load, single, mis)
+
+    # each extreme of A1's fall delay again from the three plain transients of the run that set it
+    by_source = {f"{pair.name} ({row['state']}) a = {row['a']:+g}": (pair, row)
+                 for pair in pairs for rows in (mis[key] for key in mis if key[1] == pair.name) for row in rows}
+    for kind in ("early", "late"):
+        chosen = extreme(kind, found[kind]["delay"])
+        assert chosen.source in by_source, f"{kind}: {chosen.source} is not an MIS run"
+        pair, row = by_source[chosen.source]
+        point = {name: row[name] for name in ("origin", "index", "state", "a", "slew", "load", "temperature")}
+        decks = plain_decks(bench, pair, point, row, f"hand_{kind}", load_range(bench.kit, cell)[1])
+        together = bench.run(decks, f"hand {kind}")[2][0]
+        crossing = together["skew"] if pair.arc.second == "A1" else 0.0
+        assert chosen.value == pytest.approx(together["mis_delay"] - crossing, abs=0.05e-12)
+
+    # A1 alone is the slowest of its states, and both extremes lie on their own side of it
+    alone = [single[cell.short, "A1", state.label, slew, load]["fall"][0] for state in cell.side_states("A1")]
+    assert extreme("early", found["early"]["delay"]).value < min(alone)
+    assert extreme("late", found["late"]["delay"]).value > max(alone)

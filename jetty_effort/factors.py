@@ -1,0 +1,331 @@
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from .bench import InputError, temperature_tag
+from .bounds import DELAYS, TRANSITIONS, single_input_state
+from .cells import PREFIX
+from .fit import PICO, bound
+from .measurements import Shape
+from .mis import Job, load_range, pairs_of, run_jobs
+from .nldm import nldm_deck
+from .order import indexed_tables
+
+SKEWS = (0.0, 0.1, -0.1, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0)
+POINTS = {"centre": None, "fast-light": (0, 0), "fast-heavy": (0, -1), "slow-light": (-1, 0), "slow-heavy": (-1, -1)}
+KINDS = ("early", "late")
+EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
+FOLDER = "factors"
+CHECK_AGAIN = "remove it and run `jetty-effort factors` again"
+
+
+class FactorsError(Exception):
+    pass
+
+
+@dataclass
+class Candidate:
+    """One simulated delay or transition, in seconds, and the run that gave it."""
+    value: float
+    source: str
+
+
+@dataclass
+class Entry:
+    """One early or late entry of one group at one grid point against its simulated extreme, in seconds."""
+    cell: str
+    pin: str
+    when: str
+    kind: str
+    table: str
+    point: str
+    slew: float
+    load: float
+    written: float
+    simulated: float
+    source: str
+    share: float
+
+    @property
+    def passed(self):
+        return self.share <= 1.0
+
+    def line(self):
+        group = f"{self.cell} {self.pin}{f' when {self.when}' if self.when else ''}"
+        return (f"{group} {self.kind} {self.table} at {self.point} ({self.slew * 1e9:.4g} ns, "
+                f"{self.load * 1e15:.4g} fF): written {self.written * PICO:.2f} ps, simulated "
+                f"{self.simulated * PICO:.2f} ps ({self.source}), {self.share:.2f} of the bound")
+
+
+@dataclass
+class Group:
+    """A timing group of the early and late libraries: pin to the output, in the side states its when takes."""
+    cell: object
+    pin: str
+    when: str
+    states: list
+    index_1: list
+    index_2: list
+    tables: dict  # {kind: {table: values}}
+
+
+def parse_points(text):
+    """Grid points named by --points: a comma list of centre and the four corners, or all."""
+    if text == "all":
+        return list(POINTS)
+    names = [name.strip() for name in text.split(",")]
+    unknown = [name for name in names if name not in POINTS]
+    if unknown or not names:
+        raise InputError(f"--points {text!r} names {unknown[0] if unknown else 'nothing'}; give all or a comma "
+                         f"list of {', '.join(POINTS)}")
+    if len(set(names)) != len(names):
+        raise InputError(f"--points {text!r} names a point twice")
+    return names
+
+
+def grid_indices(name, rows, columns):
+    """The slew and load index of a named grid point; the centre rounds down on an even count."""
+    at = POINTS[name]
+    if at is None:
+        return (rows - 1) // 2, (columns - 1) // 2
+    return at[0] % rows, at[1] % columns
+
+
+def extreme(kind, candidates):
+    """The greatest candidate for a late entry, the least for an early one; the first listed wins a tie."""
+    if not candidates:
+        raise FactorsError(f"no simulated value to hold a {kind} entry to")
+    if kind == "late":
+        return max(candidates, key=lambda candidate: candidate.value)
+    if kind == "early":
+        return min(candidates, key=lambda candidate: candidate.value)
+    raise FactorsError(f"{kind!r} is neither early nor late")
+
+
+def share_of_bound(written, simulated):
+    """The distance of a written entry from its simulated extreme, as a share of the larger of 5 % and 2 ps."""
+    return float(abs(written - simulated) / bound(simulated))
+
+
+def groups_of(paths, catalogue):
+    """Every timing group of the early and late libraries, with the side states that its when takes."""
+    found = {}
+    tables = {kind: indexed_tables(paths[kind]) for kind in KINDS}
+    if set(tables["early"]) != set(tables["late"]):
+        key = sorted(set(tables["early"]) ^ set(tables["late"]))[0]
+        raise FactorsError(f"{key[0]} {key[2]} to {key[1]} {key[4]} is in only one of {paths['early']} and "
+                           f"{paths['late']}")
+    for (name, output, pin, when, table), (index_1, index_2, _) in sorted(tables["early"].items()):
+        short = name[len(PREFIX):]
+        if short not in catalogue:
+            raise FactorsError(f"{paths['early']} holds {name}, which the catalogue lacks")
+        cell = catalogue[short]
+        states = [state for state in cell.side_states(pin) if not when or state.when == when]
+        if not states:
+            raise FactorsError(f"{paths['early']}: {name} {pin} when {when} is no side state of {pin}")
+        key = (name, pin, when)
+        group = found.setdefault(key, Group(cell, pin, when, states, index_1, index_2,
+                                            {kind: {} for kind in KINDS}))
+        if (group.index_1, group.index_2) != (index_1, index_2):
+            raise FactorsError(f"{paths['early']}: the tables of {name} {pin} when {when} differ in their indices")
+        for kind in KINDS:
+            group.tables[kind][table] = tables[kind][name, output, pin, when, table][2]
+    if not found:
+        raise FactorsError(f"{paths['early']} holds no timing group to check")
+    return list(found.values())
+
+
+def plan(groups, names):
+    """The grid points of each cell, as (name, slew index, load index), and the slews and loads in kit units."""
+    points = {}
+    for group in groups:
+        rows, columns = len(group.index_1), len(group.index_2)
+        for name in names:
+            i, j = grid_indices(name, rows, columns)
+            at = (name, group.index_1[i], group.index_2[j])
+            if at not in points.setdefault(group.cell.short, []):
+                points[group.cell.short].append(at)
+    return points
+
+
+def single_input_runs(bench, groups, points, temperature, tag):
+    """Delay and transition of each pin state at each point, {(cell, pin, state, slew, load): {edge: (d, t)}}."""
+    decks, keys = [], []
+    seen = set()
+    for group in groups:
+        slews = sorted({slew for _, slew, _ in points[group.cell.short]})
+        loads = sorted({load for _, _, load in points[group.cell.short]})
+        for state in group.states:
+            if (group.cell.short, group.pin, state.label) in seen:
+                continue
+            seen.add((group.cell.short, group.pin, state.label))
+            name = f"factors_{group.cell.short}_{group.pin}_{len(decks):03d}_{tag}"
+            decks.append(nldm_deck(bench, group.cell, state, temperature, slews, loads, name,
+                                   load_max=group.index_2[-1]))
+            keys.append((group.cell.short, group.pin, state.label, slews, loads))
+    found = {}
+    for (short, pin, label, slews, loads), results in zip(keys, bench.run(decks, f"factors {tag} single-input")):
+        if len(results) != len(slews) * len(loads):
+            raise FactorsError(f"{short} {pin} ({label}): {len(results)} results for {len(slews) * len(loads)} "
+                               "points")
+        for index, result in enumerate(results):
+            slew, load = slews[index // len(loads)], loads[index % len(loads)]
+            found[short, pin, label, slew, load] = {
+                edge: (result[f"delay_{edge}"], result[f"slew_{edge}"]) for edge in ("rise", "fall")}
+    return found
+
+
+def mis_runs(bench, pairs, points, temperature, tag):
+    """Every arc of each pair at its cell's points and every skew, {(cell, pair, state, slew, load): rows}."""
+    header = bench.kit.header()
+    jobs = []
+    for pair in pairs:
+        cell = pair.cell
+        swept = []
+        for arc in pair.arcs:
+            for _, slew, load in points[cell.short]:
+                for skew in SKEWS:
+                    swept.append({"origin": "factors", "index": len(swept), "state": arc.label, "a": skew,
+                                  "slew": slew * header.time, "load": load * header.capacitance,
+                                  "temperature": temperature, "grid": [slew, load]})
+        if swept:
+            jobs.append(Job(pair, swept, f"factors_{cell.short}_{pair.name}_{tag}",
+                            load_range(bench.kit, cell)[1]))
+    found = {}
+    for job, rows in zip(jobs, run_jobs(bench, jobs, f"factors {tag} MIS") if jobs else []):
+        for row in rows:
+            slew, load = row["grid"]
+            found.setdefault((job.pair.cell.short, job.pair.name, row["state"], slew, load), []).append(row)
+    return found
+
+
+def candidates_of(group, edge, slew, load, single, mis):
+    """The simulated delays and transitions that hold the group's entries at one point, by kind."""
+    found = {kind: {"delay": [], "transition": []} for kind in KINDS}
+    labels = {state.label for state in group.states}
+    short, pin = group.cell.short, group.pin
+    for state in group.states:
+        if (short, pin, state.label, slew, load) not in single:
+            raise FactorsError(f"{short} {pin} ({state.label}) has no single-input run at {slew:g}, {load:g}")
+        delay, transition = single[short, pin, state.label, slew, load][edge]
+        for kind in KINDS:
+            found[kind]["delay"].append(Candidate(delay, f"single-input {state.label}"))
+            found[kind]["transition"].append(Candidate(transition, f"single-input {state.label}"))
+    for pair in pairs_of(group.cell):
+        if pin not in (pair.arc.first, pair.arc.second):
+            continue
+        for arc in pair.arcs:
+            if arc.output_edge != edge or single_input_state(group.cell, arc, pin) not in labels:
+                continue
+            key = (short, pair.name, arc.label, slew, load)
+            if key not in mis:
+                raise FactorsError(f"{short} {pair.name} ({arc.label}) has no MIS run at {slew:g}, {load:g}")
+            for row in mis[key]:
+                delay = row["mis_delay"] - (row["skew"] if pin == arc.second else 0.0)
+                source = f"{pair.name} ({arc.label}) a = {row['a']:+g}"
+                for kind in KINDS:
+                    # a = 0 puts both inputs' arrivals together, so it counts for either order
+                    if row[kind] != pin and row["a"] != 0.0:
+                        continue
+                    found[kind]["delay"].append(Candidate(delay, source))
+                    if kind == "late" and arc.kind == "either" and delay <= 0.0:
+                        continue
+                    found[kind]["transition"].append(Candidate(row["mis_transition"], source))
+    return found
+
+
+def check_temperature(bench, catalogue, paths, temperature, names):
+    """Every early and late entry of one temperature's libraries at the named grid points against its sweep."""
+    header = bench.kit.header()
+    tag = temperature_tag(temperature)
+    groups = groups_of(paths, catalogue)
+    points = plan(groups, names)
+    pairs = [pair for short in points for pair in pairs_of(catalogue[short])]
+    single = single_input_runs(bench, groups, points, temperature, tag)
+    mis = mis_runs(bench, pairs, points, temperature, tag)
+    entries = []
+    for group in groups:
+        for table, edge in EDGES.items():
+            if table not in group.tables["early"]:
+                continue
+            transition = TRANSITIONS[edge]
+            for name in names:
+                i, j = grid_indices(name, len(group.index_1), len(group.index_2))
+                slew, load = group.index_1[i], group.index_2[j]
+                found = candidates_of(group, edge, slew, load, single, mis)
+                for kind in KINDS:
+                    for figure, written_table in (("delay", DELAYS[edge]), ("transition", transition)):
+                        if written_table not in group.tables[kind]:
+                            raise FactorsError(f"{paths[kind]}: {group.cell.name} {group.pin} when {group.when} "
+                                               f"has {table} but no {written_table}")
+                        written = group.tables[kind][written_table][i][j] * header.time
+                        chosen = extreme(kind, found[kind][figure])
+                        entries.append(Entry(group.cell.short, group.pin, group.when, kind, written_table, name,
+                                             slew * header.time, load * header.capacitance, written, chosen.value,
+                                             chosen.source, share_of_bound(written, chosen.value)))
+    return entries
+
+
+def worst_by_group(entries):
+    """The worst entry of each group and kind, in the order the groups come."""
+    found = {}
+    for entry in entries:
+        key = (entry.cell, entry.pin, entry.when, entry.kind)
+        if key not in found or entry.share > found[key].share:
+            found[key] = entry
+    return list(found.values())
+
+
+def missed_cells(entries):
+    """Cells with an entry past the bound, each with its worst share."""
+    found = {}
+    for entry in entries:
+        if not entry.passed:
+            found[entry.cell] = max(found.get(entry.cell, 0.0), entry.share)
+    return found
+
+
+def report_path(build):
+    return Path(build) / FOLDER / "report.json"
+
+
+def read_report(path):
+    """The written-factors report; a missing or garbled one fails with its name."""
+    path = Path(path)
+    if not path.exists():
+        raise InputError(f"{path} is missing; {CHECK_AGAIN}")
+    shape = Shape(path, CHECK_AGAIN)
+    report = shape.mapping(shape.read(), "", ("fit", "points", "temperatures"))
+    for tag, entry in shape.mapping(report["temperatures"], "temperatures").items():
+        shape.mapping(entry, f"temperatures.{tag}", ("missed", "entries"))
+        for cell, value in shape.mapping(entry["missed"], f"temperatures.{tag}.missed").items():
+            shape.number(value, f"temperatures.{tag}.missed.{cell}")
+    return report
+
+
+def report_of(fit_digest, names, results, earlier=None):
+    """The report of every checked temperature: every entry, and the missed cells with those that an earlier
+    report of the same fit left out, so that write keeps them out."""
+    temperatures = {}
+    for tag, entries in results.items():
+        missed = missed_cells(entries)
+        if earlier and earlier["fit"] == fit_digest:
+            for cell, share in earlier["temperatures"].get(tag, {"missed": {}})["missed"].items():
+                missed[cell] = max(missed.get(cell, 0.0), share)
+        temperatures[tag] = {"missed": missed, "entries": [asdict(entry) for entry in entries]}
+    return {"fit": fit_digest, "points": names, "bound": "max(5 %, 2 ps)", "temperatures": temperatures}
+
+
+def left_out(build, fit_digest, temperature):
+    """Cells that missed the written-factors check at a temperature, from the report of the same fit; None when
+    there is no such report."""
+    path = report_path(build)
+    if not path.exists():
+        return None
+    report = read_report(path)
+    if report["fit"] != fit_digest:
+        return None
+    entry = report["temperatures"].get(temperature_tag(temperature))
+    return None if entry is None else dict(entry["missed"])
+
+
+
