@@ -26,11 +26,11 @@ The table keeps one row for each finding. The last column names what covers the 
    * - An early library built on the slowest side state. o211ai_1 C1 falling at 6.09 fF takes 106.3 ps with A1 A2 = 10 and 86.9 ps with 11. All its MIS partners are of kind both (r near or above 1), so early would be about 105 ps, 21 % above the cell alone. a22oi_4 A1 rising shows the same, 159.4 ps against 129.7 ps. Hold analysis with -min would be optimistic.
      - high
      - Every side state's table is kept. Early is the fastest state times min(1, r̂) with r̂ of that state's arcs, and late is the slowest state times max(1, r̂).
-     - ``jetty-effort measure`` keeps the tables of every side state. The early and late libraries are pending as ``jetty-effort:library:early`` and ``jetty-effort:library:late``, and their check as ``jetty-effort:check:written-factors``.
+     - ``jetty-effort measure`` keeps the tables of every side state, and ``write`` builds each early and late entry from them (tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation``). ``jetty-effort factors`` holds the entries to direct sweeps, in CI at the centre and the slow-heavy corner (Results, section Written factors).
    * - A negative single-input delay. nand2_8 A falling at 1.5 ns and 0.5 fF gives d_SIS = -53.2 ps and d_MIS = +71.0 ps at σ = 0, so r = -1.34. min(1, r) then makes early (+71 ps) later than base, and late stays 124 ps below the real MIS delay.
      - high
      - Points with d_SIS below 10 ps stay out of the ratio fit. Entries below that floor take early and late from a direct sweep of 21 σ values. Products are compared, not factors.
-     - ``jetty-effort measure`` keeps points whose single-input delay is near zero or negative, and tests/cases/mis_measured.toml holds nand2_8 A and B rising at 1.5 ns across the loads where it crosses zero. ``fit`` drops the ratio target of a delay model when any training point has d_SIS below 10 ps, tests/test_fit.py ``test_ratio_target_needs_every_single_input_delay_at_10_ps``. The order check is pending as ``jetty-effort:check:library-order``.
+     - ``jetty-effort measure`` keeps points whose single-input delay is near zero or negative, and tests/cases/mis_measured.toml holds nand2_8 A and B rising at 1.5 ns across the loads where it crosses zero. ``fit`` drops the ratio target of a delay model when any training point has d_SIS below 10 ps, tests/test_fit.py ``test_ratio_target_needs_every_single_input_delay_at_10_ps``. The library order check holds early <= base <= late on every entry, tests/test_order.py ``test_an_entry_just_past_the_order_fails``.
    * - A ratio step at σ = 0. a22oi_4 (A1, A2) both rising gives r = 1.212 at σ = -0.05 and 1.102 at +0.05 (10 ps, 0.5 fF), because the reference pin changes. A continuous model turns the step into about ±5 % error, and the lead-flip fault is caught only if the seed puts a test point near σ = 0 at a grid end.
      - high
      - Ordered MIS arcs, each fitted with σ ≥ 0, and directed test points at σ = 0.05 and 0.25 at the four slew and load corners.
@@ -42,7 +42,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - The test fifth of the MIS points cannot carry the early and late entries. They sit at extremes of r̂, at grid corners and end temperatures, where 80 test points put about 0.8 (0.05 within 10 °C of -40 °C). A base error of 5 % and an r̂ error of 5 % stack to 10.25 %.
      - high
      - A written-factors check compares each early and late entry with a direct MIS run at its own σ and side state, at the four grid corners and the centre of every timing group, at every library temperature.
-     - Pending as ``jetty-effort:check:written-factors``.
+     - ``jetty-effort factors`` at the four corners and the centre, run by ``make library`` at every library temperature and by CI at the centre and the slow-heavy corner at 27 °C (Results, section Written factors). The release run at every temperature has not been made and stands in signoff/pending as ``jetty-effort:release:run``.
    * - A user's ``measure`` command names the six cells of the statement of work. Without inv_1 and buf_1 in the libraries, Yosys stops with "ABC failed" and signoff's cell list names absent cells.
      - medium
      - ``measure`` always adds inv_1 and buf_1 and says so, and ``write`` refuses a library without them.
@@ -82,7 +82,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - The written-factors check simulated each entry at the skew that its own model chose. A model that gives 1.10 and 1.08 where the cell gives 1.10 and 1.25 passes with a 12 % miss, and so does a model with a partner arc or a side state missing.
      - high
      - The check sweeps arrival skew itself over every arc and side state of the group, and holds early to the least and late to the greatest simulated value.
-     - ``.venv/bin/python scripts/review_probes.py``, case 2. The check is pending as ``jetty-effort:check:written-factors``.
+     - ``.venv/bin/python scripts/review_probes.py``, case 2. ``jetty-effort factors`` sweeps arrival skew itself, and tests/test_factors.py ``test_candidates_follow_the_later_and_earlier_input`` and ``test_late_takes_the_greatest_and_early_the_least_in_either_order`` hold its choices.
    * - The ratio d_MIS / d_SIS is singular where d_SIS crosses zero. With nand2_8 A and B rising at 1.5 ns, A's delay crosses 0 at 2.9 fF and 10 ps at 4.6 fF. There the ratio is 14.1 and falls by 7 per fF, while d_MIS - d_SIS stays near 129 ps.
      - high
      - The difference is a second target, and the ratio is a candidate only where every training point has d_SIS ≥ 10 ps. Cross-validation chooses between them.
@@ -90,11 +90,11 @@ The table keeps one row for each finding. The last column names what covers the 
    * - Early and late kept the base transitions. a22oi_4 A1 and A2 falling together cut the output transition by 24 to 36 %, as much as they cut the delay.
      - high
      - A transition model stands beside each delay model. Early takes the least transition and late the greatest, and the order and written-factors checks compare transitions too.
-     - ``.venv/bin/python scripts/review_probes.py``, case 4. The transitions are pending as ``jetty-effort:library:transitions``, and their checks as ``jetty-effort:check:library-order`` and ``jetty-effort:check:written-factors``.
+     - ``.venv/bin/python scripts/review_probes.py``, case 4. tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` holds the written transitions, tests/test_order.py the library order check, and ``jetty-effort factors`` checks transitions beside delays.
    * - Early took only the fastest static side state. In a22oi_4 with A2 = 1 and A1 rising at 0.1 ns and 10 fF, the single-input delays are 82.9, 75.2 and 75.6 ps in the states B1 B2 = 00, 01 and 10, while B1 rising with A1 in state 01 gives 43.2 ps.
      - high
      - Every side state is taken with its own arcs. Early is the least and late the greatest over them.
-     - ``.venv/bin/python scripts/review_probes.py``, case 5. At this point the fastest static state also holds the fastest MIS delay, so the failure does not show there. tests/cases/mis_measured.toml holds the point as measured by the single-input and MIS benches, 82.86, 75.17, 75.62 and 43.22 ps. The rule is pending as ``jetty-effort:library:early`` and ``jetty-effort:library:late``, and its check as ``jetty-effort:check:written-factors``.
+     - ``.venv/bin/python scripts/review_probes.py``, case 5. At this point the fastest static state also holds the fastest MIS delay, so the failure does not show there. tests/cases/mis_measured.toml holds the point as measured by the single-input and MIS benches, 82.86, 75.17, 75.62 and 43.22 ps. ``write`` takes every side state's arcs into the early entry and holds the point as measured case row 20 (tests/test_held.py), and ``jetty-effort factors`` sweeps every side state of the group. a22oi_4 misses its held-out bound and stays out of the written libraries, so the case stands in signoff/pending as ``jetty-effort:library:early-late-cases``.
    * - Sampling, writer and check used different skews. At 0.01 ns an input skew of ±2 slews spans ±20 ps, while S of mux2i_1 arrives 69 ps after A0, so half of the arc had no training point and the check never reached the skew where the arrivals meet.
      - high
      - Sampling, writing and checking all use arrival skew, placed from the point's own single-input runs. A model refuses g outside [0, 2].
@@ -102,11 +102,11 @@ The table keeps one row for each finding. The last column names what covers the 
    * - Excess measured from an input's crossing instead of its arrival put an 'either' stall into the late library. mux2i_1 A0 to Y rising would gain 73 ps (+68 %) on every path, though the later arrival (S, 250 ps) already covers the real 180 ps.
      - high
      - Late excess is measured from the later arrival and early excess from the earlier. Only a positive late excess and a negative early excess are written.
-     - The MIS bench measures both excesses from the arrivals, tests/test_mis.py ``test_row_excess_is_measured_from_the_arrivals``. tests/cases/mis_measured.toml holds this point as measured, 180.26 ps after A0's crossing with S arriving at 250.40 ps, for the late library's test. The late library is pending as ``jetty-effort:library:late``.
+     - The MIS bench measures both excesses from the arrivals, tests/test_mis.py ``test_row_excess_is_measured_from_the_arrivals``. tests/cases/mis_measured.toml holds this point as measured, 180.26 ps after A0's crossing with S arriving at 250.40 ps, for the late library's test. ``write`` holds it as measured case row 22, tests/test_held.py. mux2i_1 stays out of the written libraries, so the case stands in signoff/pending as ``jetty-effort:library:early-late-cases``.
    * - The budgets were 2 to 29 times low. The NLDM part of CI took 21 min on two cores, not 11. A full MIS run needs 62,400 transients, and the written factors need 28,000 transients rather than 1,000.
      - high
      - The budgets rest on measured costs. A step and window rule halves the NLDM cost, and the fault copies reuse the cache.
-     - The NLDM costs in Results, section Cost of the NLDM tables, and the CI time in Results, section Times. The cost of an MIS point and the times of the CI sample and of the full MIS measurement are in Results, section Multiple-input switching. The written-factors budget is pending with ``jetty-effort:check:written-factors``.
+     - The NLDM costs in Results, section Cost of the NLDM tables, and the CI time in Results, section Times. The cost of an MIS point and the times of the CI sample and of the full MIS measurement are in Results, section Multiple-input switching. The written-factors check's time in CI is in Results, section Written factors, and its time at every temperature is pending with ``jetty-effort:release:run``.
    * - CI's 100 MIS points for a22oi_4 (A1, A2) left about 13 training points for each ordered arc and side state, against 15 coefficients in the smallest model, so the gate could fail on every run.
      - high
      - Side states share one model per half through a one-hot feature, and CI's count per pair comes from a measured learning curve.
@@ -114,7 +114,7 @@ The table keeps one row for each finding. The last column names what covers the 
    * - CI fitted 8 of the 52 pairs but wrote early and late libraries for all eight cells, so nand2_8's late entries stayed at base although MIS adds 128 to 148 ps.
      - medium
      - ``write`` fails on any MIS arc of the catalogue that has no model, and CI writes early and late only for cells whose every arc it sampled.
-     - Pending as ``jetty-effort:library:early`` and ``jetty-effort:library:late``, with the test that ``write`` fails when one model is removed.
+     - tests/test_bounds.py ``test_write_fails_naming_the_arc_whose_model_is_missing``. CI's early and late libraries hold inv_1, buf_1 and nand2_8, whose every arc CI samples.
    * - The first build's settle window of 0.5 ns was too short. When the second edge of a22oi_4 A1 began, the supply current was still -0.89 µA against a leakage of -1.8 nA, and delay_rise came out 0.95 ps (1.6 %) short, 3.25 times the step test's bound. The energy's leakage subtraction used the same current. The point costs had been taken on one-load decks with a 6.5 ns window.
      - high
      - Each edge of a point runs its own transient from the DC state before it, so no edge depends on how long the one before it settled. The settle window is 1 ns + 8 ns x load / largest load, a point fails unless its output has settled, and the maximum step is max(ramp / 100, output edge / 50) held between 0.2 ps and 5 ps, with the output edge taken from the point with the next smaller load. The energy subtracts the DC leakage instead of the end current. The rule that the supply current ends within ten times the leakage is not met, because internal nodes settle through devices in subthreshold with a 1/t current. The step test runs at grid corners and centres of three cells, and costs are taken on real decks.
@@ -226,5 +226,13 @@ The third round measured the first build of the fit on the full measurement, on 
      - high
      - A fit of some pairs keeps the saved models of the others and judges them again into its report, so the report and the pending check hold every pair that has models.
      - tests/test_partial_runs.py ``test_fit_of_some_pairs_keeps_the_others_in_the_report_and_the_pending_check``.
+   * - The written-factors sweep stopped at a = ±1 while the writer takes g from 0 to 2. In CI's build at f2921d2, nand2_8 A's late rise transition at 0.01 ns and 0.5 fF was written 23.39 ps from the 'either' half's prediction at g = 2, and the sweep's greatest was A's single-input 16.29 ps, 3.55 times the bound.
+     - high
+     - The sweep adds a = ±1.5 and ±2. ngspice then gives 22.43 ps at a = -2, and the entry stands at 0.48 of the bound.
+     - ``jetty-effort factors --liberty out/lib`` on that build, Results, section Written factors.
+   * - An 'either' half added E's transition to L's late entry. Where L arrives after the output has crossed, the event is E's, yet the writer took its transition for L. In CI's build at f2921d2, nand2_8 A's late rise transition at the centre was written 59.37 ps from g = 1.7, where A's input crosses after the output, against 54.34 ps, A's single-input transition and the greatest of the sweep while it stopped at a = ±1, 1.85 times the bound.
+     - medium
+     - An 'either' half gives L's late transition only the skews at which L's input crosses before the output does, and the check counts the same runs. E's entries keep the event.
+     - tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` and tests/test_factors.py ``test_an_either_run_whose_output_crosses_before_the_later_input_keeps_its_transition_from_it``.
 
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

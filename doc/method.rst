@@ -468,7 +468,7 @@ Each side state P of an input X contributes its own single-input delay d_P and t
      - D - d_E - g x slew
      - D - d_E
 
-A late delay entry of P is d_P plus the largest positive late excess, and an early entry d_P plus the most negative early excess. A late transition is the greatest of t_P and the predicted MIS transitions, and an early one the least. A conditional group holds its own state's entries. The default group of the late library holds the greatest entry over the pin's side states, and that of the early library the least, so early <= base <= late holds by construction. The library order check in jetty_effort/order.py reads the three libraries back and holds every delay and transition entry to that order. OpenSTA then reads the base library with the early one under ``read_liberty -min`` and the late one under ``-max`` (synth/read_min_max.tcl), and any warning or error fails, as OpenSTA's warning that a base timing group is missing from the early cell does. Yosys maps the comparator with each of the two. ``write`` removes and refuses an early and late library that fail any of these checks. A temperature whose early and late cells hold no two-input NAND or NOR gets no early or late library, because abc cannot map one. tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` holds the entries of both kinds to a hand calculation with a stand-in model.
+A late delay entry of P is d_P plus the largest positive late excess, and an early entry d_P plus the most negative early excess. A late transition is the greatest of t_P and the predicted MIS transitions, and an early one the least. An 'either' half gives L's late transition only the skews at which L's input crosses before the output does, that is where the late excess plus d_L is positive. Once the output has crossed before L's input, the event and its transition are E's, and E's own entries carry them. A conditional group holds its own state's entries. The default group of the late library holds the greatest entry over the pin's side states, and that of the early library the least, so early <= base <= late holds by construction. The library order check in jetty_effort/order.py reads the three libraries back and holds every delay and transition entry to that order. OpenSTA then reads the base library with the early one under ``read_liberty -min`` and the late one under ``-max`` (synth/read_min_max.tcl), and any warning or error fails, as OpenSTA's warning that a base timing group is missing from the early cell does. Yosys maps the comparator with each of the two. ``write`` removes and refuses an early and late library that fail any of these checks. A temperature whose early and late cells hold no two-input NAND or NOR gets no early or late library, because abc cannot map one. tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` holds the entries of both kinds to a hand calculation with a stand-in model.
 
 The measured MIS cases of tests/cases/mis_measured.toml are held to the written libraries at 27 °C, their temperature, in jetty_effort/held.py. Each case is read from the pin's default group, or from the group of its state where the pin has no default group, by Liberty's bilinear lookup at the case's slew and load. A late analysis times the output from L's arrival and an early one from E's, so a 'both' case holds the late entry of L and an 'either' case the early entry of E, each to the simulated output time from that input's own crossing within the bound. An 'either' case whose output comes after E's arrival, as in the mux2i_1 stall of design-review row 22, must not raise E's late entry above its base entry by more than the bound. tests/test_held.py holds each rule just past its limit in both directions and the lookup off the grid in both axes and beyond the last interval.
 
@@ -479,3 +479,33 @@ The writer passes the library's temperature to the models in °C, and their guar
 ``write`` refuses a library that lacks inv_1 or buf_1, because Yosys cannot map a netlist without them. ``measure`` adds nand2_8 as well when no named cell is a two-input NAND or NOR, judged from each cell's truth table, because abc's genlib reader cannot map without one. After writing each base library, ``write`` maps tests/cases/comparator.v with it, running synth/map.tcl in Yosys (``synth -auto-top -flatten``, then ``abc -liberty``). The library is removed and the command fails when Yosys or abc fails, or when the mapped netlist holds no cell, an internal cell or a cell that the library lacks.
 
 With ``--sample``, ``write`` also writes a library of inv_1, buf_1 and nand3_2 whose first line is a comment naming the command, and signoff compares that library with the one in samples/. The sample is an excerpt for that comparison and is not mapped, since it holds no two-input NAND or NOR.
+
+Written factors
+~~~~~~~~~~~~~~~
+
+``jetty-effort factors`` holds the early and late entries to ngspice runs of its own, at the named grid points of every timing group of each early and late library in ``--liberty``. The points are the grid's centre, at index 6 of 13 on both axes, and its four corners, named by slew (fast, slow) and load (light, heavy). The library's index gives the slew and load.
+
+At each point the check runs every single-input side state of the group in the single-input bench, and every arc of every MIS pair of the cell in the MIS bench at arrival skews a of 0, ±0.1, ±0.25, ±0.5, ±1, ±1.5 and ±2, each placed from the point's own single-input runs. An arc counts for a group when its output edge is the group's and the single-input state of the group's pin in the arc is one of the group's states. The simulated delay of an MIS run for pin X is the output's crossing less X's input crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Runs that count
+     - Held to
+   * - late delay of X
+     - each state's single-input run, and the MIS runs in which X arrives last
+     - the greatest delay
+   * - late transition of X
+     - the same, less the 'either' runs whose output crosses before X's input
+     - the greatest transition
+   * - early delay of X
+     - each state's single-input run, and the MIS runs in which X arrives first
+     - the least delay
+   * - early transition of X
+     - the same runs
+     - the least transition
+
+Skew 0 counts for both inputs. Each entry must lie within the larger of 5 % and 2 ps of the value it is held to. ``factors`` prints the worst entry of each group and kind with its share of the bound and the run that set the value, writes every entry into BUILD/factors/report.json, and fails when an entry misses. The report names each cell that missed at each temperature, with the fit's digest. ``write`` leaves such a cell out of that temperature's early and late libraries while BUILD/fit/report.json is unchanged, and a later report of the same fit keeps the cells that an earlier one named. ``make library`` runs ``factors`` after ``write``, and when it fails writes again and runs it once more, which must pass. With no early and late library written, ``make library`` prints that the check has no entry to hold.
+
+The sweep reaches a = ±2 because the writer takes g from 0 to 2, and a model's extreme there is a real one. tests/test_mis_simulations.py ``test_written_factors_of_a22oi_4_a1_rising_at_the_centre_against_plain_decks`` runs the sweep of a22oi_4 A1 rising, with the output falling, at the centre at 27 °C and repeats the run that set each of its early and late delays as three plain decks, within 0.05 ps. CI runs the check at the centre and the slow-heavy corner at 27 °C.

@@ -3741,6 +3741,92 @@ A probe, not kept in the repository, wrote early and late libraries of all eight
 
 The other four nand2_8 cases of row 18, at 1, 2, 2.9 and 4.6 fF, pass as well, each written 8.8 to 9.4 ps above its simulated time. At the stall of row 22, A0's late entry stands 10.0 ps above its base entry, against a limit of 6.8 ps, so the case misses. The rise comes from the halves of mux2i_1 in which A0 arrives later, which alone add to A0's late entry. mux2i_1 is left out of the early and late libraries, so the miss reaches no written library, and signoff/pending keeps the case.
 
+Largest changes
+~~~~~~~~~~~~~~~
+
+Run: ``.venv/bin/python scripts/early_late_summary.py out/lib 027C`` on the libraries that ``jetty-effort write --liberty out/lib --build build`` wrote at commit 47249d9 from the build of the local ``.ci/run`` at f2921d2. Each column is the largest change over every delay or transition entry of every group of the cell, with its share of the base entry at that point. inv_1 and buf_1 have no MIS pair, so their early and late entries are their base entries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Early reduction of delay
+     - Early reduction of transition
+     - Late increase of delay
+     - Late increase of transition
+   * - nand2_8
+     - 445.78 ps, 28.1 %
+     - 640.69 ps, 51.4 %
+     - 176.29 ps, 21.3 %
+     - 37.38 ps, 11.5 %
+   * - inv_1, buf_1
+     - 0
+     - 0
+     - 0
+     - 0
+
+CI writes early and late libraries at 27 °C alone, so no other temperature has a row.
+
+Written factors
+---------------
+
+Run: ``jetty-effort factors --liberty out/lib --points all --jobs 4`` at commit 47249d9, on the build and libraries of Largest changes. It held all 160 early and late entries at the four corners and the centre of the four default groups of inv_1, buf_1 and nand2_8, each with both output edges, at 27 °C within the bound. The table gives the worst entry of each group and kind, the run that set its simulated value, and its share of the larger of 5 % and 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Kind
+     - Worst entry
+     - Written
+     - Simulated
+     - Set by
+     - Share
+   * - nand2_8 A
+     - early
+     - cell_rise, centre (0.1225 ns, 21.61 fF)
+     - 66.23 ps
+     - 65.48 ps
+     - A_fall_B_fall, a = 0
+     - 0.23
+   * - nand2_8 A
+     - late
+     - rise_transition, fast-light (0.01 ns, 0.5 fF)
+     - 23.39 ps
+     - 22.43 ps
+     - A_fall_B_fall, a = -2
+     - 0.48
+   * - nand2_8 B
+     - early
+     - rise_transition, fast-light
+     - 8.26 ps
+     - 8.51 ps
+     - A_fall_B_fall, a = -0.25
+     - 0.12
+   * - nand2_8 B
+     - late
+     - cell_fall, centre
+     - 81.07 ps
+     - 83.18 ps
+     - A_rise_B_rise, a = 0
+     - 0.51
+   * - inv_1 A
+     - early and late
+     - cell_fall, fast-heavy (0.01 ns, 181.3 fF)
+     - 596.55 ps
+     - 596.69 ps
+     - single-input
+     - 0.00
+   * - buf_1 A
+     - early and late
+     - cell_fall, fast-heavy (0.01 ns, 130 fF)
+     - 615.69 ps
+     - 615.92 ps
+     - single-input
+     - 0.01
+
+The first runs of the check on the same build found two misses, which Design review records. With the sweep stopped at a = ±1, nand2_8 A's late rise transition at fast-light stood 3.55 times the bound above A's single-input 16.29 ps, because the model's extreme lies at g = 2. The sweep now reaches ±2, where ngspice gives 22.43 ps. Before the writer's rule for 'either' transitions, A's late rise transition at the centre was written 59.37 ps from a skew at which A's input crosses after the output, 1.85 times the bound above 54.34 ps.
+
 Cases of the second review
 --------------------------
 

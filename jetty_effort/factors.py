@@ -304,11 +304,12 @@ def read_report(path):
 
 def report_of(fit_digest, names, results, earlier=None):
     """The report of every checked temperature: every entry, and the missed cells with those that an earlier
-    report of the same fit left out, so that write keeps them out."""
-    temperatures = {}
+    report of the same fit left out, so that write keeps them out. An earlier report's other temperatures stay."""
+    same = bool(earlier) and earlier["fit"] == fit_digest
+    temperatures = {tag: entry for tag, entry in earlier["temperatures"].items() if tag not in results} if same else {}
     for tag, entries in results.items():
         missed = missed_cells(entries)
-        if earlier and earlier["fit"] == fit_digest:
+        if same:
             for cell, share in earlier["temperatures"].get(tag, {"missed": {}})["missed"].items():
                 missed[cell] = max(missed.get(cell, 0.0), share)
         temperatures[tag] = {"missed": missed, "entries": [asdict(entry) for entry in entries]}

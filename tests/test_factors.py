@@ -268,3 +268,15 @@ def test_write_leaves_out_the_cells_that_the_same_fits_check_missed(tmp_path, ca
     (build / "factors" / "report.json").write_text(json.dumps(report))
     assert run(capsys, "write", "--liberty", str(out), "--build", str(build))[0] == 0
     assert early.exists()
+
+
+def test_a_report_of_one_temperature_keeps_the_others_of_the_same_fit(tmp_path, simulated):
+    paths = libraries(tmp_path, ("late", "B", "cell_fall", 6, 6, 1.0))
+    missed = check_temperature(simulated, CATALOGUE, paths, 27.0, ["centre"])
+    passed = check_temperature(simulated, CATALOGUE, libraries(tmp_path / "clean"), 27.0, ["centre"])
+    earlier = report_of("fit-one", ["centre"], {"027C": missed, "100C": passed})
+    later = report_of("fit-one", ["centre"], {"100C": passed, "027C": passed}, earlier)
+    assert later["temperatures"]["027C"]["missed"] == earlier["temperatures"]["027C"]["missed"]
+    assert report_of("fit-one", ["centre"], {"100C": passed}, earlier)["temperatures"]["027C"] == \
+        earlier["temperatures"]["027C"]
+    assert set(report_of("fit-two", ["centre"], {"100C": passed}, earlier)["temperatures"]) == {"100C"}
