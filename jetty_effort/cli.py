@@ -25,7 +25,7 @@ from .mis import FOLDER, ROLES, measure_mis, pair_path, pairs_of, parse_pairs, s
 from .netlists import EXTRACTED, NetlistError
 from .nldm import measure_cells, worst_supply_settle
 from . import factors as written_factors
-from .factors import FactorsError, check_temperature, left_out, parse_points, report_of, report_path, worst_by_group
+from .factors import FactorsError
 from .held import MEASURED_CASES, hold_cases
 from .order import OrderError, check_order
 from .spice import CacheError, DeckError
@@ -527,7 +527,7 @@ def bounded_cells(out, cells):
 def without_missed(build, written, temperature):
     """The cells of the early and late libraries less those whose entries missed the written-factors check of the
     same fit at this temperature."""
-    missed = left_out(build, digest(build / FIT_FOLDER / "report.json"), temperature) or {}
+    missed = written_factors.left_out(build, digest(build / FIT_FOLDER / "report.json"), temperature) or {}
     for cell, share in missed.items():
         if cell in written:
             print(f"left {cell} out of the early and late libraries at {temperature:g} °C: its written entries "
@@ -598,7 +598,7 @@ def say_cases(paths, chosen, temperature, header):
 
 
 def factors(arguments):
-    names = parse_points(arguments.points)
+    names = written_factors.parse_points(arguments.points)
     _check_jobs(arguments)
     build = Path(arguments.build)
     manifest = Manifest.load(build / "measure")
@@ -626,13 +626,14 @@ def factors(arguments):
     started = time.monotonic()
     results = {}
     for temperature in temperatures:
-        entries = check_temperature(bench, manifest.catalogue, libraries[temperature], temperature, names)
+        entries = written_factors.check_temperature(bench, manifest.catalogue, libraries[temperature], temperature,
+                                                    names)
         results[temperature_tag(temperature)] = entries
-        for entry in worst_by_group(entries):
+        for entry in written_factors.worst_by_group(entries):
             print(f"written factors at {temperature:g} °C: {entry.line()}")
-    path = report_path(build)
+    path = written_factors.report_path(build)
     earlier = written_factors.read_report(path) if path.exists() else None
-    report = report_of(digest(fit_report), names, results, earlier)
+    report = written_factors.report_of(digest(fit_report), names, results, earlier)
     publish(path, json.dumps(report, indent=1))
 
     checked = sum(len(entries) for entries in results.values())
@@ -641,18 +642,17 @@ def factors(arguments):
         print(f"left out of the early and late libraries at {tag} by the written-factors check: "
               + ", ".join(f"{cell} ({share:.2f} times the bound)" for cell, share in cells.items()))
     if arguments.pending:
-        rows = {line.split()[0] for line in Path(arguments.pending).read_text().splitlines() if line.strip()}
-        absent = sorted({cell for cells in missed.values() for cell in cells
-                         if f"jetty-effort:factors:{cell}" not in rows})
+        absent = unlisted(sorted({cell for cells in missed.values() for cell in cells}),
+                          Path(arguments.pending).read_text(), "factors")
         if absent:
             raise InputError(f"{arguments.pending} has no row jetty-effort:factors:CELL for {', '.join(absent)}, "
                              "whose written entries miss the bound")
-    written = {tag: written_factors.missed_cells(entries) for tag, entries in results.items()}
-    written = {tag: cells for tag, cells in written.items() if cells}
-    if written:
+    holding = {tag: written_factors.missed_cells(entries) for tag, entries in results.items()}
+    holding = {tag: cells for tag, cells in holding.items() if cells}
+    if holding:
         raise FactorsError(f"{path}: the early and late libraries hold cells whose written entries miss the larger "
                            f"of 5 % and 2 ps, "
-                           + "; ".join(f"{', '.join(cells)} at {tag}" for tag, cells in written.items())
+                           + "; ".join(f"{', '.join(cells)} at {tag}" for tag, cells in holding.items())
                            + "; run `jetty-effort write` again to leave them out")
     print(f"wrote {path}: {checked} early and late entries at {', '.join(names)} lie within the larger of 5 % and "
           f"2 ps of their simulated extremes; the check took {(time.monotonic() - started) / 60:.1f} min with "

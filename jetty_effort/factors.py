@@ -13,7 +13,6 @@ from .order import indexed_tables
 SKEWS = (0.0, 0.1, -0.1, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0)
 POINTS = {"centre": None, "fast-light": (0, 0), "fast-heavy": (0, -1), "slow-light": (-1, 0), "slow-heavy": (-1, -1)}
 KINDS = ("early", "late")
-EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
 FOLDER = "factors"
 CHECK_AGAIN = "remove it and run `jetty-effort factors` again"
 
@@ -135,7 +134,7 @@ def groups_of(paths, catalogue):
 
 
 def plan(groups, names):
-    """The grid points of each cell, as (name, slew index, load index), and the slews and loads in kit units."""
+    """The named grid points of each cell, as (name, slew, load) in the library's units."""
     points = {}
     for group in groups:
         rows, columns = len(group.index_1), len(group.index_2)
@@ -244,19 +243,18 @@ def check_temperature(bench, catalogue, paths, temperature, names):
     mis = mis_runs(bench, pairs, points, temperature, tag)
     entries = []
     for group in groups:
-        for table, edge in EDGES.items():
-            if table not in group.tables["early"]:
+        for edge, delay in DELAYS.items():
+            if delay not in group.tables["early"]:
                 continue
-            transition = TRANSITIONS[edge]
             for name in names:
                 i, j = grid_indices(name, len(group.index_1), len(group.index_2))
                 slew, load = group.index_1[i], group.index_2[j]
                 found = candidates_of(group, edge, slew, load, single, mis)
                 for kind in KINDS:
-                    for figure, written_table in (("delay", DELAYS[edge]), ("transition", transition)):
+                    for figure, written_table in (("delay", delay), ("transition", TRANSITIONS[edge])):
                         if written_table not in group.tables[kind]:
                             raise FactorsError(f"{paths[kind]}: {group.cell.name} {group.pin} when {group.when} "
-                                               f"has {table} but no {written_table}")
+                                               f"has {delay} but no {written_table}")
                         written = group.tables[kind][written_table][i][j] * header.time
                         chosen = extreme(kind, found[kind][figure])
                         entries.append(Entry(group.cell.short, group.pin, group.when, kind, written_table, name,

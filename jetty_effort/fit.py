@@ -938,7 +938,7 @@ def missed_cells(report):
     return found
 
 
-def unlisted(missed, pending_text):
-    """Missed cells that have no pending row of their own."""
+def unlisted(missed, pending_text, check="fit"):
+    """Missed cells that have no pending row jetty-effort:CHECK:CELL of their own."""
     named = {line.split()[0] for line in pending_text.splitlines() if line.strip()}
-    return [cell for cell in missed if f"jetty-effort:fit:{cell}" not in named]
+    return [cell for cell in missed if f"jetty-effort:{check}:{cell}" not in named]

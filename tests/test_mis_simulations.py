@@ -173,8 +173,9 @@ def test_written_factors_of_a22oi_4_a1_rising_at_the_centre_against_plain_decks(
     found = candidates_of(group, "fall", slew, load, single, mis)
 
     # each extreme of A1's fall delay again from the three plain transients of the run that set it
-    by_source = {f"{pair.name} ({row['state']}) a = {row['a']:+g}": (pair, row)
-                 for pair in pairs for rows in (mis[key] for key in mis if key[1] == pair.name) for row in rows}
+    by_name = {pair.name: pair for pair in pairs}
+    by_source = {f"{name} ({row['state']}) a = {row['a']:+g}": (by_name[name], row)
+                 for (_, name, _, _, _), rows in mis.items() for row in rows}
     for kind in ("early", "late"):
         chosen = extreme(kind, found[kind]["delay"])
         assert chosen.source in by_source, f"{kind}: {chosen.source} is not an MIS run"
