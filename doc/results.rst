@@ -3827,6 +3827,64 @@ Run: ``jetty-effort factors --liberty out/lib --points all --jobs 4`` at commit 
 
 The first runs of the check on the same build found two misses, which Design review records. With the sweep stopped at a = ±1, nand2_8 A's late rise transition at fast-light stood 3.55 times the bound above A's single-input 16.29 ps, because the model's extreme lies at g = 2. The sweep now reaches ±2, where ngspice gives 22.43 ps. Before the writer's rule for 'either' transitions, A's late rise transition at the centre was written 59.37 ps from a skew at which A's input crosses after the output, 1.85 times the bound above 54.34 ps.
 
+CI runs the check at the centre and the slow-heavy corner at 27 °C. Run: ``.ci/run`` at commit 47249d9 on a clean clone with an empty HOME and a copy of shared/ beside it, on cores 0 and 1 of this machine, which exited with 0 after 6995 s. Its check held 64 entries within the bound, worst 0.51 (nand2_8 B late cell_fall at the centre), in 1.0 min with two ngspice runs at once. The same run passed 611 tests with 3 expected failures in 1174 s, took 23.4 min for the MIS sample and 24.7 min for the fit, and ended SIGNOFF OPEN with the faults check open, as in Early and late libraries. This machine's ngspice points cost about 1.5 times the idle figures, so these are not CI's own times.
+
+Every cell at 27 °C
+~~~~~~~~~~~~~~~~~~~
+
+Run: ``.venv/bin/python scripts/every_cell_factors.py /tmp/every27 --build build --jobs 5`` at commit d4d2a40 on the full measurement and fit of section MIS models. It writes early and late libraries of all eight cells from their models, whether or not their halves passed, and runs the check at the four corners and the centre of every group. The first run simulated the sweep in 19.0 min with five ngspice runs at once on cores 2 to 7, while CI used cores 0 and 1. The 30420 delay and transition entries lie in the order early <= base <= late, and the measured cases are those of Early and late libraries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Entries
+     - Missed
+     - Worst share
+     - Worst entry
+   * - inv_1
+     - 40
+     - 0
+     - 0.00
+     - cell_fall at fast-heavy, single-input
+   * - buf_1
+     - 40
+     - 0
+     - 0.01
+     - cell_fall at fast-heavy, single-input
+   * - nand3_2
+     - 120
+     - 0
+     - 0.85
+     - C late fall_transition at slow-light, 178.45 ps against 171.21 ps (A_rise_C_rise, a = +1)
+   * - nor4_1
+     - 160
+     - 3
+     - 1.79
+     - D late fall_transition at fast-light, 16.95 ps against 13.38 ps (B_rise_D_rise, a = +1.5)
+   * - a22oi_4
+     - 640
+     - 3
+     - 2.31
+     - A1 early fall_transition at the centre, 27.65 ps against 32.27 ps (A1_rise_B2_rise, a = 0)
+   * - o211ai_1
+     - 400
+     - 12
+     - 4.84
+     - B1 late rise_transition at slow-heavy, 1387.06 ps against 1116.83 ps (A2_fall_B1_fall, a = +0.5)
+   * - mux2i_1
+     - 320
+     - 31
+     - 89.32
+     - A1 early cell_fall at slow-light, -175.89 ps against 2.76 ps (A1_rise_S_fall, a = 0)
+   * - nand2_8
+     - 80
+     - 0
+     - 0.24
+     - A late cell_fall at fast-heavy, 659.73 ps against 651.96 ps (A_rise_B_rise, a = 0)
+
+nand3_2 and nand2_8 pass the check at 27 °C although each misses its held-out bound on one or two halves, so the held-out gate keeps them out of the full build's libraries. mux2i_1's worst entry comes from a model that predicts a negative early delay where the cell's output follows A1's crossing by 2.76 ps.
+
 Cases of the second review
 --------------------------
 
