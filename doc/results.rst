@@ -3832,7 +3832,7 @@ CI runs the check at the centre and the slow-heavy corner at 27 °C. Run: ``.ci/
 Every cell at 27 °C
 ~~~~~~~~~~~~~~~~~~~
 
-Run: ``.venv/bin/python scripts/every_cell_factors.py /tmp/every27 --build build --jobs 5`` at commit d4d2a40 on the full measurement and fit of section MIS models. It writes early and late libraries of all eight cells from their models, whether or not their halves passed, and runs the check at the four corners and the centre of every group. The first run simulated the sweep in 19.0 min with five ngspice runs at once on cores 2 to 7, while CI used cores 0 and 1. The 30420 delay and transition entries lie in the order early <= base <= late, and the measured cases are those of Early and late libraries.
+Run: ``.venv/bin/python scripts/every_cell_factors.py build/every27 --build build --jobs 5`` at commit d4d2a40 on the full measurement and fit of section MIS models. It writes early and late libraries of all eight cells from their models, whether or not their halves passed, and runs the check at the four corners and the centre of every group. The sweep itself was first simulated by the same functions from a probe, not kept in the repository, in 19.0 min with five ngspice runs at once on cores 2 to 7 while CI used cores 0 and 1, and the script took the same runs from the cache. The 30420 delay and transition entries lie in the order early <= base <= late, and the measured cases are those of Early and late libraries.
 
 .. list-table::
    :header-rows: 1
