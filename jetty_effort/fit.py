@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 import skops.io
+from scipy.linalg import solve_triangular
 from sklearn import config_context
 from sklearn.ensemble import GradientBoostingRegressor
 from sklearn.exceptions import ConvergenceWarning
@@ -257,26 +258,59 @@ def folds(count, seed):
     return list(KFold(FOLDS, shuffle=True, random_state=seed).split(np.zeros(count)))
 
 
+def polynomial_terms(matrix, degree):
+    """The ridge pipeline's terms of every point, with the scaler fitted on them all."""
+    return PolynomialFeatures(degree).fit_transform(StandardScaler().fit_transform(matrix))
+
+
+def ridge_left_out(terms, values, alphas):
+    """Leave-one-out predictions of ridge with an unpenalised intercept at each alpha, from the hat matrix.
+
+    The centred terms' singular vectors give H = U diag(s^2 / (s^2 + alpha)) U' + 1 1' / n, and each point's
+    left-out residual is its residual over 1 - H_ii."""
+    centred = terms - terms.mean(axis=0)
+    targets = values - values.mean()
+    vectors, singular, _ = np.linalg.svd(centred, full_matrices=False)
+    projected = vectors.T @ targets
+    found = {}
+    for alpha in alphas:
+        shrink = singular ** 2 / (singular ** 2 + alpha)
+        residuals = targets - vectors @ (shrink * projected)
+        leverage = (vectors ** 2) @ shrink + 1.0 / len(values)
+        found[alpha] = values - residuals / (1.0 - leverage)
+    return found
+
+
+def gaussian_process_left_out(model):
+    """Leave-one-out predictions of a fitted Gaussian-process pipeline with its kernel held (Rasmussen and
+    Williams, Gaussian Processes for Machine Learning, section 5.4.2)."""
+    regressor = model[-1]
+    lower_inverse = solve_triangular(regressor.L_, np.eye(len(regressor.L_)), lower=True)
+    inverse_diagonal = np.sum(lower_inverse ** 2, axis=0)
+    residuals = regressor.alpha_.ravel() / inverse_diagonal
+    scale = np.ravel(regressor._y_train_std)[0] if regressor.normalize_y else 1.0
+    mean = np.ravel(regressor._y_train_mean)[0] if regressor.normalize_y else 0.0
+    return (regressor.y_train_.ravel() - residuals) * scale + mean
+
+
 def cross_predictions(space, query, simulated, figure, target, seed):
-    """Out-of-fold predictions of every candidate of one target, keyed by (family, feature set, settings)."""
+    """Predictions of every candidate of one target at points it was not fitted on, keyed by (family, feature
+    set, settings), with the fitted Gaussian processes by the same keys.
+
+    The Gaussian process and ridge give leave-one-out predictions in closed form, each Gaussian process from one
+    kernel optimisation with its restarts on every point, and boosting gives five shuffled folds."""
     values = encode(target, figure, space, query, simulated)
     matrices = {kind: features(space, query, target, kind) for kind in ("plain", "extended", "causal")}
-    found = {}
-    for train, held in folds(len(query), seed):
-        for kind in FEATURE_SETS.get("ridge", ()):
-            matrix = matrices[kind]
-            for degree in DEGREES:
-                scaler = StandardScaler().fit(matrix[train])
-                expand = PolynomialFeatures(degree).fit(scaler.transform(matrix[train]))
-                train_terms = expand.transform(scaler.transform(matrix[train]))
-                held_terms = expand.transform(scaler.transform(held_to(matrix[held], matrix[train])))
-                for alpha in ALPHAS:
-                    model = Ridge(alpha=alpha).fit(train_terms, values[train])
-                    key = ("ridge", kind, (("degree", degree), ("alpha", alpha)))
-                    found.setdefault(key, np.empty(len(query)))[held] = model.predict(held_terms)
+    found, fitted = {}, {}
+    for kind in FEATURE_SETS.get("ridge", ()):
+        for degree in DEGREES:
+            terms = polynomial_terms(matrices[kind], degree)
+            for alpha, predicted in ridge_left_out(terms, values, ALPHAS).items():
+                found["ridge", kind, (("degree", degree), ("alpha", alpha))] = predicted
 
-        matrix = matrices["plain"]
-        for depth, rate in BOOSTING if "boosting" in FEATURE_SETS else ():
+    matrix = matrices["plain"]
+    for depth, rate in BOOSTING if "boosting" in FEATURE_SETS else ():
+        for train, held in folds(len(query), seed):
             model = GradientBoostingRegressor(max_depth=depth, n_estimators=max(TREES), learning_rate=rate,
                                               random_state=0).fit(matrix[train], values[train])
             for trees, predicted in enumerate(model.staged_predict(matrix[held]), 1):
@@ -284,13 +318,12 @@ def cross_predictions(space, query, simulated, figure, target, seed):
                     key = ("boosting", "plain", (("depth", depth), ("rate", rate), ("trees", trees)))
                     found.setdefault(key, np.empty(len(query)))[held] = predicted
 
-        # the kernel is optimised in every fold from one start, as the refit is from three
-        for kind in FEATURE_SETS.get("gp", ()):
-            matrix = matrices[kind]
-            model = gaussian_process(matrix.shape[1], seed, 0).fit(matrix[train], values[train])
-            key = ("gp", kind, ())
-            found.setdefault(key, np.empty(len(query)))[held] = model.predict(held_to(matrix[held], matrix[train]))
-    return {key: decode(target, figure, space, query, predicted) for key, predicted in found.items()}
+    for kind in FEATURE_SETS.get("gp", ()):
+        matrix = matrices[kind]
+        key = ("gp", kind, ())
+        fitted[key] = gaussian_process(matrix.shape[1], seed, RESTARTS).fit(matrix, values)
+        found[key] = gaussian_process_left_out(fitted[key])
+    return {key: decode(target, figure, space, query, predicted) for key, predicted in found.items()}, fitted
 
 
 @dataclass
@@ -302,6 +335,7 @@ class Candidate:
     residuals: np.ndarray = field(repr=False, default=None)
     features: str = "plain"
     region: bool = False
+    fitted: object = field(repr=False, default=None)
 
     def describe(self):
         return {"family": self.family, "settings": self.settings, "target": self.target,
@@ -329,33 +363,45 @@ def with_region(space, query, simulated, part, predicted):
 
 
 def select(space, query, simulated, figure, seed, region=False):
-    """Every family, feature set, setting and target, scored by five-fold cross-validation with the gate's own
-    measure."""
+    """Every family, feature set, setting and target, scored with the gate's own measure at points that each was
+    not fitted on. A chosen Gaussian process keeps its fitted pipeline, which is the refit's exactly."""
     part = fitted_part(space, query, region)
     fitted = query.take(part)
     candidates = []
     for target in targets_for(figure, fitted):
         with quiet():
-            found = cross_predictions(space, fitted, simulated[part], figure, target, seed)
+            found, models = cross_predictions(space, fitted, simulated[part], figure, target, seed)
         for (family, kind, settings), predicted in found.items():
             residuals = with_region(space, query, simulated, part, predicted)
             candidates.append(Candidate(family, dict(settings), target, float(residuals.max()), residuals, kind,
-                                        region))
-    return choose(candidates)
+                                        region, models.get((family, kind, settings))))
+    chosen = choose(candidates)
+    for candidate in candidates:
+        if candidate is not chosen:
+            candidate.fitted = None
+    return chosen
 
 
 def cross_residuals(space, query, simulated, figure, candidate, seed):
-    """Out-of-fold errors of one chosen candidate, for refinement."""
+    """Errors of one chosen candidate at points that it was not fitted on, by the selection's own rule, for
+    refinement."""
     part = fitted_part(space, query, candidate.region)
     fitted = query.take(part)
     matrix = features(space, fitted, candidate.target, candidate.features)
     values = encode(candidate.target, figure, space, fitted, simulated[part])
-    predicted = np.empty(len(fitted))
-    for train, held in folds(len(fitted), seed):
-        model = pipeline(candidate.family, candidate.settings, matrix.shape[1], seed, 0)
-        with quiet():
-            model.fit(matrix[train], values[train])
-            predicted[held] = model.predict(held_to(matrix[held], matrix[train]))
+    with quiet():
+        if candidate.family == "ridge":
+            terms = polynomial_terms(matrix, candidate.settings["degree"])
+            predicted = ridge_left_out(terms, values, [candidate.settings["alpha"]])[candidate.settings["alpha"]]
+        elif candidate.family == "gp":
+            predicted = gaussian_process_left_out(pipeline("gp", candidate.settings, matrix.shape[1], seed)
+                                                  .fit(matrix, values))
+        else:
+            predicted = np.empty(len(fitted))
+            for train, held in folds(len(fitted), seed):
+                model = pipeline(candidate.family, candidate.settings, matrix.shape[1], seed)
+                model.fit(matrix[train], values[train])
+                predicted[held] = model.predict(held_to(matrix[held], matrix[train]))
     return with_region(space, query, simulated, part,
                        decode(candidate.target, figure, space, fitted, predicted))
 
@@ -381,7 +427,7 @@ def _select_half(arguments):
         if chosen is None:
             found[figure] = select(space, query, simulated[figure], figure, seed, region)
         else:
-            kept = replace(chosen[figure], region=region)
+            kept = replace(chosen[figure], region=region, fitted=None)
             found[figure] = replace(kept, score=math.nan,
                                     residuals=cross_residuals(space, query, simulated[figure], figure, kept, seed))
     return found
@@ -636,9 +682,12 @@ def _refit_half(arguments):
         fitted = query.take(part)
         matrix = features(space, fitted, chosen[figure].target, chosen[figure].features)
         values = encode(chosen[figure].target, figure, space, fitted, simulated[figure][part])
-        model = pipeline(chosen[figure].family, chosen[figure].settings, matrix.shape[1], seed)
-        with quiet():
-            models[figure] = model.fit(matrix, values)
+        if chosen[figure].fitted is not None:
+            models[figure] = chosen[figure].fitted
+        else:
+            model = pipeline(chosen[figure].family, chosen[figure].settings, matrix.shape[1], seed)
+            with quiet():
+                models[figure] = model.fit(matrix, values)
         ranges[figure] = {"low": matrix.min(axis=0).tolist(), "high": matrix.max(axis=0).tolist()}
         if chosen[figure].family == "gp":
             kernels[figure] = str(models[figure][-1].kernel_)

@@ -3,6 +3,7 @@ import shutil
 
 import numpy as np
 import pytest
+from sklearn.linear_model import Ridge
 
 from jetty_effort import fit, mis
 from jetty_effort.bench import InputError
@@ -101,6 +102,58 @@ def test_select_takes_the_family_that_scores_lower(quick, shape, family):
     chosen = select(Space(["C=1"], 2e-15, 1.25), found, simulated, "delay", SEED)
     assert chosen.family == family
     assert chosen.score == pytest.approx(chosen.residuals.max())
+
+
+def left_out_sample(count=40, noise=0.5):
+    generator = np.random.default_rng(11)
+    matrix = np.column_stack([generator.uniform(0, 2, count), generator.uniform(-1, 1, count),
+                              generator.uniform(-40, 125, count)])
+    values = 30 * np.sin(2 * matrix[:, 0]) + 5 * matrix[:, 1] ** 2 + 0.1 * matrix[:, 2]
+    return matrix, values + generator.normal(0, noise, count)
+
+
+def held_kernel_left_out(model, matrix, values):
+    """Brute-force leave-one-out with the scaler, the target's normalisation and the kernel of the full fit held."""
+    scaler, regressor = model[0], model[-1]
+    scaled = scaler.transform(matrix)
+    normal = (values - regressor._y_train_mean) / regressor._y_train_std
+    covariance = regressor.kernel_(scaled) + regressor.alpha * np.eye(len(values))
+    predicted = np.empty(len(values))
+    for index in range(len(values)):
+        kept = np.arange(len(values)) != index
+        weights = np.linalg.solve(covariance[np.ix_(kept, kept)], normal[kept])
+        cross = regressor.kernel_(scaled[index:index + 1], scaled[kept])
+        predicted[index] = (cross @ weights)[0] * regressor._y_train_std + regressor._y_train_mean
+    return predicted
+
+
+def test_gaussian_process_left_out_equals_a_brute_force_one_with_the_kernel_held():
+    matrix, values = left_out_sample()
+    model = fit.gaussian_process(matrix.shape[1], SEED, 0).fit(matrix, values)
+    closed = fit.gaussian_process_left_out(model)
+    assert np.max(np.abs(closed - held_kernel_left_out(model, matrix, values))) < 1e-6 * np.ptp(values)
+    assert np.max(np.abs(closed - values)) > 1e-3 * np.ptp(values)
+
+
+@pytest.mark.parametrize("degree", [2, 4])
+def test_ridge_left_out_equals_refits_without_each_point(degree):
+    matrix, values = left_out_sample()
+    terms = fit.polynomial_terms(matrix, degree)
+    for alpha, closed in fit.ridge_left_out(terms, values, (1e-2, 1e1)).items():
+        brute = np.empty(len(values))
+        for index in range(len(values)):
+            kept = np.arange(len(values)) != index
+            brute[index] = Ridge(alpha=alpha).fit(terms[kept], values[kept]).predict(terms[index:index + 1])[0]
+        assert np.max(np.abs(closed - brute)) < 1e-6 * np.ptp(values)
+
+
+def test_a_duplicated_training_point_scores_near_zero():
+    matrix, values = left_out_sample(noise=0.0)
+    twin = np.vstack([matrix, matrix[:1]]), np.append(values, values[0])
+    alone = np.abs(fit.gaussian_process_left_out(fit.gaussian_process(3, SEED, 0).fit(matrix, values)) - values)
+    doubled = fit.gaussian_process_left_out(fit.gaussian_process(3, SEED, 0).fit(*twin))
+    assert abs(doubled[0] - values[0]) < 0.05 * alone[0]
+    assert abs(doubled[0] - values[0]) < 1e-2 * np.ptp(values)
 
 
 @pytest.mark.parametrize("least, ratio", [(RATIO_FLOOR, True), (RATIO_FLOOR * 0.999, False), (-53 * PS, False)])
