@@ -185,6 +185,20 @@ def test_edge_points_join_every_library_temperature(library, temperatures):
     assert {point["origin"] for point in points} == {"edge"}
 
 
+def test_edge_points_of_a_sample_at_27_c_alone_are_drawn_once(tmp_path, no_netlists):
+    points = edges(A22OI_BOTH, LOADS, (27.0,), (27.0, 27.0))
+    assert len(points) == 32
+    assert Counter((point["slew"], point["load"], point["temperature"], point["a"]) for point in points) == {
+        (slew, load, 27.0, sign * skew): 1 for slew in SLEW_RANGE for load in LOADS for skew in EDGE_SKEWS
+        for sign in (1, -1)}
+
+    measure_mis(Bench(stems([NAND_BOTH])), [NAND_BOTH], 30, 7, tmp_path, (27.0,), (27.0, 27.0))
+    train = read_part(tmp_path, NAND_BOTH, "train")["points"]
+    keys = [(point["slew"], point["load"], point["temperature"], point["a"]) for point in train]
+    assert len([point for point in train if point["origin"] == "edge"]) == 32
+    assert len(set(keys)) == len(keys)
+
+
 def split_points(second, first):
     """second points with a ≥ 0 (one at a = 0) and first points with a < 0."""
     points = [{"origin": "hypercube", "index": index, "state": "C=1", "a": index / second, "slew": SLEW,
