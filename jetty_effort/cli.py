@@ -33,6 +33,7 @@ from .synth import DESIGN, MappingError, check_mapping, check_reading
 
 SAMPLE_CELLS = ("inv_1", "buf_1", "nand3_2")
 SUPPORT_ROLES = {"inv_1": "an inverter", "buf_1": "a buffer"}
+STAGES = {"calibrate": "calibrate", "fit": "fit", "write": "write", "factors": "written factors"}
 
 DESCRIPTION = """\
 jetty-effort characterises sky130_fd_sc_hd cells by the method of logical effort in ngspice
@@ -124,6 +125,11 @@ def checked_options(arguments):
     return temperatures, added
 
 
+def stage_line(name, started):
+    """The wall time of one stage, in the form that .ci/run gathers."""
+    return f"stage {name}: {time.monotonic() - started:.0f} s"
+
+
 def say_added(added):
     if added:
         print(f"added {COMPARISON:g} °C, the comparison corner, because the kit's only tt tables besides "
@@ -213,7 +219,10 @@ def measure(arguments):
         print(added_message(added))
     bench = _bench(arguments)
 
+    started = time.monotonic()
     efforts = measure_effort(bench, cells, temperatures, "effort")
+    print(stage_line("logical effort", started))
+    started = time.monotonic()
     for measured in measure_cells(bench, cells, temperatures, "nldm"):
         short = measured["cell"][len(PREFIX):]
         if short != CALIBRATED:
@@ -223,6 +232,7 @@ def measure(arguments):
         print(f"{short} at {measured['temperature']:g} °C: the supply current at a window's end is up to "
               f"{ratio:.3g} times the DC leakage ({pin}, {label}, {edge} output, point {point})")
     manifest.save()
+    print(stage_line("NLDM", started))
     print(f"measured {', '.join(cell.short for cell in cells)} at "
           f"{', '.join(f'{t:g}' for t in temperatures)} °C into {manifest.root}")
 
@@ -244,6 +254,7 @@ def measure(arguments):
         print("\n".join(summary_lines(summary)))
         print(f"wrote the training and test points of each pair into {manifest.root / FOLDER}; the MIS sample "
               f"took {elapsed / 60:.1f} min with {bench.jobs} ngspice runs at once")
+        print(stage_line("MIS sample", started))
         if kept:
             print(f"{path} keeps the {len(kept)} pairs sampled before: "
                   + ", ".join(f"{entry['cell']} {entry['pair']}" for entry in kept))
@@ -769,8 +780,11 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
 
     previous = {number: signal.signal(number, _interrupt) for number in (signal.SIGINT, signal.SIGTERM)}
+    started = time.monotonic()
     try:
         arguments.run(arguments)
+        if arguments.command in STAGES:
+            print(stage_line(STAGES[arguments.command], started))
     except (InputError, KitError, CellError, NetlistError, DeckError, CacheError, LibertyError, ModelError,
             OrderError, FactorsError, OSError) as error:
         print(f"jetty-effort {arguments.command}: {error}", file=sys.stderr)

@@ -160,7 +160,7 @@ def test_sample_needs_its_three_cells_and_never_crashes(tmp_path, capsys, measur
     assert status == 0 and error == ""
     assert (out / "jetty_hd__tt_027C_1v80_base.lib").exists()
     assert not stale.exists()
-    notes = [line for line in output.splitlines() if not line.startswith(("added ", "wrote ", "mapped "))]
+    notes = [line for line in output.splitlines() if not line.startswith(("added ", "wrote ", "mapped ", "stage "))]
     assert notes == [f"did not write the sample {stale}: nand3_2 was not measured at 27 °C; "
                      f"removed the earlier {stale}"]
 

@@ -184,7 +184,7 @@ def test_judge_gives_the_same_report_with_two_jobs(fitted, capsys):
     for jobs in ("1", "2"):
         status, output, _ = run(capsys, "fit", "--judge", "--jobs", jobs, "--build", str(fitted))
         assert status == 0
-        found.append(output.splitlines()[1:])
+        found.append([line for line in output.splitlines()[1:] if not line.startswith("stage ")])
     assert found[0] == found[1]
 
 
