@@ -2,6 +2,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
+TEST_WORKERS ?= $(JOBS)
 CELLS ?= nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8
 TEMPS ?= -40,27,125
 LIBRARY_TEMPS ?= -40,27,125
@@ -11,6 +12,7 @@ SEED ?= 7
 PAIRS ?= all
 REFINE ?= 200
 MIS_TEMPERATURE ?=
+EFFORT_CELLS ?= all
 FACTOR_POINTS ?= all
 KIT_CELLS := inv_1 buf_1 nand3_2 nor4_1 a22oi_4 o211ai_1 mux2i_1 nand2_8 inv_2 inv_4 inv_8
 
@@ -37,7 +39,8 @@ extract: build/extracted/.done
 library: $(BIN)/jetty-effort extract
 	$(BIN)/jetty-effort calibrate --temps $(TEMPS) --jobs $(JOBS)
 	$(BIN)/jetty-effort measure --cells $(CELLS) --temps $(LIBRARY_TEMPS) --samples $(SAMPLES) --seed $(SEED) \
-		--pairs $(PAIRS) $(if $(MIS_TEMPERATURE),--mis-temperature $(MIS_TEMPERATURE)) --jobs $(JOBS)
+		--pairs $(PAIRS) $(if $(MIS_TEMPERATURE),--mis-temperature $(MIS_TEMPERATURE)) --effort-cells $(EFFORT_CELLS) \
+		--jobs $(JOBS)
 	$(BIN)/jetty-effort fit --refine $(REFINE) --seed $(SEED) --jobs $(JOBS) --pending signoff/pending
 	$(BIN)/jetty-effort write --liberty out/lib --sample build/sample
 	@if ls out/lib/*_early.lib >/dev/null 2>&1; then \
@@ -47,7 +50,7 @@ library: $(BIN)/jetty-effort extract
 	else echo "no early or late library was written, so the written-factors check has no entry to hold"; fi
 
 check: $(BIN)/jetty-effort extract
-	JOBS=$(JOBS) $(BIN)/pytest -q
+	JOBS=$(JOBS) $(BIN)/pytest -q -n $(TEST_WORKERS) --dist loadfile
 
 signoff: library
 	signoff run signoff/jetty.toml
