@@ -117,7 +117,7 @@ d_rise and d_fall run from the device input's crossing of the kit's delay thresh
    * - p of a pin
      - intercept of the pin's line over tau at the same temperature
 
-``calibrate`` runs the bench on inv_1. ``measure`` runs it on every pin of every other cell, in every side state that sensitises the pin, at every temperature. It reads tau from the file that ``calibrate`` wrote, and refuses to start when that file lacks a temperature. A pin's slowest side state is the one with the largest d at h = 4. The g and p table gives each pin in its slowest state and keeps the others beside it in build/measure/effort_TAG.json, one file for each temperature. inv_1's row is calibrate's line.
+``calibrate`` runs the bench on inv_1. ``measure`` runs it on every pin of every other cell, in every side state that sensitises the pin, at every temperature. ``--effort-cells`` narrows the sweep to some of the measured cells, and the others get their tables without g and p, which the printed table names. It reads tau from the file that ``calibrate`` wrote, and refuses to start when that file lacks a temperature. A pin's slowest side state is the one with the largest d at h = 4. The g and p table gives each pin in its slowest state and keeps the others beside it in build/measure/effort_TAG.json, one file for each temperature. inv_1's row is calibrate's line.
 
 The unseen points h = 7 and h = 8 use more copies. The points h = 2.5 and h = 4.5 use 2 or 4 copies and a linear capacitor on the device's output of half the pin capacitance that the sense source measured with 2 or 4 copies at the same temperature. At every unseen point, the line of each of d, d_rise and d_fall must lie within the larger of 5 % of the simulated delay and 2 ps. The worst error is printed as a share of that bound, so 1 is the limit.
 
@@ -286,7 +286,7 @@ Sample and split
 
 The hypercube points fall into two halves by the sign of a. A generator seeded with (SEED, 1) permutes each half, and the first fifth of it, rounded, moves into the test file. The directed points go to the test file as well. They are a = ±0.05 and ±0.25 at the four corners of slew and load at 27 °C, 16 points for every arc and side state. Edge points go to the training file. They are a = ±0.02, ±0.15, ±0.6 and ±1.8 at the four corners of slew and load at -40 °C, at 125 °C and at every library temperature of the run, 32 points for each temperature of each pair, with the side states dealt in turn. A run at -40, 27, 100 and 125 °C thus has 128 edge points a pair, and a run at 27 °C alone 96. A hypercube of a few hundred points leaves the corners nearly empty, and a model fitted without them extrapolates there, where the directed points and the libraries' corner entries lie.
 
-``--mis-temperature T`` narrows the whole MIS sample to one temperature. The hypercube, the directed points and the edge points then all lie at T, the files' sample space says so, and the models refuse any other temperature. CI runs its sample this way at its library temperature, 27 °C. The same seed gives identical files. ``--pairs`` narrows the pairs, for example to ``nand3_2,a22oi_4:A1:A2``, and ``--samples 0`` measures no MIS.
+``--mis-temperature T`` narrows the whole MIS sample to one temperature. The hypercube, the directed points and the edge points then all lie at T, the files' sample space says so, and the models refuse any other temperature. CI runs its sample this way at its library temperature, 27 °C. The edge temperatures are then one, and every edge point is drawn once, 32 a pair, because a leave-one-out score of a point with a twin in the training file is close to zero. The same seed gives identical files. ``--pairs`` narrows the pairs, for example to ``nand3_2,a22oi_4:A1:A2``, and ``--samples 0`` measures no MIS.
 
 ``python scripts/second_test.py --pairs nand2_8,a22oi_4:A1:A2 --seed 8`` draws a second hypercube of the same count with another seed and simulates only its test fifth into PAIR.second.json, which ``fit`` judges beside the first test file. ``measure`` writes build/measure/mis/CELL/PAIR.train.json and PAIR.test.json, where PAIR reads like A1_rise_A2_rise. Each file holds the pair, its arcs and kinds, the seed, the sample count, the sample space and one record per point with every figure above in seconds. build/measure/mis/summary.json and the printed table give each pair's largest late excess and most negative early excess, each beside the single-input delay of its reference input. ``jetty_effort.mis.measure_points`` runs any further list of points, such as refinement points, through the same decks and cache.
 
@@ -336,7 +336,7 @@ Each model is measured from its reference input, L for a 'both' arc and E for an
 
 h is the load over L's input capacitance on its edge, measured by the single-input bench at the temperature nearest 27 °C, and ramp is the full input ramp. The side state enters as one column per state when a pair has more than one.
 
-The causal margin m is the time from the start of L's ramp to E's arrival, d_L + ramp / 2 - g x slew, where d_L is L's single-input delay: d_O for an 'either' arc and d_SIS for a 'both' arc. For an 'either' arc E's arrival is the output's single-input crossing, so the excess changes fastest near m = 0, a place that moves with slew, load and temperature in g and stays fixed in m. The overlap o is ramp - abs(s), where s = g x slew - d_L + d_E is the input skew between the crossings. It is how long the two input ramps overlap, and it falls as they move apart whichever input crosses first. That matters on mux2i_1, whose S passes through the cell's inverter, so that S can arrive later and yet cross first. One function, ``jetty_effort.fit.features``, builds every set for training and for prediction. Every feature is clipped to the range of the points that a model was fitted on, in cross-validation and in use alike.
+The causal margin m is the time from the start of L's ramp to E's arrival, d_L + ramp / 2 - g x slew, where d_L is L's single-input delay: d_O for an 'either' arc and d_SIS for a 'both' arc. For an 'either' arc E's arrival is the output's single-input crossing, so the excess changes fastest near m = 0, a place that moves with slew, load and temperature in g and stays fixed in m. The overlap o is ramp - abs(s), where s = g x slew - d_L + d_E is the input skew between the crossings. It is how long the two input ramps overlap, and it falls as they move apart whichever input crosses first. That matters on mux2i_1, whose S passes through the cell's inverter, so that S can arrive later and yet cross first. One function, ``jetty_effort.fit.features``, builds every set for training and for prediction. Every feature is clipped to the range of the points that a model was fitted on, in a boosting fold and in use alike. A leave-one-out prediction takes its point where it lies.
 
 Causal region
 ~~~~~~~~~~~~~
@@ -362,14 +362,16 @@ Every target is tried with every family, each on its feature sets, and with ever
 
 The full measurement's fit also offered ridge of degree 5, alpha 1e-5, 1e-4 and 1e-3, and boosting at depth 3 with rate 0.1 and depth 4 with rate 0.03, and at 400 and 800 trees. It chose none of them, and they were dropped, as Results, section MIS models, gives.
 
-Five-fold cross-validation, shuffled with the fit's seed, predicts every training point from the other four folds. A candidate's score is the largest error over the training points, where a point's error is abs(predicted - simulated) over the larger of 5 % of abs(simulated) and 2 ps, so 1 is the gate's limit. The candidate with the lowest score is chosen, and on a tie the one listed first. In every fold the Gaussian process optimises its kernel from one start. The chosen pipeline is refitted on every training point, and a Gaussian process then optimises its kernel from three starts, the initial one and two seeded restarts. No choice of the procedure reads a test file.
+Each candidate predicts every training point from a model that was not fitted on it. Polynomial ridge and the Gaussian process give their leave-one-out predictions in closed form. A ridge's follow from its hat matrix, built from the singular vectors of the centred polynomial terms with the intercept left unpenalised, and a point's left-out residual is its residual over one less its leverage. The scaler is fitted on every training point. A Gaussian process optimises its kernel once on every training point, from the initial setting and two seeded restarts, and its left-out predictions follow from the inverse of its covariance with that kernel held (Rasmussen and Williams, Gaussian Processes for Machine Learning, section 5.4.2). Gradient boosting predicts every point from the other four folds of a five-fold split, shuffled with the fit's seed. A candidate's score is the largest error over the training points, where a point's error is abs(predicted - simulated) over the larger of 5 % of abs(simulated) and 2 ps, so 1 is the gate's limit. The candidate with the lowest score is chosen, and on a tie the one listed first. The chosen pipeline is then fitted on every training point, and a chosen Gaussian process keeps the fit that scored it, which is the same. No choice of the procedure reads a test file.
+
+A left-out point is predicted where it lies, while a boosting fold holds its points to the range of the other folds. Leave-one-out trains on one point more than a fold, and the Gaussian process's kernel has seen the point that it leaves out, so these scores are a little kinder than five folds, which favours ridge and the Gaussian process over boosting. A training point with a twin scores close to zero, which is why the sampler draws every edge point once.
 
 ``--jobs`` halves are selected at once, each in a process of its own. Every fit and prediction runs with one BLAS thread, as every ngspice run does. Without that limit, a selection on a loaded machine took 112 s where it took 7.6 s with it. scikit-learn's checks of every tree's settings are turned off during the selection, because they took a third of the boosting time. The optimiser's warnings that a kernel setting sits at its bound are not printed.
 
 Refinement
 ~~~~~~~~~~
 
-After the first selection, ``fit --refine N`` adds up to N points to each pair, 200 by default, in rounds of 50. A round ranks the pair's training points by the larger of their delay and transition cross-validation errors under the chosen models, takes its worst points, one for every five new points, and draws five new points around each of them. A new point keeps its parent's side state and the sign of its arrival skew, and moves by a normal step of 0.03 in each unit coordinate of the hypercube, clipped to the sample space. The generator is seeded with (seed, 2, the CRC-32 of the cell and pair names, the round), so a pair gets the same points whichever pairs are fitted beside it. The MIS bench simulates the points through the same decks and cache as the sample, and they join the training points of their half. Between rounds only the chosen models' cross-validation errors are computed again, and only for the halves that gained points in the round. After the last round, the selection runs again on every training point of each half that gained points. A half that gained none keeps its first choice, which a new selection would repeat exactly. The test file never receives a refinement point, and build/fit/CELL/PAIR.refine.json keeps the refinement points.
+After the first selection, ``fit --refine N`` adds up to N points to each pair, 200 by default, in rounds of 50. A round ranks the pair's training points by the larger of their delay and transition left-out errors under the chosen models, takes its worst points, one for every five new points, and draws five new points around each of them. A new point keeps its parent's side state and the sign of its arrival skew, and moves by a normal step of 0.03 in each unit coordinate of the hypercube, clipped to the sample space. The generator is seeded with (seed, 2, the CRC-32 of the cell and pair names, the round), so a pair gets the same points whichever pairs are fitted beside it. The MIS bench simulates the points through the same decks and cache as the sample, and they join the training points of their half. Between rounds only the chosen models' errors are computed again, by the selection's own rule, and only for the halves that gained points in the round. After the last round, the selection runs again on every training point of each half that gained points. A half that gained none keeps its first choice, which a new selection would repeat exactly. The test file never receives a refinement point, and build/fit/CELL/PAIR.refine.json keeps the refinement points.
 
 Saved models
 ~~~~~~~~~~~~

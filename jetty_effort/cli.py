@@ -104,6 +104,23 @@ def parse_cells(text):
     return names
 
 
+def effort_cells(text, cells):
+    """The cells of --cells that --effort-cells names, with the support cells that measure added."""
+    if text == "all":
+        return list(cells)
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise InputError(f"--effort-cells {text!r} holds an empty name")
+    shorts = {cell.short: cell for cell in cells}
+    named = [name[len(PREFIX):] if name.startswith(PREFIX) else name for name in names]
+    absent = [name for name in named if name not in shorts]
+    if absent:
+        raise InputError(f"--effort-cells names {', '.join(absent)}, which --cells does not measure")
+    if len(set(named)) != len(named):
+        raise InputError(f"--effort-cells {text!r} names a cell twice")
+    return [cell for cell in cells if cell.short in named]
+
+
 def added_message(added):
     """One line that names each cell measure added and why."""
     support = [name for name in added if name in SUPPORT_ROLES]
@@ -209,6 +226,7 @@ def measure(arguments):
     catalogue = load_catalogue()
     cells, added = resolve(parse_cells(arguments.cells), catalogue)
     pairs = parse_pairs(arguments.pairs, cells) if arguments.samples else []
+    swept = effort_cells(arguments.effort_cells, cells)
     manifest = Manifest.open(Path(arguments.build) / "measure", arguments.kit, arguments.corner, catalogue)
     manifest.check_tags(temperatures)
     calibration = read_calibration(Path(arguments.build) / "calibrate" / f"{arguments.corner}.json",
@@ -220,13 +238,16 @@ def measure(arguments):
     bench = _bench(arguments)
 
     started = time.monotonic()
-    efforts = measure_effort(bench, cells, temperatures, "effort")
+    efforts = measure_effort(bench, swept, temperatures, "effort")
+    unswept = [cell.short for cell in cells if cell not in swept and cell.short != CALIBRATED]
+    if unswept:
+        print(f"no fanout sweep of {', '.join(unswept)}, which --effort-cells leaves out")
     print(stage_line("logical effort", started))
     started = time.monotonic()
     for measured in measure_cells(bench, cells, temperatures, "nldm"):
         short = measured["cell"][len(PREFIX):]
         if short != CALIBRATED:
-            measured["effort"] = efforts[short, measured["temperature"]]
+            measured["effort"] = efforts.get((short, measured["temperature"]))
         manifest.add(short, measured["temperature"], measured)
         ratio, pin, label, edge, point = worst_supply_settle(measured)
         print(f"{short} at {measured['temperature']:g} °C: the supply current at a window's end is up to "
@@ -266,14 +287,17 @@ def measure(arguments):
     # the table holds every cell measured at these temperatures, this time or before
     misses = []
     for temperature in temperatures:
-        found = {}
+        found, unswept = {}, []
         for short in manifest.cells_at(temperature):
             if short == CALIBRATED:
                 continue
             path = manifest.measured_path(short, temperature)
-            found[short, temperature] = check_effort(manifest.read(catalogue[short], temperature), path,
-                                                     catalogue[short])
-        table = effort_table(found, {temperature: calibration[temperature]})
+            effort = check_effort(manifest.read(catalogue[short], temperature), path, catalogue[short])
+            if effort is None:
+                unswept.append(short)
+            else:
+                found[short, temperature] = effort
+        table = effort_table(found, {temperature: calibration[temperature]}, unswept)
         path = manifest.root / f"effort_{temperature_tag(temperature)}.json"
         publish(path, json.dumps(table, indent=1))
         print("\n".join(table_lines(table)))
@@ -706,6 +730,9 @@ def parser():
     command.add_argument("--mis-temperature",
                          help="one temperature in °C for the whole MIS sample, whose models then refuse any other "
                               "(default: the sample spans -40 to 125 °C)")
+    command.add_argument("--effort-cells", default="all",
+                         help="cells of --cells whose pins get the fanout sweep: all, or a comma list "
+                              "(default: %(default)s)")
     _simulating(command, "27")
     _version(command)
     command.set_defaults(run=measure)

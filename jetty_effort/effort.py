@@ -297,10 +297,11 @@ def pin_entry(states, tau):
             "passed": all(row["passed"] for row in rows)}
 
 
-def effort_table(efforts, calibration):
+def effort_table(efforts, calibration, unswept=()):
     """g and p of every pin at every temperature; efforts maps (short, temperature) to {pin: [state reports]}.
 
-    calibration maps each temperature to calibrate's entry, which gives tau and inv_1's own line."""
+    calibration maps each temperature to calibrate's entry, which gives tau and inv_1's own line, and unswept
+    names the cells measured without a fanout sweep."""
     cells = {}
     for temperature, entry in sorted(calibration.items()):
         found = {CALIBRATED: {"A": [{"label": "none", "state": {}, **entry}]}}
@@ -313,7 +314,7 @@ def effort_table(efforts, calibration):
               for short, pins in cells.items() for pin, temperatures in pins.items()
               for temperature, entry in temperatures.items() for state in entry["states"] if not state["passed"]]
     return {"tau": {f"{temperature:g}": entry["tau"] for temperature, entry in sorted(calibration.items())},
-            "cells": cells, "misses": misses,
+            "cells": cells, "unswept": list(unswept), "misses": misses,
             "ordering": [ordering(cells, temperature) for temperature in sorted(calibration)]}
 
 
@@ -365,6 +366,8 @@ def check_effort(data, path, cell):
     shape = Shape(path, "run `jetty-effort measure` on that cell again")
     if "effort" not in data:
         shape.fail("", "has no key 'effort', the fanout sweep of every pin")
+    if data["effort"] is None:
+        return None
     pins = shape.mapping(data["effort"], "effort", cell.inputs)
     for pin in cell.inputs:
         for number, state in enumerate(shape.items(pins[pin], f"effort.{pin}")):
@@ -395,6 +398,8 @@ def table_lines(table):
                     figures = f"{'left out, a side state misses its gate':>59}"
                 lines.append(f"{short:<9} {pin:<4} {entry['slowest']:<18} {figures} {worst:7.3f} {one_point:>9} "
                              f"{len(entry['states']):6d}")
+    if table.get("unswept"):
+        lines.append(f"no fanout sweep, so no g and p: {', '.join(table['unswept'])}")
     for check in table["ordering"]:
         if not check["compared"]:
             lines.append(f"ordering at {check['temperature']:g} °C not compared: {check['reason']}")

@@ -148,6 +148,13 @@ def test_measured_file_without_its_effort_is_refused(edit, message):
     assert str(refusal.value).startswith(f"nand2_8.json: {message}")
 
 
+def test_a_measured_file_without_a_sweep_says_so_and_an_absent_key_is_refused():
+    cell = CATALOGUE["nand2_8"]
+    assert check_effort({"effort": None}, "nand2_8.json", cell) is None
+    with pytest.raises(InputError, match="nand2_8.json: the top level has no key 'effort'"):
+        check_effort({}, "nand2_8.json", cell)
+
+
 def test_fanout_deck_gives_each_edge_its_own_source(bench):
     cell = CATALOGUE["nor4_1"]
     side = cell.side_states("A")[0]

@@ -411,6 +411,43 @@ def test_measure_adds_the_comparison_corner_and_writes_the_effort_table(tmp_path
     assert "nor4_1    D" in output
 
 
+def test_cells_outside_effort_cells_get_tables_without_a_fanout_sweep(tmp_path, capsys, measured, monkeypatch):
+    swept = []
+
+    def measure_effort(bench, cells, temperatures, tag):
+        swept.append([cell.short for cell in cells])
+        return {(cell.short, temperature): effort(cell) for cell in cells for temperature in temperatures}
+
+    monkeypatch.setattr(cli, "measure_effort", measure_effort)
+    build = tmp_path / "build"
+    status, output, error = run(capsys, "measure", "--cells", "nand3_2,nor4_1,a22oi_4", "--effort-cells",
+                                "nand3_2,sky130_fd_sc_hd__nor4_1", "--samples", "0", "--build", str(build))
+    assert status == 0, error
+    assert swept == [["nand3_2", "nor4_1"]]
+    assert measured == [(["inv_1", "buf_1", "nand2_8", "nand3_2", "nor4_1", "a22oi_4"], [27.0])]
+    assert "no fanout sweep of buf_1, nand2_8, a22oi_4, which --effort-cells leaves out" in output
+    assert "no fanout sweep, so no g and p: buf_1, a22oi_4, nand2_8" in output
+
+    table = json.loads((build / "measure" / "effort_027C.json").read_text())
+    assert set(table["cells"]) == {"inv_1", "nand3_2", "nor4_1"}
+    assert table["unswept"] == ["buf_1", "a22oi_4", "nand2_8"]
+    assert table["ordering"][0]["compared"]
+    data = json.loads((build / "measure" / "a22oi_4" / "027C.json").read_text())
+    assert data["effort"] is None and data["pins"]
+
+
+@pytest.mark.parametrize("cells, message", [
+    ("nand3_2,nor4_1", "--effort-cells names nor4_1, which --cells does not measure"),
+    ("nand3_2,", "holds an empty name"),
+    ("nand3_2,nand3_2", "names a cell twice"),
+])
+def test_effort_cells_outside_the_measured_ones_are_refused(tmp_path, capsys, measured, cells, message):
+    status, output, error = run(capsys, "measure", "--cells", "nand3_2", "--effort-cells", cells,
+                                "--build", str(tmp_path / "build"))
+    assert status == 1 and message in error
+    assert measured == [] and output == ""
+
+
 def test_a_pin_state_past_its_gate_fails_measure_after_everything_is_written(tmp_path, capsys, measured,
                                                                                monkeypatch):
     def measure_effort(bench, cells, temperatures, tag):

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine. Each installs the Python envi
 | `make library` | extracts the netlists, runs `calibrate` and `measure` on all eight cells at -40, 27, 100 and 125 °C with 400 MIS points of every pair, runs `fit` with 200 refinement points of every pair, writes the four base libraries with their early and late libraries in out/lib and the sample in build/sample, and runs `factors` at every grid corner and centre |
 | `make check` | extracts the netlists and runs the tests |
 
-`make library CELLS=nand3_2 LIBRARY_TEMPS=27 SAMPLES=150 PAIRS=nand3_2:A:B JOBS=8` sets the cells, the library temperatures, the MIS points of each pair, the MIS pairs and the number of ngspice runs at once. FACTOR_POINTS=centre,slow-heavy sets the grid points of `factors`. SEED sets the seed of the MIS sample and the fit, 7 by default, REFINE the refinement points of each pair, 200 by default, and MIS_TEMPERATURE narrows the MIS sample to one temperature, as `measure --mis-temperature` does. `make signoff` runs `make library` and then `signoff run signoff/jetty.toml` on the four libraries. `make check JOBS=2` passes the number of runs on to the tests. JOBS defaults to the number of cores.
+`make library CELLS=nand3_2 LIBRARY_TEMPS=27 SAMPLES=150 PAIRS=nand3_2:A:B JOBS=8` sets the cells, the library temperatures, the MIS points of each pair, the MIS pairs and the number of ngspice runs at once. FACTOR_POINTS=centre,slow-heavy sets the grid points of `factors`. SEED sets the seed of the MIS sample and the fit, 7 by default, REFINE the refinement points of each pair, 200 by default, and MIS_TEMPERATURE narrows the MIS sample to one temperature, as `measure --mis-temperature` does. `make signoff` runs `make library` and then `signoff run signoff/jetty.toml` on the four libraries. `make check` runs the tests with pytest-xdist, a test file to each of TEST_WORKERS workers, which defaults to JOBS, and `make check JOBS=2` passes the number of ngspice runs at once on to each test. JOBS defaults to the number of cores. EFFORT_CELLS narrows the fanout sweep to some of the cells, as `measure --effort-cells` does.
 
 After `make`, the command is .venv/bin/jetty-effort, and the five steps can also be run one at a time in the order below.
 
@@ -41,7 +41,7 @@ BUILD is `--build`, build by default, and the netlists are read from BUILD/extra
 
 `measure --samples 400 --seed 7` draws 400 Latin hypercube points for each pair of inputs with an edge each, over arrival skew, slew, load and temperature, and deals the side states out in equal shares. It adds 16 directed points for every arc and side state to the test file and 32 edge points at the slew and load corners for each of -40 °C, 125 °C and every library temperature to the training file, runs each point's two single-input transients and its MIS transient in one ngspice session, and moves a fifth of each half of the sample into the test file. It prints the seed, a table of each pair's largest late excess and most negative early excess, and the time the sample took. `--pairs` names the pairs to sample, as `all` (the default), `none`, or a comma list of cells and CELL:X:Y pairs such as `a22oi_4:A1:A2`, and `--samples 0` samples none. The same seed gives the same files. `--mis-temperature 27` puts the whole MIS sample at one temperature, as CI does, and the models fitted to it then refuse any other. Each MIS point also records the shoulder of its MIS output, where the output stops between its rails before it moves on.
 
-`fit --refine 200 --seed 7` fits a delay model and a transition model to each half of every pair in the MIS sample, the half being the points whose later input is the same. It chooses between polynomial ridge, gradient boosting and a Gaussian process, their settings, feature sets and three targets by five-fold cross-validation, adds up to 200 refinement points to each pair near the worst cross-validation errors, and chooses again. The delay model of an 'either' half predicts the single-input delay where the later input starts after the output's single-input crossing, when every training point there shows it. It then reads each test file once, and a second test file where `python scripts/second_test.py` wrote one, and prints, for each half, the chosen delay model, its cross-validation scores before and after refinement, the point counts and the worst test errors as shares of the bound, the larger of 5 % and 2 ps. It checks that every test file exists and parses before the fit starts. It judges the held-out cases of tests/cases/mis_held_out.toml as test points of their halves, prints how often each family, setting, feature set and target was chosen, and names each half whose cross-validation score stays above 5 with the shoulders of its worst points. A half that misses does not fail `fit`. It prints the cells with such a half, and with `--pending signoff/pending` it fails unless each has a row `jetty-effort:fit:CELL`. `fit --judge` fits nothing and judges the saved models again, with `--jobs` pairs at once, failing when a half misses. `--pairs` narrows the pairs as for `measure`, and both `fit` and `fit --judge` print the pairs they take and the pairs they skip. The models are saved with skops, whose loader builds only scikit-learn's types and the tree and kernel types that jetty_effort/fit.py names, so loading a model runs no code from the file.
+`fit --refine 200 --seed 7` fits a delay model and a transition model to each half of every pair in the MIS sample, the half being the points whose later input is the same. It chooses between polynomial ridge, gradient boosting and a Gaussian process, their settings, feature sets and three targets by cross-validation, leave-one-out in closed form for ridge and the Gaussian process and five folds for boosting, adds up to 200 refinement points to each pair near the worst cross-validation errors, and chooses again. The delay model of an 'either' half predicts the single-input delay where the later input starts after the output's single-input crossing, when every training point there shows it. It then reads each test file once, and a second test file where `python scripts/second_test.py` wrote one, and prints, for each half, the chosen delay model, its cross-validation scores before and after refinement, the point counts and the worst test errors as shares of the bound, the larger of 5 % and 2 ps. It checks that every test file exists and parses before the fit starts. It judges the held-out cases of tests/cases/mis_held_out.toml as test points of their halves, prints how often each family, setting, feature set and target was chosen, and names each half whose cross-validation score stays above 5 with the shoulders of its worst points. A half that misses does not fail `fit`. It prints the cells with such a half, and with `--pending signoff/pending` it fails unless each has a row `jetty-effort:fit:CELL`. `fit --judge` fits nothing and judges the saved models again, with `--jobs` pairs at once, failing when a half misses. `--pairs` narrows the pairs as for `measure`, and both `fit` and `fit --judge` print the pairs they take and the pairs they skip. The models are saved with skops, whose loader builds only scikit-learn's types and the tree and kernel types that jetty_effort/fit.py names, so loading a model runs no code from the file.
 
 `measure` prints the g and p table, each pin in its slowest side state. A pin state whose line misses the unseen-h check or the one-point deck is left out of the table, and `measure` fails after it has written everything else.
 
@@ -88,6 +88,20 @@ The project needs the command `signoff`, which is installed on the machine. `sig
 | signoff/extraction.toml | tt at 27 and 100 °C | all eight | the extraction choice, with `-D parasitics=rc -D lib=FOLDER` |
 
 Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in signoff/pending, a row each.
+
+## CI
+
+`.ci/run` installs what it needs, runs `make check`, builds CI's sample afresh and runs `signoff run signoff/ci.toml` on it whole. It prints signoff/pending and the wall time of each stage: tests, calibrate, logical effort, NLDM, MIS sample, fit, write, written factors and signoff. CI's sample holds what its gates and faults need.
+
+| part | CI's sample | what needs it |
+|---|---|---|
+| NLDM tables | all eight cells at 27 °C | the kit median, which signoff takes over the whole library |
+| fanout sweep | nand3_2 and nor4_1 | the unseen-h gate and the one-point deck, and the order of NAND and NOR g |
+| MIS sample | 150 points a pair at 27 °C, the eight pairs of mux2i_1, both pairs of nand2_8 and a22oi_4 A1 and A2 | the held-out gate, the swapped-library fault on mux2i_1, abc's mapping of the early and late libraries, and the lead-flip fault on a22oi_4 |
+| fit | 200 refinement points a pair | the held-out gate |
+| written factors | the centre and the slow-heavy corner of every group at 27 °C | the written-factors gate |
+
+The fanout sweep leaves out buf_1, a22oi_4, o211ai_1, mux2i_1 and nand2_8 in CI, because no gate or fault of CI's needs their g and p and a22oi_4 alone took more than half of the sweep's time. The release run, `make signoff`, sweeps every cell.
 
 ## Documents
 
