@@ -33,7 +33,7 @@ Every bench simulates the flat netlist that ``signoff extract`` writes for a cel
 
 A bench connects a cell's ports by name. VGND and VNB go to ground, VPB and VPWR to the supply, and a port that the bench leaves unconnected fails the deck's rendering.
 
-Every deck reads the device models with ``.lib`` from the kit's libs.tech/combined/sky130.lib.spice, section ``tt``. The models under libs.tech/ngspice give other delays and are never used.
+Every deck reads the device models of the kit's libs.tech/combined/sky130.lib.spice, section ``tt``. The models under libs.tech/ngspice give other delays and are never used. ngspice reads every section of a library that a ``.lib`` line names, which made loading the models the largest part of a short deck's time. Each command therefore writes the ``tt`` section alone into build/models/sky130A_tt.lib.spice, with the kit's relative paths made absolute, and the decks name that file with ``.lib``. A probe deck of one 1 ns transient of a22oi_4, not kept in the repository, took 5.0 s on one idle core through the whole library and 0.9 s through the one-section file, with the same delay. tests/test_sessions.py holds an NLDM deck's figures through the file equal to those through the whole library. A library without a ``tt`` section ended by ``.endl`` fails the command with its path.
 
 The kit's Liberty for the corner, sky130_fd_sc_hd__tt_025C_1v80, supplies the units, the delay and slew thresholds, the slew derate and each cell's index vectors. The reader takes the header from the text before the first cell group, and a cell's index_1 and index_2 from its first delay table. It never reads a table's values. It refuses a header that lacks an attribute and index vectors that are not positive and rising. The benches need one input threshold, so unequal rise and fall input thresholds are refused too.
 

@@ -3,7 +3,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kit import open_kit
+from .kit import model_section, open_kit
 from .netlists import EXTRACTED, Thresholds
 from .spice import Cache, run_decks
 
@@ -25,17 +25,16 @@ class Bench:
     cache: Cache
     jobs: int
     build: Path = BUILD
+    models: Path = None
 
     @classmethod
     def open(cls, kit="sky130A", corner="tt", netlists=EXTRACTED, jobs=None, build=BUILD):
         kit = open_kit(kit, corner)
         thresholds = Thresholds.from_header(kit.header(), kit.vdd)
         build = Path(build)
-        return cls(kit, thresholds, Path(netlists), Cache(build / "cache.sqlite"), jobs or os.cpu_count(), build)
-
-    @property
-    def models(self):
-        return self.kit.models
+        models = write_models(kit, build / "models")
+        return cls(kit, thresholds, Path(netlists), Cache(build / "cache.sqlite"), jobs or os.cpu_count(), build,
+                   models)
 
     def run(self, decks, label):
         return run_decks(decks, self.cache, self.build / "runs", jobs=self.jobs, label=label)
@@ -79,6 +78,23 @@ def temperature_tag(temperature):
     """Liberty corner spelling of a temperature: n40C, 027C, 125C."""
     value = int(round(temperature))
     return f"n{-value:02d}C" if value < 0 else f"{value:03d}C"
+
+
+def write_models(kit, folder):
+    """The kit's model section in a file of its own, rewritten only when its text changes."""
+    path = Path(folder) / f"{kit.name}_{kit.corner}.lib.spice"
+    text = model_section(kit)
+    if not path.exists() or path.read_text() != text:
+        path.parent.mkdir(parents=True, exist_ok=True)
+
+        # a name of its own, because two commands may open the same build at once
+        partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
+        try:
+            partial.write_text(text)
+            os.replace(partial, path)
+        finally:
+            partial.unlink(missing_ok=True)
+    return path
 
 
 def publish(path, text):

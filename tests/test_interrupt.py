@@ -67,8 +67,8 @@ def test_interrupted_measure_ends_every_ngspice_and_keeps_what_finished(tmp_path
         else:
             process.send_signal(number)
 
-        # the first deck to finish is buf_1's fanout sweep (8 s), while nand2_8's sweep runs for about 50 s, so a
-        # measure that lets the running decks finish misses this bound
+        # the first deck to finish is buf_1's short fanout sweep, while nand2_8's sweep runs several times longer
+        # than this bound, so a measure that lets the running decks finish misses it
         try:
             process.wait(timeout=8)
         except subprocess.TimeoutExpired:

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from jetty_effort import cli
-from jetty_effort.kit import KitError, open_kit, read_header
+from jetty_effort.kit import KitError, model_section, open_kit, read_header
 
 
 def table_values(liberty, cell):
@@ -99,3 +99,31 @@ def test_garbled_header_is_refused(tmp_path, monkeypatch, capsys, edit, message)
 def test_copied_kit_reads_like_the_kit(tmp_path):
     liberty = copied_kit(tmp_path, lambda text: text)
     assert read_header(liberty).attributes == open_kit().header().attributes
+
+
+def kit_with_models(tmp_path, monkeypatch, text):
+    copied_kit(tmp_path, lambda header: header)
+    kit = open_kit()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "sky130A" / kit.models.relative_to(kit.root)).write_text(text)
+    return open_kit()
+
+
+def test_model_section_keeps_the_section_alone_with_absolute_paths(tmp_path, monkeypatch):
+    kit = kit_with_models(tmp_path, monkeypatch, ".lib ff\n.include ff.spice\n.endl ff\n"
+                                                 ".LIB tt\n.param corner_factor=1\n.include 'continuous/fet.spice'\n"
+                                                 ".lib other.lib.spice nested\n.ENDL tt\n")
+    folder = kit.models.parent
+    assert model_section(kit).splitlines()[1:] == [
+        ".lib tt", ".param corner_factor=1", f'.include "{folder / "continuous" / "fet.spice"}"',
+        f'.lib "{folder / "other.lib.spice"}" nested', ".endl tt"]
+
+
+@pytest.mark.parametrize("text", [".lib ff\n.include ff.spice\n.endl ff\n", ".lib tt\n.include tt.spice\n"],
+                         ids=["no tt section", "no .endl"])
+def test_a_library_without_a_whole_tt_section_is_refused(tmp_path, monkeypatch, capsys, text):
+    kit = kit_with_models(tmp_path, monkeypatch, text)
+    with pytest.raises(KitError, match="has no section tt ended by .endl"):
+        model_section(kit)
+    assert cli.main(["calibrate", "--build", str(tmp_path / "build")]) == 1
+    assert "has no section tt ended by .endl" in capsys.readouterr().err

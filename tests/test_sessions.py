@@ -5,11 +5,14 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from jetty_effort.cells import load_catalogue
 from jetty_effort.effort import Fanout, fanout_deck
+from jetty_effort.nldm import grid, nldm_deck
 from jetty_effort.spice.render import max_step
 from jetty_effort.spice import Cache, Deck, DeckError, deck_key, run_decks
 from step_check import step_decks, step_errors
@@ -36,6 +39,18 @@ def test_looped_session_equals_one_point_decks(bench, inverter):
 
     # the two temperatures must differ, or the test would pass on a deck that ignores them
     assert abs(results[0][0]["d_fall_h2p5"] / results[0][2]["d_fall_h2p5"] - 1) > 0.05
+
+
+def test_the_one_section_model_file_gives_the_whole_library_s_figures(bench):
+    cell = load_catalogue()["a22oi_4"]
+    state = cell.side_state("A1", "A2=1,B1=0,B2=0")
+    slews, loads = grid(bench.kit, cell)
+    whole = replace(bench, models=bench.kit.models)
+    decks = [nldm_deck(each, cell, state, 27.0, [slews[3]], [loads[5]], f"models_{name}")
+             for each, name in ((bench, "section"), (whole, "whole"))]
+    assert f".lib {bench.models} tt" in decks[0].text and f".lib {bench.kit.models} tt" in decks[1].text
+    section, library = bench.run(decks, "one section against the whole library")
+    assert section == library
 
 
 def test_measure_that_cannot_trigger_fails_the_deck(bench, inverter, tmp_path):
