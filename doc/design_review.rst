@@ -5,6 +5,8 @@ The design review of the plan was held before design work on it began. It looked
 
 The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last four rows of that round were found while the fanout sweep of every pin, the extraction choice, the MIS bench and the fit were built. The last two rows come from a run of every command on damaged and partial builds. Results, section Cases of the second review, gives its figures and says whether each case holds.
 
+The last three rows come from a fourth round, on the cost of the selection and of CI. The other rows of that round touch parts that are not rebuilt yet, the transitions' causal region, the edge points at the ends of skew, the shoulder model, the writer's skew grid and the written-factors search, and signoff/pending holds each of them by name.
+
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
 .. list-table::
@@ -216,7 +218,7 @@ The third round measured the first build of the fit on the full measurement, on 
      - Results, sections Learning curve and CI's MIS sample.
    * - The full fit with the Gaussian process takes longer than 45 minutes on 8 cores. A half's two selections, three rounds of refinement residuals and refit optimise a kernel up to 152 times.
      - medium
-     - Not fixed. The settings that were never chosen were dropped, and a half that gains no refinement point keeps its first choice. The measured time stands in signoff/pending as ``jetty-effort:fit:time``.
+     - The settings that were never chosen were dropped, and a half that gains no refinement point keeps its first choice. The Gaussian process is now scored by leave-one-out residuals in closed form, as the fourth round's first row says. The full fit's time with them is not measured yet and stands in signoff/pending as ``jetty-effort:fit:time``.
      - Results, section MIS models.
    * - ``fit`` with one pair's test file missing saved the new models and refinement points of every pair, then failed when it came to judge, and left report.json describing the old models. The report and the models no longer agreed, and ``fit --pending`` read the stale report.
      - high
@@ -234,5 +236,17 @@ The third round measured the first build of the fit on the full measurement, on 
      - medium
      - An 'either' half gives L's late transition only the skews at which L's input crosses before the output does, and the check counts the same runs. E's entries keep the event.
      - tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` and tests/test_factors.py ``test_an_either_run_whose_output_crosses_before_the_later_input_keeps_its_transition_from_it``.
+   * - The fit with five kernel optimisations a Gaussian-process candidate took 596 core-minutes on the full measurement, against 45 min on 8 cores, and CI on two idle cores took 7388 s, with the tests 17.7 min, logical effort about 26, NLDM about 20, the MIS sample 25 and the fit 30.
+     - high
+     - The Gaussian process and ridge are scored by leave-one-out residuals in closed form, a Gaussian process from its kernel fitted on the whole training file and a ridge from its hat matrix, with one kernel optimisation and two restarts a candidate. Boosting keeps its five folds. The tests run in parallel by file, and CI's fanout sweep holds only the two cells its gates need. No check or fault copy was removed.
+     - tests/test_fit.py ``test_gaussian_process_left_out_equals_a_brute_force_one_with_the_kernel_held`` and ``test_ridge_left_out_equals_refits_without_each_point``, and Results, section CI on two cores.
+   * - The budgets left out the written-factors search and the new candidates. The search adds up to 32 runs an entry, and CI's fit and search together need more core-minutes than two cores give in 60 minutes.
+     - medium
+     - CI's time on two cores is measured stage by stage and decides what moves. ``.ci/run`` prints the wall time of each stage.
+     - Results, section CI on two cores.
+   * - In CI's sample at 27 °C alone the edge points of -40 °C, 27 °C and 125 °C coincide, and a leave-one-out score of a point with a twin is close to zero, at the corners where the earlier misses were. The sampler already took the edge temperatures as a set, but no test held that for a sample at one temperature.
+     - low
+     - The rule is written in Method, and a test holds it.
+     - tests/test_mis.py ``test_edge_points_of_a_sample_at_27_c_alone_are_drawn_once`` and tests/test_fit.py ``test_a_duplicated_training_point_scores_near_zero``.
 
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.
