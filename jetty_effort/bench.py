@@ -81,8 +81,10 @@ def temperature_tag(temperature):
 
 
 def write_models(kit, folder):
-    """The kit's model section in a file of its own, rewritten only when its text changes."""
-    path = Path(folder) / f"{kit.name}_{kit.corner}.lib.spice"
+    """The kit's model section in a file of its own, rewritten only when its text changes.
+
+    The path is absolute, because ngspice runs in a run folder below the build."""
+    path = Path(folder).resolve() / f"{kit.name}_{kit.corner}.lib.spice"
     text = model_section(kit)
     if not path.exists() or path.read_text() != text:
         path.parent.mkdir(parents=True, exist_ok=True)

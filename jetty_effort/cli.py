@@ -105,7 +105,7 @@ def parse_cells(text):
 
 
 def effort_cells(text, cells):
-    """The cells of --cells that --effort-cells names, with the support cells that measure added."""
+    """The measured cells whose pins get the fanout sweep: every one for all, else those that --effort-cells names."""
     if text == "all":
         return list(cells)
     names = [name.strip() for name in text.split(",")]

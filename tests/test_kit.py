@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from jetty_effort import cli
+from jetty_effort.bench import Bench
 from jetty_effort.kit import KitError, model_section, open_kit, read_header
 
 
@@ -127,3 +128,10 @@ def test_a_library_without_a_whole_tt_section_is_refused(tmp_path, monkeypatch, 
         model_section(kit)
     assert cli.main(["calibrate", "--build", str(tmp_path / "build")]) == 1
     assert "has no section tt ended by .endl" in capsys.readouterr().err
+
+
+def test_a_relative_build_gives_an_absolute_model_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    bench = Bench.open(jobs=1, build="build")
+    assert bench.models == tmp_path / "build" / "models" / "sky130A_tt.lib.spice"
+    assert bench.models.read_text().startswith("* section tt of ")
