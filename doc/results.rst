@@ -3612,7 +3612,7 @@ CI samples the twelve pairs that its faults need, all eight of mux2i_1, both of 
 Both learning curves ask for 300 points a pair, and twelve pairs at 300 points do not fit in CI's 60 minutes on two cores. The last CI before this sample, with 150 points a pair over -40 to 125 °C, took 3719 s on CI's machine, of which the fit took 19.8 min. The 27 °C curve's 300-point count took 13.8 min with five workers for six of the twelve pairs, its sample coming from the cache. CI therefore keeps 150 points a pair, and signoff/pending keeps the learning curve's count as ``jetty-effort:ci:mis-count``.
 
 
-CI's time on two cores was not measured on an idle machine in this work. ``.ci/run`` at commit d2bafdf ran on cores 0 and 1 of a clean clone with an empty HOME from 01:34, while the full fit, a second CI run, the learning curve and a run of CI's build steps with four workers used the other cores in turn. Its ``make check`` took 1209 s for 478 tests and its measure 68 minutes, against 400 s and about 20 minutes in the last idle runs of Times. It was stopped after 105 minutes in the first refinement round of its fit, so it gave no verdict. In the clone of commit 221abd5, whose ``.ci/run`` passed ``make check`` with 478 tests in 914 s, CI's build steps then ran with four workers on cores 2, 3, 6 and 7, ``make library LIBRARY_TEMPS=27 SAMPLES=150 MIS_TEMPERATURE=27 PAIRS=mux2i_1,nand2_8,a22oi_4:A1:A2 JOBS=4`` and ``signoff run signoff/ci.toml``, in 2810 s. The MIS sample took 11.4 min and the fit 16.6 min. nand2_8's four halves pass, with a worst of 0.65. a22oi_4 A1 and A2 rising with A2 later misses by 1.06 times the bound on a transition, the other three halves of a22oi_4 pass, and mux2i_1 passes 9 of its 16 halves, worst 16.66. The lead-flip fault's clean copy therefore fails ``fit --judge`` as well, and signoff ended in SIGNOFF FAIL on the faults check alone. signoff/pending lists the fault again as ``ci:faults:lead_flip`` with that reason. ``.venv/bin/python scripts/point_cost.py --mis`` on one core during the full fit found a22oi_4 and nand2_8 MIS points at 1.00 s and 0.87 s, against 0.68 s and 0.60 s in Cost and time, so these runs measure a slower machine and not CI's budget. The last landing CI, with 150 points a pair over -40 to 125 °C and the settings that were dropped since, took 3719 s on CI's machine, 119 s over the limit. This sample has 768 fewer edge points, lighter boosting and no second selection for a half that gained no refinement point. The landing CI of commit 8699c7d, with this sample, passed in 2769 s on CI's two cores, 831 s inside the limit. Its printed output is not kept, because CI keeps it only for a run that failed.
+CI's time on two cores was not measured on an idle machine in this work, and section CI on two cores gives later runs. ``.ci/run`` at commit d2bafdf ran on cores 0 and 1 of a clean clone with an empty HOME from 01:34, while the full fit, a second CI run, the learning curve and a run of CI's build steps with four workers used the other cores in turn. Its ``make check`` took 1209 s for 478 tests and its measure 68 minutes, against 400 s and about 20 minutes in the last idle runs of Times. It was stopped after 105 minutes in the first refinement round of its fit, so it gave no verdict. In the clone of commit 221abd5, whose ``.ci/run`` passed ``make check`` with 478 tests in 914 s, CI's build steps then ran with four workers on cores 2, 3, 6 and 7, ``make library LIBRARY_TEMPS=27 SAMPLES=150 MIS_TEMPERATURE=27 PAIRS=mux2i_1,nand2_8,a22oi_4:A1:A2 JOBS=4`` and ``signoff run signoff/ci.toml``, in 2810 s. The MIS sample took 11.4 min and the fit 16.6 min. nand2_8's four halves pass, with a worst of 0.65. a22oi_4 A1 and A2 rising with A2 later misses by 1.06 times the bound on a transition, the other three halves of a22oi_4 pass, and mux2i_1 passes 9 of its 16 halves, worst 16.66. The lead-flip fault's clean copy therefore fails ``fit --judge`` as well, and signoff ended in SIGNOFF FAIL on the faults check alone. signoff/pending lists the fault again as ``ci:faults:lead_flip`` with that reason. ``.venv/bin/python scripts/point_cost.py --mis`` on one core during the full fit found a22oi_4 and nand2_8 MIS points at 1.00 s and 0.87 s, against 0.68 s and 0.60 s in Cost and time, so these runs measure a slower machine and not CI's budget. The last landing CI, with 150 points a pair over -40 to 125 °C and the settings that were dropped since, took 3719 s on CI's machine, 119 s over the limit. This sample has 768 fewer edge points, lighter boosting and no second selection for a half that gained no refinement point. The landing CI of commit 8699c7d, with this sample, passed in 2769 s on CI's two cores, 831 s inside the limit. Its printed output is not kept, because CI keeps it only for a run that failed.
 
 Lead-flip fault
 ~~~~~~~~~~~~~~~
@@ -3884,6 +3884,126 @@ Run: ``.venv/bin/python scripts/every_cell_factors.py build/every27 --build buil
      - A late cell_fall at fast-heavy, 659.73 ps against 651.96 ps (A_rise_B_rise, a = 0)
 
 nand3_2 and nand2_8 pass the check at 27 °C although each misses its held-out bound on one or two halves, so the held-out gate keeps them out of the full build's libraries. mux2i_1's worst entry comes from a model that predicts a negative early delay where the cell's output follows A1's crossing by 2.76 ps.
+
+CI on two cores
+---------------
+
+``.ci/run`` prints the wall time of each stage, and the runs below took them from that list. Each ran in a clean clone with an empty HOME and a copy of shared/ beside it, under ``taskset -c 0,1``. The first column is ``.ci/run`` at commit d724ac6 on two idle cores, in minutes rounded as they were recorded when the repair of CI's time began. The second is commit ff240c0, with leave-one-out selection, the tests in parallel and CI's fanout sweep narrowed, while test runs and short ngspice probes used cores 2 to 7 for about 12 of its minutes. The third is commit 1068c3c, which adds the one-section model file of Method, on an otherwise idle machine. It ended within the 60 minutes by 13.8 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - d724ac6 (min)
+     - ff240c0 (s)
+     - 1068c3c (s)
+   * - Python install, extraction and ``make check``
+     - 20.7
+     - 538
+     - 384
+   * - calibrate
+     - 1
+     - 25
+     - 10
+   * - logical effort
+     - about 26
+     - 102
+     - 55
+   * - NLDM of eight cells at 27 °C
+     - about 20
+     - 876
+     - 722
+   * - MIS sample, twelve pairs
+     - 25
+     - 845
+     - 600
+   * - fit with 200 refinement points a pair
+     - 30
+     - 1294
+     - 912
+   * - write, written factors and signoff
+     - 3
+     - 107
+     - 78
+   * - total
+     - 123 (7388 s)
+     - 3798
+     - 2772
+
+Each run ended in SIGNOFF OPEN, with the lead-flip and swapped-library faults under their rows of signoff/pending. ``make check`` ran 612 tests at d724ac6, 622 at ff240c0 and 627 at 1068c3c, with 3 expected failures each time. Every figure that the ff240c0 and 1068c3c runs printed, from the calibration table through the fit's table of halves to the written factors and signoff's items, is the same in both, so the one-section model file changed no result.
+
+Four changes make up the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Stages it shortens
+   * - ``make check`` runs the tests with pytest-xdist, ``-n`` as many workers as ngspice runs and ``--dist loadfile``, so that a file's module fixtures are built once.
+     - tests
+   * - CI's fanout sweep holds nand3_2 and nor4_1 alone, the cells of the unseen-h gate, the one-point deck and the order of NAND and NOR g. a22oi_4's twelve pin states took more than half of the sweep's time.
+     - logical effort
+   * - The Gaussian process and ridge are scored by leave-one-out residuals in closed form, with one kernel optimisation and two restarts a candidate.
+     - fit
+   * - Every deck reads the kit's ``tt`` section from a file of its own, which saves about 4 s of model loading a deck. CI's library build runs 276 decks.
+     - every stage that simulates
+
+A run at commit 565ab2c stopped in calibrate, because the model file's path was relative to the build while ngspice runs in a run folder below it. Commit 1068c3c makes the path absolute, and tests/test_kit.py holds it.
+
+No test's sweep was shrunk, and no simulation is shared between tests that did not share one before. No check, gate or fault copy was removed, and no bound changed.
+
+Fit on CI's sample
+~~~~~~~~~~~~~~~~~~
+
+CI's MIS sample, 150 points a pair of twelve pairs at 27 °C with seed 7, was measured at commit d724ac6 in a build of its own and fitted with ``jetty-effort fit --refine 200 --seed 7 --jobs 6`` under ``taskset -c 2-7``, once with the five-fold rule at d724ac6 and once with leave-one-out at commit a335723, on copies of the same measurement. Other runs shared the machine during both. The second fit's halves, worst errors and choice counts are those of the 2-worker fit in the ff240c0 run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Five folds
+     - Leave-one-out
+   * - wall time with 6 workers
+     - 8.0 min
+     - 8.1 min
+   * - wall time with 6 workers and ``--refine 0``
+     - 43 s
+     - 31 s
+   * - wall time with 2 workers, in CI
+     - 29.9 min (d724ac6)
+     - 21.5 min (ff240c0), 15.2 min (1068c3c)
+   * - halves that pass
+     - 16 of 24
+     - 17 of 24
+   * - a22oi_4 A1 and A2 rising, A2 later
+     - misses by 1.06 (transition)
+     - misses by 1.21 (delay)
+   * - mux2i_1
+     - 9 of 16 pass, worst 16.66
+     - 10 of 16 pass, worst 10.31
+   * - nand2_8
+     - 4 of 4 pass
+     - 4 of 4 pass, worst 0.33
+   * - delay models by family
+     - gp 22, ridge 2
+     - gp 23, ridge 1 (degree 3, alpha 0.01)
+   * - delay models by features
+     - causal 17, extended 2, plain 5
+     - causal 17, extended 1, plain 6
+   * - delay models by target
+     - difference 3, ratio 4, scaled 17
+     - difference 2, ratio 4, scaled 18
+   * - transition models by family
+     - gp 23, ridge 1
+     - gp 24
+   * - transition models by features
+     - causal 19, extended 1, plain 4
+     - causal 19, plain 5
+   * - transition models by target
+     - difference 2, ratio 14, scaled 8
+     - difference 5, ratio 9, scaled 10
+
+The 2-worker fit is the one figure that compares CI with CI. It fell by 8.4 minutes with the rule alone, though a test run shared the machine for about 5 minutes of the ff240c0 fit, and by 14.7 minutes with the one-section model file besides. With 6 workers the two rules took the same time, because the 2400 refinement points are simulated in either case and the selection that leave-one-out shortens is the smaller part of the fit. The selection alone, with ``--refine 0``, fell from 43 s to 31 s. The change in the halves that pass is reported as it fell and did not decide the rule. The full fit on 8 cores with the new rule has not been run, and ``jetty-effort:fit:time`` stays in signoff/pending.
 
 Cases of the second review
 --------------------------

@@ -101,7 +101,7 @@ Only a last line of SIGNOFF PASS is signed off. What is not met yet stands in si
 | fit | 200 refinement points a pair | the held-out gate |
 | written factors | the centre and the slow-heavy corner of every group at 27 °C | the written-factors gate |
 
-The fanout sweep leaves out buf_1, a22oi_4, o211ai_1, mux2i_1 and nand2_8 in CI, because no gate or fault of CI's needs their g and p and a22oi_4 alone took more than half of the sweep's time. The release run, `make signoff`, sweeps every cell.
+The fanout sweep leaves out buf_1, a22oi_4, o211ai_1, mux2i_1 and nand2_8 in CI, because no gate or fault of CI's needs their g and p and a22oi_4 alone took more than half of the sweep's time. The release run, `make signoff`, sweeps every cell. At commit 1068c3c CI took 2772 s on two idle cores, and Results, section CI on two cores, gives each stage.
 
 ## Documents
 
