@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .spice.cache import INCLUDE, library_section
+
 LIBRARY = "sky130_fd_sc_hd"
 KIT_NAMES = ("sky130A",)
 
@@ -133,36 +135,26 @@ def open_kit(name="sky130A", corner="tt", pdk_root=None):
     return kit
 
 
-MODEL_LINE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(\"[^\"]+\"|'[^']+'|\S+)(.*)$", re.I)
-
-
 def model_section(kit):
     """The corner's section of the kit's combined library as a library of its own, with absolute paths.
 
     ngspice reads every section of a library that a .lib line names, which cost about 4.5 s a run on the
     combined library against under 1 s for this one-section copy, for the same models."""
-    text = kit.models.read_text(errors="replace")
-    lines = None
-    for line in text.splitlines():
-        words = line.split()
-        if lines is None:
-            if len(words) >= 2 and words[0].lower() == ".lib" and words[1] == kit.corner:
-                lines = []
-            continue
-        if words[:1] and words[0].lower() == ".endl":
-            break
-        match = MODEL_LINE.match(line)
+    try:
+        body = library_section(kit.models.read_text(errors="replace"), kit.corner)
+    except FileNotFoundError:
+        raise KitError(f"{kit.models} has no section {kit.corner} ended by .endl")
+    lines = [f"* section {kit.corner} of {kit.models}", f".lib {kit.corner}"]
+    for line in body.splitlines():
+        match = INCLUDE.match(line)
         if match:
-            keyword, target, rest = match.groups()
+            kind, target, section = match.groups()
             path = Path(target.strip("\"'"))
             if not path.is_absolute():
                 path = kit.models.parent / path
-            line = f'{keyword}"{path}"{rest}'
+            line = " ".join([f".{kind}", f'"{path}"'] + ([section] if section else []))
         lines.append(line)
-    else:
-        raise KitError(f"{kit.models} has no section {kit.corner} ended by .endl")
-    return "\n".join([f"* section {kit.corner} of {kit.models}", f".lib {kit.corner}", *lines,
-                      f".endl {kit.corner}", ""])
+    return "\n".join(lines + [f".endl {kit.corner}", ""])
 
 
 def _strip_comments(text):

@@ -19,28 +19,26 @@ def ngspice_version():
     raise RuntimeError("ngspice -v printed no version line")
 
 
-def _section(text, section):
-    lines = []
-    inside = False
+def library_section(text, section):
+    """The lines of a library's section, between its .lib line and the .endl after it."""
+    lines = None
     for line in text.splitlines():
         words = line.split()
-        if words[:2] == [".lib", section] or words[:2] == [".LIB", section]:
-            inside = True
-            continue
-        if inside and words[:1] and words[0].lower() == ".endl":
+        if lines is None:
+            if len(words) >= 2 and words[0].lower() == ".lib" and words[1] == section:
+                lines = []
+        elif words[:1] and words[0].lower() == ".endl":
             return "\n".join(lines)
-        if inside:
+        else:
             lines.append(line)
-    if not inside:
-        raise FileNotFoundError(f"library section {section} not found")
-    return "\n".join(lines)
+    raise FileNotFoundError(f"library section {section} " + ("not found" if lines is None else "has no .endl"))
 
 
 @lru_cache(maxsize=4096)
 def _file_facts(path, section, mtime_ns, size):
     """Digest of one file's own text, and the files that its section reads."""
     text = Path(path).read_text(errors="replace")
-    body = _section(text, section) if section else text
+    body = library_section(text, section) if section else text
     references = [reference for reference in (_reference(line, Path(path).parent) for line in body.splitlines())
                   if reference]
     return hashlib.sha256(text.encode()).hexdigest(), tuple(references)
