@@ -87,15 +87,7 @@ def write_models(kit, folder):
     path = Path(folder).resolve() / f"{kit.name}_{kit.corner}.lib.spice"
     text = model_section(kit)
     if not path.exists() or path.read_text() != text:
-        path.parent.mkdir(parents=True, exist_ok=True)
-
-        # a name of its own, because two commands may open the same build at once
-        partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
-        try:
-            partial.write_text(text)
-            os.replace(partial, path)
-        finally:
-            partial.unlink(missing_ok=True)
+        publish(path, text)
     return path
 
 
@@ -103,7 +95,9 @@ def publish(path, text):
     """Write text to path through a partial file, so that an interruption never leaves half a file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
+
+    # a partial file of each process's own, because two commands may write the same file at once
+    partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
     try:
         partial.write_text(text)
         os.replace(partial, path)

@@ -96,11 +96,11 @@ def _bench(arguments, kit=None, corner=None):
     return Bench.open(kit or arguments.kit, corner or arguments.corner, netlists, arguments.jobs, arguments.build)
 
 
-def parse_cells(text):
+def parse_cells(text, option="--cells"):
     """Cell names from a comma list; blanks around a name are dropped."""
     names = [name.strip() for name in text.split(",")]
     if not all(names):
-        raise InputError(f"--cells {text!r} holds an empty name")
+        raise InputError(f"{option} {text!r} holds an empty name")
     return names
 
 
@@ -108,12 +108,8 @@ def effort_cells(text, cells):
     """The measured cells whose pins get the fanout sweep: every one for all, else those that --effort-cells names."""
     if text == "all":
         return list(cells)
-    names = [name.strip() for name in text.split(",")]
-    if not all(names):
-        raise InputError(f"--effort-cells {text!r} holds an empty name")
-    shorts = {cell.short: cell for cell in cells}
-    named = [name[len(PREFIX):] if name.startswith(PREFIX) else name for name in names]
-    absent = [name for name in named if name not in shorts]
+    named = [name[len(PREFIX):] if name.startswith(PREFIX) else name for name in parse_cells(text, "--effort-cells")]
+    absent = [name for name in named if name not in {cell.short for cell in cells}]
     if absent:
         raise InputError(f"--effort-cells names {', '.join(absent)}, which --cells does not measure")
     if len(set(named)) != len(named):
