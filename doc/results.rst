@@ -3948,7 +3948,7 @@ Four changes make up the difference.
    * - Every deck reads the kit's ``tt`` section from a file of its own, which saves about 4 s of model loading a deck. CI's library build runs 276 decks.
      - every stage that simulates
 
-A last run at commit cbfedda, which reads the kit's section with the cache's own parsing, took 2811 s on the same idle cores, with tests 394 s, logical effort 66 s, NLDM 749 s, the MIS sample 618 s and the fit 893 s, and printed the same figures as the 1068c3c run. A run at commit 565ab2c stopped in calibrate, because the model file's path was relative to the build while ngspice runs in a run folder below it. Commit 1068c3c makes the path absolute, and tests/test_kit.py holds it.
+A last run at commit cbfedda, which reads the kit's section with the cache's own parsing, took 2811 s on the same idle cores, with tests 394 s, logical effort 66 s, NLDM 749 s, the MIS sample 618 s and the fit 893 s, and printed the same figures as the 1068c3c run. A run at commit 5fb2fab, whose ``--effort-cells`` uses the cells' own parser and whose model file is written by the project's one writer, took 2748 s on the same cores with the same figures, with tests 359 s, NLDM 782 s, the MIS sample 600 s and the fit 860 s. A run at commit 565ab2c stopped in calibrate, because the model file's path was relative to the build while ngspice runs in a run folder below it. Commit 1068c3c makes the path absolute, and tests/test_kit.py holds it.
 
 No test's sweep was shrunk, and no simulation is shared between tests that did not share one before. No check, gate or fault copy was removed, and no bound changed.
 
