@@ -18,6 +18,7 @@ c_load y 0 {cload}
 {% macro record(prefix, trigger, stop, dot="") %}
 {{ dot }}meas tran {{ prefix }}delay trig v(in_{{ trigger.role }}) val={{ input_mid|sp }} {{ trigger.input }}=1 targ v(y) val={{ output_mid|sp }} {{ out }}=last
 {{ dot }}meas tran {{ prefix }}transition trig v(y) val={{ slew_from|sp }} {{ out }}=last targ v(y) val={{ slew_to|sp }} {{ out }}=last
+{{ dot }}meas tran {{ prefix }}to_last trig v(y) val={{ output_mid|sp }} {{ out }}=last targ v(y) val={{ slew_to|sp }} {{ out }}=last
 {{ dot }}meas tran {{ prefix }}start find v(y) at={{ probe|sp }}
 {{ dot }}meas tran {{ prefix }}end find v(y) at={{ stop }}
 {% endmacro %}
@@ -35,7 +36,7 @@ c_load y 0 {cload}
 .control
 {% for point in points %}
 * point {{ loop.index0 }}: {{ point.label }}
-unset coarse step stop finish first_delay first_transition first_start first_end second_delay second_transition second_start second_end
+unset {{ carried|join(" ") }}
 {% for name, value in point.common.items() %}
 alterparam {{ name }} = {{ value|sp }}
 {% endfor %}
@@ -63,7 +64,7 @@ reset
 option temp = {{ point.temp|sp }}
 tran $step {{ point.finish|sp }} 0 $step
 {{ record(role ~ "_", first if role == "first" else second, point.stop|sp) }}
-{% for kind in ("delay", "transition", "start", "end") %}
+{% for kind in edge_figures %}
 set {{ role }}_{{ kind }} = "$&{{ role }}_{{ kind }}"
 {% endfor %}
 destroy all

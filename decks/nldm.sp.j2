@@ -23,6 +23,9 @@ let step = (guess + {{ edge.floor|sp }} + abs(guess - {{ edge.floor|sp }})) / 2
 tran $&step {{ edge.stop|sp }} 0 $&step
 meas tran delay_{{ edge.out }} trig v(dut_in) val={{ input_mid|sp }} {{ edge.input }}=1 targ v(y) val={{ edge.output_mid|sp }} {{ edge.out }}=1
 meas tran slew_{{ edge.out }} trig v(y) val={{ edge.slew_from|sp }} {{ edge.out }}=1 targ v(y) val={{ edge.slew_to|sp }} {{ edge.out }}=1
+{% for level in edge.levels %}
+meas tran cross{{ loop.index }}_{{ edge.out }} trig v(dut_in) val={{ input_mid|sp }} {{ edge.input }}=1 targ v(y) val={{ level|sp }} {{ edge.out }}=last
+{% endfor %}
 meas tran qin_{{ edge.out }} integ i(vin) from={{ edge.start|sp }} to={{ edge.end|sp }}
 meas tran qsupply_{{ edge.out }} integ i(vpwr) from={{ edge.start|sp }} to={{ edge.end|sp }}
 meas tran iend_{{ edge.out }} find i(vpwr) at={{ edge.end|sp }}

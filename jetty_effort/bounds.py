@@ -5,6 +5,7 @@ import numpy as np
 from .bench import InputError
 from .fit import ModelError, Query, half_model
 from .mis import ROLES, pairs_of
+from .nldm import to_last
 
 SKEWS = np.linspace(0.0, 2.0, 41)
 DELAYS = {"rise": "cell_rise", "fall": "cell_fall"}
@@ -67,6 +68,10 @@ def mis_entries(out, cell, measured, temperature, header):
                                      for name in TIMING_TABLES}
                     for state in entry["states"]}
               for pin, entry in measured["pins"].items()}
+    remaining = {pin: {state["label"]: {edge: to_last(state["crossings"][edge], edge, header) * time
+                                        for edge in ("rise", "fall")}
+                       for state in entry["states"]}
+                 for pin, entry in measured["pins"].items()}
     early, late = ({pin: {label: dict(found) for label, found in states.items()} for pin, states in tables.items()}
                    for _ in range(2))
 
@@ -91,9 +96,11 @@ def mis_entries(out, cell, measured, temperature, header):
                 reference = early_pin if either else late_pin
                 reference_state = early_state if either else late_state
                 t_sis = np.repeat(tables[reference][reference_state][transition].ravel(), len(SKEWS))
+                reference_to_last = np.repeat(remaining[reference][reference_state][arc.output_edge].ravel(),
+                                              len(SKEWS))
                 d_sis, d_other = (d_early, d_late) if either else (d_late, d_early)
                 query = Query(skew, load, slew, np.full(len(skew), float(temperature)), [arc.label] * len(skew),
-                              d_sis, t_sis, d_other, np.full(len(skew), either))
+                              d_sis, t_sis, d_other, np.full(len(skew), either), reference_to_last)
                 try:
                     predicted = model.predict(query)
                 except ModelError as error:

@@ -310,8 +310,8 @@ HELD_OUT_AGAIN = "run `python scripts/held_out_cases.py` again"
 HELD_OUT_KEYS = ("name", "cell", "pair", "state", "a", "slew_ns", "load_ff", "temperature", "figure",
                  "probe_simulated_ps", "probe_predicted_ps", "point")
 HELD_OUT_FIGURES = ("delay", "transition")
-POINT_FIGURES = ("g", "skew", "first_delay", "first_transition", "second_delay", "second_transition", "mis_delay",
-                 "mis_transition", "shoulder_length")
+POINT_FIGURES = ("g", "skew", "first_delay", "first_transition", "first_to_last", "second_delay",
+                 "second_transition", "second_to_last", "mis_delay", "mis_transition", "shoulder_length")
 
 
 @dataclass(frozen=True)

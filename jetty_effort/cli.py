@@ -387,9 +387,9 @@ def fit(arguments):
     # inputs of the judging step are checked before any work, so that a bad one costs no fit
     for pair in taken + kept:
         test_halves(pair_path(manifest.root, pair, "test"), pair, "test")
-        second = pair_path(manifest.root, pair, "second")
-        if second.exists():
-            test_halves(second, pair, "second")
+        for part in ("second", "third"):
+            if pair_path(manifest.root, pair, part).exists():
+                test_halves(pair_path(manifest.root, pair, part), pair, part)
     for pair in kept:
         for later in ROLES:
             half_model(out, pair, later)
@@ -456,8 +456,9 @@ def replace_folder(new, old):
 
 def _held_out_pair(arguments):
     out, root, pair, cases = arguments
-    second = pair_path(root, pair, "second")
-    return held_out(out, pair, pair_path(root, pair, "test"), second if second.exists() else None, cases)
+    second, third = (pair_path(root, pair, part) for part in ("second", "third"))
+    return held_out(out, pair, pair_path(root, pair, "test"), second if second.exists() else None, cases,
+                    third if third.exists() else None)
 
 
 def judged_halves(out, root, pairs, jobs=1):

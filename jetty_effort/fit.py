@@ -53,8 +53,8 @@ PICO = 1e12
 TRAINING_AGAIN = "run `jetty-effort measure` on that pair again"
 MODEL_AGAIN = "run `jetty-effort fit` again"
 POINT_KEYS = ("origin", "index", "state", "a", "slew", "load", "temperature", "kind", "g", "first_delay",
-              "first_transition", "second_delay", "second_transition", "skew", "mis_delay", "mis_transition",
-              "late", "early", "shoulder_length", "shoulder_level")
+              "first_transition", "first_to_last", "second_delay", "second_transition", "second_to_last", "skew",
+              "mis_delay", "mis_transition", "late", "early", "shoulder_length", "shoulder_level")
 
 
 class ModelError(Exception):
@@ -89,7 +89,8 @@ class Query:
     """Points to predict or fit, as arrays.
 
     d_sis and t_sis are the reference input's single-input runs, d_other the other input's single-input delay, and
-    either marks the points of an 'either' arc."""
+    either marks the points of an 'either' arc. to_last is the time from the output's 50 % crossing to its last
+    slew threshold crossing in the reference input's single-input run."""
     g: np.ndarray
     load: np.ndarray
     slew: np.ndarray
@@ -99,6 +100,7 @@ class Query:
     t_sis: np.ndarray
     d_other: np.ndarray
     either: np.ndarray
+    to_last: np.ndarray
 
     def __len__(self):
         return len(self.g)
@@ -107,7 +109,7 @@ class Query:
         index = np.flatnonzero(index) if np.asarray(index).dtype == bool else np.asarray(index)
         return Query(self.g[index], self.load[index], self.slew[index], self.temperature[index],
                      [self.state[i] for i in index], self.d_sis[index], self.t_sis[index], self.d_other[index],
-                     self.either[index])
+                     self.either[index], self.to_last[index])
 
 
 def reference_role(point, first_pin):
@@ -119,7 +121,7 @@ def reference_role(point, first_pin):
 def simulated_of(points, first_pin):
     """The reference input's single-input runs, the other input's delay and the MIS delay measured from the
     reference input's crossing."""
-    values = {name: [] for name in ("d_sis", "t_sis", "d_other", "delay", "transition")}
+    values = {name: [] for name in ("d_sis", "t_sis", "d_other", "to_last", "delay", "transition")}
     for point in points:
         role = reference_role(point, first_pin)
         other = "second" if role == "first" else "first"
@@ -127,6 +129,7 @@ def simulated_of(points, first_pin):
         values["d_sis"].append(point[f"{role}_delay"])
         values["t_sis"].append(point[f"{role}_transition"])
         values["d_other"].append(point[f"{other}_delay"])
+        values["to_last"].append(point[f"{role}_to_last"])
         values["delay"].append(point["mis_delay"] - crossing)
         values["transition"].append(point["mis_transition"])
     return {name: np.array(value, dtype=float) for name, value in values.items()}
@@ -139,7 +142,7 @@ def query_of(points, first_pin):
                   np.array([point["slew"] for point in points], dtype=float),
                   np.array([point["temperature"] for point in points], dtype=float),
                   [point["state"] for point in points], values["d_sis"], values["t_sis"], values["d_other"],
-                  np.array([point["kind"] == "either" for point in points], dtype=bool))
+                  np.array([point["kind"] == "either" for point in points], dtype=bool), values["to_last"])
     return query, {figure: values[figure] for figure in FIGURES}
 
 
@@ -163,6 +166,12 @@ def margin(space, query):
     return d_late + ramp(space, query) / 2 - query.g * query.slew
 
 
+def transition_margin(space, query):
+    """m_t: the margin m plus the time from the output's 50 % crossing to its last slew threshold crossing in the
+    reference input's single-input run."""
+    return margin(space, query) + query.to_last
+
+
 def overlap(space, query):
     """o: how long the two input ramps overlap, negative once they are apart."""
     d_late, d_early = single_input_delays(query)
@@ -175,7 +184,8 @@ def features(space, query, target, kind="plain"):
     spread = query.g * query.slew / scale
     ramp_share = np.log(ramp(space, query) / query.t_sis)
     if kind == "causal":
-        columns = [margin(space, query) / scale, overlap(space, query) / scale, spread, ramp_share,
+        columns = [margin(space, query) / scale, transition_margin(space, query) / scale,
+                   overlap(space, query) / scale, spread, ramp_share,
                    query.d_sis / (ramp(space, query) + query.t_sis), query.temperature]
     else:
         columns = [query.g, np.log(query.load / space.pin_capacitance), np.log(query.slew), query.temperature]
@@ -187,18 +197,19 @@ def features(space, query, target, kind="plain"):
     return np.column_stack(columns)
 
 
-def in_region(space, query):
-    """'either' points whose later input starts after the output's single-input crossing."""
-    return query.either & (margin(space, query) <= 0)
+def in_region(space, query, figure="delay"):
+    """'either' points whose later input starts after the output's single-input crossing, at 50 % for the delay
+    and at the last slew threshold for the transition."""
+    found = margin(space, query) if figure == "delay" else transition_margin(space, query)
+    return query.either & (found <= 0)
 
 
 def uses_region(figure, space, query, simulated):
-    """A delay model uses the causal region where it holds a training point and every one there has d_MIS = d_SIS
-    within the tolerance; a transition model never does, because the output's last threshold can follow L."""
-    if figure != "delay":
-        return False
-    inside = in_region(space, query)
-    return bool(inside.any()) and bool(np.all(np.abs(simulated[inside] - query.d_sis[inside]) <= REGION_TOLERANCE))
+    """A model uses its causal region where it holds a training point and every one there has its MIS figure
+    within the tolerance of the single-input one."""
+    inside = in_region(space, query, figure)
+    reference = single_input(query, figure)
+    return bool(inside.any()) and bool(np.all(np.abs(simulated[inside] - reference[inside]) <= REGION_TOLERANCE))
 
 
 def held_to(matrix, training):
@@ -349,30 +360,30 @@ def choose(candidates):
     return min(candidates, key=lambda candidate: candidate.score)
 
 
-def fitted_part(space, query, region):
+def fitted_part(space, query, region, figure):
     """The points that a model is fitted on: all of them, or those outside a used causal region."""
-    return ~in_region(space, query) if region else np.ones(len(query), dtype=bool)
+    return ~in_region(space, query, figure) if region else np.ones(len(query), dtype=bool)
 
 
-def with_region(space, query, simulated, part, predicted):
-    """Errors of every point, those in a used causal region predicted as d_SIS."""
+def with_region(query, simulated, part, predicted, figure):
+    """Errors of every point, those in a used causal region predicted as the single-input figure."""
     found = np.empty(len(query))
     found[part] = errors(predicted, simulated[part])
-    found[~part] = errors(query.d_sis[~part], simulated[~part])
+    found[~part] = errors(single_input(query, figure)[~part], simulated[~part])
     return found
 
 
 def select(space, query, simulated, figure, seed, region=False):
     """Every family, feature set, setting and target, scored with the gate's own measure at points that each was
     not fitted on. A chosen Gaussian process keeps its fitted pipeline, which is the refit's exactly."""
-    part = fitted_part(space, query, region)
+    part = fitted_part(space, query, region, figure)
     fitted = query.take(part)
     candidates = []
     for target in targets_for(figure, fitted):
         with quiet():
             found, models = cross_predictions(space, fitted, simulated[part], figure, target, seed)
         for (family, kind, settings), predicted in found.items():
-            residuals = with_region(space, query, simulated, part, predicted)
+            residuals = with_region(query, simulated, part, predicted, figure)
             candidates.append(Candidate(family, dict(settings), target, float(residuals.max()), residuals, kind,
                                         region, models.get((family, kind, settings))))
     chosen = choose(candidates)
@@ -385,7 +396,7 @@ def select(space, query, simulated, figure, seed, region=False):
 def cross_residuals(space, query, simulated, figure, candidate, seed):
     """Errors of one chosen candidate at points that it was not fitted on, by the selection's own rule, for
     refinement."""
-    part = fitted_part(space, query, candidate.region)
+    part = fitted_part(space, query, candidate.region, figure)
     fitted = query.take(part)
     matrix = features(space, fitted, candidate.target, candidate.features)
     values = encode(candidate.target, figure, space, fitted, simulated[part])
@@ -402,8 +413,7 @@ def cross_residuals(space, query, simulated, figure, candidate, seed):
                 model = pipeline(candidate.family, candidate.settings, matrix.shape[1], seed)
                 model.fit(matrix[train], values[train])
                 predicted[held] = model.predict(held_to(matrix[held], matrix[train]))
-    return with_region(space, query, simulated, part,
-                       decode(candidate.target, figure, space, fitted, predicted))
+    return with_region(query, simulated, part, decode(candidate.target, figure, space, fitted, predicted), figure)
 
 
 def quiet():
@@ -678,7 +688,7 @@ def _refit_half(arguments):
     query, simulated = query_of(points, first_pin)
     models, ranges, kernels = {}, {}, {}
     for figure in FIGURES:
-        part = fitted_part(space, query, chosen[figure].region)
+        part = fitted_part(space, query, chosen[figure].region, figure)
         fitted = query.take(part)
         matrix = features(space, fitted, chosen[figure].target, chosen[figure].features)
         values = encode(chosen[figure].target, figure, space, fitted, simulated[figure][part])
@@ -706,7 +716,8 @@ def save_half(out, each, training, refine_digest, seed, models, ranges, kernels)
             "first_pin": each.first_pin, "space": each.space.as_dict(), "seed": seed,
             "training": {"file": training.path.name, "digest": training.digest, "refine_digest": refine_digest,
                          "hypercube": counts["hypercube"], "edge": counts["edge"], "refined": counts["refine"],
-                         "in_region": int(in_region(each.space, query).sum())},
+                         "in_region": int(in_region(each.space, query).sum()),
+                         "in_transition_region": int(in_region(each.space, query, "transition").sum())},
             "model_digest": digest(model_path),
             "figures": {figure: {**each.chosen[figure].describe(), "before": each.before[figure],
                                  "range": ranges[figure], **({"kernel": kernels[figure]} if figure in kernels else {})}
@@ -778,8 +789,8 @@ class HalfModel:
                 predicted = self.models[figure].predict(matrix)
             found[figure] = decode(target, figure, self.space, query, predicted)
             if model["region"]:
-                inside = in_region(self.space, query)
-                found[figure][inside] = query.d_sis[inside]
+                inside = in_region(self.space, query, figure)
+                found[figure][inside] = single_input(query, figure)[inside]
         return found
 
 
@@ -812,7 +823,8 @@ def judged(model, points, first_pin):
                          "a": point["a"], "slew": point["slew"], "load": point["load"],
                          "temperature": point["temperature"], "simulated": float(simulated[figure][index]),
                          "predicted": float(predicted[figure][index])}
-    return {"points": len(points), "in_region": int(in_region(model.space, query).sum()), "worst": worst,
+    return {"points": len(points), "in_region": int(in_region(model.space, query).sum()),
+            "in_transition_region": int(in_region(model.space, query, "transition").sum()), "worst": worst,
             "passed": all(item["error"] <= 1.0 for item in worst.values())}
 
 
@@ -833,11 +845,12 @@ def test_halves(path, pair, part):
     return found
 
 
-def held_out(out, pair, test_path, second_path=None, cases=()):
+def held_out(out, pair, test_path, second_path=None, cases=(), third_path=None):
     """Both halves of one pair judged on the test file, read once after the models are fixed, and where given on
-    a second test file and on held-out cases of the pair."""
+    a second and a third test file and on held-out cases of the pair."""
     points = test_halves(test_path, pair, "test")
-    second = test_halves(second_path, pair, "second") if second_path else {}
+    extra = {part: (path, test_halves(path, pair, part))
+             for part, path in (("second", second_path), ("third", third_path)) if path}
     found = []
     for later in ROLES[::-1]:
         late_pin = getattr(pair.arc, later)
@@ -851,13 +864,14 @@ def held_out(out, pair, test_path, second_path=None, cases=()):
             "figures": meta["figures"], "training": meta["training"], "shoulders": meta["shoulders"],
             "test": sum(point["origin"] == "hypercube" for point in members),
             "directed": sum(point["origin"] == "directed" for point in members),
-            "test_in_region": main["in_region"], "worst": main["worst"], "passed": main["passed"],
+            "test_in_region": main["in_region"], "test_in_transition_region": main["in_transition_region"],
+            "worst": main["worst"], "passed": main["passed"],
             "ratios": corner_ratios(model, [point for point in members if point["origin"] == "directed"],
                                     pair.arc.first),
         }
-        if second_path:
-            entry["second"] = {"file": Path(second_path).name, **judged(model, second[later], pair.arc.first)}
-            entry["passed"] = entry["passed"] and entry["second"]["passed"]
+        for part, (path, halves) in extra.items():
+            entry[part] = {"file": Path(path).name, **judged(model, halves[later], pair.arc.first)}
+            entry["passed"] = entry["passed"] and entry[part]["passed"]
         entry["cases"] = []
         for case in cases:
             if half(case.point) != later:
@@ -912,19 +926,28 @@ def choice_counts(report):
 
 def report_lines(report):
     """The held-out table, how often each choice was made, and the shoulders of halves that stay hard to fit."""
-    lines = [f"{'cell':9} {'pair':22} {'L':3} {'delay model':38} {'region':>10} {'cv before':>9} {'after':>6} "
-             f"{'refined':>7} {'train':>5} {'test':>4} {'dir':>4} {'delay':>6} {'trans':>6} {'second':>6}  verdict"]
+    lines = [f"{'cell':9} {'pair':22} {'L':3} {'delay model':38} {'region':>10} {'t region':>10} {'cv before':>9} "
+             f"{'after':>6} "
+             f"{'refined':>7} {'train':>5} {'test':>4} {'dir':>4} {'delay':>6} {'trans':>6} {'second':>6} "
+             f"{'third':>6}  verdict"]
     for entry in report["halves"]:
         delay = entry["figures"]["delay"]
         region = f"{'used' if delay['region'] else 'no'} {entry['training']['in_region']}/{entry['test_in_region']}"
-        second = entry.get("second")
-        second = f"{max(item['error'] for item in second['worst'].values()):6.2f}" if second else f"{'-':>6}"
+        transition = entry["figures"]["transition"]
+        transition_region = (f"{'used' if transition['region'] else 'no'} "
+                             f"{entry['training']['in_transition_region']}/"
+                             f"{entry['test_in_transition_region']}")
+        extra = [f"{max(item['error'] for item in entry[part]['worst'].values()):6.2f}" if part in entry
+                 else f"{'-':>6}" for part in ("second", "third")]
         lines.append(f"{entry['cell']:9} {entry['pair']:22} {entry['late_pin']:3} {model_name(delay):38} "
-                     f"{region:>10} {delay['before']:9.2f} {delay['score']:6.2f} {entry['training']['refined']:7d} "
+                     f"{region:>10} {transition_region:>10} {delay['before']:9.2f} {delay['score']:6.2f} "
+                     f"{entry['training']['refined']:7d} "
                      f"{sum(entry['training'][origin] for origin in ('hypercube', 'edge', 'refined')):5d} "
                      f"{entry['test']:4d} {entry['directed']:4d} {entry['worst']['delay']['error']:6.2f} "
-                     f"{entry['worst']['transition']['error']:6.2f} {second}  {'pass' if entry['passed'] else 'MISS'}")
-    lines.append("region: whether the delay model's causal region is used, with its training and test points")
+                     f"{entry['worst']['transition']['error']:6.2f} {' '.join(extra)}  "
+                     f"{'pass' if entry['passed'] else 'MISS'}")
+    lines.append("region, t region: whether the delay and the transition model use their causal regions, with "
+                 "the training and test points in each")
 
     for entry in report["halves"]:
         for case in entry.get("cases", []):
@@ -970,10 +993,8 @@ def read_report(path):
 
 
 def worst_error(entry):
-    """A half's worst error over its test file, its second test file and its judged cases."""
-    judged_parts = [entry["worst"]]
-    if entry.get("second"):
-        judged_parts.append(entry["second"]["worst"])
+    """A half's worst error over its test files and its judged cases."""
+    judged_parts = [entry["worst"]] + [entry[part]["worst"] for part in ("second", "third") if part in entry]
     judged_parts += [case["worst"] for case in entry.get("cases", []) if case["judged"]]
     return max(item["error"] for part in judged_parts for item in part.values())
 

@@ -9,7 +9,7 @@ from .bench import TEMPERATURE_RANGE, InputError, publish, temperature_tag
 from .cells import load_catalogue
 from .kit import open_kit
 from .netlists import Thresholds
-from .nldm import TABLES
+from .nldm import LEVELS, TABLES
 
 MANIFEST = "manifest.json"
 SENSES = ("positive_unate", "negative_unate")
@@ -140,7 +140,8 @@ def check_measured(data, path, cell, temperature, thresholds):
         seen = []
         for number, state in enumerate(shape.items(states, f"pins.{pin}.states")):
             where = f"pins.{pin}.states[{number}]"
-            shape.mapping(state, where, ("state", "label", "sense", "when", "sdf_cond", "capacitance", "tables"))
+            shape.mapping(state, where, ("state", "label", "sense", "when", "sdf_cond", "capacitance", "tables",
+                                         "crossings"))
             shape.levels(state["state"], f"{where}.state", others)
             side = next((side for side in sides if dict(side.values) == state["state"]), None)
             if side is None:
@@ -172,6 +173,23 @@ def check_measured(data, path, cell, temperature, thresholds):
                 for row, values in enumerate(tables[name]):
                     for column, value in enumerate(values):
                         shape.positive(value, f"{where}.tables.{name}[{row}][{column}]")
+
+            crossings = shape.mapping(state["crossings"], f"{where}.crossings", ("rise", "fall"))
+            for edge in ("rise", "fall"):
+                rows = shape.items(crossings[edge], f"{where}.crossings.{edge}", len(slews))
+                for row, values in enumerate(rows):
+                    for column, times in enumerate(shape.items(values, f"{where}.crossings.{edge}[{row}]",
+                                                               len(loads))):
+                        place = f"{where}.crossings.{edge}[{row}][{column}]"
+                        times = shape.numbers(times, place, len(LEVELS))
+                        for level in range(1, len(LEVELS)):
+                            step = times[level] - times[level - 1]
+                            if (step <= 0) if edge == "rise" else (step >= 0):
+                                order = "after" if edge == "rise" else "before"
+                                shape.fail(f"{place}[{level}]",
+                                           f"is {times[level]!r}, not {order} {times[level - 1]!r}, the crossing "
+                                           f"of {LEVELS[level - 1]:g} of the supply on a "
+                                           f"{'rising' if edge == 'rise' else 'falling'} output")
 
             # the output cannot cross before its input starts to move
             for name, output_edge in DELAYS.items():

@@ -16,14 +16,14 @@ SKEW_LIMIT = 2.0
 SLEW_RANGE = (0.01e-9, 1.5e-9)
 DIRECTED_SKEWS = (-0.25, -0.05, 0.05, 0.25)
 DIRECTED_TEMPERATURE = 27.0
-EDGE_SKEWS = (0.02, 0.15, 0.6, 1.8)
+EDGE_SKEWS = (0.02, 0.15, 0.6, 1.8, 2.0)
 TEST_SHARE = 5
 POINTS_PER_DECK = 25
 PLACEMENT_TOLERANCE = 0.05e-12
 PROBE = START / 2
 STILL_SHARE = 0.05
 ROLES = ("first", "second")
-EDGE_FIGURES = ("delay", "transition", "start", "end")
+EDGE_FIGURES = ("delay", "transition", "to_last", "start", "end")
 CARRIED = [f"{role}_{figure}" for role in ROLES for figure in EDGE_FIGURES] + ["coarse", "step", "stop", "finish"]
 MEASURES = CARRIED + ["skew"] + [f"mis_{figure}" for figure in EDGE_FIGURES] + ["first_time", "second_time"]
 MEASURES += ["shoulder_length", "shoulder_area"]
@@ -222,7 +222,7 @@ def _context(bench, pair):
         out=arc.output_edge, input_mid=thresholds.input_mid, output_mid=thresholds.output_mid(arc.output_edge),
         slew_from=slew_from, slew_to=slew_to, probe=PROBE, still_share=STILL_SHARE,
         still_low=SETTLED_SHARE * bench.kit.vdd, still_high=(1 - SETTLED_SHARE) * bench.kit.vdd,
-        coarse_step=STEP_LIMITS[1], tail=TAIL, carried=CARRIED)
+        coarse_step=STEP_LIMITS[1], tail=TAIL, carried=CARRIED, edge_figures=EDGE_FIGURES)
 
 
 def mis_deck(bench, pair, points, name, load_max, step_scale=1.0, window_scale=1.0):
@@ -292,9 +292,12 @@ def row(bench, pair, deck, index, point, result):
     return {
         **point, "kind": arc.kind, "g": abs(arrival_skew),
         "first_delay": first_delay, "first_transition": result["first_transition"],
+        "first_to_last": result["first_to_last"],
         "second_delay": second_delay, "second_transition": result["second_transition"],
+        "second_to_last": result["second_to_last"],
         "skew": skew, "sigma": skew / slew, "arrival_skew": arrival_skew,
         "mis_delay": result["mis_delay"], "mis_transition": result["mis_transition"],
+        "mis_to_last": result["mis_to_last"],
         **shoulder(result, vdd),
         "late": getattr(arc, later), "early": getattr(arc, earlier),
         "late_excess": result["mis_delay"] - arrival[later],
@@ -390,17 +393,18 @@ def measure_mis(bench, pairs, samples, seed, root, library_temperatures=(), temp
     return summary
 
 
-def measure_second(bench, pairs, samples, seed, root, temperatures=TEMPERATURE_RANGE):
-    """A second test file of each pair: the test fifth of a hypercube drawn with another seed, simulated alone."""
+def measure_second(bench, pairs, samples, seed, root, temperatures=TEMPERATURE_RANGE, part="second"):
+    """A further test file of each pair, second or third: the test fifth of a hypercube drawn with another seed,
+    simulated alone."""
     jobs = []
     for pair in pairs:
         loads = load_range(bench.kit, pair.cell)
         _, test = split(hypercube(pair, samples, seed, loads, temperatures), seed)
-        jobs.append(Job(pair, test, f"second_{pair.cell.short}_{pair.name}", loads[1]))
-    for job, rows in zip(jobs, run_jobs(bench, jobs, "second")):
+        jobs.append(Job(pair, test, f"{part}_{pair.cell.short}_{pair.name}", loads[1]))
+    for job, rows in zip(jobs, run_jobs(bench, jobs, part)):
         pair = job.pair
-        publish(pair_path(root, pair, "second"),
-                json.dumps({"cell": pair.cell.name, "pair": pair.name, "part": "second", "seed": seed,
+        publish(pair_path(root, pair, part),
+                json.dumps({"cell": pair.cell.name, "pair": pair.name, "part": part, "seed": seed,
                             "samples": samples, "points": rows}, indent=1))
     return [len(job.points) for job in jobs]
 

@@ -14,7 +14,27 @@ SETTLED_SHARE = 0.02
 SUPPLY_SETTLED_FACTOR = 10.0
 TAIL = 20e-12
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
-EDGE_MEASURES = ("delay", "slew", "qin", "qsupply", "iend", "vend", "step")
+LEVELS = tuple(tenth / 10 for tenth in range(1, 10))
+CROSSINGS = tuple(f"cross{number}" for number in range(1, len(LEVELS) + 1))
+EDGE_MEASURES = ("delay", "slew", "qin", "qsupply", "iend", "vend", "step") + CROSSINGS
+
+
+def level_index(share):
+    """The place of a share of the supply among the recorded crossings; a share that is not a tenth fails."""
+    for index, level in enumerate(LEVELS):
+        if math.isclose(share, level, abs_tol=1e-9):
+            return index
+    raise DeckError(f"{share:g} of the supply is not among the recorded crossings, which are every tenth")
+
+
+def to_last(crossings, edge, header):
+    """Time from the output's 50 % crossing to its last slew threshold crossing on an output edge, from recorded
+    crossings whose last axis runs over LEVELS."""
+    middle = level_index(header.threshold(f"output_threshold_pct_{edge}"))
+    last = level_index(header.threshold("slew_upper_threshold_pct_rise" if edge == "rise"
+                                         else "slew_lower_threshold_pct_fall"))
+    crossings = np.asarray(crossings, dtype=float)
+    return crossings[..., last] - crossings[..., middle]
 
 
 def refine(vector):
@@ -47,6 +67,7 @@ def _point(bench, slew, load, load_max, temperature, state, first_load, step_sca
         edges.append(dict(
             input=input_edge, out=out, start=START, end=end, stop=end + TAIL,
             output_mid=thresholds.output_mid(out), slew_from=slew_from, slew_to=slew_to,
+            levels=[level * vdd for level in LEVELS],
             params={"ramp": ramp, "cload": load * header.capacitance, "v0": levels[0], "v1": levels[1]},
             temp=temperature, previous=not first_load,
             floor=max_step(ramp) / step_scale, ceiling=STEP_LIMITS[1] / step_scale,
@@ -103,6 +124,7 @@ def tables(bench, deck, results, slews, loads, state, supply):
     energy_unit = header.capacitance * header.scale("voltage_unit") ** 2
     shape = (len(slews), len(loads))
     out = {name: np.zeros(shape) for name in TABLES}
+    crossings = {edge: np.zeros(shape + (len(LEVELS),)) for edge in ("rise", "fall")}
     charge = {"rise": np.zeros(shape), "fall": np.zeros(shape)}
     settle = {}
     for index, (point, result) in enumerate(zip(deck.points, results)):
@@ -112,6 +134,7 @@ def tables(bench, deck, results, slews, loads, state, supply):
             output_settled(deck, index, out_edge, result[f"vend_{out_edge}"], vdd)
             out[f"cell_{out_edge}"][i, j] = result[f"delay_{out_edge}"] / header.time
             out[f"{out_edge}_transition"][i, j] = result[f"slew_{out_edge}"] / header.time
+            crossings[out_edge][i, j] = [result[f"{name}_{out_edge}"] / header.time for name in CROSSINGS]
 
             # supply energy less the final state's DC leakage over the window, less C V^2 on a rising output
             leakage = supply[state_key(state.state(1 if edge["input"] == "rise" else 0))]
@@ -127,7 +150,8 @@ def tables(bench, deck, results, slews, loads, state, supply):
                 settle[out_edge] = {"ratio": ratio, "point": index}
     middle = (len(slews) // 2, len(loads) // 2)
     capacitance = {"rise": float(charge["rise"][middle]), "fall": float(charge["fall"][middle])}
-    return {name: table.tolist() for name, table in out.items()}, capacitance, settle
+    found = {name: table.tolist() for name, table in out.items()}
+    return found, {edge: table.tolist() for edge, table in crossings.items()}, capacitance, settle
 
 
 def worst_supply_settle(measured):
@@ -180,11 +204,11 @@ def collect(bench, cell, temperature, decks, results):
     supply = {state_key(levels): result["supply"] for levels, result in zip(cell.states(), results[-1])}
     for deck, result in zip(decks[:-1], results[:-1]):
         state = deck.tags["state"]
-        table, capacitance, settle = tables(bench, deck, result, slews, loads, state, supply)
+        table, crossings, capacitance, settle = tables(bench, deck, result, slews, loads, state, supply)
         pin = measured["pins"].setdefault(state.pin, {"states": []})
         pin["states"].append({"state": dict(state.values), "label": state.label, "sense": state.sense,
                               "when": state.when, "sdf_cond": state.sdf_cond, "capacitance": capacitance,
-                              "supply_settle": settle, "tables": table})
+                              "supply_settle": settle, "tables": table, "crossings": crossings})
     measured["leakage"] = leakage(bench, cell, results[-1])
     return measured
 

@@ -23,17 +23,17 @@ def worst_of(entry):
 
 def report_table(report):
     table = [["Cell", "Pair", "L", "Delay model", "Transition model", "CV before", "CV after", "Training", "Test",
-              "Directed", "Delay error", "Transition error", "Second file", "Worst point"]]
+              "Directed", "Delay error", "Transition error", "Second file", "Third file", "Worst point"]]
     for entry in report["halves"]:
         delay, transition = entry["figures"]["delay"], entry["figures"]["transition"]
         training = entry["training"]
-        second = f"{worst_of(entry['second']):.2f}" if "second" in entry else ""
+        extra = [f"{worst_of(entry[part]):.2f}" if part in entry else "" for part in ("second", "third")]
         table.append([entry["cell"], entry["pair"].replace("_", " "), entry["late_pin"], model_text(delay),
                       model_text(transition), f"{max(delay['before'], transition['before']):.2f}",
                       f"{max(delay['score'], transition['score']):.2f}",
                       training["hypercube"] + training["edge"] + training["refined"], entry["test"], entry["directed"],
                       f"{entry['worst']['delay']['error']:.2f}", f"{entry['worst']['transition']['error']:.2f}",
-                      second, worst_point(entry["worst"])])
+                      *extra, worst_point(entry["worst"])])
     return table
 
 
@@ -44,7 +44,7 @@ def cell_table(report):
         found = cells.setdefault(entry["cell"], {"halves": 0, "passed": 0, "worst": 0.0, "where": ""})
         found["halves"] += 1
         found["passed"] += entry["passed"]
-        errors = [worst_of(entry)] + ([worst_of(entry["second"])] if "second" in entry else [])
+        errors = [worst_of(entry)] + [worst_of(entry[part]) for part in ("second", "third") if part in entry]
         errors += [max(item["error"] for item in case["worst"].values()) for case in entry.get("cases", [])
                    if case["judged"]]
         if max(errors) > found["worst"]:

@@ -102,7 +102,7 @@ def measure_single(bench, catalogue):
     measured = []
     for (row, cell, state, edge, slew, load), deck, result in zip(owners, decks, results):
         loads = [load * FF / header.capacitance]
-        table, _, _ = tables(bench, deck, result, [slew], loads, state, supply[cell.short])
+        table, _, _, _ = tables(bench, deck, result, [slew], loads, state, supply[cell.short])
         measured.append((row, cell, state, edge, slew, load, table[f"cell_{edge}"][0][0] * header.time / PS,
                          table[f"{edge}_transition"][0][0] * header.time / PS))
     return measured

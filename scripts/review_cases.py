@@ -51,7 +51,7 @@ def measure(bench, catalogue):
                          for levels, point in zip(catalogue[short].states(), result)}
     figures = {}
     for (row, cell, state, slews, loads), deck, result in zip(owners, decks, results):
-        table, _, _ = tables(bench, deck, result, slews, loads, state, supply[cell.short])
+        table, _, _, _ = tables(bench, deck, result, slews, loads, state, supply[cell.short])
         figures.setdefault(row, []).append((state, {
             edge: (table[f"cell_{edge}"][0][0] * header.time / PS,
                    table[f"{edge}_transition"][0][0] * header.time / PS) for edge in EDGES}))

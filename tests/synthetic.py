@@ -1,7 +1,11 @@
 import json
+import math
 from pathlib import Path
 
+import numpy as np
+
 from jetty_effort.effort import COPIES, FIGURES
+from jetty_effort.nldm import LEVELS
 
 TAU = 12e-12
 
@@ -37,3 +41,16 @@ def effort(cell):
     return {pin: [{"label": state.label, "state": dict(state.values), **fanout_report()}
                   for state in cell.side_states(pin)]
             for pin in cell.inputs}
+
+
+def crossings(tables):
+    """Output crossings of every tenth of the supply on single-pole edges with the tables' delays and
+    transitions."""
+    found = {}
+    for edge in ("rise", "fall"):
+        delay = np.asarray(tables[f"cell_{edge}"], dtype=float)
+        constant = np.asarray(tables[f"{edge}_transition"], dtype=float) / math.log(4.0)
+        levels = np.array(LEVELS)
+        shift = math.log(0.5) - np.log(1.0 - levels if edge == "rise" else levels)
+        found[edge] = (delay[..., None] + constant[..., None] * shift).tolist()
+    return found

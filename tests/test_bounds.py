@@ -19,7 +19,9 @@ from test_measurements import measured as measured_build, run
 
 CATALOGUE = load_catalogue()
 NAND = CATALOGUE["nand2_8"]
-HEADER = SimpleNamespace(time=1e-9, capacitance=1e-12)
+THRESHOLDS = {"output_threshold_pct_rise": 0.5, "output_threshold_pct_fall": 0.5, "slew_upper_threshold_pct_rise": 0.8,
+              "slew_lower_threshold_pct_fall": 0.2}
+HEADER = SimpleNamespace(time=1e-9, capacitance=1e-12, threshold=THRESHOLDS.__getitem__)
 NS = 1e-9
 
 

@@ -8,7 +8,7 @@ from jetty_effort.cells import load_catalogue
 
 from jetty_effort.effort import Line, fit_line, gate_error, one_point_check, unseen_gate
 from jetty_effort.liberty import slowest
-from jetty_effort.nldm import grid, nldm_deck, output_settled, state_key, supply_ratio, tables
+from jetty_effort.nldm import CROSSINGS, grid, nldm_deck, output_settled, state_key, supply_ratio, tables
 from jetty_effort.spice.render import Deck, max_step
 from jetty_effort.spice.session import DeckError, parse_points
 
@@ -161,6 +161,7 @@ def fake_results(ratios, leakage):
             row.update({f"delay_{edge}": 1e-11, f"slew_{edge}": 2e-11, f"qin_{edge}": -1e-15,
                         f"qsupply_{edge}": -1e-14, f"iend_{edge}": ratio * leakage, f"vend_{edge}": level,
                         f"step_{edge}": 2e-13})
+            row.update({f"{name}_{edge}": 1e-12 * number for number, name in enumerate(CROSSINGS, 1)})
         rows.append(row)
     return rows
 
@@ -174,6 +175,6 @@ def test_tables_keep_the_worst_supply_ratio_in_either_order(tmp_path, ratios):
     deck = nldm_deck(bench, cell, state, 27.0, [slews[0]], loads[:2], "ratios")
     leakage = -2e-12
     supply = {state_key({"A": 0}): leakage, state_key({"A": 1}): leakage}
-    _, _, settle = tables(bench, deck, fake_results(ratios, leakage), [slews[0]], loads[:2], state, supply)
+    _, _, _, settle = tables(bench, deck, fake_results(ratios, leakage), [slews[0]], loads[:2], state, supply)
     assert settle["rise"] == {"ratio": pytest.approx(40.0), "point": ratios.index(40.0)}
     assert settle["fall"]["ratio"] == pytest.approx(40.0)

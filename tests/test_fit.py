@@ -57,7 +57,8 @@ def sampled(root, pairs, samples=60):
 def query(count=1, g=0.5, temperature=27.0, state="C=1", d_sis=40 * PS):
     return Query(np.full(count, g, dtype=float), np.full(count, 5e-15), np.full(count, 0.1e-9),
                  np.full(count, temperature, dtype=float), [state] * count, np.full(count, d_sis),
-                 np.full(count, 30 * PS), np.full(count, 35 * PS), np.zeros(count, dtype=bool))
+                 np.full(count, 30 * PS), np.full(count, 35 * PS), np.zeros(count, dtype=bool),
+                 np.full(count, 20 * PS))
 
 
 def candidate(family, score):
@@ -90,7 +91,7 @@ def shaped(shape):
     count = len(g)
     found = Query(g, np.full(count, 5e-15), np.full(count, 0.1e-9), np.full(count, 27.0), ["C=1"] * count,
                   np.full(count, 40 * PS), np.full(count, 30 * PS), np.full(count, 35 * PS),
-                  np.zeros(count, dtype=bool))
+                  np.zeros(count, dtype=bool), np.full(count, 20 * PS))
     excess = {"quadratic": 10 * PS * g ** 2, "step": np.where(g > 1.0, 60 * PS, 0.0),
               "wave": 20 * PS * np.sin(3 * g)}[shape]
     return found, found.d_sis + excess
@@ -182,7 +183,7 @@ def test_fit_and_held_out_on_a_smooth_sample(tmp_path, quick):
     for entry in report:
         assert entry["passed"]
         assert entry["test"] == 6 and entry["directed"] == 8
-        assert (entry["training"]["hypercube"], entry["training"]["edge"], entry["training"]["refined"]) == (24, 32, 0)
+        assert (entry["training"]["hypercube"], entry["training"]["edge"], entry["training"]["refined"]) == (24, 40, 0)
         assert {item["ratio"] is None for item in entry["ratios"]} == {False}
 
 
@@ -318,6 +319,7 @@ def write_points(path, pair, part, points):
     ("truncated", "is not valid JSON"),
     ("no points", "points is empty"),
     ("lacks a key", r"points\[0\] has no key 'mis_delay'"),
+    ("lacks the time to the last threshold", r"points\[0\] has no key 'second_to_last'.*`jetty-effort measure`"),
     ("text for a number", r"points\[0\].slew is a string, not a number"),
     ("unknown state", r"points\[0\].state is 'C=0', not a side state"),
     ("other part", "holds sky130_fd_sc_hd__nand3_2 A_rise_B_rise (train|test), not"),
@@ -336,6 +338,8 @@ def test_a_bad_training_or_test_file_fails_clearly(tmp_path, quick, change, mess
         data["points"] = []
     elif change == "lacks a key":
         del point["mis_delay"]
+    elif change == "lacks the time to the last threshold":
+        del point["second_to_last"]
     elif change == "text for a number":
         point["slew"] = "0.1n"
     elif change == "unknown state":
@@ -365,8 +369,9 @@ def stub_points(delays):
     for index, delay in enumerate(delays):
         points.append({"origin": "hypercube", "index": index, "state": "C=1", "a": 0.5 + index, "slew": 1e-10,
                        "load": 5e-15, "temperature": 27.0, "kind": "both", "g": 0.5 + index,
-                       "first_delay": 30 * PS, "first_transition": 30 * PS, "second_delay": 40 * PS,
-                       "second_transition": 30 * PS, "skew": 0.0, "mis_delay": delay, "mis_transition": 30 * PS,
+                       "first_delay": 30 * PS, "first_transition": 30 * PS, "first_to_last": 12 * PS,
+                       "second_delay": 40 * PS, "second_transition": 30 * PS, "second_to_last": 12 * PS, "skew": 0.0,
+                       "mis_delay": delay, "mis_transition": 30 * PS,
                        "late": "B", "early": "A", "shoulder_length": 0.0, "shoulder_level": None})
     return points
 
@@ -453,10 +458,10 @@ def test_judge_fails_when_any_half_misses(monkeypatch, capsys, passed):
                                     "target": "scaled", "features": "plain", "region": False, "score": 0.4,
                                     "before": 0.6}
                            for figure in ("delay", "transition")},
-               "training": {"hypercube": 160, "edge": 64, "refined": 100, "in_region": 0}, "test_in_region": 0,
-               "shoulders": [], "cases": []}
+               "training": {"hypercube": 160, "edge": 80, "refined": 100, "in_region": 0, "in_transition_region": 0},
+               "test_in_region": 0, "test_in_transition_region": 0, "shoulders": [], "cases": []}
               for ok, pin in zip(passed, ("A2", "A1"))]
-    monkeypatch.setattr(cli, "held_out", lambda out, pair, path, second, cases: halves)
+    monkeypatch.setattr(cli, "held_out", lambda out, pair, path, second, cases, third: halves)
     if all(passed):
         cli.judge("fit", "measure", [A22OI_EITHER])
         assert "every one of the 2 halves met the held-out bound" in capsys.readouterr().out
@@ -465,9 +470,9 @@ def test_judge_fails_when_any_half_misses(monkeypatch, capsys, passed):
         cli.judge("fit", "measure", [A22OI_EITHER])
 
 
-def one_point(g, d_sis, d_other, either, slew=0.1e-9):
+def one_point(g, d_sis, d_other, either, slew=0.1e-9, to_last=20 * PS):
     return Query(np.array([g]), np.array([5e-15]), np.array([slew]), np.array([27.0]), ["C=1"], np.array([d_sis]),
-                 np.array([30 * PS]), np.array([d_other]), np.array([either]))
+                 np.array([30 * PS]), np.array([d_other]), np.array([either]), np.array([to_last]))
 
 
 @pytest.mark.parametrize("g, d_sis, d_other, either, m, o", [
@@ -482,6 +487,15 @@ def test_margin_and_overlap_at_hand_worked_points(g, d_sis, d_other, either, m, 
     assert fit.overlap(space, found)[0] == pytest.approx(o, abs=1e-18)
 
 
+def test_transition_margin_at_a_hand_worked_point():
+    # ramp 125 ps; L arrives 70 ps after its ramp's middle, E 50 ps later, and E's output takes 20 ps from 50 %
+    # to its last slew threshold, so L starts 102.5 ps before that crossing
+    found = one_point(0.5, 40 * PS, 70 * PS, True, to_last=20 * PS)
+    space = Space(["C=1"], 2e-15, 1.25)
+    assert fit.transition_margin(space, found)[0] == pytest.approx(102.5 * PS, abs=1e-18)
+    assert fit.transition_margin(space, found)[0] - fit.margin(space, found)[0] == pytest.approx(20 * PS, abs=1e-18)
+
+
 def test_overlap_falls_as_the_ramps_move_apart_where_the_later_arrival_crosses_first():
     # mux2i_1 A0 rising with S falling at 0.01 ns: S arrives through the cell's inverter, d_S 130 ps and d_A0 60 ps
     assert MUX_S_BOTH.arc.kind == "both"
@@ -490,35 +504,55 @@ def test_overlap_falls_as_the_ramps_move_apart_where_the_later_arrival_crosses_f
     assert found == pytest.approx([-37.5 * PS, -47.5 * PS, -57.5 * PS], abs=1e-18)
 
 
-def region_points(offsets):
-    """'either' points with E's delay 40 ps and L's 70 ps at 0.1 ns: g beyond 1.325 lies in the causal region."""
-    g = np.array([1.5, 1.8, 0.5, 0.9])
-    found = Query(g, np.full(4, 5e-15), np.full(4, 0.1e-9), np.full(4, 27.0), ["C=1"] * 4, np.full(4, 40 * PS),
-                  np.full(4, 30 * PS), np.full(4, 70 * PS), np.ones(4, dtype=bool))
-    delay = found.d_sis + np.array([*offsets, -20 * PS, -10 * PS])
-    return found, delay
+def region_points(offsets=(0.0, 0.0), transition_offsets=(0.0, 0.0)):
+    """'either' points with E's delay 40 ps and L's 70 ps at 0.1 ns, and 20 ps from E's 50 % crossing to its last
+    slew threshold: g beyond 1.325 lies in the delay's causal region and g beyond 1.525 in the transition's."""
+    g = np.array([1.6, 1.8, 1.45, 0.5, 0.9])
+    count = len(g)
+    found = Query(g, np.full(count, 5e-15), np.full(count, 0.1e-9), np.full(count, 27.0), ["C=1"] * count,
+                  np.full(count, 40 * PS), np.full(count, 30 * PS), np.full(count, 70 * PS), np.ones(count, dtype=bool),
+                  np.full(count, 20 * PS))
+    delay = found.d_sis + np.array([*offsets, 0.0, -20 * PS, -10 * PS])
+    transition = found.t_sis + np.array([*transition_offsets, -5 * PS, -8 * PS, -4 * PS])
+    return found, delay, transition
 
 
-@pytest.mark.parametrize("offsets, used", [((0.0, 0.09 * PS), True), ((0.0, 0.11 * PS), False),
-                                           ((-0.09 * PS, 0.0), True), ((-0.11 * PS, 0.0), False)])
+SPACE = Space(["C=1"], 2e-15, 1.25)
+TOLERANCE_CASES = [((0.0, 0.09 * PS), True), ((0.0, 0.11 * PS), False), ((-0.09 * PS, 0.0), True),
+                   ((-0.11 * PS, 0.0), False)]
+
+
+@pytest.mark.parametrize("offsets, used", TOLERANCE_CASES)
 def test_causal_region_needs_every_training_point_in_it_within_0_1_ps(offsets, used):
-    found, delay = region_points(offsets)
-    space = Space(["C=1"], 2e-15, 1.25)
-    assert list(fit.in_region(space, found)) == [True, True, False, False]
-    assert fit.uses_region("delay", space, found, delay) is used
-    assert fit.uses_region("transition", space, found, delay) is False
+    found, delay, transition = region_points(offsets)
+    assert list(fit.in_region(SPACE, found)) == [True, True, True, False, False]
+    assert fit.uses_region("delay", SPACE, found, delay) is used
+    assert fit.uses_region("transition", SPACE, found, transition) is True
 
 
-def test_causal_region_is_not_used_without_a_point_in_it_or_on_a_both_arc():
-    found, delay = region_points((0.0, 0.0))
-    space = Space(["C=1"], 2e-15, 1.25)
-    assert not fit.uses_region("delay", space, found.take([2, 3]), delay[[2, 3]])
+@pytest.mark.parametrize("offsets, used", TOLERANCE_CASES)
+def test_transition_region_needs_every_training_point_in_it_within_0_1_ps(offsets, used):
+    found, delay, transition = region_points(transition_offsets=offsets)
+    assert list(fit.in_region(SPACE, found, "transition")) == [True, True, False, False, False]
+    assert fit.uses_region("transition", SPACE, found, transition) is used
+    assert fit.uses_region("delay", SPACE, found, delay) is True
+
+
+def test_causal_regions_are_not_used_without_a_point_in_them_or_on_a_both_arc():
+    found, delay, transition = region_points()
+    kept = [2, 3, 4]
+    assert fit.uses_region("delay", SPACE, found.take(kept), delay[kept])
+    assert not fit.uses_region("transition", SPACE, found.take(kept), transition[kept])
+    assert not fit.uses_region("delay", SPACE, found.take([3, 4]), delay[[3, 4]])
     found.either[:] = False
-    assert not fit.uses_region("delay", space, found, delay)
+    assert not fit.in_region(SPACE, found, "transition").any()
+    assert not fit.uses_region("delay", SPACE, found, delay)
+    assert not fit.uses_region("transition", SPACE, found, transition)
 
 
-def either_points(count, seed=5):
-    """Points of nand2_8 A and B falling whose MIS delay is E's own past the causal edge and faster before it."""
+def either_points(count, seed=5, pins=("A", "B"), state="none"):
+    """Points of an 'either' pair whose MIS delay and transition are E's own past their causal edges and faster
+    before them; E's output takes 0.4 of its transition from 50 % to its last slew threshold."""
     generator = np.random.default_rng(seed)
     points = []
     for index in range(count):
@@ -533,13 +567,16 @@ def either_points(count, seed=5):
         d_late = second_delay if early == "first" else first_delay
         margin = d_late + slew / 1.2 - abs(a) * slew
         delay = d_early - 0.4 * max(margin, 0.0) * np.exp(-abs(a))
+        t_early = 30 * PS if early == "first" else 32 * PS
+        transition = t_early - 0.2 * max(margin + 0.4 * t_early, 0.0) * np.exp(-abs(a))
         crossing = 0.0 if early == "first" else skew
-        points.append({"origin": "hypercube", "index": index, "state": "none", "a": a, "slew": slew, "load": load,
+        names = dict(zip(("first", "second"), pins))
+        points.append({"origin": "hypercube", "index": index, "state": state, "a": a, "slew": slew, "load": load,
                        "temperature": 27.0, "kind": "either", "g": abs(a), "first_delay": first_delay,
-                       "first_transition": 30 * PS, "second_delay": second_delay, "second_transition": 32 * PS,
-                       "skew": skew, "mis_delay": delay + crossing, "mis_transition": 31 * PS,
-                       "late": {"first": "A", "second": "B"}[late], "early": {"first": "A", "second": "B"}[early],
-                       "shoulder_length": 0.0, "shoulder_level": None})
+                       "first_transition": 30 * PS, "first_to_last": 12 * PS, "second_delay": second_delay,
+                       "second_transition": 32 * PS, "second_to_last": 12.8 * PS, "skew": skew,
+                       "mis_delay": delay + crossing, "mis_transition": transition, "late": names[late],
+                       "early": names[early], "shoulder_length": 0.0, "shoulder_level": None})
     return points
 
 
@@ -555,10 +592,31 @@ def test_causal_region_predicts_the_single_input_delay_at_the_review_point(tmp_p
     training = load_training(tmp_path, pair, lambda later: Space(["none"], 2e-15, 1 / 0.6))
     fit_pairs(None, [training], tmp_path / "fit", 0, SEED, 1, log=lambda text: None)
     model = fit.half_model(tmp_path / "fit", pair, "second")
-    assert model.meta["figures"]["delay"]["region"] and not model.meta["figures"]["transition"]["region"]
+    assert model.meta["figures"]["delay"]["region"] and model.meta["figures"]["transition"]["region"]
     found, simulated = fit.query_of([cases[0].point], pair.arc.first)
     assert fit.in_region(model.space, found)[0]
     assert model.predict(found)["delay"][0] == found.d_sis[0] == pytest.approx(simulated["delay"][0], abs=0.1 * PS)
+
+
+def test_transition_region_predicts_the_single_input_transition_at_the_review_point(tmp_path, quick):
+    case = next(case for case in load_held_out_cases(HELD_OUT_CASES) if case.name == "transition_region")
+    pair = next(pair for pair in pairs_of(load_catalogue()["o211ai_1"]) if pair.name == case.pair)
+    path = pair_path(tmp_path, pair, "train")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": pair.cell.name, "pair": pair.name, "part": "train", "seed": SEED,
+                                "space": {"load": [0.5e-15, 30e-15], "temperature": [-40.0, 125.0]},
+                                "points": either_points(120, pins=("A1", "B1"), state="A2=0,C1=1")}))
+    training = load_training(tmp_path, pair, lambda later: Space(["A2=0,C1=1"], 2e-15, 1 / 0.6))
+    fit_pairs(None, [training], tmp_path / "fit", 0, SEED, 1, log=lambda text: None)
+    model = fit.half_model(tmp_path / "fit", pair, "second")
+    assert model.meta["figures"]["transition"]["region"]
+
+    # the case lies past the output's last slew threshold in A1's own run, where t_MIS and t_SIS are 309.0 ps
+    found, simulated = fit.query_of([case.point], pair.arc.first)
+    assert fit.transition_margin(model.space, found)[0] < 0.0
+    predicted = model.predict(found)["transition"][0]
+    assert predicted == found.t_sis[0] == pytest.approx(simulated["transition"][0], abs=0.1 * PS)
+    assert predicted == pytest.approx(309.0 * PS, abs=0.05 * PS)
 
 
 @pytest.fixture

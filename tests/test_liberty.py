@@ -9,6 +9,7 @@ from jetty_effort.bench import temperature_tag
 from jetty_effort.cells import load_catalogue
 from jetty_effort.kit import open_kit
 from jetty_effort.liberty import LibertyError, library_name, timing_groups, write_library
+from synthetic import crossings
 
 SIZE = 13
 CASES = Path(__file__).resolve().parent / "cases"
@@ -27,7 +28,8 @@ def measured(cell):
                 ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"))}
             states.append({"state": dict(state.values), "label": state.label, "sense": state.sense,
                            "when": state.when, "sdf_cond": state.sdf_cond,
-                           "capacitance": {"rise": 0.002, "fall": 0.0018}, "tables": tables})
+                           "capacitance": {"rise": 0.002, "fall": 0.0018}, "tables": tables,
+                           "crossings": crossings(tables)})
         pins[pin] = {"states": states}
     leakage = [{"state": state, "output": 0.0, "leakage": 0.01 + index} for index, state in enumerate(cell.states())]
     return {"cell": cell.name, "index_1": [0.01 * 1.5 ** i for i in range(SIZE)],

@@ -13,7 +13,7 @@ from jetty_effort.kit import open_kit
 from jetty_effort.measurements import Manifest, check_measured
 from jetty_effort.netlists import Thresholds
 from jetty_effort.nldm import TABLES
-from synthetic import calibration_entry, effort
+from synthetic import calibration_entry, crossings, effort
 
 SIZE = 13
 CATALOGUE = load_catalogue()
@@ -28,7 +28,8 @@ def synthetic(cell, temperature):
                                  "when": state.when, "sdf_cond": state.sdf_cond,
                                  "capacitance": {"rise": 0.002, "fall": 0.0018},
                                  "supply_settle": {"rise": {"ratio": 3.0, "point": 0}, "fall": {"ratio": 2.0, "point": 1}},
-                                 "tables": {name: [list(row) for row in table] for name in TABLES}}
+                                 "tables": {name: [list(row) for row in table] for name in TABLES},
+                                 "crossings": crossings({name: table for name in TABLES})}
                                 for state in cell.side_states(pin)]}
     leakage = [{"state": state, "output": 0.0, "leakage": 0.01} for state in cell.states()]
     return {"cell": cell.name, "temperature": temperature, "index_1": [0.01 * 1.5 ** i for i in range(SIZE)],
@@ -243,6 +244,11 @@ MEASURE_EDITS = [
     (edited(lambda data: data["pins"]["A"]["states"][0].update(sdf_cond="B == 1'b1")),
      "pins.A.states[0].sdf_cond is \"B == 1'b1\", not \"B == 1'b1 && C == 1'b1\", which its state gives"),
     (edited(early_delay), "pins.A.states[0].tables.cell_rise[3][2] is -0.0281"),
+    (edited(lambda data: data["pins"]["A"]["states"][0].pop("crossings")), "pins.A.states[0] has no key 'crossings'"),
+    (edited(lambda data: data["pins"]["B"]["states"][0]["crossings"]["fall"][2][3].pop()),
+     "pins.B.states[0].crossings.fall[2][3] has 8 entries, not 9"),
+    (edited(lambda data: data["pins"]["C"]["states"][0]["crossings"].pop("rise")),
+     "pins.C.states[0].crossings has no key 'rise'"),
 ]
 
 
@@ -279,6 +285,12 @@ LIMITS = [
     ("pins.A.states[0].tables.rise_transition[5][7]", lambda data: 0.0, lambda data: 1e-12, "is 0.0, not positive"),
     ("pins.B.states[0].tables.fall_transition[0][12]", lambda data: 0.0, lambda data: 1e-12,
      "is 0.0, not positive"),
+    ("pins.A.states[0].crossings.rise[3][2][5]", lambda data: data["pins"]["A"]["states"][0]["crossings"]["rise"][3][2][4],
+     lambda data: math.nextafter(data["pins"]["A"]["states"][0]["crossings"]["rise"][3][2][4], math.inf),
+     "not after"),
+    ("pins.B.states[0].crossings.fall[7][0][8]", lambda data: data["pins"]["B"]["states"][0]["crossings"]["fall"][7][0][7],
+     lambda data: math.nextafter(data["pins"]["B"]["states"][0]["crossings"]["fall"][7][0][7], -math.inf),
+     "not before"),
     ("pins.A.states[0].tables.cell_rise[3][2]", lambda data: -half_ramp(data, 3, "fall") * (1 + 1e-6),
      lambda data: -half_ramp(data, 3, "fall") * (1 - 1e-6),
      "below -0.028125, which is minus half the full ramp of its falling input at index_1[3]"),

@@ -8,7 +8,7 @@ import pytest
 from jetty_effort import mis
 from jetty_effort.bench import InputError
 from jetty_effort.cells import load_catalogue, mis_arcs, mis_pairs, mis_skipped
-from jetty_effort.mis import (DIRECTED_SKEWS, EDGE_SKEWS, MEASURES, PLACEMENT_TOLERANCE, SLEW_RANGE, Pair, directed, half,
+from jetty_effort.mis import (DIRECTED_SKEWS, MEASURES, PLACEMENT_TOLERANCE, SLEW_RANGE, Pair, directed, half,
                               edges, hypercube, load_range, measure_mis, measure_points, pair_path, parse_pairs,
                               point_key, row, split, summarise, summary_lines)
 from jetty_effort.netlists import Thresholds
@@ -43,7 +43,8 @@ def measures(arc, first_delay, second_delay, skew, mis_delay):
               "first_time": 100e-12, "second_time": 100e-12 + max(skew, 0.0), "shoulder_length": 0.0,
               "shoulder_area": 0.0}
     for prefix in ("first_", "second_", "mis_"):
-        result.update({f"{prefix}transition": 40e-12, f"{prefix}start": start, f"{prefix}end": end})
+        result.update({f"{prefix}transition": 40e-12, f"{prefix}to_last": 26e-12, f"{prefix}start": start,
+                       f"{prefix}end": end})
     return result
 
 
@@ -163,16 +164,19 @@ def test_directed_points_of_every_side_state():
     assert sorted(set(DIRECTED_SKEWS)) == [-0.25, -0.05, 0.05, 0.25]
 
 
+EDGE_VALUES = [-2.0, -1.8, -0.6, -0.15, -0.02, 0.02, 0.15, 0.6, 1.8, 2.0]
+
+
 def test_edge_points_hold_every_corner_at_both_end_temperatures():
     points = edges(A22OI_BOTH, LOADS)
-    assert len(points) == 64
+    assert len(points) == 80
     assert Counter((point["slew"], point["load"], point["temperature"]) for point in points) == {
-        (slew, load, temperature): 8 for slew in SLEW_RANGE for load in LOADS for temperature in (-40.0, 125.0)}
-    assert Counter(point["a"] for point in points) == {sign * skew: 8 for skew in EDGE_SKEWS for sign in (1, -1)}
-    assert Counter(half(point) for point in points) == {"first": 32, "second": 32}
+        (slew, load, temperature): 10 for slew in SLEW_RANGE for load in LOADS for temperature in (-40.0, 125.0)}
+    assert Counter(point["a"] for point in points) == {value: 8 for value in EDGE_VALUES}
+    assert Counter(half(point) for point in points) == {"first": 40, "second": 40}
     labels = [arc.label for arc in A22OI_BOTH.arcs]
     assert [point["state"] for point in points[:4]] == labels + labels[:1]
-    assert Counter(point["state"] for point in points) == {labels[0]: 22, labels[1]: 21, labels[2]: 21}
+    assert Counter(point["state"] for point in points) == {labels[0]: 27, labels[1]: 27, labels[2]: 26}
 
 
 @pytest.mark.parametrize("library, temperatures", [((27.0,), (-40.0, 27.0, 125.0)),
@@ -180,22 +184,22 @@ def test_edge_points_hold_every_corner_at_both_end_temperatures():
                                                    ((125.0,), (-40.0, 125.0))])
 def test_edge_points_join_every_library_temperature(library, temperatures):
     points = edges(A22OI_BOTH, LOADS, library)
-    assert len(points) == 32 * len(temperatures)
-    assert Counter(point["temperature"] for point in points) == {temperature: 32 for temperature in temperatures}
+    assert len(points) == 40 * len(temperatures)
+    assert Counter(point["temperature"] for point in points) == {temperature: 40 for temperature in temperatures}
+    assert Counter(point["a"] for point in points) == {value: 4 * len(temperatures) for value in EDGE_VALUES}
     assert {point["origin"] for point in points} == {"edge"}
 
 
 def test_edge_points_of_a_sample_at_27_c_alone_are_drawn_once(tmp_path, no_netlists):
     points = edges(A22OI_BOTH, LOADS, (27.0,), (27.0, 27.0))
-    assert len(points) == 32
+    assert len(points) == 40
     assert Counter((point["slew"], point["load"], point["temperature"], point["a"]) for point in points) == {
-        (slew, load, 27.0, sign * skew): 1 for slew in SLEW_RANGE for load in LOADS for skew in EDGE_SKEWS
-        for sign in (1, -1)}
+        (slew, load, 27.0, value): 1 for slew in SLEW_RANGE for load in LOADS for value in EDGE_VALUES}
 
     measure_mis(Bench(stems([NAND_BOTH])), [NAND_BOTH], 30, 7, tmp_path, (27.0,), (27.0, 27.0))
     train = read_part(tmp_path, NAND_BOTH, "train")["points"]
     keys = [(point["slew"], point["load"], point["temperature"], point["a"]) for point in train]
-    assert len([point for point in train if point["origin"] == "edge"]) == 32
+    assert len([point for point in train if point["origin"] == "edge"]) == 40
     assert len(set(keys)) == len(keys)
 
 
@@ -364,7 +368,7 @@ def test_measure_mis_writes_seeded_disjoint_training_and_test_files(tmp_path, no
         assert (train["seed"], train["samples"], test["seed"], test["samples"]) == (7, 30, 7, 30)
         assert (train["part"], test["part"]) == ("train", "test")
         assert not [point for point in train["points"] if point["origin"] == "directed"]
-        assert len([point for point in train["points"] if point["origin"] == "edge"]) == 64
+        assert len([point for point in train["points"] if point["origin"] == "edge"]) == 80
         assert not [point for point in test["points"] if point["origin"] == "edge"]
         assert len([point for point in test["points"] if point["origin"] == "directed"]) == 16 * len(pair.arcs)
         hypercube_count = sum(point["origin"] == "hypercube" for point in train["points"] + test["points"])

@@ -58,7 +58,7 @@ def test_looped_point_equals_plain_decks(bench):
                 continue
             assert looped[name] == pytest.approx(six_digits(value), rel=1e-6, abs=0.0), name
             compared += 1
-    assert compared == 7
+    assert compared == 10
 
     # the point runs at 90 C, so a session that left the temperature at 27 C would differ
     cold = measure_points(bench, pair, [dict(point, temperature=27.0)], "looped_cold")[0]
@@ -143,7 +143,8 @@ def test_shoulder_of_hand_made_waveforms(bench):
 
 def test_held_out_cases_simulate_again(bench):
     cases = load_held_out_cases(HELD_OUT_CASES)
-    assert [case.name for case in cases] == ["transition_cold", "delay_hot", "delay_warm", "causal_region"]
+    assert [case.name for case in cases] == ["transition_cold", "delay_hot", "delay_warm", "causal_region",
+                                             "transition_region", "edge_end"]
     for case in cases:
         pair = pair_of(case.cell.short, case.pair)
         point = {key: case.point[key] for key in ("origin", "index", "state", "a", "slew", "load", "temperature")}
@@ -157,6 +158,32 @@ def test_held_out_cases_simulate_again(bench):
             assert abs(values["delay"][0] - values["d_sis"][0]) <= 0.1e-12
             continue
         assert abs(values[case.figure][0] - case.probe_simulated_ps * 1e-12) <= 0.05e-12, case.name
+
+
+# skew, then t_MIS, t_SIS and, where the review gives them, d_MIS and d_SIS in ps, from the design review's fourth
+# round, cases 41 and 42
+REVIEW_SWEEPS = {
+    ("o211ai_1", "A1_fall_B1_fall", "A2=0,C1=1", 1.21e-9, 3.9e-15, 115.0): [
+        (1.0, 308.9, 309.0, None), (1.25, 309.0, 309.0, 446.5), (1.5, 309.0, 309.0, 446.5),
+        (1.9, 309.0, 309.0, 446.5), (2.0, 309.0, 309.0, 446.5)],
+    ("nand2_8", "A_fall_B_fall", "none", 0.257e-9, 400.7e-15, 7.8): [
+        (-1.9, 454.1, 561.5, None), (-1.99, 465.7, 561.5, None), (-2.0, 467.0, 561.5, None)],
+}
+
+
+@pytest.mark.parametrize("key", list(REVIEW_SWEEPS), ids=[key[0] for key in REVIEW_SWEEPS])
+def test_fourth_round_figures_simulate_again(bench, key):
+    short, name, state, slew, load, temperature = key
+    pair = pair_of(short, name)
+    points = [{"origin": "check", "index": index, "state": state, "a": a, "slew": slew, "load": load,
+               "temperature": temperature} for index, (a, *_) in enumerate(REVIEW_SWEEPS[key])]
+    rows = measure_points(bench, pair, points, f"review_{short}")
+    values = simulated_of(rows, pair.arc.first)
+    for index, (a, t_mis, t_sis, delay) in enumerate(REVIEW_SWEEPS[key]):
+        assert round(values["transition"][index] * 1e12, 1) == t_mis, a
+        assert round(values["t_sis"][index] * 1e12, 1) == t_sis, a
+        if delay is not None:
+            assert round(values["delay"][index] * 1e12, 1) == round(values["d_sis"][index] * 1e12, 1) == delay, a
 
 
 def test_written_factors_of_a22oi_4_a1_rising_at_the_centre_against_plain_decks(bench):

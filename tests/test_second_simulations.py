@@ -21,7 +21,7 @@ def test_pin_capacitance_agrees_with_the_fanout_bench(bench, inverter):
     nldm_results, fanout_results, dc = bench.run([middle, copies, states_deck(bench, cell, TEMPERATURE, "states")],
                                                  "second bench")
 
-    _, capacitance, _ = tables(bench, middle, nldm_results, [slews[6]], [loads[6]], state, supply(cell, dc))
+    _, _, capacitance, _ = tables(bench, middle, nldm_results, [slews[6]], [loads[6]], state, supply(cell, dc))
     single_input = (capacitance["rise"] + capacitance["fall"]) / 2 * bench.kit.header().capacitance
     fanout = _row(fanout_results[0], bench.kit.vdd, Fanout(4))["c_pin"]
 
@@ -44,7 +44,7 @@ def test_supply_energy_of_a_rising_output_is_the_load_charge(bench, inverter):
     assert 1.0 <= rising / load_energy <= 1.1
     assert abs(falling) < 0.05 * load_energy
 
-    table, _, _ = tables(bench, deck, [result], [slews[6]], [loads[-1]], state, supply(cell, dc))
+    table, _, _, _ = tables(bench, deck, [result], [slews[6]], [loads[-1]], state, supply(cell, dc))
     header = bench.kit.header()
     internal = table["rise_energy"][0][0] * header.capacitance * header.scale("voltage_unit") ** 2
     assert abs(internal) < 0.1 * load_energy
