@@ -5,7 +5,7 @@ The design review of the plan was held before design work on it began. It looked
 
 The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last four rows of that round were found while the fanout sweep of every pin, the extraction choice, the MIS bench and the fit were built. The last two rows come from a run of every command on damaged and partial builds. Results, section Cases of the second review, gives its figures and says whether each case holds.
 
-The last three rows come from a fourth round, on the cost of the selection and of CI. The other rows of that round touch parts that are not rebuilt yet, the transitions' causal region, the edge points at the ends of skew, the shoulder model, the writer's skew grid and the written-factors search, and signoff/pending holds each of them by name.
+The last twelve rows come from a fourth round. Its first rows came from runs of the project's own bench at the points where the full fit missed, from its recorded times and from a mutation of the writer and the written-factors check, and the rest from a reading of the revised plan. Where a row's part is not built yet, the shoulder model, the writer's skew grid and the written-factors search, signoff/pending holds it by name.
 
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
@@ -244,6 +244,42 @@ The third round measured the first build of the fit on the full measurement, on 
      - medium
      - CI's time on two cores is measured stage by stage and decides what moves. ``.ci/run`` prints the wall time of each stage.
      - Results, section CI on two cores.
+   * - An 'either' arc's transition is exactly t_SIS once the later input starts after the output's last slew threshold, and no region or feature said so. o211ai_1 A1 and B1 falling, A2 = 0, C1 = 1, 1.21 ns, 3.9 fF, 115 °C: t_MIS = t_SIS = 309.0 ps for a from 1.25 to 2.0, predicted 196.0 ps at a = 1.90. Six of o211ai_1's seven misses were transitions.
+     - high
+     - The transitions' causal region with its margin m_t, under the delay region's 0.1 ps rule, and m_t / n in the causal set.
+     - tests/test_fit.py ``test_transition_margin_at_a_hand_worked_point``, ``test_transition_region_needs_every_training_point_in_it_within_0_1_ps``, ``test_causal_regions_are_not_used_without_a_point_in_them_or_on_a_both_arc`` and ``test_transition_region_predicts_the_single_input_transition_at_the_review_point``, and the held-out case transition_region, which tests/test_mis_simulations.py ``test_held_out_cases_simulate_again`` and ``test_fourth_round_figures_simulate_again`` simulate again.
+   * - Edge points stopped at abs(a) = 1.8 while the sample runs to 2. nand2_8 A and B falling, A later, 0.257 ns, 400.7 fF, 7.8 °C: t_MIS 465.7 ps at a = -1.99 and 467.0 ps at -2.0, predicted 508.2 ps, 1.83 times the bound.
+     - medium
+     - Edge points at a = ±2 as well.
+     - tests/test_mis.py ``test_edge_points_hold_every_corner_at_both_end_temperatures`` and ``test_edge_points_of_a_sample_at_27_c_alone_are_drawn_once``, and the held-out case edge_end.
+   * - A step in mux2i_1's output shows case 40's cause. A1 rising, S falling, A0 = 1, 1.37 ns, 1.1 fF, 109 °C: the delay rises to 338.3 ps at a = 0.25 with a shoulder at 0.65 of the supply, and drops to 221.2 ps at 0.275 and 164.3 ps at 0.30. The transition jumps at each slew threshold. The full fit predicted 406.1 ps at a = 0.415 against 112.7 ps.
+     - high
+     - A waveform model of smooth quantities, as a candidate for halves with shoulders, whose delay and transition are the threshold crossings of the waveform it describes.
+     - Not built, pending as ``jetty-effort:fit:shoulders``.
+   * - The writer's skew grid of 41 points steps 0.05 in g, wider than the step of the case above, so a late entry can sit below the sawtooth's peak.
+     - medium
+     - A grid of 401 points.
+     - Not built, pending as ``jetty-effort:write:skew-grid``.
+   * - A mutation that takes the greatest predicted transition over skew for an early entry instead of the least passed the fast tests, because the stand-in model's transition does not change with skew.
+     - medium
+     - The stand-in's transition varies with skew, and a test holds the early transition to its least.
+     - tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation``. With the mutation made by hand in a working copy and not kept, the test fails.
+   * - The writer had no value for m_t. It starts no simulation, and the base tables held only the 50 % delay and the transition. Half the transition as the time to the last threshold is 16 % of t_SIS short on a single-pole edge, 49 ps on o211ai_1's 309 ps.
+     - high
+     - The single-input transients record the output's crossing of every tenth of the supply beside the tables, and the one feature function reads them.
+     - tests/test_fit_simulations.py ``test_writer_causal_features_equal_the_mis_bench_at_one_grid_point``, and the crossings' checks in tests/test_measurements.py.
+   * - The written-factors sweep can fail a correct entry and pass a wrong one. On the step's arc its fixed skews read about 320 ps at a = 0.25, while the transition peaks near a = 0.37 at about 540 ps. Eight runs spaced 0.044 apart miss the peak by up to 74 ps against a bound of 27 ps, a shoulder on another arc is never searched, and the sweep stopped at abs(a) = 1 while the writer takes extremes up to 2.
+     - high
+     - Skews to ±2, bisection to 0.005 in every interval whose ends differ by more than the bound or bracket an interior extreme, and runs at the writer's own extreme of each half and its neighbours.
+     - The skews to ±2 are built (the row above on the sweep's end). The search is not built, pending as ``jetty-effort:factors:search``.
+   * - The shoulder model as first written had no target where there is no shoulder, so it could not be fitted on a whole half, and fitted on shoulder points alone it would predict stalls where there are none.
+     - high
+     - Quantities defined at every point: the times at which the old path stops driving and the new path starts, from the cell's internal select node, and the level from E's single-input crossings at the stop time, held at the rails.
+     - Not built, pending as ``jetty-effort:fit:shoulders``.
+   * - The seed-8 test file was called unseen, but its miss at a = -1.99 led to the edge points at ±2.
+     - medium
+     - Seed 8 is a design file, and a seed-9 file is read once after the models are fixed and reported as it falls.
+     - ``scripts/second_test.py --part third --seed 9`` and Results, section MIS models.
    * - In CI's sample at 27 °C alone the edge points of -40 °C, 27 °C and 125 °C coincide, and a leave-one-out score of a point with a twin is close to zero, at the corners where the earlier misses were. The sampler already took the edge temperatures as a set, but no test held that for a sample at one temperature.
      - low
      - The rule is written in Method, and a test holds it.

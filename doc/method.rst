@@ -158,6 +158,8 @@ Starting each edge from DC was chosen because a chained second edge depends on h
 
 The deck computes each transient's maximum step itself, from the slew that the point before it printed, so that the kit's table values never enter the rule. Each point prints the step it used. A point whose output has not settled at the end of its window fails the deck, naming the deck, the point and the edge.
 
+Each transient also records the output's last crossing of every tenth of the supply, from 0.1 to 0.9, measured from the input's 50 % crossing. They are kept beside the tables as ``crossings``, one list of nine times per grid point and output edge, and never written to Liberty. The writer's causal features take from them the time from the output's 50 % crossing to its last slew threshold crossing. A transition does not give that time, because on a single-pole edge the part from 50 % to 80 % is 66 % of the 20 % to 80 % time, not half of it. A measurement file without them, or with crossings out of the order of their edge, is refused with the command that measures the cell again.
+
 The supply current at the window's end is compared with the DC leakage of the state that the edge leaves, and ``measure`` keeps and prints the largest ratio of each pin state. It is a record and not a rule. The architecture dropped a rule that the current fall within ten times the leakage, because internal nodes that settle through devices in subthreshold leave a 1/t current that no practical window meets and that moves no delay or slew, and signoff/pending no longer holds it.
 
 The DC states deck drives every input from a DC source and leaves the output open. It runs an operating point in every input state and prints the output level and the supply current. tests/test_truth_table.py holds the output levels of all eight cells to their functions in cells.toml.
@@ -237,6 +239,8 @@ In a single-input transient the other input is held at its initial value for an 
      - the input with the later and the earlier arrival, Y for a ≥ 0
    * - MIS delay
      - output 50 % time less X's 50 % crossing
+   * - to last threshold
+     - in each transient, the time from the output's last 50 % crossing to its last crossing of the slew threshold that the edge reaches last
    * - late excess, early excess
      - output 50 % time less the arrival of L, and less the arrival of E
 
@@ -284,11 +288,11 @@ Sample and split
      - -40 °C to 125 °C
      - uniform
 
-The hypercube points fall into two halves by the sign of a. A generator seeded with (SEED, 1) permutes each half, and the first fifth of it, rounded, moves into the test file. The directed points go to the test file as well. They are a = ±0.05 and ±0.25 at the four corners of slew and load at 27 °C, 16 points for every arc and side state. Edge points go to the training file. They are a = ±0.02, ±0.15, ±0.6 and ±1.8 at the four corners of slew and load at -40 °C, at 125 °C and at every library temperature of the run, 32 points for each temperature of each pair, with the side states dealt in turn. A run at -40, 27, 100 and 125 °C thus has 128 edge points a pair, and a run at 27 °C alone 96. A hypercube of a few hundred points leaves the corners nearly empty, and a model fitted without them extrapolates there, where the directed points and the libraries' corner entries lie.
+The hypercube points fall into two halves by the sign of a. A generator seeded with (SEED, 1) permutes each half, and the first fifth of it, rounded, moves into the test file. The directed points go to the test file as well. They are a = ±0.05 and ±0.25 at the four corners of slew and load at 27 °C, 16 points for every arc and side state. Edge points go to the training file. They are a = ±0.02, ±0.15, ±0.6, ±1.8 and ±2 at the four corners of slew and load at -40 °C, at 125 °C and at every library temperature of the run, 40 points for each temperature of each pair, with the side states dealt in turn. A run at -40, 27, 100 and 125 °C thus has 160 edge points a pair. The ends a = ±2 are edge points because the sample space ends there. On nand2_8 with A and B falling, A later, at 0.257 ns, 400.7 fF and 7.8 °C, t_MIS is 454.1 ps at a = -1.9, 465.7 ps at -1.99 and 467.0 ps at -2, and a model whose last edge points lay at ±1.8 predicted 508.2 ps at -1.99. A hypercube of a few hundred points leaves the corners nearly empty, and a model fitted without them extrapolates there, where the directed points and the libraries' corner entries lie.
 
-``--mis-temperature T`` narrows the whole MIS sample to one temperature. The hypercube, the directed points and the edge points then all lie at T, the files' sample space says so, and the models refuse any other temperature. CI runs its sample this way at its library temperature, 27 °C. The edge temperatures are then one, and every edge point is drawn once, 32 a pair, because a leave-one-out score of a point with a twin in the training file is close to zero. The same seed gives identical files. ``--pairs`` narrows the pairs, for example to ``nand3_2,a22oi_4:A1:A2``, and ``--samples 0`` measures no MIS.
+``--mis-temperature T`` narrows the whole MIS sample to one temperature. The hypercube, the directed points and the edge points then all lie at T, the files' sample space says so, and the models refuse any other temperature. CI runs its sample this way at its library temperature, 27 °C. The edge temperatures are then one, and every edge point is drawn once, 40 a pair, because a leave-one-out score of a point with a twin in the training file is close to zero. The same seed gives identical files. ``--pairs`` narrows the pairs, for example to ``nand3_2,a22oi_4:A1:A2``, and ``--samples 0`` measures no MIS.
 
-``python scripts/second_test.py --pairs nand2_8,a22oi_4:A1:A2 --seed 8`` draws a second hypercube of the same count with another seed and simulates only its test fifth into PAIR.second.json, which ``fit`` judges beside the first test file. ``measure`` writes build/measure/mis/CELL/PAIR.train.json and PAIR.test.json, where PAIR reads like A1_rise_A2_rise. Each file holds the pair, its arcs and kinds, the seed, the sample count, the sample space and one record per point with every figure above in seconds. build/measure/mis/summary.json and the printed table give each pair's largest late excess and most negative early excess, each beside the single-input delay of its reference input. ``jetty_effort.mis.measure_points`` runs any further list of points, such as refinement points, through the same decks and cache.
+``python scripts/second_test.py --pairs nand2_8,a22oi_4:A1:A2 --seed 8`` draws a second hypercube of the same count with another seed and simulates only its test fifth into PAIR.second.json, which ``fit`` judges beside the first test file. ``--part third --seed 9`` writes PAIR.third.json the same way. The seed-8 files led to the edge points at ±2, so they count as design files, and the seed-9 files are read once the models are fixed. ``measure`` writes build/measure/mis/CELL/PAIR.train.json and PAIR.test.json, where PAIR reads like A1_rise_A2_rise. Each file holds the pair, its arcs and kinds, the seed, the sample count, the sample space and one record per point with every figure above in seconds. build/measure/mis/summary.json and the printed table give each pair's largest late excess and most negative early excess, each beside the single-input delay of its reference input. ``jetty_effort.mis.measure_points`` runs any further list of points, such as refinement points, through the same decks and cache.
 
 A 'both' arc does not forget its earlier input within the separations run here, so its late excess does not fall to zero when the inputs lie far apart. On nand3_2 with A and B rising at 0.05 ns and 5 fF and 27 °C, B switching 1 ns after A gives a late excess of -1.83 ps, where the single-input run of B predicts 0, and 20 ns after A still -1.08 ps. With A switching last the excess is 0.00 ps. tests/test_mis_simulations.py lists the first order as a miss, and signoff/pending holds it. A probe at the same point, not kept in the repository, gave -8.8 ps (1 ns) and -10.1 ps (5 ns) on nor4_1 with A and B falling and A last, against a single-input delay of 347 ps. The cause was not looked into.
 
@@ -331,7 +335,7 @@ Each model is measured from its reference input, L for a 'both' arc and E for an
      - the plain set, u = g x slew / n, log(ramp / t_SIS) and the square root of g
      - polynomial ridge
    * - causal
-     - m / n, o / n, u, log(ramp / t_SIS), d_SIS / (ramp + t_SIS), temperature in °C, side state
+     - m / n, m_t / n, o / n, u, log(ramp / t_SIS), d_SIS / (ramp + t_SIS), temperature in °C, side state
      - Gaussian process
 
 h is the load over L's input capacitance on its edge, measured by the single-input bench at the temperature nearest 27 °C, and ramp is the full input ramp. The side state enters as one column per state when a pair has more than one.
@@ -341,7 +345,9 @@ The causal margin m is the time from the start of L's ramp to E's arrival, d_L +
 Causal region
 ~~~~~~~~~~~~~
 
-An 'either' point with m ≤ 0 has its later input start after the output has crossed 50 % in E's own single-input run. Until L starts, the MIS transient and E's single-input transient are the same circuit with the same inputs, so d_MIS = d_SIS there. A half uses this region for its delay model when it holds at least one training point and every training point in it has d_MIS within 0.1 ps of d_SIS. The delay model is then fitted and cross-validated on the other points, and in the region it predicts d_SIS, which counts in the cross-validation score like any other prediction. A static hazard breaks the rule, as on mux2i_1 with S, and such a half does not use the region. Transition models never use it, because the output's last threshold can be crossed after L starts.
+An 'either' point with m ≤ 0 has its later input start after the output has crossed 50 % in E's own single-input run. Until L starts, the MIS transient and E's single-input transient are the same circuit with the same inputs, so d_MIS = d_SIS there. A half uses this region for its delay model when it holds at least one training point and every training point in it has d_MIS within 0.1 ps of d_SIS. The delay model is then fitted and cross-validated on the other points, and in the region it predicts d_SIS, which counts in the cross-validation score like any other prediction. A static hazard breaks the rule, as on mux2i_1 with S, and such a half does not use the region.
+
+Transitions have a region of their own, later than the delay's, because the output's last slew threshold is crossed after its 50 % point. Its margin m_t is m plus the time from the output's 50 % crossing to its last slew threshold crossing in E's single-input run. The MIS bench records that time at every point, and the writer takes it from the single-input bench's recorded crossings, never from the transition. An 'either' point with m_t ≤ 0 has its later input start after E's output has crossed its last slew threshold, so t_MIS = t_SIS there. A transition model uses this region under the same rule, when every training point in it has t_MIS within 0.1 ps of t_SIS, and then predicts t_SIS in it. On o211ai_1 with A1 and B1 falling, A2 = 0 and C1 = 1, at 1.21 ns, 3.9 fF and 115 °C, m_t changes sign between a = 1.2 and 1.25, and t_MIS equals t_SIS, 309.0 ps, from a = 1.25 on. A 'both' point never lies in either region. The function ``jetty_effort.fit.features`` builds m_t for training and prediction alike, and m_t / n joins the causal set.
 
 Selection
 ~~~~~~~~~
@@ -383,9 +389,9 @@ A model refuses a temperature outside its sample's temperatures unless the calle
 Held-out check
 ~~~~~~~~~~~~~~
 
-After every model is saved, ``fit`` reads each pair's test file once. Every test point, the held-out fifth and the directed points alike, is predicted from its own single-input runs, and it passes when its delay and its transition each lie within the larger of 5 % and 2 ps of the simulated ones. A half passes when all its test points do. Where measure's folder holds a second test file of the pair, its points are judged the same way, and the half passes only if they pass too. The held-out cases in tests/cases/mis_held_out.toml are judged as test points of their half, when the half's sample space holds their temperature. ``python scripts/held_out_cases.py`` writes that file with the MIS bench.
+After every model is saved, ``fit`` reads each pair's test file once. Every test point, the held-out fifth and the directed points alike, is predicted from its own single-input runs, and it passes when its delay and its transition each lie within the larger of 5 % and 2 ps of the simulated ones. A half passes when all its test points do. Where measure's folder holds a second or a third test file of the pair, their points are judged the same way, and the half passes only if they pass too. The held-out cases in tests/cases/mis_held_out.toml are judged as test points of their half, when the half's sample space holds their temperature. ``python scripts/held_out_cases.py`` writes that file with the MIS bench.
 
-build/fit/report.json gives, for each half, the family, settings, feature set, target, causal region and cross-validation scores before and after refinement of both models, the counts of training, refinement, test and directed points and of the training and test points in the causal region, the worst delay and transition errors with their points, the second file's and the cases' results, and the ratio of predicted d_MIS at g = 0 to d_SIS at each directed corner and side state where d_SIS is at least 10 ps. ``fit`` prints the table, how often each family, setting, feature set and target was chosen, and, for every half whose larger cross-validation score stays above 5 after refinement, its three worst cross-validation points with their shoulders.
+build/fit/report.json gives, for each half, the family, settings, feature set, target, causal region and cross-validation scores before and after refinement of both models, the counts of training, refinement, test and directed points and of the training and test points in each causal region, the worst delay and transition errors with their points, the second and third files' and the cases' results, and the ratio of predicted d_MIS at g = 0 to d_SIS at each directed corner and side state where d_SIS is at least 10 ps. ``fit`` prints the table, how often each family, setting, feature set and target was chosen, and, for every half whose larger cross-validation score stays above 5 after refinement, its three worst cross-validation points with their shoulders.
 
 A half that misses does not fail ``fit``, whose message names each cell with a half that missed and its worst error. Such a cell is left out of the early and late libraries. With ``--pending signoff/pending``, as ``make library`` runs it, ``fit`` fails unless every such cell has a row ``jetty-effort:fit:CELL``. ``fit --judge`` fits nothing, judges the saved models on the test files again and fails when any half misses. The lead-flip fault of signoff/ci.toml runs it on a22oi_4 (A1, A2).
 

@@ -27,14 +27,16 @@ NS = 1e-9
 
 class Model:
     """A stand-in half model: a 'both' arc 10 ps slower than its reference input less 5 ps per unit of g, an
-    'either' arc 20 ps faster less 10 ps per unit of g; transitions 1.1 and 0.9 times the reference's."""
+    'either' arc 20 ps faster less 10 ps per unit of g; transitions 1.1 - 0.05 g and 0.9 + 0.05 g times the
+    reference's, so that the greatest and the least over skew lie at opposite ends."""
 
     def predict(self, query):
         if (query.temperature < -40).any() or (query.temperature > 125).any():
             raise ModelError(f"temperature {query.temperature[0]:g} °C is outside the model's -40 to 125 °C")
         delay = np.where(query.either, query.d_sis - 20e-12 - 10e-12 * query.g,
                          query.d_sis + 10e-12 - 5e-12 * query.g)
-        return {"delay": delay, "transition": np.where(query.either, 0.9, 1.1) * query.t_sis}
+        share = np.where(query.either, 0.9 + 0.05 * query.g, 1.1 - 0.05 * query.g)
+        return {"delay": delay, "transition": share * query.t_sis}
 
 
 @pytest.fixture
@@ -71,18 +73,23 @@ def test_entries_of_nand2_8_against_a_hand_calculation(stand_in):
     assert np.allclose(a["late"]["cell_rise"], own("A", "cell_rise"))
     assert np.allclose(b["late"]["cell_rise"], own("B", "cell_rise"))
 
-    # transitions: a 'both' half scales L's, an 'either' half E's; late takes the greatest, early the least
+    # transitions: a 'both' half scales L's, an 'either' half E's; late takes the greatest over skew, at g = 0 for
+    # 'both', and early the least, at g = 2 for 'both' and g = 0 for 'either'
     assert np.allclose(a["late"]["fall_transition"], 1.1 * own("A", "fall_transition"))
     assert np.allclose(b["early"]["fall_transition"], np.minimum(own("B", "fall_transition"),
-                                                                 1.1 * own("A", "fall_transition")))
+                                                                 1.0 * own("A", "fall_transition")))
     assert np.allclose(a["early"]["rise_transition"], 0.9 * own("A", "rise_transition"))
 
-    # A later of 'either' keeps B's transition only where A's input crosses before the output, at g = 0 from 20 ps
-    margin = own("A", "cell_rise") - 0.020
-    caused, clear = margin > 0.0, np.abs(margin) > 1e-6
-    assert caused[clear].any() and not caused[clear].all()
-    expected = np.where(caused, np.maximum(own("A", "rise_transition"), 0.9 * own("B", "rise_transition")),
-                        own("A", "rise_transition"))
+    # A later of 'either' keeps B's transition only at the skews where A's input crosses before the output, that is
+    # where A's delay exceeds 20 ps + 10 ps x g + g x slew, and there the greatest lies at the largest such g
+    slews = np.asarray(measured(NAND)["index_1"])[:, None]
+    margins = [own("A", "cell_rise") - 0.020 - 0.010 * g - g * slews for g in bounds.SKEWS]
+    clear = np.all(np.abs(margins) > 1e-6, axis=0)
+    predicted = [np.where(margin > 0.0, (0.9 + 0.05 * g) * own("B", "rise_transition"), -np.inf)
+                 for g, margin in zip(bounds.SKEWS, margins)]
+    expected = np.maximum(own("A", "rise_transition"), np.max(predicted, axis=0))
+    assert np.any(margins[0][clear] > 0.0) and not np.all(margins[0][clear] > 0.0)
+    assert np.any(expected[clear] > 0.9 * own("B", "rise_transition")[clear] + 1e-9)
     assert np.allclose(np.asarray(a["late"]["rise_transition"])[clear], expected[clear])
 
 

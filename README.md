@@ -39,9 +39,9 @@ BUILD is `--build`, build by default, and the netlists are read from BUILD/extra
 
 `calibrate` takes -40, 27 and 125 °C by default and `measure` takes 27 °C. Both add 100 °C, the comparison corner at which the kit ships its other tt tables, when the temperatures lie on both sides of it, and say so. Both refuse a temperature outside -40 to 125 °C, a temperature named twice, and two temperatures that share a Liberty tag such as 027C. `measure` needs tau at each of its temperatures from `calibrate`, and refuses to start without it.
 
-`measure --samples 400 --seed 7` draws 400 Latin hypercube points for each pair of inputs with an edge each, over arrival skew, slew, load and temperature, and deals the side states out in equal shares. It adds 16 directed points for every arc and side state to the test file and 32 edge points at the slew and load corners for each of -40 °C, 125 °C and every library temperature to the training file, runs each point's two single-input transients and its MIS transient in one ngspice session, and moves a fifth of each half of the sample into the test file. It prints the seed, a table of each pair's largest late excess and most negative early excess, and the time the sample took. `--pairs` names the pairs to sample, as `all` (the default), `none`, or a comma list of cells and CELL:X:Y pairs such as `a22oi_4:A1:A2`, and `--samples 0` samples none. The same seed gives the same files. `--mis-temperature 27` puts the whole MIS sample at one temperature, as CI does, and the models fitted to it then refuse any other. Each MIS point also records the shoulder of its MIS output, where the output stops between its rails before it moves on.
+`measure --samples 400 --seed 7` draws 400 Latin hypercube points for each pair of inputs with an edge each, over arrival skew, slew, load and temperature, and deals the side states out in equal shares. It adds 16 directed points for every arc and side state to the test file and 40 edge points, at a = ±0.02, ±0.15, ±0.6, ±1.8 and ±2 and the slew and load corners, for each of -40 °C, 125 °C and every library temperature to the training file, runs each point's two single-input transients and its MIS transient in one ngspice session, and moves a fifth of each half of the sample into the test file. It prints the seed, a table of each pair's largest late excess and most negative early excess, and the time the sample took. `--pairs` names the pairs to sample, as `all` (the default), `none`, or a comma list of cells and CELL:X:Y pairs such as `a22oi_4:A1:A2`, and `--samples 0` samples none. The same seed gives the same files. `--mis-temperature 27` puts the whole MIS sample at one temperature, as CI does, and the models fitted to it then refuse any other. Each MIS point also records the shoulder of its MIS output, where the output stops between its rails before it moves on, and each transient the time from the output's 50 % crossing to its last slew threshold crossing. The single-input tables keep the output's crossing of every tenth of the supply beside them, which Liberty does not carry.
 
-`fit --refine 200 --seed 7` fits a delay model and a transition model to each half of every pair in the MIS sample, the half being the points whose later input is the same. It chooses between polynomial ridge, gradient boosting and a Gaussian process, their settings, feature sets and three targets by cross-validation, leave-one-out in closed form for ridge and the Gaussian process and five folds for boosting, adds up to 200 refinement points to each pair near the worst cross-validation errors, and chooses again. The delay model of an 'either' half predicts the single-input delay where the later input starts after the output's single-input crossing, when every training point there shows it. It then reads each test file once, and a second test file where `python scripts/second_test.py` wrote one, and prints, for each half, the chosen delay model, its cross-validation scores before and after refinement, the point counts and the worst test errors as shares of the bound, the larger of 5 % and 2 ps. It checks that every test file exists and parses before the fit starts. It judges the held-out cases of tests/cases/mis_held_out.toml as test points of their halves, prints how often each family, setting, feature set and target was chosen, and names each half whose cross-validation score stays above 5 with the shoulders of its worst points. A half that misses does not fail `fit`. It prints the cells with such a half, and with `--pending signoff/pending` it fails unless each has a row `jetty-effort:fit:CELL`. `fit --judge` fits nothing and judges the saved models again, with `--jobs` pairs at once, failing when a half misses. `--pairs` narrows the pairs as for `measure`, and both `fit` and `fit --judge` print the pairs they take and the pairs they skip. The models are saved with skops, whose loader builds only scikit-learn's types and the tree and kernel types that jetty_effort/fit.py names, so loading a model runs no code from the file.
+`fit --refine 200 --seed 7` fits a delay model and a transition model to each half of every pair in the MIS sample, the half being the points whose later input is the same. It chooses between polynomial ridge, gradient boosting and a Gaussian process, their settings, feature sets and three targets by cross-validation, leave-one-out in closed form for ridge and the Gaussian process and five folds for boosting, adds up to 200 refinement points to each pair near the worst cross-validation errors, and chooses again. The delay model of an 'either' half predicts the single-input delay where the later input starts after the output's single-input crossing, and its transition model the single-input transition where the later input starts after the output's last slew threshold crossing, each when every training point there shows it. It then reads each test file once, and a second or third test file where `python scripts/second_test.py` wrote one, and prints, for each half, the chosen delay model, its cross-validation scores before and after refinement, the point counts and the worst test errors as shares of the bound, the larger of 5 % and 2 ps. It checks that every test file exists and parses before the fit starts. It judges the held-out cases of tests/cases/mis_held_out.toml as test points of their halves, prints how often each family, setting, feature set and target was chosen, and names each half whose cross-validation score stays above 5 with the shoulders of its worst points. A half that misses does not fail `fit`. It prints the cells with such a half, and with `--pending signoff/pending` it fails unless each has a row `jetty-effort:fit:CELL`. `fit --judge` fits nothing and judges the saved models again, with `--jobs` pairs at once, failing when a half misses. `--pairs` narrows the pairs as for `measure`, and both `fit` and `fit --judge` print the pairs they take and the pairs they skip. The models are saved with skops, whose loader builds only scikit-learn's types and the tree and kernel types that jetty_effort/fit.py names, so loading a model runs no code from the file.
 
 `measure` prints the g and p table, each pin in its slowest side state. A pin state whose line misses the unseen-h check or the one-point deck is left out of the table, and `measure` fails after it has written everything else.
 
