@@ -44,11 +44,8 @@ def cell_table(report):
         found = cells.setdefault(entry["cell"], {"halves": 0, "passed": 0, "worst": 0.0, "where": ""})
         found["halves"] += 1
         found["passed"] += entry["passed"]
-        errors = [worst_of(entry)] + [worst_of(entry[part]) for part in ("second", "third") if part in entry]
-        errors += [max(item["error"] for item in case["worst"].values()) for case in entry.get("cases", [])
-                   if case["judged"]]
-        if max(errors) > found["worst"]:
-            found.update(worst=max(errors), where=f"{entry['pair'].replace('_', ' ')}, L = {entry['late_pin']}")
+        if overall(entry) > found["worst"]:
+            found.update(worst=overall(entry), where=f"{entry['pair'].replace('_', ' ')}, L = {entry['late_pin']}")
     table = [["Cell", "Halves that pass", "Worst error", "Worst half"]]
     for cell, found in cells.items():
         table.append([cell, f"{found['passed']} of {found['halves']}", f"{found['worst']:.2f}", found["where"]])
@@ -81,6 +78,29 @@ def worst_point(worst):
             f"{point['load'] * 1e15:.3g} fF, {point['temperature']:.0f} °C{state}")
 
 
+def seed_table(report, other):
+    """Halves that pass in one report and miss in the other, with both worst errors."""
+    found = {(entry["cell"], entry["pair"], entry["late_pin"]): entry for entry in other["halves"]}
+    table = [["Cell", "Pair", "L", "This report", "Other report"]]
+    for entry in report["halves"]:
+        key = (entry["cell"], entry["pair"], entry["late_pin"])
+        if key not in found:
+            raise SystemExit(f"{' '.join(key)} is in one report only")
+        twin = found[key]
+        if entry["passed"] != twin["passed"]:
+            verdicts = [f"{'pass' if item['passed'] else 'MISS'} {overall(item):.2f}" for item in (entry, twin)]
+            table.append([entry["cell"], entry["pair"].replace("_", " "), entry["late_pin"], *verdicts])
+    return table
+
+
+def overall(entry):
+    """The worst error over a half's test files and judged cases."""
+    errors = [worst_of(entry)] + [worst_of(entry[part]) for part in ("second", "third") if part in entry]
+    errors += [max(item["error"] for item in case["worst"].values()) for case in entry.get("cases", [])
+               if case["judged"]]
+    return max(errors)
+
+
 def curve_table(curve):
     table = [["Points per pair", "Halves that pass", "Worst error", "Worst half", "Median of the halves' worst",
               "Minutes"]]
@@ -97,9 +117,13 @@ def main():
                              "(default: %(default)s)")
     parser.add_argument("--cells", action="store_true", help="halves passing and the worst error of each cell")
     parser.add_argument("--shoulders", metavar="CELL", help="one cell's halves with their worst points' shoulders")
+    parser.add_argument("--against", metavar="REPORT",
+                        help="another fit's report.json; lists the halves that pass in one and miss in the other")
     arguments = parser.parse_args()
     data = json.loads(Path(arguments.path).read_text())
-    if "points" in data:
+    if arguments.against:
+        table = seed_table(data, json.loads(Path(arguments.against).read_text()))
+    elif "points" in data:
         table = curve_table(data)
     elif arguments.cells:
         table = cell_table(data)
