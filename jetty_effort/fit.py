@@ -9,6 +9,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
+import scipy.linalg
 import skops.io
 from scipy.linalg import solve_triangular
 from sklearn import config_context
@@ -281,7 +282,12 @@ def ridge_left_out(terms, values, alphas):
     left-out residual is its residual over 1 - H_ii."""
     centred = terms - terms.mean(axis=0)
     targets = values - values.mean()
-    vectors, singular, _ = np.linalg.svd(centred, full_matrices=False)
+    try:
+        vectors, singular, _ = np.linalg.svd(centred, full_matrices=False)
+    except np.linalg.LinAlgError:
+        # LAPACK's divide-and-conquer SVD fails to converge on some finite matrices with one BLAS thread, as on
+        # o211ai_1's degree-4 terms of B1 and C1 falling, so take the slower QR iteration there.
+        vectors, singular, _ = scipy.linalg.svd(centred, full_matrices=False, lapack_driver="gesvd")
     projected = vectors.T @ targets
     found = {}
     for alpha in alphas:

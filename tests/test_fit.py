@@ -148,6 +148,18 @@ def test_ridge_left_out_equals_refits_without_each_point(degree):
         assert np.max(np.abs(closed - brute)) < 1e-6 * np.ptp(values)
 
 
+def test_ridge_left_out_takes_the_slower_svd_where_the_fast_one_fails(monkeypatch):
+    matrix, values = left_out_sample()
+    terms = fit.polynomial_terms(matrix, 3)
+    expected = fit.ridge_left_out(terms, values, (1e-2,))[1e-2]
+
+    def fails(*arguments, **options):
+        raise np.linalg.LinAlgError("SVD did not converge")
+
+    monkeypatch.setattr(fit.np.linalg, "svd", fails)
+    assert np.allclose(fit.ridge_left_out(terms, values, (1e-2,))[1e-2], expected, rtol=0.0, atol=1e-9 * np.ptp(values))
+
+
 def test_a_duplicated_training_point_scores_near_zero():
     matrix, values = left_out_sample(noise=0.0)
     twin = np.vstack([matrix, matrix[:1]]), np.append(values, values[0])
