@@ -239,7 +239,7 @@ The third round measured the first build of the fit on the full measurement, on 
    * - The fit with five kernel optimisations a Gaussian-process candidate took 596 core-minutes on the full measurement, against 45 min on 8 cores, and CI on two idle cores took 7388 s, with the tests 17.7 min, logical effort about 26, NLDM about 20, the MIS sample 25 and the fit 30.
      - high
      - The Gaussian process and ridge are scored by leave-one-out residuals in closed form, a Gaussian process from its kernel fitted on the whole training file and a ridge from its hat matrix, with one kernel optimisation and two restarts a candidate. Boosting keeps its five folds. The tests run in parallel by file, CI's fanout sweep holds only the two cells its gates need, and every deck reads the kit's tt section from a file of its own. No check or fault copy was removed.
-     - tests/test_fit.py ``test_gaussian_process_left_out_equals_a_brute_force_one_with_the_kernel_held`` and ``test_ridge_left_out_equals_refits_without_each_point``, and Results, section CI on two cores.
+     - tests/test_fit.py ``test_gaussian_process_left_out_equals_a_brute_force_one_with_the_kernel_held`` and ``test_ridge_left_out_equals_refits_without_each_point``, Results, section CI on two cores, and the full fit's 35.8 min on 8 cores in Results, section MIS models.
    * - The budgets left out the written-factors search and the new candidates. The search adds up to 32 runs an entry, and CI's fit and search together need more core-minutes than two cores give in 60 minutes.
      - medium
      - CI's time on two cores is measured stage by stage and decides what moves. ``.ci/run`` prints the wall time of each stage.

@@ -1749,9 +1749,9 @@ A probe with the same bench, not kept in the repository, put B 5 ns and 20 ns af
 MIS models
 ----------
 
-Run: ``jetty-effort fit --refine 200 --seed 7 --jobs 6`` at commit a58e93b under ``taskset -c 2-7``, on the full measurement of Multiple-input switching. That measurement was ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8 --temps -40,27,125 --samples 400 --seed 7`` with the code of commit 82835ef, to which measure adds 100 °C, so each pair has edge points at -40, 27, 100 and 125 °C. The second test files of nand2_8 and a22oi_4 (A1, A2) came from ``.venv/bin/python scripts/second_test.py --pairs nand2_8,a22oi_4:A1:A2 --seed 8 --samples 400`` at the same commit, 80 points each. The fit started from a copy of the cache made before any fit, so it simulated all 10,400 refinement points itself. The tables are printed by ``.venv/bin/python scripts/fit_summary.py`` from build/fit/report.json.
+Run: ``jetty-effort fit --refine 200 --seed 7 --jobs 8`` at commit e94af74 under ``taskset -c 0-7`` on an otherwise idle machine, on the full measurement. That measurement was ``jetty-effort measure --cells nand3_2,nor4_1,a22oi_4,o211ai_1,mux2i_1,nand2_8 --temps -40,27,125 --samples 400 --seed 7 --effort-cells nand3_2,nor4_1 --jobs 6`` under ``taskset -c 2-7`` with the code of commit 7ac31bd, to which measure adds 100 °C. Each pair thus has edge points at a = ±0.02, ±0.15, ±0.6, ±1.8 and ±2 at -40, 27, 100 and 125 °C, 160 a pair, and every point records the times that the transitions' causal region needs. The measurement held 30,144 MIS points in 1254 decks. It took 60.0 min and 347 core-minutes in all, of which the MIS sample took 40.5 min, while CI runs used cores 0 and 1. The second and third test files of nand2_8 and a22oi_4 (A1, A2) came from ``.venv/bin/python scripts/second_test.py --pairs nand2_8,a22oi_4:A1:A2 --seed 8 --samples 400`` and the same with ``--part third --seed 9`` at commit e8518b9, 80 points each. The fit started from a cache with no refinement point in it, so it simulated all 10,400 refinement points itself. The tables are printed by ``.venv/bin/python scripts/fit_summary.py`` from build/fit/report.json.
 
-An error is the worst test point's, as a share of the bound of the larger of 5 % and 2 ps, so 1 is the limit. A half passes when its hypercube and directed test points, its second test file where it has one, and its held-out cases are all within the bound. 83 of the 104 halves pass, against 19 for the first build of the fit.
+An error is the worst test point's, as a share of the bound of the larger of 5 % and 2 ps, so 1 is the limit. A half passes when its hypercube and directed test points, its second and third test files where it has them, and its held-out cases are all within the bound. 90 of the 104 halves pass, against 83 for the previous full fit at commit a58e93b, whose edge points stopped at ±1.8 and which had no transition region.
 
 .. list-table::
    :header-rows: 1
@@ -1761,38 +1761,38 @@ An error is the worst test point's, as a share of the bound of the larger of 5 %
      - Worst error
      - Worst half
    * - nand3_2
-     - 10 of 12
-     - 1.18
+     - 12 of 12
+     - 0.99
      - A rise C rise, L = C
    * - nor4_1
-     - 22 of 24
-     - 1.44
-     - A rise D rise, L = D
+     - 24 of 24
+     - 0.60
+     - C rise D rise, L = D
    * - a22oi_4
      - 21 of 24
-     - 6.15
-     - A1 rise B2 rise, L = B2
+     - 1.21
+     - A1 rise B1 rise, L = B1
    * - o211ai_1
-     - 17 of 24
-     - 7.35
-     - A1 fall B1 fall, L = B1
+     - 19 of 24
+     - 3.90
+     - A2 fall B1 fall, L = A2
    * - mux2i_1
      - 11 of 16
-     - 51.95
+     - 22.32
      - A1 rise S fall, L = S
    * - nand2_8
-     - 2 of 4
-     - 1.83
+     - 3 of 4
+     - 1.50
      - A fall B fall, L = A
 
-A cell with a missed half stays out of the early and late libraries, and signoff/pending lists it with its worst error. o211ai_1's transition models keep cross-validation scores of 2.3 to 4.5 times the bound after refinement on six of its seven missed halves, so cross-validation shows these misses before the test file does. At o211ai_1 A1 and B1 falling with A2 = 0 and C1 = 1, a = 1.90, 1.21 ns, 3.9 fF and 115 °C, the MIS transition is 309.8 ps and the model predicts 196.0 ps. mux2i_1's misses are those of Shoulders below.
+nand3_2 and nor4_1 pass every half. Ten of the fourteen misses are worst on a transition. o211ai_1's five misses are all transitions of the 'either' pairs of A1 or A2 with B1 or C1, at points outside the transitions' causal region, the worst 3.90 times the bound at A2 and B1 falling with A2 later, a = -0.002, 0.061 ns, 9.41 fF and -33.5 °C, where the simulation gives 124.3 ps and the model 100.1 ps. mux2i_1's misses are those of Shoulders below. nand2_8 misses only on the seed-8 file of A and B falling with A later, by 1.50 times the bound at a = -0.80, 0.417 ns, 154.9 fF and -28.1 °C (231.0 ps simulated against 213.7 ps), and a22oi_4 by 1.03 to 1.21 on three halves of its other pairs.
 
 Choices
 ~~~~~~~
 
-The Gaussian process was chosen for every delay model and for 96 of the 104 transition models. Polynomial ridge gave the other eight transition models, at degrees 2, 3 and 4 and alphas from 0.01 to 10. Boosting was never chosen. The causal features were chosen for 82 delay models and 83 transition models, the plain features for 22 and 14, and the extended features of ridge for 7 transition models. The scaled difference was the target of 79 delay models, the ratio of 13 and the difference of 12. For transitions the figures are 53, 42 and 9. The 52 'either' halves use the causal region for their delay models, and the 52 'both' halves have no point in it.
+Every 'either' half, 52 of them, uses the causal region for its delay model and the transitions' region for its transition model. Their training files hold 1184 points in the transitions' region, and their test files 107. The 52 'both' halves have no point in either region.
 
-An earlier run of the same measurement, ``jetty-effort fit --refine 200 --seed 7 --jobs 8`` at commit 263424a, offered more settings and never chose these, which were then dropped: ridge of degree 5, ridge with alpha 1e-5, 1e-4 and 1e-3, boosting at depth 3 with rate 0.1 and at depth 4 with rate 0.03, and boosting at 400 and 800 trees. That run passed 87 of 104 halves. Its refinement generator still took each pair's place among the fitted pairs, and the 21 halves that miss here against its 17 come from the other refinement points alone, since the dropped settings were never chosen.
+The Gaussian process was chosen for 101 delay models and 99 transition models. Polynomial ridge gave the other three delay models, at degree 2 with alpha 1e-6 and degree 4 with alpha 0.01, and five transition models, at degrees 2 to 4 and alphas from 1e-6 to 10. Boosting was never chosen. The causal features were chosen for 84 delay models and 89 transition models, the plain features for 17 and 10, and the extended features of ridge for 3 and 5. The scaled difference was the target of 74 delay models, the ratio of 19 and the difference of 11. For transitions the figures are 46, 50 and 8.
 
 Fit time
 ~~~~~~~~
@@ -1812,13 +1812,106 @@ Fit time
    * - the fit above, at commit a58e93b, with 6 workers on cores 2 to 7, which a test run shared for 29 min, while CI and the learning curve used cores 0 and 1
      - 107.3 min
      - 596
+   * - the fit of this section, at commit e94af74 with leave-one-out selection, with 8 workers on 8 cores of an otherwise idle machine
+     - 35.8 min
+     - 265
 
-Core-minutes are the command's user and system time from ``/usr/bin/time -v``. The last run's 596 core-minutes are 75 minutes of 8 cores even with no idle core, so the full fit misses the 45 minutes on 8 cores. It was not run on 8 idle cores. The figure stands in signoff/pending as ``jetty-effort:fit:time``. A single-point cost run during it, ``.venv/bin/python scripts/point_cost.py --mis`` on core 7, found a22oi_4 and nand2_8 points 47 % and 46 % dearer than Cost and time gives for an idle machine, so the machine ran slower than idle throughout.
+Core-minutes are the command's user and system time from ``/usr/bin/time -v``. With leave-one-out selection the full fit ends within its 45 minutes on 8 cores by 9.2 minutes. By its progress lines, read while it ran, the first selection took about 9 minutes, the four refinement rounds with their 10,400 simulated points about 20, and the last selection about 7.
 
-Held-out cases and the second test file
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Seeds
+~~~~~
 
-tests/cases/mis_held_out.toml holds the three points of nand2_8 A and B rising, B later, where probes' models missed, and the point of the design review's case 30. ``.venv/bin/python scripts/held_out_cases.py`` simulated them at commit 224c3b3, and tests/test_mis_simulations.py ``test_held_out_cases_simulate_again`` repeats each figure within 0.05 ps.
+The seed of refinement and cross-validation changes the models. Run: ``jetty-effort fit --refine 200 --seed 8 --jobs 6`` at commit e94af74 under ``taskset -c 2-7``, on a copy of the same measurement and test files, while CI ran on cores 0 and 1 for most of it. It took 53.8 min and 307 core-minutes with 6 workers, so it gives no figure for 8 idle cores. It passes 86 of the 104 halves, against 90 with seed 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Halves that pass
+     - Worst error
+     - Worst half
+   * - nand3_2
+     - 10 of 12
+     - 1.04
+     - A rise C rise, L = C
+   * - nor4_1
+     - 24 of 24
+     - 0.69
+     - A rise B rise, L = A
+   * - a22oi_4
+     - 20 of 24
+     - 1.74
+     - B1 fall B2 fall, L = B2
+   * - o211ai_1
+     - 19 of 24
+     - 4.14
+     - A2 fall B1 fall, L = A2
+   * - mux2i_1
+     - 11 of 16
+     - 11.20
+     - A1 rise S fall, L = S
+   * - nand2_8
+     - 2 of 4
+     - 1.17
+     - A fall B fall, L = B
+
+Eight halves pass with one seed and miss with the other, each by less than 1.35 times the bound. The table is ``.venv/bin/python scripts/fit_summary.py`` with ``--against`` on the two reports, and each figure is the half's worst error over its test files and cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pair
+     - L
+     - Seed 7
+     - Seed 8
+   * - nand3_2
+     - A fall B fall
+     - B
+     - pass 0.59
+     - MISS 1.01
+   * - nand3_2
+     - A rise C rise
+     - C
+     - pass 0.99
+     - MISS 1.04
+   * - a22oi_4
+     - A1 rise B1 rise
+     - B1
+     - MISS 1.21
+     - pass 0.51
+   * - a22oi_4
+     - A2 rise B1 rise
+     - B1
+     - pass 0.97
+     - MISS 1.09
+   * - a22oi_4
+     - B1 fall B2 fall
+     - B1
+     - pass 0.72
+     - MISS 1.18
+   * - mux2i_1
+     - A0 rise S rise
+     - A0
+     - MISS 1.29
+     - pass 0.90
+   * - mux2i_1
+     - A1 fall S fall
+     - A1
+     - pass 0.41
+     - MISS 1.32
+   * - nand2_8
+     - A fall B fall
+     - B
+     - pass 0.84
+     - MISS 1.17
+
+nor4_1 passes every half with both seeds, and nand3_2 only with seed 7. o211ai_1 misses the same five halves with both seeds, and mux2i_1 the same four halves with S later, with a fifth that differs. Every held-out case passes with both.
+
+Held-out cases and the further test files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/cases/mis_held_out.toml holds the three points of nand2_8 A and B rising, B later, where probes' models missed, the point of the design review's case 30, and the points of its cases 41 and 42. ``.venv/bin/python scripts/held_out_cases.py`` simulated them at commit 7ac31bd. tests/test_mis_simulations.py ``test_held_out_cases_simulate_again`` repeats each figure within 0.05 ps, and ``test_fourth_round_figures_simulate_again`` repeats, to 0.1 ps, the review's figures at the other skews of cases 41 and 42.
 
 .. list-table::
    :header-rows: 1
@@ -1826,7 +1919,7 @@ tests/cases/mis_held_out.toml holds the three points of nand2_8 A and B rising, 
    * - Case
      - Point
      - Simulated
-     - Probe's simulation
+     - Earlier figure
      - Delay error
      - Transition error
    * - transition_cold
@@ -1834,29 +1927,92 @@ tests/cases/mis_held_out.toml holds the three points of nand2_8 A and B rising, 
      - transition 69.02 ps
      - 69.02 ps
      - 0.03
-     - 0.07
+     - 0.95
    * - delay_hot
      - a = +1.9500, 1209.9 ps, 8.667 fF, 115.34 °C
      - delay 66.88 ps
      - 66.87 ps
-     - 0.09
-     - 0.31
+     - 0.22
+     - 0.22
    * - delay_warm
      - a = +1.9969, 931.7 ps, 3.477 fF, 98.01 °C
      - delay 50.73 ps
      - 50.72 ps
-     - 0.00
-     - 0.16
+     - 0.09
+     - 0.12
    * - causal_region, nand2_8 A and B falling, B later
      - a = +1.90, 1.21 ns, 11.2 fF, 115 °C
      - delay 199.89 ps, equal to the single-input delay
      - 199.65 ps
      - 0.00
+     - 0.00
+   * - transition_region, o211ai_1 A1 and B1 falling with A2 = 0 and C1 = 1, B1 later
+     - a = +1.90, 1.21 ns, 3.9 fF, 115 °C
+     - transition 309.00 ps and delay 446.49 ps, each equal to A1's single-input figure
+     - 309.0 ps, predicted 196.0 ps by the previous full fit
+     - 0.00
+     - 0.00
+   * - edge_end, nand2_8 A and B falling, A later
+     - a = -1.99, 0.257 ns, 400.7 fF, 7.8 °C
+     - transition 465.70 ps
+     - 465.7 ps, predicted 508.2 ps by the previous full fit
      - 0.01
+     - 0.33
 
-Every case passes. The review gives causal_region's slew, load and temperature to three digits, and at the rounded values the bench gives 199.89 ps for both delays where the review gives 199.65 ps.
+Every case passes. The review gives causal_region's slew, load and temperature to three digits, and at the rounded values the bench gives 199.89 ps for both delays where the review gives 199.65 ps. transition_region lies in the transitions' causal region of its half, whose model predicts t_SIS there, and edge_end lies between the edge points at a = -1.8 and -2.
 
-The second test files, drawn with seed 8, give the four halves of a22oi_4 (A1, A2) worst errors of 0.32 to 0.49 of the bound, beside 0.39 to 0.42 on the seed-7 files. nand2_8 A and B rising pass both, at 0.19 to 0.40. nand2_8 A and B falling misses both halves, with B later by 1.003 times the bound on a seed-7 delay (a = 0.415, 1.37 ns, 1.68 fF, 109 °C, 166.72 ps simulated against 158.35 ps) and with A later by 1.83 times it on a seed-8 transition (a = -1.99, 0.257 ns, 400.7 fF, 7.8 °C, 465.6 ps against 508.2 ps), where its seed-7 worst is 0.58.
+The seed-8 files of nand2_8 and a22oi_4 (A1, A2) led to the edge points at ±2, so they are design files now. The seed-9 files were drawn once the models of this section were fixed and were read by this fit alone. Worst errors over each file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - L
+     - Seed 7
+     - Seed 8
+     - Seed 9
+   * - a22oi_4 A1 rise A2 rise
+     - A2
+     - 0.31
+     - 0.26
+     - 0.29
+   * - a22oi_4 A1 rise A2 rise
+     - A1
+     - 0.23
+     - 0.25
+     - 0.28
+   * - a22oi_4 A1 fall A2 fall
+     - A2
+     - 0.73
+     - 0.39
+     - 0.43
+   * - a22oi_4 A1 fall A2 fall
+     - A1
+     - 0.47
+     - 0.29
+     - 0.28
+   * - nand2_8 A rise B rise
+     - B
+     - 0.34
+     - 0.27
+     - 0.57
+   * - nand2_8 A rise B rise
+     - A
+     - 0.46
+     - 0.19
+     - 0.19
+   * - nand2_8 A fall B fall
+     - B
+     - 0.84
+     - 0.43
+     - 0.40
+   * - nand2_8 A fall B fall
+     - A
+     - 0.84
+     - 1.50
+     - 0.61
+
+On the seed-9 files every half of both pairs passes, the worst at 0.61 of the bound. nand2_8 A and B falling with A later misses on its seed-8 file, as in the previous full fit, though now at a = -0.80 and by 1.50 where it missed at a = -1.99 by 1.83 before.
 
 Every half
 ~~~~~~~~~~
@@ -1879,901 +2035,966 @@ The training count is the hypercube's four fifths, the edge points and the refin
      - Delay error
      - Transition error
      - Second file
+     - Third file
      - Worst point
    * - nand3_2
      - A rise B rise
      - B
      - gp, causal, scaled
-     - gp, causal, scaled
-     - 0.71
-     - 0.38
-     - 334
+     - gp, causal, ratio
+     - 0.59
+     - 0.26
+     - 365
      - 40
      - 8
-     - 0.20
-     - 0.34
+     - 0.12
+     - 0.35
      - 
-     - transition, hypercube, a = 1.9, 1.21 ns, 6.62 fF, 115 °C, C=1
+     - 
+     - transition, hypercube, a = 0.367, 0.262 ns, 0.596 fF, -38 °C, C=1
    * - nand3_2
      - A rise B rise
      - A
      - gp, plain, difference
-     - gp, causal, scaled
-     - 1.09
-     - 0.37
-     - 314
+     - gp, causal, ratio
+     - 0.83
+     - 0.21
+     - 315
      - 40
      - 8
-     - 0.33
-     - 0.25
+     - 0.39
+     - 0.59
      - 
-     - delay, hypercube, a = -6.94e-06, 0.107 ns, 7.38 fF, 105 °C, C=1
+     - 
+     - transition, hypercube, a = -0.014, 0.0671 ns, 1.18 fF, 80 °C, C=1
    * - nand3_2
      - A fall B fall
      - B
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 0.78
-     - 0.26
-     - 304
+     - gp, causal, ratio, causal region
+     - 0.63
+     - 0.25
+     - 260
      - 40
      - 8
-     - 0.11
-     - 0.48
+     - 0.59
+     - 0.38
      - 
-     - transition, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, C=1
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.37 fF, 109 °C, C=1
    * - nand3_2
      - A fall B fall
      - A
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.06
-     - 0.37
-     - 344
+     - gp, causal, ratio, causal region
+     - 1.40
+     - 0.52
+     - 420
      - 40
      - 8
-     - 0.07
-     - 0.23
+     - 0.11
+     - 0.96
      - 
-     - transition, hypercube, a = -1.27, 0.415 ns, 12.6 fF, 10 °C, C=1
+     - 
+     - transition, hypercube, a = -1.92, 0.0267 ns, 6.28 fF, 14 °C, C=1
    * - nand3_2
      - A rise C rise
      - C
      - gp, plain, difference
-     - gp, plain, scaled
-     - 1.40
-     - 0.72
-     - 399
+     - gp, causal, scaled
+     - 1.05
+     - 0.32
+     - 375
      - 40
      - 8
-     - 1.18
-     - 0.75
+     - 0.99
+     - 0.52
      - 
-     - delay, hypercube, a = 1.95, 0.0154 ns, 1.72 fF, 97 °C, B=1
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.37 fF, 109 °C, B=1
    * - nand3_2
      - A rise C rise
      - A
      - gp, plain, scaled
      - gp, causal, scaled
-     - 0.81
-     - 0.41
-     - 249
+     - 0.90
+     - 0.20
+     - 305
      - 40
      - 8
-     - 0.53
-     - 0.21
+     - 0.24
+     - 0.22
      - 
-     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B=1
+     - 
+     - delay, hypercube, a = -6.94e-06, 0.107 ns, 7.38 fF, 105 °C, B=1
    * - nand3_2
      - A fall C fall
      - C
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 0.70
-     - 0.40
-     - 264
+     - gp, causal, scaled, causal region
+     - 0.60
+     - 0.23
+     - 280
      - 40
      - 8
-     - 0.17
-     - 0.34
+     - 0.27
+     - 0.24
      - 
-     - transition, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, B=1
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.37 fF, 109 °C, B=1
    * - nand3_2
      - A fall C fall
      - A
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.14
-     - 1.56
-     - 384
+     - gp, causal, ratio, causal region
+     - 1.03
+     - 0.28
+     - 400
      - 40
      - 8
-     - 0.14
-     - 0.47
+     - 0.11
+     - 0.71
      - 
-     - transition, hypercube, a = -0.991, 0.12 ns, 13.1 fF, 44 °C, B=1
+     - 
+     - transition, hypercube, a = -1.04, 1.19 ns, 1.29 fF, 65 °C, B=1
    * - nand3_2
      - B rise C rise
      - C
      - gp, plain, difference
      - gp, causal, scaled
-     - 1.22
-     - 0.32
-     - 369
+     - 0.45
+     - 0.13
+     - 385
      - 40
      - 8
-     - 1.14
-     - 0.19
+     - 0.73
+     - 0.17
+     - 
      - 
      - delay, hypercube, a = 1.94, 0.0959 ns, 2.03 fF, -37 °C, A=1
    * - nand3_2
      - B rise C rise
      - B
      - gp, causal, scaled
-     - gp, plain, ratio
-     - 0.34
-     - 0.22
-     - 279
+     - gp, causal, ratio
+     - 0.38
+     - 0.14
+     - 295
      - 40
      - 8
-     - 0.08
-     - 0.22
+     - 0.10
+     - 0.11
      - 
-     - transition, hypercube, a = -0.37, 0.527 ns, 28.2 fF, 58 °C, A=1
+     - 
+     - transition, hypercube, a = -0.1, 0.128 ns, 6.82 fF, 4 °C, A=1
    * - nand3_2
      - B fall C fall
      - C
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 0.63
-     - 0.32
-     - 269
+     - gp, causal, scaled, causal region
+     - 0.74
+     - 0.19
+     - 270
      - 40
      - 8
-     - 0.41
-     - 0.42
+     - 0.32
+     - 0.28
      - 
-     - transition, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A=1
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.37 fF, 109 °C, A=1
    * - nand3_2
      - B fall C fall
      - B
-     - gp, causal, ratio, causal region
-     - gp, causal, ratio
-     - 1.02
-     - 0.37
-     - 379
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled, causal region
+     - 0.91
+     - 0.27
+     - 410
      - 40
      - 8
-     - 0.20
-     - 0.18
+     - 0.37
+     - 0.21
+     - 
      - 
      - delay, hypercube, a = -1.04, 1.19 ns, 1.29 fF, 65 °C, A=1
    * - nor4_1
      - A rise B rise
      - B
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 0.64
-     - 0.22
-     - 349
+     - gp, causal, ratio, causal region
+     - 0.60
+     - 0.14
+     - 380
      - 40
      - 8
-     - 0.22
-     - 0.21
+     - 0.41
+     - 0.26
+     - 
      - 
      - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, C=0,D=0
    * - nor4_1
      - A rise B rise
      - A
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 1.01
-     - 0.26
-     - 299
-     - 40
-     - 8
-     - 0.20
-     - 0.13
-     - 
-     - delay, hypercube, a = -1.43, 0.0926 ns, 1.6 fF, 21 °C, C=0,D=0
-   * - nor4_1
-     - A fall B fall
-     - B
-     - gp, plain, ratio
-     - gp, causal, difference
-     - 0.18
-     - 0.19
-     - 254
+     - gp, causal, ratio, causal region
+     - 0.38
+     - 0.16
+     - 300
      - 40
      - 8
      - 0.15
-     - 0.11
+     - 0.33
      - 
-     - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, C=0,D=0
+     - 
+     - transition, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, C=0,D=0
+   * - nor4_1
+     - A fall B fall
+     - B
+     - gp, causal, ratio
+     - gp, causal, difference
+     - 0.19
+     - 0.11
+     - 270
+     - 40
+     - 8
+     - 0.10
+     - 0.33
+     - 
+     - 
+     - transition, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, C=0,D=0
    * - nor4_1
      - A fall B fall
      - A
-     - gp, plain, scaled
-     - gp, causal, difference
-     - 0.37
-     - 0.17
-     - 394
+     - gp, plain, difference
+     - gp, plain, ratio
+     - 0.26
+     - 0.18
+     - 410
      - 40
      - 8
      - 0.07
-     - 0.06
+     - 0.14
      - 
-     - delay, hypercube, a = -0.00024, 0.31 ns, 28.1 fF, 125 °C, C=0,D=0
+     - 
+     - transition, hypercube, a = -0.614, 0.987 ns, 4.28 fF, 61 °C, C=0,D=0
    * - nor4_1
      - A rise C rise
      - C
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.42
-     - 0.42
-     - 399
+     - gp, causal, ratio, causal region
+     - 0.82
+     - 0.25
+     - 420
      - 40
      - 8
-     - 0.49
-     - 0.37
+     - 0.24
+     - 0.28
      - 
-     - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, B=0,D=0
+     - 
+     - transition, hypercube, a = 0.586, 0.309 ns, 20.5 fF, 4 °C, B=0,D=0
    * - nor4_1
      - A rise C rise
      - A
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 0.63
-     - 0.23
-     - 249
+     - gp, causal, scaled, causal region
+     - 0.41
+     - 0.16
+     - 260
      - 40
      - 8
-     - 0.40
-     - 0.15
+     - 0.33
+     - 0.13
+     - 
      - 
      - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, B=0,D=0
    * - nor4_1
      - A fall C fall
      - C
-     - gp, plain, difference
-     - gp, causal, scaled
-     - 0.39
-     - 0.18
-     - 259
+     - ridge (4, 0.01), extended, scaled
+     - gp, causal, ratio
+     - 0.32
+     - 0.12
+     - 310
      - 40
      - 8
-     - 0.26
-     - 0.25
+     - 0.20
+     - 0.15
      - 
-     - delay, hypercube, a = 1.95, 0.0154 ns, 1.17 fF, 97 °C, B=0,D=0
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, B=0,D=0
    * - nor4_1
      - A fall C fall
      - A
      - gp, causal, ratio
      - gp, causal, scaled
-     - 0.71
-     - 0.16
-     - 389
+     - 0.44
+     - 0.19
+     - 370
      - 40
      - 8
-     - 0.11
-     - 0.14
+     - 0.08
+     - 0.13
      - 
-     - transition, hypercube, a = -0.582, 1.24 ns, 1.29 fF, 54 °C, B=0,D=0
+     - 
+     - transition, hypercube, a = -1.6, 0.681 ns, 1.23 fF, 29 °C, B=0,D=0
    * - nor4_1
      - A rise D rise
      - D
      - gp, causal, scaled, causal region
-     - ridge (3, 0.1), extended, ratio
-     - 2.29
-     - 1.47
-     - 424
+     - gp, causal, ratio, causal region
+     - 1.44
+     - 0.23
+     - 415
      - 40
      - 8
      - 0.28
-     - 1.44
+     - 0.55
      - 
-     - transition, hypercube, a = 0.000913, 0.102 ns, 13.2 fF, 123 °C, B=0,C=0
+     - 
+     - transition, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, B=0,C=0
    * - nor4_1
      - A rise D rise
      - A
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 1.13
-     - 1.13
-     - 224
+     - gp, causal, ratio, causal region
+     - 0.54
+     - 0.38
+     - 265
      - 40
      - 8
-     - 0.45
-     - 0.54
+     - 0.36
+     - 0.14
      - 
-     - transition, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, B=0,C=0
+     - 
+     - delay, hypercube, a = -1.43, 0.0926 ns, 1.6 fF, 21 °C, B=0,C=0
    * - nor4_1
      - A fall D fall
      - D
-     - gp, plain, difference
+     - gp, plain, ratio
      - gp, causal, difference
-     - 0.44
-     - 0.30
-     - 249
+     - 0.19
+     - 0.19
+     - 240
      - 40
      - 8
+     - 0.37
      - 0.30
-     - 0.30
+     - 
      - 
      - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, B=0,C=0
    * - nor4_1
      - A fall D fall
      - A
-     - gp, plain, ratio
      - gp, causal, ratio
-     - 1.39
-     - 0.45
-     - 399
+     - gp, causal, scaled
+     - 0.88
+     - 0.27
+     - 440
      - 40
      - 8
-     - 0.44
-     - 0.56
+     - 0.15
+     - 0.41
+     - 
      - 
      - transition, hypercube, a = -0.614, 0.987 ns, 4.28 fF, 61 °C, B=0,C=0
    * - nor4_1
      - B rise C rise
      - C
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.43
-     - 0.30
-     - 384
+     - gp, causal, scaled, causal region
+     - 0.63
+     - 0.16
+     - 400
      - 40
      - 8
-     - 0.31
-     - 0.33
+     - 0.26
+     - 0.16
      - 
-     - transition, hypercube, a = 1.95, 0.0154 ns, 1.17 fF, 97 °C, A=0,D=0
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, A=0,D=0
    * - nor4_1
      - B rise C rise
      - B
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 0.64
-     - 0.20
-     - 264
+     - gp, causal, scaled, causal region
+     - 0.50
+     - 0.14
+     - 280
      - 40
      - 8
-     - 0.17
-     - 0.25
+     - 0.21
+     - 0.13
      - 
-     - transition, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, A=0,D=0
+     - 
+     - delay, hypercube, a = -1.43, 0.0926 ns, 1.6 fF, 21 °C, A=0,D=0
    * - nor4_1
      - B fall C fall
      - C
+     - gp, plain, ratio
      - gp, causal, scaled
-     - gp, causal, ratio
-     - 0.45
-     - 0.20
-     - 269
+     - 0.43
+     - 0.13
+     - 280
      - 40
      - 8
-     - 0.08
-     - 0.29
+     - 0.20
+     - 0.33
      - 
-     - transition, hypercube, a = 0.0542, 0.581 ns, 0.8 fF, 60 °C, A=0,D=0
+     - 
+     - transition, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, A=0,D=0
    * - nor4_1
      - B fall C fall
      - B
-     - gp, causal, scaled
-     - gp, causal, difference
-     - 0.61
-     - 0.27
-     - 379
+     - gp, plain, difference
+     - gp, plain, difference
+     - 0.45
+     - 0.17
+     - 400
      - 40
      - 8
-     - 0.15
-     - 0.15
+     - 0.11
+     - 0.12
      - 
-     - delay, hypercube, a = -1.29, 0.0122 ns, 1.89 fF, -1 °C, A=0,D=0
+     - 
+     - transition, hypercube, a = -0.614, 0.987 ns, 4.28 fF, 61 °C, A=0,D=0
    * - nor4_1
      - B rise D rise
      - D
      - gp, causal, scaled, causal region
-     - gp, plain, ratio
-     - 1.64
-     - 1.00
-     - 414
+     - gp, causal, ratio, causal region
+     - 1.54
+     - 0.21
+     - 395
      - 40
      - 8
-     - 0.58
-     - 1.34
+     - 0.35
+     - 0.40
      - 
-     - transition, hypercube, a = 1.9, 0.0136 ns, 36.6 fF, 41 °C, A=0,C=0
+     - 
+     - transition, hypercube, a = 1.78, 0.0218 ns, 8.59 fF, 59 °C, A=0,C=0
    * - nor4_1
      - B rise D rise
      - B
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 1.07
-     - 0.54
-     - 234
+     - gp, causal, ratio, causal region
+     - 0.48
+     - 0.13
+     - 285
      - 40
      - 8
-     - 0.51
-     - 0.49
+     - 0.45
+     - 0.09
+     - 
      - 
      - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A=0,C=0
    * - nor4_1
      - B fall D fall
      - D
-     - gp, causal, scaled
+     - gp, causal, ratio
      - gp, causal, difference
-     - 0.36
-     - 0.36
-     - 224
+     - 0.24
+     - 0.14
+     - 265
      - 40
      - 8
      - 0.34
-     - 0.32
+     - 0.33
+     - 
      - 
      - delay, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, A=0,C=0
    * - nor4_1
      - B fall D fall
      - B
-     - gp, plain, scaled
-     - ridge (4, 10), extended, difference
-     - 1.15
-     - 0.85
-     - 424
+     - gp, causal, ratio
+     - gp, causal, ratio
+     - 0.72
+     - 0.29
+     - 415
      - 40
      - 8
-     - 0.55
-     - 0.88
+     - 0.13
+     - 0.16
      - 
-     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A=0,C=0
+     - 
+     - transition, hypercube, a = -0.0394, 0.328 ns, 13 fF, 33 °C, A=0,C=0
    * - nor4_1
      - C rise D rise
      - D
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 0.56
-     - 0.34
-     - 344
+     - gp, causal, scaled, causal region
+     - 0.87
+     - 0.15
+     - 390
      - 40
      - 8
-     - 0.11
-     - 0.46
+     - 0.28
+     - 0.60
      - 
-     - transition, hypercube, a = 1.95, 0.0154 ns, 1.17 fF, 97 °C, A=0,B=0
+     - 
+     - transition, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, A=0,B=0
    * - nor4_1
      - C rise D rise
      - C
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 1.12
-     - 0.24
-     - 304
+     - gp, causal, ratio, causal region
+     - 0.84
+     - 0.13
+     - 290
      - 40
      - 8
-     - 0.15
-     - 0.35
+     - 0.20
+     - 0.12
      - 
-     - transition, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, A=0,B=0
+     - 
+     - delay, hypercube, a = -1.68, 0.0382 ns, 25.5 fF, -31 °C, A=0,B=0
    * - nor4_1
      - C fall D fall
      - D
      - gp, causal, scaled
-     - gp, plain, difference
-     - 0.92
-     - 0.29
-     - 304
+     - gp, causal, difference
+     - 0.44
+     - 0.21
+     - 320
      - 40
      - 8
-     - 0.15
-     - 0.20
+     - 0.10
+     - 0.34
+     - 
      - 
      - transition, hypercube, a = 0.415, 1.37 ns, 0.998 fF, 109 °C, A=0,B=0
    * - nor4_1
      - C fall D fall
      - C
-     - gp, causal, scaled
      - gp, causal, ratio
-     - 0.60
-     - 0.26
-     - 344
-     - 40
-     - 8
-     - 0.10
-     - 0.12
-     - 
-     - transition, hypercube, a = -0.307, 0.598 ns, 1.05 fF, 8 °C, A=0,B=0
-   * - a22oi_4
-     - A1 rise A2 rise
-     - A2
-     - gp, plain, difference
      - gp, causal, ratio
-     - 0.83
-     - 0.49
-     - 364
-     - 40
-     - 24
-     - 0.36
-     - 0.39
-     - 0.40
-     - transition, hypercube, a = 0.992, 0.173 ns, 1.57 fF, 34 °C, B1=1,B2=0
-   * - a22oi_4
-     - A1 rise A2 rise
-     - A1
-     - gp, plain, difference
-     - gp, causal, ratio
-     - 0.76
-     - 0.38
-     - 284
-     - 40
-     - 24
-     - 0.42
-     - 0.26
-     - 0.42
-     - delay, hypercube, a = -6.94e-06, 0.107 ns, 7.78 fF, 105 °C, B1=1,B2=0
-   * - a22oi_4
-     - A1 fall A2 fall
-     - A2
-     - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.16
-     - 0.56
-     - 379
-     - 40
-     - 24
-     - 0.22
-     - 0.41
-     - 0.49
-     - transition, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, B1=0,B2=0
-   * - a22oi_4
-     - A1 fall A2 fall
-     - A1
-     - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.11
-     - 0.64
-     - 269
-     - 40
-     - 24
-     - 0.24
-     - 0.40
-     - 0.32
-     - transition, hypercube, a = -1.04, 1.19 ns, 1.32 fF, 65 °C, B1=0,B2=0
-   * - a22oi_4
-     - A1 rise B1 rise
-     - B1
-     - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 2.02
-     - 0.75
-     - 394
-     - 40
-     - 8
-     - 0.36
-     - 0.52
-     - 
-     - transition, hypercube, a = 1.1, 0.0452 ns, 4.84 fF, -37 °C, A2=1,B2=1
-   * - a22oi_4
-     - A1 rise B1 rise
-     - A1
-     - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.12
-     - 0.26
-     - 254
-     - 40
-     - 8
-     - 0.16
-     - 0.14
-     - 
-     - delay, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A2=1,B2=1
-   * - a22oi_4
-     - A1 fall B1 fall
-     - B1
-     - gp, causal, scaled
-     - gp, causal, ratio
-     - 0.44
-     - 0.41
-     - 239
-     - 40
-     - 8
-     - 0.21
-     - 0.28
-     - 
-     - transition, hypercube, a = 0.304, 0.121 ns, 0.897 fF, 122 °C, A2=1,B2=1
-   * - a22oi_4
-     - A1 fall B1 fall
-     - A1
-     - gp, causal, ratio
-     - gp, causal, scaled
-     - 1.34
-     - 0.39
-     - 409
+     - 0.35
+     - 0.11
+     - 360
      - 40
      - 8
      - 0.18
+     - 0.11
+     - 
+     - 
+     - delay, hypercube, a = -1.04, 1.19 ns, 0.959 fF, 65 °C, A=0,B=0
+   * - a22oi_4
+     - A1 rise A2 rise
+     - A2
+     - gp, causal, scaled
+     - gp, causal, ratio
+     - 0.69
+     - 0.20
+     - 370
+     - 40
+     - 24
+     - 0.18
+     - 0.31
+     - 0.26
+     - 0.29
+     - transition, hypercube, a = 1.1, 0.0452 ns, 4.84 fF, -37 °C, B1=0,B2=0
+   * - a22oi_4
+     - A1 rise A2 rise
+     - A1
+     - gp, plain, difference
+     - gp, causal, ratio
+     - 0.53
+     - 0.16
+     - 310
+     - 40
+     - 24
+     - 0.23
+     - 0.19
+     - 0.25
+     - 0.28
+     - delay, hypercube, a = -0.0204, 0.46 ns, 228 fF, 64 °C, B1=0,B2=0
+   * - a22oi_4
+     - A1 fall A2 fall
+     - A2
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled, causal region
+     - 0.83
+     - 0.57
+     - 275
+     - 40
+     - 24
+     - 0.38
+     - 0.73
      - 0.39
+     - 0.43
+     - transition, hypercube, a = 1.94, 0.0959 ns, 2.09 fF, -37 °C, B1=1,B2=0
+   * - a22oi_4
+     - A1 fall A2 fall
+     - A1
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio, causal region
+     - 1.20
+     - 0.49
+     - 405
+     - 40
+     - 24
+     - 0.28
+     - 0.47
+     - 0.29
+     - 0.28
+     - transition, hypercube, a = -1.43, 0.0926 ns, 2.82 fF, 21 °C, B1=1,B2=0
+   * - a22oi_4
+     - A1 rise B1 rise
+     - B1
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio, causal region
+     - 1.16
+     - 0.51
+     - 410
+     - 40
+     - 8
+     - 0.27
+     - 1.21
+     - 
+     - 
+     - transition, hypercube, a = 1.95, 0.0154 ns, 1.76 fF, 97 °C, A2=1,B2=1
+   * - a22oi_4
+     - A1 rise B1 rise
+     - A1
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio, causal region
+     - 1.31
+     - 0.19
+     - 270
+     - 40
+     - 8
+     - 0.16
+     - 0.18
+     - 
+     - 
+     - transition, hypercube, a = -0.00178, 0.0607 ns, 21.1 fF, -33 °C, A2=1,B2=1
+   * - a22oi_4
+     - A1 fall B1 fall
+     - B1
+     - gp, causal, ratio
+     - gp, causal, scaled
+     - 0.34
+     - 0.30
+     - 260
+     - 40
+     - 8
+     - 0.22
+     - 0.32
+     - 
+     - 
+     - transition, hypercube, a = 0.519, 1.07 ns, 2.91 fF, 89 °C, A2=1,B2=1
+   * - a22oi_4
+     - A1 fall B1 fall
+     - A1
+     - gp, causal, scaled
+     - gp, causal, ratio
+     - 0.92
+     - 0.38
+     - 420
+     - 40
+     - 8
+     - 0.11
+     - 0.34
+     - 
      - 
      - transition, hypercube, a = -1.43, 0.0926 ns, 2.82 fF, 21 °C, A2=1,B2=1
    * - a22oi_4
      - A1 rise B2 rise
      - B2
-     - gp, causal, ratio, causal region
-     - gp, plain, scaled
-     - 4.45
-     - 2.34
-     - 424
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled, causal region
+     - 1.69
+     - 0.41
+     - 400
      - 40
      - 8
-     - 1.02
-     - 6.15
+     - 1.05
+     - 0.47
      - 
-     - transition, hypercube, a = 1.94, 0.0959 ns, 2.09 fF, -37 °C, A2=1,B1=1
+     - 
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A2=1,B1=1
    * - a22oi_4
      - A1 rise B2 rise
      - A1
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.09
-     - 1.09
-     - 224
+     - gp, causal, scaled, causal region
+     - 1.13
+     - 0.31
+     - 280
      - 40
      - 8
-     - 0.17
-     - 0.27
+     - 0.41
+     - 0.37
      - 
-     - transition, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A2=1,B1=1
+     - 
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A2=1,B1=1
    * - a22oi_4
      - A1 fall B2 fall
      - B2
+     - gp, causal, ratio
      - gp, causal, scaled
-     - gp, causal, scaled
-     - 0.43
-     - 0.23
-     - 259
+     - 0.30
+     - 0.18
+     - 265
      - 40
      - 8
-     - 0.17
-     - 0.27
+     - 0.12
+     - 0.36
+     - 
      - 
      - transition, hypercube, a = 0.415, 1.37 ns, 1.4 fF, 109 °C, A2=1,B1=1
    * - a22oi_4
      - A1 fall B2 fall
      - A1
-     - gp, causal, scaled
      - gp, causal, ratio
-     - 0.89
-     - 0.31
-     - 389
+     - gp, causal, scaled
+     - 0.74
+     - 0.16
+     - 415
      - 40
      - 8
-     - 0.09
+     - 0.07
      - 0.24
      - 
-     - transition, hypercube, a = -0.37, 0.527 ns, 30.5 fF, 58 °C, A2=1,B1=1
+     - 
+     - transition, hypercube, a = -1.04, 1.19 ns, 1.32 fF, 65 °C, A2=1,B1=1
    * - a22oi_4
      - A2 rise B1 rise
      - B1
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.86
-     - 0.66
-     - 279
+     - gp, causal, ratio, causal region
+     - 1.44
+     - 0.39
+     - 340
      - 40
      - 8
-     - 0.17
-     - 1.25
+     - 0.29
+     - 0.97
+     - 
      - 
      - transition, hypercube, a = 1.95, 0.0154 ns, 1.76 fF, 97 °C, A1=1,B2=1
    * - a22oi_4
      - A2 rise B1 rise
      - A2
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 2.50
-     - 0.46
-     - 369
+     - gp, causal, scaled, causal region
+     - 1.82
+     - 0.59
+     - 340
      - 40
      - 8
-     - 0.36
-     - 0.38
+     - 0.35
+     - 0.31
      - 
-     - transition, hypercube, a = -0.0204, 0.46 ns, 228 fF, 64 °C, A1=1,B2=1
+     - 
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1,B2=1
    * - a22oi_4
      - A2 fall B1 fall
      - B1
+     - gp, causal, scaled
      - gp, causal, ratio
-     - gp, causal, ratio
-     - 0.50
-     - 0.34
-     - 244
+     - 0.30
+     - 0.15
+     - 285
      - 40
      - 8
-     - 0.22
      - 0.15
+     - 0.30
      - 
-     - delay, hypercube, a = 0.415, 1.37 ns, 1.4 fF, 109 °C, A1=1,B2=1
+     - 
+     - transition, hypercube, a = 0.00492, 0.318 ns, 4.71 fF, 97 °C, A1=1,B2=1
    * - a22oi_4
      - A2 fall B1 fall
-     - A2
-     - gp, causal, ratio
-     - gp, causal, ratio
-     - 1.00
-     - 0.34
-     - 404
-     - 40
-     - 8
-     - 0.13
-     - 0.25
-     - 
-     - transition, hypercube, a = -0.307, 0.598 ns, 1.5 fF, 8 °C, A1=1,B2=1
-   * - a22oi_4
-     - A2 rise B2 rise
-     - B2
-     - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 5.49
-     - 0.82
-     - 384
-     - 40
-     - 8
-     - 0.88
-     - 0.99
-     - 
-     - transition, hypercube, a = 1.95, 0.0154 ns, 1.76 fF, 97 °C, A1=1,B1=1
-   * - a22oi_4
-     - A2 rise B2 rise
-     - A2
-     - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.94
-     - 0.82
-     - 264
-     - 40
-     - 8
-     - 0.33
-     - 0.45
-     - 
-     - transition, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1,B1=1
-   * - a22oi_4
-     - A2 fall B2 fall
-     - B2
-     - gp, causal, scaled
-     - gp, causal, scaled
-     - 0.26
-     - 0.11
-     - 269
-     - 40
-     - 8
-     - 0.14
-     - 0.27
-     - 
-     - transition, hypercube, a = 0.00492, 0.318 ns, 4.71 fF, 97 °C, A1=1,B1=1
-   * - a22oi_4
-     - A2 fall B2 fall
      - A2
      - gp, causal, scaled
      - gp, causal, scaled
      - 0.75
-     - 0.23
-     - 379
-     - 40
-     - 8
-     - 0.08
-     - 0.12
-     - 
-     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1,B1=1
-   * - a22oi_4
-     - B1 rise B2 rise
-     - B2
-     - gp, plain, difference
-     - gp, causal, ratio
-     - 1.46
-     - 0.91
-     - 344
-     - 40
-     - 24
-     - 0.65
-     - 0.44
-     - 
-     - delay, hypercube, a = 1.94, 0.0959 ns, 2.09 fF, -37 °C, A1=1,A2=0
-   * - a22oi_4
-     - B1 rise B2 rise
-     - B1
-     - gp, plain, difference
-     - gp, plain, scaled
-     - 2.71
-     - 0.59
-     - 304
-     - 40
-     - 24
-     - 0.47
-     - 0.74
-     - 
-     - transition, hypercube, a = -0.112, 0.208 ns, 6.78 fF, -34 °C, A1=0,A2=0
-   * - a22oi_4
-     - B1 fall B2 fall
-     - B2
-     - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 1.51
-     - 0.76
-     - 254
-     - 40
-     - 24
-     - 0.38
-     - 0.91
-     - 
-     - transition, hypercube, a = 0.265, 0.144 ns, 0.925 fF, 39 °C, A1=0,A2=1
-   * - a22oi_4
-     - B1 fall B2 fall
-     - B1
-     - gp, causal, ratio, causal region
-     - gp, causal, ratio
-     - 1.49
-     - 1.88
-     - 394
-     - 40
-     - 24
-     - 0.19
-     - 1.07
-     - 
-     - transition, hypercube, a = -1.43, 0.0926 ns, 2.82 fF, 21 °C, A1=1,A2=0
-   * - o211ai_1
-     - A1 rise A2 rise
-     - A2
-     - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 0.96
-     - 0.19
-     - 349
-     - 40
-     - 8
-     - 0.07
-     - 0.19
-     - 
-     - transition, hypercube, a = 1.94, 0.0959 ns, 1.54 fF, -37 °C, B1=1,C1=1
-   * - o211ai_1
-     - A1 rise A2 rise
-     - A1
-     - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 0.43
-     - 0.19
-     - 299
+     - 0.24
+     - 395
      - 40
      - 8
      - 0.12
      - 0.17
      - 
-     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.615 fF, 22 °C, B1=1,C1=1
+     - 
+     - transition, hypercube, a = -1.43, 0.0926 ns, 2.82 fF, 21 °C, A1=1,B2=1
+   * - a22oi_4
+     - A2 rise B2 rise
+     - B2
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled, causal region
+     - 1.05
+     - 0.39
+     - 375
+     - 40
+     - 8
+     - 0.90
+     - 0.62
+     - 
+     - 
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1,B1=1
+   * - a22oi_4
+     - A2 rise B2 rise
+     - A2
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled, causal region
+     - 1.32
+     - 0.32
+     - 305
+     - 40
+     - 8
+     - 0.37
+     - 0.22
+     - 
+     - 
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1,B1=1
+   * - a22oi_4
+     - A2 fall B2 fall
+     - B2
+     - gp, causal, scaled
+     - gp, causal, scaled
+     - 0.24
+     - 0.17
+     - 270
+     - 40
+     - 8
+     - 0.12
+     - 0.39
+     - 
+     - 
+     - transition, hypercube, a = 0.415, 1.37 ns, 1.4 fF, 109 °C, A1=1,B1=1
+   * - a22oi_4
+     - A2 fall B2 fall
+     - A2
+     - gp, causal, scaled
+     - gp, plain, ratio
+     - 0.47
+     - 0.12
+     - 410
+     - 40
+     - 8
+     - 0.08
+     - 0.26
+     - 
+     - 
+     - transition, hypercube, a = -0.614, 0.987 ns, 12.1 fF, 61 °C, A1=1,B1=1
+   * - a22oi_4
+     - B1 rise B2 rise
+     - B2
+     - gp, plain, difference
+     - gp, causal, ratio
+     - 1.12
+     - 0.51
+     - 355
+     - 40
+     - 24
+     - 0.45
+     - 0.29
+     - 
+     - 
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=0
+   * - a22oi_4
+     - B1 rise B2 rise
+     - B1
+     - gp, plain, difference
+     - gp, causal, ratio
+     - 0.61
+     - 0.30
+     - 325
+     - 40
+     - 24
+     - 0.53
+     - 0.36
+     - 
+     - 
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1,A2=0
+   * - a22oi_4
+     - B1 fall B2 fall
+     - B2
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio, causal region
+     - 0.85
+     - 0.40
+     - 300
+     - 40
+     - 24
+     - 0.23
+     - 1.03
+     - 
+     - 
+     - transition, hypercube, a = 1.1, 0.0452 ns, 4.84 fF, -37 °C, A1=0,A2=0
+   * - a22oi_4
+     - B1 fall B2 fall
+     - B1
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio, causal region
+     - 1.78
+     - 0.67
+     - 380
+     - 40
+     - 24
+     - 0.16
+     - 0.72
+     - 
+     - 
+     - transition, directed, a = -0.05, 1.5 ns, 0.5 fF, 27 °C, A1=0,A2=0
+   * - o211ai_1
+     - A1 rise A2 rise
+     - A2
+     - gp, causal, scaled, causal region
+     - gp, causal, scaled, causal region
+     - 0.54
+     - 0.10
+     - 370
+     - 40
+     - 8
+     - 0.09
+     - 0.16
+     - 
+     - 
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.557 fF, -7 °C, B1=1,C1=1
+   * - o211ai_1
+     - A1 rise A2 rise
+     - A1
+     - gp, causal, scaled, causal region
+     - gp, causal, ratio, causal region
+     - 0.49
+     - 0.13
+     - 310
+     - 40
+     - 8
+     - 0.13
+     - 0.09
+     - 
+     - 
+     - delay, hypercube, a = -1.68, 0.0382 ns, 48.6 fF, -31 °C, B1=1,C1=1
    * - o211ai_1
      - A1 fall A2 fall
      - A2
      - gp, causal, ratio
      - gp, causal, scaled
-     - 0.21
-     - 0.15
-     - 284
+     - 0.17
+     - 0.06
+     - 275
      - 40
      - 8
-     - 0.09
-     - 0.15
+     - 0.07
+     - 0.26
+     - 
      - 
      - transition, hypercube, a = 0.0498, 0.648 ns, 1.45 fF, 7 °C, B1=1,C1=1
    * - o211ai_1
      - A1 fall A2 fall
      - A1
-     - gp, causal, scaled
-     - gp, causal, scaled
-     - 0.43
-     - 0.09
-     - 364
+     - gp, causal, ratio
+     - gp, plain, difference
+     - 0.25
+     - 0.07
+     - 405
      - 40
      - 8
-     - 0.07
-     - 0.05
+     - 0.10
+     - 0.08
+     - 
      - 
      - delay, hypercube, a = -1.92, 0.0267 ns, 3.78 fF, 14 °C, B1=1,C1=1
    * - o211ai_1
@@ -2781,13 +3002,14 @@ The training count is the hypercube's four fifths, the edge points and the refin
      - B1
      - gp, causal, scaled
      - gp, causal, scaled
-     - 0.33
-     - 0.13
-     - 259
+     - 0.29
+     - 0.08
+     - 295
      - 40
      - 8
-     - 0.32
-     - 0.08
+     - 0.30
+     - 0.13
+     - 
      - 
      - delay, hypercube, a = 0.415, 1.37 ns, 1.12 fF, 109 °C, A2=0,C1=1
    * - o211ai_1
@@ -2795,552 +3017,591 @@ The training count is the hypercube's four fifths, the edge points and the refin
      - A1
      - gp, causal, scaled
      - gp, causal, scaled
-     - 0.50
-     - 0.17
-     - 389
+     - 0.37
+     - 0.11
+     - 385
      - 40
      - 8
-     - 0.04
-     - 0.14
+     - 0.13
+     - 0.08
      - 
-     - transition, hypercube, a = -0.614, 0.987 ns, 6.09 fF, 61 °C, A2=0,C1=1
+     - 
+     - delay, hypercube, a = -1.04, 1.19 ns, 1.07 fF, 65 °C, A2=0,C1=1
    * - o211ai_1
      - A1 fall B1 fall
      - B1
      - gp, causal, scaled, causal region
-     - ridge (4, 1), extended, ratio
-     - 2.76
-     - 2.76
-     - 224
+     - ridge (4, 0.1), extended, ratio, causal region
+     - 1.81
+     - 1.81
+     - 240
      - 40
      - 8
-     - 0.25
-     - 7.35
+     - 0.22
+     - 1.52
      - 
-     - transition, hypercube, a = 1.9, 1.21 ns, 3.94 fF, 115 °C, A2=0,C1=1
+     - 
+     - transition, hypercube, a = 1.8, 0.134 ns, 1.26 fF, 18 °C, A2=0,C1=1
    * - o211ai_1
      - A1 fall B1 fall
      - A1
      - gp, causal, scaled, causal region
-     - ridge (2, 0.01), extended, ratio
-     - 4.69
-     - 4.13
-     - 424
+     - ridge (2, 0.1), extended, ratio, causal region
+     - 4.21
+     - 3.80
+     - 440
      - 40
      - 8
-     - 0.28
-     - 3.08
+     - 0.33
+     - 2.95
      - 
-     - transition, hypercube, a = -0.00178, 0.0607 ns, 9.41 fF, -33 °C, A2=0,C1=1
+     - 
+     - transition, hypercube, a = -0.584, 0.253 ns, 18.3 fF, 118 °C, A2=0,C1=1
    * - o211ai_1
      - A1 rise C1 rise
      - C1
      - gp, causal, scaled
-     - gp, causal, ratio
-     - 0.35
-     - 0.19
-     - 249
+     - gp, plain, scaled
+     - 0.41
+     - 0.12
+     - 315
      - 40
      - 8
-     - 0.12
-     - 0.12
+     - 0.07
+     - 0.21
      - 
-     - transition, hypercube, a = 0.133, 0.962 ns, 10 fF, 92 °C, A2=0,B1=1
+     - 
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.557 fF, -7 °C, A2=0,B1=1
    * - o211ai_1
      - A1 rise C1 rise
      - A1
      - gp, causal, scaled
      - gp, causal, scaled
-     - 1.01
-     - 0.41
-     - 399
+     - 0.68
+     - 0.20
+     - 365
      - 40
      - 8
      - 0.20
-     - 0.12
+     - 0.13
+     - 
      - 
      - delay, hypercube, a = -1.68, 0.0382 ns, 48.6 fF, -31 °C, A2=0,B1=1
    * - o211ai_1
      - A1 fall C1 fall
      - C1
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 1.51
-     - 1.51
-     - 224
+     - gp, causal, ratio, causal region
+     - 1.15
+     - 1.15
+     - 240
      - 40
      - 8
-     - 0.29
-     - 0.76
+     - 0.20
+     - 0.72
+     - 
      - 
      - transition, hypercube, a = 1.1, 0.0452 ns, 2.96 fF, -37 °C, A2=0,B1=1
    * - o211ai_1
      - A1 fall C1 fall
      - A1
      - gp, causal, scaled, causal region
-     - ridge (3, 10), extended, ratio
-     - 4.24
-     - 4.51
-     - 424
+     - gp, causal, ratio, causal region
+     - 4.44
+     - 5.30
+     - 440
      - 40
      - 8
-     - 0.29
-     - 3.43
+     - 0.18
+     - 3.48
      - 
-     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.615 fF, 22 °C, A2=0,B1=1
+     - 
+     - transition, hypercube, a = -0.991, 0.12 ns, 6.79 fF, 44 °C, A2=0,B1=1
    * - o211ai_1
      - A2 rise B1 rise
      - B1
      - gp, causal, scaled
-     - gp, plain, scaled
-     - 0.42
-     - 0.18
-     - 264
+     - gp, causal, ratio
+     - 0.29
+     - 0.11
+     - 285
      - 40
      - 8
-     - 0.19
-     - 0.33
+     - 0.40
+     - 0.17
      - 
-     - transition, hypercube, a = 0.165, 0.0967 ns, 0.557 fF, -7 °C, A1=0,C1=1
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.12 fF, 109 °C, A1=0,C1=1
    * - o211ai_1
      - A2 rise B1 rise
      - A2
-     - gp, plain, scaled
      - gp, causal, scaled
-     - 0.69
+     - gp, causal, scaled
      - 0.46
-     - 384
+     - 0.11
+     - 395
      - 40
      - 8
-     - 0.09
      - 0.10
+     - 0.12
+     - 
      - 
      - transition, hypercube, a = -0.614, 0.987 ns, 6.09 fF, 61 °C, A1=0,C1=1
    * - o211ai_1
      - A2 fall B1 fall
      - B1
      - gp, causal, scaled, causal region
-     - gp, plain, scaled
-     - 3.13
-     - 2.27
-     - 259
+     - gp, causal, scaled, causal region
+     - 1.87
+     - 1.87
+     - 240
      - 40
      - 8
-     - 0.47
-     - 2.68
+     - 0.29
+     - 0.96
      - 
-     - transition, hypercube, a = 0.0247, 0.758 ns, 1.59 fF, 70 °C, A1=0,C1=1
+     - 
+     - transition, hypercube, a = 0.0969, 0.398 ns, 50.8 fF, 12 °C, A1=0,C1=1
    * - o211ai_1
      - A2 fall B1 fall
      - A2
      - gp, causal, scaled, causal region
-     - ridge (2, 1), extended, ratio
-     - 3.79
-     - 3.30
-     - 389
+     - ridge (3, 0.01), extended, ratio, causal region
+     - 3.20
+     - 3.10
+     - 440
      - 40
      - 8
-     - 0.14
-     - 3.67
+     - 0.17
+     - 3.90
      - 
-     - transition, hypercube, a = -1.68, 0.0382 ns, 48.6 fF, -31 °C, A1=0,C1=1
+     - 
+     - transition, hypercube, a = -0.00178, 0.0607 ns, 9.41 fF, -33 °C, A1=0,C1=1
    * - o211ai_1
      - A2 rise C1 rise
      - C1
      - gp, causal, scaled
-     - gp, plain, scaled
-     - 0.65
-     - 0.23
-     - 264
+     - gp, causal, ratio
+     - 0.41
+     - 0.18
+     - 280
      - 40
      - 8
-     - 0.35
-     - 0.58
+     - 0.47
+     - 0.18
      - 
-     - transition, hypercube, a = 0.165, 0.0967 ns, 0.557 fF, -7 °C, A1=0,B1=1
+     - 
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0,B1=1
    * - o211ai_1
      - A2 rise C1 rise
      - A2
-     - gp, plain, scaled
      - gp, causal, scaled
-     - 1.22
-     - 0.46
-     - 384
+     - gp, causal, scaled
+     - 0.97
+     - 0.19
+     - 400
      - 40
      - 8
-     - 0.21
-     - 0.18
+     - 0.27
+     - 0.25
+     - 
      - 
      - delay, hypercube, a = -1.68, 0.0382 ns, 48.6 fF, -31 °C, A1=0,B1=1
    * - o211ai_1
      - A2 fall C1 fall
      - C1
+     - gp, causal, scaled, causal region
      - gp, causal, ratio, causal region
-     - gp, causal, scaled
-     - 1.64
-     - 1.64
-     - 224
+     - 1.31
+     - 1.31
+     - 240
      - 40
      - 8
-     - 0.18
-     - 0.43
+     - 0.39
+     - 0.60
      - 
-     - transition, hypercube, a = 0.112, 0.0642 ns, 4.45 fF, 32 °C, A1=0,B1=1
+     - 
+     - transition, hypercube, a = 1.1, 0.0452 ns, 2.96 fF, -37 °C, A1=0,B1=1
    * - o211ai_1
      - A2 fall C1 fall
      - A2
      - gp, causal, scaled, causal region
-     - ridge (2, 10), extended, ratio
-     - 4.14
+     - ridge (2, 10), extended, ratio, causal region
      - 4.50
-     - 424
+     - 4.25
+     - 440
      - 40
      - 8
-     - 0.10
-     - 2.99
+     - 0.19
+     - 2.67
+     - 
      - 
      - transition, hypercube, a = -0.658, 0.0138 ns, 0.61 fF, -1 °C, A1=0,B1=1
    * - o211ai_1
      - B1 rise C1 rise
      - C1
+     - gp, plain, scaled
      - gp, causal, scaled
-     - gp, causal, ratio
-     - 0.92
-     - 0.22
-     - 314
+     - 0.58
+     - 0.27
+     - 360
      - 40
      - 24
-     - 0.26
-     - 0.42
+     - 0.31
+     - 0.20
      - 
-     - transition, hypercube, a = 0.304, 0.121 ns, 0.79 fF, 122 °C, A1=1,A2=1
+     - 
+     - delay, directed, a = 0.05, 1.5 ns, 0.5 fF, 27 °C, A1=1,A2=1
    * - o211ai_1
      - B1 rise C1 rise
      - B1
      - gp, causal, scaled
-     - gp, causal, scaled
-     - 0.79
-     - 0.24
-     - 334
+     - gp, causal, ratio
+     - 0.53
+     - 0.17
+     - 320
      - 40
      - 24
-     - 0.18
-     - 0.28
+     - 0.27
+     - 0.34
+     - 
      - 
      - transition, hypercube, a = -0.614, 0.987 ns, 6.09 fF, 61 °C, A1=1,A2=0
    * - o211ai_1
      - B1 fall C1 fall
      - C1
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 1.51
-     - 0.52
-     - 279
+     - gp, causal, ratio, causal region
+     - 1.08
+     - 0.35
+     - 395
      - 40
      - 24
-     - 0.20
-     - 1.16
+     - 0.16
+     - 0.84
+     - 
      - 
      - transition, hypercube, a = 1.95, 0.0154 ns, 1.34 fF, 97 °C, A1=1,A2=0
    * - o211ai_1
      - B1 fall C1 fall
      - B1
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 1.33
-     - 0.34
-     - 369
+     - gp, causal, scaled, causal region
+     - 0.40
+     - 0.36
+     - 285
      - 40
      - 24
-     - 0.14
-     - 0.42
-     - 
-     - transition, hypercube, a = -0.239, 0.0764 ns, 1.96 fF, 94 °C, A1=1,A2=0
-   * - mux2i_1
-     - A0 rise S rise
-     - S
-     - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 4.40
-     - 5.07
-     - 424
-     - 40
-     - 8
-     - 3.52
-     - 5.31
-     - 
-     - transition, hypercube, a = 0.165, 0.0967 ns, 0.556 fF, -7 °C, A1=1
-   * - mux2i_1
-     - A0 rise S rise
-     - A0
-     - gp, causal, scaled, causal region
-     - gp, plain, scaled
-     - 1.68
-     - 1.68
-     - 224
-     - 40
-     - 8
-     - 0.76
-     - 0.90
-     - 
-     - transition, hypercube, a = -1.92, 0.0267 ns, 3.66 fF, 14 °C, A1=1
-   * - mux2i_1
-     - A0 rise S fall
-     - S
-     - gp, causal, scaled
-     - gp, causal, scaled
-     - 1.06
+     - 0.25
      - 0.30
-     - 344
+     - 
+     - 
+     - transition, hypercube, a = -1.92, 0.0267 ns, 3.78 fF, 14 °C, A1=1,A2=1
+   * - mux2i_1
+     - A0 rise S rise
+     - S
+     - gp, causal, scaled, causal region
+     - gp, plain, ratio, causal region
+     - 3.63
+     - 3.12
+     - 435
      - 40
      - 8
-     - 0.12
-     - 0.18
+     - 2.78
+     - 3.11
      - 
-     - transition, hypercube, a = 0.519, 1.07 ns, 1.95 fF, 89 °C, A1=0
+     - 
+     - transition, hypercube, a = 1.95, 0.0154 ns, 1.32 fF, 97 °C, A1=1
+   * - mux2i_1
+     - A0 rise S rise
+     - A0
+     - gp, plain, difference, causal region
+     - ridge (2, 1e-06), extended, ratio, causal region
+     - 1.71
+     - 1.51
+     - 245
+     - 40
+     - 8
+     - 1.29
+     - 0.89
+     - 
+     - 
+     - delay, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1
+   * - mux2i_1
+     - A0 rise S fall
+     - S
+     - gp, plain, scaled
+     - gp, plain, ratio
+     - 0.55
+     - 0.24
+     - 420
+     - 40
+     - 8
+     - 0.19
+     - 0.21
+     - 
+     - 
+     - transition, hypercube, a = 0.165, 0.0967 ns, 0.556 fF, -7 °C, A1=0
    * - mux2i_1
      - A0 rise S fall
      - A0
      - gp, causal, scaled
-     - gp, plain, scaled
-     - 1.08
-     - 0.21
-     - 304
+     - gp, causal, scaled
+     - 0.49
+     - 0.18
+     - 260
      - 40
      - 8
-     - 0.11
-     - 0.72
+     - 0.24
+     - 0.38
      - 
-     - transition, hypercube, a = -0.0204, 0.46 ns, 56.5 fF, 64 °C, A1=0
+     - 
+     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=0
    * - mux2i_1
      - A0 fall S rise
      - S
+     - ridge (2, 1e-06), extended, ratio, causal region
      - gp, causal, scaled, causal region
-     - ridge (2, 10), plain, ratio
-     - 16.29
-     - 29.11
-     - 424
+     - 15.11
+     - 12.83
+     - 440
      - 40
      - 8
-     - 3.54
-     - 12.88
+     - 6.15
+     - 4.49
      - 
-     - transition, hypercube, a = 0.0542, 0.581 ns, 0.857 fF, 60 °C, A1=0
+     - 
+     - delay, hypercube, a = 0.992, 0.173 ns, 1.21 fF, 34 °C, A1=0
    * - mux2i_1
      - A0 fall S rise
      - A0
      - gp, causal, ratio, causal region
-     - gp, causal, ratio
-     - 1.18
-     - 1.18
-     - 224
+     - gp, causal, ratio, causal region
+     - 1.11
+     - 1.11
+     - 240
      - 40
      - 8
-     - 0.13
-     - 0.50
+     - 0.12
+     - 0.62
+     - 
      - 
      - transition, hypercube, a = -0.37, 0.527 ns, 12 fF, 58 °C, A1=0
    * - mux2i_1
      - A0 fall S fall
      - S
-     - gp, plain, scaled
      - gp, causal, ratio
-     - 0.81
-     - 0.38
-     - 374
+     - gp, plain, scaled
+     - 0.61
+     - 0.16
+     - 360
      - 40
      - 8
-     - 0.95
-     - 0.23
+     - 0.44
+     - 0.36
      - 
-     - delay, hypercube, a = 1.95, 0.0154 ns, 1.32 fF, 97 °C, A1=1
+     - 
+     - delay, hypercube, a = 0.415, 1.37 ns, 1.1 fF, 109 °C, A1=1
    * - mux2i_1
      - A0 fall S fall
      - A0
      - gp, causal, ratio
      - gp, causal, scaled
-     - 0.31
-     - 0.44
-     - 274
+     - 0.28
+     - 0.27
+     - 320
      - 40
      - 8
-     - 0.12
-     - 0.22
+     - 0.15
+     - 0.18
      - 
-     - transition, directed, a = -0.25, 1.5 ns, 0.5 fF, 27 °C, A1=1
+     - 
+     - transition, hypercube, a = -0.0477, 0.968 ns, 14 fF, 92 °C, A1=1
    * - mux2i_1
      - A1 rise S rise
      - S
-     - gp, plain, difference
-     - gp, causal, ratio
-     - 0.67
-     - 0.33
-     - 354
-     - 40
-     - 8
-     - 0.38
-     - 0.24
-     - 
-     - delay, hypercube, a = 1.94, 0.0959 ns, 1.51 fF, -37 °C, A0=0
-   * - mux2i_1
-     - A1 rise S rise
-     - A1
      - gp, plain, scaled
      - gp, causal, scaled
-     - 0.65
-     - 0.28
-     - 294
+     - 0.41
+     - 0.16
+     - 345
      - 40
      - 8
      - 0.26
-     - 0.39
+     - 0.27
      - 
-     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.613 fF, 22 °C, A0=0
+     - 
+     - transition, hypercube, a = 0.00492, 0.318 ns, 2.82 fF, 97 °C, A0=0
+   * - mux2i_1
+     - A1 rise S rise
+     - A1
+     - gp, plain, difference
+     - gp, plain, scaled
+     - 0.53
+     - 0.19
+     - 335
+     - 40
+     - 8
+     - 0.14
+     - 0.34
+     - 
+     - 
+     - transition, hypercube, a = -0.0204, 0.46 ns, 56.5 fF, 64 °C, A0=0
    * - mux2i_1
      - A1 rise S fall
      - S
      - gp, plain, difference, causal region
-     - gp, causal, ratio
-     - 24.63
-     - 28.26
-     - 424
+     - gp, causal, difference, causal region
+     - 17.78
+     - 15.61
+     - 440
      - 40
      - 8
-     - 51.95
-     - 17.62
+     - 22.32
+     - 17.66
      - 
-     - delay, hypercube, a = 0.415, 1.37 ns, 1.1 fF, 109 °C, A0=1
+     - 
+     - delay, hypercube, a = 0.519, 1.07 ns, 1.95 fF, 89 °C, A0=1
    * - mux2i_1
      - A1 rise S fall
      - A1
-     - gp, causal, scaled, causal region
-     - gp, causal, difference
-     - 0.68
-     - 0.68
-     - 224
+     - gp, causal, ratio, causal region
+     - gp, causal, difference, causal region
+     - 1.46
+     - 1.46
+     - 240
      - 40
      - 8
-     - 0.15
-     - 0.49
+     - 0.12
+     - 0.76
+     - 
      - 
      - transition, hypercube, a = -0.014, 0.0671 ns, 0.984 fF, 80 °C, A0=1
    * - mux2i_1
      - A1 fall S rise
      - S
      - gp, causal, scaled
-     - gp, plain, difference
-     - 0.95
-     - 0.22
-     - 379
+     - gp, causal, ratio
+     - 0.35
+     - 0.14
+     - 355
      - 40
      - 8
-     - 0.58
-     - 0.44
+     - 0.38
+     - 0.29
      - 
-     - delay, hypercube, a = 0.415, 1.37 ns, 1.1 fF, 109 °C, A0=1
+     - 
+     - delay, directed, a = 0.25, 1.5 ns, 0.5 fF, 27 °C, A0=1
    * - mux2i_1
      - A1 fall S rise
      - A1
      - gp, causal, scaled
      - gp, causal, scaled
-     - 0.56
-     - 0.28
-     - 269
+     - 0.50
+     - 0.15
+     - 325
      - 40
      - 8
-     - 0.11
+     - 0.10
      - 0.07
      - 
-     - delay, hypercube, a = -0.014, 0.0671 ns, 0.984 fF, 80 °C, A0=1
+     - 
+     - delay, hypercube, a = -0.00024, 0.31 ns, 50.8 fF, 125 °C, A0=1
    * - mux2i_1
      - A1 fall S fall
      - S
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 2.66
-     - 1.30
-     - 349
+     - gp, causal, scaled, causal region
+     - 2.03
+     - 1.22
+     - 325
      - 40
      - 8
-     - 1.83
-     - 1.18
+     - 1.05
+     - 1.86
      - 
-     - delay, hypercube, a = 0.415, 1.37 ns, 1.1 fF, 109 °C, A0=0
+     - 
+     - transition, hypercube, a = 1.94, 0.0959 ns, 1.51 fF, -37 °C, A0=0
    * - mux2i_1
      - A1 fall S fall
      - A1
-     - gp, plain, difference, causal region
-     - gp, plain, scaled
-     - 2.21
-     - 1.22
-     - 299
+     - ridge (4, 0.01), extended, ratio, causal region
+     - gp, causal, ratio, causal region
+     - 1.76
+     - 0.75
+     - 355
      - 40
      - 8
+     - 0.35
      - 0.41
-     - 1.43
      - 
-     - transition, hypercube, a = -1.27, 0.415 ns, 6.35 fF, 10 °C, A0=0
+     - 
+     - transition, hypercube, a = -0.00222, 0.0797 ns, 0.613 fF, 22 °C, A0=0
    * - nand2_8
      - A rise B rise
      - B
      - gp, causal, scaled
-     - gp, causal, scaled
-     - 2.51
-     - 0.50
-     - 329
+     - gp, plain, ratio
+     - 0.84
+     - 0.38
+     - 380
      - 40
      - 8
-     - 0.32
-     - 0.38
+     - 0.17
      - 0.34
-     - transition, hypercube, a = 1.9, 1.21 ns, 11.2 fF, 115 °C
+     - 0.27
+     - 0.57
+     - transition, hypercube, a = 0.0842, 0.216 ns, 56.8 fF, 63 °C
    * - nand2_8
      - A rise B rise
      - A
-     - gp, plain, scaled
      - gp, causal, scaled
-     - 2.04
-     - 0.37
-     - 319
+     - gp, causal, scaled
+     - 0.79
+     - 0.23
+     - 300
      - 40
      - 8
-     - 0.40
+     - 0.26
+     - 0.46
      - 0.19
      - 0.19
-     - delay, hypercube, a = -0.00024, 0.31 ns, 588 fF, 125 °C
+     - transition, hypercube, a = -0.014, 0.0671 ns, 1.41 fF, 80 °C
    * - nand2_8
      - A fall B fall
      - B
      - gp, causal, scaled, causal region
-     - gp, causal, scaled
-     - 0.56
-     - 0.41
-     - 239
+     - gp, causal, scaled, causal region
+     - 0.46
+     - 0.46
+     - 240
      - 40
      - 8
-     - 1.00
-     - 0.66
-     - 0.30
+     - 0.84
+     - 0.57
+     - 0.43
+     - 0.40
      - delay, hypercube, a = 0.415, 1.37 ns, 1.68 fF, 109 °C
    * - nand2_8
      - A fall B fall
      - A
      - gp, causal, scaled, causal region
-     - gp, causal, ratio
-     - 1.84
-     - 0.99
-     - 409
+     - gp, causal, scaled, causal region
+     - 1.91
+     - 0.57
+     - 440
      - 40
      - 8
-     - 0.12
-     - 0.58
-     - 1.83
-     - transition, hypercube, a = -0.991, 0.12 ns, 25.5 fF, 44 °C
+     - 0.10
+     - 0.84
+     - 1.50
+     - 0.61
+     - transition, hypercube, a = -1.29, 0.0122 ns, 5.13 fF, -1 °C
 
 Shoulders
 ~~~~~~~~~
 
-The report of the run above names three halves whose cross-validation score stays above 5 after refinement, all of mux2i_1 with S later: A0 and S rising (5.07), A0 falling with S rising (29.11) and A1 rising with S falling (28.26). The three worst points of each of the last two stop on a shoulder of 205 to 355 ps, at 0.11 to 0.14 of the supply with A0 falling and S rising, and at 0.87 or 0.88 with A1 rising and S falling. The worst points of A0 and S rising have none. The table is ``.venv/bin/python scripts/fit_summary.py --shoulders mux2i_1`` on the same report. CV after is the larger of the half's delay and transition scores, and each worst point gives its error, a, slew, load, temperature and shoulder.
+The report of the run above names three halves whose cross-validation score stays above 5 after refinement. Two are of mux2i_1 with S later, A0 falling with S rising (12.83) and A1 rising with S falling (15.61), and their three worst points each stop on a shoulder of 58 to 280 ps. The third is o211ai_1 A1 and C1 falling with A1 later (5.30), whose worst points have no shoulder or one of 4 ps. The table is ``.venv/bin/python scripts/fit_summary.py --shoulders mux2i_1`` on the same report. CV after is the larger of the half's delay and transition scores, and each worst point gives its error, a, slew, load, temperature and shoulder.
 
 .. list-table::
    :header-rows: 1
@@ -3352,86 +3613,86 @@ The report of the run above names three halves whose cross-validation score stay
      - Worst points (error, a, slew, load, °C: shoulder)
    * - A0 rise S rise
      - S
-     - 5.07
-     - 5.31
-     - 5.07, +0.07, 0.183 ns, 0.936 fF, 117: none; 5.07, +0.62, 0.352 ns, 15.6 fF, -26: none; 4.17, +0.48, 0.201 ns, 3.24 fF, -25: none
+     - 3.12
+     - 3.11
+     - 3.12, +0.48, 1.27 ns, 25.7 fF, -33: none; 3.05, +0.87, 0.334 ns, 53.7 fF, 101: none; 2.56, +0.83, 0.861 ns, 58.9 fF, 21: none
    * - A0 rise S rise
      - A0
-     - 1.68
-     - 0.90
-     - 1.68, -0.02, 1.5 ns, 0.5 fF, -40: none; 1.37, -0.74, 1.4 ns, 0.958 fF, -18: none; 1.14, -0.08, 0.407 ns, 0.798 fF, -35: none
+     - 1.51
+     - 1.29
+     - 1.51, -0.60, 1.5 ns, 0.5 fF, -40: none; 1.30, -0.69, 0.294 ns, 0.561 fF, 114: none; 1.29, -1.80, 0.01 ns, 0.5 fF, 125: 2 ps at 0.81 VDD
    * - A0 rise S fall
      - S
-     - 0.30
-     - 0.18
-     - 0.30, +0.08, 0.464 ns, 0.546 fF, 20: none; 0.21, +0.42, 1.21 ns, 42.2 fF, -24: none; 0.21, +1.58, 1.48 ns, 2.93 fF, 15: none
-   * - A0 rise S fall
-     - A0
+     - 0.24
      - 0.21
-     - 0.72
-     - 0.21, -1.80, 0.01 ns, 0.5 fF, -40: 9 ps at 0.97 VDD; 0.21, -0.15, 1.5 ns, 0.5 fF, -40: none; 0.18, -0.06, 0.895 ns, 38.6 fF, 82: none
-   * - A0 fall S rise
-     - S
-     - 29.11
-     - 12.88
-     - 29.11, +0.19, 1.13 ns, 0.522 fF, -40: 220 ps at 0.14 VDD; 28.03, +0.15, 1.5 ns, 0.5 fF, -40: 355 ps at 0.11 VDD; 27.60, +0.18, 1.06 ns, 0.509 fF, -38: 205 ps at 0.12 VDD
-   * - A0 fall S rise
+     - 0.24, +0.41, 0.923 ns, 4.43 fF, 10: none; 0.21, +0.03, 0.239 ns, 2.47 fF, -6: none; 0.17, +0.24, 0.0731 ns, 51.9 fF, -36: none
+   * - A0 rise S fall
      - A0
-     - 1.18
-     - 0.50
-     - 1.18, -0.17, 0.175 ns, 1.29 fF, 55: none; 1.01, -1.82, 0.0434 ns, 1.17 fF, 90: none; 0.94, -1.86, 0.112 ns, 5.75 fF, 27: none
-   * - A0 fall S fall
-     - S
+     - 0.18
      - 0.38
-     - 0.95
-     - 0.38, +0.68, 1.39 ns, 0.5 fF, -40: none; 0.29, +1.68, 0.036 ns, 1.38 fF, -4: none; 0.22, +1.09, 0.211 ns, 0.771 fF, 11: none
-   * - A0 fall S fall
+     - 0.18, -0.50, 0.559 ns, 10.6 fF, -13: none; 0.15, -0.08, 0.117 ns, 0.541 fF, -4: none; 0.14, -0.17, 0.175 ns, 1.29 fF, 55: none
+   * - A0 fall S rise
+     - S
+     - 12.83
+     - 6.15
+     - 12.83, +0.59, 1.29 ns, 0.568 fF, -33: 140 ps at 0.83 VDD; 12.38, +0.19, 1.41 ns, 0.5 fF, -36: 260 ps at 0.16 VDD; 10.96, +0.18, 1.5 ns, 0.58 fF, -36: 280 ps at 0.15 VDD
+   * - A0 fall S rise
      - A0
+     - 1.11
+     - 0.62
+     - 1.11, -1.82, 0.0434 ns, 1.17 fF, 90: none; 1.09, -1.86, 0.112 ns, 5.75 fF, 27: none; 0.93, -0.17, 0.175 ns, 1.29 fF, 55: none
+   * - A0 fall S fall
+     - S
+     - 0.16
      - 0.44
-     - 0.22
-     - 0.44, -0.15, 1.5 ns, 0.5 fF, -40: none; 0.42, -0.27, 0.729 ns, 1.98 fF, 97: none; 0.28, -0.31, 1.11 ns, 3.12 fF, 12: none
+     - 0.16, +1.96, 0.138 ns, 41.1 fF, 73: none; 0.16, +1.80, 1.5 ns, 0.5 fF, 27: none; 0.15, +0.75, 0.279 ns, 0.808 fF, 113: none
+   * - A0 fall S fall
+     - A0
+     - 0.27
+     - 0.18
+     - 0.27, -0.03, 0.318 ns, 0.889 fF, -32: none; 0.19, -0.35, 1.5 ns, 1.72 fF, 116: 150 ps at 0.02 VDD; 0.18, -0.24, 1.5 ns, 2.16 fF, 107: 70 ps at 0.04 VDD
    * - A1 rise S rise
      - S
-     - 0.33
+     - 0.16
+     - 0.27
+     - 0.16, +1.54, 0.345 ns, 2.44 fF, 81: none; 0.14, +0.93, 0.141 ns, 0.848 fF, 125: none; 0.14, +0.68, 0.0857 ns, 1.91 fF, 35: none
+   * - A1 rise S rise
+     - A1
+     - 0.19
+     - 0.34
+     - 0.19, -0.02, 0.0462 ns, 1.97 fF, 58: none; 0.18, -0.29, 1.34 ns, 1.83 fF, 111: 100 ps at 0.97 VDD; 0.18, -0.02, 1.5 ns, 0.5 fF, 125: none
+   * - A1 rise S fall
+     - S
+     - 15.61
+     - 22.32
+     - 15.61, +1.76, 0.151 ns, 5.54 fF, 54: 84 ps at 0.19 VDD; 13.42, +0.56, 0.158 ns, 0.699 fF, 38: 76 ps at 0.94 VDD; 12.42, +0.94, 0.192 ns, 0.642 fF, 125: 58 ps at 0.44 VDD
+   * - A1 rise S fall
+     - A1
+     - 1.46
+     - 0.76
+     - 1.46, -1.23, 0.0165 ns, 2.09 fF, 63: none; 0.68, -0.94, 0.0509 ns, 1.02 fF, 62: 5 ps at 0.07 VDD; 0.63, -1.50, 0.0391 ns, 1.63 fF, 0: 17 ps at 0.07 VDD
+   * - A1 fall S rise
+     - S
+     - 0.14
      - 0.38
-     - 0.33, +0.47, 1.32 ns, 31.6 fF, -31: none; 0.26, +0.78, 0.359 ns, 0.884 fF, -18: none; 0.25, +0.35, 0.188 ns, 1.52 fF, 50: none
-   * - A1 rise S rise
-     - A1
-     - 0.28
-     - 0.39
-     - 0.28, -1.65, 0.114 ns, 0.91 fF, 110: none; 0.26, -1.91, 0.0532 ns, 44.8 fF, 87: none; 0.25, -0.02, 0.531 ns, 4.7 fF, -28: none
-   * - A1 rise S fall
-     - S
-     - 28.26
-     - 51.95
-     - 28.26, +0.31, 0.735 ns, 4.45 fF, -2: 240 ps at 0.88 VDD; 25.04, +0.19, 1.32 ns, 0.5 fF, 26: 340 ps at 0.87 VDD; 24.60, +0.19, 1.32 ns, 0.74 fF, 29: 345 ps at 0.87 VDD
-   * - A1 rise S fall
-     - A1
-     - 0.68
-     - 0.49
-     - 0.68, -1.45, 0.0211 ns, 0.594 fF, 78: none; 0.52, -1.99, 0.0142 ns, 4.67 fF, 74: none; 0.47, -0.15, 0.1 ns, 1.75 fF, 5: none
-   * - A1 fall S rise
-     - S
-     - 0.22
-     - 0.58
-     - 0.22, +0.02, 0.471 ns, 1.37 fF, 45: none; 0.21, +0.01, 0.316 ns, 0.764 fF, 123: none; 0.19, +0.00, 0.656 ns, 5.52 fF, 43: none
+     - 0.14, +0.56, 0.158 ns, 0.699 fF, 38: none; 0.14, +0.01, 0.39 ns, 0.686 fF, 121: none; 0.14, +0.01, 0.842 ns, 6.45 fF, 44: none
    * - A1 fall S rise
      - A1
-     - 0.28
-     - 0.11
-     - 0.28, -0.15, 1.5 ns, 0.5 fF, -40: none; 0.22, -0.02, 1.5 ns, 0.5 fF, -40: none; 0.19, -0.02, 1.5 ns, 0.5 fF, 100: none
+     - 0.15
+     - 0.10
+     - 0.15, -0.15, 1.5 ns, 0.5 fF, -40: none; 0.14, -0.00, 0.505 ns, 4.51 fF, 107: none; 0.13, -0.18, 0.332 ns, 1.32 fF, 3: none
    * - A1 fall S fall
      - S
-     - 1.30
-     - 1.83
-     - 1.30, +1.49, 0.0457 ns, 2.84 fF, 81: none; 1.21, +1.68, 0.036 ns, 1.38 fF, -4: none; 1.06, +0.69, 0.312 ns, 0.887 fF, -17: none
-   * - A1 fall S fall
-     - A1
      - 1.22
-     - 1.43
-     - 1.22, -1.65, 0.114 ns, 0.91 fF, 110: 86 ps at 0.94 VDD; 1.01, -1.00, 1.21 ns, 7.29 fF, -22: none; 1.00, -0.25, 1.34 ns, 7.43 fF, 104: none
+     - 1.86
+     - 1.22, +0.98, 1.15 ns, 26.7 fF, -13: none; 0.89, +0.02, 1.5 ns, 0.5 fF, 27: none; 0.80, +0.40, 0.971 ns, 5.77 fF, 4: none
+   * - A1 fall S fall
+     - A1
+     - 0.75
+     - 0.41
+     - 0.75, -0.02, 0.531 ns, 4.7 fF, -28: none; 0.65, -0.02, 1.5 ns, 0.5 fF, 125: none; 0.57, -0.21, 0.123 ns, 0.717 fF, 12: none
 
-mux2i_1 passes 11 of its 16 halves. Four of the five that miss have S later, and the fifth is A1 and S falling with A1 later, which misses by 1.43 times the bound. The worst, A1 rising with S falling and A0 = 1, misses by 51.95 times the bound. It predicts a delay of 406.1 ps at a = 0.415, 1.37 ns, 1.1 fF and 109 °C, where the simulation gives 112.9 ps. These halves stay listed misses, and mux2i_1 stays out of the early and late libraries.
+mux2i_1 passes 11 of its 16 halves. Four of the five that miss have S later, and the fifth is A0 and S rising with A0 later, which misses by 1.29 times the bound on a directed point. The worst, A1 rising with S falling and A0 = 1, misses by 22.32 times the bound. It predicts a delay of 263.2 ps at a = 0.519, 1.071 ns, 1.95 fF and 88.6 °C, where the simulation gives 124.4 ps. These halves stay listed misses, and mux2i_1 stays out of the early and late libraries until the waveform model of the architecture is built, which signoff/pending holds as ``jetty-effort:fit:shoulders``.
 
 Method probes of the fit
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -3617,7 +3878,7 @@ CI's time on two cores was not measured on an idle machine in this work, and sec
 Lead-flip fault
 ~~~~~~~~~~~~~~~
 
-tests/faults/lead_flip.patch makes ``fit --judge`` predict a22oi_4 (A1, A2) with the other half's model, and signoff's faults check runs it on a copy of CI's build. The last landing CI before this sample, with 150 points a pair over -40 to 125 °C, found the clean models of a22oi_4 (A1, A2) within the bound and the patched copy failing, so signoff reported that nothing failed under the pending row of the fault. The 27 °C sample of CI's build steps in CI's MIS sample missed on one half of the pair by 1.06 times the bound, so the row stands again.
+tests/faults/lead_flip.patch makes ``fit --judge`` predict a22oi_4 (A1, A2) with the other half's model, and signoff's faults check runs it on a copy of CI's build. The last landing CI before this sample, with 150 points a pair over -40 to 125 °C, found the clean models of a22oi_4 (A1, A2) within the bound and the patched copy failing, so signoff reported that nothing failed under the pending row of the fault. The 27 °C sample of CI's build steps in CI's MIS sample missed on one half of the pair by 1.06 times the bound, so the row stands again. With the transitions' region and the edge points at ±2, all four halves of the pair pass in CI's sample, and the fault is caught again (section CI with the transitions' region), so its row is gone.
 
 Run: ``.venv/bin/python scripts/lead_flip_margin.py`` on the 150-point count of the 27 °C learning curve, CI's sample of those pairs with the curve's refinement points, and on its 400-point count. It predicts each count's own test points of a22oi_4 (A1, A2) with each half's own model and with the other half's.
 
@@ -3693,7 +3954,7 @@ At 150 points the other half's model misses by 1.69 to 7.15 times the bound on e
 Early and late libraries
 ------------------------
 
-``write`` puts a cell into the early and late libraries only when every MIS pair of the catalogue has models and every half met its held-out bound. On the full measurement no cell with an MIS pair qualifies, because each of the six misses on at least one half (section MIS models), and without nand2_8 no two-input NAND or NOR remains, so ``write`` writes no early or late library there. Run: ``jetty-effort write --liberty out/lib --build build`` at commit 5f684e7 on the full measurement and fit of section MIS models, which printed that line for each of the four temperatures.
+``write`` puts a cell into the early and late libraries only when every MIS pair of the catalogue has models and every half met its held-out bound. On the full measurement and fit of section MIS models, nand3_2 and nor4_1 qualify beside inv_1 and buf_1, but without nand2_8 no two-input NAND or NOR remains, so abc could not map with them and ``write`` writes no early or late library there. Run: ``jetty-effort write --liberty out/lib --build build`` at commit e94af74 on that build, which printed this for each of the four temperatures. Before the transitions' region, at commit 5f684e7, no cell with an MIS pair qualified.
 
 CI's build writes them with inv_1, buf_1 and nand2_8, whose four halves pass in CI's sample. Run: ``.ci/run`` at commit f2921d2 on a clean clone with an empty HOME and a copy of shared/ beside it, on cores 0 and 1 of this machine, which exited with 0 after 7315 s. Its ``make check`` passed 581 tests with 3 expected failures in 1130 s, its MIS sample took 23.4 min and its fit 28.8 min with two workers. nand2_8's four halves passed, worst 0.65 of the bound, a22oi_4 A1 and A2 rising with A2 later missed by 1.06 as before, and mux2i_1 passed 9 of its 16 halves. The early and late libraries held 2704 delay and transition entries in the order early <= base <= late, OpenSTA read them with ``-min`` and ``-max`` beside the base library with no message, and Yosys mapped the comparator with each in 48 cells. All six measured cases of nand2_8 passed, each late entry of B 7.3 to 8.8 ps above the simulated output time. signoff ended SIGNOFF OPEN with the faults check open. Its kelvin fault was caught, while lead_flip and early_late_swapped stood under their pending rows. This machine's ngspice points cost about 1.5 times the idle figures of Cost and time, so 7315 s is not CI's time.
 
@@ -4003,7 +4264,45 @@ CI's MIS sample, 150 points a pair of twelve pairs at 27 °C with seed 7, was me
      - difference 2, ratio 14, scaled 8
      - difference 5, ratio 9, scaled 10
 
-The 2-worker fit is the one figure that compares CI with CI. It fell by 8.4 minutes with the rule alone, though a test run shared the machine for about 5 minutes of the ff240c0 fit, and by 14.7 minutes with the one-section model file besides. With 6 workers the two rules took the same time, because the 2400 refinement points are simulated in either case and the selection that leave-one-out shortens is the smaller part of the fit. The selection alone, with ``--refine 0``, fell from 43 s to 31 s. The change in the halves that pass is reported as it fell and did not decide the rule. The full fit on 8 cores with the new rule has not been run, and ``jetty-effort:fit:time`` stays in signoff/pending.
+The 2-worker fit is the one figure that compares CI with CI. It fell by 8.4 minutes with the rule alone, though a test run shared the machine for about 5 minutes of the ff240c0 fit, and by 14.7 minutes with the one-section model file besides. With 6 workers the two rules took the same time, because the 2400 refinement points are simulated in either case and the selection that leave-one-out shortens is the smaller part of the fit. The selection alone, with ``--refine 0``, fell from 43 s to 31 s. The change in the halves that pass is reported as it fell and did not decide the rule. The full fit on 8 idle cores with the new rule took 35.8 min, as section MIS models gives under Fit time.
+
+CI with the transitions' region
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two ``.ci/run`` runs followed the transitions' region and the edge points at ±2, each in a clean clone with an empty HOME and a copy of shared/ beside it, on cores 0 and 1 while the full measurement or a full fit ran on cores 2 to 7. Their times are therefore not those of two idle cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - e609614 (s)
+     - d7ec9f6 (s)
+   * - Python install, extraction and ``make check``
+     - 454
+     - 382
+   * - calibrate
+     - 14
+     - 11
+   * - logical effort
+     - 72
+     - 56
+   * - NLDM of eight cells at 27 °C
+     - 738
+     - 766
+   * - MIS sample, twelve pairs
+     - 605
+     - 635
+   * - fit with 200 refinement points a pair
+     - 896
+     - 919
+   * - write, written factors and signoff
+     - 72
+     - 78
+   * - total
+     - 2861
+     - 2860
+
+``make check`` passed 648 tests at e609614 and 649 at d7ec9f6, with 3 expected failures each. In CI's sample 17 of the 24 halves pass. The four halves of a22oi_4 (A1, A2) pass with worst errors of 0.27, 0.38, 0.24 and 0.43, nand2_8's four with a worst of 0.48, and mux2i_1 passes 9 of its 16, worst 16.79 times the bound. The lead-flip fault is therefore caught, since ``fit --judge`` passes on the clean copy and fails on the patched one. The e609614 run ended in SIGNOFF FAIL only because signoff found nothing failing under the row ``ci:faults:lead_flip``, which commit d7ec9f6 removed. The d7ec9f6 run ended in SIGNOFF OPEN, with the swapped-library fault under its row, and exited with 0.
 
 Cases of the second review
 --------------------------
