@@ -267,7 +267,7 @@ The third round measured the first build of the fit on the full measurement, on 
    * - The writer had no value for m_t. It starts no simulation, and the base tables held only the 50 % delay and the transition. Half the transition as the time to the last threshold is 16 % of t_SIS short on a single-pole edge, 49 ps on o211ai_1's 309 ps.
      - high
      - The single-input transients record the output's crossing of every tenth of the supply beside the tables, and the one feature function reads them.
-     - tests/test_fit_simulations.py ``test_writer_causal_features_equal_the_mis_bench_at_one_grid_point``, and the crossings' checks in tests/test_measurements.py.
+     - tests/test_fit_simulations.py ``test_writer_causal_features_equal_the_mis_bench_at_one_grid_point``, tests/test_bounds.py ``test_time_to_the_last_threshold_of_a_single_pole_edge``, and the crossings' checks in tests/test_measurements.py.
    * - The written-factors sweep can fail a correct entry and pass a wrong one. On the step's arc its fixed skews read about 320 ps at a = 0.25, while the transition peaks near a = 0.37 at about 540 ps. Eight runs spaced 0.044 apart miss the peak by up to 74 ps against a bound of 27 ps, a shoulder on another arc is never searched, and the sweep stopped at abs(a) = 1 while the writer takes extremes up to 2.
      - high
      - Skews to ±2, bisection to 0.005 in every interval whose ends differ by more than the bound or bracket an interior extreme, and runs at the writer's own extreme of each half and its neighbours.

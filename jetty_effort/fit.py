@@ -9,9 +9,8 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
-import scipy.linalg
 import skops.io
-from scipy.linalg import solve_triangular
+from scipy.linalg import solve_triangular, svd
 from sklearn import config_context
 from sklearn.ensemble import GradientBoostingRegressor
 from sklearn.exceptions import ConvergenceWarning
@@ -287,7 +286,7 @@ def ridge_left_out(terms, values, alphas):
     except np.linalg.LinAlgError:
         # LAPACK's divide-and-conquer SVD fails to converge on some finite matrices with one BLAS thread, as on
         # o211ai_1's degree-4 terms of B1 and C1 falling, so take the slower QR iteration there.
-        vectors, singular, _ = scipy.linalg.svd(centred, full_matrices=False, lapack_driver="gesvd")
+        vectors, singular, _ = svd(centred, full_matrices=False, lapack_driver="gesvd")
     projected = vectors.T @ targets
     found = {}
     for alpha in alphas:

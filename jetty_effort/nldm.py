@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from .bench import temperature_tag
-from .netlists import extracted, instance, side_nets
+from .netlists import Thresholds, extracted, instance, side_nets
 from .spice import DeckError, render
 from .spice.render import STEP_LIMITS, STEP_PER_EDGE, max_step
 
@@ -29,10 +29,10 @@ def level_index(share):
 
 def to_last(crossings, edge, header):
     """Time from the output's 50 % crossing to its last slew threshold crossing on an output edge, from recorded
-    crossings whose last axis runs over LEVELS."""
-    middle = level_index(header.threshold(f"output_threshold_pct_{edge}"))
-    last = level_index(header.threshold("slew_upper_threshold_pct_rise" if edge == "rise"
-                                         else "slew_lower_threshold_pct_fall"))
+    crossings whose last axis runs over LEVELS; the thresholds are the benches' own, as shares of the supply."""
+    shares = Thresholds.from_header(header, 1.0)
+    middle = level_index(shares.output_mid(edge))
+    last = level_index(shares.slew_points(edge)[1])
     crossings = np.asarray(crossings, dtype=float)
     return crossings[..., last] - crossings[..., middle]
 

@@ -13,15 +13,21 @@ from jetty_effort.fit import ModelError
 from jetty_effort.kit import open_kit
 from jetty_effort.liberty import write_library
 from jetty_effort.mis import pairs_of
+from jetty_effort.nldm import to_last
+from jetty_effort.spice import DeckError
 from patched import patched_copy, run_in
 from test_liberty import measured, table
 from test_measurements import measured as measured_build, run
+from synthetic import crossings
 
 CATALOGUE = load_catalogue()
 NAND = CATALOGUE["nand2_8"]
-THRESHOLDS = {"output_threshold_pct_rise": 0.5, "output_threshold_pct_fall": 0.5, "slew_upper_threshold_pct_rise": 0.8,
-              "slew_lower_threshold_pct_fall": 0.2}
-HEADER = SimpleNamespace(time=1e-9, capacitance=1e-12, threshold=THRESHOLDS.__getitem__)
+THRESHOLDS = {"input_threshold_pct_rise": 0.5, "input_threshold_pct_fall": 0.5, "output_threshold_pct_rise": 0.5,
+              "output_threshold_pct_fall": 0.5, "slew_lower_threshold_pct_rise": 0.2,
+              "slew_upper_threshold_pct_rise": 0.8, "slew_lower_threshold_pct_fall": 0.2,
+              "slew_upper_threshold_pct_fall": 0.8}
+HEADER = SimpleNamespace(time=1e-9, capacitance=1e-12, threshold=THRESHOLDS.__getitem__,
+                         attributes={"slew_derate_from_library": 1.0})
 NS = 1e-9
 
 
@@ -46,6 +52,24 @@ def stand_in(monkeypatch):
 
 def own(pin, name):
     return np.array(measured(NAND)["pins"][pin]["states"][0]["tables"][name])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_time_to_the_last_threshold_of_a_single_pole_edge(edge):
+    # from 50 % to 80 % of a single-pole edge is ln(2.5) / ln(4) = 0.661 of its 20 % to 80 % time
+    tables = {f"cell_{name}": [[30.0, 40.0]] for name in ("rise", "fall")}
+    tables.update({f"{name}_transition": [[50.0, 80.0]] for name in ("rise", "fall")})
+    found = to_last(crossings(tables)[edge], edge, HEADER)
+    assert found.tolist()[0] == pytest.approx([33.05, 52.88], abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["slew_upper_threshold_pct_rise", "output_threshold_pct_fall"])
+def test_time_to_the_last_threshold_needs_thresholds_among_the_tenths(name):
+    header = SimpleNamespace(**{**vars(HEADER), "threshold": {**THRESHOLDS, name: 0.75}.__getitem__})
+    tables = {key: [[40.0]] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    edge = name.split("_")[-1]
+    with pytest.raises(DeckError, match="0.75 of the supply is not among the recorded crossings"):
+        to_last(crossings(tables)[edge], edge, header)
 
 
 def test_single_input_state_holds_the_other_input_as_the_kind_puts_it():
