@@ -4269,7 +4269,7 @@ The 2-worker fit is the one figure that compares CI with CI. It fell by 8.4 minu
 CI with the transitions' region
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two ``.ci/run`` runs followed the transitions' region and the edge points at ±2, each in a clean clone with an empty HOME and a copy of shared/ beside it, on cores 0 and 1 while the full measurement or a full fit ran on cores 2 to 7. Their times are therefore not those of two idle cores.
+Three ``.ci/run`` runs followed the transitions' region and the edge points at ±2, each in a clean clone with an empty HOME and a copy of shared/ beside it, on cores 0 and 1. During the first two the full measurement or a full fit ran on cores 2 to 7, so their times are not those of two idle cores. The third, at commit 7400411, ran on an otherwise idle machine and ended within the 60 minutes by 19.3 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -4277,32 +4277,41 @@ Two ``.ci/run`` runs followed the transitions' region and the edge points at ±2
    * - Stage
      - e609614 (s)
      - d7ec9f6 (s)
+     - 7400411 (s)
    * - Python install, extraction and ``make check``
      - 454
      - 382
+     - 299
    * - calibrate
      - 14
      - 11
+     - 8
    * - logical effort
      - 72
      - 56
+     - 45
    * - NLDM of eight cells at 27 °C
      - 738
      - 766
+     - 663
    * - MIS sample, twelve pairs
      - 605
      - 635
+     - 550
    * - fit with 200 refinement points a pair
      - 896
      - 919
+     - 800
    * - write, written factors and signoff
      - 72
      - 78
+     - 66
    * - total
      - 2861
      - 2860
+     - 2440
 
-``make check`` passed 648 tests at e609614 and 649 at d7ec9f6, with 3 expected failures each. In CI's sample 17 of the 24 halves pass. The four halves of a22oi_4 (A1, A2) pass with worst errors of 0.27, 0.38, 0.24 and 0.43, nand2_8's four with a worst of 0.48, and mux2i_1 passes 9 of its 16, worst 16.79 times the bound. The lead-flip fault is therefore caught, since ``fit --judge`` passes on the clean copy and fails on the patched one. The e609614 run ended in SIGNOFF FAIL only because signoff found nothing failing under the row ``ci:faults:lead_flip``, which commit d7ec9f6 removed. The d7ec9f6 run ended in SIGNOFF OPEN, with the swapped-library fault under its row, and exited with 0.
+``make check`` passed 648 tests at e609614, 649 at d7ec9f6 and 653 at 7400411, with 3 expected failures each. The fit's table of halves is the same in the d7ec9f6 and 7400411 runs. In CI's sample 17 of the 24 halves pass. The four halves of a22oi_4 (A1, A2) pass with worst errors of 0.27, 0.38, 0.24 and 0.43, nand2_8's four with a worst of 0.48, and mux2i_1 passes 9 of its 16, worst 16.79 times the bound. The lead-flip fault is therefore caught, since ``fit --judge`` passes on the clean copy and fails on the patched one. The e609614 run ended in SIGNOFF FAIL only because signoff found nothing failing under the row ``ci:faults:lead_flip``, which commit d7ec9f6 removed. The d7ec9f6 and 7400411 runs ended in SIGNOFF OPEN, with the swapped-library fault under its row, and exited with 0.
 
 Cases of the second review
 --------------------------
