@@ -16,8 +16,8 @@ from .bounds import mis_entries, verdicts, with_entries
 from .cases import HELD_OUT_CASES, load_held_out_cases, load_mis_cases
 from .cells import GATE_CELL, PREFIX, CellError, is_nand2_or_nor2, load_catalogue, resolve
 from .effort import CALIBRATED, characterise, check_effort, effort_table, measure_effort, read_calibration, table_lines
-from .fit import FIT_FOLDER, ModelError, digest, fit_pairs, half_model, held_out, load_training, missed_cells, \
-    pair_files, parallel_map, read_report, report_lines, space_of, test_halves, unlisted
+from .fit import FIT_FOLDER, FURTHER_TESTS, ModelError, digest, fit_pairs, half_model, held_out, load_training, \
+    missed_cells, pair_files, parallel_map, read_report, report_lines, space_of, test_halves, unlisted
 from .kit import KitError, open_kit
 from .liberty import LibertyError, library_name, write_library
 from .measurements import Manifest, Shape
@@ -387,9 +387,8 @@ def fit(arguments):
     # inputs of the judging step are checked before any work, so that a bad one costs no fit
     for pair in taken + kept:
         test_halves(pair_path(manifest.root, pair, "test"), pair, "test")
-        for part in ("second", "third"):
-            if pair_path(manifest.root, pair, part).exists():
-                test_halves(pair_path(manifest.root, pair, part), pair, part)
+        for part, path in further_tests(manifest.root, pair).items():
+            test_halves(path, pair, part)
     for pair in kept:
         for later in ROLES:
             half_model(out, pair, later)
@@ -454,11 +453,15 @@ def replace_folder(new, old):
     shutil.rmtree(retired, ignore_errors=True)
 
 
+def further_tests(root, pair):
+    """The second and third test files of a pair that measure's folder holds, by part."""
+    paths = {part: pair_path(root, pair, part) for part in FURTHER_TESTS}
+    return {part: path for part, path in paths.items() if path.exists()}
+
+
 def _held_out_pair(arguments):
     out, root, pair, cases = arguments
-    second, third = (pair_path(root, pair, part) for part in ("second", "third"))
-    return held_out(out, pair, pair_path(root, pair, "test"), second if second.exists() else None, cases,
-                    third if third.exists() else None)
+    return held_out(out, pair, pair_path(root, pair, "test"), further_tests(root, pair), cases)
 
 
 def judged_halves(out, root, pairs, jobs=1):

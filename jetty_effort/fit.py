@@ -42,6 +42,7 @@ REGION_TOLERANCE = 0.1e-12
 SHOULDER_POINTS = 3
 SHOULDER_SCORE = 5.0
 FIGURES = ("delay", "transition")
+FURTHER_TESTS = ("second", "third")
 REFINE_ROUND = 50
 REFINE_NEIGHBOURS = 5
 REFINE_SPREAD = 0.03
@@ -850,12 +851,11 @@ def test_halves(path, pair, part):
     return found
 
 
-def held_out(out, pair, test_path, second_path=None, cases=(), third_path=None):
-    """Both halves of one pair judged on the test file, read once after the models are fixed, and where given on
-    a second and a third test file and on held-out cases of the pair."""
+def held_out(out, pair, test_path, further=None, cases=()):
+    """Both halves of one pair judged on the test file, read once after the models are fixed, and on the further
+    test files that further maps by part and on the held-out cases of the pair."""
     points = test_halves(test_path, pair, "test")
-    extra = {part: (path, test_halves(path, pair, part))
-             for part, path in (("second", second_path), ("third", third_path)) if path}
+    extra = {part: (path, test_halves(path, pair, part)) for part, path in (further or {}).items()}
     found = []
     for later in ROLES[::-1]:
         late_pin = getattr(pair.arc, later)
@@ -943,7 +943,7 @@ def report_lines(report):
                              f"{entry['training']['in_transition_region']}/"
                              f"{entry['test_in_transition_region']}")
         extra = [f"{max(item['error'] for item in entry[part]['worst'].values()):6.2f}" if part in entry
-                 else f"{'-':>6}" for part in ("second", "third")]
+                 else f"{'-':>6}" for part in FURTHER_TESTS]
         lines.append(f"{entry['cell']:9} {entry['pair']:22} {entry['late_pin']:3} {model_name(delay):38} "
                      f"{region:>10} {transition_region:>10} {delay['before']:9.2f} {delay['score']:6.2f} "
                      f"{entry['training']['refined']:7d} "
@@ -999,7 +999,7 @@ def read_report(path):
 
 def worst_error(entry):
     """A half's worst error over its test files and its judged cases."""
-    judged_parts = [entry["worst"]] + [entry[part]["worst"] for part in ("second", "third") if part in entry]
+    judged_parts = [entry["worst"]] + [entry[part]["worst"] for part in FURTHER_TESTS if part in entry]
     judged_parts += [case["worst"] for case in entry.get("cases", []) if case["judged"]]
     return max(item["error"] for part in judged_parts for item in part.values())
 

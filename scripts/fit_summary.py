@@ -2,6 +2,8 @@ import argparse
 import json
 from pathlib import Path
 
+from jetty_effort.fit import FURTHER_TESTS
+
 
 def rows(table):
     lines = []
@@ -27,7 +29,7 @@ def report_table(report):
     for entry in report["halves"]:
         delay, transition = entry["figures"]["delay"], entry["figures"]["transition"]
         training = entry["training"]
-        extra = [f"{worst_of(entry[part]):.2f}" if part in entry else "" for part in ("second", "third")]
+        extra = [f"{worst_of(entry[part]):.2f}" if part in entry else "" for part in FURTHER_TESTS]
         table.append([entry["cell"], entry["pair"].replace("_", " "), entry["late_pin"], model_text(delay),
                       model_text(transition), f"{max(delay['before'], transition['before']):.2f}",
                       f"{max(delay['score'], transition['score']):.2f}",
@@ -95,7 +97,7 @@ def seed_table(report, other):
 
 def overall(entry):
     """The worst error over a half's test files and judged cases."""
-    errors = [worst_of(entry)] + [worst_of(entry[part]) for part in ("second", "third") if part in entry]
+    errors = [worst_of(entry)] + [worst_of(entry[part]) for part in FURTHER_TESTS if part in entry]
     errors += [max(item["error"] for item in case["worst"].values()) for case in entry.get("cases", [])
                if case["judged"]]
     return max(errors)

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from jetty_effort.bench import Bench
+from jetty_effort.fit import FURTHER_TESTS
 from jetty_effort.measurements import Manifest
 from jetty_effort.mis import measure_second, pair_path, parse_pairs
 
@@ -16,7 +17,7 @@ def main():
     parser.add_argument("--samples", type=int, default=400,
                         help="hypercube points whose test fifth is simulated (default: %(default)s)")
     parser.add_argument("--seed", type=int, default=8, help="seed of the hypercube and split (default: %(default)s)")
-    parser.add_argument("--part", choices=("second", "third"), default="second",
+    parser.add_argument("--part", choices=FURTHER_TESTS, default="second",
                         help="which further test file to write (default: %(default)s)")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
     parser.add_argument("--build", default="build", help="folder that measure wrote into (default: %(default)s)")

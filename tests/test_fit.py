@@ -473,7 +473,7 @@ def test_judge_fails_when_any_half_misses(monkeypatch, capsys, passed):
                "training": {"hypercube": 160, "edge": 80, "refined": 100, "in_region": 0, "in_transition_region": 0},
                "test_in_region": 0, "test_in_transition_region": 0, "shoulders": [], "cases": []}
               for ok, pin in zip(passed, ("A2", "A1"))]
-    monkeypatch.setattr(cli, "held_out", lambda out, pair, path, second, cases, third: halves)
+    monkeypatch.setattr(cli, "held_out", lambda out, pair, path, further, cases: halves)
     if all(passed):
         cli.judge("fit", "measure", [A22OI_EITHER])
         assert "every one of the 2 halves met the held-out bound" in capsys.readouterr().out

@@ -29,7 +29,7 @@ def synthetic(cell, temperature):
                                  "capacitance": {"rise": 0.002, "fall": 0.0018},
                                  "supply_settle": {"rise": {"ratio": 3.0, "point": 0}, "fall": {"ratio": 2.0, "point": 1}},
                                  "tables": {name: [list(row) for row in table] for name in TABLES},
-                                 "crossings": crossings({name: table for name in TABLES})}
+                                 "crossings": crossings(dict.fromkeys(TABLES, table))}
                                 for state in cell.side_states(pin)]}
     leakage = [{"state": state, "output": 0.0, "leakage": 0.01} for state in cell.states()]
     return {"cell": cell.name, "temperature": temperature, "index_1": [0.01 * 1.5 ** i for i in range(SIZE)],
@@ -275,6 +275,10 @@ def test_measure_file_without_a_side_state_is_refused():
     check_measured(synthetic(cell, 27.0), "o211ai_1.json", cell, 27.0, kit_thresholds())
 
 
+def crossing(data, pin, edge, row, column, level):
+    return data["pins"][pin]["states"][0]["crossings"][edge][row][column][level]
+
+
 # every arc of nand3_2 is negative unate, so its input falls for cell_rise and rises for cell_fall
 LIMITS = [
     ("index_1[4]", lambda data: data["index_1"][3], lambda data: math.nextafter(data["index_1"][3], math.inf),
@@ -285,12 +289,10 @@ LIMITS = [
     ("pins.A.states[0].tables.rise_transition[5][7]", lambda data: 0.0, lambda data: 1e-12, "is 0.0, not positive"),
     ("pins.B.states[0].tables.fall_transition[0][12]", lambda data: 0.0, lambda data: 1e-12,
      "is 0.0, not positive"),
-    ("pins.A.states[0].crossings.rise[3][2][5]", lambda data: data["pins"]["A"]["states"][0]["crossings"]["rise"][3][2][4],
-     lambda data: math.nextafter(data["pins"]["A"]["states"][0]["crossings"]["rise"][3][2][4], math.inf),
-     "not after"),
-    ("pins.B.states[0].crossings.fall[7][0][8]", lambda data: data["pins"]["B"]["states"][0]["crossings"]["fall"][7][0][7],
-     lambda data: math.nextafter(data["pins"]["B"]["states"][0]["crossings"]["fall"][7][0][7], -math.inf),
-     "not before"),
+    ("pins.A.states[0].crossings.rise[3][2][5]", lambda data: crossing(data, "A", "rise", 3, 2, 4),
+     lambda data: math.nextafter(crossing(data, "A", "rise", 3, 2, 4), math.inf), "not after"),
+    ("pins.B.states[0].crossings.fall[7][0][8]", lambda data: crossing(data, "B", "fall", 7, 0, 7),
+     lambda data: math.nextafter(crossing(data, "B", "fall", 7, 0, 7), -math.inf), "not before"),
     ("pins.A.states[0].tables.cell_rise[3][2]", lambda data: -half_ramp(data, 3, "fall") * (1 + 1e-6),
      lambda data: -half_ramp(data, 3, "fall") * (1 - 1e-6),
      "below -0.028125, which is minus half the full ramp of its falling input at index_1[3]"),
