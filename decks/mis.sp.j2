@@ -1,5 +1,6 @@
 * MIS bench: {{ dut.cell }} {{ arc.first }} {{ arc.first_edge }} and {{ arc.second }} {{ arc.second_edge }}, {{ points|length }} points
 {% from "shoulder.j2" import shoulder %}
+{% from "select.j2" import changeover %}
 .lib {{ models }} tt
 .include {{ netlist }}
 {% for name, value in initial.items() %}
@@ -21,6 +22,9 @@ c_load y 0 {cload}
 {{ dot }}meas tran {{ prefix }}to_last trig v(y) val={{ output_mid|sp }} {{ out }}=last targ v(y) val={{ slew_to|sp }} {{ out }}=last
 {{ dot }}meas tran {{ prefix }}start find v(y) at={{ probe|sp }}
 {{ dot }}meas tran {{ prefix }}end find v(y) at={{ stop }}
+{% for level in tenths %}
+{{ dot }}meas tran {{ prefix }}cross{{ loop.index }} trig v(in_{{ trigger.role }}) val={{ input_mid|sp }} {{ trigger.input }}=1 targ v(y) val={{ level|sp }} {{ out }}=last
+{% endfor %}
 {% endmacro %}
 {% if plain %}
 * one transient of one point as a plain deck, outside the looped session
@@ -29,6 +33,9 @@ c_load y 0 {cload}
 {% if run == "both" %}
 .meas tran skew trig v(in_first) val={{ input_mid|sp }} {{ first.input }}=1 targ v(in_second) val={{ input_mid|sp }} {{ second.input }}=1
 {{ record("mis_", first, stop, ".") }}
+{% if select %}
+{{ changeover("v(in_first)", input_mid, first.input, select.node, "y", select.stop, select.start, ".") }}
+{% endif %}
 {% else %}
 {{ record(run ~ "_", first if run == "first" else second, stop, ".") }}
 {% endif %}
@@ -92,6 +99,9 @@ option temp = {{ point.temp|sp }}
 tran $step $finish 0 $step
 meas tran skew trig v(in_first) val={{ input_mid|sp }} {{ first.input }}=1 targ v(in_second) val={{ input_mid|sp }} {{ second.input }}=1
 {{ record("mis_", first, "$stop") }}
+{% if select %}
+{{ changeover("v(in_first)", input_mid, first.input, select.node, "y", select.stop, select.start) }}
+{% endif %}
 {{ shoulder("y", still_low, still_high, still_share) }}
 echo "jetty-point {{ loop.index0 }}{% for name in measures %} {{ name }}={{ '$' if name in carried else '$&' }}{{ name }}{% endfor %}"
 destroy all

@@ -5,6 +5,7 @@ from pathlib import Path
 from .bench import InputError
 from .cells import CellError, load_catalogue, mis_pairs, resolve
 from .measurements import Shape
+from .nldm import LEVELS
 
 EDGES = ("rise", "fall")
 CASE_KEYS = ("review", "row", "cell", "pin", "output_edge", "slew_ns", "load_ff", "slowest", "fastest", "state")
@@ -312,6 +313,8 @@ HELD_OUT_KEYS = ("name", "cell", "pair", "state", "a", "slew_ns", "load_ff", "te
 HELD_OUT_FIGURES = ("delay", "transition")
 POINT_FIGURES = ("g", "skew", "first_delay", "first_transition", "first_to_last", "second_delay",
                  "second_transition", "second_to_last", "mis_delay", "mis_transition", "shoulder_length")
+CHANGEOVER_FIGURES = ("mis_to_last", "select_stop", "select_start", "stop_level", "start_level")
+CHANGEOVER_CROSSINGS = ("first_crossings", "second_crossings", "mis_crossings")
 
 
 @dataclass(frozen=True)
@@ -347,6 +350,11 @@ def _held_out_case(shape, data, where, catalogue):
         shape.fail(place, f"has late {late} and early {early}, not the pair's inputs")
     if shape.text(record["kind"], f"{place}.kind") != arc.kind:
         shape.fail(f"{place}.kind", f"is {record['kind']!r}, not {arc.kind}, the arc's kind")
+    if cell.select_node:
+        shape.mapping(record, place, CHANGEOVER_FIGURES + CHANGEOVER_CROSSINGS)
+        figures.update({key: shape.number(record[key], f"{place}.{key}") for key in CHANGEOVER_FIGURES})
+        figures.update({key: shape.numbers(record[key], f"{place}.{key}", len(LEVELS))
+                        for key in CHANGEOVER_CROSSINGS})
     level = record.get("shoulder_level")
     if level is not None:
         level = shape.number(level, f"{place}.shoulder_level")

@@ -138,6 +138,8 @@ class Cell:
     output: str
     function: Function
     role: str
+    select_node: str = ""
+    select_input: str = ""
 
     @property
     def short(self):
@@ -190,7 +192,12 @@ def load_catalogue(path=CATALOGUE):
     for name, entry in data.items():
         if not name.startswith(PREFIX):
             raise CellError(f"{path}: {name} is not a {PREFIX} cell")
-        cell = Cell(name, entry["output"], Function(entry["function"]), entry.get("role", ""))
+        cell = Cell(name, entry["output"], Function(entry["function"]), entry.get("role", ""),
+                    entry.get("select_node", ""), entry.get("select_input", ""))
+        if bool(cell.select_node) != bool(cell.select_input) or (cell.select_input and
+                                                                 cell.select_input not in cell.inputs):
+            raise CellError(f"{path}: {name} needs both select_node and select_input, the latter one of its "
+                            f"inputs")
         cells[cell.short] = cell
     return cells
 

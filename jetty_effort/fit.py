@@ -25,6 +25,7 @@ from threadpoolctl import threadpool_limits
 from .bench import TEMPERATURE_RANGE, InputError, publish
 from .measurements import Shape
 from .mis import ROLES, SKEW_LIMIT, SLEW_RANGE, Job, half, pair_path, run_jobs
+from . import waveform
 
 BOUND_SHARE = 0.05
 BOUND_FLOOR = 2e-12
@@ -53,6 +54,9 @@ FIT_FOLDER = "fit"
 PICO = 1e12
 TRAINING_AGAIN = "run `jetty-effort measure` on that pair again"
 MODEL_AGAIN = "run `jetty-effort fit` again"
+WAVEFORM_KEYS = ("mis_to_last", "select_stop", "select_start", "stop_level", "start_level")
+THRESHOLD_NAMES = ("from", "mid", "to")
+SEGMENT_MINIMUM = 5
 POINT_KEYS = ("origin", "index", "state", "a", "slew", "load", "temperature", "kind", "g", "first_delay",
               "first_transition", "first_to_last", "second_delay", "second_transition", "second_to_last", "skew",
               "mis_delay", "mis_transition", "late", "early", "shoulder_length", "shoulder_level")
@@ -73,16 +77,18 @@ def errors(predicted, simulated):
 
 @dataclass
 class Space:
-    """What a half's features and guard need besides the points: its side states, L's pin capacitance, the ramp
-    and the sample's declared temperatures."""
+    """What a half's features and guard need besides the points: its side states, L's pin capacitance, the ramp,
+    the sample's declared temperatures and the output's thresholds as shares of its edge."""
     states: list
     pin_capacitance: float
     ramp_per_slew: float
     temperatures: tuple = TEMPERATURE_RANGE
+    shares: tuple = ()
+    edge: str = ""
 
     def as_dict(self):
         return {"states": self.states, "pin_capacitance": self.pin_capacitance, "ramp_per_slew": self.ramp_per_slew,
-                "temperatures": list(self.temperatures)}
+                "temperatures": list(self.temperatures), "shares": list(self.shares), "edge": self.edge}
 
 
 @dataclass
@@ -91,7 +97,8 @@ class Query:
 
     d_sis and t_sis are the reference input's single-input runs, d_other the other input's single-input delay, and
     either marks the points of an 'either' arc. to_last is the time from the output's 50 % crossing to its last
-    slew threshold crossing in the reference input's single-input run."""
+    slew threshold crossing in the reference input's single-input run, and tenths the times of its crossing of
+    every tenth of the supply, where the waveform model needs them."""
     g: np.ndarray
     load: np.ndarray
     slew: np.ndarray
@@ -102,6 +109,7 @@ class Query:
     d_other: np.ndarray
     either: np.ndarray
     to_last: np.ndarray
+    tenths: np.ndarray = None
 
     def __len__(self):
         return len(self.g)
@@ -110,7 +118,7 @@ class Query:
         index = np.flatnonzero(index) if np.asarray(index).dtype == bool else np.asarray(index)
         return Query(self.g[index], self.load[index], self.slew[index], self.temperature[index],
                      [self.state[i] for i in index], self.d_sis[index], self.t_sis[index], self.d_other[index],
-                     self.either[index], self.to_last[index])
+                     self.either[index], self.to_last[index], None if self.tenths is None else self.tenths[index])
 
 
 def reference_role(point, first_pin):
@@ -144,6 +152,9 @@ def query_of(points, first_pin):
                   np.array([point["temperature"] for point in points], dtype=float),
                   [point["state"] for point in points], values["d_sis"], values["t_sis"], values["d_other"],
                   np.array([point["kind"] == "either" for point in points], dtype=bool), values["to_last"])
+    if points and all("first_crossings" in point for point in points):
+        query.tenths = np.array([point[f"{reference_role(point, first_pin)}_crossings"] for point in points],
+                                dtype=float)
     return query, {figure: values[figure] for figure in FIGURES}
 
 
@@ -343,6 +354,119 @@ def cross_predictions(space, query, simulated, figure, target, seed):
     return {key: decode(target, figure, space, query, predicted) for key, predicted in found.items()}, fitted
 
 
+def changeover_of(points, first_pin):
+    """The select node's stop and start times from the reference input's crossing, the output's levels there and
+    the MIS crossings of the three thresholds."""
+    times, levels, crossings = [], [], []
+    for point in points:
+        crossing = 0.0 if reference_role(point, first_pin) == "first" else point["skew"]
+        times.append([point["select_stop"] - crossing, point["select_start"] - crossing])
+        levels.append([point["stop_level"], point["start_level"]])
+        crossings.append([point["mis_delay"] - crossing, point["mis_to_last"], point["mis_transition"]])
+    times, levels, crossings = (np.array(value, dtype=float).T for value in (times, levels, crossings))
+    return {"times": times, "levels": levels, "crossings": waveform.edge_crossings(*crossings)}
+
+
+def takes_waveform(space, points):
+    """A half whose points record the select node's changeover and hold a shoulder takes the waveform model as a
+    candidate."""
+    return (bool(space.shares) and all(key in point for point in points for key in WAVEFORM_KEYS + ("first_crossings",))
+            and any(point["shoulder_length"] > 0 for point in points))
+
+
+def waveform_crossing(name):
+    """Which single-input crossing a quantity's features place the stop and start against: none for the times,
+    the 50 % point for the levels and its own threshold for a segment."""
+    if name in ("stop", "start"):
+        return None
+    if name in waveform.LEVELS:
+        return 1
+    return THRESHOLD_NAMES.index(name.split("_")[0])
+
+
+def quantity_names():
+    return ["stop", "start", "stop_level", "start_level"] + [f"{threshold}_{segment}" for threshold in THRESHOLD_NAMES
+                                                            for segment in waveform.SEGMENTS]
+
+
+def waveform_values(space, query, change):
+    """Each quantity's target, the points it is fitted on and the single-input crossing that its features place
+    the stop and start against."""
+    scale = timescale(space, query)
+    every = np.ones(len(query), dtype=bool)
+    single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
+    found = {"stop": (change["times"][0] / scale, every, None), "start": (change["times"][1] / scale, every, None)}
+    shares, tenths = waveform.edge_tenths(query.tenths.T, space.edge)
+    for name, level in zip(waveform.LEVELS, change["levels"]):
+        found[name] = (waveform.time_at(shares, tenths, level) / scale, every, 1)
+    placed = waveform.targets(change["crossings"], single, change["times"], change["levels"], space.shares, scale)
+    for index, (threshold, (segment, values)) in enumerate(zip(THRESHOLD_NAMES, placed)):
+        for number, name in enumerate(waveform.SEGMENTS):
+            found[f"{threshold}_{name}"] = (values, segment == number, index)
+    return found
+
+
+def waveform_matrix(space, query, times, crossing):
+    """The causal set, and for a quantity placed against a single-input crossing, the stop and start times from
+    that crossing over n."""
+    matrix = features(space, query, "scaled", "causal")
+    if crossing is None:
+        return matrix
+    scale = timescale(space, query)
+    single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)[crossing]
+    return np.column_stack([matrix, (times[0] - single) / scale, (times[1] - single) / scale])
+
+
+def waveform_fit(space, query, change, seed, left_out=False):
+    """Every quantity's Gaussian process, and with left_out each one's predictions at points it was not fitted on:
+    leave-one-out at its own points and plain predictions elsewhere. A segment with fewer than SEGMENT_MINIMUM
+    points has no model."""
+    models, predicted = {}, {}
+    for name, (values, members, crossing) in waveform_values(space, query, change).items():
+        if members.sum() < SEGMENT_MINIMUM:
+            models[name] = None
+            continue
+        matrix = waveform_matrix(space, query, change["times"], crossing)
+        with quiet():
+            models[name] = gaussian_process(matrix.shape[1], seed, RESTARTS).fit(matrix[members], values[members])
+            if left_out:
+                found = models[name].predict(matrix)
+                found[members] = gaussian_process_left_out(models[name])
+                predicted[name] = found
+    return models, predicted
+
+
+def waveform_figures(space, query, quantities):
+    """Delay and transition of the waveform that the quantities describe; a segment without a model places its
+    crossing at the single-input one, the linear share of the shoulder or the start."""
+    scale = timescale(space, query)
+    times = (quantities["stop"] * scale, quantities["start"] * scale)
+    shares, tenths = waveform.edge_tenths(query.tenths.T, space.edge)
+    levels = tuple(waveform.level_at(shares, tenths, quantities[name] * scale) for name in waveform.LEVELS)
+    zero = np.zeros(len(query))
+    values = []
+    for threshold, share in zip(THRESHOLD_NAMES, space.shares):
+        fallback = (zero, waveform.linear_share(levels, share), zero)
+        values.append([quantities.get(f"{threshold}_{name}") if quantities.get(f"{threshold}_{name}") is not None
+                       else fallback[number] for number, name in enumerate(waveform.SEGMENTS)])
+    single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
+    return waveform.figures(waveform.derived(single, times, levels, space.shares, scale, values))
+
+
+def waveform_candidates(space, query, points, first_pin, simulated, seed):
+    """The waveform model's candidates for delay and transition, scored by the gate's measure at points that each
+    quantity was not fitted on."""
+    change = changeover_of(points, first_pin)
+    models, predicted = waveform_fit(space, query, change, seed, left_out=True)
+    found = waveform_figures(space, query, predicted)
+    candidates = {}
+    for figure in FIGURES:
+        residuals = errors(found[figure], simulated[figure])
+        candidates[figure] = Candidate("waveform", {}, "crossings", float(residuals.max()), residuals, "causal", False,
+                                       models)
+    return candidates
+
+
 @dataclass
 class Candidate:
     family: str
@@ -379,12 +503,13 @@ def with_region(query, simulated, part, predicted, figure):
     return found
 
 
-def select(space, query, simulated, figure, seed, region=False):
-    """Every family, feature set, setting and target, scored with the gate's own measure at points that each was
-    not fitted on. A chosen Gaussian process keeps its fitted pipeline, which is the refit's exactly."""
+def select(space, query, simulated, figure, seed, region=False, extra=None):
+    """Every family, feature set, setting and target, and the waveform model where extra gives it, scored with the
+    gate's own measure at points that each was not fitted on. A chosen Gaussian process keeps its fitted pipeline,
+    which is the refit's exactly."""
     part = fitted_part(space, query, region, figure)
     fitted = query.take(part)
-    candidates = []
+    candidates = [] if extra is None else [extra]
     for target in targets_for(figure, fitted):
         with quiet():
             found, models = cross_predictions(space, fitted, simulated[part], figure, target, seed)
@@ -437,11 +562,18 @@ def quiet():
 def _select_half(arguments):
     space, points, first_pin, seed, chosen = arguments
     query, simulated = query_of(points, first_pin)
+    shaped = None
+    if takes_waveform(space, points) and (chosen is None or any(chosen[figure].family == "waveform"
+                                                                for figure in FIGURES)):
+        shaped = waveform_candidates(space, query, points, first_pin, simulated, seed)
     found = {}
     for figure in FIGURES:
         region = uses_region(figure, space, query, simulated[figure])
         if chosen is None:
-            found[figure] = select(space, query, simulated[figure], figure, seed, region)
+            found[figure] = select(space, query, simulated[figure], figure, seed, region,
+                                   shaped[figure] if shaped else None)
+        elif chosen[figure].family == "waveform":
+            found[figure] = replace(chosen[figure], score=math.nan, fitted=None, residuals=shaped[figure].residuals)
         else:
             kept = replace(chosen[figure], region=region, fitted=None)
             found[figure] = replace(kept, score=math.nan,
@@ -503,6 +635,10 @@ def read_points(path, pair, part):
                 if point[key] is not None or point["shoulder_length"] != 0:
                     shape.number(point[key], f"{where}.{key}")
             elif key != "index":
+                shape.number(point[key], f"{where}.{key}")
+        if pair.cell.select_node:
+            shape.mapping(point, where, WAVEFORM_KEYS)
+            for key in WAVEFORM_KEYS:
                 shape.number(point[key], f"{where}.{key}")
         if point["state"] not in labels:
             shape.fail(f"{where}.state", f"is {point['state']!r}, not a side state of the pair")
@@ -587,7 +723,9 @@ def space_of(pair, manifest, bench):
         pin = getattr(pair.arc, later)
         edge = pair.arc.first_edge if later == "first" else pair.arc.second_edge
         return Space([arc.label for arc in pair.arcs], pin_capacitance(manifest, pair, pin, edge) * unit,
-                     bench.thresholds.full_ramp(1.0))
+                     bench.thresholds.full_ramp(1.0),
+                     shares=waveform.threshold_shares(bench.thresholds, pair.arc.output_edge),
+                     edge=pair.arc.output_edge)
     return build
 
 
@@ -694,6 +832,10 @@ def _refit_half(arguments):
     query, simulated = query_of(points, first_pin)
     models, ranges, kernels = {}, {}, {}
     for figure in FIGURES:
+        if chosen[figure].family == "waveform":
+            models[figure], ranges[figure], kernels[figure] = waveform_refit(space, query, points, first_pin,
+                                                                             chosen[figure], seed)
+            continue
         part = fitted_part(space, query, chosen[figure].region, figure)
         fitted = query.take(part)
         matrix = features(space, fitted, chosen[figure].target, chosen[figure].features)
@@ -707,6 +849,24 @@ def _refit_half(arguments):
         ranges[figure] = {"low": matrix.min(axis=0).tolist(), "high": matrix.max(axis=0).tolist()}
         if chosen[figure].family == "gp":
             kernels[figure] = str(models[figure][-1].kernel_)
+    return models, ranges, kernels
+
+
+def waveform_refit(space, query, points, first_pin, chosen, seed):
+    """The waveform model's quantities fitted on every training point, with each one's feature range and kernel."""
+    models = chosen.fitted
+    if models is None:
+        models, _ = waveform_fit(space, query, changeover_of(points, first_pin), seed)
+    change = changeover_of(points, first_pin)
+    values = waveform_values(space, query, change)
+    ranges, kernels = {}, {}
+    for name, model in models.items():
+        if model is None:
+            continue
+        _, members, crossing = values[name]
+        matrix = waveform_matrix(space, query, change["times"], crossing)
+        ranges[name] = {"low": matrix[members].min(axis=0).tolist(), "high": matrix[members].max(axis=0).tolist()}
+        kernels[name] = str(model[-1].kernel_)
     return models, ranges, kernels
 
 
@@ -752,7 +912,7 @@ class HalfModel:
         self.models = models
         space = meta["space"]
         self.space = Space(space["states"], space["pin_capacitance"], space["ramp_per_slew"],
-                           tuple(space["temperatures"]))
+                           tuple(space["temperatures"]), tuple(space.get("shares", ())), space.get("edge", ""))
 
     @classmethod
     def load(cls, out, cell_short, name):
@@ -769,6 +929,19 @@ class HalfModel:
             models = skops.io.load(model_path, trusted=TRUSTED)
         except Exception as error:
             raise ModelError(f"{model_path} does not load ({error}); {MODEL_AGAIN}") from None
+        for figure, model in meta["figures"].items():
+            if model.get("family") != "waveform":
+                continue
+            if len(meta["space"].get("shares", ())) != len(THRESHOLD_NAMES):
+                raise ModelError(f"{meta_path} has a waveform model of the {figure} but no threshold shares; "
+                                 f"{MODEL_AGAIN}")
+            found = models.get(figure) if isinstance(models, dict) else None
+            missing = [name for name in quantity_names()
+                       if not isinstance(found, dict) or name not in found
+                       or (found[name] is not None and name not in model.get("range", {}))]
+            if missing:
+                raise ModelError(f"{model_path} lacks the waveform model's quantity {missing[0]} of the {figure}; "
+                                 f"{MODEL_AGAIN}")
         return cls(meta, models)
 
     def predict(self, query, extrapolate=False):
@@ -788,6 +961,9 @@ class HalfModel:
         found = {}
         for figure in FIGURES:
             model = self.meta["figures"][figure]
+            if model["family"] == "waveform":
+                found[figure] = self.waveform(query, figure)[figure]
+                continue
             target = model["target"]
             matrix = features(self.space, query, target, model["features"])
             matrix = np.clip(matrix, model["range"]["low"], model["range"]["high"])
@@ -798,6 +974,25 @@ class HalfModel:
                 inside = in_region(self.space, query, figure)
                 found[figure][inside] = single_input(query, figure)[inside]
         return found
+
+
+    def waveform(self, query, figure):
+        """Delay and transition of the waveform model that the figure chose, each quantity's features clipped to
+        the range it was fitted on."""
+        ranges = self.meta["figures"][figure]["range"]
+        models = self.models[figure]
+        scale = timescale(self.space, query)
+        quantities = {}
+        with quiet():
+            for name in quantity_names():
+                if models[name] is None:
+                    quantities[name] = None
+                    continue
+                crossing = waveform_crossing(name)
+                times = None if crossing is None else (quantities["stop"] * scale, quantities["start"] * scale)
+                matrix = waveform_matrix(self.space, query, times, crossing)
+                quantities[name] = models[name].predict(np.clip(matrix, ranges[name]["low"], ranges[name]["high"]))
+        return waveform_figures(self.space, query, quantities)
 
 
 def half_name(pair, later):

@@ -8,7 +8,7 @@ from scipy.stats import qmc
 from .bench import TEMPERATURE_RANGE, InputError, publish
 from .cells import initial_level, mis_pairs
 from .netlists import extracted, instance
-from .nldm import SETTLE_MIN, SETTLE_PER_LOAD, SETTLED_SHARE, START, TAIL
+from .nldm import CROSSINGS, LEVELS, SETTLE_MIN, SETTLE_PER_LOAD, SETTLED_SHARE, START, TAIL
 from .spice import DeckError, render
 from .spice.render import STEP_LIMITS, STEP_PER_EDGE, max_step
 
@@ -29,6 +29,9 @@ MEASURES = CARRIED + ["skew"] + [f"mis_{figure}" for figure in EDGE_FIGURES] + [
 MEASURES += ["shoulder_length", "shoulder_area"]
 PLAIN_MEASURES = {role: [f"{role}_{figure}" for figure in EDGE_FIGURES] for role in ROLES}
 PLAIN_MEASURES["both"] = ["skew"] + [f"mis_{figure}" for figure in EDGE_FIGURES]
+SELECT_MEASURES = ["select_stop", "select_start", "stop_level", "start_level"]
+SELECT_STOP = 0.1
+SELECT_START = 0.5
 FOLDER = "mis"
 
 
@@ -206,6 +209,39 @@ def _settings(bench, arc, point, load_max, side_pins, step_scale=1.0, window_sca
     }
 
 
+def measures_of(pair, plain=None):
+    """The measures of a pair's deck; a cell with a select node adds the changeover of its paths and the output's
+    crossing of every tenth of the supply in each transient."""
+    found = PLAIN_MEASURES[plain] if plain else MEASURES
+    if pair.cell.select_node:
+        runs = [plain] if plain else ["first", "second", "mis"]
+        found = found + [f"{'mis' if run == 'both' else run}_{name}" for run in runs for name in CROSSINGS]
+        if plain in (None, "both"):
+            found = found + SELECT_MEASURES
+    return found
+
+
+def carried_of(pair):
+    """Figures of the single-input runs that the session keeps for the MIS run of the same point."""
+    names = list(EDGE_FIGURES) + (list(CROSSINGS) if pair.cell.select_node else [])
+    return names, [f"{role}_{name}" for role in ROLES for name in names] + ["coarse", "step", "stop", "finish"]
+
+
+def select_levels(pair):
+    """The select node's voltages where the old path stops and the new one starts, as shares of the supply.
+
+    The node is the output of the cell's inverter on its select input, so it starts at the rail opposite to that
+    input's start."""
+    arc = pair.arc
+    if pair.cell.select_input not in (arc.first, arc.second):
+        raise InputError(f"{pair.cell.short} {pair.name}: the select input {pair.cell.select_input} does not "
+                         f"switch in the pair")
+    edge = arc.first_edge if pair.cell.select_input == arc.first else arc.second_edge
+    start = 1 - initial_level(edge)
+    direction = 1 - 2 * start
+    return start + direction * SELECT_STOP, start + direction * SELECT_START
+
+
 def _context(bench, pair):
     arc = pair.arc
     cell = pair.cell
@@ -215,6 +251,12 @@ def _context(bench, pair):
             **{pin: f"side_{pin}" for pin in side_pins}}
     thresholds = bench.thresholds
     slew_from, slew_to = thresholds.slew_points(arc.output_edge)
+    select, tenths = None, []
+    edge_figures, carried = carried_of(pair)
+    if cell.select_node:
+        tenths = [level * bench.kit.vdd for level in LEVELS]
+        stop, start = select_levels(pair)
+        select = {"node": f"x_dut.{cell.select_node}", "stop": stop * bench.kit.vdd, "start": start * bench.kit.vdd}
     return side_pins, dict(
         models=bench.models, netlist=str(netlist), vdd=bench.kit.vdd, sides=side_pins, arc=arc,
         dut=dict(cell=cell.name, instance=instance(netlist, cell.name, nets)),
@@ -222,7 +264,8 @@ def _context(bench, pair):
         out=arc.output_edge, input_mid=thresholds.input_mid, output_mid=thresholds.output_mid(arc.output_edge),
         slew_from=slew_from, slew_to=slew_to, probe=PROBE, still_share=STILL_SHARE,
         still_low=SETTLED_SHARE * bench.kit.vdd, still_high=(1 - SETTLED_SHARE) * bench.kit.vdd,
-        coarse_step=STEP_LIMITS[1], tail=TAIL, carried=CARRIED, edge_figures=EDGE_FIGURES)
+        coarse_step=STEP_LIMITS[1], tail=TAIL, carried=carried, edge_figures=edge_figures, select=select,
+        tenths=tenths)
 
 
 def mis_deck(bench, pair, points, name, load_max, step_scale=1.0, window_scale=1.0):
@@ -234,7 +277,7 @@ def mis_deck(bench, pair, points, name, load_max, step_scale=1.0, window_scale=1
                 for point in points]
     initial = {"ramp": 10e-12, "cload": 1e-15, "first_from": 0, "first_to": 0, "first_time": 100e-12,
                "second_from": 0, "second_to": 0, "second_time": 100e-12, **{f"side_{pin}": 0 for pin in side_pins}}
-    deck = render("mis.sp.j2", name, rendered, MEASURES, initial=initial, **context)
+    deck = render("mis.sp.j2", name, rendered, measures_of(pair), initial=initial, **context)
     deck.tags["points"] = points
     return deck
 
@@ -253,7 +296,7 @@ def plain_decks(bench, pair, point, row, name, load_max):
             values = settings[run]
             stop, finish = f"{settings['stop']:.6g}", f"{settings['finish']:.6g}"
         initial = {**settings["common"], **values}
-        decks.append(render("mis.sp.j2", f"{name}_{run}", [settings], PLAIN_MEASURES[run], plain=True, run=run,
+        decks.append(render("mis.sp.j2", f"{name}_{run}", [settings], measures_of(pair, run), plain=True, run=run,
                             initial=initial, step=step, stop=stop, finish=finish, **context))
     return decks
 
@@ -299,6 +342,10 @@ def row(bench, pair, deck, index, point, result):
         "mis_delay": result["mis_delay"], "mis_transition": result["mis_transition"],
         "mis_to_last": result["mis_to_last"],
         **shoulder(result, vdd),
+        **changeover(result, arc.output_edge, vdd),
+        # each run's crossings of the tenths, timed from the input crossing that its delay starts at
+        **{f"{run}_crossings": [result[f"{run}_{name}"] for name in CROSSINGS]
+           for run in ("first", "second", "mis") if f"{run}_{CROSSINGS[0]}" in result},
         "late": getattr(arc, later), "early": getattr(arc, earlier),
         "late_excess": result["mis_delay"] - arrival[later],
         "early_excess": result["mis_delay"] - arrival[earlier],
@@ -313,6 +360,18 @@ def shoulder(result, vdd):
     length, area = result["shoulder_length"], result["shoulder_area"]
     level = area / length / vdd if length > 0 else None
     return {"shoulder_length": length, "shoulder_level": level}
+
+
+def changeover(result, edge, vdd):
+    """The select node's stop and start times from the first input's crossing and the output's level at each, as
+    a share of its edge; empty for a cell without a select node."""
+    if "select_start" not in result:
+        return {}
+    found = {"select_stop": result["select_stop"], "select_start": result["select_start"]}
+    for name in ("stop_level", "start_level"):
+        level = result[name] / vdd
+        found[name] = level if edge == "rise" else 1.0 - level
+    return found
 
 
 @dataclass

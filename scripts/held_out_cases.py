@@ -3,7 +3,8 @@ import sys
 from pathlib import Path
 
 from jetty_effort.bench import Bench, publish
-from jetty_effort.cases import HELD_OUT_CASES, POINT_FIGURES, load_held_out_cases
+from jetty_effort.cases import (CHANGEOVER_CROSSINGS, CHANGEOVER_FIGURES, HELD_OUT_CASES, POINT_FIGURES,
+                                load_held_out_cases)
 from jetty_effort.cells import load_catalogue
 from jetty_effort.fit import simulated_of
 from jetty_effort.mis import measure_points, pairs_of
@@ -22,6 +23,9 @@ CASES = [
     ("transition_region", "o211ai_1", "A1_fall_B1_fall", "A2=0,C1=1", 1.90, 1.21, 3.9, 115.0, "transition", 309.0,
      196.0),
     ("edge_end", "nand2_8", "A_fall_B_fall", "none", -1.99, 0.257, 400.7, 7.8, "transition", 465.7, 508.2),
+    ("shoulder_peak", "mux2i_1", "A1_rise_S_fall", "A0=1", 0.25, 1.37, 1.1, 109.0, "delay", 338.3, 295.32),
+    ("shoulder_drop", "mux2i_1", "A1_rise_S_fall", "A0=1", 0.275, 1.37, 1.1, 109.0, "delay", 221.2, 290.53),
+    ("shoulder_low", "mux2i_1", "A1_rise_S_fall", "A0=1", 0.415, 1.37, 1.1, 109.0, "delay", 112.7, 406.1),
 ]
 
 HEADER = """\
@@ -33,7 +37,9 @@ HEADER = """\
 # names the figure that missed, and probe_simulated_ps and probe_predicted_ps are the earlier values. The bench
 # gives every earlier value again within 0.05 ps but causal_region's. The review gives causal_region's slew, load
 # and temperature to three digits and 199.65 ps for both its MIS and single-input delays; at the rounded values
-# the bench gives 199.89 ps for both.
+# the bench gives 199.89 ps for both. shoulder_peak, shoulder_drop and shoulder_low are case 43 of the fourth round,
+# on mux2i_1's sawtooth; shoulder_low's prediction is the review's, and the other two are the predictions of the
+# seed-7 full fit made after the transitions repair.
 # point is the project's bench record of the case, in seconds, with its shoulder level as a share of the supply.
 """
 
@@ -57,6 +63,9 @@ def text(rows):
                   f"probe_predicted_ps = {predicted!r}", "", "[case.point]", f'kind = "{row["kind"]}"',
                   f'late = "{row["late"]}"', f'early = "{row["early"]}"']
         lines += [f"{key} = {row[key]!r}" for key in POINT_FIGURES]
+        if "select_start" in row:
+            lines += [f"{key} = {row[key]!r}" for key in CHANGEOVER_FIGURES]
+            lines += [f"{key} = [{', '.join(repr(value) for value in row[key])}]" for key in CHANGEOVER_CROSSINGS]
         if row["shoulder_level"] is not None:
             lines.append(f"shoulder_level = {row['shoulder_level']!r}")
     return "\n".join(lines) + "\n"

@@ -3,17 +3,20 @@ import re
 from pathlib import Path
 
 import jinja2
+import numpy as np
 import pytest
 
-from jetty_effort.cases import HELD_OUT_CASES, POINT_FIGURES, load_held_out_cases
+from jetty_effort.cases import (CHANGEOVER_CROSSINGS, CHANGEOVER_FIGURES, HELD_OUT_CASES, POINT_FIGURES,
+                                load_held_out_cases)
 from jetty_effort.cells import load_catalogue
 from jetty_effort.factors import Group, candidates_of, extreme, grid_indices, mis_runs, single_input_runs
 from jetty_effort.fit import simulated_of
-from jetty_effort.mis import (STILL_SHARE, SLEW_RANGE, load_range, measure_points, mis_deck, pairs_of, plain_decks,
-                              shoulder)
+from jetty_effort.mis import (SELECT_MEASURES, SLEW_RANGE, STILL_SHARE, changeover, load_range, measure_points,
+                              mis_deck, pairs_of, plain_decks, shoulder)
 from jetty_effort.nldm import SETTLED_SHARE, grid
 from jetty_effort.spice import DeckError
 from jetty_effort.spice.render import DECKS, Deck, _environment
+from jetty_effort.waveform import derived, figures, targets, threshold_shares
 
 pytestmark = pytest.mark.ngspice
 
@@ -141,15 +144,74 @@ def test_shoulder_of_hand_made_waveforms(bench):
     assert shoulder(straight, vdd) == {"shoulder_length": 0.0, "shoulder_level": None}
 
 
+# the input crosses 0.9 V at 1 ns and the select node its 10 % and 50 % at 1.24 ns and 1.4 ns; each output follows
+# its old path of the given slope to 1.24 ns, droops 0.04 V to 1.4 ns and then falls at 10.8 V/ns
+NEW_PATH_SLOPE = 10.8e9
+CHANGEOVERS = {"above 50 %": (3e9, (0, 2, 2)), "between the slew thresholds": (5e9, (0, 0, 2)),
+               "below the lower threshold": (6.5e9, (0, 0, 0)), "none": (3e9, (0, 1, 2))}
+
+
+def changeover_waveform(vdd, slope, name):
+    first = vdd - slope * 0.24e-9
+    if name == "none":
+        return [(1e-9, vdd), (1.24e-9, first), (1.4e-9, vdd - slope * 0.4e-9), (1e-9 + vdd / slope, 0.0)]
+    second = first - 0.04
+    return [(1e-9, vdd), (1.24e-9, first), (1.4e-9, second), (1.4e-9 + second / NEW_PATH_SLOPE, 0.0)]
+
+
+def falling_crossing(corners, level):
+    for (early, high), (late, low) in zip(corners, corners[1:]):
+        if low <= level <= high:
+            return early + (high - level) * (late - early) / (high - low)
+    raise ValueError(f"{level} V is never crossed")
+
+
+def test_changeover_of_hand_made_waveforms(bench):
+    environment = _environment.overlay(loader=jinja2.FileSystemLoader([str(DECKS), str(CASES)]))
+    vdd = bench.kit.vdd
+    thresholds = bench.thresholds
+    slew_from, slew_to = thresholds.slew_points("fall")
+    mid = thresholds.output_mid("fall")
+    corners = {name: changeover_waveform(vdd, slope, name) for name, (slope, _) in CHANGEOVERS.items()}
+    points = [{"v1": corner[1][1], "v2": corner[2][1], "t3": corner[3][0]} for corner in corners.values()]
+    measures = SELECT_MEASURES + ["delay", "transition", "to_last"]
+    text = environment.get_template("changeover_waveforms.sp.j2").render(
+        points=points, vdd=vdd, mid=mid, slew_from=slew_from, slew_to=slew_to, stop=0.1 * vdd, start=0.5 * vdd,
+        measures=measures)
+    results = bench.run([Deck("changeover_waveforms", text, points, measures)], "changeover waveforms")[0]
+
+    shares = threshold_shares(thresholds, "fall")
+    for (name, (slope, segments)), corner, result in zip(CHANGEOVERS.items(), corners.values(), results):
+        found = changeover(result, "fall", vdd)
+        assert found["select_stop"] == pytest.approx(0.24e-9, abs=0.1e-12), name
+        assert found["select_start"] == pytest.approx(0.4e-9, abs=0.1e-12), name
+        assert found["stop_level"] == pytest.approx(1 - corner[1][1] / vdd, abs=1e-4), name
+        assert found["start_level"] == pytest.approx(1 - corner[2][1] / vdd, abs=1e-4), name
+
+        # crossings derived from the hand quantities against the waveform's own
+        times = (np.array([0.24e-9]), np.array([0.4e-9]))
+        levels = (np.array([1 - corner[1][1] / vdd]), np.array([1 - corner[2][1] / vdd]))
+        single = np.array([[(vdd - level) / slope] for level in (slew_from, mid, slew_to)])
+        crossings = np.array([[falling_crossing(corner, level) - 1e-9] for level in (slew_from, mid, slew_to)])
+        placed = targets(crossings, single, times, levels, shares, 1e-9)
+        assert tuple(int(segment[0]) for segment, _ in placed) == segments, name
+        values = [[value if number == segment else np.full(1, np.nan) for number in range(3)]
+                  for segment, value in placed]
+        derived_figures = figures(derived(single, times, levels, shares, 1e-9, values))
+        assert abs(derived_figures["delay"][0] - result["delay"]) <= 0.1e-12, name
+        assert abs(derived_figures["transition"][0] - result["transition"]) <= 0.1e-12, name
+
+
 def test_held_out_cases_simulate_again(bench):
     cases = load_held_out_cases(HELD_OUT_CASES)
     assert [case.name for case in cases] == ["transition_cold", "delay_hot", "delay_warm", "causal_region",
-                                             "transition_region", "edge_end"]
+                                             "transition_region", "edge_end", "shoulder_peak", "shoulder_drop",
+                                             "shoulder_low"]
     for case in cases:
         pair = pair_of(case.cell.short, case.pair)
         point = {key: case.point[key] for key in ("origin", "index", "state", "a", "slew", "load", "temperature")}
         found = measure_points(bench, pair, [point], f"held_out_{case.name}")[0]
-        for key in POINT_FIGURES:
+        for key in POINT_FIGURES + (CHANGEOVER_FIGURES + CHANGEOVER_CROSSINGS if case.cell.select_node else ()):
             assert found[key] == pytest.approx(case.point[key], rel=1e-6, abs=1e-18), (case.name, key)
         values = simulated_of([found], pair.arc.first)
 
