@@ -661,10 +661,15 @@ def factors(arguments):
     started = time.monotonic()
     results = {}
     for temperature in temperatures:
-        entries = written_factors.check_temperature(bench, manifest.catalogue, libraries[temperature], temperature,
-                                                    names)
-        results[temperature_tag(temperature)] = entries
-        for entry in written_factors.worst_by_group(entries):
+        measured = {short: manifest.read(manifest.catalogue[short], temperature)
+                    for short in manifest.cells_at(temperature)}
+        found = written_factors.check_temperature(bench, manifest.catalogue, libraries[temperature], temperature,
+                                                  names, build / FIT_FOLDER, measured)
+        results[temperature_tag(temperature)] = found.entries
+        print(f"written factors at {temperature:g} °C: {sum(found.runs.values())} MIS runs, "
+              f"{found.runs['swept']} at the fixed skews, {found.runs['writer']} at the writer's extremes and "
+              f"{found.runs['bisection']} bisecting")
+        for entry in written_factors.worst_by_group(found.entries):
             print(f"written factors at {temperature:g} °C: {entry.line()}")
     path = written_factors.report_path(build)
     earlier = written_factors.read_report(path) if path.exists() else None
@@ -686,7 +691,7 @@ def factors(arguments):
     holding = {tag: cells for tag, cells in holding.items() if cells}
     if holding:
         raise FactorsError(f"{path}: the early and late libraries hold cells whose written entries miss the larger "
-                           f"of 5 % and 2 ps, "
+                           f"of 5 % and 2 ps or whose search stopped at its limit, "
                            + "; ".join(f"{', '.join(cells)} at {tag}" for tag, cells in holding.items())
                            + "; run `jetty-effort write` again to leave them out")
     print(f"wrote {path}: {checked} early and late entries at {', '.join(names)} lie within the larger of 5 % and "

@@ -1,16 +1,22 @@
-from dataclasses import asdict, dataclass
+import math
+from collections import Counter
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .bench import InputError, temperature_tag
-from .bounds import DELAYS, TRANSITIONS, single_input_state
+from .bounds import DELAYS, TRANSITIONS, extreme_skews, single_input_state
 from .cells import PREFIX
 from .fit import PICO, bound
 from .measurements import Shape
-from .mis import Job, load_range, pairs_of, run_jobs
+from .mis import ROLES, Job, load_range, pairs_of, run_jobs
 from .nldm import nldm_deck
 from .order import indexed_tables
 
 SKEWS = (0.0, 0.1, -0.1, 0.25, -0.25, 0.5, -0.5, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0)
+WIDTH = 0.005
+SEARCH_LIMIT = 96
+# two runs of the bench closer than this are taken as equal, as in the fit's causal region
+RESOLUTION = 0.1e-12
 POINTS = {"centre": None, "fast-light": (0, 0), "fast-heavy": (0, -1), "slow-light": (-1, 0), "slow-heavy": (-1, -1)}
 KINDS = ("early", "late")
 FOLDER = "factors"
@@ -43,16 +49,19 @@ class Entry:
     simulated: float
     source: str
     share: float
+    stopped: list = field(default_factory=list)
 
     @property
     def passed(self):
-        return self.share <= 1.0
+        return self.share <= 1.0 and not self.stopped
 
     def line(self):
         group = f"{self.cell} {self.pin}{f' when {self.when}' if self.when else ''}"
+        stopped = (f"; not passed, because the search of {', '.join(self.stopped)} stopped at its limit of "
+                   f"{SEARCH_LIMIT} runs" if self.stopped else "")
         return (f"{group} {self.kind} {self.table} at {self.point} ({self.slew * 1e9:.4g} ns, "
                 f"{self.load * 1e15:.4g} fF): written {self.written * PICO:.2f} ps, simulated "
-                f"{self.simulated * PICO:.2f} ps ({self.source}), {self.share:.2f} of the bound")
+                f"{self.simulated * PICO:.2f} ps ({self.source}), {self.share:.2f} of the bound{stopped}")
 
 
 @dataclass
@@ -173,33 +182,187 @@ def single_input_runs(bench, groups, points, temperature, tag):
     return found
 
 
-def mis_runs(bench, pairs, points, temperature, tag):
-    """Every arc of each pair at its cell's points and every skew, {(cell, pair, state, slew, load): rows}."""
+@dataclass
+class Sweep:
+    """The MIS rows of a check by (cell, pair, state, slew, load), the count of runs by what asked them, the
+    bisection runs of each half, keyed by the same and its later pin, and the halves whose search stopped."""
+    rows: dict
+    runs: Counter
+    added: Counter
+    stopped: set
+
+
+@dataclass
+class Checked:
+    """The entries of one temperature and the count of MIS runs by what asked them."""
+    entries: list
+    runs: Counter
+
+
+def delay_from(row, arc, pin):
+    """An MIS run's delay measured from the crossing of one input of its arc."""
+    return row["mis_delay"] - (row["skew"] if pin == arc.second else 0.0)
+
+
+def differ(first, second):
+    """Whether two simulated values differ by more than the bound of either."""
+    return share_of_bound(first, second) > 1.0 or share_of_bound(second, first) > 1.0
+
+
+def turns(before, middle, after):
+    """Whether the middle of three neighbours is the greatest or the least of them by more than RESOLUTION."""
+    return middle > max(before, after) + RESOLUTION or middle < min(before, after) - RESOLUTION
+
+
+def midpoints(skews, stepped, turning):
+    """Midpoints of the intervals between sorted skews that the search splits next: those wider than WIDTH whose
+    ends differ by more than the bound in a series of stepped, or that bracket an interior extreme of a series of
+    turning."""
+    chosen = set()
+    for values in stepped:
+        chosen.update(k for k in range(len(skews) - 1) if differ(values[k], values[k + 1]))
+    for values in turning:
+        for k in range(1, len(skews) - 1):
+            if turns(*values[k - 1:k + 2]):
+                chosen.update((k - 1, k))
+
+    # two neighbours of the writer's grid count as WIDTH apart
+    return [(skews[k] + skews[k + 1]) / 2 for k in sorted(chosen) if round(skews[k + 1] - skews[k], 9) > WIDTH]
+
+
+def half_skews(rows, arc, later):
+    """The skews that the search asks next in one half of one arc's runs at one grid point, the half whose later
+    input is the first or the second.
+
+    Differences are read on the transition and on the delay from the input that the output follows, L for 'both'
+    and E for 'either'. The delay from the other input carries the arrival spread g x slew as well, which would be
+    bisected down to WIDTH wherever the input is slow, so only its interior extremes count."""
+    sign = 1.0 if later == "second" else -1.0
+    runs = sorted((row for row in rows if sign * row["a"] >= 0.0), key=lambda row: row["a"])
+    late_pin = getattr(arc, later)
+    early_pin = arc.first if late_pin == arc.second else arc.second
+    followed, other = (early_pin, late_pin) if arc.kind == "either" else (late_pin, early_pin)
+    delays = {pin: [delay_from(row, arc, pin) for row in runs] for pin in (followed, other)}
+    transitions = [row["mis_transition"] for row in runs]
+    return midpoints([row["a"] for row in runs], [delays[followed], transitions],
+                     [delays[followed], delays[other], transitions])
+
+
+def simulate(bench, pairs, layers, temperature, stem):
+    """Rows of the skews that each layer asks, {(cell, pair, state, slew, load): [a, ...]}, every pair in one batch,
+    a pair's points in the order of the layers."""
     header = bench.kit.header()
-    jobs = []
-    for pair in pairs:
-        cell = pair.cell
-        swept = []
-        for arc in pair.arcs:
-            for _, slew, load in points[cell.short]:
-                for skew in SKEWS:
-                    swept.append({"origin": "factors", "index": len(swept), "state": arc.label, "a": skew,
-                                  "slew": slew * header.time, "load": load * header.capacitance,
-                                  "temperature": temperature, "grid": [slew, load]})
-        if swept:
-            jobs.append(Job(pair, swept, f"factors_{cell.short}_{pair.name}_{tag}",
-                            load_range(bench.kit, cell)[1]))
+    swept = {}
+    for layer in layers:
+        for (short, name, label, slew, load), skews in layer.items():
+            points = swept.setdefault((short, name), [])
+            for skew in skews:
+                points.append({"origin": "factors", "index": len(points), "state": label, "a": skew,
+                               "slew": slew * header.time, "load": load * header.capacitance,
+                               "temperature": temperature, "grid": [slew, load]})
+    jobs = [Job(pairs[key], points, f"factors_{key[0]}_{key[1]}_{stem}", load_range(bench.kit, pairs[key].cell)[1])
+            for key, points in swept.items()]
     found = {}
-    for job, rows in zip(jobs, run_jobs(bench, jobs, f"factors {tag} MIS") if jobs else []):
+    for job, rows in zip(jobs, run_jobs(bench, jobs, f"factors {stem} MIS") if jobs else []):
         for row in rows:
             slew, load = row["grid"]
             found.setdefault((job.pair.cell.short, job.pair.name, row["state"], slew, load), []).append(row)
     return found
 
 
-def candidates_of(group, edge, slew, load, single, mis):
-    """The simulated delays and transitions that hold the group's entries at one point, by kind."""
-    found = {kind: {"delay": [], "transition": []} for kind in KINDS}
+def search(bench, pairs, points, temperature, tag, asked=None):
+    """Every arc of each pair at its cell's points, at the fixed skews and at any skews asked, {(cell, pair, state,
+    slew, load): [a, ...]}, and then at the midpoints that bisection asks, in rounds of one batch each.
+
+    A half whose bisection would pass SEARCH_LIMIT runs stops, and the check fails its entries."""
+    by_name = {(pair.cell.short, pair.name): pair for pair in pairs}
+    fixed = {(pair.cell.short, pair.name, arc.label, slew, load): list(SKEWS)
+             for pair in pairs for arc in pair.arcs for _, slew, load in points[pair.cell.short]}
+    unknown = sorted(set(asked or {}) - set(fixed))
+    if unknown:
+        raise FactorsError(f"{unknown[0][0]} {unknown[0][1]} ({unknown[0][2]}) is asked at a point that is not swept")
+    known = {round(skew, 9) for skew in SKEWS}
+    extra = {key: [skew for skew in skews if round(skew, 9) not in known] for key, skews in (asked or {}).items()}
+    sweep = Sweep({}, Counter(swept=sum(map(len, fixed.values())), writer=sum(map(len, extra.values()))),
+                  Counter(), set())
+
+    layers = [fixed, extra]
+    number = 0
+    while layers:
+        stem = tag if number == 0 else f"{tag}_bisection_{number:02d}"
+        for key, rows in simulate(bench, by_name, layers, temperature, stem).items():
+            sweep.rows.setdefault(key, []).extend(rows)
+        wanted = {}
+        for key, rows in sweep.rows.items():
+            arc = by_name[key[:2]].state(key[2])
+            for later in ROLES:
+                half = key + (getattr(arc, later),)
+                skews = [] if half in sweep.stopped else half_skews(rows, arc, later)
+                if not skews:
+                    continue
+                if sweep.added[half] + len(skews) > SEARCH_LIMIT:
+                    sweep.stopped.add(half)
+                    continue
+                sweep.added[half] += len(skews)
+                wanted.setdefault(key, []).extend(skews)
+        sweep.runs["bisection"] += sum(map(len, wanted.values()))
+        layers = [wanted] if wanted else []
+        number += 1
+    return sweep
+
+
+def describe_half(half):
+    short, name, label, slew, load, late_pin = half
+    return f"{short} {name} ({label}) with {late_pin} later at {slew:g}, {load:g}"
+
+
+def mis_runs(bench, pairs, points, temperature, tag):
+    """The sweep and its bisection without the writer's extremes, {(cell, pair, state, slew, load): rows}; a
+    search that stops at its limit fails."""
+    sweep = search(bench, pairs, points, temperature, tag)
+    if sweep.stopped:
+        raise FactorsError(f"the search of {describe_half(min(sweep.stopped))} stopped at its limit of "
+                           f"{SEARCH_LIMIT} runs")
+    return sweep.rows
+
+
+def grid_index(values, value, cell, axis):
+    """The index of a library's grid value in a measurement's own; Liberty keeps seven significant digits."""
+    for index, each in enumerate(values):
+        if math.isclose(each, value, rel_tol=1e-6):
+            return index
+    raise FactorsError(f"{cell}: the library's {axis} {value:g} is not among the measurement's, so the writer's "
+                       "extremes there are unknown")
+
+
+def writer_runs(out, catalogue, measured, points, temperature, header):
+    """The skews of the writer's own extremes and their neighbours at each cell's points, {(cell, pair, state,
+    slew, load): [a, ...]}, with a = g in a half whose later input is the second and a = -g in the other."""
+    asked = {}
+    for short, named in points.items():
+        cell = catalogue[short]
+        by_name = {pair.name: pair for pair in pairs_of(cell)}
+        if not by_name:
+            continue
+        if short not in measured:
+            raise FactorsError(f"{short} has no measurement at {temperature:g} °C, so the writer's extremes are "
+                               "unknown")
+        data = measured[short]
+        at = {(grid_index(data["index_1"], slew, short, "slew"), grid_index(data["index_2"], load, short, "load")):
+              (slew, load) for _, slew, load in named}
+        for (name, label, late_pin, point), kinds in extreme_skews(out, cell, data, temperature, header,
+                                                                    list(at)).items():
+            arc = by_name[name].state(label)
+            sign = 1.0 if late_pin == arc.second else -1.0
+            skews = asked.setdefault((short, name, label, *at[point]), set())
+            skews.update(sign * skew + 0.0 for skew in kinds["late"] + kinds["early"])
+    return {key: sorted(skews) for key, skews in asked.items()}
+
+
+def candidates_of(group, edge, slew, load, single, mis, stopped=()):
+    """The simulated delays and transitions that hold the group's entries at one point, by kind, with the halves
+    feeding each kind whose search stopped at its limit."""
+    found = {kind: {"delay": [], "transition": [], "stopped": []} for kind in KINDS}
     labels = {state.label for state in group.states}
     short, pin = group.cell.short, group.pin
     for state in group.states:
@@ -212,14 +375,18 @@ def candidates_of(group, edge, slew, load, single, mis):
     for pair in pairs_of(group.cell):
         if pin not in (pair.arc.first, pair.arc.second):
             continue
+        other = pair.arc.second if pin == pair.arc.first else pair.arc.first
         for arc in pair.arcs:
             if arc.output_edge != edge or single_input_state(group.cell, arc, pin) not in labels:
                 continue
             key = (short, pair.name, arc.label, slew, load)
             if key not in mis:
                 raise FactorsError(f"{short} {pair.name} ({arc.label}) has no MIS run at {slew:g}, {load:g}")
+            for kind, late_pin in (("late", pin), ("early", other)):
+                if key + (late_pin,) in stopped:
+                    found[kind]["stopped"].append(describe_half(key + (late_pin,)))
             for row in mis[key]:
-                delay = row["mis_delay"] - (row["skew"] if pin == arc.second else 0.0)
+                delay = delay_from(row, arc, pin)
                 source = f"{pair.name} ({arc.label}) a = {row['a']:+g}"
                 for kind in KINDS:
                     # a = 0 puts both inputs' arrivals together, so it counts for either order
@@ -232,15 +399,18 @@ def candidates_of(group, edge, slew, load, single, mis):
     return found
 
 
-def check_temperature(bench, catalogue, paths, temperature, names):
-    """Every early and late entry of one temperature's libraries at the named grid points against its sweep."""
+def check_temperature(bench, catalogue, paths, temperature, names, out, measured):
+    """Every early and late entry of one temperature's libraries at the named grid points against its sweep, its
+    bisection and the runs at the writer's extremes. out is the fit's folder and measured each cell's measurement
+    at that temperature, which the writer read."""
     header = bench.kit.header()
     tag = temperature_tag(temperature)
     groups = groups_of(paths, catalogue)
     points = plan(groups, names)
     pairs = [pair for short in points for pair in pairs_of(catalogue[short])]
+    asked = writer_runs(out, catalogue, measured, points, temperature, header)
     single = single_input_runs(bench, groups, points, temperature, tag)
-    mis = mis_runs(bench, pairs, points, temperature, tag)
+    sweep = search(bench, pairs, points, temperature, tag, asked)
     entries = []
     for group in groups:
         for edge, delay in DELAYS.items():
@@ -249,7 +419,7 @@ def check_temperature(bench, catalogue, paths, temperature, names):
             for name in names:
                 i, j = grid_indices(name, len(group.index_1), len(group.index_2))
                 slew, load = group.index_1[i], group.index_2[j]
-                found = candidates_of(group, edge, slew, load, single, mis)
+                found = candidates_of(group, edge, slew, load, single, sweep.rows, sweep.stopped)
                 for kind in KINDS:
                     for figure, written_table in (("delay", delay), ("transition", TRANSITIONS[edge])):
                         if written_table not in group.tables[kind]:
@@ -259,16 +429,18 @@ def check_temperature(bench, catalogue, paths, temperature, names):
                         chosen = extreme(kind, found[kind][figure])
                         entries.append(Entry(group.cell.short, group.pin, group.when, kind, written_table, name,
                                              slew * header.time, load * header.capacitance, written, chosen.value,
-                                             chosen.source, share_of_bound(written, chosen.value)))
-    return entries
+                                             chosen.source, share_of_bound(written, chosen.value),
+                                             found[kind]["stopped"]))
+    return Checked(entries, sweep.runs)
 
 
 def worst_by_group(entries):
-    """The worst entry of each group and kind, in the order the groups come."""
+    """The worst entry of each group and kind, in the order the groups come; an entry that is not passed comes
+    before any that is."""
     found = {}
     for entry in entries:
         key = (entry.cell, entry.pin, entry.when, entry.kind)
-        if key not in found or entry.share > found[key].share:
+        if key not in found or (not entry.passed, entry.share) > (not found[key].passed, found[key].share):
             found[key] = entry
     return list(found.values())
 

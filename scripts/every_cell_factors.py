@@ -52,8 +52,11 @@ def main():
 
     bench = Bench.open(manifest.kit, manifest.corner, build / "extracted", arguments.jobs, build)
     started = time.monotonic()
-    found = check_temperature(bench, catalogue, paths, temperature, parse_points(arguments.points))
-    print(f"the sweep took {(time.monotonic() - started) / 60:.1f} min with {arguments.jobs} ngspice runs at once")
+    checked = check_temperature(bench, catalogue, paths, temperature, parse_points(arguments.points), build / "fit",
+                                {name[len(PREFIX):]: measured for name, measured in cells.items()})
+    found = checked.entries
+    print(f"the sweep took {(time.monotonic() - started) / 60:.1f} min with {arguments.jobs} ngspice runs at once: "
+          + ", ".join(f"{count} {what}" for what, count in checked.runs.items()))
     for entry in worst_by_group(found):
         print(entry.line())
     missed = missed_cells(found)

@@ -7,7 +7,7 @@ import pytest
 
 from jetty_effort import bounds
 from jetty_effort.bench import InputError
-from jetty_effort.bounds import mis_entries, single_input_state, verdicts
+from jetty_effort.bounds import extreme_skews, mis_entries, single_input_state, verdicts
 from jetty_effort.cells import load_catalogue
 from jetty_effort.fit import ModelError
 from jetty_effort.kit import open_kit
@@ -29,6 +29,12 @@ THRESHOLDS = {"input_threshold_pct_rise": 0.5, "input_threshold_pct_fall": 0.5, 
 HEADER = SimpleNamespace(time=1e-9, capacitance=1e-12, threshold=THRESHOLDS.__getitem__,
                          attributes={"slew_derate_from_library": 1.0})
 NS = 1e-9
+# case 43's measured delay in ps from A1's crossing, mux2i_1 A1 rising and S falling with A0 = 1 at 1.37 ns, 1.1 fF
+# and 109 °C
+SAWTOOTH = ((0.10, 180.1), (0.15, 240.2), (0.20, 294.6), (0.25, 338.3), (0.275, 221.2), (0.30, 164.3),
+            (0.35, 132.2), (0.415, 112.7), (1.50, 71.9))
+# moves the peak to a = 0.2756, 0.0006 past a point of the 401-point grid and 0.0256 past one of the 41-point grid
+SAWTOOTH_SHIFT = 0.0256
 
 
 class Model:
@@ -43,6 +49,29 @@ class Model:
                          query.d_sis + 10e-12 - 5e-12 * query.g)
         share = np.where(query.either, 0.9 + 0.05 * query.g, 1.1 - 0.05 * query.g)
         return {"delay": delay, "transition": share * query.t_sis}
+
+
+class Sawtooth(Model):
+    """The stand-in with case 43's measured delay, interpolated in g, as the excess of every 'both' half."""
+
+    def predict(self, query):
+        found = super().predict(query)
+        skews, values = np.array(SAWTOOTH).T
+        excess = np.interp(query.g, skews + SAWTOOTH_SHIFT, values) * 1e-12
+        return {**found, "delay": np.where(query.either, found["delay"], query.d_sis + excess)}
+
+
+class Interior(Model):
+    """The stand-in with 'both' halves whose late excess is greatest at g = 0.7 and whose transition is greatest at
+    g = 0.4 and least at g = 1.6. Their early excess adds g x slew, so at the centre its least stays at g = 0."""
+
+    def predict(self, query):
+        found = super().predict(query)
+        g = query.g
+        delay = query.d_sis + 10e-12 - 20e-12 * np.abs(g - 0.7)
+        share = 1.0 + 0.1 * np.exp(-((g - 0.4) / 0.1) ** 2) - 0.1 * np.exp(-((g - 1.6) / 0.1) ** 2)
+        return {"delay": np.where(query.either, found["delay"], delay),
+                "transition": np.where(query.either, found["transition"], share * query.t_sis)}
 
 
 @pytest.fixture
@@ -115,6 +144,37 @@ def test_entries_of_nand2_8_against_a_hand_calculation(stand_in):
     assert np.any(margins[0][clear] > 0.0) and not np.all(margins[0][clear] > 0.0)
     assert np.any(expected[clear] > 0.9 * own("B", "rise_transition")[clear] + 1e-9)
     assert np.allclose(np.asarray(a["late"]["rise_transition"])[clear], expected[clear])
+
+
+def test_the_late_entry_reaches_a_sawtooth_peak_between_the_points_of_the_grid(monkeypatch):
+    monkeypatch.setattr(bounds, "half_model", lambda out, pair, later: Sawtooth())
+    skews, values = np.array(SAWTOOTH).T
+    peak = np.max(np.interp(np.linspace(0.0, 2.0, 20001), skews + SAWTOOTH_SHIFT, values)) * 1e-3
+
+    # A and B rising is the 'both' pair, so the sawtooth is each later input's late excess of its fall delay
+    for pin, state in (("A", "B=1"), ("B", "A=1")):
+        late = np.asarray(mis_entries("fit", NAND, measured(NAND), 27.0, HEADER)[pin][state]["late"]["cell_fall"])
+        assert np.all(np.abs(late - own(pin, "cell_fall") - peak) < 0.001)
+
+    # the first writer's 41-point grid reads 22.4 ps short, more than the bound of case 43's 338.3 ps
+    monkeypatch.setattr(bounds, "SKEWS", np.linspace(0.0, 2.0, 41))
+    late = np.asarray(mis_entries("fit", NAND, measured(NAND), 27.0, HEADER)["B"]["A=1"]["late"]["cell_fall"])
+    assert np.all(peak - (late - own("B", "cell_fall")) > 0.020)
+
+
+def test_extreme_skews_are_the_writers_own_with_their_neighbours(monkeypatch):
+    monkeypatch.setattr(bounds, "half_model", lambda out, pair, later: Interior())
+    skews = bounds.SKEWS
+    found = extreme_skews("fit", NAND, measured(NAND), 27.0, HEADER, [(0, 0), (6, 6)])
+    for late_pin in "AB":
+        assert found["A_rise_B_rise", "none", late_pin, (6, 6)] == {
+            "late": [skews[index] for index in (79, 80, 81, 139, 140, 141)],
+            "early": [skews[index] for index in (0, 1, 319, 320, 321)]}
+    assert ("A_fall_B_fall", "none", "B", (0, 0)) in found
+
+    # the writer's entry comes from the same extreme: 10 ps of late excess at g = 0.7
+    late = mis_entries("fit", NAND, measured(NAND), 27.0, HEADER)["B"]["A=1"]["late"]["cell_fall"]
+    assert late[6][6] == pytest.approx(own("B", "cell_fall")[6][6] + 0.010)
 
 
 def test_a_negative_late_excess_adds_nothing_to_late(monkeypatch):

@@ -53,7 +53,7 @@ The manifest records the kit, the corner, and every cell with the temperatures a
 
 Beside each base library, `write` writes jetty_hd__tt_TEMP_1v80_early and _late, from the cells whose every MIS pair of the catalogue has models that met their held-out bound in BUILD/fit/report.json, and inv_1 and buf_1, which have no MIS pair. It prints every other cell with its reason. A late entry is the greatest, over the side states of its group, of the single-input delay and that delay plus the positive late excess that the models predict over arrival skews g from 0 to 2. An early entry is the least, with the negative early excess. Transitions take the greatest and the least of the single-input and the predicted MIS transitions, except that an 'either' half gives its later input's late transition only the skews at which that input crosses before the output does. A missing model of such a cell, or a library temperature outside a model's, stops `write` with the arc's name. Every early and late library is held to the library order check, early <= base <= late on every delay and transition entry. OpenSTA must read it beside the base library, early with `read_liberty -min` and late with `-max`, with no warning or error, and Yosys must map the comparator with it. An early and late library that fails any of these is removed and refused. At the temperature of tests/cases/mis_measured.toml, `write` holds each measured MIS case of a written cell to the libraries at the case's slew and load. A 'both' case's late entry of L must reach the simulated output time from L's crossing, less the bound, an 'either' case's early entry of E must reach down to the output time from E's crossing, plus the bound, and an 'either' case whose output comes after E's arrival must not raise E's late entry above its base entry by more than the bound. Each case prints a line, and a case that misses is printed as MISS and does not fail `write`. When no cell of the early and late libraries is a two-input NAND or NOR, abc could not map them, so `write` writes none at that temperature and says so. Without BUILD/fit/report.json, `write` writes base libraries alone and says so.
 
-`factors --liberty out/lib` is the written-factors check. At each named grid point of every timing group of every early and late library, it runs each single-input side state of the group and every MIS arc of the group's pin on the group's output edge at arrival skews 0, ±0.1, ±0.25, ±0.5, ±1, ±1.5 and ±2, placed from the point's own single-input runs. A late entry is held to the greatest simulated delay or transition from the pin's own input crossing over the runs where the pin arrives last, and an early entry to the least over those where it arrives first. Skew 0 counts for both, and an 'either' run whose output crosses before the later input does gives that input's late transition nothing. Each entry must lie within the larger of 5 % and 2 ps. `--points` takes all, the default, or a comma list of centre, fast-light, fast-heavy, slow-light and slow-heavy. The command prints the worst entry of each group with the run that set its extreme, and writes every entry into BUILD/factors/report.json. It fails when an entry misses, and the next `write` leaves that cell out of that temperature's early and late libraries as long as the fit is the same. `make library` then writes again and runs the check once more. With `--pending signoff/pending`, every cell that misses needs a row jetty-effort:factors:CELL.
+`factors --liberty out/lib` is the written-factors check. At each named grid point of every timing group of every early and late library, it runs each single-input side state of the group and every MIS arc of the group's pin on the group's output edge at arrival skews 0, ±0.1, ±0.25, ±0.5, ±1, ±1.5 and ±2, placed from the point's own single-input runs. It also runs each half at the skews where the writer took its extremes, with their neighbours on the writer's grid, and bisects down to 0.005 every interval whose ends differ by more than the bound or that brackets an interior extreme (doc/method.rst, Written factors). A late entry is held to the greatest simulated delay or transition from the pin's own input crossing over the runs where the pin arrives last, and an early entry to the least over those where it arrives first. Skew 0 counts for both, and an 'either' run whose output crosses before the later input does gives that input's late transition nothing. Each entry must lie within the larger of 5 % and 2 ps. `--points` takes all, the default, or a comma list of centre, fast-light, fast-heavy, slow-light and slow-heavy. The command prints the worst entry of each group with the run that set its extreme, and writes every entry into BUILD/factors/report.json. It fails when an entry misses, and the next `write` leaves that cell out of that temperature's early and late libraries as long as the fit is the same. `make library` then writes again and runs the check once more. With `--pending signoff/pending`, every cell that misses needs a row jetty-effort:factors:CELL.
 
 With `--sample`, `write` also writes a library of inv_1, buf_1 and nand3_2 whose first line gives the whole command, `--build` included. The sample needs a folder other than `--liberty`, where it would replace the library of the same temperature. When one of these cells was not measured at a temperature, it prints one line that says so, writes no sample for that temperature and removes an earlier one, and still exits with 0.
 
