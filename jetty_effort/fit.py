@@ -55,7 +55,7 @@ PICO = 1e12
 TRAINING_AGAIN = "run `jetty-effort measure` on that pair again"
 MODEL_AGAIN = "run `jetty-effort fit` again"
 WAVEFORM_KEYS = ("mis_to_last", "select_stop", "select_start", "stop_level", "start_level")
-THRESHOLD_NAMES = ("from", "mid", "to")
+THRESHOLD_COUNT = 3
 SEGMENT_MINIMUM = 5
 POINT_KEYS = ("origin", "index", "state", "a", "slew", "load", "temperature", "kind", "g", "first_delay",
               "first_transition", "first_to_last", "second_delay", "second_transition", "second_to_last", "skew",
@@ -374,81 +374,98 @@ def takes_waveform(space, points):
             and any(point["shoulder_length"] > 0 for point in points))
 
 
-def waveform_crossing(name):
-    """Which single-input crossing a quantity's features place the stop and start against: none for the times,
-    the 50 % point for the levels and its own threshold for a segment."""
-    if name in ("stop", "start"):
-        return None
-    if name in waveform.LEVELS:
-        return 1
-    return THRESHOLD_NAMES.index(name.split("_")[0])
-
-
 def quantity_names():
-    return ["stop", "start", "stop_level", "start_level"] + [f"{threshold}_{segment}" for threshold in THRESHOLD_NAMES
-                                                            for segment in waveform.SEGMENTS]
+    return ["stop", "start", "stop_level", "start_level"] + list(waveform.SEGMENTS)
+
+
+def waveform_matrix(space, query, times, crossings=None):
+    """The features of the waveform model's quantities. The times take the causal set. The levels add the stop
+    and start times less the single-input 50 % crossing, over n. The paths stack one row per point and
+    threshold, with the threshold's share and the stop and start times less its single-input crossing."""
+    matrix = features(space, query, "scaled", "causal")
+    if times is None:
+        return matrix
+    scale = timescale(space, query)
+    single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
+    if crossings is None:
+        return np.column_stack([matrix, (times[0] - single[1]) / scale, (times[1] - single[1]) / scale])
+    return np.vstack([np.column_stack([matrix, np.full(len(query), share), (times[0] - single[index]) / scale,
+                                       (times[1] - single[index]) / scale])
+                      for index, share in enumerate(space.shares)])
 
 
 def waveform_values(space, query, change):
-    """Each quantity's target, the points it is fitted on and the single-input crossing that its features place
-    the stop and start against."""
+    """Each quantity's target and its rows: the times and levels take one row per point, and each path one row
+    per point and threshold, those whose crossing lies on it."""
     scale = timescale(space, query)
     every = np.ones(len(query), dtype=bool)
     single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
-    found = {"stop": (change["times"][0] / scale, every, None), "start": (change["times"][1] / scale, every, None)}
+    found = {"stop": (change["times"][0] / scale, every), "start": (change["times"][1] / scale, every)}
     shares, tenths = waveform.edge_tenths(query.tenths.T, space.edge)
     for name, level in zip(waveform.LEVELS, change["levels"]):
-        found[name] = (waveform.time_at(shares, tenths, level) / scale, every, 1)
+        found[name] = (waveform.time_at(shares, tenths, level) / scale, every)
     placed = waveform.targets(change["crossings"], single, change["times"], change["levels"], space.shares, scale)
-    for index, (threshold, (segment, values)) in enumerate(zip(THRESHOLD_NAMES, placed)):
-        for number, name in enumerate(waveform.SEGMENTS):
-            found[f"{threshold}_{name}"] = (values, segment == number, index)
+    segments = np.concatenate([segment for segment, _ in placed])
+    values = np.concatenate([value for _, value in placed])
+    for number, name in enumerate(waveform.SEGMENTS):
+        found[name] = (values, segments == number)
     return found
 
 
-def waveform_matrix(space, query, times, crossing):
-    """The causal set, and for a quantity placed against a single-input crossing, the stop and start times from
-    that crossing over n."""
-    matrix = features(space, query, "scaled", "causal")
-    if crossing is None:
-        return matrix
-    scale = timescale(space, query)
-    single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)[crossing]
-    return np.column_stack([matrix, (times[0] - single) / scale, (times[1] - single) / scale])
+def group_left_out(model, groups):
+    """Predictions of a fitted Gaussian-process pipeline at its training rows, each group of rows left out
+    together with the kernel held (Rasmussen and Williams, section 5.4.2, taken over a block)."""
+    regressor = model[-1]
+    lower_inverse = solve_triangular(regressor.L_, np.eye(len(regressor.L_)), lower=True)
+    inverse = lower_inverse.T @ lower_inverse
+    alpha = regressor.alpha_.ravel()
+    residuals = np.empty(len(alpha))
+    for group in np.unique(groups):
+        rows = np.flatnonzero(groups == group)
+        residuals[rows] = np.linalg.solve(inverse[np.ix_(rows, rows)], alpha[rows])
+    scale = np.ravel(regressor._y_train_std)[0] if regressor.normalize_y else 1.0
+    mean = np.ravel(regressor._y_train_mean)[0] if regressor.normalize_y else 0.0
+    return (regressor.y_train_.ravel() - residuals) * scale + mean
 
 
 def waveform_fit(space, query, change, seed, left_out=False):
-    """Every quantity's Gaussian process, and with left_out each one's predictions at points it was not fitted on:
-    leave-one-out at its own points and plain predictions elsewhere. A segment with fewer than SEGMENT_MINIMUM
-    points has no model."""
+    """Every quantity's Gaussian process, and with left_out each one's predictions at rows it was not fitted on:
+    a point's rows are left out together, and the rows of a path that it did not see are predicted plainly. A path
+    with fewer than SEGMENT_MINIMUM rows has no model."""
+    points = np.arange(len(query))
     models, predicted = {}, {}
-    for name, (values, members, crossing) in waveform_values(space, query, change).items():
+    for name, (values, members) in waveform_values(space, query, change).items():
         if members.sum() < SEGMENT_MINIMUM:
             models[name] = None
             continue
-        matrix = waveform_matrix(space, query, change["times"], crossing)
+        if name in waveform.SEGMENTS:
+            matrix, groups = waveform_matrix(space, query, change["times"], True), np.tile(points, len(space.shares))
+        else:
+            matrix, groups = waveform_matrix(space, query, None if name in waveform.TIMES else change["times"]), points
         with quiet():
             models[name] = gaussian_process(matrix.shape[1], seed, RESTARTS).fit(matrix[members], values[members])
             if left_out:
                 found = models[name].predict(matrix)
-                found[members] = gaussian_process_left_out(models[name])
+                found[members] = group_left_out(models[name], groups[members])
                 predicted[name] = found
     return models, predicted
 
 
 def waveform_figures(space, query, quantities):
-    """Delay and transition of the waveform that the quantities describe; a segment without a model places its
-    crossing at the single-input one, the linear share of the shoulder or the start."""
+    """Delay and transition of the waveform that the quantities describe; a path without a model places its
+    crossing at the single-input one, the straight share of the shoulder or the start."""
     scale = timescale(space, query)
     times = (quantities["stop"] * scale, quantities["start"] * scale)
     shares, tenths = waveform.edge_tenths(query.tenths.T, space.edge)
     levels = tuple(waveform.level_at(shares, tenths, quantities[name] * scale) for name in waveform.LEVELS)
+    paths = {name: None if quantities.get(name) is None else np.reshape(quantities[name], (len(space.shares), -1))
+             for name in waveform.SEGMENTS}
     zero = np.zeros(len(query))
     values = []
-    for threshold, share in zip(THRESHOLD_NAMES, space.shares):
+    for index, share in enumerate(space.shares):
         fallback = (zero, waveform.linear_share(levels, share), zero)
-        values.append([quantities.get(f"{threshold}_{name}") if quantities.get(f"{threshold}_{name}") is not None
-                       else fallback[number] for number, name in enumerate(waveform.SEGMENTS)])
+        values.append([fallback[number] if paths[name] is None else paths[name][index]
+                       for number, name in enumerate(waveform.SEGMENTS)])
     single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
     return waveform.figures(waveform.derived(single, times, levels, space.shares, scale, values))
 
@@ -854,18 +871,21 @@ def _refit_half(arguments):
 
 def waveform_refit(space, query, points, first_pin, chosen, seed):
     """The waveform model's quantities fitted on every training point, with each one's feature range and kernel."""
+    change = changeover_of(points, first_pin)
     models = chosen.fitted
     if models is None:
-        models, _ = waveform_fit(space, query, changeover_of(points, first_pin), seed)
-    change = changeover_of(points, first_pin)
+        models, _ = waveform_fit(space, query, change, seed)
     values = waveform_values(space, query, change)
     ranges, kernels = {}, {}
     for name, model in models.items():
         if model is None:
             continue
-        _, members, crossing = values[name]
-        matrix = waveform_matrix(space, query, change["times"], crossing)
-        ranges[name] = {"low": matrix[members].min(axis=0).tolist(), "high": matrix[members].max(axis=0).tolist()}
+        if name in waveform.SEGMENTS:
+            matrix = waveform_matrix(space, query, change["times"], True)
+        else:
+            matrix = waveform_matrix(space, query, None if name in waveform.TIMES else change["times"])
+        matrix = matrix[values[name][1]]
+        ranges[name] = {"low": matrix.min(axis=0).tolist(), "high": matrix.max(axis=0).tolist()}
         kernels[name] = str(model[-1].kernel_)
     return models, ranges, kernels
 
@@ -932,7 +952,7 @@ class HalfModel:
         for figure, model in meta["figures"].items():
             if model.get("family") != "waveform":
                 continue
-            if len(meta["space"].get("shares", ())) != len(THRESHOLD_NAMES):
+            if len(meta["space"].get("shares", ())) != THRESHOLD_COUNT:
                 raise ModelError(f"{meta_path} has a waveform model of the {figure} but no threshold shares; "
                                  f"{MODEL_AGAIN}")
             found = models.get(figure) if isinstance(models, dict) else None
@@ -978,7 +998,10 @@ class HalfModel:
 
     def waveform(self, query, figure):
         """Delay and transition of the waveform model that the figure chose, each quantity's features clipped to
-        the range it was fitted on."""
+        the range it was fitted on; the levels and paths are placed by the predicted times."""
+        if query.tenths is None:
+            raise ModelError(f"the waveform model of the {figure} needs the reference input's crossing of every "
+                             f"tenth of the supply, which the query lacks")
         ranges = self.meta["figures"][figure]["range"]
         models = self.models[figure]
         scale = timescale(self.space, query)
@@ -988,9 +1011,8 @@ class HalfModel:
                 if models[name] is None:
                     quantities[name] = None
                     continue
-                crossing = waveform_crossing(name)
-                times = None if crossing is None else (quantities["stop"] * scale, quantities["start"] * scale)
-                matrix = waveform_matrix(self.space, query, times, crossing)
+                times = None if name in waveform.TIMES else (quantities["stop"] * scale, quantities["start"] * scale)
+                matrix = waveform_matrix(self.space, query, times, True if name in waveform.SEGMENTS else None)
                 quantities[name] = models[name].predict(np.clip(matrix, ranges[name]["low"], ranges[name]["high"]))
         return waveform_figures(self.space, query, quantities)
 

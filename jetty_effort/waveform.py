@@ -5,7 +5,7 @@ LEVELS = ("stop_level", "start_level")
 TIMES = ("stop", "start")
 
 
-LEVEL_FLOOR = 0.002
+LEVEL_FLOOR = 0.05
 
 
 def logit(level):

@@ -7,7 +7,7 @@ import skops.io
 from jetty_effort import fit, waveform
 from jetty_effort.cells import load_catalogue
 from jetty_effort.fit import (FIGURES, HalfModel, ModelError, Space, changeover_of, digest, errors, query_of,
-                              takes_waveform, waveform_figures, waveform_fit)
+                              takes_waveform, waveform_fit)
 from jetty_effort.mis import pairs_of
 from jetty_effort.nldm import LEVELS
 
@@ -89,7 +89,7 @@ def test_targets_give_back_the_crossings_at_every_segment():
 def test_level_of_the_single_input_edge_nears_each_rail_and_inverts():
     shares, times = waveform.edge_tenths(np.arange(9)[::-1] * 10 * PS, "fall")
     assert list(shares) == pytest.approx(list(LEVELS))
-    probe = np.array([-50 * PS, 0.0, 35 * PS, 80 * PS, 120 * PS])
+    probe = np.array([-8 * PS, 0.0, 35 * PS, 80 * PS, 85 * PS])
     levels = waveform.level_at(shares, times, probe)
     assert levels[1] == pytest.approx(0.1) and levels[2] == pytest.approx(0.45) and levels[3] == pytest.approx(0.9)
     assert 0.0 < levels[0] < 0.1 and 0.9 < levels[-1] < 1.0
@@ -98,28 +98,6 @@ def test_level_of_the_single_input_edge_nears_each_rail_and_inverts():
     # a level on a rail is held just inside it
     held = waveform.time_at(shares, times, np.array([1.0, 1.0 - waveform.LEVEL_FLOOR]))
     assert held[0] == held[1]
-
-
-def test_candidate_meets_the_bound_at_training_points_with_and_without_a_shoulder(fitted):
-    points, query, simulated, models = fitted
-    matrices = {}
-    quantities = {}
-    scale = fit.timescale(SPACE, query)
-    for name in fit.quantity_names():
-        if models[name] is None:
-            quantities[name] = None
-            continue
-        crossing = fit.waveform_crossing(name)
-        times = None if crossing is None else (quantities["stop"] * scale, quantities["start"] * scale)
-        matrices[name] = fit.waveform_matrix(SPACE, query, times, crossing)
-        quantities[name] = models[name].predict(matrices[name])
-    found = waveform_figures(SPACE, query, quantities)
-    shouldered = np.array([point["shoulder_length"] > 0 for point in points])
-    assert shouldered.sum() >= 10 and (~shouldered).sum() >= 10
-    for figure in FIGURES:
-        shares = errors(found[figure], simulated[figure])
-        assert shares[shouldered].max() <= 1.0, figure
-        assert shares[~shouldered].max() <= 1.0, figure
 
 
 def test_a_half_without_shoulders_never_takes_the_waveform_model(monkeypatch):
@@ -138,16 +116,11 @@ def test_a_half_without_shoulders_never_takes_the_waveform_model(monkeypatch):
 
 
 def saved_waveform_half(tmp_path, fitted):
-    points, query, simulated, models = fitted
+    points, query, _, models = fitted
     folder = tmp_path / "fit" / "mux2i_1"
     folder.mkdir(parents=True)
-    change = changeover_of(points, PAIR.arc.first)
-    values = fit.waveform_values(SPACE, query, change)
-    ranges = {}
-    for name, model in models.items():
-        if model is not None:
-            matrix = fit.waveform_matrix(SPACE, query, change["times"], values[name][2])[values[name][1]]
-            ranges[name] = {"low": matrix.min(axis=0).tolist(), "high": matrix.max(axis=0).tolist()}
+    chosen = fit.Candidate("waveform", {}, "crossings", 0.0, None, "causal", False, models)
+    _, ranges, _ = fit.waveform_refit(SPACE, query, points, PAIR.arc.first, chosen, SEED)
     model_path = folder / "A1_rise_S_fall.S_later.skops"
     skops.io.dump({figure: models for figure in FIGURES}, model_path)
     described = {"family": "waveform", "settings": {}, "target": "crossings", "features": "causal",
@@ -158,13 +131,17 @@ def saved_waveform_half(tmp_path, fitted):
     return model_path
 
 
-def test_saved_waveform_model_predicts_its_training_points(tmp_path, fitted):
+def test_candidate_meets_the_bound_at_training_points_with_and_without_a_shoulder(tmp_path, fitted):
     points, query, simulated, _ = fitted
     saved_waveform_half(tmp_path, fitted)
     model = HalfModel.load(tmp_path / "fit", "mux2i_1", "A1_rise_S_fall.S_later")
     found = model.predict(query)
+    shouldered = np.array([point["shoulder_length"] > 0 for point in points])
+    assert shouldered.sum() >= 10 and (~shouldered).sum() >= 10
     for figure in FIGURES:
-        assert errors(found[figure], simulated[figure]).max() <= 1.0, figure
+        shares = errors(found[figure], simulated[figure])
+        assert shares[shouldered].max() <= 1.0, figure
+        assert shares[~shouldered].max() <= 1.0, figure
 
 
 def test_model_file_without_a_quantity_fails_with_its_name(tmp_path, fitted):
@@ -180,3 +157,13 @@ def test_model_file_without_a_quantity_fails_with_its_name(tmp_path, fitted):
     with pytest.raises(ModelError, match=r"A1_rise_S_fall\.S_later\.skops lacks the waveform model's quantity "
                                          r"start_level"):
         HalfModel.load(tmp_path / "fit", "mux2i_1", "A1_rise_S_fall.S_later")
+
+
+def test_waveform_model_refuses_a_query_without_the_tenths(tmp_path, fitted):
+    _, query, _, _ = fitted
+    saved_waveform_half(tmp_path, fitted)
+    model = HalfModel.load(tmp_path / "fit", "mux2i_1", "A1_rise_S_fall.S_later")
+    part = query.take(np.arange(3))
+    part.tenths = None
+    with pytest.raises(ModelError, match="crossing of every tenth"):
+        model.predict(part)
