@@ -5,7 +5,7 @@ The design review of the plan was held before design work on it began. It looked
 
 The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last four rows of that round were found while the fanout sweep of every pin, the extraction choice, the MIS bench and the fit were built. The last two rows come from a run of every command on damaged and partial builds. Results, section Cases of the second review, gives its figures and says whether each case holds.
 
-The last twelve rows come from a fourth round. Its first rows came from runs of the project's own bench at the points where the full fit missed, from its recorded times and from a mutation of the writer and the written-factors check, and the rest from a reading of the revised plan. Where a row's part is not built yet, the shoulder model, the writer's skew grid and the written-factors search, signoff/pending holds it by name.
+The twelve rows before the last come from a fourth round. Its first rows came from runs of the project's own bench at the points where the full fit missed, from its recorded times and from a mutation of the writer and the written-factors check, and the rest from a reading of the revised plan. The last row was found while the waveform model was built, from the bench's own waveforms at the point of the fourth round's step.
 
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
@@ -255,11 +255,11 @@ The third round measured the first build of the fit on the full measurement, on 
    * - A step in mux2i_1's output shows case 40's cause. A1 rising, S falling, A0 = 1, 1.37 ns, 1.1 fF, 109 °C: the delay rises to 338.3 ps at a = 0.25 with a shoulder at 0.65 of the supply, and drops to 221.2 ps at 0.275 and 164.3 ps at 0.30. The transition jumps at each slew threshold. The full fit predicted 406.1 ps at a = 0.415 against 112.7 ps.
      - high
      - A waveform model of smooth quantities, as a candidate for halves with shoulders, whose delay and transition are the threshold crossings of the waveform it describes.
-     - Not built, pending as ``jetty-effort:fit:shoulders``.
+     - The held-out cases shoulder_peak, shoulder_drop and shoulder_low, at a = 0.25, 0.275 and 0.415, which tests/test_mis_simulations.py ``test_held_out_cases_simulate_again`` simulates again, and mux2i_1's table in Results, section Waveform model.
    * - The writer's skew grid of 41 points steps 0.05 in g, wider than the step of the case above, so a late entry can sit below the sawtooth's peak.
      - medium
      - A grid of 401 points.
-     - Not built, pending as ``jetty-effort:write:skew-grid``.
+     - tests/test_bounds.py ``test_the_late_entry_reaches_a_sawtooth_peak_between_the_points_of_the_grid``, on this case's measured delay with its peak moved between the grid's points, where the 41-point grid reads 22.4 ps short.
    * - A mutation that takes the greatest predicted transition over skew for an early entry instead of the least passed the fast tests, because the stand-in model's transition does not change with skew.
      - medium
      - The stand-in's transition varies with skew, and a test holds the early transition to its least.
@@ -271,11 +271,11 @@ The third round measured the first build of the fit on the full measurement, on 
    * - The written-factors sweep can fail a correct entry and pass a wrong one. On the step's arc its fixed skews read about 320 ps at a = 0.25, while the transition peaks near a = 0.37 at about 540 ps. Eight runs spaced 0.044 apart miss the peak by up to 74 ps against a bound of 27 ps, a shoulder on another arc is never searched, and the sweep stopped at abs(a) = 1 while the writer takes extremes up to 2.
      - high
      - Skews to ±2, bisection to 0.005 in every interval whose ends differ by more than the bound or bracket an interior extreme, and runs at the writer's own extreme of each half and its neighbours.
-     - The skews to ±2 are built (the row above on the sweep's end). The search is not built, pending as ``jetty-effort:factors:search``.
+     - tests/test_factors.py ``test_bisection_finds_a_peak_between_the_fixed_skews``, ``test_a_search_that_hits_its_limit_fails_every_entry_it_feeds``, ``test_the_writers_extremes_are_asked_with_their_neighbours_in_the_first_batch`` and the tests of ``midpoints``, and tests/test_bounds.py ``test_extreme_skews_are_the_writers_own_with_their_neighbours``.
    * - The shoulder model as first written had no target where there is no shoulder, so it could not be fitted on a whole half, and fitted on shoulder points alone it would predict stalls where there are none.
      - high
      - Quantities defined at every point: the times at which the old path stops driving and the new path starts, from the cell's internal select node, and the level from E's single-input crossings at the stop time, held at the rails.
-     - Not built, pending as ``jetty-effort:fit:shoulders``.
+     - tests/test_waveform.py ``test_candidate_meets_the_bound_at_training_points_with_and_without_a_shoulder``, ``test_a_half_without_shoulders_never_takes_the_waveform_model`` and ``test_model_file_without_a_quantity_fails_with_its_name``, and tests/test_mis_simulations.py ``test_changeover_of_hand_made_waveforms``.
    * - The seed-8 test file was called unseen, but its miss at a = -1.99 led to the edge points at ±2.
      - medium
      - Seed 8 is a design file, and a seed-9 file is read once after the models are fixed and reported as it falls.
@@ -284,5 +284,9 @@ The third round measured the first build of the fit on the full measurement, on 
      - low
      - The rule is written in Method, and a test holds it.
      - tests/test_mis.py ``test_edge_points_of_a_sample_at_27_c_alone_are_drawn_once`` and tests/test_fit.py ``test_a_duplicated_training_point_scores_near_zero``.
+   * - The MIS output leaves E's single-input output before the select node moves, because S's ramp weakens the old path from its start. At case 43's point with a = 0.415, where no shoulder shows, the output's 90 % crossing lies 12.3 ps after E's. A level read from E's output at a fitted stop time would put the sawtooth's step at the wrong skew.
+     - medium
+     - The levels are the MIS output's own at the select node's 10 % and 50 % crossings, carried as the times at which E's output reaches them, and a crossing before the stop is E's own plus a fitted delay.
+     - tests/test_mis_simulations.py ``test_changeover_of_hand_made_waveforms`` and tests/test_waveform.py ``test_targets_give_back_the_crossings_at_every_segment``.
 
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

@@ -262,6 +262,8 @@ In a single-input transient the other input is held at its initial value for an 
 
 The MIS transient also records the output's shoulder, where the output stops moving between its rails before it moves on. decks/shoulder.j2 takes the output's slope, marks as still every time step at which the output lies more than 2 % of VDD from both rails and moves slower than 5 % of its steepest slope, and keeps only the still steps before the output's last movement between the rails, so that the tail into the final rail is not counted. The shoulder's length is the time of those steps and its level their mean voltage, given as a share of VDD. A point whose output never stops has length 0 and no level. tests/test_mis_simulations.py ``test_shoulder_of_hand_made_waveforms`` holds both figures on a falling output that waits at 0.15 V for 0.2 ns and on one that falls straight.
 
+A cell with a select node records its changeover too. cells.toml names the node as the output of the cell's inverter on its select input, a_283_205 on S for mux2i_1, and S is in every mux2i_1 pair, so the node switches at every point. decks/select.j2 records, in the MIS transient, when the node crosses 10 % and 50 % of its swing, timed from X's 50 % crossing, and the output's level at each, which the bench gives as a share of the output's edge (0 at the starting rail, 1 at the final one). Each of the three transients of such a cell also records the output's last crossing of every tenth of the supply, timed from the input crossing that its delay starts at. tests/test_mis_simulations.py ``test_changeover_of_hand_made_waveforms`` holds the four figures within 0.1 ps and 1e-4 of the edge on falling outputs with a shoulder above 50 %, one between the slew thresholds, one below the lower threshold and one with none.
+
 A point fails its deck when a measure fails or is not finite, when an output misses its rails, or when the skew was not placed as asked. A single-input delay that failed thus fails the deck before any skew is placed from it. A deck holds at most 25 points of one pair, and the decks of all pairs run in one pool.
 
 Sample and split
@@ -348,6 +350,42 @@ Causal region
 An 'either' point with m ≤ 0 has its later input start after the output has crossed 50 % in E's own single-input run. Until L starts, the MIS transient and E's single-input transient are the same circuit with the same inputs, so d_MIS = d_SIS there. A half uses this region for its delay model when it holds at least one training point and every training point in it has d_MIS within 0.1 ps of d_SIS. The delay model is then fitted and cross-validated on the other points, and in the region it predicts d_SIS, which counts in the cross-validation score like any other prediction. A static hazard breaks the rule, as on mux2i_1 with S, and such a half does not use the region.
 
 Transitions have a region of their own, later than the delay's, because the output's last slew threshold is crossed after its 50 % point. Its margin m_t is m plus the time from the output's 50 % crossing to its last slew threshold crossing in E's single-input run. The MIS bench records that time at every point, and the writer takes it from the single-input bench's recorded crossings, never from the transition. An 'either' point with m_t ≤ 0 has its later input start after E's output has crossed its last slew threshold, so t_MIS = t_SIS there. A transition model uses this region under the same rule, when every training point in it has t_MIS within 0.1 ps of t_SIS, and then predicts t_SIS in it. On o211ai_1 with A1 and B1 falling, A2 = 0 and C1 = 1, at 1.21 ns, 3.9 fF and 115 °C, m_t changes sign between a = 1.2 and 1.25, and t_MIS equals t_SIS, 309.0 ps, from a = 1.25 on. A 'both' point never lies in either region. The function ``jetty_effort.fit.features`` builds m_t for training and prediction alike, and m_t / n joins the causal set.
+
+Waveform model
+~~~~~~~~~~~~~~
+
+On mux2i_1, where S is the later input of an 'either' arc, S moves the cell from one path to the other while the output is still moving, and the output can wait on a shoulder until the new path drives it. The delay is then a sawtooth in a, and its step is too narrow for a smooth model of the delay. A half whose training points hold a shoulder and record the select node's changeover therefore also takes a waveform model as a candidate. Its quantities exist at every point, shoulder or not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Target
+     - Fitted on
+   * - stop time
+     - the select node's 10 % crossing less the reference input's crossing, over n
+     - every point
+   * - start time
+     - the select node's 50 % crossing less the reference input's crossing, over n
+     - every point
+   * - stop level, start level
+     - the time at which the reference input's single-input output reaches the MIS output's level at the stop or the start, over n
+     - every point
+   * - old-path crossing of a threshold
+     - (crossing - single-input crossing) / n
+     - points whose stop level lies past the threshold
+   * - shoulder crossing of a threshold
+     - (crossing - stop) / (start - stop)
+     - points whose threshold lies between the two levels
+   * - new-path crossing of a threshold
+     - (crossing - start) / n
+     - points whose start level has not reached the threshold
+
+The thresholds are the output's first slew threshold, its 50 % point and its last slew threshold. The single-input output is taken as straight between its recorded tenths and as a single pole through the outer two tenths beyond them, so that it nears each rail without reaching it. A level is carried as the time at which that output reaches it, held 0.002 of the edge inside the rails, so a point with no visible shoulder has its levels near a rail.
+
+Each quantity is a Gaussian process of the kind below on the causal set. A level and a threshold's crossings also take the stop and start times less the single-input crossing that they are placed against (the 50 % point for a level, the threshold for a crossing), over n. A segment with fewer than five training points has no model, and a prediction that falls in it takes the single-input crossing, the straight share of the shoulder or the start time. A prediction derives the three crossings from the quantities, and gives the delay as the 50 % crossing and the transition as the time between the slew thresholds. At a training point the crossings derived from its own quantities equal the measured ones, because each quantity is read from them.
+
+The candidate is scored with the gate's measure on each quantity's leave-one-out predictions, with plain predictions where a segment model did not see the point. Cross-validation then chooses it or another candidate for the delay and for the transition apart. It uses no causal region, because its old-path crossing is the single-input crossing there. A half without a shoulder never builds it. The saved model keeps each quantity's pipeline, and a model file that lacks one fails with its name and the quantity. tests/test_waveform.py holds these rules on a stand-in cell.
 
 Selection
 ~~~~~~~~~
@@ -461,7 +499,7 @@ Early and late libraries
 
 Beside each base library ``write`` writes jetty_hd__tt_TEMP_1v80_early and _late with the same groups. They hold inv_1, buf_1 and every cell whose MIS pairs of the catalogue all have models that met the held-out bound in build/fit/report.json. A cell with a pair that has no model, or with a half that missed, is left out and printed with its reason, and signoff/pending keeps its row ``jetty-effort:fit:CELL``.
 
-Each side state P of an input X contributes its own single-input delay d_P and transition t_P at every grid point. A half of an MIS pair whose later input L is X adds its predictions to X's late entries, and a half whose earlier input E is X adds its predictions to X's early entries, where P is X's single-input state in the arc, the arc's side state with the other input held as the kind puts it. The predictions run over 41 arrival skews g from 0 to 2, at the entry's slew and load and the library's temperature, from the single-input runs of the measurement's tables. A prediction D of the MIS delay from the reference input's crossing gives the two excesses.
+Each side state P of an input X contributes its own single-input delay d_P and transition t_P at every grid point. A half of an MIS pair whose later input L is X adds its predictions to X's late entries, and a half whose earlier input E is X adds its predictions to X's early entries, where P is X's single-input state in the arc, the arc's side state with the other input held as the kind puts it. The predictions run over 401 arrival skews g from 0 to 2, 0.005 apart, at the entry's slew and load and the library's temperature, from the single-input runs of the measurement's tables. The grid is that fine because a shoulder's sawtooth peaks at a step less than 0.05 wide. The writer predicts 13 grid points at a time, because a Gaussian process holds a matrix of every query point by every training point. A prediction D of the MIS delay from the reference input's crossing gives the two excesses.
 
 .. list-table::
    :header-rows: 1
@@ -513,6 +551,24 @@ At each point the check runs every single-input side state of the group in the s
    * - early transition of X
      - the same runs
      - the least transition
+
+Two further sets of runs follow the sweep, and every one of them counts like the sweep's. The first is the writer's own extremes. For each half of each arc at the point, jetty_effort/bounds.py ``extreme_skews`` gives the skews g of the writer's grid at which it took the greatest late excess, the greatest late transition, the least early excess and the least transition, each with its two neighbours on the grid. The writer and the check read these from the same function. The check runs them at a = g in the half whose later input is the arc's second and at a = -g in the other, in the same batch as the fixed skews, and a skew that the sweep already holds is not run again.
+
+The second is a bisection in rounds. In each half of each arc at the point, the runs are taken in order of a, with a = 0 in both halves. An interval wider than 0.005 gets its midpoint simulated when its ends differ by more than the bound of either end, or when it is one side of an interior extreme, a run that lies more than 0.1 ps above or below both its neighbours. The difference is read on the transition and on the delay from the input that the output follows, L for 'both' and E for 'either'. The delay from the other input carries the arrival spread g x slew as well, which is linear in a and would bisect every interval at a slow input, so only its interior extremes count. Each round's midpoints of every pair run as one batch, and the rounds end when no interval asks for a midpoint.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - width below which an interval is not split
+     - 0.005 in a
+   * - resolution of an interior extreme
+     - 0.1 ps, the fit's causal-region rule
+   * - bisection runs in one half of one arc at one point
+     - at most 96
+
+A half whose next round would pass 96 runs stops. Every entry that its runs feed then fails, whatever its share of the bound, and its line names the half. ``factors`` prints the number of runs at the fixed skews, at the writer's extremes and in the bisection at each temperature.
 
 Skew 0 counts for both inputs. Each entry must lie within the larger of 5 % and 2 ps of the value it is held to. ``factors`` prints the worst entry of each group and kind with its share of the bound and the run that set the value, writes every entry into BUILD/factors/report.json, and fails when an entry misses. The report names each cell that missed at each temperature, with the fit's digest. ``write`` leaves such a cell out of that temperature's early and late libraries while BUILD/fit/report.json is unchanged, and a later report of the same fit keeps the cells that an earlier one named. ``make library`` runs ``factors`` after ``write``, and when it fails writes again and runs it once more, which must pass. With no early and late library written, ``make library`` prints that the check has no entry to hold.
 

@@ -55,8 +55,10 @@ def cell_table(report):
 
 
 def shoulder_table(report, cell):
-    """Each half of one cell with its cross-validation score and the shoulders of its worst points."""
-    table = [["Pair", "L", "CV after", "Test error", "Worst points (error, a, slew, load, °C: shoulder)"]]
+    """Each half of one cell with its chosen families, its cross-validation score and the shoulders of its worst
+    points."""
+    table = [["Pair", "L", "Delay, transition model", "CV after", "Test error",
+              "Worst points (error, a, slew, load, °C: shoulder)"]]
     for entry in report["halves"]:
         if entry["cell"] != cell:
             continue
@@ -67,8 +69,9 @@ def shoulder_table(report, cell):
                 f"{point['shoulder_length'] * 1e12:.0f} ps at {point['shoulder_level']:.2f} VDD"
             points.append(f"{point['error']:.2f}, {point['a']:+.2f}, {point['slew'] * 1e9:.3g} ns, "
                           f"{point['load'] * 1e15:.3g} fF, {point['temperature']:.0f}: {shoulder}")
-        table.append([entry["pair"].replace("_", " "), entry["late_pin"], f"{score:.2f}", f"{worst_of(entry):.2f}",
-                      "; ".join(points)])
+        families = ", ".join(entry["figures"][figure]["family"] for figure in ("delay", "transition"))
+        table.append([entry["pair"].replace("_", " "), entry["late_pin"], families, f"{score:.2f}",
+                      f"{worst_of(entry):.2f}", "; ".join(points)])
     return table
 
 
