@@ -381,7 +381,7 @@ On mux2i_1, where S is the later input of an 'either' arc, S moves the cell from
      - (crossing - start) / n
      - points whose start level has not reached the threshold
 
-The thresholds are the output's first slew threshold, its 50 % point and its last slew threshold. The single-input output is taken as straight between its recorded tenths and as a single pole through the outer two tenths beyond them, so that it nears each rail without reaching it. A level is carried as the time at which that output reaches it, held 0.002 of the edge inside the rails, so a point with no visible shoulder has its levels near a rail.
+The thresholds are the output's first slew threshold, its 50 % point and its last slew threshold. The single-input output is taken as straight between its recorded tenths and as a single pole through the outer two tenths beyond them, so that it nears each rail without reaching it. A level is carried as the time at which that output reaches it, held 0.05 of the edge inside the rails, so a point with no visible shoulder has its levels near a rail.
 
 Each quantity is a Gaussian process of the kind below on the causal set. A level and a threshold's crossings also take the stop and start times less the single-input crossing that they are placed against (the 50 % point for a level, the threshold for a crossing), over n. A segment with fewer than five training points has no model, and a prediction that falls in it takes the single-input crossing, the straight share of the shoulder or the start time. A prediction derives the three crossings from the quantities, and gives the delay as the 50 % crossing and the transition as the time between the slew thresholds. At a training point the crossings derived from its own quantities equal the measured ones, because each quantity is read from them.
 

@@ -3692,7 +3692,7 @@ The report of the run above names three halves whose cross-validation score stay
      - 0.41
      - 0.75, -0.02, 0.531 ns, 4.7 fF, -28: none; 0.65, -0.02, 1.5 ns, 0.5 fF, 125: none; 0.57, -0.21, 0.123 ns, 0.717 fF, 12: none
 
-mux2i_1 passes 11 of its 16 halves. Four of the five that miss have S later, and the fifth is A0 and S rising with A0 later, which misses by 1.29 times the bound on a directed point. The worst, A1 rising with S falling and A0 = 1, misses by 22.32 times the bound. It predicts a delay of 263.2 ps at a = 0.519, 1.071 ns, 1.95 fF and 88.6 °C, where the simulation gives 124.4 ps. These halves stay listed misses, and mux2i_1 stays out of the early and late libraries until the waveform model of the architecture is built, which signoff/pending holds as ``jetty-effort:fit:shoulders``.
+mux2i_1 passes 11 of its 16 halves. Four of the five that miss have S later, and the fifth is A0 and S rising with A0 later, which misses by 1.29 times the bound on a directed point. The worst, A1 rising with S falling and A0 = 1, misses by 22.32 times the bound. It predicts a delay of 263.2 ps at a = 0.519, 1.071 ns, 1.95 fF and 88.6 °C, where the simulation gives 124.4 ps. This fit came before the waveform model, and section Waveform model gives mux2i_1's halves with it.
 
 Method probes of the fit
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -3,20 +3,7 @@ import numpy as np
 SEGMENTS = ("old", "shoulder", "new")
 LEVELS = ("stop_level", "start_level")
 TIMES = ("stop", "start")
-
-
 LEVEL_FLOOR = 0.05
-
-
-def logit(level):
-    """The level's log-odds, held LEVEL_FLOOR inside the rails; it is fitted in place of the level, which a
-    logistic curve follows across the shoulder's range."""
-    held = np.clip(level, LEVEL_FLOOR, 1.0 - LEVEL_FLOOR)
-    return np.log(held / (1.0 - held))
-
-
-def logistic(value):
-    return 1.0 / (1.0 + np.exp(-value))
 
 
 def threshold_shares(thresholds, edge):
