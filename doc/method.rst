@@ -375,7 +375,7 @@ On mux2i_1, where S is the later input of an 'either' arc, S moves the cell from
      - (crossing - single-input crossing) / n
      - points whose stop level lies past the threshold
    * - shoulder crossing of a threshold
-     - (crossing - stop) / (start - stop)
+     - (crossing - stop) / (start - stop), less the threshold's straight share between the two levels
      - points whose threshold lies between the two levels
    * - new-path crossing of a threshold
      - (crossing - start) / n
@@ -383,9 +383,11 @@ On mux2i_1, where S is the later input of an 'either' arc, S moves the cell from
 
 The thresholds are the output's first slew threshold, its 50 % point and its last slew threshold. The single-input output is taken as straight between its recorded tenths and as a single pole through the outer two tenths beyond them, so that it nears each rail without reaching it. A level is carried as the time at which that output reaches it, held 0.05 of the edge inside the rails, so a point with no visible shoulder has its levels near a rail.
 
-Each quantity is a Gaussian process of the kind below on the causal set. A level and a threshold's crossings also take the stop and start times less the single-input crossing that they are placed against (the 50 % point for a level, the threshold for a crossing), over n. A segment with fewer than five training points has no model, and a prediction that falls in it takes the single-input crossing, the straight share of the shoulder or the start time. A prediction derives the three crossings from the quantities, and gives the delay as the 50 % crossing and the transition as the time between the slew thresholds. At a training point the crossings derived from its own quantities equal the measured ones, because each quantity is read from them.
+Each quantity is a Gaussian process of the kind below on the causal set. A level and a threshold's crossings also take the stop and start times less the single-input crossing that they are placed against (the 50 % point for a level, the threshold for a crossing), over n. A threshold's crossings further take its share less the stop level and less the start level, from the measured levels in training and the predicted ones in use. The straight share of a threshold is where it lies between the two levels, so a shoulder whose output moves evenly has a shoulder quantity of zero. A segment with fewer than five training points has no model, and a prediction that falls in it takes the single-input crossing, the straight share of the shoulder or the start time. A prediction derives the three crossings from the quantities, and gives the delay as the 50 % crossing and the transition as the time between the slew thresholds. At a training point the crossings derived from its own quantities equal the measured ones, because each quantity is read from them.
 
-The candidate is scored with the gate's measure on each quantity's leave-one-out predictions, with plain predictions where a segment model did not see the point. Cross-validation then chooses it or another candidate for the delay and for the transition apart. It uses no causal region, because its old-path crossing is the single-input crossing there. A half without a shoulder never builds it. The saved model keeps each quantity's pipeline, and a model file that lacks one fails with its name and the quantity. tests/test_waveform.py holds these rules on a stand-in cell.
+Each threshold has a causal region of its own, the 'either' points whose later input starts after E's single-input output has crossed that threshold, with the margin m plus the threshold's single-input crossing less the 50 % crossing. The model uses these regions under the rule of the causal region, when every training crossing in them lies within 0.1 ps of the single-input crossing. The paths are then fitted outside them, and a threshold in its region takes the single-input crossing.
+
+The candidate is scored with the gate's measure on each quantity's leave-one-out predictions, with plain predictions where a segment model did not see the point. Cross-validation then chooses it or another candidate for the delay and for the transition apart. A half without a shoulder never builds it. The saved model keeps each quantity's pipeline, and a model file that lacks one fails with its name and the quantity. tests/test_waveform.py holds these rules on a stand-in cell.
 
 Selection
 ~~~~~~~~~
@@ -516,7 +518,7 @@ Each side state P of an input X contributes its own single-input delay d_P and t
 
 A late delay entry of P is d_P plus the largest positive late excess, and an early entry d_P plus the most negative early excess. A late transition is the greatest of t_P and the predicted MIS transitions, and an early one the least. An 'either' half gives L's late transition only the skews at which L's input crosses before the output does, that is where the late excess plus d_L is positive. Once the output has crossed before L's input, the event and its transition are E's, and E's own entries carry them. A conditional group holds its own state's entries. The default group of the late library holds the greatest entry over the pin's side states, and that of the early library the least, so early <= base <= late holds by construction. The library order check in jetty_effort/order.py reads the three libraries back and holds every delay and transition entry to that order. OpenSTA then reads the base library with the early one under ``read_liberty -min`` and the late one under ``-max`` (synth/read_min_max.tcl), and any warning or error fails, as OpenSTA's warning that a base timing group is missing from the early cell does. Yosys maps the comparator with each of the two. ``write`` removes and refuses an early and late library that fail any of these checks. A temperature whose early and late cells hold no two-input NAND or NOR gets no early or late library, because abc cannot map one. tests/test_bounds.py ``test_entries_of_nand2_8_against_a_hand_calculation`` holds the entries of both kinds to a hand calculation with a stand-in model.
 
-The measured MIS cases of tests/cases/mis_measured.toml are held to the written libraries at 27 °C, their temperature, in jetty_effort/held.py. Each case is read from the pin's default group, or from the group of its state where the pin has no default group, by Liberty's bilinear lookup at the case's slew and load. A late analysis times the output from L's arrival and an early one from E's, so a 'both' case holds the late entry of L and an 'either' case the early entry of E, each to the simulated output time from that input's own crossing within the bound. An 'either' case whose output comes after E's arrival, as in the mux2i_1 stall of design-review row 22, must not raise E's late entry above its base entry by more than the bound. tests/test_held.py holds each rule just past its limit in both directions and the lookup off the grid in both axes and beyond the last interval.
+The measured MIS cases of tests/cases/mis_measured.toml are held to the written libraries at 27 °C, their temperature, in jetty_effort/held.py. Each case is read from the pin's default group, or from the group of its state where the pin has no default group, by Liberty's bilinear lookup at the case's slew and load. A late analysis times the output from L's arrival and an early one from E's, so a 'both' case holds the late entry of L and an 'either' case the early entry of E, each to the simulated output time from that input's own crossing within the bound. An 'either' case whose output comes after E's arrival, as in the mux2i_1 stall of design-review row 22, must not raise E's late entry above its base entry by more than the bound. That rule reads the group of E's side state in the case's arc, because the default group's late entry also carries the late excess of the pin's other side states. tests/test_held.py holds each rule just past its limit in both directions and the lookup off the grid in both axes and beyond the last interval.
 
 tests/faults/early_late_swapped.patch makes each early library take the late entries and each late library the early ones. signoff's faults check runs ``write`` on the patched copy of CI's build and expects the library order check to fail on a mux2i_1 arc, which the order check reaches before nand2_8 because it takes the cells in name order. In CI's sample mux2i_1 misses its held-out bound and is left out, so the patched copy fails on nand2_8 instead, and signoff/pending keeps the fault open.
 

@@ -378,25 +378,41 @@ def quantity_names():
     return ["stop", "start", "stop_level", "start_level"] + list(waveform.SEGMENTS)
 
 
-def waveform_matrix(space, query, times, crossings=None):
+def waveform_matrix(space, query, times, levels=None):
     """The features of the waveform model's quantities. The times take the causal set. The levels add the stop
-    and start times less the single-input 50 % crossing, over n. The paths stack one row per point and
-    threshold, with the threshold's share and the stop and start times less its single-input crossing."""
+    and start times less the single-input 50 % crossing, over n. Given the levels, the paths stack one row per
+    point and threshold, with the threshold's share, the stop and start times less its single-input crossing over
+    n, and the share less each level."""
     matrix = features(space, query, "scaled", "causal")
     if times is None:
         return matrix
     scale = timescale(space, query)
     single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
-    if crossings is None:
+    if levels is None:
         return np.column_stack([matrix, (times[0] - single[1]) / scale, (times[1] - single[1]) / scale])
     return np.vstack([np.column_stack([matrix, np.full(len(query), share), (times[0] - single[index]) / scale,
-                                       (times[1] - single[index]) / scale])
+                                       (times[1] - single[index]) / scale, share - levels[0], share - levels[1]])
                       for index, share in enumerate(space.shares)])
 
 
-def waveform_values(space, query, change):
+def threshold_regions(space, query):
+    """'either' points whose later input starts after the single-input output has crossed a threshold, one row of
+    the three thresholds each."""
+    single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
+    return query.either & (margin(space, query) + single - single[1] <= 0)
+
+
+def uses_threshold_regions(space, query, change):
+    """The waveform model takes the single-input crossing of a threshold in its region where the region holds a
+    training point and every one there crosses within the tolerance of the single-input crossing."""
+    inside = threshold_regions(space, query)
+    single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
+    return bool(inside.any()) and bool(np.all(np.abs(change["crossings"] - single)[inside] <= REGION_TOLERANCE))
+
+
+def waveform_values(space, query, change, region=False):
     """Each quantity's target and its rows: the times and levels take one row per point, and each path one row
-    per point and threshold, those whose crossing lies on it."""
+    per point and threshold, those whose crossing lies on it and, with region, outside the threshold's region."""
     scale = timescale(space, query)
     every = np.ones(len(query), dtype=bool)
     single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
@@ -406,9 +422,13 @@ def waveform_values(space, query, change):
         found[name] = (waveform.time_at(shares, tenths, level) / scale, every)
     placed = waveform.targets(change["crossings"], single, change["times"], change["levels"], space.shares, scale)
     segments = np.concatenate([segment for segment, _ in placed])
-    values = np.concatenate([value for _, value in placed])
+
+    # a shoulder crossing is fitted as its departure from the straight share between the levels
+    values = np.concatenate([np.where(segment == 1, value - waveform.linear_share(change["levels"], share), value)
+                             for (segment, value), share in zip(placed, space.shares)])
+    outside = ~threshold_regions(space, query).ravel() if region else np.ones(len(values), dtype=bool)
     for number, name in enumerate(waveform.SEGMENTS):
-        found[name] = (values, segments == number)
+        found[name] = (values, (segments == number) & outside)
     return found
 
 
@@ -428,18 +448,19 @@ def group_left_out(model, groups):
     return (regressor.y_train_.ravel() - residuals) * scale + mean
 
 
-def waveform_fit(space, query, change, seed, left_out=False):
+def waveform_fit(space, query, change, seed, left_out=False, region=False):
     """Every quantity's Gaussian process, and with left_out each one's predictions at rows it was not fitted on:
     a point's rows are left out together, and the rows of a path that it did not see are predicted plainly. A path
     with fewer than SEGMENT_MINIMUM rows has no model."""
     points = np.arange(len(query))
     models, predicted = {}, {}
-    for name, (values, members) in waveform_values(space, query, change).items():
+    for name, (values, members) in waveform_values(space, query, change, region).items():
         if members.sum() < SEGMENT_MINIMUM:
             models[name] = None
             continue
         if name in waveform.SEGMENTS:
-            matrix, groups = waveform_matrix(space, query, change["times"], True), np.tile(points, len(space.shares))
+            matrix = waveform_matrix(space, query, change["times"], change["levels"])
+            groups = np.tile(points, len(space.shares))
         else:
             matrix, groups = waveform_matrix(space, query, None if name in waveform.TIMES else change["times"]), points
         with quiet():
@@ -451,9 +472,10 @@ def waveform_fit(space, query, change, seed, left_out=False):
     return models, predicted
 
 
-def waveform_figures(space, query, quantities):
+def waveform_figures(space, query, quantities, region=False):
     """Delay and transition of the waveform that the quantities describe; a path without a model places its
-    crossing at the single-input one, the straight share of the shoulder or the start."""
+    crossing at the single-input one, the straight share of the shoulder or the start, and with region a threshold
+    in its region is crossed at the single-input crossing."""
     scale = timescale(space, query)
     times = (quantities["stop"] * scale, quantities["start"] * scale)
     shares, tenths = waveform.edge_tenths(query.tenths.T, space.edge)
@@ -463,24 +485,28 @@ def waveform_figures(space, query, quantities):
     zero = np.zeros(len(query))
     values = []
     for index, share in enumerate(space.shares):
-        fallback = (zero, waveform.linear_share(levels, share), zero)
-        values.append([fallback[number] if paths[name] is None else paths[name][index]
-                       for number, name in enumerate(waveform.SEGMENTS)])
+        straight = waveform.linear_share(levels, share)
+        found = [zero if paths[name] is None else paths[name][index] for name in waveform.SEGMENTS]
+        values.append([found[0], straight + found[1], found[2]])
     single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
-    return waveform.figures(waveform.derived(single, times, levels, space.shares, scale, values))
+    crossings = waveform.derived(single, times, levels, space.shares, scale, values)
+    if region:
+        crossings = np.where(threshold_regions(space, query), single, crossings)
+    return waveform.figures(crossings)
 
 
 def waveform_candidates(space, query, points, first_pin, simulated, seed):
     """The waveform model's candidates for delay and transition, scored by the gate's measure at points that each
     quantity was not fitted on."""
     change = changeover_of(points, first_pin)
-    models, predicted = waveform_fit(space, query, change, seed, left_out=True)
-    found = waveform_figures(space, query, predicted)
+    region = uses_threshold_regions(space, query, change)
+    models, predicted = waveform_fit(space, query, change, seed, left_out=True, region=region)
+    found = waveform_figures(space, query, predicted, region)
     candidates = {}
     for figure in FIGURES:
         residuals = errors(found[figure], simulated[figure])
-        candidates[figure] = Candidate("waveform", {}, "crossings", float(residuals.max()), residuals, "causal", False,
-                                       models)
+        candidates[figure] = Candidate("waveform", {}, "crossings", float(residuals.max()), residuals, "causal",
+                                       region, models)
     return candidates
 
 
@@ -590,7 +616,8 @@ def _select_half(arguments):
             found[figure] = select(space, query, simulated[figure], figure, seed, region,
                                    shaped[figure] if shaped else None)
         elif chosen[figure].family == "waveform":
-            found[figure] = replace(chosen[figure], score=math.nan, fitted=None, residuals=shaped[figure].residuals)
+            found[figure] = replace(chosen[figure], score=math.nan, fitted=None, region=shaped[figure].region,
+                                    residuals=shaped[figure].residuals)
         else:
             kept = replace(chosen[figure], region=region, fitted=None)
             found[figure] = replace(kept, score=math.nan,
@@ -874,14 +901,14 @@ def waveform_refit(space, query, points, first_pin, chosen, seed):
     change = changeover_of(points, first_pin)
     models = chosen.fitted
     if models is None:
-        models, _ = waveform_fit(space, query, change, seed)
-    values = waveform_values(space, query, change)
+        models, _ = waveform_fit(space, query, change, seed, region=chosen.region)
+    values = waveform_values(space, query, change, chosen.region)
     ranges, kernels = {}, {}
     for name, model in models.items():
         if model is None:
             continue
         if name in waveform.SEGMENTS:
-            matrix = waveform_matrix(space, query, change["times"], True)
+            matrix = waveform_matrix(space, query, change["times"], change["levels"])
         else:
             matrix = waveform_matrix(space, query, None if name in waveform.TIMES else change["times"])
         matrix = matrix[values[name][1]]
@@ -1006,15 +1033,19 @@ class HalfModel:
         models = self.models[figure]
         scale = timescale(self.space, query)
         quantities = {}
+        shares, tenths = waveform.edge_tenths(query.tenths.T, self.space.edge)
         with quiet():
             for name in quantity_names():
                 if models[name] is None:
                     quantities[name] = None
                     continue
                 times = None if name in waveform.TIMES else (quantities["stop"] * scale, quantities["start"] * scale)
-                matrix = waveform_matrix(self.space, query, times, True if name in waveform.SEGMENTS else None)
+                levels = None
+                if name in waveform.SEGMENTS:
+                    levels = [waveform.level_at(shares, tenths, quantities[level] * scale) for level in waveform.LEVELS]
+                matrix = waveform_matrix(self.space, query, times, levels)
                 quantities[name] = models[name].predict(np.clip(matrix, ranges[name]["low"], ranges[name]["high"]))
-        return waveform_figures(self.space, query, quantities)
+        return waveform_figures(self.space, query, quantities, self.meta["figures"][figure]["region"])
 
 
 def half_name(pair, later):

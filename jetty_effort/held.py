@@ -51,13 +51,14 @@ def _from_crossing(case, pin):
 
 
 def hold_cases(cases, paths, header):
-    """The measured MIS cases held to the written base, early and late libraries at the cases' slew and load, in
-    each pin's default group, or where it has none in the group of its state in the case's arc.
+    """The measured MIS cases held to the written base, early and late libraries at the cases' slew and load.
 
     A 'both' case's late entry of L must reach the simulated output time from L's crossing, less the bound, and an
-    'either' case's early entry of E must reach down to the output time from E's crossing, plus the bound. An 'either'
-    case whose output comes after E's arrival must not raise E's late entry above its base entry by more than its
-    simulated late excess, if positive, and the bound."""
+    'either' case's early entry of E must reach down to the output time from E's crossing, plus the bound, each in
+    the pin's default group, or where it has none in the group of its state in the case's arc. An 'either' case whose
+    output comes after E's arrival must not raise E's late entry above its base entry by more than its simulated late
+    excess, if positive, and the bound, both in the group of E's state in the case's arc, or where it has none in the
+    default group."""
     tables = {kind: indexed_tables(path) for kind, path in paths.items()}
     picosecond = header.time / 1e-12
     found = []
@@ -67,10 +68,10 @@ def hold_cases(cases, paths, header):
         table = DELAYS[case.arc.output_edge]
         load = case.load_ff * 1e-15 / header.capacitance
 
-        def entry(kind, pin):
+        def entry(kind, pin, own=False):
             # a pin whose sense differs between side states has no default group, only its state's own
             state = case.cell.side_state(pin, single_input_state(case.cell, case.arc, pin))
-            for when in ("", state.when):
+            for when in ((state.when, "") if own else ("", state.when)):
                 key = (cell, case.cell.output, pin, when, table)
                 if key in tables[kind]:
                     return interpolate(*tables[kind][key], case.slew_ns * 1e-9 / header.time, load) * picosecond
@@ -91,8 +92,9 @@ def hold_cases(cases, paths, header):
             found.append(Holding(name, f"early {case.early} reaches down to the output time from {case.early}",
                                  written, simulated, limit, written <= limit))
         if case.arc.kind == "either" and case.early_excess_ps > 0:
-            base_entry = entry("base", case.early)
-            written = entry("late", case.early)
+            # the default group's late entry also holds the other side states' own late excess
+            base_entry = entry("base", case.early, own=True)
+            written = entry("late", case.early, own=True)
             limit = base_entry + max(case.late_excess_ps, 0.0) + bound_ps(base_entry)
             found.append(Holding(name, f"late {case.early} is not raised by the stall after its arrival", written,
                                  base_entry, limit, written <= limit))

@@ -1,5 +1,6 @@
 import pytest
 
+from jetty_effort.bounds import single_input_state
 from jetty_effort.cases import load_mis_cases
 from jetty_effort.cells import load_catalogue
 from jetty_effort.held import MEASURED_CASES, bound_ps, hold_cases, interpolate
@@ -45,15 +46,17 @@ def cases_by_row():
     return found
 
 
-def libraries(tmp_path, cell, pin, kind, value):
-    """Base, early and late libraries of inv_1, buf_1 and cell whose pin's delays in one of them are value ps."""
+def libraries(tmp_path, cell, pin, kind, value, states=None):
+    """Base, early and late libraries of inv_1, buf_1 and cell whose pin's delays in one of them are value ps, or
+    states[label] ps in the side state of that label."""
     paths = {}
     for each in ("base", "early", "late"):
         cells = {CATALOGUE[short].name: measured(CATALOGUE[short]) for short in ("inv_1", "buf_1", cell)}
         if each == kind:
             for state in cells[CATALOGUE[cell].name]["pins"][pin]["states"]:
+                written = (states or {}).get(state["label"], value)
                 for name in ("cell_rise", "cell_fall"):
-                    state["tables"][name] = [[value / 1000.0] * SIZE for _ in range(SIZE)]
+                    state["tables"][name] = [[written / 1000.0] * SIZE for _ in range(SIZE)]
         paths[each] = write_library(tmp_path / f"{each}.lib", KIT, CATALOGUE, cells, 27.0, kind=each)
     return paths
 
@@ -90,6 +93,21 @@ def test_the_stall_may_not_raise_the_earlier_input_s_late_entry(tmp_path, raised
     found = {holding.rule: holding for holding in hold_cases([case], {**paths, "late": late}, KIT.header())}
     holding = found["late A0 is not raised by the stall after its arrival"]
     assert (holding.simulated, holding.limit) == (pytest.approx(30.0), pytest.approx(32.0))
+    assert holding.passed is passed
+
+
+@pytest.mark.parametrize("own, other, passed", [(1.99, 20.0, True), (20.0, 1.99, False), (2.01, 1.0, False)])
+def test_the_stall_is_held_in_its_own_side_state(tmp_path, own, other, passed):
+    case = cases_by_row()["mux2i_1", 22]
+    labels = [state.label for state in CATALOGUE["mux2i_1"].side_states("A0")]
+    state = single_input_state(case.cell, case.arc, "A0")
+    assert state in labels and len(labels) == 2
+    raised = {label: 30.0 + (own if label == state else other) for label in labels}
+    paths = libraries(tmp_path, "mux2i_1", "A0", "base", 30.0)
+    late = libraries(tmp_path / "late", "mux2i_1", "A0", "late", 0.0, raised)["late"]
+    found = {holding.rule: holding for holding in hold_cases([case], {**paths, "late": late}, KIT.header())}
+    holding = found["late A0 is not raised by the stall after its arrival"]
+    assert holding.written == pytest.approx(raised[state])
     assert holding.passed is passed
 
 

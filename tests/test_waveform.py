@@ -167,3 +167,51 @@ def test_waveform_model_refuses_a_query_without_the_tenths(tmp_path, fitted):
     part.tenths = None
     with pytest.raises(ModelError, match="crossing of every tenth"):
         model.predict(part)
+
+
+def with_region_points(points):
+    """The half with three points whose later input starts after the output has crossed every threshold."""
+    return points + [stand_in_point(len(points) + index, a, 1.5e-9, 1e-15) for index, a in enumerate((1.8, 1.9, 2.0))]
+
+
+def test_threshold_regions_hold_only_within_the_tolerance():
+    points = with_region_points(stand_in_half(60))
+    query, _ = query_of(points, PAIR.arc.first)
+    change = changeover_of(points, PAIR.arc.first)
+    inside = fit.threshold_regions(SPACE, query)
+    assert inside.any() and (~inside).any()
+    single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
+    change["crossings"] = np.where(inside, single, change["crossings"])
+    assert fit.uses_threshold_regions(SPACE, query, change)
+
+    threshold, point = np.argwhere(inside)[0]
+    change["crossings"][threshold, point] += 0.09 * PS
+    assert fit.uses_threshold_regions(SPACE, query, change)
+    change["crossings"][threshold, point] += 0.02 * PS
+    assert not fit.uses_threshold_regions(SPACE, query, change)
+
+
+def test_a_threshold_in_its_region_is_crossed_at_the_single_input_crossing():
+    points = with_region_points(stand_in_half(60))
+    query, simulated = query_of(points, PAIR.arc.first)
+    change = changeover_of(points, PAIR.arc.first)
+    quantities = {name: values for name, (values, _) in fit.waveform_values(SPACE, query, change).items()}
+    assert fit.waveform_figures(SPACE, query, quantities)["delay"] == pytest.approx(simulated["delay"], abs=0.1 * PS)
+
+    # move every old-path crossing well away from the single-input one
+    quantities["old"] = quantities["old"] + 0.5
+    inside = fit.threshold_regions(SPACE, query)[1]
+    plain = fit.waveform_figures(SPACE, query, quantities)["delay"]
+    held = fit.waveform_figures(SPACE, query, quantities, region=True)["delay"]
+    assert inside.any()
+    assert held[inside] == pytest.approx(query.d_sis[inside], abs=1e-3 * PS)
+    assert np.all(np.abs(plain[inside] - query.d_sis[inside]) > 10 * PS)
+    assert held[~inside] == pytest.approx(plain[~inside])
+
+
+def test_an_even_shoulder_has_a_shoulder_quantity_of_zero():
+    points = stand_in_half(60)
+    query, _ = query_of(points, PAIR.arc.first)
+    values, members = fit.waveform_values(SPACE, query, changeover_of(points, PAIR.arc.first))["shoulder"]
+    assert members.sum() >= 5
+    assert np.abs(values[members]).max() < 1e-9
