@@ -375,7 +375,7 @@ On mux2i_1, where S is the later input of an 'either' arc, S moves the cell from
      - (crossing - single-input crossing) / n
      - points whose stop level lies past the threshold
    * - shoulder crossing of a threshold
-     - (crossing - stop) / (start - stop), less the threshold's straight share between the two levels
+     - (crossing - stop) / (start - stop)
      - points whose threshold lies between the two levels
    * - new-path crossing of a threshold
      - (crossing - start) / n
@@ -383,7 +383,7 @@ On mux2i_1, where S is the later input of an 'either' arc, S moves the cell from
 
 The thresholds are the output's first slew threshold, its 50 % point and its last slew threshold. The single-input output is taken as straight between its recorded tenths and as a single pole through the outer two tenths beyond them, so that it nears each rail without reaching it. A level is carried as the time at which that output reaches it, held 0.05 of the edge inside the rails, so a point with no visible shoulder has its levels near a rail.
 
-Each quantity is a Gaussian process of the kind below on the causal set. A level and a threshold's crossings also take the stop and start times less the single-input crossing that they are placed against (the 50 % point for a level, the threshold for a crossing), over n. A threshold's crossings further take its share less the stop level and less the start level, from the measured levels in training and the predicted ones in use. The straight share of a threshold is where it lies between the two levels, so a shoulder whose output moves evenly has a shoulder quantity of zero. A segment with fewer than five training points has no model, and a prediction that falls in it takes the single-input crossing, the straight share of the shoulder or the start time. A prediction derives the three crossings from the quantities, and gives the delay as the 50 % crossing and the transition as the time between the slew thresholds. At a training point the crossings derived from its own quantities equal the measured ones, because each quantity is read from them.
+Each quantity is a Gaussian process of the kind below on the causal set. A level and a threshold's crossings also take the stop and start times less the single-input crossing that they are placed against (the 50 % point for a level, the threshold for a crossing), over n. A segment with fewer than five training points has no model, and a prediction that falls in it takes the single-input crossing, the straight share of the shoulder or the start time. A prediction derives the three crossings from the quantities, and gives the delay as the 50 % crossing and the transition as the time between the slew thresholds. At a training point the crossings derived from its own quantities equal the measured ones, because each quantity is read from them.
 
 Each threshold has a causal region of its own, the 'either' points whose later input starts after E's single-input output has crossed that threshold, with the margin m plus the threshold's single-input crossing less the 50 % crossing. The model uses these regions under the rule of the causal region, when every training crossing in them lies within 0.1 ps of the single-input crossing. The paths are then fitted outside them, and a threshold in its region takes the single-input crossing.
 

@@ -378,20 +378,19 @@ def quantity_names():
     return ["stop", "start", "stop_level", "start_level"] + list(waveform.SEGMENTS)
 
 
-def waveform_matrix(space, query, times, levels=None):
+def waveform_matrix(space, query, times, crossings=None):
     """The features of the waveform model's quantities. The times take the causal set. The levels add the stop
-    and start times less the single-input 50 % crossing, over n. Given the levels, the paths stack one row per
-    point and threshold, with the threshold's share, the stop and start times less its single-input crossing over
-    n, and the share less each level."""
+    and start times less the single-input 50 % crossing, over n. The paths stack one row per point and
+    threshold, with the threshold's share and the stop and start times less its single-input crossing."""
     matrix = features(space, query, "scaled", "causal")
     if times is None:
         return matrix
     scale = timescale(space, query)
     single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
-    if levels is None:
+    if crossings is None:
         return np.column_stack([matrix, (times[0] - single[1]) / scale, (times[1] - single[1]) / scale])
     return np.vstack([np.column_stack([matrix, np.full(len(query), share), (times[0] - single[index]) / scale,
-                                       (times[1] - single[index]) / scale, share - levels[0], share - levels[1]])
+                                       (times[1] - single[index]) / scale])
                       for index, share in enumerate(space.shares)])
 
 
@@ -422,10 +421,7 @@ def waveform_values(space, query, change, region=False):
         found[name] = (waveform.time_at(shares, tenths, level) / scale, every)
     placed = waveform.targets(change["crossings"], single, change["times"], change["levels"], space.shares, scale)
     segments = np.concatenate([segment for segment, _ in placed])
-
-    # a shoulder crossing is fitted as its departure from the straight share between the levels
-    values = np.concatenate([np.where(segment == 1, value - waveform.linear_share(change["levels"], share), value)
-                             for (segment, value), share in zip(placed, space.shares)])
+    values = np.concatenate([value for _, value in placed])
     outside = ~threshold_regions(space, query).ravel() if region else np.ones(len(values), dtype=bool)
     for number, name in enumerate(waveform.SEGMENTS):
         found[name] = (values, (segments == number) & outside)
@@ -459,8 +455,7 @@ def waveform_fit(space, query, change, seed, left_out=False, region=False):
             models[name] = None
             continue
         if name in waveform.SEGMENTS:
-            matrix = waveform_matrix(space, query, change["times"], change["levels"])
-            groups = np.tile(points, len(space.shares))
+            matrix, groups = waveform_matrix(space, query, change["times"], True), np.tile(points, len(space.shares))
         else:
             matrix, groups = waveform_matrix(space, query, None if name in waveform.TIMES else change["times"]), points
         with quiet():
@@ -485,9 +480,9 @@ def waveform_figures(space, query, quantities, region=False):
     zero = np.zeros(len(query))
     values = []
     for index, share in enumerate(space.shares):
-        straight = waveform.linear_share(levels, share)
-        found = [zero if paths[name] is None else paths[name][index] for name in waveform.SEGMENTS]
-        values.append([found[0], straight + found[1], found[2]])
+        fallback = (zero, waveform.linear_share(levels, share), zero)
+        values.append([fallback[number] if paths[name] is None else paths[name][index]
+                       for number, name in enumerate(waveform.SEGMENTS)])
     single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
     crossings = waveform.derived(single, times, levels, space.shares, scale, values)
     if region:
@@ -908,7 +903,7 @@ def waveform_refit(space, query, points, first_pin, chosen, seed):
         if model is None:
             continue
         if name in waveform.SEGMENTS:
-            matrix = waveform_matrix(space, query, change["times"], change["levels"])
+            matrix = waveform_matrix(space, query, change["times"], True)
         else:
             matrix = waveform_matrix(space, query, None if name in waveform.TIMES else change["times"])
         matrix = matrix[values[name][1]]
@@ -1033,17 +1028,13 @@ class HalfModel:
         models = self.models[figure]
         scale = timescale(self.space, query)
         quantities = {}
-        shares, tenths = waveform.edge_tenths(query.tenths.T, self.space.edge)
         with quiet():
             for name in quantity_names():
                 if models[name] is None:
                     quantities[name] = None
                     continue
                 times = None if name in waveform.TIMES else (quantities["stop"] * scale, quantities["start"] * scale)
-                levels = None
-                if name in waveform.SEGMENTS:
-                    levels = [waveform.level_at(shares, tenths, quantities[level] * scale) for level in waveform.LEVELS]
-                matrix = waveform_matrix(self.space, query, times, levels)
+                matrix = waveform_matrix(self.space, query, times, True if name in waveform.SEGMENTS else None)
                 quantities[name] = models[name].predict(np.clip(matrix, ranges[name]["low"], ranges[name]["high"]))
         return waveform_figures(self.space, query, quantities, self.meta["figures"][figure]["region"])
 

@@ -208,10 +208,3 @@ def test_a_threshold_in_its_region_is_crossed_at_the_single_input_crossing():
     assert np.all(np.abs(plain[inside] - query.d_sis[inside]) > 10 * PS)
     assert held[~inside] == pytest.approx(plain[~inside])
 
-
-def test_an_even_shoulder_has_a_shoulder_quantity_of_zero():
-    points = stand_in_half(60)
-    query, _ = query_of(points, PAIR.arc.first)
-    values, members = fit.waveform_values(SPACE, query, changeover_of(points, PAIR.arc.first))["shoulder"]
-    assert members.sum() >= 5
-    assert np.abs(values[members]).max() < 1e-9
