@@ -5,7 +5,7 @@ The design review of the plan was held before design work on it began. It looked
 
 The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last four rows of that round were found while the fanout sweep of every pin, the extraction choice, the MIS bench and the fit were built. The last two rows come from a run of every command on damaged and partial builds. Results, section Cases of the second review, gives its figures and says whether each case holds.
 
-The twelve rows before the last come from a fourth round. Its first rows came from runs of the project's own bench at the points where the full fit missed, from its recorded times and from a mutation of the writer and the written-factors check, and the rest from a reading of the revised plan. The last row was found while the waveform model was built, from the bench's own waveforms at the point of the fourth round's step.
+The twelve rows before the last four come from a fourth round. Its first rows came from runs of the project's own bench at the points where the full fit missed, from its recorded times and from a mutation of the writer and the written-factors check, and the rest from a reading of the revised plan. The last four rows were found while the waveform model was built and fitted, from the bench's own waveforms at the point of the fourth round's step, from fits of mux2i_1 and from a probe of the libraries written from its models.
 
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
@@ -288,5 +288,17 @@ The third round measured the first build of the fit on the full measurement, on 
      - medium
      - The levels are the MIS output's own at the select node's 10 % and 50 % crossings, carried as the times at which E's output reaches them, and a crossing before the stop is E's own plus a fitted delay.
      - tests/test_mis_simulations.py ``test_changeover_of_hand_made_waveforms`` and tests/test_waveform.py ``test_targets_give_back_the_crossings_at_every_segment``.
+   * - In CI's sample the waveform model of A1 rising with S falling, S later, scored 12.53 times the bound in cross-validation at a = 1.7 to 1.9, 1.5 ns and 0.5 fF. S starts there after the output has crossed every threshold and no shoulder shows, but the old-path model put the crossings about 25 ps from the single-input ones, which a causal region takes exactly.
+     - medium
+     - Each threshold has a causal region of its own, used under the rule of the causal region, and the paths are fitted outside it.
+     - tests/test_waveform.py ``test_threshold_regions_hold_only_within_the_tolerance`` and ``test_a_threshold_in_its_region_is_crossed_at_the_single_input_crossing``, and Results, section Waveform model.
+   * - Where a shoulder's level lies near a threshold, a level predicted a few hundredths of the supply to the wrong side moves the crossing by the shoulder's length. In the full fit of commit e504f2a, shoulder_peak's predicted level put the 50 % point inside the shoulder, 170.4 ps against 338.3 ps.
+     - high
+     - No fix. A shoulder crossing fitted as its departure from the straight share between the levels, with the share less each level as features, lost halves in both samples and was dropped. The misses stay in signoff/pending as jetty-effort:fit:mux2i_1.
+     - Results, section Waveform model.
+   * - The stall rule of the measured cases read A0's default group, whose late entry also carries the slowdown of A0 and S falling with A1 = 1. Libraries written from CI's sample with mux2i_1 raised that entry to 146.23 ps against a limit of 143.30 ps, while A0's own group with A1 = 0 held its base of 107.29 ps.
+     - medium
+     - The rule reads the group of E's side state in the case's arc, or the default group where E has no group of its own.
+     - tests/test_held.py ``test_the_stall_is_held_in_its_own_side_state``, and Results, section Measured stall case.
 
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

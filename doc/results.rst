@@ -4313,6 +4313,327 @@ Three ``.ci/run`` runs followed the transitions' region and the edge points at �
 
 ``make check`` passed 648 tests at e609614, 649 at d7ec9f6 and 653 at 7400411, with 3 expected failures each. The fit's table of halves is the same in the d7ec9f6 and 7400411 runs. In CI's sample 17 of the 24 halves pass. The four halves of a22oi_4 (A1, A2) pass with worst errors of 0.27, 0.38, 0.24 and 0.43, nand2_8's four with a worst of 0.48, and mux2i_1 passes 9 of its 16, worst 16.79 times the bound. The lead-flip fault is therefore caught, since ``fit --judge`` passes on the clean copy and fails on the patched one. The e609614 run ended in SIGNOFF FAIL only because signoff found nothing failing under the row ``ci:faults:lead_flip``, which commit d7ec9f6 removed. The d7ec9f6 and 7400411 runs ended in SIGNOFF OPEN, with the swapped-library fault under its row, and exited with 0.
 
+Waveform model
+--------------
+
+Each fit here is ``jetty-effort fit --refine 200 --seed 7 --pairs mux2i_1`` on a measurement of mux2i_1 alone, each measured once after ``jetty-effort calibrate --temps -40,27,125``. CI's sample is ``jetty-effort measure --cells mux2i_1 --temps 27 --samples 150 --seed 7 --pairs mux2i_1 --mis-temperature 27 --effort-cells inv_1``, with 150 points a pair at 27 째C as in CI. The full measurement is ``jetty-effort measure --cells mux2i_1 --temps -40,27,125 --samples 400 --seed 7 --pairs mux2i_1 --effort-cells mux2i_1``, which adds 100 째C and took 8.3 min with 5 workers. Three codes were fitted on copies of each measurement. Commit e504f2a has the waveform model without a causal region. Commit 815c32f gives each threshold a causal region, and fits a shoulder crossing as its departure from the straight share between the two levels, with the share less each level as two more features. Commit 72516e6, the code as built, keeps the regions and fits the shoulder crossing plainly again. Other runs shared the 8 cores during every fit, so the times are not those of an idle machine.
+
+The test points column counts, over all sixteen halves, the delay and transition errors above the bound, from ``.venv/bin/python scripts/test_errors.py mux2i_1`` on each build. CI's sample has 23 test points a half and the full measurement 48.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - e504f2a
+     - 815c32f
+     - 72516e6
+   * - halves that pass in CI's sample
+     - 13 of 16
+     - 11 of 16
+     - 13 of 16
+   * - worst half in CI's sample
+     - 1.65
+     - 5.95
+     - 5.12
+   * - test points above the bound in CI's sample, delay and transition
+     - 0 and 4 of 368
+     - 10 and 13
+     - 1 and 5
+   * - halves that pass in the full measurement
+     - 11 of 16
+     - 7 of 16
+     - 10 of 16
+   * - worst half in the full measurement
+     - 27.36
+     - 44.25
+     - 42.32
+   * - test points above the bound in the full measurement, delay and transition
+     - 18 and 17 of 768
+     - 32 and 42
+     - 8 and 12
+   * - mean delay and transition error in the full measurement
+     - 0.190 and 0.134
+     - 0.208 and 0.318
+     - 0.124 and 0.117
+   * - shoulder_peak, delay and transition
+     - 0.80 and 0.09
+     - 3.09 and 0.29
+     - 7.40 and 0.27
+   * - shoulder_drop
+     - 9.72 and 0.10
+     - 2.82 and 0.42
+     - 2.57 and 0.41
+   * - shoulder_low
+     - 20.52 and 5.15
+     - 0.08 and 0.58
+     - 1.73 and 0.39
+   * - full fit, wall time and workers
+     - 18.7 min, 5
+     - 20.9 min, 5
+     - 28.9 min, 3
+
+The straight-share target lost halves and test points in both measurements and was dropped. The thresholds' regions pass as many halves as e504f2a in CI's sample and one fewer in the full measurement, where they cut the test points above the bound from 35 to 20, so they were kept. Each half's verdict rests on its single worst test point, which is why the counts of halves and of points disagree. A second fit of 72516e6 on CI's sample with 3 workers instead of 2 wrote the same report byte for byte.
+
+In the full fit of 72516e6, eight halves have training points in the regions of their thresholds, 11 to 68 to a threshold, and every such crossing lies within 0.012 ps of the single-input crossing, so each of these halves uses its regions. A probe script, not committed, read these from the training and refinement files and the saved models.
+
+CI's sample with 72516e6:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - L
+     - Delay, transition model
+     - CV after
+     - Test error
+     - Worst points (error, a, slew, load, 째C: shoulder)
+   * - A0 rise S rise
+     - S
+     - waveform, waveform
+     - 2.36
+     - 1.11
+     - 2.36, +1.66, 0.041 ns, 5.44 fF, 27: none; 0.45, +0.00, 0.0662 ns, 7.2 fF, 27: none; 0.44, +0.75, 1.5 ns, 56.7 fF, 27: none
+   * - A0 rise S rise
+     - A0
+     - gp, ridge
+     - 0.70
+     - 0.59
+     - 0.70, -0.94, 0.145 ns, 0.569 fF, 27: none; 0.66, -0.87, 0.0122 ns, 3.16 fF, 27: none; 0.59, -1.95, 0.0383 ns, 2.08 fF, 27: 20 ps at 0.05 VDD
+   * - A0 rise S fall
+     - S
+     - gp, gp
+     - 0.13
+     - 0.28
+     - 0.13, +0.83, 0.0233 ns, 3.87 fF, 27: none; 0.11, +0.77, 0.93 ns, 3.17 fF, 27: none; 0.10, +0.02, 0.576 ns, 1.27 fF, 27: none
+   * - A0 rise S fall
+     - A0
+     - gp, gp
+     - 0.14
+     - 0.20
+     - 0.14, -0.19, 0.214 ns, 1.23 fF, 27: none; 0.12, -1.61, 0.0617 ns, 1.56 fF, 27: none; 0.12, -0.10, 0.0337 ns, 0.638 fF, 27: none
+   * - A0 fall S rise
+     - S
+     - waveform, waveform
+     - 7.39
+     - 0.63
+     - 7.39, +0.14, 1.31 ns, 0.5 fF, 27: 150 ps at 0.12 VDD; 6.41, +0.14, 1.32 ns, 0.655 fF, 27: 145 ps at 0.12 VDD; 6.37, +0.14, 1.32 ns, 0.697 fF, 27: 145 ps at 0.12 VDD
+   * - A0 fall S rise
+     - A0
+     - waveform, gp
+     - 0.52
+     - 0.65
+     - 0.52, -1.95, 0.0383 ns, 2.08 fF, 27: none; 0.43, -2.00, 0.0917 ns, 0.526 fF, 27: 46 ps at 0.95 VDD; 0.35, -0.51, 0.456 ns, 5.02 fF, 27: 55 ps at 0.96 VDD
+   * - A0 fall S fall
+     - S
+     - gp, gp
+     - 0.10
+     - 0.09
+     - 0.10, +0.46, 1.5 ns, 4.16 fF, 27: none; 0.10, +0.02, 0.576 ns, 1.27 fF, 27: none; 0.09, +0.06, 0.247 ns, 0.759 fF, 27: none
+   * - A0 fall S fall
+     - A0
+     - gp, gp
+     - 0.10
+     - 0.19
+     - 0.10, -0.29, 0.268 ns, 0.571 fF, 27: none; 0.08, -0.13, 0.199 ns, 1.24 fF, 27: none; 0.08, -0.69, 0.033 ns, 1.7 fF, 27: none
+   * - A1 rise S rise
+     - S
+     - gp, gp
+     - 0.16
+     - 0.15
+     - 0.16, +0.54, 0.101 ns, 4.83 fF, 27: none; 0.14, +0.35, 0.922 ns, 6.59 fF, 27: none; 0.14, +0.47, 0.75 ns, 12.9 fF, 27: none
+   * - A1 rise S rise
+     - A1
+     - gp, waveform
+     - 0.27
+     - 0.38
+     - 0.27, -0.14, 0.0163 ns, 5.35 fF, 27: none; 0.26, -0.19, 0.214 ns, 1.23 fF, 27: none; 0.25, -0.05, 0.384 ns, 1.13 fF, 27: none
+   * - A1 rise S fall
+     - S
+     - waveform, waveform
+     - 11.27
+     - 5.12
+     - 11.27, +0.32, 1.5 ns, 1.6 fF, 27: 240 ps at 0.52 VDD; 11.00, +0.18, 1.49 ns, 0.563 fF, 27: 355 ps at 0.86 VDD; 7.71, +0.89, 0.225 ns, 0.659 fF, 27: 88 ps at 0.47 VDD
+   * - A1 rise S fall
+     - A1
+     - gp, ridge
+     - 0.77
+     - 1.11
+     - 0.77, -2.00, 0.01 ns, 0.5 fF, 27: none; 0.76, -1.80, 0.01 ns, 0.5 fF, 27: 1 ps at 0.80 VDD; 0.71, -1.42, 0.019 ns, 0.576 fF, 27: none
+   * - A1 fall S rise
+     - S
+     - gp, gp
+     - 0.16
+     - 0.08
+     - 0.16, +0.47, 0.75 ns, 12.9 fF, 27: none; 0.13, +0.57, 1.5 ns, 0.5 fF, 27: none; 0.13, +0.14, 0.853 ns, 3.73 fF, 27: none
+   * - A1 fall S rise
+     - A1
+     - gp, waveform
+     - 0.29
+     - 0.15
+     - 0.29, -2.00, 1.5 ns, 0.5 fF, 27: none; 0.26, -0.02, 1.5 ns, 0.5 fF, 27: none; 0.19, -0.04, 0.341 ns, 1.07 fF, 27: none
+   * - A1 fall S fall
+     - S
+     - gp, gp
+     - 0.51
+     - 0.93
+     - 0.51, +0.40, 0.652 ns, 12.9 fF, 27: none; 0.50, +1.34, 1.35 ns, 45.3 fF, 27: none; 0.50, +0.24, 1.31 ns, 0.813 fF, 27: none
+   * - A1 fall S fall
+     - A1
+     - gp, gp
+     - 0.69
+     - 0.71
+     - 0.69, -0.27, 0.145 ns, 1.63 fF, 27: none; 0.69, -1.70, 0.0235 ns, 0.826 fF, 27: none; 0.64, -0.51, 0.456 ns, 5.02 fF, 27: 19 ps at 0.96 VDD
+
+The three halves that miss are A0 and S rising with S later (1.11, transition), A1 rising with S falling with S later (5.12, delay) and A1 rising with S falling with A1 later (1.11, transition). The last half misses by the same figure in all three codes, with the same ridge model of the transition at a = -0.909, 0.0539 ns, 3.05 fF, where ngspice gives 39.6 ps and the model 41.9 ps.
+
+The full measurement with 72516e6:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - L
+     - Delay, transition model
+     - CV after
+     - Test error
+     - Worst points (error, a, slew, load, 째C: shoulder)
+   * - A0 rise S rise
+     - S
+     - waveform, waveform
+     - 0.92
+     - 1.76
+     - 0.92, +0.01, 0.112 ns, 2.2 fF, 83: none; 0.90, +0.49, 0.14 ns, 0.898 fF, 75: none; 0.85, +0.40, 0.0482 ns, 1.34 fF, 117: none
+   * - A0 rise S rise
+     - A0
+     - gp, waveform
+     - 1.09
+     - 0.74
+     - 1.09, -1.45, 0.0211 ns, 0.594 fF, 78: none; 0.67, -1.59, 1.43 ns, 55.6 fF, 105: none; 0.65, -1.37, 0.167 ns, 3.33 fF, 47: none
+   * - A0 rise S fall
+     - S
+     - gp, gp
+     - 0.20
+     - 0.29
+     - 0.20, +0.04, 0.116 ns, 0.797 fF, 115: none; 0.15, +0.60, 1.5 ns, 0.5 fF, 27: none; 0.14, +0.11, 0.0251 ns, 11.8 fF, 116: none
+   * - A0 rise S fall
+     - A0
+     - gp, waveform
+     - 0.11
+     - 0.21
+     - 0.11, -0.02, 1.5 ns, 0.5 fF, 27: none; 0.10, -0.08, 0.117 ns, 0.541 fF, -4: none; 0.10, -0.15, 1.5 ns, 0.5 fF, -40: none
+   * - A0 fall S rise
+     - S
+     - waveform, waveform
+     - 5.88
+     - 7.44
+     - 5.88, +0.32, 0.404 ns, 1.26 fF, 51: 20 ps at 0.21 VDD; 4.48, +0.15, 0.986 ns, 2.55 fF, 85: 70 ps at 0.08 VDD; 4.48, +0.15, 1.05 ns, 2.65 fF, 88: 80 ps at 0.07 VDD
+   * - A0 fall S rise
+     - A0
+     - gp, gp
+     - 0.71
+     - 1.04
+     - 0.71, -0.15, 0.1 ns, 1.75 fF, 5: none; 0.53, -1.50, 0.0391 ns, 1.63 fF, 0: none; 0.37, -1.65, 0.114 ns, 0.91 fF, 110: 83 ps at 0.95 VDD
+   * - A0 fall S fall
+     - S
+     - waveform, gp
+     - 0.18
+     - 0.24
+     - 0.18, +0.32, 0.179 ns, 0.677 fF, -23: none; 0.16, +0.02, 0.78 ns, 61.7 fF, 28: none; 0.16, +0.55, 1.5 ns, 0.5 fF, -36: none
+   * - A0 fall S fall
+     - A0
+     - gp, gp
+     - 0.18
+     - 0.22
+     - 0.18, -0.09, 0.699 ns, 5.01 fF, 8: none; 0.17, -0.16, 1.32 ns, 0.5 fF, 125: none; 0.16, -0.02, 1.5 ns, 0.5 fF, -40: none
+   * - A1 rise S rise
+     - S
+     - gp, gp
+     - 0.16
+     - 0.27
+     - 0.16, +1.54, 0.345 ns, 2.44 fF, 81: none; 0.14, +0.93, 0.141 ns, 0.848 fF, 125: none; 0.14, +0.68, 0.0857 ns, 1.91 fF, 35: none
+   * - A1 rise S rise
+     - A1
+     - gp, gp
+     - 0.19
+     - 0.34
+     - 0.19, -0.02, 0.0462 ns, 1.97 fF, 58: none; 0.18, -0.29, 1.34 ns, 1.83 fF, 111: 100 ps at 0.97 VDD; 0.18, -0.02, 1.5 ns, 0.5 fF, 125: none
+   * - A1 rise S fall
+     - S
+     - waveform, waveform
+     - 10.36
+     - 42.32
+     - 10.36, +0.75, 0.457 ns, 0.5 fF, 52: 70 ps at 0.20 VDD; 8.93, +0.75, 0.492 ns, 0.5 fF, 43: 75 ps at 0.17 VDD; 8.63, +1.77, 0.123 ns, 9.48 fF, 44: 76 ps at 0.50 VDD
+   * - A1 rise S fall
+     - A1
+     - gp, waveform
+     - 0.90
+     - 0.83
+     - 0.90, -0.31, 1.11 ns, 3.12 fF, 12: none; 0.88, -0.94, 0.055 ns, 0.713 fF, -23: 31 ps at 0.04 VDD; 0.70, -0.20, 0.41 ns, 1.32 fF, 9: none
+   * - A1 fall S rise
+     - S
+     - gp, waveform
+     - 0.17
+     - 1.10
+     - 0.17, +0.69, 1.5 ns, 0.5 fF, 125: none; 0.10, +1.68, 0.036 ns, 1.38 fF, -4: none; 0.10, +2.00, 1.5 ns, 0.5 fF, -40: none
+   * - A1 fall S rise
+     - A1
+     - gp, waveform
+     - 0.14
+     - 0.15
+     - 0.14, -0.01, 0.764 ns, 4.89 fF, 106: none; 0.11, -0.06, 0.392 ns, 0.998 fF, -32: none; 0.10, -0.06, 0.432 ns, 0.778 fF, -39: none
+   * - A1 fall S fall
+     - S
+     - gp, gp
+     - 1.22
+     - 1.86
+     - 1.22, +0.98, 1.15 ns, 26.7 fF, -13: none; 0.89, +0.02, 1.5 ns, 0.5 fF, 27: none; 0.80, +0.40, 0.971 ns, 5.77 fF, 4: none
+   * - A1 fall S fall
+     - A1
+     - ridge, gp
+     - 0.75
+     - 0.41
+     - 0.75, -0.02, 0.531 ns, 4.7 fF, -28: none; 0.65, -0.02, 1.5 ns, 0.5 fF, 125: none; 0.57, -0.21, 0.123 ns, 0.717 fF, 12: none
+
+The six halves that miss are all of pairs with S. The worst, A1 rising with S falling and S later, misses on a hypercube point at a = +1.053, 0.196 ns, 0.763 fF and -31.3 째C. There the output falls through 50 % at 72.2 ps and then waits 119 ps on a shoulder at 0.45 of the supply. The model places the shoulder above the 50 % point, so its 50 % crossing follows the shoulder at 224.9 ps. The step of the sawtooth lies where the level meets a threshold, and a level predicted 0.05 of the supply to the wrong side moves the crossing by the shoulder's length. A smooth model of the level does not remove such misses, it only makes them rarer.
+
+Measured stall case
+~~~~~~~~~~~~~~~~~~~
+
+No early or late library of CI's build or of the full fit holds mux2i_1, because mux2i_1 misses its held-out bound there. A probe wrote the base, early and late libraries of CI's sample at 27 째C from the models of 72516e6 with mux2i_1, inv_1 and buf_1, whatever their verdicts, and skipped the abc mapping, which needs a two-input NAND. It held the measured cases of tests/cases and the library order check as ``write`` does. The stall of design-review row 22, A0 falling 0.8 slews ahead of S rising with A1 = 0, passed both rules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Written
+     - Against
+     - Limit
+     - Verdict
+   * - early A0 reaches down to the output time from A0
+     - 77.80 ps
+     - 180.26 ps
+     - 189.27 ps
+     - pass
+   * - late A0 is not raised by the stall, in A0's group of A1 = 0 and S = 0
+     - 107.29 ps
+     - 107.29 ps
+     - 112.65 ps
+     - pass
+   * - the same rule in A0's default group, as e504f2a read it
+     - 146.23 ps
+     - 136.48 ps
+     - 143.30 ps
+     - MISS
+
+The default group holds the greatest late entry over A0's side states. With A1 = 1, A0 and S falling together slow the output, and the written-factors run below finds that state setting the default group's late cell_rise of A0 at the centre, written 219.04 ps against 218.35 ps simulated at a = 0. The default group's entry therefore rises for a reason other than the stall, and the rule now reads the group of the case's own side state.
+
+Written factors on mux2i_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``jetty-effort factors --liberty LIB --points all --jobs 3`` on the probe's libraries above. It checked 400 entries of ten groups, the eight of mux2i_1 and those of inv_1 and buf_1, at the four corners and the centre, with 1856 MIS runs (520 at the fixed skews, 372 at the writer's extremes and 964 bisecting) in 3.6 min. Two mux2i_1 entries miss. S's late rise transition with A0 = 1 and A1 = 0 at slow-light (1.5 ns, 0.5 fF) is written 456.13 ps where A0 falling with S rising gives 411.31 ps at a = +0.25, 2.18 times the bound. A0's early fall transition with A1 = 1 and S = 0 at the centre is written 63.52 ps where A0 and S rising give 66.96 ps at a = +0.713, 1.03 times the bound. Every other entry lies within 0.94 of the bound.
+
+The run's 1856 MIS runs over eight pairs at five points give 46 runs a pair and point. The release run's 52 pairs at four temperatures and five points would take about 48,000 runs. At this run's 0.35 core-seconds a run that is about 4.7 core-hours, or 35 minutes on 8 cores, and the larger cells' runs take longer than mux2i_1's, so this is a lower figure.
+
 Cases of the second review
 --------------------------
 

@@ -46,6 +46,13 @@ def test_kit_median_fails_on_a_missing_file(tmp_path):
     assert kit_median(tmp_path / "missing.csv").returncode != 0
 
 
+def test_test_errors_fails_on_a_build_without_test_files(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "test_errors.py"), "nand2_8", "--build",
+                             str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "A_rise_B_rise.test.json is missing" in result.stderr
+
+
 @pytest.mark.parametrize("name", ["jetty", "ci", "extraction"])
 def test_signoff_configurations_list_every_cell(name):
     # signoff extract gives a cell outside [library] the default parasitics, whatever -D parasitics says
