@@ -292,7 +292,7 @@ The third round measured the first build of the fit on the full measurement, on 
      - medium
      - Each threshold has a causal region of its own, used under the rule of the causal region, and the paths are fitted outside it.
      - tests/test_waveform.py ``test_threshold_regions_hold_only_within_the_tolerance`` and ``test_a_threshold_in_its_region_is_crossed_at_the_single_input_crossing``, and Results, section Waveform model.
-   * - Where a shoulder's level lies near a threshold, a level predicted a few hundredths of the supply to the wrong side moves the crossing by the shoulder's length. In the full fit of commit e504f2a, shoulder_peak's predicted level put the 50 % point inside the shoulder, 170.4 ps against 338.3 ps.
+   * - Where a shoulder's level lies near a threshold, a level predicted a few hundredths of the supply to the wrong side moves the crossing by the shoulder's length. In the full fit of commit 72516e6, A1 rising with S falling at a = +1.053, 0.196 ns, 0.763 fF and -31.3 °C crosses 50 % at 72.2 ps and then waits 119 ps on a shoulder at 0.45 of the supply, while the model places the shoulder above the 50 % point and gives 224.9 ps.
      - high
      - No fix. A shoulder crossing fitted as its departure from the straight share between the levels, with the share less each level as features, lost halves in both samples and was dropped. The misses stay in signoff/pending as jetty-effort:fit:mux2i_1.
      - Results, section Waveform model.

@@ -4486,6 +4486,10 @@ CI's sample with 72516e6:
 
 The three halves that miss are A0 and S rising with S later (1.11, transition), A1 rising with S falling with S later (5.12, delay) and A1 rising with S falling with A1 later (1.11, transition). The last half misses by the same figure in all three codes, with the same ridge model of the transition at a = -0.909, 0.0539 ns, 3.05 fF, where ngspice gives 39.6 ps and the model 41.9 ps.
 
+``.ci/run`` at 72516e6, on a clean clone with an empty HOME and a copy of shared/ beside it, on cores 0 and 1, with fits and the written-factors probe below on the other cores during its first 15 minutes, exited with 0 after 2183 s and ended SIGNOFF OPEN, with the swapped-library fault under its row. It passed 687 tests with 3 expected failures in 347 s, and its stages took 8 s to calibrate, 67 s for logical effort, 564 s for the NLDM tables, 377 s for the MIS sample, 699 s for the fit, 3 s to write, 74 s for the written factors and 34 s for signoff. Its MIS sample of mux2i_1 holds the same training and test files as the run above, and 13 of its 16 halves pass with the same misses. A1 rising with S falling, S later, took other points in the fourth refinement round than the fit of mux2i_1 alone, although the first three rounds and every other half's points are the same, and misses by 2.10 (delay) and 1.63 (transition). The fit of the twelve pairs is therefore not bitwise the fit of mux2i_1's eight.
+
+The written-factors check of that run held the 64 entries of inv_1, buf_1 and nand2_8 at the centre and the slow-heavy corner within the bound, worst 0.51 (nand2_8 B's late fall transition at the centre), with 169 MIS runs (52 at the fixed skews, 41 at the writer's extremes and 76 bisecting) in 1.2 min with two ngspice runs at once.
+
 The full measurement with 72516e6:
 
 .. list-table::
