@@ -4318,7 +4318,7 @@ Waveform model
 
 Each fit here is ``jetty-effort fit --refine 200 --seed 7 --pairs mux2i_1`` on a measurement of mux2i_1 alone, each measured once after ``jetty-effort calibrate --temps -40,27,125``. CI's sample is ``jetty-effort measure --cells mux2i_1 --temps 27 --samples 150 --seed 7 --pairs mux2i_1 --mis-temperature 27 --effort-cells inv_1``, with 150 points a pair at 27 °C as in CI. The full measurement is ``jetty-effort measure --cells mux2i_1 --temps -40,27,125 --samples 400 --seed 7 --pairs mux2i_1 --effort-cells mux2i_1``, which adds 100 °C and took 8.3 min with 5 workers. Three codes were fitted on copies of each measurement. Commit e504f2a has the waveform model without a causal region. Commit 815c32f gives each threshold a causal region, and fits a shoulder crossing as its departure from the straight share between the two levels, with the share less each level as two more features. Commit 72516e6, the code as built, keeps the regions and fits the shoulder crossing plainly again. Other runs shared the 8 cores during every fit, so the times are not those of an idle machine.
 
-The test points column counts, over all sixteen halves, the delay and transition errors above the bound, from ``.venv/bin/python scripts/test_errors.py mux2i_1`` on each build. CI's sample has 23 test points a half and the full measurement 48.
+The rows of test points count, over all sixteen halves, the delay and transition errors above the bound, from ``.venv/bin/python scripts/test_errors.py mux2i_1`` on each build. CI's sample has 23 test points a half and the full measurement 48.
 
 .. list-table::
    :header-rows: 1
@@ -4376,7 +4376,7 @@ The straight-share target lost halves and test points in both measurements and w
 
 In the full fit of 72516e6, eight halves have training points in the regions of their thresholds, 11 to 68 to a threshold, and every such crossing lies within 0.012 ps of the single-input crossing, so each of these halves uses its regions. A probe script, not committed, read these from the training and refinement files and the saved models.
 
-CI's sample with 72516e6:
+The table below gives mux2i_1's halves in CI's sample with 72516e6, from ``.venv/bin/python scripts/fit_summary.py --shoulders mux2i_1`` on the fit's report.
 
 .. list-table::
    :header-rows: 1
@@ -4486,11 +4486,11 @@ CI's sample with 72516e6:
 
 The three halves that miss are A0 and S rising with S later (1.11, transition), A1 rising with S falling with S later (5.12, delay) and A1 rising with S falling with A1 later (1.11, transition). The last half misses by the same figure in all three codes, with the same ridge model of the transition at a = -0.909, 0.0539 ns, 3.05 fF, where ngspice gives 39.6 ps and the model 41.9 ps.
 
-``.ci/run`` at 72516e6, on a clean clone with an empty HOME and a copy of shared/ beside it, on cores 0 and 1, with fits and the written-factors probe below on the other cores during its first 15 minutes, exited with 0 after 2183 s and ended SIGNOFF OPEN, with the swapped-library fault under its row. It passed 687 tests with 3 expected failures in 347 s, and its stages took 8 s to calibrate, 67 s for logical effort, 564 s for the NLDM tables, 377 s for the MIS sample, 699 s for the fit, 3 s to write, 74 s for the written factors and 34 s for signoff. Its MIS sample of mux2i_1 holds the same training and test files as the run above, and 13 of its 16 halves pass with the same misses. A1 rising with S falling, S later, took other points in the fourth refinement round than the fit of mux2i_1 alone, although the first three rounds and every other half's points are the same, and misses by 2.10 (delay) and 1.63 (transition). The fit of the twelve pairs is therefore not bitwise the fit of mux2i_1's eight.
+``.ci/run`` at 72516e6, on a clean clone with an empty HOME and a copy of shared/ beside it, on cores 0 and 1, with fits and the written-factors probe below on the other cores during its first 15 minutes, exited with 0 after 2183 s and ended SIGNOFF OPEN, with the swapped-library fault under its row. It passed 687 tests with 3 expected failures in 347 s, and its stages took 8 s to calibrate, 67 s for logical effort, 564 s for the NLDM tables, 377 s for the MIS sample, 699 s for the fit, 3 s to write, 74 s for the written factors and 34 s for signoff. Its MIS sample of mux2i_1 holds the same training and test files as the run above, and 13 of its 16 halves pass, with the same three halves missing. A1 rising with S falling, S later, took other points in the fourth refinement round than the fit of mux2i_1 alone, although the first three rounds and every other half's points are the same, and misses by 2.10 (delay) and 1.63 (transition). The fit of the twelve pairs is therefore not bitwise the fit of mux2i_1's eight.
 
 The written-factors check of that run held the 64 entries of inv_1, buf_1 and nand2_8 at the centre and the slow-heavy corner within the bound, worst 0.51 (nand2_8 B's late fall transition at the centre), with 169 MIS runs (52 at the fixed skews, 41 at the writer's extremes and 76 bisecting) in 1.2 min with two ngspice runs at once.
 
-The full measurement with 72516e6:
+The next table gives the halves of the full measurement with 72516e6, from the same script.
 
 .. list-table::
    :header-rows: 1
@@ -4598,7 +4598,7 @@ The full measurement with 72516e6:
      - 0.41
      - 0.75, -0.02, 0.531 ns, 4.7 fF, -28: none; 0.65, -0.02, 1.5 ns, 0.5 fF, 125: none; 0.57, -0.21, 0.123 ns, 0.717 fF, 12: none
 
-The six halves that miss are all of pairs with S. The worst, A1 rising with S falling and S later, misses on a hypercube point at a = +1.053, 0.196 ns, 0.763 fF and -31.3 °C. There the output falls through 50 % at 72.2 ps and then waits 119 ps on a shoulder at 0.45 of the supply. The model places the shoulder above the 50 % point, so its 50 % crossing follows the shoulder at 224.9 ps. The step of the sawtooth lies where the level meets a threshold, and a level predicted 0.05 of the supply to the wrong side moves the crossing by the shoulder's length. A smooth model of the level does not remove such misses, it only makes them rarer.
+The six halves that miss are all of pairs with S. The worst, A1 rising with S falling and S later, misses on a hypercube point at a = +1.053, 0.196 ns, 0.763 fF and -31.3 °C. There the output falls through 50 % at 72.2 ps and then waits 119 ps on a shoulder at 0.45 of the supply. The model places the shoulder above the 50 % point, so its 50 % crossing follows the shoulder at 224.9 ps. The step of the sawtooth lies where the level meets a threshold, and a level predicted 0.05 of the supply to the wrong side moves the crossing by the shoulder's length. A more accurate model of the level would make such points rarer but would not remove them.
 
 Measured stall case
 ~~~~~~~~~~~~~~~~~~~
