@@ -216,12 +216,16 @@ def in_region(space, query, figure="delay"):
     return query.either & (found <= 0)
 
 
+def held_in_region(inside, found, reference):
+    """The rule of the causal region: it holds a training point, and every one there lies within the tolerance of
+    the single-input figure."""
+    return bool(inside.any()) and bool(np.all(np.abs(found - reference)[inside] <= REGION_TOLERANCE))
+
+
 def uses_region(figure, space, query, simulated):
     """A model uses its causal region where it holds a training point and every one there has its MIS figure
     within the tolerance of the single-input one."""
-    inside = in_region(space, query, figure)
-    reference = single_input(query, figure)
-    return bool(inside.any()) and bool(np.all(np.abs(simulated[inside] - reference[inside]) <= REGION_TOLERANCE))
+    return held_in_region(in_region(space, query, figure), simulated, single_input(query, figure))
 
 
 def held_to(matrix, training):
@@ -404,9 +408,8 @@ def threshold_regions(space, query):
 def uses_threshold_regions(space, query, change):
     """The waveform model takes the single-input crossing of a threshold in its region where the region holds a
     training point and every one there crosses within the tolerance of the single-input crossing."""
-    inside = threshold_regions(space, query)
     single = waveform.edge_crossings(query.d_sis, query.to_last, query.t_sis)
-    return bool(inside.any()) and bool(np.all(np.abs(change["crossings"] - single)[inside] <= REGION_TOLERANCE))
+    return held_in_region(threshold_regions(space, query), change["crossings"], single)
 
 
 def waveform_values(space, query, change, region=False):

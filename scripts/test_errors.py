@@ -5,7 +5,7 @@ import numpy as np
 
 from jetty_effort import fit
 from jetty_effort.cells import load_catalogue
-from jetty_effort.mis import ROLES, pairs_of
+from jetty_effort.mis import ROLES, pair_path, pairs_of
 
 
 def cell_errors(build, short):
@@ -13,10 +13,9 @@ def cell_errors(build, short):
     cell = load_catalogue()[short]
     found = {figure: [] for figure in fit.FIGURES}
     for pair in pairs_of(cell):
-        _, points = fit.read_points(build / "measure" / "mis" / short / f"{pair.name}.test.json", pair, "test")
+        halves = fit.test_halves(pair_path(build / "measure", pair, "test"), pair, "test")
         for later in ROLES:
-            half = [point for point in points if point["late"] == getattr(pair.arc, later)]
-            query, simulated = fit.query_of(half, pair.arc.first)
+            query, simulated = fit.query_of(halves[later], pair.arc.first)
             predicted = fit.half_model(build / "fit", pair, later).predict(query)
             for figure in fit.FIGURES:
                 found[figure].append(fit.errors(predicted[figure], simulated[figure]))
