@@ -5,7 +5,7 @@ The design review of the plan was held before design work on it began. It looked
 
 The rows after the first fifteen come from a second round. It read the MIS, fit and write parts of the plan again, and then measured the first build, its decks, its paths and its set-up, and fitted probe samples of three arcs. The first five of these rows were found by reading alone, and ``scripts/review_probes.py`` simulates each of them. The last four rows of that round were found while the fanout sweep of every pin, the extraction choice, the MIS bench and the fit were built. The last two rows come from a run of every command on damaged and partial builds. Results, section Cases of the second review, gives its figures and says whether each case holds.
 
-The twelve rows before the last four come from a fourth round. Its first rows came from runs of the project's own bench at the points where the full fit missed, from its recorded times and from a mutation of the writer and the written-factors check, and the rest from a reading of the revised plan. The last four rows were found while the waveform model was built and fitted, from the bench's own waveforms at the point of the fourth round's step, from fits of mux2i_1 and from a probe of the libraries written from its models.
+The twelve rows before the last five come from a fourth round. Its first rows came from runs of the project's own bench at the points where the full fit missed, from its recorded times and from a mutation of the writer and the written-factors check, and the rest from a reading of the revised plan. The four rows after them were found while the waveform model was built and fitted, from the bench's own waveforms at the point of the fourth round's step, from fits of mux2i_1 and from a probe of the libraries written from its models. The last row comes from a reading of the single-input bench's wiring against the energy entries.
 
 The table keeps one row for each finding. The last column names what covers the fix in this repository now, either a test by file and test name or a run. Where the part is not built yet, it names the row of signoff/pending that holds it.
 
@@ -300,5 +300,9 @@ The third round measured the first build of the fit on the full measurement, on 
      - medium
      - The rule reads the group of E's side state in the case's arc, or the default group where E has no group of its own.
      - tests/test_held.py ``test_the_stall_is_held_in_its_own_side_state``, and Results, section Measured stall case.
+   * - Side inputs held high take gate charge from the integrated supply, so one rise_power or fall_power entry of nand3_2 is not that edge's energy.
+     - low
+     - Method says only their sum is the cell's energy.
+     - Method, section Measurements.
 
 Nothing was eased to close a finding. The risk that the kit's median is missed, with rising outputs through the hvt PMOS up to 30 % slower than the kit's tables, was known before the review. It stays a measured risk and not a fault, and Results, section Kit median and the extraction choice, gives its figures.

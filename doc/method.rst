@@ -130,7 +130,7 @@ The ordering of the Logical effort lab report, whose NAND2 has a lower g than it
 Single-input bench
 ------------------
 
-A straight ramp drives one input of the cell directly. The other inputs sit at the levels of one side state that sensitises the pin, and a capacitor loads the output. Each grid point runs two transients in the same session, one with the input rising and one with it falling, and each starts from the DC operating point of the state before its edge.
+A straight ramp drives one input of the cell directly. The other inputs are tied to the supply or to ground at the levels of one side state that sensitises the pin, and a capacitor loads the output. Each grid point runs two transients in the same session, one with the input rising and one with it falling, and each starts from the DC operating point of the state before its edge.
 
 The grid of slews and loads is the cell's index_1 and index_2 from the kit, each with the geometric midpoint of every interval added, so the kit's 7 values become 13. One deck holds every grid point of one pin in one side state at one temperature, and ``measure`` runs every side state that sensitises the pin.
 
@@ -454,7 +454,7 @@ Every table entry and pin figure comes from the single-input bench and the DC st
    * - capacitance
      - the mean of rise_capacitance and fall_capacitance
    * - rise_power, fall_power
-     - supply charge x VDD over the window, less the DC leakage of the state after the edge x VDD x the window's length, less the load's C x VDD² on a rising output, the largest over the side states, entry by entry
+     - supply charge x VDD over the window, less the DC leakage of the state after the edge x VDD x the window's length, less the load's C x VDD² on a rising output, the largest over the side states, entry by entry. A side input that is high draws its gate charge from the same supply, so on a stacked cell such as nand3_2 each entry also holds the charge that the side inputs take or return on that edge. Only the sum of rise_power and fall_power stands for the cell's own energy, over a cycle.
    * - leakage_power
      - VDD x I(VPWR) at the DC operating point of each input state, with that state as its ``when``
    * - cell_leakage_power
